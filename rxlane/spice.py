@@ -14,8 +14,9 @@ from rxlane.corners import ROOT
 
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                      r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
-                     r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+                     r"^Undefined parameter|Too (few|many) parameters for subcircuit|No such file or directory|"
+                     r"Unknown model type", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|targ|trig|with)\b.*)?\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -35,7 +36,7 @@ def spice_environment(folder):
 
 
 def run(deck, folder, name="run", minutes=30):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)

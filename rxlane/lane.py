@@ -1,0 +1,313 @@
+# ------------------------------------------------------------------------------
+# lane.py
+# Transistor lane bench: block runs, trim codes, PRBS run
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import corners, measure, prbs, spice, stimulus, threshold
+
+UI = 62.5e-12
+CLOCK_PERIOD = 2 * UI
+BIT_RATE = 1 / UI
+STEP = 1e-12
+
+WARMUP_BITS = 46
+COUNTED_BITS = 254
+LEAD_IN = 0.6e-9
+DRAIN = 2.4e-9
+PULSE_BIT = 12
+RESET_RELEASE = 0.2e-9
+
+ASSEMBLIES = ["frontend", "slicer_bank", "decision", "clocking", "demux", "rx_slice"]
+CHANNEL = ["vcsel_fibre", "pd_package"]
+SLICERS = ["ep", "em", "op", "om"]
+PROBES = {
+    "data": "v(xslice.xbank.inp)",
+    "mid": "v(xslice.xbank.mid)",
+    "ck": "v(xslice.ck)",
+    "clk_2g": "v(clk_2g)",
+    "supply": "i(vdd)",
+    **{f"d{index}": f"v(d{index})" for index in range(8)},
+}
+
+
+# ------------------------------------------------------------------------------
+# Setting
+# ------------------------------------------------------------------------------
+
+class Setting:
+    def __init__(self, corner, folder, header, netlist, swing=60e-6, seed=1):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.swing = swing
+        self.seed = seed
+        self.vdd = float(corners.corner(corner)["vdd"])
+
+
+def from_environment(arguments):
+    # inside sign-off, the corner and its files come from the environment
+    if "SIGNOFF_CORNER" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return Setting(os.environ["SIGNOFF_CORNER"], folder, os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"], arguments.swing * 1e-6)
+    folder = corners.ROOT / "build" / "lane" / arguments.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(corners.header(arguments.corner))
+    netlist.write_text(corners.cells_netlist())
+    return Setting(arguments.corner, folder, header, netlist, arguments.swing * 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def deck_head(setting, title):
+    lines = [title, f".include {setting.header}", f".include {setting.netlist}"]
+    lines += [f".include {corners.ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in ASSEMBLIES]
+    lines += [f".include {corners.ROOT / 'channel' / (name + '.sp')}" for name in CHANNEL]
+    # The slice's many latches stall gmin stepping at the operating point; a
+    # 1 TOhm shunt on every node lets it converge and draws under 1 pA a node.
+    lines += [".param mismatch=1", ".option rshunt=1e12", ""]
+    return lines
+
+
+def slice_instance():
+    codes = " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
+    data = " ".join(f"d{index}" for index in range(8))
+    # the slice comes first, so its mismatch draws match the threshold deck's
+    return [f"Xslice pad ck_in ckb_in cal_en cal_enb div_rst {codes} {data} clk_2g vdd 0 rx_slice", ""]
+
+
+def supply_and_controls(setting, codes, reset_release):
+    lines = ["* supply and logic levels", "Vdd vdd 0 {vdd}", "Vone logic1 0 {vdd}"]
+    for name in SLICERS:
+        for bit in range(7):
+            level = "logic1" if (codes[name] >> bit) & 1 else "0"
+            lines.append(f"R{name}{bit} {name}{bit} {level} 1k")
+    lines += ["Rcal cal_en 0 1k", "Rcalb cal_enb logic1 1k",
+              f"Vrst div_rst_src 0 PWL(0 {{vdd}} {reset_release:.4e} {{vdd}} {reset_release + 15e-12:.4e} 0)",
+              "Rrst div_rst div_rst_src 1k", ""]
+    return lines
+
+
+def clock_sources(delay):
+    # rail to rail, 15 ps edges, 100 Ohm, 50 % duty at the 50 % points
+    width = CLOCK_PERIOD / 2 - 15e-12
+    return ["* 8 GHz clocks",
+            f"Vck ck_src 0 PULSE(0 {{vdd}} {delay:.4e} 15p 15p {width:.4e} {CLOCK_PERIOD:.4e})",
+            f"Vckb ckb_src 0 PULSE({{vdd}} 0 {delay:.4e} 15p 15p {width:.4e} {CLOCK_PERIOD:.4e})",
+            "Rck ck_src ck_in 100", "Rckb ckb_src ckb_in 100", ""]
+
+
+def channel_lines(power_pwl, aggressor_pwls):
+    return ["* optical channel and aggressor pads",
+            f"Vpower power 0 {power_pwl}",
+            "Xfibre power power_rx 0 vcsel_fibre",
+            "Xpd power_rx pad agg1 agg2 0 pd_package",
+            f"Vagg1 agg1 0 {aggressor_pwls[0]}",
+            f"Vagg2 agg2 0 {aggressor_pwls[1]}", ""]
+
+
+def transient(stop, output, probes):
+    names = " ".join(PROBES[name] for name in probes)
+    return [f".tran {STEP:.1e} {stop:.4e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+            "run", f"wrdata {output} {names}", ".endc", ".end", ""]
+
+
+def initial_conditions(setting, start):
+    # The whole slice's operating point does not converge (its latches and
+    # metastable slicers stall gmin and source stepping), so the analog part
+    # (channel, front end and slicer bank, clocks held low) is solved alone and
+    # the transient starts from it with uic. Its instance order matches the
+    # slice's, so the mismatch draws are the same. Logic nodes start at 0 V and
+    # settle within the lead-in, the dividers being held in reset.
+    quiet = stimulus.dc_pwl(setting.vdd / 2)
+    power = stimulus.optical_pwl([0, 1], setting.swing, lead_in=LEAD_IN, start=start)
+    deck = deck_head(setting, "lane analog operating point")
+    deck += [".subckt rx_slice_analog pad cal_en cal_enb " + " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
+             + " vdd vss",
+             "Xbank data ref cal_en cal_enb ck ckb " + " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
+             + " ep_q ep_qb em_q em_qb op_q op_qb om_q om_qb vdd vss slicer_bank",
+             "Xfe pad data ref vb vdd vss frontend",
+             "Vck ck vss 0", "Vckb ckb vss 0",
+             ".ends rx_slice_analog",
+             "Xslice pad cal_en cal_enb " + " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
+             + " vdd 0 rx_slice_analog", ""]
+    deck += supply_and_controls(setting, {slicer: 64 for slicer in SLICERS}, RESET_RELEASE)
+    deck += channel_lines(power, [quiet, quiet])
+    deck += [".control", "op", f"print all > analog_{start}.txt", ".endc", ".end", ""]
+    spice.run("\n".join(deck), setting.folder, f"analog_{start}")
+    lines = []
+    for line in (setting.folder / f"analog_{start}.txt").read_text().splitlines():
+        name, _, value = (part.strip() for part in line.partition(" = "))
+        if value and "#" not in name and name not in ("xslice.ck", "xslice.ckb"):
+            lines.append(f".ic v({name})={float(value):.6g}")
+    if len(lines) < 50:
+        raise spice.SimulationError(f"the analog operating point gave only {len(lines)} node voltages")
+    return lines + [""]
+
+
+def read_probes(path, probes):
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(probes) + 1 or data.shape[0] < 10:
+        raise spice.SimulationError(f"{path}: {data.shape} does not hold time and {len(probes)} probes")
+    return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(probes)}}
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def pulse_response(setting):
+    # one isolated 1 on a run of 0s, less the same run without it; the clock runs in both
+    probes = ["data", "ck"]
+    results = {}
+    start_state = initial_conditions(setting, "zero")
+    for name, bits in (("base", [0] * 40), ("pulse", [0] * PULSE_BIT + [1] + [0] * (39 - PULSE_BIT))):
+        power = stimulus.optical_pwl(bits, setting.swing, lead_in=LEAD_IN, start="zero")
+        quiet = stimulus.dc_pwl(setting.vdd / 2)
+        deck = deck_head(setting, f"lane pulse response, {name}") + slice_instance()
+        deck += supply_and_controls(setting, {slicer: 64 for slicer in SLICERS}, RESET_RELEASE)
+        deck += clock_sources(0.0) + channel_lines(power, [quiet, quiet]) + start_state
+        deck += transient(LEAD_IN + 40 * UI, f"{name}.txt", probes)
+        spice.run("\n".join(deck), setting.folder, f"pulse_{name}")
+        results[name] = read_probes(setting.folder / f"{name}.txt", probes)
+    time = results["base"]["time"]
+    response = np.interp(time, results["pulse"]["time"], results["pulse"]["data"]) - results["base"]["data"]
+    return time, response, LEAD_IN + PULSE_BIT * UI, clock_offset(time, results["base"]["ck"], setting.vdd)
+
+
+def clock_offset(time, clock, vdd):
+    # rising 50 % crossings of the slicer clock, taken modulo the clock period
+    above = clock > vdd / 2
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = edges[time[edges] > 0.3e-9]
+    if len(edges) < 3:
+        raise spice.SimulationError("the slicer clock shows fewer than three rising edges")
+    crossings = time[edges] + (vdd / 2 - clock[edges]) / (clock[edges + 1] - clock[edges]) * (time[edges + 1] - time[edges])
+    phases = np.mod(crossings, CLOCK_PERIOD)
+    return float(np.median(phases))
+
+
+def sampling_point(time, response, start):
+    # main cursor of the widest peak-distortion eye with h1 removed, searched
+    # over several UI because the channel and front end delay the pulse
+    best = None
+    for delay in np.arange(0, 8 * UI, STEP):
+        cursors = np.interp(start + delay + UI * np.arange(-3, 12), time, response)
+        main, post1 = cursors[3], cursors[4]
+        residual = np.abs(np.delete(cursors, [3, 4])).sum()
+        if best is None or main - residual > best["pda_eye"]:
+            best = {"phase": delay, "h0": main, "h1": post1, "isi": residual, "pda_eye": main - residual}
+    return best
+
+
+def slicer_offsets(setting):
+    deck, ramp = threshold.bank_threshold_deck(setting.header, setting.netlist)
+    log = spice.run(deck, setting.folder, "thresholds")
+    return threshold.bank_thresholds(setting.folder, log, ramp)
+
+
+def trim_codes(offsets, step, h1, centre=0.0):
+    targets = {"ep": centre + h1, "em": centre - h1, "op": centre + h1, "om": centre - h1}
+    codes = {}
+    for name in SLICERS:
+        code = 64 + int(round((targets[name] - offsets[name]) / step))
+        if not 0 <= code <= 127:
+            raise ValueError(f"slicer {name} needs code {code}, outside the trim range")
+        codes[name] = code
+    return codes
+
+
+# ------------------------------------------------------------------------------
+# Lane run
+# ------------------------------------------------------------------------------
+
+def lane_run(setting, codes, sample, clock_phase, bits, aggressors):
+    power = stimulus.optical_pwl(bits, setting.swing, lead_in=LEAD_IN, start="average")
+    aggressor_pwls = [stimulus.aggressor_pwl(pattern, setting.vdd / 2, lead_in=LEAD_IN) for pattern in aggressors]
+
+    # even slicer edges land on the chosen phase of each bit at the slicer
+    delay = np.mod(LEAD_IN + sample["phase"] - clock_phase, CLOCK_PERIOD)
+    stop = LEAD_IN + len(bits) * UI + DRAIN
+    probes = list(PROBES)
+    deck = deck_head(setting, "lane PRBS7 at 16 Gb/s") + slice_instance()
+    deck += supply_and_controls(setting, codes, RESET_RELEASE)
+    deck += clock_sources(float(delay)) + channel_lines(power, aggressor_pwls) + initial_conditions(setting, "average")
+    deck += transient(stop, "lane.txt", probes)
+    spice.run("\n".join(deck), setting.folder, "lane", minutes=40)
+    return read_probes(setting.folder / "lane.txt", probes)
+
+
+def words_on_clock(waves, vdd):
+    # the logic samples d[7:0] on the rising edge of clk_2g; d moves on the falling edge
+    time, clock = waves["time"], waves["clk_2g"]
+    above = clock > vdd / 2
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    crossings = time[edges] + (vdd / 2 - clock[edges]) / (clock[edges + 1] - clock[edges]) * (time[edges + 1] - time[edges])
+    bits = np.array([np.interp(crossings, time, waves[f"d{index}"]) > vdd / 2 for index in range(8)]).T.astype(int)
+    return crossings, bits
+
+
+def main():
+    parser = argparse.ArgumentParser(description="transistor lane at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--swing", type=float, default=60.0, help="photocurrent swing, uApp")
+    arguments = parser.parse_args()
+    setting = from_environment(arguments)
+    say = lambda text: print(f"lane {setting.corner}: {text}", flush=True)
+
+    say("front-end pulse response")
+    time, response, start, clock_phase = pulse_response(setting)
+    sample = sampling_point(time, response, start)
+    say(f"h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV, other ISI {sample['isi'] * 1e3:.1f} mV, "
+        f"phase {sample['phase'] * 1e12:.1f} ps")
+
+    say("slicer thresholds at code 64")
+    offsets, step = slicer_offsets(setting)
+    codes = trim_codes(offsets, step, sample["h1"])
+    say("offsets " + ", ".join(f"{name} {offsets[name] * 1e3:+.1f} mV" for name in SLICERS)
+        + f", step {step * 1e3:.2f} mV, codes " + ", ".join(f"{name} {codes[name]}" for name in SLICERS))
+
+    say(f"PRBS7 run, {WARMUP_BITS + COUNTED_BITS} bits")
+    bits = prbs.prbs7(WARMUP_BITS + COUNTED_BITS)
+    aggressors = prbs.aggressor_patterns(WARMUP_BITS + COUNTED_BITS)
+    waves = lane_run(setting, codes, sample, clock_phase, bits, aggressors)
+
+    _, words = words_on_clock(waves, setting.vdd)
+    comparison = measure.compare_bits(bits, words, warmup=WARMUP_BITS)
+    eye = measure.eye_with_h1_removed(waves["time"], waves["data"] - waves["mid"], bits, LEAD_IN, UI,
+                                      warmup=WARMUP_BITS, delays=(0.0, 6 * UI))
+    window = (LEAD_IN + WARMUP_BITS * UI, LEAD_IN + len(bits) * UI)
+    energy = measure.energy_per_bit(waves["time"], waves["supply"], setting.vdd, *window, BIT_RATE)
+
+    print(f"h1_mv = {sample['h1'] * 1e3:.3f}")
+    print(f"sample_phase_ps = {sample['phase'] * 1e12:.2f}")
+    for name in SLICERS:
+        print(f"offset_{name}_mv = {abs(offsets[name]) * 1e3:.3f}")
+        print(f"code_{name} = {codes[name]}")
+    if comparison["latency"] is not None:
+        print(f"latency_bits = {comparison['latency']}")
+    print(f"errors = {comparison['errors']}")
+    print(f"bits = {comparison['bits']}")
+    print(f"eye_mv = {eye['height'] * 1e3:.3f}")
+    print(f"eye_ui = {eye['width']:.4f}")
+    print(f"energy_pj = {energy:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"lane bench stopped: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,255 @@
+# ------------------------------------------------------------------------------
+# measure.py
+# Bit errors, eye and energy of a lane run
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+WORD_BITS = 8
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def _samples(name, values, dimensions=1):
+    if values is None:
+        raise MeasurementError(f"{name} is missing")
+    try:
+        array = np.asarray(values)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} is not an array") from error
+    if array.dtype.kind not in "biuf":
+        raise MeasurementError(f"{name} is not numeric")
+    array = array.astype(float)
+    if array.ndim != dimensions or array.size == 0:
+        raise MeasurementError(f"{name} must be a non-empty {dimensions}-D array, not shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _bits(name, values, dimensions=1):
+    array = _samples(name, values, dimensions)
+    if not np.all((array == 0) | (array == 1)):
+        raise MeasurementError(f"{name} holds values other than 0 and 1")
+    return array.astype(np.int8)
+
+
+def _time_axis(times, length):
+    times = _samples("times", times)
+    if times.size != length:
+        raise MeasurementError(f"{times.size} time points against {length} samples")
+    if times.size < 2 or np.any(np.diff(times) < 0) or times[-1] <= times[0]:
+        raise MeasurementError("times must rise through at least two points")
+    return times
+
+
+def _number(name, value, low=-math.inf):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} is not a number") from error
+    if not math.isfinite(number) or not number > low:
+        raise MeasurementError(f"{name} = {value!r} is out of range")
+    return number
+
+
+def _count(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
+        raise MeasurementError(f"{name} = {value!r} is not an integer from {low} to {high}")
+    return int(value)
+
+
+# ------------------------------------------------------------------------------
+# Bit errors
+# ------------------------------------------------------------------------------
+
+def compare_bits(sent, received_words, warmup=0, min_bits=127, max_error_rate=0.25, latencies=None):
+    """Errors of the received d[7:0] words against the sent bits.
+
+    Each row of received_words is one word as sampled on clk_2g, column i
+    holding d[i], and d[0] is the earliest bit of the word. The latency is
+    the number of received bits ahead of the one that carries sent bit 0.
+    Only sent bits from index warmup on are counted. The alignment with the
+    most agreeing bits wins among those with at most max_error_rate errors
+    over at least min_bits compared bits. PRBS7 repeats every 127 bits, so
+    ties go to the smaller latency, and latencies can pin the search.
+
+    When no alignment fits, every bit that could have been compared is
+    counted as an error and the latency is None.
+    """
+    sent = _bits("sent bits", sent)
+    words = _bits("received words", received_words, dimensions=2)
+    if words.shape[1] != WORD_BITS:
+        raise MeasurementError(f"received words have {words.shape[1]} bits, not {WORD_BITS}")
+    warmup = _count("warm-up", warmup, 0, sent.size - 1)
+    min_bits = _count("min_bits", min_bits, 1, sent.size)
+    max_error_rate = _number("max_error_rate", max_error_rate, low=0)
+    if max_error_rate >= 0.5:
+        raise MeasurementError("max_error_rate must stay below 0.5, where any alignment fits")
+    stream = words.reshape(-1)
+
+    if latencies is None:
+        latencies = range(-sent.size + 1, stream.size)
+    candidates = []
+    for latency in latencies:
+        latency = _count("latency", latency, -sent.size, stream.size)
+        first = max(warmup, -latency)
+        last = min(sent.size, stream.size - latency)
+        if last - first < min_bits:
+            continue
+        errors = int(np.count_nonzero(sent[first:last] != stream[first + latency:last + latency]))
+        candidates.append((last - first, errors, latency))
+    if not candidates:
+        raise MeasurementError(f"no latency lets {min_bits} sent bits meet the {stream.size} received bits")
+
+    fits = [candidate for candidate in candidates if candidate[1] <= max_error_rate * candidate[0]]
+    if not fits:
+        compared = max(candidate[0] for candidate in candidates)
+        return {"errors": compared, "bits": compared, "latency": None}
+    compared, errors, latency = max(fits, key=lambda item: (item[0] - item[1], -abs(item[2]), -item[2]))
+    return {"errors": errors, "bits": compared, "latency": latency}
+
+
+# ------------------------------------------------------------------------------
+# Eye with h1 removed
+# ------------------------------------------------------------------------------
+
+def eye_with_h1_removed(times, waveform, sent_bits, first_bit_time, ui, warmup=0, delays=None,
+                        points_per_ui=64, min_bits=32):
+    """Inner eye of the slicer input after the DFE's h1 is taken out.
+
+    Bit k is sampled at first_bit_time + k * ui + delay for every delay on a
+    grid of points_per_ui per UI across delays (default -1 to 4 UI, which
+    covers the channel and front-end delay). At each delay, h1 is the least
+    squares fit of the samples to a constant, the bit and the previous bit
+    (both as +-1), and h1 times the previous bit is subtracted. The inner eye
+    is the lowest corrected 1 less the highest corrected 0, and the best
+    delay is the one with the largest inner eye.
+
+    The DFE applies one h1 at every phase, so the width is taken with h1
+    held at its value at the best delay. The inner eye is recomputed with
+    that h1 at every delay, and the width (UI) is the open span of it around
+    the best delay, with its ends interpolated to zero height. The phases of
+    one UI are scanned, so a span longer than one UI counts as 1 UI. A
+    closed eye has width 0.
+
+    Returns the height (V) and h1 (V) at the best delay, that delay (s) and
+    its phase within the UI, and the width.
+    """
+    waveform = _samples("waveform", waveform)
+    times = _time_axis(times, waveform.size)
+    bits = _bits("sent bits", sent_bits)
+    first_bit_time = _number("first_bit_time", first_bit_time)
+    ui = _number("ui", ui, low=0)
+    warmup = _count("warm-up", warmup, 0, bits.size - 1)
+    points_per_ui = _count("points_per_ui", points_per_ui, 4, 10000)
+    delays = _samples("delays", (-ui, 4 * ui) if delays is None else delays)
+    if delays.size != 2:
+        raise MeasurementError("delays must be a pair, the first and last delay scanned")
+    low, high = delays
+    if not high - low >= ui:
+        raise MeasurementError("the scanned delays must span at least one UI")
+    step = ui / points_per_ui
+    offsets = low + step * np.arange(int(round((high - low) / step)) + 1)
+
+    # bits whose samples all lie inside the data
+    first = max(warmup, 1)
+    if first_bit_time + first * ui + offsets[0] < times[0]:
+        raise MeasurementError("the first counted bit is sampled before the data starts")
+    last = min(bits.size, math.floor((times[-1] - first_bit_time - offsets[-1]) / ui) + 1)
+    if last - first < min_bits:
+        raise MeasurementError(f"{max(last - first, 0)} bits lie inside the data, fewer than {min_bits}")
+    current = bits[first:last]
+    design = np.column_stack([np.ones(current.size), 2.0 * current - 1, 2.0 * bits[first - 1:last - 1] - 1])
+    if np.linalg.matrix_rank(design) < 3:
+        raise MeasurementError("the counted bits do not vary enough to fit h1")
+
+    # h1 at every delay, then the inner eye
+    sample_times = first_bit_time + ui * np.arange(first, last)[:, None] + offsets[None, :]
+    samples = np.interp(sample_times, times, waveform)
+    coefficients = np.linalg.lstsq(design, samples, rcond=None)[0]
+    ones = current == 1
+    heights = _inner_eye(samples - np.outer(design[:, 2], coefficients[2]), ones)
+    best = int(np.argmax(heights))
+    h1 = coefficients[2, best]
+
+    # inner eye with h1 fixed at the best delay
+    # A per-delay h1 would also remove ISI near the bit edges, which the
+    # slicers' fixed thresholds cannot, and so overstate the width.
+    fixed = _inner_eye(samples - h1 * design[:, [2]], ones)
+
+    # open span around the best delay, counted within one UI of phases
+    width = 0.0
+    if fixed[best] > 0:
+        left, right = best, best
+        while left > 0 and fixed[left - 1] > 0:
+            left -= 1
+        while right < fixed.size - 1 and fixed[right + 1] > 0:
+            right += 1
+        clipped = left == 0 or right == fixed.size - 1
+        if clipped and (right - left) * step < ui:
+            raise MeasurementError("the eye is still open at the end of the scanned delays")
+        opening = offsets[0] if left == 0 else _zero_crossing(offsets, fixed, left, left - 1)
+        closing = offsets[-1] if right == fixed.size - 1 else _zero_crossing(offsets, fixed, right, right + 1)
+        width = min((closing - opening) / ui, 1.0)
+    delay = float(offsets[best])
+    return {"height": float(heights[best]), "width": float(width), "delay": delay,
+            "phase": float(np.mod(delay / ui, 1.0)), "h1": float(h1)}
+
+
+def _inner_eye(corrected, ones):
+    return corrected[ones].min(axis=0) - corrected[~ones].max(axis=0)
+
+
+def _zero_crossing(offsets, heights, inside, outside):
+    fraction = heights[inside] / (heights[inside] - heights[outside])
+    return offsets[inside] + fraction * (offsets[outside] - offsets[inside])
+
+
+# ------------------------------------------------------------------------------
+# Energy per bit
+# ------------------------------------------------------------------------------
+
+def energy_per_bit(times, supply_current, vdd, start, stop, bit_rate):
+    """Supply energy over [start, stop] per bit in that window, in pJ/bit.
+
+    supply_current is ngspice's current through the supply source, which
+    flows into its positive terminal and is negative while the source
+    delivers power, so the power drawn is -vdd * i. vdd is a number or a
+    waveform on the same times. A window in which the supply takes in
+    energy raises, because it means the current's sign was flipped.
+    """
+    current = _samples("supply current", supply_current)
+    times = _time_axis(times, current.size)
+    if np.ndim(vdd) == 0:
+        voltage = np.full(times.size, _number("vdd", vdd, low=0))
+    else:
+        voltage = _samples("vdd", vdd)
+        if voltage.size != times.size or np.any(voltage <= 0):
+            raise MeasurementError("a vdd waveform must be positive and on the same times as the current")
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    bit_rate = _number("bit_rate", bit_rate, low=0)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"window {start:g} s to {stop:g} s is not inside the data")
+    bits = (stop - start) * bit_rate
+    if bits < 1:
+        raise MeasurementError("the window holds less than one bit")
+
+    # trapezoid over the window, its ends interpolated
+    inside = (times > start) & (times < stop)
+    window = np.concatenate([[start], times[inside], [stop]])
+    power = -np.concatenate([[np.interp(start, times, voltage * current)], (voltage * current)[inside],
+                             [np.interp(stop, times, voltage * current)]])
+    energy = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(window)))
+    if energy <= 0:
+        raise MeasurementError("the supply took in energy over the window: pass ngspice's i(vdd) unchanged")
+    return energy / bits * 1e12
