@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -57,13 +58,13 @@ def from_environment(arguments):
     if "SIGNOFF_CORNER" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
         return Setting(os.environ["SIGNOFF_CORNER"], folder, os.environ["SIGNOFF_HEADER"],
-                       os.environ["SIGNOFF_NETLIST"], arguments.swing * 1e-6)
+                       os.environ["SIGNOFF_NETLIST"], arguments.swing * 1e-6, arguments.seed)
     folder = corners.ROOT / "build" / "lane" / arguments.corner
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text(corners.header(arguments.corner))
     netlist.write_text(corners.cells_netlist())
-    return Setting(arguments.corner, folder, header, netlist, arguments.swing * 1e-6)
+    return Setting(arguments.corner, folder, header, netlist, arguments.swing * 1e-6, arguments.seed)
 
 
 # ------------------------------------------------------------------------------
@@ -71,7 +72,8 @@ def from_environment(arguments):
 # ------------------------------------------------------------------------------
 
 def deck_head(setting, title):
-    lines = [title, f".include {setting.header}", f".include {setting.netlist}"]
+    # ngspice keeps the first seed it reads, so this line comes before the header's
+    lines = [title, f".option seed={setting.seed}", f".include {setting.header}", f".include {setting.netlist}"]
     lines += [f".include {corners.ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in ASSEMBLIES]
     lines += [f".include {corners.ROOT / 'channel' / (name + '.sp')}" for name in CHANNEL]
     # The slice's many latches stall gmin stepping at the operating point; a
@@ -212,9 +214,10 @@ def sampling_point(time, response, start):
 
 
 def slicer_offsets(setting):
-    deck, ramp = threshold.bank_threshold_deck(setting.header, setting.netlist)
-    log = spice.run(deck, setting.folder, "thresholds")
-    return threshold.bank_thresholds(setting.folder, log, ramp)
+    # the bank deck places the bank first, so it draws the lane's slicer offsets
+    offsets = threshold.bank_offsets(setting.corner, setting.seed, setting.folder / "thresholds",
+                                     files=(setting.header, setting.netlist))
+    return offsets, setting.vdd / 250
 
 
 def trim_codes(offsets, step, h1, centre=0.0):
@@ -262,6 +265,10 @@ def main():
     parser = argparse.ArgumentParser(description="transistor lane at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--swing", type=float, default=60.0, help="photocurrent swing, uApp")
+    parser.add_argument("--seed", type=int, default=1, help="mismatch seed")
+    parser.add_argument("--prbs-state", type=lambda text: int(text, 0), default=0x7F, help="PRBS7 start state")
+    parser.add_argument("--aggressor-states", type=lambda text: int(text, 0), nargs=2, default=[0x0F3, 0x1D2B],
+                        help="PRBS9 and PRBS15 start states of the two aggressors")
     arguments = parser.parse_args()
     setting = from_environment(arguments)
     say = lambda text: print(f"lane {setting.corner}: {text}", flush=True)
@@ -279,8 +286,9 @@ def main():
         + f", step {step * 1e3:.2f} mV, codes " + ", ".join(f"{name} {codes[name]}" for name in SLICERS))
 
     say(f"PRBS7 run, {WARMUP_BITS + COUNTED_BITS} bits")
-    bits = prbs.prbs7(WARMUP_BITS + COUNTED_BITS)
-    aggressors = prbs.aggressor_patterns(WARMUP_BITS + COUNTED_BITS)
+    count = WARMUP_BITS + COUNTED_BITS
+    bits = prbs.prbs7(count, arguments.prbs_state)
+    aggressors = (prbs.prbs9(count, arguments.aggressor_states[0]), prbs.prbs15(count, arguments.aggressor_states[1]))
     waves = lane_run(setting, codes, sample, clock_phase, bits, aggressors)
 
     _, words = words_on_clock(waves, setting.vdd)
@@ -302,6 +310,8 @@ def main():
     print(f"eye_mv = {eye['height'] * 1e3:.3f}")
     print(f"eye_ui = {eye['width']:.4f}")
     print(f"energy_pj = {energy:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
     return 0
 
 

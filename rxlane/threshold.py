@@ -207,9 +207,14 @@ def bank_threshold_deck(codes, ramp, output="bank.txt", step="1p"):
     return "\n".join(lines) + "\n"
 
 
-def compose(body, corner, seed=1):
-    # title, then header and leaf cells as sign-off supplies them, then the body
+def compose(body, corner, seed=1, files=None):
+    # title, then header and leaf cells as sign-off supplies them, then the body;
+    # files names a header and a cell netlist already written, as sign-off gives them
     title, rest = body.split("\n", 1)
+    if files is not None:
+        header, netlist = files
+        # ngspice keeps the first seed it reads, so this line comes before the header's
+        return "\n".join([title, f".option seed={seed}", f".include {header}", f".include {netlist}", rest])
     return "\n".join([title, corners.header(corner, seed), corners.cells_netlist(), rest])
 
 
@@ -242,14 +247,14 @@ def bank_thresholds(path, vdd, reference="inn"):
     return {slicer: slicer_threshold(time, waves, slicer, vdd, reference) for slicer in SLICERS}
 
 
-def run_bank(corner, seed, codes, ramp, folder, reference="inn"):
+def run_bank(corner, seed, codes, ramp, folder, reference="inn", files=None):
     # absolute, because the runner starts ngspice inside the folder
     folder = Path(folder).resolve()
-    spice.run(compose(bank_threshold_deck(codes, ramp), corner, seed), folder, "bank")
+    spice.run(compose(bank_threshold_deck(codes, ramp), corner, seed, files), folder, "bank")
     return bank_thresholds(folder / "bank.txt", corners.corner(corner)["vdd"], reference)
 
 
-def bank_offsets(corner, seed, folder, span=0.03, coarse=1e-3, fine=0.2e-3):
+def bank_offsets(corner, seed, folder, span=0.03, coarse=1e-3, fine=0.2e-3, files=None):
     """Offsets of the four slicers at code 64 about mid: a coarse ramp, then a fine window around each.
 
     Within about 0.1 mV of its threshold a slicer can alternate between
@@ -258,7 +263,7 @@ def bank_offsets(corner, seed, folder, span=0.03, coarse=1e-3, fine=0.2e-3):
     folder = Path(folder)
     codes = (64, 64, 64, 64)
     cycles = int(round(2 * span / coarse))
-    rough = run_bank(corner, seed, codes, [(-span, span, cycles)], folder / "coarse")
+    rough = run_bank(corner, seed, codes, [(-span, span, cycles)], folder / "coarse", files=files)
 
     # windows of two coarse steps, merged where they overlap
     merged = []
@@ -272,7 +277,7 @@ def bank_offsets(corner, seed, folder, span=0.03, coarse=1e-3, fine=0.2e-3):
     for attempt, resolution in enumerate((fine, 2 * fine)):
         windows = [(low, high, max(2, int(round((high - low) / resolution)))) for low, high in merged]
         try:
-            return run_bank(corner, seed, codes, windows, folder / f"fine{attempt}", reference="mid")
+            return run_bank(corner, seed, codes, windows, folder / f"fine{attempt}", reference="mid", files=files)
         except ThresholdError:
             if attempt:
                 raise

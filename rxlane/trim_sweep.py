@@ -97,7 +97,7 @@ def run_session(corner, seed, slicer, plan, folder):
 
 def sweep(corner, seed, slicer, folder, codes=CODES, coarse_only=False,
           coarse_codes=(0, 16, 32, 48, 64, 80, 96, 112, 127),
-          coarse_half=16e-3, coarse_cycles=64, fine_half=0.4e-3, fine_cycles=16):
+          coarse_half=16e-3, coarse_cycles=64, fine_half=1.6e-3, fine_cycles=16):
     folder = Path(folder)
     codes = list(codes)
     step = corners.corner(corner)["vdd"] / 250
@@ -142,6 +142,11 @@ def figures(results):
     values = {}
     if steps:
         values.update(step_mv=max(steps), step_min_mv=min(steps))
+
+    # mean step over eight codes, which divides the ramp quantization by eight
+    spans = [(found[code + 8] - found[code]) / 8 for code in sorted(found) if code + 8 in found]
+    if spans:
+        values["step_mean8_mv"] = max(spans)
     if 127 in found:
         values["end_pos_mv"] = found[127]
     if 0 in found:

@@ -23,6 +23,10 @@ LEAVES = {
     "dff": "d clk q qb vdd vss",
     "div2": "clk clkb rst i ib q qb vdd vss",
     "clk_buf": "ck ckb outp outn vdd vss",
+    "nand2": "a b y vdd vss",
+    "nor2": "a b y vdd vss",
+    "clock_inverter": "a y vdd vss",
+    "delay_cell": "a y vdd vss",
 }
 MODELS = {"nmos_slvt", "pmos_slvt", "nmos_lvt", "pmos_lvt"}
 TRANSISTOR = re.compile(r"^N\w+ (\S+ ){4}(?P<model>\w+) nfin=(?P<nfin>\d+) l=20n "

@@ -64,8 +64,8 @@ not resolve in half a period. A pmos input pair therefore charges two nodes
 (``ya``, ``yb``) that pull the internal nodes ``xp`` and ``xn`` down, with a
 clock inverter inside the cell for its tail. Neutralization capacitors from each
 internal node to the opposite input (0.5 fF on ``xp`` and ``xn``, 0.3 fF on
-``ya`` and ``yb``) cancel the uneven kickback of a neighbour slicer (section
-5.2).
+``ya`` and ``yb``) cancel the uneven kickback of a neighbour slicer, as
+described in section 5.2.
 
 1.4 SR latch and calibration switch
 -----------------------------------
@@ -77,6 +77,29 @@ of each NAND sits at the bottom of the stack (section 5.1).
 The calibration switch is a pair of transmission gates. ``data`` drives the
 data-side Cs while ``cal_en`` is low and ``ref`` drives it while ``cal_en`` is
 high. The data gate has 16 fins per device, the reference gate 4.
+
+1.5 Device sizes
+----------------
+
+The table below lists the sizes. Every transistor is SLVT with l = 20 nm.
+
+==============  ==========================  ====================================
+Cell            Device                      Size
+==============  ==========================  ====================================
+strongarm       Ninp, Ninn (nmos inputs)    24 fins
+strongarm       Npip, Npin (pmos inputs)    24 fins
+strongarm       Ntail, Nptl (tails)         16 fins
+strongarm       Nlnp, Nlnn, Nlpp, Nlpn      8 fins nmos, 6 fins pmos
+strongarm       precharge and reset         2 fins
+strongarm       Nxya, Nxyb; Nckp, Nckn      4 fins
+strongarm       Cnp, Cnn; Cyp, Cyn          0.5 fF; 0.3 fF
+sr_latch        all                         3 fins
+trim_dac        leg drivers, bit k          2^k fins nmos and pmos
+trim_dac        leg resistors, bit k        6.4 MOhm / 2^k
+trim_dac        code inverters              1 fin
+cal_switch      data gate; ref gate         16 fins; 4 fins
+slicer_bank     Cs, Rs                      0.5 pF, 200 kOhm
+==============  ==========================  ====================================
 
 2. Ports
 ========
@@ -132,16 +155,96 @@ correction only keeps the ramp steady.
 no header, no cells) that instantiates the bank first and ramps ``data``
 through 1 kOhm, with ``ref`` at vdd/2 through 1 kOhm and both clocks through
 100 Ohm with 15 ps edges. ``bank_offsets(corner, seed, folder)`` runs a coarse
-ramp (1 mV per cycle) and then a 2 mV window around each slicer (0.1 mV per
-cycle), and returns the four thresholds about ``mid`` at code 64.
+ramp (1 mV per cycle) and then a 2 mV window around each slicer (0.2 mV per
+cycle, repeated at 0.4 mV if the decisions alternate), and returns the four
+thresholds about ``mid`` at code 64.
 
 ``rxlane/trim_sweep.py`` measures one slicer over all 128 codes in two ngspice
-sessions. Nine coarse ramps (0.5 mV per cycle) locate the threshold in source
-terms, and 128 fine ramps of 0.05 mV per cycle, each from its own operating
-point, measure every code. A code whose transition falls outside its window is
-repeated with a window four times wider.
+sessions, with the other three slicers at code 64. Nine coarse ramps
+(0.5 mV per cycle) locate the threshold in source terms, and 128 fine ramps of
+0.2 mV per cycle, each from its own operating point, measure every code. A code
+whose transition falls outside its window, or whose decisions alternate, is
+repeated with a window four times wider. Each threshold is then known to
+0.1 mV and each step to 0.2 mV.
+
+Within about 0.15 mV of its threshold a slicer can alternate between 0 and 1
+on successive cycles (for example 0, 1, 0, 1, 1 on a ramp of 0.045 mV per
+cycle). The pattern is the same with ``reltol`` at 1e-4 as at the default, so
+it is a small memory in the circuit and not solver noise. A finer ramp than
+0.2 mV per cycle therefore fails the single-transition check.
 
 5. Application Notes
 ====================
 
-NOTES
+5.1 Decision held by the SR latch load
+-------------------------------------
+
+Symptom: with a 5 mV input that changed sign every cycle, ``outp`` fell on every
+cycle and ``q`` never changed.
+
+Cause: the set and reset devices of the NAND gates sat next to the outputs. In
+either latch state one of them had its channel formed and the other did not, so
+``outp`` and ``outn`` carried unequal gate capacitance, which favoured the
+decision already held.
+
+Fix: each NAND has its input device at the bottom of the stack, where both
+input devices have their channel formed in either state.
+
+5.2 Threshold moved by the neighbour slicer
+-------------------------------------------
+
+Symptom: with E+ at code 127, its threshold was 17 mV higher when E- sat at
+code 64 than when E- sat at code 127.
+
+Cause: E+ and E- fire on the same edge and share ``inp``. A strongly driven E-
+discharges one internal node early, and the gate-drain capacitance of its input
+device kicks ``inp`` while E+ is still deciding.
+
+Fix: capacitors from each internal node to the opposite input (section 1.3)
+make the kick on each input follow both internal nodes. The same test then
+gave 0.4 mV at code 127 and 0.4 mV at code 0, read at 0.5 mV per cycle.
+
+5.3 No decision at the lowest codes
+-----------------------------------
+
+Symptom: at tt with both inputs at 0.171 V (code 0), a 20 mV input did not
+resolve within half a period.
+
+Cause: the nmos input pair is in weak inversion at that common mode.
+
+Fix: the pmos input path of section 1.3. A 5 mV input now resolves within
+30.4 ps at tt and 37.5 ps at ss at the lowest common mode.
+
+5.4 Step error from the DAC load on the ladder
+----------------------------------------------
+
+Symptom: a nodal model of an R-2R DAC on the shared ladder gave steps from
+2.70 to 2.95 mV with a 1 kOhm ladder, and 1.80 to 4.26 mV with 10 kOhm.
+
+Cause: the current that an R-2R ladder draws from ``hi`` jumps at every carry,
+and the shared ladder turns those jumps into jumps of the span.
+
+Fix: the binary-weighted divider of section 1.2, whose current follows the code
+smoothly.
+
+5.5 Latch operating point
+-------------------------
+
+The operating point can leave an SR latch at its metastable point, which draws
+about 34 uA until the transient resolves it. Supply current is therefore read
+from a transient, never from the operating point.
+
+5.6 Offset that follows the common mode
+---------------------------------------
+
+The slicer's offset moves with its common mode, which follows the tap, so each
+threshold step is the DAC step plus the change of offset over 2.8 mV of common
+mode. With mismatch off the offset is 4.7 mV at code 0, -1.2 mV at code 64 and
+-2.0 mV at code 127, which shortens the steps. At seed 1 it is 7.0, 1.6 and
+1.8 mV, and it rises by 2.6 mV between codes 112 and 127, which lengthens those
+steps by about 0.17 mV. The offset of each device weighs differently at each
+common mode, because the pmos path carries the decision at low common mode and
+the nmos pair at high common mode. This part of the step is random and is not
+held by the DAC.
+A DAC on the data side of each slicer would hold every slicer at the mid common
+mode and remove it, but that changes the bank's architecture.

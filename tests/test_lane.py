@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# test_lane.py
+# Trim codes, sampling point and word capture of the lane bench
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from rxlane import lane
+
+UI = lane.UI
+VDD = 0.7
+
+
+# ------------------------------------------------------------------------------
+# Trim codes
+# ------------------------------------------------------------------------------
+
+def test_codes_carry_h1_and_cancel_offsets():
+    offsets = {"ep": 0.0056, "em": -0.0028, "op": 0.0, "om": 0.0084}
+    codes = lane.trim_codes(offsets, 0.0028, 0.042)
+    assert codes == {"ep": 64 + 13, "em": 64 - 14, "op": 64 + 15, "om": 64 - 18}
+
+
+def test_codes_follow_the_sign_of_h1():
+    zero = {name: 0.0 for name in lane.SLICERS}
+    up, down = lane.trim_codes(zero, 0.0028, 0.028), lane.trim_codes(zero, 0.0028, -0.028)
+    assert up["ep"] == 74 and up["em"] == 54
+    assert down["ep"] == 54 and down["em"] == 74
+
+
+def test_code_outside_the_range_raises():
+    offsets = {name: 0.0 for name in lane.SLICERS}
+    with pytest.raises(ValueError):
+        lane.trim_codes(offsets, 0.0028, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Sampling point
+# ------------------------------------------------------------------------------
+
+def pulse(time, start, cursors):
+    # triangle-free staircase: each cursor holds for one UI around its sample
+    response = np.zeros_like(time)
+    for index, value in cursors.items():
+        centre = start + 90e-12 + index * UI
+        response += value * np.clip(1 - np.abs(time - centre) / UI, 0, None)
+    return response
+
+
+def test_sampling_point_finds_the_main_cursor_past_one_ui():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    start = 0.5e-9
+    response = pulse(time, start, {0: 0.15, 1: 0.045, 2: 0.01, -1: 0.005})
+    found = lane.sampling_point(time, response, start)
+    assert found["phase"] == pytest.approx(90e-12, abs=1.1e-12)
+    assert found["h0"] == pytest.approx(0.15, rel=0.02)
+    assert found["h1"] == pytest.approx(0.045, rel=0.05)
+    assert found["isi"] == pytest.approx(0.015, rel=0.1)
+
+
+def test_sampling_point_h1_keeps_its_sign():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    response = pulse(time, 0.5e-9, {0: 0.15, 1: -0.03})
+    assert lane.sampling_point(time, response, 0.5e-9)["h1"] < -0.02
+
+
+# ------------------------------------------------------------------------------
+# Clock phase and word capture
+# ------------------------------------------------------------------------------
+
+def square(time, period, delay, edge=15e-12):
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return VDD * (rise - fall)
+
+
+def test_clock_offset_of_a_delayed_clock():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    clock = square(time, 2 * UI, 30e-12)
+    assert lane.clock_offset(time, clock, VDD) == pytest.approx(37.5e-12, abs=0.6e-12)
+
+
+def test_clock_offset_needs_edges():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    with pytest.raises(Exception):
+        lane.clock_offset(time, np.zeros_like(time), VDD)
+
+
+def test_words_are_taken_on_rising_clk_2g():
+    # d changes on the falling edge; each word is its index in binary
+    period = 500e-12
+    time = np.arange(0, 6e-9, 1e-12)
+    waves = {"time": time, "clk_2g": square(time, period, 100e-12)}
+    fall = 100e-12 + period / 2
+    index = np.clip(np.floor((time - fall) / period) + 1, 0, None).astype(int)
+    for bit in range(8):
+        waves[f"d{bit}"] = VDD * ((index >> bit) & 1)
+    crossings, words = lane.words_on_clock(waves, VDD)
+    values = words @ (1 << np.arange(8))
+    assert np.all(np.diff(values) == 1)
+    assert crossings[0] == pytest.approx(107.5e-12, abs=1e-12)

@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# test_mismatch.py
+# Seeded mismatch draws repeat across the lane's decks
+# ------------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from rxlane import corners, lane, spice
+
+DEVICES = ["xsep.ninp", "xsep.ninn", "xsom.ninp", "xsom.ninn"]
+
+
+def deck(top_lines, prefix, seed):
+    head = ["mismatch draw check", corners.header("tt", seed), corners.cells_netlist()]
+    head += [f".include {corners.ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in lane.ASSEMBLIES]
+    shows = [f"show n.{prefix}{device.split('.')[0]}.{device.split('.')[1]} : delvtrand" for device in DEVICES]
+    return "\n".join(head + [".param mismatch=1", "Vdd vdd 0 {vdd}", *top_lines, ".control", *shows, "quit", ".endc", ".end", ""])
+
+
+def draws(log):
+    found = re.findall(r"delvtrand\s+(\S+)", log)
+    if len(found) != len(DEVICES):
+        raise AssertionError(f"expected {len(DEVICES)} delvtrand values, found {found}")
+    return [float(value) for value in found]
+
+
+def bank_alone(seed, folder):
+    pins = " ".join(f"{name}{bit}" for name in lane.SLICERS for bit in range(7))
+    top = [f"Xbank data ref cal_en cal_enb ck ckb {pins} a ab b bb c cb d db vdd 0 slicer_bank"]
+    return draws(spice.run(deck(top, "xbank.", seed), folder, f"bank_{seed}"))
+
+
+def whole_slice(seed, folder):
+    top = lane.slice_instance()
+    return draws(spice.run(deck(top, "xslice.xbank.", seed), folder, f"slice_{seed}"))
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("mismatch")
+
+
+def test_bank_deck_repeats_the_slice_draws(folder):
+    alone, inside = bank_alone(1, folder), whole_slice(1, folder)
+    assert alone == inside
+    assert all(value != 0 for value in alone)
+    assert len(set(alone)) == len(alone)
+
+
+def test_seed_changes_the_draws(folder):
+    assert bank_alone(1, folder) != bank_alone(5, folder)
+
+
+def test_same_seed_repeats(folder):
+    assert bank_alone(5, folder) == bank_alone(5, folder)
