@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 RUN      = $(PYTHON) -m rxlane.run_deck
 
-.PHONY: all setup lane test signoff review r1 r2 r3 r5 clean
+.PHONY: all setup lane test signoff review r1 r2 r3 r5 demux offsets plots clean
 
 all: test lane
 
@@ -43,16 +43,29 @@ signoff: setup
 review: r1 r2 r3 r5
 
 r1: setup
-	$(PYTHON) -m rxlane.r1_decision_timing
+	$(PYTHON) -m rxlane.r1_decision_timing --corner ss --corner ff
 
 r2: setup
 	$(PYTHON) -m rxlane.trim_sweep --corner $(CORNER)
 
 r3: setup
-	$(PYTHON) -m rxlane.r3_divider_reset --corner $(CORNER)
+	$(RUN) benches/r3_divider_reset.sp --corner $(CORNER)
 
 r5: setup
 	$(RUN) benches/r5_frontend_ac.sp --corner $(CORNER)
+
+demux: setup
+	$(RUN) benches/demux_tran.sp --corner $(CORNER)
+
+offsets: setup
+	$(PYTHON) -m rxlane.threshold --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Datasheet figures, from lane runs made by make lane
+# ------------------------------------------------------------------------------
+
+plots: setup
+	$(PYTHON) -m rxlane.plots $(foreach corner,$(wildcard build/lane/*),--lane $(notdir $(corner)) $(corner))
 
 clean:
 	rm -rf build

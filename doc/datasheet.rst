@@ -85,7 +85,27 @@ front end's pulse response and each slicer's threshold at the lane's mismatch
 draw, derives the trim codes and the sampling phase, and then runs the PRBS7
 transient.
 
-LANE_TABLE
+==============================  ==========  ==========  ==========  ======================
+Figure                          tt          ss          ff          Limit
+==============================  ==========  ==========  ==========  ======================
+Bits compared                   254         254         254         at least 254
+Bit errors                      0           0           0           0
+Eye height, h1 removed          132.4 mV    90.1 mV     155.6 mV    60 mV at ss
+Eye width, h1 removed           0.951 UI    0.944 UI    0.899 UI    0.40 UI at ss
+Energy per bit                  0.313 pJ    0.216 pJ    0.473 pJ    0.6 pJ at tt
+h1 (pulse response)             44.2 mV     48.7 mV     29.5 mV
+Sampling delay after bit start  88 ps       94 ps       85 ps
+Trim codes E+, E-               79, 48      82, 45      74, 54
+Trim codes O+, O-               79, 48      82, 45      74, 54
+Latency, bits                   28          28          28
+CPU of the bench                1126 s      1173 s      1236 s
+==============================  ==========  ==========  ==========  ======================
+
+The eye at ss is shown below, before and after h1 is removed
+(doc/figures/eye_ss.png, made by rxlane/plots.py from the ss run). The slicers'
+kickback is visible just after each clock edge.
+
+.. image:: figures/eye_ss.png
 
 The eye is taken at the data-side slicer input against the mid tap. Its h1 is
 fitted at the best delay, and the width is the open span with that h1 held
@@ -99,7 +119,19 @@ in a transient.
 The block runs of the design review give the figures below. Each is a
 schematic run at mismatch seed 1.
 
-BLOCK_TABLE
+======================================  =============  =============  =============  ======================
+Figure                                  tt             ss             ff             Run
+======================================  =============  =============  =============  ======================
+Front-end transimpedance at 1 GHz       3.47 kOhm      2.79 kOhm      3.63 kOhm      r5_frontend_ac
+Front-end bandwidth                     9.32 GHz       5.66 GHz       14.4 GHz       r5_frontend_ac
+Input-referred noise to 16 GHz          0.99 uA        1.01 uA        0.98 uA        r5_frontend_ac
+Front-end power (replica included)      4.26 mW        2.83 mW        6.63 mW        r5_frontend_ac
+Demux setup, worst                      39.8 ps        36.2 ps        42.1 ps        r1_decision_timing
+Demux hold, worst (reopening included)  40.0 ps        36.9 ps        42.7 ps        r1_decision_timing
+clk_2g to d, min and max                9.6, 17.4 ps   11.8, 24.7 ps  8.2, 13.4 ps   demux_tran
+clk_2g shortest high after reset        254.2 ps       254.8 ps       253.7 ps       r3_divider_reset
+clk_2g restart after ck edge            46.4 ps        64.7 ps        35.3 ps        r3_divider_reset
+======================================  =============  =============  =============  ======================
 
 6. Open Items
 =============

@@ -37,7 +37,7 @@ mismatch seed 1, unless the row says otherwise.
      - ``make r1`` (rxlane/r1_decision_timing.py): slicers, SR latches,
        muxes, D latches and dff first demux stage, 0-1-1 and 1-0-0 with the
        middle sample at +-5 mV and +-35 mV beside +-150 mV bits, 47 % and
-       53 % duty, ckb 3 ps early and late. R1_RESULT
+       53 % duty, ckb 3 ps early and late. Every captured bit was right (168 of 168 at each corner). Worst setup at the demux flip-flops 36.2 ps at ss and 42.1 ps at ff, worst hold 36.9 ps at ss and 42.7 ps at ff. The decision is held 15.6 ps before its latch closes at ss (plan 12 ps). The select takes 17.2 ps at ss against the plan's 8 ps, which the faster slicer (26.9 ps against 30 ps) absorbs.
    * - R2
      - A trim pair against a pseudo-differential data input made the
        threshold follow a ratio of gm at two gate voltages. Steps of 4.4 to
@@ -48,7 +48,7 @@ mismatch seed 1, unless the row says otherwise.
        reference side at its code's tap, so the threshold is a resistor ratio
        times vdd.
      - ``make r2`` (rxlane/trim_sweep.py): one slicer over all 128 codes,
-       wired as in the lane. R2_RESULT
+       wired as in the lane, at tt. Missed: the largest step between adjacent codes is 3.73 mV (code 121 to 122) against the specification's 3 mV, and the smallest 2.19 mV. The ends are +177.4 mV at code 127 and -171.2 mV at code 0, so the range is 171.2 mV. The taps themselves step by 2.78 to 2.80 mV. The slicer's own threshold against its reference input moves from +7.0 mV at code 0 to -0.9 mV near code 119 and +2.0 mV at code 127 as the common mode follows the tap, and adjacent steps scatter by about 0.5 mV around 2.8 mV, the resolution of the ramp windows. ss and ff were not run. The trim_step and trim_range rows stay pending until the slicer_trim bench exists.
    * - R3
      - div_rst froze the dividers, which stopped clk_2g and with it the
        logic that had to release the reset.
@@ -57,7 +57,7 @@ mismatch seed 1, unless the row says otherwise.
        dividers for a fixed count of ck cycles and releases them on a ck
        edge.
      - ``make r3`` (benches/r3_divider_reset.sp): the clocking assembly with
-       eight requests 65 ps apart over one clk_2g period. R3_RESULT The
+       eight requests 65 ps apart over one clk_2g period, at tt, ss and ff. clk_2g restarted in the same ck cycle and phase after every request (46.4 ps after the ck edge at tt, 64.7 ps at ss, 35.3 ps at ff), after a pause of 746 ps. The same deck is the sign-off bench divider_reset, with rows in the project's own configuration. The
        logic bench case in which clk_2g stops is not built yet (listed in
        signoff/pending).
    * - R4
@@ -75,14 +75,14 @@ mismatch seed 1, unless the row says otherwise.
      - The front end is sized from the kit's unit inverter (Z_TIA 0.6 to
        0.9 kOhm, Cherry-Hooper gain 4 to 5).
      - ``make r5 CORNER=ss`` (benches/r5_frontend_ac.sp) with the
-       photodiode, bond wire and pad: R5_RESULT The model's h-1, h0, h1 and
+       photodiode, bond wire and pad: 3.47 kOhm and 9.32 GHz at tt, 2.79 kOhm and 5.66 GHz (0.35 of the bit rate) at ss, 3.63 kOhm and 14.4 GHz at ff. The TIA alone gives 0.79 kOhm at tt. The ff transimpedance lies above the planned band of 2.5 to 3.5 kOhm. The model's h-1, h0, h1 and
        h2 at ss are not run yet.
    * - R6
      - Slicer offset ate the trim range at ss.
      - serious
      - Input devices sized for about 5 mV offset sigma, step vdd/250, range
        budget of 63 ss steps less the worst offset.
-     - Partly run: R6_RESULT The slicer_trim and slicer_offset sign-off
+     - Partly run. The lane bench's four offsets at code 64 are at most 1.3 mV at tt, 2.0 mV at ss and 0.8 mV at ff (seed 1 only), and the R2 run gives a range of 171.2 mV at tt. The slicer_trim and slicer_offset sign-off
        benches are not built yet.
    * - R7
      - The link-energy sweep's minimum sits on the sweep's edge.
@@ -116,14 +116,14 @@ was run for each and where it stands.
        pulse into the running logic.
      - The hold starts only on the ck edge on which c2i and c2q are both
        high, keeps clk_2g low, and releases into a full high phase.
-     - ``make r3``: S1_RESULT
+     - ``make r3``: the shortest clk_2g high phase around the eight requests was 254.2 ps at tt, 254.8 ps at ss and 253.7 ps at ff, and the shortest low phase 245.1 ps or more, so no runt pulse was seen. The sign-off bench divider_reset holds both at 225 ps or more.
    * - S2
      - The D latch output can change when the latch reopens, before the next
        decision, so hold checked against the next decision is too late.
      - Hold at the first demux stage is measured to the first change of the
        latch output, the change at reopening included, with E+ and E-
        different and the select changed.
-     - ``make r1``: S2_RESULT
+     - ``make r1``: hold was measured to the first change of the latch output after the sampling edge, with E+ and E- different so that the reopening changes it. The data window ended 138.5 ps after the slicer edge at ss and the worst hold was 36.9 ps, both with 47 % and 53 % duty and 3 ps of skew.
    * - S3
      - With a fixed 4 mA bias, VCSEL power cannot influence the TIA width,
        so link energy rises with width everywhere.
@@ -138,6 +138,6 @@ was run for each and where it stands.
        the handover to the routed logic.
      - d[7:0] changes just after the falling edge of clk_2g, so the logic
        samples it on the rising edge.
-     - benches/demux_tran.sp: S4_RESULT The logic flow, which must take
+     - benches/demux_tran.sp, 280 PRBS7 bits at each corner with no error: d[7:0] changes 9.6 to 17.4 ps after the falling edge of clk_2g at tt, 11.8 to 24.7 ps at ss and 8.2 to 13.4 ps at ff. The logic flow, which must take
        these as its input delays, is not built yet (listed in
        signoff/pending).

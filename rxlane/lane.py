@@ -131,7 +131,7 @@ def initial_conditions(setting, start):
     # (channel, front end and slicer bank, clocks held low) is solved alone and
     # the transient starts from it with uic. Its instance order matches the
     # slice's, so the mismatch draws are the same. Logic nodes start at 0 V and
-    # settle within the lead-in, the dividers being held in reset.
+    # settle within the 0.6 ns lead-in, the dividers being held in reset.
     quiet = stimulus.dc_pwl(setting.vdd / 2)
     power = stimulus.optical_pwl([0, 1], setting.swing, lead_in=LEAD_IN, start=start)
     deck = deck_head(setting, "lane analog operating point")

@@ -23,7 +23,7 @@ def finish(figure, name, source):
     figure.text(0.01, 0.01, f"{FOOTER} from {source}", fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     FIGURES.mkdir(parents=True, exist_ok=True)
-    figure.savefig(FIGURES / name, dpi=90)
+    figure.savefig(FIGURES / name, dpi=72)
     plt.close(figure)
 
 

@@ -68,7 +68,7 @@ def nrz_pwl(bits, low, high, first_bit_time, initial, edge, ui=UI):
     if not 0 < edge < ui:
         raise ValueError(f"edge {edge:g} s must be positive and shorter than the UI")
     if not first_bit_time > edge / 2:
-        raise ValueError("the lead-in must be longer than half an edge")
+        raise ValueError("a lead-in must be longer than half an edge")
 
     bits = bits.astype(np.int8)
     levels = np.where(bits == 1, high, low)

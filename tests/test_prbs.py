@@ -109,7 +109,7 @@ def test_optical_pwl_levels_edges_and_lead_in():
     assert np.array_equal(source.bits, bits)
     assert np.allclose(source.times, 0.5e-9 + UI * np.arange(40), rtol=0, atol=1e-18)
 
-    # average power through the lead-in, then 25 uW and 100 uW at the bit centres
+    # average power through its lead-in, then 25 uW and 100 uW at the bit centres
     assert np.interp([0.0, 0.49e-9], times, values) == pytest.approx([62.5e-6, 62.5e-6], rel=1e-9)
     centres = np.interp(source.times + UI / 2, times, values)
     assert np.allclose(centres, np.where(bits == 1, 100e-6, 25e-6), rtol=1e-9)

@@ -122,7 +122,27 @@ vdd, vss                            supply
 3. Electrical Characteristics
 =============================
 
-RESULTS
+The figures below come from the trim sweep (rxlane/trim_sweep.py, ``make r2``)
+of slicer E+ over all 128 codes at tt, seed 1, and from the lane bench's
+threshold runs at each corner.
+
+==========================================  ==============  =================
+Figure                                      Value           Run
+==========================================  ==============  =================
+Tap step, smallest and largest (tt)         2.78, 2.80 mV   trim_sweep
+Threshold step, largest (tt)                3.73 mV         trim_sweep
+Threshold step, smallest (tt)               2.19 mV         trim_sweep
+Threshold at code 127 (tt)                  +177.4 mV       trim_sweep
+Threshold at code 0 (tt)                    -171.2 mV       trim_sweep
+Offset at code 64, four slicers (tt)        0.6 to 1.3 mV   lane bench
+Offset at code 64, four slicers (ss)        1.0 to 2.0 mV   lane bench
+Offset at code 64, four slicers (ff)        0.2 to 0.8 mV   lane bench
+==========================================  ==============  =================
+
+The largest threshold step misses the specification's 3 mV. The taps are
+even, so the miss comes from the slicer. Its threshold against its reference
+input moves by about 8 mV over the common-mode range that the codes span, and
+adjacent steps scatter by about 0.5 mV, the resolution of the ramp windows.
 
 4. Threshold Measurement
 ========================

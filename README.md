@@ -19,7 +19,22 @@ The threshold of each slicer is set on its reference side by a 7-bit trim DAC be
 
 The table below gives the figures of the transistor lane and the block runs. Every figure names the run that made it and is from the schematic (transistor netlists, mismatch seed 1). No figure comes from the model yet, and no layout exists.
 
-RESULTS_TABLE
+The lane rows come from `signoff sim signoff/rx_lane.toml lane --corner CORNER` (the lane bench, rxlane/lane.py) at each corner, PRBS7 at 60 uApp with both aggressors switching. The block rows come from the design review's runs named in the last column.
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Bit errors, PRBS7, 60 uApp | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 bits | schematic, lane bench |
+| Eye at the slicer input, h1 removed | 132 mV, 0.95 UI | 90 mV, 0.94 UI | 156 mV, 0.90 UI | 60 mV and 0.40 UI at ss | schematic, lane bench |
+| Eye, input-referred (eye over z_mid) | 38 uA | 32 uA | 43 uA | 26 uA at ss (design review R4) | schematic, lane bench and r5_frontend_ac |
+| Receiver energy, clocks and replica included | 0.313 pJ/bit | 0.216 pJ/bit | 0.473 pJ/bit | 0.6 pJ/bit at tt (stretch 0.4) | schematic, lane bench |
+| h1 at the sampling delay | 44.2 mV | 48.7 mV | 29.5 mV | | schematic, lane bench pulse runs |
+| Slicer offsets at code 64 (lane seed, largest) | 1.3 mV | 2.0 mV | 0.8 mV | printed | schematic, lane bench threshold runs |
+| Front-end transimpedance, bandwidth | 3.47 kOhm, 9.3 GHz | 2.79 kOhm, 5.7 GHz | 3.63 kOhm, 14.4 GHz | | schematic, r5_frontend_ac |
+| Input-referred noise to 16 GHz | 0.99 uA rms | 1.01 uA rms | 0.98 uA rms | 1.5 uA rms | schematic, r5_frontend_ac (not yet a sign-off bench) |
+| clk_2g after a divider reset: shortest high, low | 254 ps, 246 ps | 255 ps, 245 ps | 254 ps, 246 ps | 225 ps (project row) | schematic, r3_divider_reset |
+| Demux flip-flop setup and hold, skew and duty error | 40 ps, 40 ps | 36 ps, 37 ps | 42 ps, 43 ps | | schematic, r1_decision_timing |
+
+![Eye at the slicer input at ss](doc/figures/eye_ss.png)
 
 The lane figures come from a transient of a few hundred bits: the error count says that these bits were decided right, not that the bit error rate is low, and ngspice's devices are silent in a transient.
 
