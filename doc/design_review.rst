@@ -57,7 +57,7 @@ mismatch seed 1, unless the row says otherwise.
        dividers for a fixed count of ck cycles and releases them on a ck
        edge.
      - ``make r3`` (benches/r3_divider_reset.sp): the clocking assembly with
-       eight requests 65 ps apart over one clk_2g period, at tt, ss and ff. clk_2g restarted in the same ck cycle and phase after every request (46.4 ps after the ck edge at tt, 64.7 ps at ss, 35.3 ps at ff), after a pause of 746 ps. The same deck is the sign-off bench divider_reset, with rows in the project's own configuration. The
+       eight requests 65 ps apart over one clk_2g period, at tt, ss and ff. clk_2g restarted in the same ck cycle and phase after every request (46.4 ps after the ck edge at tt, 64.7 ps at ss, 35.3 ps at ff), after a pause of 746 ps. The deck is not yet a sign-off bench (listed in signoff/pending). The
        logic bench case in which clk_2g stops is not built yet (listed in
        signoff/pending).
    * - R4
@@ -116,7 +116,7 @@ was run for each and where it stands.
        pulse into the running logic.
      - The hold starts only on the ck edge on which c2i and c2q are both
        high, keeps clk_2g low, and releases into a full high phase.
-     - ``make r3``: the shortest clk_2g high phase around the eight requests was 254.2 ps at tt, 254.8 ps at ss and 253.7 ps at ff, and the shortest low phase 245.1 ps or more, so no runt pulse was seen. The sign-off bench divider_reset holds both at 225 ps or more.
+     - ``make r3``: the shortest clk_2g high phase around the eight requests was 254.2 ps at tt, 254.8 ps at ss and 253.7 ps at ff, and the shortest low phase 245.1 ps or more, so no runt pulse was seen. Rows that hold both at 225 ps or more wait for the deck to become a sign-off bench (listed in signoff/pending).
    * - S2
      - The D latch output can change when the latch reopens, before the next
        decision, so hold checked against the next decision is too late.

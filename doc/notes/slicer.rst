@@ -233,7 +233,7 @@ resolve within half a period.
 Cause: the nmos input pair is in weak inversion at that common mode.
 
 Fix: the pmos input path of section 1.3. A 5 mV input now resolves within
-30.4 ps at tt and 37.5 ps at ss at the lowest common mode.
+29.7 ps at tt and 37.5 ps at ss at the lowest common mode.
 
 5.4 Step error from the DAC load on the ladder
 ----------------------------------------------
@@ -260,9 +260,9 @@ from a transient, never from the operating point.
 The slicer's offset moves with its common mode, which follows the tap, so each
 threshold step is the DAC step plus the change of offset over 2.8 mV of common
 mode. With mismatch off the offset is 4.7 mV at code 0, -1.2 mV at code 64 and
--2.0 mV at code 127, which shortens the steps. At seed 1 it is 7.0, 1.6 and
-1.8 mV, and it rises by 2.6 mV between codes 112 and 127, which lengthens those
-steps by about 0.17 mV. The offset of each device weighs differently at each
+-2.0 mV at code 127, which shortens the steps. At seed 1 it is 7.0, 1.5 and
+2.0 mV, and it rises by 2.7 mV between codes 120 and 127, which lengthens those
+steps by about 0.39 mV. The offset of each device weighs differently at each
 common mode, because the pmos path carries the decision at low common mode and
 the nmos pair at high common mode. This part of the step is random and is not
 held by the DAC.

@@ -31,7 +31,7 @@ The lane rows come from `signoff sim signoff/rx_lane.toml lane --corner CORNER` 
 | Slicer offsets at code 64 (lane seed, largest) | 1.3 mV | 2.0 mV | 0.8 mV | printed | schematic, lane bench threshold runs |
 | Front-end transimpedance, bandwidth | 3.47 kOhm, 9.3 GHz | 2.79 kOhm, 5.7 GHz | 3.63 kOhm, 14.4 GHz | | schematic, r5_frontend_ac |
 | Input-referred noise to 16 GHz | 0.99 uA rms | 1.01 uA rms | 0.98 uA rms | 1.5 uA rms | schematic, r5_frontend_ac (not yet a sign-off bench) |
-| clk_2g after a divider reset: shortest high, low | 254 ps, 246 ps | 255 ps, 245 ps | 254 ps, 246 ps | 225 ps (project row) | schematic, r3_divider_reset |
+| clk_2g after a divider reset: shortest high, low | 254 ps, 246 ps | 255 ps, 245 ps | 254 ps, 246 ps | | schematic, r3_divider_reset |
 | Demux flip-flop setup and hold, skew and duty error | 40 ps, 40 ps | 36 ps, 37 ps | 42 ps, 43 ps | | schematic, r1_decision_timing |
 
 ![Eye at the slicer input at ss](doc/figures/eye_ss.png)
