@@ -6,6 +6,8 @@
 .subckt sr_latch s r q qb vdd vss
 
 * q = nand(s, qb)
+* The nmos input devices sit at the bottom of each stack, so they load the
+* slicer outputs alike in either latch state. 3 fins drive the mux input.
 Nps  q  s   vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(3), 1)}
 Npq  q  qb  vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(3), 1)}
 Nnq  q  qb  sn  vss nmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(3), 1)}

@@ -5,20 +5,20 @@
 
 .subckt strongarm inp inn clk outp outn vdd vss
 
-* clocked tail
+* clocked tail, sized for a 30 ps decision at ss
 Ntail tail clk  vss  vss nmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(16), 1)}
 
-* nmos input pair
+* nmos input pair, 24 fins per side for about 5 mV of offset sigma
 Ninp  xp   inp  tail vss nmos_slvt nfin=24 l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(24), 1)}
 Ninn  xn   inn  tail vss nmos_slvt nfin=24 l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(24), 1)}
 
-* regenerative pairs
+* regenerative pairs, wide enough that their offset stays below the inputs'
 Nlnp  outp outn xp   vss nmos_slvt nfin=8  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(8), 1)}
 Nlnn  outn outp xn   vss nmos_slvt nfin=8  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(8), 1)}
 Nlpp  outp outn vdd  vdd pmos_slvt nfin=6  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(6), 1)}
 Nlpn  outn outp vdd  vdd pmos_slvt nfin=6  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(6), 1)}
 
-* precharge
+* precharge, each node reset within the low half period
 Nrop  outp clk  vdd  vdd pmos_slvt nfin=2  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(2), 1)}
 Nron  outn clk  vdd  vdd pmos_slvt nfin=2  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(2), 1)}
 Nrxp  xp   clk  vdd  vdd pmos_slvt nfin=2  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(2), 1)}
@@ -28,6 +28,7 @@ Nrxn  xn   clk  vdd  vdd pmos_slvt nfin=2  l=20n delvtrand={mismatch*agauss(0, 1
 * Below about 0.25 V the nmos pair is in weak inversion and cannot resolve
 * within half a period, while the lowest trim codes put both inputs near
 * 0.17 V. The pmos pair charges ya or yb, which then pull xp or xn down.
+* Its inputs match the nmos pair so that neither path sets the offset alone.
 Nckp  clkb clk  vdd  vdd pmos_slvt nfin=4  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(4), 1)}
 Nckn  clkb clk  vss  vss nmos_slvt nfin=4  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(4), 1)}
 Nptl  ptl  clkb vdd  vdd pmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(16), 1)}
@@ -41,7 +42,8 @@ Nxyb  xn   yb   vss  vss nmos_slvt nfin=4  l=20n delvtrand={mismatch*agauss(0, 1
 * kickback neutralization
 * Each input sees the drain swing of the opposite side through an equal
 * capacitor, so a neighbour slicer's early decision no longer kicks the
-* shared inp node unevenly.
+* shared inp node unevenly. The values balance E+ against a strongly driven
+* E- at code 127 and at code 0.
 Cnp   xn   inp  {0.5f*cscale}
 Cnn   xp   inn  {0.5f*cscale}
 Cyp   ya   inp  {0.3f*cscale}

@@ -44,6 +44,8 @@ Nnl6  d6   cb6   lo   vss nmos_slvt nfin=64 l=20n delvtrand={mismatch*agauss(0, 
 Nnt   dt   vdd   lo   vss nmos_slvt nfin=1  l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(1), 1)}
 
 * legs
+* A 6.4 MOhm LSB puts the output at 50 kOhm, so the DAC load on the ladder
+* moves the span by about 1 % at most.
 Rl0  d0   out  {6.4meg*rscale}
 Rl1  d1   out  {3.2meg*rscale}
 Rl2  d2   out  {1.6meg*rscale}

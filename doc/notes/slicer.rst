@@ -38,13 +38,15 @@ DACs load ``hi`` and ``lo``, and that load shrinks the span (section 3).
 ------------
 
 The DAC is a binary-weighted conductance divider. Bit k drives a resistor of
-6.4 MOhm / 2^k from an inverter whose supply rails are ``hi`` and ``lo``, and a
-seventh LSB resistor is held at ``lo``. Code c then puts the output at
+6.4 MOhm / 2^k from an inverter whose supply rails are ``hi`` and ``lo``, and an
+eighth leg, equal to the LSB leg, is held at ``lo``. Code c then puts the output at
 lo + (hi - lo) c/128, offset binary with code 64 at the mid tap. An on device
 always sees the full gate drive (its source sits on ``hi`` or ``lo``), and its
 fin count follows the leg weight (1 to 64 fins), so each leg is an exact power
-of two in either state. The switch resistance is 0.1 % of the leg. The DAC
-holds 29 transistors and its output resistance is 50 kOhm.
+of two in either state. The switch resistance is about 0.1 % of the leg. The DAC
+holds 29 transistors and its output resistance is 50 kOhm. That resistance
+adds to Rs, so after a code change the reference side settles with 125 ns
+rather than 100 ns.
 
 Two other forms were rejected. A resistor string needs at least one switch per
 tap (128 at least, 254 as a tree). An R-2R ladder draws a current from ``hi``
@@ -122,27 +124,57 @@ vdd, vss                            supply
 3. Electrical Characteristics
 =============================
 
-The figures below come from the trim sweep (rxlane/trim_sweep.py, ``make r2``)
-of slicer E+ over all 128 codes at tt, seed 1, and from the lane bench's
-threshold runs at each corner.
+The figures below are for slicer E+ at mismatch seed 1 with the other three
+slicers at code 64, unless the row says otherwise. ``trim_sweep`` (``make r2``)
+and ``bank_offsets`` (``make offsets``) are the runs of section 4, and the lane
+bench rows come from the lane's own threshold runs at its seed. The rows marked
+"DC sweep" come from an operating point of the bank at every code, and the rows
+marked "slicer bench" from one slicer and latch driven by ideal sources with
+5 mV that changes sign every cycle. Those two benches are not kept among the
+testbenches.
 
-==========================================  ==============  =================
-Figure                                      Value           Run
-==========================================  ==============  =================
-Tap step, smallest and largest (tt)         2.78, 2.80 mV   trim_sweep
-Threshold step, largest (tt)                3.73 mV         trim_sweep
-Threshold step, smallest (tt)               2.19 mV         trim_sweep
-Threshold at code 127 (tt)                  +177.4 mV       trim_sweep
-Threshold at code 0 (tt)                    -171.2 mV       trim_sweep
-Offset at code 64, four slicers (tt)        0.6 to 1.3 mV   lane bench
-Offset at code 64, four slicers (ss)        1.0 to 2.0 mV   lane bench
-Offset at code 64, four slicers (ff)        0.2 to 0.8 mV   lane bench
-==========================================  ==============  =================
+==========================================  ==========  ======  ==================
+Parameter                                   Value       Unit    Run
+==========================================  ==========  ======  ==================
+Largest threshold step, tt                  3.73        mV      trim_sweep
+Largest mean step over 8 codes, tt          3.15        mV      trim_sweep
+Smallest threshold step, tt                 2.19        mV      trim_sweep
+Threshold at code 127, tt                   177.4       mV      trim_sweep
+Threshold at code 0, tt                     -171.2      mV      trim_sweep
+Threshold range, tt                         171.2       mV      trim_sweep
+Offset at code 64, tt                       1.49        mV      trim_sweep
+Threshold at code 127, ss, nine codes       165.6       mV      trim_sweep
+Threshold at code 0, ss, nine codes         -161.3      mV      trim_sweep
+Threshold range, ss, nine codes             161.3       mV      trim_sweep
+Offset sigma, 10 seeds x 4 slicers, tt      3.40        mV      bank_offsets
+Worst offset, 10 seeds x 4 slicers, tt      11.75       mV      bank_offsets
+Offset at code 64, four slicers, tt         0.6 to 1.3  mV      lane bench
+Offset at code 64, four slicers, ss         1.0 to 2.0  mV      lane bench
+Offset at code 64, four slicers, ff         0.2 to 0.8  mV      lane bench
+DAC step, others at 64, tt                  2.78-2.79   mV      DC sweep
+DAC step, others at 0, ff                   2.93-2.95   mV      DC sweep
+DAC tap at code 127, others at 64, ss       166.6       mV      DC sweep
+DAC tap at code 0, others at 64, ss         -169.3      mV      DC sweep
+Decision, 5 mV, mid common mode, ss         29.1        ps      slicer bench
+Decision, 5 mV, 0.166 V common mode, ss     37.5        ps      slicer bench
+Decision, 5 mV, 0.171 V common mode, tt     29.7        ps      slicer bench
+Supply power of the bank, tt                548         uW      bank at code 64
+Capacitance at ``data``, 1 to 8 GHz, tt     12.1-12.7   fF      bank AC
+Kickback on ``inp``, tt                     45          mVpp    trim_sweep
+==========================================  ==========  ======  ==================
 
-The largest threshold step misses the specification's 3 mV. The taps are
-even, so the miss comes from the slicer. Its threshold against its reference
-input moves by about 8 mV over the common-mode range that the codes span, and
-adjacent steps scatter by about 0.5 mV, the resolution of the ramp windows.
+The decision time runs from the clock edge to ``q`` crossing vdd/2 and is the
+slower of the two directions. The supply power includes the ladder (334 uW)
+and excludes the clock drive of the slicer tails. The kickback is common to
+both inputs and settles within 30 ps of each edge.
+
+The largest step misses the specification's 3 mV. The taps are even, so the
+miss comes from the slicer. The direct largest step holds the ramp
+quantization, which is 0.8 mV for the 45 codes whose decisions alternated at
+0.2 mV per cycle (section 4). The mean step over 8 codes is free of most of it,
+and it still exceeds 3 mV between codes 119 and 127, where the offset of this
+slicer rises by 2.7 mV (section 5.6). At ss only the nine coarse codes were run
+(0.5 mV per cycle), which give the two ends. ff has not been swept.
 
 4. Threshold Measurement
 ========================
@@ -151,7 +183,7 @@ adjacent steps scatter by about 0.5 mV, the resolution of the ramp windows.
 under a slow ramp of the data input. Each decision is read from the SR latch
 100 ps after the rising edge of the slicer's clock, and the input belonging to
 it is the mean of ``v(inp) - v(inn)`` over the clock period centred on that
-edge. The slicers kick both inputs by up to 25 mV at every clock edge, so a
+edge. The slicers kick both inputs by up to 29 mV at every clock edge, so a
 value read at the edge depends on the instant chosen. The period mean keeps the
 slow ramp and drops the kickback shape. The threshold is the mean of the two
 inputs that bracket the single change from 0 to 1. The function fails on
@@ -190,14 +222,17 @@ repeated with a window four times wider. Each threshold is then known to
 Within about 0.15 mV of its threshold a slicer can alternate between 0 and 1
 on successive cycles (for example 0, 1, 0, 1, 1 on a ramp of 0.045 mV per
 cycle). The pattern is the same with ``reltol`` at 1e-4 as at the default, so
-it is a small memory in the circuit and not solver noise. A finer ramp than
+it is a small memory in the circuit and not solver noise. Its source has not
+been isolated. The likely one is the pmos input devices of the SR latch, whose
+drains sit at ``q`` or ``qb`` and so load ``outp`` and ``outn`` differently in
+the two latch states. A finer ramp than
 0.2 mV per cycle therefore fails the single-transition check.
 
 5. Application Notes
 ====================
 
 5.1 Decision held by the SR latch load
--------------------------------------
+--------------------------------------
 
 Symptom: with a 5 mV input that changed sign every cycle, ``outp`` fell on every
 cycle and ``q`` never changed.
