@@ -5,9 +5,11 @@
 
 PYTHON  ?= python3
 CORNER  ?= tt
-RUN      = $(PYTHON) -m rxlane.run_deck
+JOBS    ?= 2
+SIM      = signoff sim signoff/rx_lane.toml
+RUNS     = build/runs
 
-.PHONY: all setup lane test signoff review r1 r2 r3 r5 demux offsets plots clean
+.PHONY: all setup lane test signoff review r1 r2 r3 r5 demux crosstalk crossed offsets plots clean
 
 all: test lane
 
@@ -43,22 +45,39 @@ signoff: setup
 review: r1 r2 r3 r5
 
 r1: setup
-	$(PYTHON) -m rxlane.r1_decision_timing --corner ss --corner ff
-
-r2: setup
-	$(PYTHON) -m rxlane.trim_sweep --corner $(CORNER)
+	$(SIM) decision_timing --corner ss,ff -j $(JOBS) --out $(RUNS)/decision_timing
 
 r3: setup
-	$(RUN) benches/r3_divider_reset.sp --corner $(CORNER)
+	$(SIM) divider_reset --corner $(CORNER) -j $(JOBS) --out $(RUNS)/divider_reset/$(CORNER)
 
 r5: setup
-	$(RUN) benches/r5_frontend_ac.sp --corner $(CORNER)
+	$(SIM) frontend_noise --corner $(CORNER) -j $(JOBS) --out $(RUNS)/frontend_noise/$(CORNER)
 
 demux: setup
-	$(RUN) benches/demux_tran.sp --corner $(CORNER)
+	$(SIM) demux_tran --corner $(CORNER) -j $(JOBS) --out $(RUNS)/demux_tran/$(CORNER)
 
-offsets: setup
-	$(PYTHON) -m rxlane.threshold --corner $(CORNER)
+crosstalk: setup
+	$(SIM) crosstalk --corner $(CORNER) -j $(JOBS) --out $(RUNS)/crosstalk/$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Crossed corners, run once outside CI
+# ------------------------------------------------------------------------------
+# Cold ss and hot ff at the low supply, and each process with the opposite
+# R and C spread, on the blocks whose benches are short. Sign-off refuses
+# --at rscale on a deck that never uses it, so the clocking decks move cscale
+# alone.
+
+CROSSED_RC    = decision_timing frontend_noise crosstalk
+CROSSED_C     = divider_reset demux_tran
+CROSSED_ALL   = $(CROSSED_C) $(CROSSED_RC)
+
+crossed: setup
+	$(SIM) $(CROSSED_ALL) --corner ss --at temp=0 -j $(JOBS) --out $(RUNS)/crossed/ss_cold
+	$(SIM) $(CROSSED_ALL) --corner ff --at temp=85 --at vdd=0.665 -j $(JOBS) --out $(RUNS)/crossed/ff_hot_low
+	$(SIM) $(CROSSED_RC) --corner ss --at rscale=0.85 --at cscale=0.85 -j $(JOBS) --out $(RUNS)/crossed/ss_rc_low
+	$(SIM) $(CROSSED_C) --corner ss --at cscale=0.85 -j $(JOBS) --out $(RUNS)/crossed/ss_c_low
+	$(SIM) $(CROSSED_RC) --corner ff --at rscale=1.15 --at cscale=1.15 -j $(JOBS) --out $(RUNS)/crossed/ff_rc_high
+	$(SIM) $(CROSSED_C) --corner ff --at cscale=1.15 -j $(JOBS) --out $(RUNS)/crossed/ff_c_high
 
 # ------------------------------------------------------------------------------
 # Datasheet figures, from lane runs made by make lane
@@ -69,3 +88,31 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Link-energy model
+# ------------------------------------------------------------------------------
+
+.PHONY: model model-plots
+
+model: setup
+	signoff sim signoff/rx_lane.toml model --corner $(CORNER) -j 2 --out build/model_sim/$(CORNER)
+
+model-plots: setup
+	$(PYTHON) -m model.plots build/model_sim/ss
+
+# ------------------------------------------------------------------------------
+# Slicer bank
+# ------------------------------------------------------------------------------
+# r2 is the design review's name for the trim sweep.
+
+.PHONY: trim r12
+
+trim r2: setup
+	$(SIM) slicer_trim --corner $(CORNER) -j 1 --out $(RUNS)/slicer_trim/$(CORNER)
+
+offsets: setup
+	$(SIM) slicer_offset --corner $(CORNER) -j 1 --out $(RUNS)/slicer_offset/$(CORNER)
+
+r12: setup
+	$(SIM) trim_settling --corner ss -j 1 --out $(RUNS)/trim_settling

@@ -31,7 +31,8 @@ Rrst rst_src div_rst 100
 * 130 ps, then shows the inverse bit until the next change, which stands for the
 * D latch reopening. The odd stream is the same 62.5 ps later. ck_delay is the
 * ck_in to ck delay of the slicer clock buffer at tt. The bits are PRBS7
-* (x^7 + x^6 + 1, all-ones seed) at 16 Gb/s, with the even bits on e.
+* (x^7 + x^6 + 1, all-ones seed) at 16 Gb/s, with the even bits on e. The four
+* sources are written by rxlane/demux_stimulus.py.
 .param ck_delay=13.5p
 Ve  e_src  0 pwl(
 + 0.0p {vdd} 230.0p {vdd} 245.0p 0 270.0p 0 285.0p {vdd} 355.0p {vdd} 370.0p 0

@@ -17,11 +17,24 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def corner(name):
+def corner(name, environment=None):
     table = corners()
     if name not in table:
         raise KeyError(f"no corner {name} in {LIMITS.name}")
-    return table[name]
+    entry = dict(table[name], params=dict(table[name].get("params", {})))
+
+    # Under sign-off the environment carries the corner as run, which an
+    # --at sweep moves off the locked values, so its supply, temperature and
+    # parameters win.
+    environment = os.environ if environment is None else environment
+    if environment.get("SIGNOFF_CORNER") == name:
+        for key in ("vdd", "temp"):
+            if f"SIGNOFF_{key.upper()}" in environment:
+                entry[key] = float(environment[f"SIGNOFF_{key.upper()}"])
+        for key in entry["params"]:
+            if f"SIGNOFF_{key.upper()}" in environment:
+                entry["params"][key] = float(environment[f"SIGNOFF_{key.upper()}"])
+    return entry
 
 
 def header(name, seed=1):

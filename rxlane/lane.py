@@ -1,11 +1,10 @@
 # ------------------------------------------------------------------------------
 # lane.py
-# Transistor lane bench: block runs, trim codes, PRBS run
+# Model and transistor lane benches at one corner
 # ------------------------------------------------------------------------------
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -22,15 +21,18 @@ WARMUP_BITS = 46
 COUNTED_BITS = 254
 LEAD_IN = 0.6e-9
 DRAIN = 2.4e-9
-PULSE_BIT = 12
 RESET_RELEASE = 0.2e-9
 
 ASSEMBLIES = ["frontend", "slicer_bank", "decision", "clocking", "demux", "rx_slice"]
 CHANNEL = ["vcsel_fibre", "pd_package"]
 SLICERS = ["ep", "em", "op", "om"]
+
+# E+'s own input pair; the eye is its data side against its reference side
+SLICER_INPUT = "xbank.inp_ep"
+SLICER_MID = "xbank.inn_ep"
 PROBES = {
-    "data": "v(xslice.xbank.inp)",
-    "mid": "v(xslice.xbank.mid)",
+    "data": f"v(xslice.{SLICER_INPUT})",
+    "mid": f"v(xslice.{SLICER_MID})",
     "ck": "v(xslice.ck)",
     "clk_2g": "v(clk_2g)",
     "supply": "i(vdd)",
@@ -51,15 +53,16 @@ class Setting:
         self.swing = swing
         self.seed = seed
         self.vdd = float(corners.corner(corner)["vdd"])
+        self.temp = float(corners.corner(corner)["temp"])
 
 
-def from_environment(arguments):
+def from_environment(arguments, bench="lane"):
     # inside sign-off, the corner and its files come from the environment
     if "SIGNOFF_CORNER" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
         return Setting(os.environ["SIGNOFF_CORNER"], folder, os.environ["SIGNOFF_HEADER"],
                        os.environ["SIGNOFF_NETLIST"], arguments.swing * 1e-6, arguments.seed)
-    folder = corners.ROOT / "build" / "lane" / arguments.corner
+    folder = corners.ROOT / "build" / bench / arguments.corner
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text(corners.header(arguments.corner))
@@ -125,6 +128,26 @@ def transient(stop, output, probes):
             "run", f"wrdata {output} {names}", ".endc", ".end", ""]
 
 
+def analog_slice(frontend="", frontend_supply="vdd", sense=False):
+    """Front end and slicer bank alone, clocks held low, as instance Xslice.
+
+    Its instance order matches the slice's, so the mismatch draws are the
+    same. frontend holds parameters for the front-end instance (the width
+    sweep's fins and resistors), frontend_supply names a supply of its own,
+    and sense puts a 0 V source (vsense) between the front end and the bank.
+    """
+    codes = " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
+    supply = "" if frontend_supply == "vdd" else f" {frontend_supply}"
+    output = "data_fe" if sense else "data"
+    return [f".subckt rx_slice_analog pad cal_en cal_enb {codes} vdd{supply} vss",
+            f"Xbank data ref cal_en cal_enb ck ckb {codes} ep_q ep_qb em_q em_qb op_q op_qb om_q om_qb vdd vss slicer_bank",
+            f"Xfe pad {output} ref vb {frontend_supply} vss frontend {frontend}".rstrip(),
+            *(["Vsense data_fe data 0"] if sense else []),
+            "Vck ck vss 0", "Vckb ckb vss 0",
+            ".ends rx_slice_analog",
+            f"Xslice pad cal_en cal_enb {codes} vdd{supply} 0 rx_slice_analog", ""]
+
+
 def initial_conditions(setting, start):
     # The whole slice's operating point does not converge (its latches and
     # metastable slicers stall gmin and source stepping), so the analog part
@@ -134,16 +157,7 @@ def initial_conditions(setting, start):
     # settle within the 0.6 ns lead-in, the dividers being held in reset.
     quiet = stimulus.dc_pwl(setting.vdd / 2)
     power = stimulus.optical_pwl([0, 1], setting.swing, lead_in=LEAD_IN, start=start)
-    deck = deck_head(setting, "lane analog operating point")
-    deck += [".subckt rx_slice_analog pad cal_en cal_enb " + " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
-             + " vdd vss",
-             "Xbank data ref cal_en cal_enb ck ckb " + " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
-             + " ep_q ep_qb em_q em_qb op_q op_qb om_q om_qb vdd vss slicer_bank",
-             "Xfe pad data ref vb vdd vss frontend",
-             "Vck ck vss 0", "Vckb ckb vss 0",
-             ".ends rx_slice_analog",
-             "Xslice pad cal_en cal_enb " + " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
-             + " vdd 0 rx_slice_analog", ""]
+    deck = deck_head(setting, "lane analog operating point") + analog_slice()
     deck += supply_and_controls(setting, {slicer: 64 for slicer in SLICERS}, RESET_RELEASE)
     deck += channel_lines(power, [quiet, quiet])
     deck += [".control", "op", f"print all > analog_{start}.txt", ".endc", ".end", ""]
@@ -168,25 +182,6 @@ def read_probes(path, probes):
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
-
-def pulse_response(setting):
-    # one isolated 1 on a run of 0s, less the same run without it; the clock runs in both
-    probes = ["data", "ck"]
-    results = {}
-    start_state = initial_conditions(setting, "zero")
-    for name, bits in (("base", [0] * 40), ("pulse", [0] * PULSE_BIT + [1] + [0] * (39 - PULSE_BIT))):
-        power = stimulus.optical_pwl(bits, setting.swing, lead_in=LEAD_IN, start="zero")
-        quiet = stimulus.dc_pwl(setting.vdd / 2)
-        deck = deck_head(setting, f"lane pulse response, {name}") + slice_instance()
-        deck += supply_and_controls(setting, {slicer: 64 for slicer in SLICERS}, RESET_RELEASE)
-        deck += clock_sources(0.0) + channel_lines(power, [quiet, quiet]) + start_state
-        deck += transient(LEAD_IN + 40 * UI, f"{name}.txt", probes)
-        spice.run("\n".join(deck), setting.folder, f"pulse_{name}")
-        results[name] = read_probes(setting.folder / f"{name}.txt", probes)
-    time = results["base"]["time"]
-    response = np.interp(time, results["pulse"]["time"], results["pulse"]["data"]) - results["base"]["data"]
-    return time, response, LEAD_IN + PULSE_BIT * UI, clock_offset(time, results["base"]["ck"], setting.vdd)
-
 
 def clock_offset(time, clock, vdd):
     # rising 50 % crossings of the slicer clock, taken modulo the clock period
@@ -213,11 +208,8 @@ def sampling_point(time, response, start):
     return best
 
 
-def slicer_offsets(setting):
-    # the bank deck places the bank first, so it draws the lane's slicer offsets
-    offsets = threshold.bank_offsets(setting.corner, setting.seed, setting.folder / "thresholds",
-                                     files=(setting.header, setting.netlist))
-    return offsets, setting.vdd / 250
+def trim_step(setting):
+    return threshold.nominal_step(setting.vdd)
 
 
 def trim_codes(offsets, step, h1, centre=0.0):
@@ -261,26 +253,66 @@ def words_on_clock(waves, vdd):
     return crossings, bits
 
 
+def model_eye(design, bits, aggressors, time, delay=None):
+    """Eye of the model's waveform, measured exactly as the lane's eye.
+
+    The waveform is the victim's pulse response over the lane's bits plus each
+    aggressor's single-bit response over its own pattern, every bit starting
+    where the lane's sources start it. It is read at the lane's own eye delay,
+    so both eyes sample the same phase.
+    """
+    # model imports this module for its deck pieces, so it is imported late
+    from model import pda
+
+    victim_time, victim = design["pulses"]["victim"]
+    wave = pda.superpose(bits, victim_time, victim, LEAD_IN, UI, time)
+    for pattern, (aggressor_time, aggressor) in zip(aggressors, design["pulses"]["aggressors"]):
+        wave += pda.superpose(pattern, aggressor_time, aggressor, LEAD_IN, UI, time)
+    return measure.eye_with_h1_removed(time, wave, bits, LEAD_IN, UI, warmup=WARMUP_BITS, delays=(0.0, 6 * UI),
+                                       at=delay)
+
+
+def model_bench(setting, say):
+    from model import bench
+
+    def print_figure(name, value):
+        print(f"{name} = {value:.6g}", flush=True)
+
+    design = bench.design_point(setting, trim_step(setting), say)
+    bench.print_design(design, print_figure)
+    points, scale, transmitter = bench.width_sweep(setting, design, say)
+    best, edge = bench.print_sweep(design["card"], points, scale, transmitter, print_figure, say)
+    bench.save(setting, design, points, best, edge)
+    print(f"cpu_s = {bench.cpu_seconds():.0f}")
+    return 0
+
+
 def main():
-    parser = argparse.ArgumentParser(description="transistor lane at one corner")
+    parser = argparse.ArgumentParser(description="transistor lane at one corner, or the model alone")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--model", action="store_true", help="stop after the model's block runs, budget and sweep")
     parser.add_argument("--swing", type=float, default=60.0, help="photocurrent swing, uApp")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed")
     parser.add_argument("--prbs-state", type=lambda text: int(text, 0), default=0x7F, help="PRBS7 start state")
     parser.add_argument("--aggressor-states", type=lambda text: int(text, 0), nargs=2, default=[0x0F3, 0x1D2B],
                         help="PRBS9 and PRBS15 start states of the two aggressors")
     arguments = parser.parse_args()
-    setting = from_environment(arguments)
-    say = lambda text: print(f"lane {setting.corner}: {text}", flush=True)
+    setting = from_environment(arguments, "model" if arguments.model else "lane")
+    say = lambda text: print(f"{'model' if arguments.model else 'lane'} {setting.corner}: {text}", flush=True)
+    if arguments.model:
+        return model_bench(setting, say)
 
-    say("front-end pulse response")
-    time, response, start, clock_phase = pulse_response(setting)
-    sample = sampling_point(time, response, start)
+    from model import bench
+
+    # block runs of the model give the pulse, offsets and clock phase
+    step = trim_step(setting)
+    design = bench.design_point(setting, step, say)
+    time, response = design["pulses"]["victim"]
+    sample = sampling_point(time, response, 0.0)
+    clock_phase = design["slice"]["clock_phase"]
+    offsets = design["offsets"]
     say(f"h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV, other ISI {sample['isi'] * 1e3:.1f} mV, "
         f"phase {sample['phase'] * 1e12:.1f} ps")
-
-    say("slicer thresholds at code 64")
-    offsets, step = slicer_offsets(setting)
     codes = trim_codes(offsets, step, sample["h1"])
     say("offsets " + ", ".join(f"{name} {offsets[name] * 1e3:+.1f} mV" for name in SLICERS)
         + f", step {step * 1e3:.2f} mV, codes " + ", ".join(f"{name} {codes[name]}" for name in SLICERS))
@@ -297,6 +329,7 @@ def main():
                                       warmup=WARMUP_BITS, delays=(0.0, 6 * UI))
     window = (LEAD_IN + WARMUP_BITS * UI, LEAD_IN + len(bits) * UI)
     energy = measure.energy_per_bit(waves["time"], waves["supply"], setting.vdd, *window, BIT_RATE)
+    modelled = model_eye(design, bits, aggressors, np.arange(0.0, waves["time"][-1], 0.5e-12), eye["delay"])
 
     print(f"h1_mv = {sample['h1'] * 1e3:.3f}")
     print(f"sample_phase_ps = {sample['phase'] * 1e12:.2f}")
@@ -309,15 +342,18 @@ def main():
     print(f"bits = {comparison['bits']}")
     print(f"eye_mv = {eye['height'] * 1e3:.3f}")
     print(f"eye_ui = {eye['width']:.4f}")
+    print(f"eye_delay_ps = {eye['delay'] * 1e12:.2f}")
     print(f"energy_pj = {energy:.4f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"model_eye_mv = {modelled['height'] * 1e3:.3f}")
+    print(f"model_eye_delay_ps = {modelled['delay'] * 1e12:.2f}")
+    print(f"eye_ratio = {modelled['height'] / eye['height']:.4f}")
+    print(f"cpu_s = {bench.cpu_seconds():.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
         print(f"lane bench stopped: {error}", file=sys.stderr)
         sys.exit(1)

@@ -123,7 +123,7 @@ def compare_bits(sent, received_words, warmup=0, min_bits=127, max_error_rate=0.
 # ------------------------------------------------------------------------------
 
 def eye_with_h1_removed(times, waveform, sent_bits, first_bit_time, ui, warmup=0, delays=None,
-                        points_per_ui=64, min_bits=32):
+                        points_per_ui=64, min_bits=32, at=None):
     """Inner eye of the slicer input after the DFE's h1 is taken out.
 
     Bit k is sampled at first_bit_time + k * ui + delay for every delay on a
@@ -140,6 +140,10 @@ def eye_with_h1_removed(times, waveform, sent_bits, first_bit_time, ui, warmup=0
     the best delay, with its ends interpolated to zero height. The phases of
     one UI are scanned, so a span longer than one UI counts as 1 UI. A
     closed eye has width 0.
+
+    With at (s) given, the eye is taken at the grid delay nearest to it
+    instead of the best one, so a second waveform can be read at the first
+    one's sampling delay.
 
     Returns the height (V) and h1 (V) at the best delay, that delay (s) and
     its phase within the UI, and the width.
@@ -178,7 +182,13 @@ def eye_with_h1_removed(times, waveform, sent_bits, first_bit_time, ui, warmup=0
     coefficients = np.linalg.lstsq(design, samples, rcond=None)[0]
     ones = current == 1
     heights = _inner_eye(samples - np.outer(design[:, 2], coefficients[2]), ones)
-    best = int(np.argmax(heights))
+    if at is None:
+        best = int(np.argmax(heights))
+    else:
+        at = _number("at", at)
+        if not offsets[0] <= at <= offsets[-1]:
+            raise MeasurementError(f"delay {at:g} s lies outside the scanned delays")
+        best = int(np.argmin(np.abs(offsets - at)))
     h1 = coefficients[2, best]
 
     # inner eye with h1 fixed at the best delay

@@ -1,320 +1,203 @@
 # ------------------------------------------------------------------------------
 # threshold.py
-# Slicer threshold from decisions under a slow ramp
+# Slicer bank testbench and threshold searches
 # ------------------------------------------------------------------------------
 
+import os
+import resource
 from pathlib import Path
 
-import numpy as np
+from rxlane import bisect, corners, spice
 
-from rxlane import corners, spice
+SLICERS = bisect.NAMES
+BANK = corners.ROOT / "circuits" / "assembly" / "slicer_bank.sp"
 
-PERIOD = 125e-12
-SLICERS = ("ep", "em", "op", "om")
-CLOCK_OF = {"ep": "ck", "em": "ck", "op": "ckb", "om": "ckb"}
-COLUMNS = ("ck", "ckb", "inp", "mid", "inn_ep", "inn_em", "inn_op", "inn_om", "ep_q", "em_q", "op_q", "om_q",
-           "tap_ep", "tap_em", "tap_op", "tap_om")
+# data source, the Cherry-Hooper output resistance at ss rounded up
+SOURCE_RESISTANCE = 100.0
 
+# coupling time constant of each data side: Rs and the DAC output resistance
+# against Cs and the slicer input, whose 5.4 fF was read from the 1.1 % loss
+# of a data step at the slicer (tt)
+COUPLING_R = 250e3
+COUPLING_C = 0.5e-12
+INPUT_C    = 5.4e-15
 
-class ThresholdError(ValueError):
-    pass
+# the clocks run this many periods before the first decision that counts,
+# because the slicers' mean kickback settles on Cs over about four
+CLOCK_LEAD = 5
 
 
 # ------------------------------------------------------------------------------
-# Measurement
+# Codes and steps
 # ------------------------------------------------------------------------------
 
-def threshold(decisions, inputs):
-    """Input at which the decisions change from 0 to 1, midway between the two samples that bracket it."""
-    decisions = np.asarray(decisions)
-    inputs = np.asarray(inputs, dtype=float)
-    if decisions.ndim != 1 or inputs.ndim != 1:
-        raise ThresholdError("decisions and inputs must be one-dimensional")
-    if len(decisions) != len(inputs):
-        raise ThresholdError(f"{len(decisions)} decisions against {len(inputs)} inputs")
-    if len(inputs) < 2:
-        raise ThresholdError("fewer than two samples")
-    if not np.all(np.isfinite(inputs)):
-        raise ThresholdError("inputs hold a value that is not finite")
-    if not np.all(np.isin(decisions, (0, 1))):
-        raise ThresholdError("decisions must be 0 or 1")
-
-    steps = np.diff(inputs)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise ThresholdError("inputs are not a monotonic ramp")
-
-    # order by input, so a falling ramp reads like a rising one
-    order = np.argsort(inputs)
-    ordered = decisions[order].astype(int)
-    changes = np.flatnonzero(np.diff(ordered))
-    if len(changes) == 0:
-        raise ThresholdError("no transition: every decision is %d" % ordered[0])
-    if len(changes) > 1:
-        raise ThresholdError(f"{len(changes)} transitions, not one clean transition")
-    index = changes[0]
-    if ordered[index] != 0:
-        raise ThresholdError("decisions fall from 1 to 0 as the input rises")
-    return 0.5 * (inputs[order][index] + inputs[order][index + 1])
+def code_bits(code):
+    if int(code) != code or not 0 <= int(code) <= 127:
+        raise ValueError(f"trim code {code} is not an integer from 0 to 127")
+    return [(int(code) >> bit) & 1 for bit in range(7)]
 
 
-def crossings(time, wave, level):
-    """Times where wave rises through level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
-        raise ThresholdError("time and waveform must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise ThresholdError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ThresholdError("time does not increase")
-    below = wave < level
-    index = np.flatnonzero(below[:-1] & ~below[1:])
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def nominal_step(vdd):
+    # ladder span 128/258 vdd over 128 codes
+    return vdd / 258
 
 
-def sample(time, clock, decision, difference, level, delay=100e-12, period=PERIOD):
-    """Decision and input of one slicer at each rising edge of its clock.
-
-    The input is the mean over one clock period centred on the edge. Slicer
-    kickback is periodic and, with no DC path through Cs, has zero mean over a
-    period, so the mean keeps the slow ramp and drops the kickback. The decision
-    is read a delay after the edge, when the SR latch has settled.
-    """
-    edges = crossings(time, clock, level)
-    time = np.asarray(time, dtype=float)
-    difference = np.asarray(difference, dtype=float)
-    decision = np.asarray(decision, dtype=float)
-    if difference.shape != time.shape or decision.shape != time.shape:
-        raise ThresholdError("waveforms differ in length")
-    if not (np.all(np.isfinite(difference)) and np.all(np.isfinite(decision))):
-        raise ThresholdError("waveform holds a value that is not finite")
-    edges = edges[(edges - period / 2 >= time[0]) & (edges + max(delay, period / 2) <= time[-1])]
-    if len(edges) == 0:
-        raise ThresholdError("no clock edge a half period inside the waveform")
-
-    # running integral, so each period mean is a difference of two reads
-    area = np.concatenate([[0.0], np.cumsum(0.5 * (difference[1:] + difference[:-1]) * np.diff(time))])
-    inputs = (np.interp(edges + period / 2, time, area) - np.interp(edges - period / 2, time, area)) / period
-    decisions = (np.interp(edges + delay, time, decision) > level).astype(int)
-    return decisions, inputs
+def coupling_time(corner):
+    params = corners.corner(corner)["params"]
+    return COUPLING_R * params["rscale"] * (COUPLING_C * params["cscale"] + INPUT_C)
 
 
 # ------------------------------------------------------------------------------
 # Bank deck
 # ------------------------------------------------------------------------------
 
-def code_bits(code):
-    if not 0 <= int(code) <= 127 or int(code) != code:
-        raise ValueError(f"trim code {code} is not an integer from 0 to 127")
-    return [(int(code) >> bit) & 1 for bit in range(7)]
+def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE):
+    """Slicer bank placed first, then the sources of a lane-like testbench.
 
-
-def ramp_points(windows, start=20e-12, jump=10e-12):
-    """PWL points of the data ramp: a slow rise through each window in turn.
-
-    Each window is (low, high, cycles) in volts about the data bias and sweeps
-    low to high over that many clock periods. Each point also carries the
-    time integral of the ramp so far, which offsets the droop of the AC coupling.
+    The data level is held by a source that adds its own droop through the
+    AC coupling (the integral of the level over the coupling time), so the
+    level at the slicer input stays flat for the length of a search.
     """
-    if not windows:
-        raise ValueError("no ramp window")
-    points, now, area, last = [(0.0, 0.0, 0.0)], start, 0.0, 0.0
-    for low, high, cycles in windows:
-        if high <= low or cycles < 2:
-            raise ValueError(f"window ({low}, {high}, {cycles}) does not rise over two cycles or more")
-        area += 0.5 * (last + low) * (start if len(points) == 1 else jump)
-        points.append((now, low, area))
-        now += cycles * PERIOD
-        area += 0.5 * (low + high) * cycles * PERIOD
-        points.append((now, high, area))
-        last = high
-        now += jump
-    return points, now - jump
-
-
-# droop time of the data-side coupling, Cs against Rs, ladder and driver
-DROOP = "(0.5p*cscale*(200k*rscale+1.5k))"
-
-
-def pwl_text(points, bias):
-    return "pwl(" + " ".join(f"{time:.6g} {{{bias}+({value:.9g})+({area:.9g})/{DROOP}}}"
-                             for time, value, area in points) + ")"
-
-
-def bank_netlist(codes, data_source):
-    """Slicer bank placed first, then the sources of a lane-like bench."""
-    codes = dict(zip(SLICERS, codes)) if not isinstance(codes, dict) else codes
-    pins = " ".join(f"{slicer}{bit}" for slicer in SLICERS for bit in range(7))
-    outputs = " ".join(f"{slicer}_q {slicer}_qb" for slicer in SLICERS)
-    lines = [".include circuits/assembly/slicer_bank.sp",
+    vdd = corners.corner(corner)["vdd"]
+    codes = dict(zip(SLICERS, codes)) if not isinstance(codes, dict) else dict(codes)
+    pins = " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
+    outputs = " ".join(f"{name}_q {name}_qb" for name in SLICERS)
+    period = bisect.PERIOD
+    start = first_edge - CLOCK_LEAD * period - 7.5e-12
+    if start < 0:
+        raise ValueError(f"first edge at {first_edge * 1e12:.1f} ps leaves no room for the clock lead-in")
+    lines = [f".include {BANK}",
              "",
              "* bank first, so its mismatch draws match the lane's",
              f"Xbank data ref cal_en cal_enb ck ckb {pins} {outputs} vdd 0 slicer_bank",
              "",
              ".param mismatch=1",
-             "Vdd     vdd   0 {vdd}",
+             ".option klu",
+             "Vdd     vdd     0 {vdd}",
              "",
-             "* data and reference through the driver's output resistance",
-             f"Vdata   datas 0 {data_source}",
-             "Rdata   datas data 1k",
-             "Vref    refs  0 {vdd/2}",
-             "Rref    refs  ref  1k",
-             "Vcal    cal_en  0 0",
-             "Vcalb   cal_enb 0 {vdd}",
+             "* held data level with its droop added",
+             "Vcoarse coarse  0 dc 0",
+             "Vfine   level   coarse dc 0",
+             f"Gdroop  0 droop level 0 {1 / coupling_time(corner):.9g}",
+             "Cdroop  droop   0 1",
+             "Rdroop  droop   0 1e15",
+             "Bdata   source  0 v = {vdd/2} + v(level) + v(droop)",
+             f"Rdata   source  data {SOURCE_RESISTANCE:g}",
              "",
-             "* 8 GHz clocks, 15 ps edges",
-             "Vck     cks   0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)",
-             "Rck     cks   ck  100",
-             "Vckb    ckbs  0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)",
-             "Rckb    ckbs  ckb 100",
+             "* reference, the replica filter's capacitor restored through 100 Ohm",
+             "Vref    refsrc  0 {vdd/2}",
+             "Rref    refsrc  ref 100",
+             "Cref    ref     0 {1p*cscale}",
+             "",
+             "* calibration select",
+             f"Vcal    calsrc  0 dc {vdd if cal else 0:g}",
+             "Rcal    calsrc  cal_en 1k",
+             f"Vcalb   calbsrc 0 dc {0 if cal else vdd:g}",
+             "Rcalb   calbsrc cal_enb 1k",
+             "",
+             "* 8 GHz clocks, 15 ps edges, both low at the operating point",
+             f"Vck     cksrc   0 pulse(0 {{vdd}} {start:.6g} 15p 15p 47.5p {period:.6g})",
+             "Rck     cksrc   ck 100",
+             f"Vckb    ckbsrc  0 pulse(0 {{vdd}} {start + period / 2:.6g} 15p 15p 47.5p {period:.6g})",
+             "Rckb    ckbsrc  ckb 100",
              "",
              "* trim codes"]
-    for slicer in SLICERS:
-        for bit, value in enumerate(code_bits(codes[slicer])):
-            lines.append(f"V{slicer}{bit}    {slicer}{bit} 0 {'{vdd}' if value else '0'}")
-    lines += ["", "* next-stage load on each decision"]
-    for slicer in SLICERS:
-        lines.append(f"Nlp{slicer} l{slicer} {slicer}_q vdd vdd pmos_slvt nfin=3 l=20n")
-        lines.append(f"Nln{slicer} l{slicer} {slicer}_q 0   0   nmos_slvt nfin=3 l=20n")
+    for name in SLICERS:
+        for bit, value in enumerate(code_bits(codes[name])):
+            lines.append(f"V{name}{bit}    {name}{bit}s 0 {vdd if value else 0:g}")
+            lines.append(f"R{name}{bit}    {name}{bit}s {name}{bit} 1k")
+    lines += ["", "* next-stage load on each decision, latches started in a held state"]
+    for name in SLICERS:
+        lines.append(f"Nlp{name} l{name} {name}_q vdd vdd pmos_slvt nfin=3 l=20n")
+        lines.append(f"Nln{name} l{name} {name}_q 0   0   nmos_slvt nfin=3 l=20n")
+    lines.append(".nodeset " + " ".join(f"v({name}_q)=0 v({name}_qb)={vdd:g}" for name in SLICERS))
     return lines
 
 
-def probes():
-    names = {"ck": "v(ck)", "ckb": "v(ckb)", "inp": "v(xbank.inp)", "mid": "v(xbank.mid)"}
-    names.update({f"inn_{slicer}": f"v(xbank.inn_{slicer})" for slicer in SLICERS})
-    names.update({f"{slicer}_q": f"v({slicer}_q)" for slicer in SLICERS})
-    names.update({f"tap_{slicer}": f"v(xbank.tap_{slicer})" for slicer in SLICERS})
-    return " ".join(names[column] for column in COLUMNS)
+def switch_to_data(vdd):
+    # cal_en falls and cal_enb rises through their 1 kOhm
+    return [f"alter vcal dc = 0", f"alter vcalb dc = {vdd:g}"]
 
 
-def bank_threshold_deck(codes, ramp, output="bank.txt", step="1p"):
-    """Deck body (no header, no cells) that ramps the data input of the slicer bank.
+def compose(body, seed, files):
+    # title, then the seed ahead of the header, which would set its own, then cells
+    header, netlist = files
+    title, rest = body.split("\n", 1)
+    return "\n".join([title, f".option seed={seed}", f".include {header}", f".include {netlist}", rest])
 
-    codes gives the trim code of ep, em, op and om. ramp is a list of windows
-    (low, high, cycles) in volts about the data bias, swept upward in turn.
-    The title line comes first, as the runner and the sign-off command expect.
-    """
-    points, stop = ramp_points(ramp)
-    lines = ["slicer bank thresholds under a slow data ramp"]
-    lines += bank_netlist(codes, pwl_text(points, "vdd/2"))
-    lines += ["",
-              ".control",
-              f"tran {step} {stop + 2 * PERIOD:.6g}",
-              f"wrdata {output} {probes()}",
-              ".endc",
-              ".end"]
+
+def default_files(corner, folder):
+    # outside sign-off, the same header and cell netlist that sign-off writes
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(corners.header(corner))
+    netlist.write_text(corners.cells_netlist())
+    return header, netlist
+
+
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+def search_deck(codes, corner, predictions, widths, cal=False, check_edges=0, tmax="2p",
+                title="slicer bank threshold search"):
+    vdd = corners.corner(corner)["vdd"]
+    switch = switch_to_data(vdd) if (cal and check_edges and predictions) else None
+    stop = bisect.run_length(check_edges=check_edges)
+    lines = [title] + bank_netlist(codes, corner, cal=cal)
+    lines += ["", ".control"]
+    if predictions:
+        lines += bisect.search_control(predictions, widths, vdd, stop, tmax=tmax, check_edges=check_edges,
+                                       switch=switch)
+    else:
+        lines += bisect.search_control({}, {}, vdd, stop, tmax=tmax, check_edges=check_edges)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def compose(body, corner, seed=1, files=None):
-    # title, then header and leaf cells as sign-off supplies them, then the body;
-    # files names a header and a cell netlist already written, as sign-off gives them
-    title, rest = body.split("\n", 1)
-    if files is not None:
-        header, netlist = files
-        # ngspice keeps the first seed it reads, so this line comes before the header's
-        return "\n".join([title, f".option seed={seed}", f".include {header}", f".include {netlist}", rest])
-    return "\n".join([title, corners.header(corner, seed), corners.cells_netlist(), rest])
+# longest time step of the searches; ngspice stops with "timestep too small"
+# on some near-metastable decisions at 2 ps, often at ff and never at tt or
+# ss in the runs made, so ff starts lower
+TIME_STEPS = {"ff": ("1.5p", "1p")}
+DEFAULT_STEPS = ("2p", "1p")
 
 
-def read_bank(path):
-    time, data = spice.read_wrdata(path, len(COLUMNS))
-    return time, {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def slicer_threshold(time, waves, slicer, vdd, reference="inn"):
-    """Threshold of one slicer, as inp - inn or as the data level about mid.
-
-    The run is far shorter than Rs Cs, so the period mean of each input still
-    carries the mean of its kickback, which would vanish in steady state. The
-    differential mean at the flip is free of it, and adding the DC tap offset
-    (tap - mid at the operating point) gives the steady-state threshold about mid.
-    """
-    decisions, inputs = sample(time, waves[CLOCK_OF[slicer]], waves[f"{slicer}_q"],
-                               waves["inp"] - waves[f"inn_{slicer}"], vdd / 2)
-    value = threshold(decisions, inputs)
-    if reference == "mid":
-        value += waves[f"tap_{slicer}"][0] - waves["mid"][0]
-    elif reference != "inn":
-        raise ValueError(f"reference {reference} is neither inn nor mid")
-    return value
-
-
-def bank_thresholds(path, vdd, reference="inn"):
-    """Threshold of each slicer from a bank run."""
-    time, waves = read_bank(path)
-    return {slicer: slicer_threshold(time, waves, slicer, vdd, reference) for slicer in SLICERS}
-
-
-def run_bank(corner, seed, codes, ramp, folder, reference="inn", files=None):
-    # absolute, because the runner starts ngspice inside the folder
+def run_search(folder, name, codes, corner, seed, files, predictions, widths, cal=False, check_edges=0):
+    """One transient at one code setting. A run that ngspice aborts is repeated once with a shorter step."""
     folder = Path(folder).resolve()
-    spice.run(compose(bank_threshold_deck(codes, ramp), corner, seed, files), folder, "bank")
-    return bank_thresholds(folder / "bank.txt", corners.corner(corner)["vdd"], reference)
-
-
-def bank_offsets(corner, seed, folder, span=0.03, coarse=1e-3, fine=0.2e-3, files=None):
-    """Offsets of the four slicers at code 64 about mid: a coarse ramp, then a fine window around each.
-
-    Within about 0.1 mV of its threshold a slicer can alternate between
-    decisions, so a fine window that fails is repeated once at twice the step.
-    """
-    folder = Path(folder)
-    codes = (64, 64, 64, 64)
-    cycles = int(round(2 * span / coarse))
-    rough = run_bank(corner, seed, codes, [(-span, span, cycles)], folder / "coarse", files=files)
-
-    # windows of two coarse steps, merged where they overlap
-    merged = []
-    for centre in sorted(rough.values()):
-        low, high = centre - coarse, centre + coarse
-        if merged and low <= merged[-1][1]:
-            merged[-1][1] = high
-        else:
-            merged.append([low, high])
-
-    for attempt, resolution in enumerate((fine, 2 * fine)):
-        windows = [(low, high, max(2, int(round((high - low) / resolution)))) for low, high in merged]
+    vdd = corners.corner(corner)["vdd"]
+    for attempt, tmax in enumerate(TIME_STEPS.get(corner, DEFAULT_STEPS)):
+        deck = search_deck(codes, corner, predictions, widths, cal=cal, check_edges=check_edges, tmax=tmax)
         try:
-            return run_bank(corner, seed, codes, windows, folder / f"fine{attempt}", reference="mid", files=files)
-        except ThresholdError:
+            log = spice.run(compose(deck, seed, files), folder, name if not attempt else f"{name}_{tmax}")
+            break
+        except spice.SimulationError:
             if attempt:
                 raise
+    result = {"log": log}
+    if check_edges:
+        result["check"] = bisect.checks(log, vdd)
+    if predictions:
+        result["thresholds"], result["records"] = bisect.thresholds(log, list(predictions), vdd)
+    return result
 
 
-# ------------------------------------------------------------------------------
-# Offset spread
-# ------------------------------------------------------------------------------
+def bank_offsets(corner, seed, folder, files=None, width=2e-3):
+    """Thresholds of the four slicers at code 64, referred to the data level, in volts.
 
-def main():
-    import argparse
-    import sys
-
-    parser = argparse.ArgumentParser(description="offsets of the four slicers at code 64 over mismatch seeds")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--seeds", type=int, nargs=2, default=(1, 10), metavar=("FIRST", "LAST"))
-    parser.add_argument("--out", default=None)
-    arguments = parser.parse_args()
-    folder = Path(arguments.out or corners.ROOT / "build" / "runs" / "bank_offsets" / arguments.corner)
-
-    found = []
-    print("seed      ep_mv      em_mv      op_mv      om_mv")
-    for seed in range(arguments.seeds[0], arguments.seeds[1] + 1):
-        try:
-            offsets = bank_offsets(arguments.corner, seed, folder / f"seed{seed}")
-        except (spice.SimulationError, ThresholdError) as error:
-            print(f"seed {seed} failed: {error}", file=sys.stderr)
-            return 1
-        row = [offsets[slicer] * 1e3 for slicer in SLICERS]
-        found.append(row)
-        print(f"{seed:4d}" + "".join(f"{value:11.3f}" for value in row), flush=True)
-    values = np.array(found)
-    print(f"sigma_mv = {np.std(values, ddof=1):.3f}")
-    print(f"mean_mv = {np.mean(values):.3f}")
-    print(f"worst_mv = {np.max(np.abs(values)):.3f}")
-    return 0
+    The search starts from zero with a bracket that doubles until it holds
+    the threshold, and then halves it to the resolution.
+    """
+    folder = Path(folder)
+    files = files or default_files(corner, folder)
+    result = run_search(folder, "offsets", (64, 64, 64, 64), corner, seed, files,
+                        {name: 0.0 for name in SLICERS}, {name: width for name in SLICERS})
+    return result["thresholds"]
 
 
-if __name__ == "__main__":
-    raise SystemExit(main())
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    itself = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + itself.ru_utime + itself.ru_stime
+

@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from rxlane.measure import compare_bits, energy_per_bit, eye_with_h1_removed
+from rxlane.measure import MeasurementError, compare_bits, energy_per_bit, eye_with_h1_removed
 from rxlane.prbs import prbs7
 
 UI = 62.5e-12
@@ -193,6 +193,25 @@ def test_eye_of_main_cursor_and_h1():
     assert eye["width"] == pytest.approx(1.0, abs=1e-6)
     assert DELAY + 10e-12 <= eye["delay"] <= DELAY + UI - 10e-12
     assert eye["phase"] == pytest.approx(np.mod(eye["delay"] / UI, 1.0))
+
+
+def test_eye_read_at_a_given_delay():
+    # mid flat top keeps the full eye; the middle of an edge closes it
+    bits = periodic_bits()
+    times, wave = slicer_wave(bits, {0: 0.1, 1: 0.04}, 20e-12)
+    flat = eye_with_h1_removed(times, wave, bits[:-64], FIRST_BIT, UI, warmup=64, at=DELAY + UI / 2)
+    edge = eye_with_h1_removed(times, wave, bits[:-64], FIRST_BIT, UI, warmup=64, at=DELAY + UI)
+    assert flat["height"] == pytest.approx(0.2, rel=1e-6)
+    assert flat["delay"] == pytest.approx(DELAY + UI / 2, abs=UI / 64)
+    assert edge["height"] < 0.05
+    assert edge["delay"] == pytest.approx(DELAY + UI, abs=UI / 64)
+
+
+def test_eye_delay_outside_the_scan_fails():
+    bits = periodic_bits()
+    times, wave = slicer_wave(bits, {0: 0.1, 1: 0.04}, 20e-12)
+    with pytest.raises(MeasurementError):
+        eye_with_h1_removed(times, wave, bits[:-64], FIRST_BIT, UI, warmup=64, delays=(0.0, 2 * UI), at=3 * UI)
 
 
 @pytest.mark.parametrize("main, post, pre, second, edge", [

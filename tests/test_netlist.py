@@ -29,8 +29,9 @@ LEAVES = {
     "delay_cell": "a y vdd vss",
 }
 MODELS = {"nmos_slvt", "pmos_slvt", "nmos_lvt", "pmos_lvt"}
-TRANSISTOR = re.compile(r"^N\w+ (\S+ ){4}(?P<model>\w+) nfin=(?P<nfin>\d+) l=20n "
-                        r"delvtrand=\{mismatch\*agauss\(0, 15m/sqrt\((?P<root>\d+)\), 1\)\}$", re.I)
+# a fin count is a number or a subcircuit parameter, as in nfin={fins}
+TRANSISTOR = re.compile(r"^N\w+ (\S+ ){4}(?P<model>\w+) nfin=(?P<nfin>\d+|\{[a-z_]\w*\}) l=20n "
+                        r"delvtrand=\{mismatch\*agauss\(0, 15m/sqrt\((?P<root>\d+|[a-z_]\w*)\), 1\)\}$", re.I)
 
 
 def logical_lines(path):
@@ -54,7 +55,8 @@ def subcircuits(paths):
         for line in logical_lines(path):
             words = line.split()
             if words[0].lower() == ".subckt":
-                name, ports, body = words[1], " ".join(words[2:]), []
+                name, body = words[1], []
+                ports = " ".join(word for word in words[2:] if "=" not in word)
             elif words[0].lower() == ".ends":
                 found[name] = (ports, body, path)
                 name = None
@@ -65,6 +67,11 @@ def subcircuits(paths):
     return found
 
 
+def instance_cell(line):
+    # the subcircuit name is the last word ahead of any name=value parameters
+    return [word for word in line.split() if "=" not in word][-1]
+
+
 def flatten(top, library, seen=None):
     seen = set() if seen is None else seen
     ports, body, path = library[top]
@@ -72,7 +79,7 @@ def flatten(top, library, seen=None):
     for line in body:
         kind = line[0].upper()
         if kind == "X":
-            child = line.split()[-1]
+            child = instance_cell(line)
             if child not in library:
                 raise AssertionError(f"{path.name}: {child} is not a project subcircuit")
             if child not in seen:
@@ -124,7 +131,7 @@ def test_every_transistor_is_a_kit_device_with_mismatch(library):
         match = TRANSISTOR.match(line)
         assert match, f"{name}: {line}"
         assert match["model"].lower() in MODELS, f"{name}: {line}"
-        assert match["nfin"] == match["root"], f"{name}: mismatch sigma does not follow nfin: {line}"
+        assert match["nfin"].strip("{}") == match["root"], f"{name}: mismatch sigma does not follow nfin: {line}"
 
 
 def test_passives_follow_the_corner(library):
@@ -137,7 +144,7 @@ def test_passives_follow_the_corner(library):
 
 
 def test_every_leaf_is_used(library):
-    used = {line.split()[-1] for _, body, _ in library.values() for line in body if line[0].upper() == "X"}
+    used = {instance_cell(line) for _, body, _ in library.values() for line in body if line[0].upper() == "X"}
     assert set(LEAVES) <= used
 
 
@@ -156,3 +163,43 @@ def test_checker_rejects_a_fixed_sigma():
     line = "Nn out in vss vss nmos_slvt nfin=8 l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(4), 1)}"
     match = TRANSISTOR.match(line)
     assert match and match["nfin"] != match["root"]
+
+
+def test_checker_rejects_a_parameter_sigma_of_another_name():
+    line = "Nn out in vss vss nmos_slvt nfin={fins} l=20n delvtrand={mismatch*agauss(0, 15m/sqrt(width), 1)}"
+    match = TRANSISTOR.match(line)
+    assert match and match["nfin"].strip("{}") != match["root"]
+
+
+def test_checker_rejects_a_parameter_fin_count_on_another_length():
+    line = "Nn out in vss vss nmos_slvt nfin={fins} l=30n delvtrand={mismatch*agauss(0, 15m/sqrt(fins), 1)}"
+    assert TRANSISTOR.match(line) is None
+
+
+# ------------------------------------------------------------------------------
+# Width parameters of the front end
+# ------------------------------------------------------------------------------
+
+def subcircuit_parameters(path):
+    for line in logical_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            return dict(word.split("=", 1) for word in words[2:] if "=" in word)
+    raise AssertionError(f"{path.name} holds no subcircuit")
+
+
+def test_front_end_defaults_are_the_lane_sizes():
+    # the sweep passes fins and rf on the instance; the defaults are what the lane runs
+    tia = subcircuit_parameters(ROOT / "circuits" / "tia.sp")
+    amplifier = subcircuit_parameters(ROOT / "circuits" / "cherry_hooper.sp")
+    frontend = subcircuit_parameters(ROOT / "circuits" / "assembly" / "frontend.sp")
+    assert tia["fins"] == amplifier["fins"] == frontend["fins"]
+    assert frontend["rf_tia"] == tia["rf"] and frontend["rf_ch"] == amplifier["rf"]
+    assert all(value.replace(".", "", 1).isdigit() for value in {**tia, **amplifier, **frontend}.values())
+
+
+def test_front_end_passes_one_width_to_all_six_inverters(library):
+    _, body, _ = library["frontend"]
+    sized = [line for line in body if instance_cell(line) in ("tia", "cherry_hooper")]
+    assert len(sized) == 4
+    assert all("fins={fins}" in line.split() for line in sized)

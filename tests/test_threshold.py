@@ -1,158 +1,221 @@
 # ------------------------------------------------------------------------------
 # test_threshold.py
-# Slicer threshold measurement
+# Threshold bisection: records, brackets and the control script
 # ------------------------------------------------------------------------------
+
+import re
 
 import numpy as np
 import pytest
 
-from rxlane import threshold as measure
+from rxlane import bisect, corners, spice, threshold
 
-PERIOD = measure.PERIOD
 VDD = 0.7
+HIGH, LOW = 0.7, 0.0
 
 
-def ramp(low, high, count):
-    return np.linspace(low, high, count)
+def record(level, slicer="ep", previous=HIGH, output=HIGH, other=LOW, edge=0):
+    phase = dict((name, clock) for name, _, clock in bisect.SLICERS)[slicer]
+    names = [name for name, _, clock in bisect.SLICERS if clock == phase]
+    outputs = {names[0]: output if names[0] == slicer else other, names[1]: output if names[1] == slicer else other}
+    previous_states = {name: previous if name == slicer else LOW for name in names}
+    return bisect.Decision(edge, slicer, phase, level, 1e-9, 1.08e-9, outputs, previous_states)
 
 
-def ideal_slicer(inputs, offset):
-    return (inputs > offset).astype(int)
-
-
-def waveforms(offset, low=-0.02, high=0.02, cycles=80, kick=0.02):
-    """Clock, ramped difference with kickback spikes, and a latch output that flips at offset."""
-    time = np.arange(0, (cycles + 1) * PERIOD, 0.5e-12)
-    phase = np.mod(time - 50e-12, PERIOD)
-    clock = np.where(phase < PERIOD / 2, VDD, 0.0)
-    difference = low + (high - low) * time / time[-1]
-
-    # kickback: a short spike after each clock edge with zero mean over a period
-    spike = np.where(phase < 10e-12, -kick, 0.0) + np.where((phase >= 10e-12) & (phase < 20e-12), kick, 0.0)
-    difference = difference + spike
-
-    # latch output follows the decision taken at the last rising edge
-    edges = 50e-12 + PERIOD * np.arange(cycles + 1)
-    decision = np.zeros_like(time)
-    for edge in edges:
-        value = low + (high - low) * edge / time[-1]
-        decision[time >= edge + 20e-12] = VDD if value > offset else 0.0
-    return time, clock, decision, difference
+def fake_search(threshold_value, start, width, slicer="ep"):
+    """Records of a bisection run against an ideal slicer, each test after a firm 1."""
+    zero, one, records = None, None, []
+    level, step = start, width
+    for edge in range(60):
+        if zero is not None and one is not None and one - zero <= bisect.RESOLUTION:
+            break
+        if edge == 0:
+            level = start
+        elif zero is not None and one is not None:
+            level = 0.5 * (zero + one)
+        elif one is not None:
+            level, step = one - step, 2 * step
+        else:
+            level, step = zero + step, 2 * step
+        decision = int(level > threshold_value)
+        records.append(record(level, slicer, HIGH, HIGH if decision else LOW, edge=edge))
+        if decision:
+            one = level if one is None else min(one, level)
+        else:
+            zero = level if zero is None else max(zero, level)
+    return records
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("offset", [3.7e-3, -5.2e-3])
-def test_known_threshold_of_a_ramp(offset):
-    inputs = ramp(-0.02, 0.02, 401)
-    found = measure.threshold(ideal_slicer(inputs, offset), inputs)
-    assert found == pytest.approx(offset, abs=0.1e-3)
+@pytest.mark.parametrize("value", [3.7e-3, -5.2e-3, 0.013e-3, 171.3e-3])
+def test_known_threshold(value):
+    records = fake_search(value, 0.0, 2e-3)
+    found = bisect.threshold(records, "ep", VDD)
+    assert found == pytest.approx(value, abs=bisect.RESOLUTION / 2)
 
 
 def test_factor_of_two_and_sign_are_caught():
-    inputs = ramp(-0.02, 0.02, 401)
-    found = measure.threshold(ideal_slicer(inputs, 4e-3), inputs)
-    assert abs(found - 2e-3) > 1e-3
-    assert abs(found - 8e-3) > 1e-3
-    assert abs(found + 4e-3) > 1e-3
+    found = bisect.threshold(fake_search(4e-3, 0.0, 2e-3), "ep", VDD)
+    for wrong in (2e-3, 8e-3, -4e-3):
+        assert abs(found - wrong) > 1e-3
 
 
-def test_falling_ramp_gives_the_same_threshold():
-    inputs = ramp(0.02, -0.02, 401)
-    assert measure.threshold(ideal_slicer(inputs, 1.5e-3), inputs) == pytest.approx(1.5e-3, abs=0.1e-3)
+def test_order_of_records_does_not_matter():
+    records = fake_search(-1.234e-3, 1e-3, 0.5e-3)
+    assert bisect.threshold(records[::-1], "ep", VDD) == bisect.threshold(records, "ep", VDD)
 
 
-def test_threshold_from_waveforms_ignores_kickback():
-    time, clock, decision, difference = waveforms(6e-3)
-    decisions, inputs = measure.sample(time, clock, decision, difference, VDD / 2)
-    assert measure.threshold(decisions, inputs) == pytest.approx(6e-3, abs=0.4e-3)
+def test_decision_after_a_zero_counts_as_zero():
+    # the firm 1 failed, so the slicer lies above both levels
+    records = [record(1e-3, previous=LOW, output=HIGH), record(0.99e-3, output=LOW), record(1.005e-3, output=HIGH)]
+    assert bisect.counts(records[0], "ep", VDD) == 0
+    assert bisect.bracket(records, "ep", VDD) == (1e-3, 1.005e-3)
 
 
-def test_swapped_polarity_fails():
-    inputs = ramp(-0.02, 0.02, 401)
-    with pytest.raises(measure.ThresholdError, match="fall"):
-        measure.threshold(1 - ideal_slicer(inputs, 4e-3), inputs)
+def test_only_the_tested_slicer_counts():
+    test = record(2e-3, slicer="ep", output=HIGH, other=HIGH)
+    assert bisect.counts(test, "em", VDD) is None
+    assert bisect.counts(test, "ep", VDD) == 1
+
+
+def test_zero_input_check_counts_a_one_only_after_a_one():
+    names = ["op", "om"]
+    check = bisect.Decision(0, None, 1, 0.0, 1e-9, 1.08e-9, dict(zip(names, (HIGH, LOW))), dict(zip(names, (LOW, LOW))))
+    assert bisect.counts_at_zero(check, "op", VDD) is None
+    assert bisect.counts_at_zero(check, "om", VDD) == 0
 
 
 # ------------------------------------------------------------------------------
 # Missing or garbled input
 # ------------------------------------------------------------------------------
 
-def test_empty_input_fails():
-    with pytest.raises(measure.ThresholdError):
-        measure.threshold([], [])
+def test_swapped_polarity_fails():
+    records = [record(level, output=LOW if level > 1e-3 else HIGH) for level in (0.0, 0.5e-3, 1.5e-3, 2e-3)]
+    with pytest.raises(bisect.SearchError, match="not below"):
+        bisect.bracket(records, "ep", VDD)
 
 
-def test_unequal_lengths_fail():
-    with pytest.raises(measure.ThresholdError):
-        measure.threshold([0, 0, 1], [0.0, 0.1])
+def test_no_zero_or_no_one_fails():
+    with pytest.raises(bisect.SearchError, match="no level decided 0"):
+        bisect.bracket([record(1e-3, output=HIGH)], "ep", VDD)
+    with pytest.raises(bisect.SearchError, match="no level decided 1"):
+        bisect.bracket([record(1e-3, output=LOW)], "ep", VDD)
 
 
-def test_not_a_number_fails():
-    with pytest.raises(measure.ThresholdError):
-        measure.threshold([0, 0, 1, 1], [0.0, 0.1, np.nan, 0.3])
+def test_wide_bracket_fails():
+    records = [record(0.0, output=LOW), record(0.1e-3, output=HIGH)]
+    with pytest.raises(bisect.SearchError, match="wider"):
+        bisect.threshold(records, "ep", VDD)
 
 
-def test_decisions_other_than_zero_and_one_fail():
-    with pytest.raises(measure.ThresholdError):
-        measure.threshold([0, 0, 0.5, 1], [0.0, 0.1, 0.2, 0.3])
+def test_output_that_is_not_finite_fails():
+    with pytest.raises(bisect.SearchError):
+        bisect.counts(record(0.0, output=float("nan")), "ep", VDD)
 
 
-def test_input_that_is_no_ramp_fails():
-    with pytest.raises(measure.ThresholdError, match="monotonic"):
-        measure.threshold([0, 1, 0, 1], [0.0, 0.2, 0.1, 0.3])
+LINE = ("search edge 3 slicer 2 phase 1 coarse 0.0012 fine 3.45e-06 tedge 1.2e-09 tstop 1.28e-09 "
+        "pa 0.69 pb 0.001 qa 0.7 qb 0.002")
 
 
-def test_no_transition_fails():
-    with pytest.raises(measure.ThresholdError, match="no transition"):
-        measure.threshold([0, 0, 0, 0], [0.0, 0.1, 0.2, 0.3])
+def test_record_line_is_read():
+    [found] = bisect.read_log("noise\n" + LINE + "\nmore noise\n")
+    assert found.slicer == "op" and found.phase == 1
+    assert found.level == pytest.approx(0.0012 + 3.45e-6, abs=1e-12)
+    assert found.outputs == {"op": 0.7, "om": 0.002}
+    assert found.previous == {"op": 0.69, "om": 0.001}
 
 
-def test_chattering_decisions_fail():
-    with pytest.raises(measure.ThresholdError, match="transitions"):
-        measure.threshold([0, 1, 0, 1, 1], [0.0, 0.1, 0.2, 0.3, 0.4])
+@pytest.mark.parametrize("line", [LINE.replace("qb 0.002", "qb"), LINE.replace("qa 0.7", "qa nan"),
+                                  LINE.replace("slicer 2", "slicer 0"), LINE.replace("phase 1", "phase 3")])
+def test_garbled_record_fails(line):
+    with pytest.raises(bisect.SearchError):
+        bisect.read_log(line)
 
 
-def test_waveform_without_clock_edges_fails():
-    time = np.linspace(0, 1e-9, 100)
-    with pytest.raises(measure.ThresholdError, match="clock edge"):
-        measure.sample(time, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time), VDD / 2)
+def test_log_without_records_fails():
+    with pytest.raises(bisect.SearchError, match="no search record"):
+        bisect.thresholds("ngspice said nothing\n", ["ep"], VDD)
 
 
-def test_truncated_waveform_fails():
-    time, clock, decision, difference = waveforms(6e-3)
-    with pytest.raises(measure.ThresholdError):
-        measure.sample(time, clock, decision[:-10], difference, VDD / 2)
+def test_late_read_fails():
+    late = bisect.Decision(0, "ep", 0, 0.0, 1e-9, 1e-9 + bisect.READ_DELAY + 20e-12, {"ep": HIGH}, {"ep": HIGH})
+    with pytest.raises(bisect.SearchError, match="planned"):
+        bisect.check_times([late])
 
 
-def test_garbled_wrdata_file_fails(tmp_path):
-    path = tmp_path / "bank.txt"
-    path.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
-    with pytest.raises(Exception):
-        measure.bank_thresholds(path, VDD)
-
-
-def test_missing_wrdata_file_fails(tmp_path):
-    with pytest.raises(OSError):
-        measure.bank_thresholds(tmp_path / "absent.txt", VDD)
+def test_bad_search_requests_are_refused():
+    with pytest.raises(ValueError):
+        bisect.search_control({}, {}, VDD, 1e-9)
+    with pytest.raises(ValueError):
+        bisect.search_control({"xx": 0.0}, {"xx": 1e-3}, VDD, 1e-9)
+    with pytest.raises(ValueError):
+        bisect.search_control({"ep": 0.0}, {"ep": 0.0}, VDD, 1e-9)
+    with pytest.raises(ValueError):
+        threshold.code_bits(128)
 
 
 # ------------------------------------------------------------------------------
-# Deck text
+# The control script against clocked ideal comparators
 # ------------------------------------------------------------------------------
 
-def test_bank_deck_places_the_bank_first():
-    deck = measure.bank_threshold_deck((64, 64, 10, 127), [(-0.01, 0.01, 20)])
-    instances = [line.split()[0] for line in deck.splitlines()
-                 if line and line[0].upper() in "XNRCV"]
+FAKE = {"ep": 3.7e-3, "em": -1.25e-3, "op": 0.4e-3, "om": -6.1e-3}
+
+
+def fake_deck(values, stop, search=True, check_edges=0):
+    lines = ["ideal comparators under the search script", ".param vdd=0.7",
+             "Vcoarse coarse 0 dc 0", "Vfine level coarse dc 0",
+             f"Vck ck 0 pulse(0 0.7 {bisect.FIRST_EDGE - 7.5e-12:.6g} 15p 15p 47.5p 125p)",
+             f"Vckb ckb 0 pulse(0 0.7 {bisect.FIRST_EDGE + 62.5e-12 - 7.5e-12:.6g} 15p 15p 47.5p 125p)",
+             ".model sampler sw vt=0.35 vh=0 ron=100 roff=1e12"]
+    for name, value in values.items():
+        clock = "ck" if name in ("ep", "em") else "ckb"
+        lines += [f"B{name} c{name} 0 v = v(level) > {value:.9g} ? 0.7 : 0",
+                  f"S{name} c{name} {name}_q {clock} 0 sampler", f"C{name} {name}_q 0 10f",
+                  f"R{name} {name}_q 0 1e12"]
+    searched = values if search else {}
+    lines += [".control", *bisect.search_control({name: 0.0 for name in searched}, {name: 2e-3 for name in searched},
+                                                 0.7, stop, tmax="5p", check_edges=check_edges), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_control_script_finds_known_thresholds(tmp_path):
+    log = spice.run(fake_deck(FAKE, bisect.run_length()), tmp_path, "fake")
+    found, records = bisect.thresholds(log, list(FAKE), 0.7)
+    for name, value in FAKE.items():
+        assert found[name] == pytest.approx(value, abs=bisect.RESOLUTION / 2), name
+    assert re.search(r"search finished after \d+ tests", log)
+
+
+def test_calibration_check_reads_decisions_at_zero(tmp_path):
+    # the latches start at 0, so a 1 counts from the second edge on
+    log = spice.run(fake_deck(FAKE, bisect.run_length(check_edges=2), search=False, check_edges=2), tmp_path, "check")
+    found = bisect.checks(log, 0.7)
+    assert found == {"ep": [0, 0], "em": [1], "op": [0, 0], "om": [1]}
+
+
+# ------------------------------------------------------------------------------
+# Bank deck text
+# ------------------------------------------------------------------------------
+
+def test_bank_deck_places_the_bank_first_and_sets_codes():
+    deck = threshold.search_deck((64, 64, 10, 127), "tt", {"ep": 0.0}, {"ep": 1e-3})
+    instances = [line.split()[0] for line in deck.splitlines()[1:]
+                 if line and line[0].upper() in "XNRCVBGS" and not line.startswith(".")]
     assert instances[0] == "Xbank"
-    assert "Vop1    op1 0 {vdd}" in deck and "Vop0    op0 0 0" in deck
+    assert "Vop1    op1s 0 0.7" in deck and "Vop0    op0s 0 0" in deck
+    assert deck.splitlines()[0] == "slicer bank threshold search"
 
 
-def test_bad_code_and_empty_ramp_are_refused():
-    with pytest.raises(ValueError):
-        measure.bank_threshold_deck((64, 64, 64, 128), [(-0.01, 0.01, 20)])
-    with pytest.raises(ValueError):
-        measure.bank_threshold_deck((64, 64, 64, 64), [])
+def test_seed_comes_before_the_header(tmp_path):
+    text = threshold.compose("title\nbody\n", 7, (tmp_path / "h.spice", tmp_path / "c.spice"))
+    lines = text.splitlines()
+    assert lines[0] == "title" and lines[1] == ".option seed=7" and lines[2].startswith(".include")
+
+
+def test_nominal_step_and_coupling_time():
+    assert threshold.nominal_step(0.7) == pytest.approx(2.713e-3, abs=1e-6)
+    assert threshold.coupling_time("ss") > threshold.coupling_time("tt") > threshold.coupling_time("ff")
+    assert threshold.coupling_time("tt") == pytest.approx(126.4e-9, rel=0.01)

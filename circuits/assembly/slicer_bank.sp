@@ -1,6 +1,6 @@
 * ------------------------------------------------------------------------------
 * slicer_bank.sp
-* Four trimmed slicers with SR latches
+* Four slicers trimmed on the data side, with SR latches
 * ------------------------------------------------------------------------------
 * Keep the instance order. Mismatch is drawn in the order ngspice expands
 * instances, and a deck that places this bank first repeats the lane's slicer
@@ -11,18 +11,25 @@
 + op0 op1 op2 op3 op4 op5 op6 om0 om1 om2 om3 om4 om5 om6
 + ep_q ep_qb em_q em_qb op_q op_qb om_q om_qb vdd vss
 
-* data-side coupling
-Xcal  data ref cal_en cal_enb drive vdd vss cal_switch
-Cs    drive inp {0.5p*cscale}
-Rs    inp   mid {200k*rscale}
+* calibration select and its matched reference path
+* Every slicer kicks both inputs alike at its clock edges. The kicks land on
+* drive through the data gate and on refd through an always-on copy of the
+* same gate, and Rm stands in for the Cherry-Hooper's output resistance, so
+* the two sides move together. Without the copy the data side moved by about
+* 25 mVpp and the reference side by 1 mVpp, which gave a 14 mV offset.
+Rm    ref   refm {75*rscale}
+Xcal  data  refm cal_en cal_enb drive vdd vss cal_switch
+Xdum  refm  refm vss    vdd     refd  vdd vss cal_switch
 
 * threshold ladder
-* The outer resistors set hi - lo to 0.512 vdd, so one code step is
-* vdd / 250.
-Rtop  vdd   hi  {357.5*rscale}
+* hi - lo is 0.4884 vdd with the four DACs at mid-range, which load hi to lo
+* with 50 kOhm. The data step reaches the slicer 1.1 % smaller (Cs against
+* the slicer input), so the step referred to the data is about vdd/258 near
+* code 64.
+Rtop  vdd   hi  {387*rscale}
 Rhi   hi    mid {375*rscale}
 Rlo   mid   lo  {375*rscale}
-Rbot  lo    vss {357.5*rscale}
+Rbot  lo    vss {387*rscale}
 
 * trim DACs
 Xdep  ep0 ep1 ep2 ep3 ep4 ep5 ep6 hi lo tap_ep vdd vss trim_dac
@@ -30,21 +37,31 @@ Xdem  em0 em1 em2 em3 em4 em5 em6 hi lo tap_em vdd vss trim_dac
 Xdop  op0 op1 op2 op3 op4 op5 op6 hi lo tap_op vdd vss trim_dac
 Xdom  om0 om1 om2 om3 om4 om5 om6 hi lo tap_om vdd vss trim_dac
 
-* reference-side coupling
-Csep  ref   inn_ep {0.5p*cscale}
-Csem  ref   inn_em {0.5p*cscale}
-Csop  ref   inn_op {0.5p*cscale}
-Csom  ref   inn_om {0.5p*cscale}
-Rsep  tap_ep inn_ep {200k*rscale}
-Rsem  tap_em inn_em {200k*rscale}
-Rsop  tap_op inn_op {200k*rscale}
-Rsom  tap_om inn_om {200k*rscale}
+* data-side coupling, biased at vdd/2 - T by each DAC
+Cdep  drive  inp_ep {0.5p*cscale}
+Cdem  drive  inp_em {0.5p*cscale}
+Cdop  drive  inp_op {0.5p*cscale}
+Cdom  drive  inp_om {0.5p*cscale}
+Rdep  tap_ep inp_ep {200k*rscale}
+Rdem  tap_em inp_em {200k*rscale}
+Rdop  tap_op inp_op {200k*rscale}
+Rdom  tap_om inp_om {200k*rscale}
+
+* reference-side coupling, biased at the mid tap
+Crep  refd   inn_ep {0.5p*cscale}
+Crem  refd   inn_em {0.5p*cscale}
+Crop  refd   inn_op {0.5p*cscale}
+Crom  refd   inn_om {0.5p*cscale}
+Rrep  mid    inn_ep {200k*rscale}
+Rrem  mid    inn_em {200k*rscale}
+Rrop  mid    inn_op {200k*rscale}
+Rrom  mid    inn_om {200k*rscale}
 
 * slicers
-Xsep  inp inn_ep ck  sp_ep sn_ep vdd vss strongarm
-Xsem  inp inn_em ck  sp_em sn_em vdd vss strongarm
-Xsop  inp inn_op ckb sp_op sn_op vdd vss strongarm
-Xsom  inp inn_om ckb sp_om sn_om vdd vss strongarm
+Xsep  inp_ep inn_ep ck  sp_ep sn_ep vdd vss strongarm
+Xsem  inp_em inn_em ck  sp_em sn_em vdd vss strongarm
+Xsop  inp_op inn_op ckb sp_op sn_op vdd vss strongarm
+Xsom  inp_om inn_om ckb sp_om sn_om vdd vss strongarm
 
 * decision latches
 Xlep  sp_ep sn_ep ep_q ep_qb vdd vss sr_latch
@@ -54,25 +71,30 @@ Xlom  sp_om sn_om om_q om_qb vdd vss sr_latch
 
 * wire load
 Cw1   drive  vss {cwire}
-Cw2   inp    vss {cwire}
-Cw3   mid    vss {cwire}
-Cw4   hi     vss {cwire}
-Cw5   lo     vss {cwire}
-Cw6   tap_ep vss {cwire}
-Cw7   tap_em vss {cwire}
-Cw8   tap_op vss {cwire}
-Cw9   tap_om vss {cwire}
-Cw10  inn_ep vss {cwire}
-Cw11  inn_em vss {cwire}
-Cw12  inn_op vss {cwire}
-Cw13  inn_om vss {cwire}
-Cw14  sp_ep  vss {cwire}
-Cw15  sn_ep  vss {cwire}
-Cw16  sp_em  vss {cwire}
-Cw17  sn_em  vss {cwire}
-Cw18  sp_op  vss {cwire}
-Cw19  sn_op  vss {cwire}
-Cw20  sp_om  vss {cwire}
-Cw21  sn_om  vss {cwire}
+Cw25  refm   vss {cwire}
+Cw26  refd   vss {cwire}
+Cw2   mid    vss {cwire}
+Cw3   hi     vss {cwire}
+Cw4   lo     vss {cwire}
+Cw5   tap_ep vss {cwire}
+Cw6   tap_em vss {cwire}
+Cw7   tap_op vss {cwire}
+Cw8   tap_om vss {cwire}
+Cw9   inp_ep vss {cwire}
+Cw10  inp_em vss {cwire}
+Cw11  inp_op vss {cwire}
+Cw12  inp_om vss {cwire}
+Cw13  inn_ep vss {cwire}
+Cw14  inn_em vss {cwire}
+Cw15  inn_op vss {cwire}
+Cw16  inn_om vss {cwire}
+Cw17  sp_ep  vss {cwire}
+Cw18  sn_ep  vss {cwire}
+Cw19  sp_em  vss {cwire}
+Cw20  sn_em  vss {cwire}
+Cw21  sp_op  vss {cwire}
+Cw22  sn_op  vss {cwire}
+Cw23  sp_om  vss {cwire}
+Cw24  sn_om  vss {cwire}
 
 .ends slicer_bank

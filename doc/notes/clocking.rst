@@ -129,7 +129,18 @@ The figures below come from transistor-level runs of the two benches with one
 mismatch draw (seed 1). demux_tran drives e and o from PWL sources through 100
 Ohm with 15 ps edges at the slice timing (change 45 ps after the ck edge,
 valid to 130 ps, then the inverse bit until the next change). Its data carry
-PRBS7, and the words are checked after a divider reset request.
+PRBS7, and the words are checked after a divider reset request. The four PWL
+sources are written by rxlane/demux_stimulus.py, and tests/test_demux_stimulus.py
+checks that the script reproduces them and that each stream carries the
+pattern on its own phase.
+
+Both decks are sign-off benches and run through sign-off, as below for one
+corner (``make r3`` and ``make demux``).
+
+::
+
+    signoff sim signoff/rx_lane.toml divider_reset --corner CORNER
+    signoff sim signoff/rx_lane.toml demux_tran --corner CORNER
 
 ===============================  =======  =======  =======  ======
 Figure                           tt       ss       ff       Unit
@@ -153,8 +164,13 @@ crossing. Both power rows are below their plans (0.8 mW for the clock buffers,
 0.5 mW for the demux and dividers) even when the whole clocking assembly is
 counted against either plan. Slicer and latch clock pins are modelled as 4 fF on ck and ckb.
 
-r3_divider_reset sends eight requests 65 ps apart over one clk_2g period. The
-table gives the worst case over the eight.
+r3_divider_reset sends eight requests 65 ps apart over one clk_2g period, and
+is the sign-off bench divider_reset. Its three rows are the project's own, at
+every corner: the shortest clk_2g high phase (high_min_ps) and low phase
+(low_min_ps) must each be at least 225 ps, and restart_equal must be 1, which
+means that every request restarted clk_2g on the same ck edge of the same ck
+cycle of four. The table gives the worst case over the eight requests, from
+the sign-off bench at each corner. All three rows are met.
 
 ===============================  =======  =======  =======  ======
 Figure                           tt       ss       ff       Unit
@@ -168,6 +184,34 @@ clk_2g pause                     745.8    745.2    746.3    ps
 
 The restart also falls in the same ck cycle of four for every request, so the
 phase is equal modulo 500 ps and not only modulo one ck cycle.
+
+Both benches were also run once outside CI at four crossings of the locked
+corners, by ``make crossed`` (for example ``signoff sim signoff/rx_lane.toml
+divider_reset demux_tran --corner ss --at temp=0``). ss cold is the ss models
+at 0 C and 0.665 V, and ff hot the ff models at 85 C and 0.665 V. Neither deck
+nor the cells below it use rscale, and sign-off refuses ``--at rscale`` on a
+deck that never uses it, so the last two columns move cscale alone (0.85 at
+ss, 1.15 at ff). Every divider-reset row holds and every word is right, as
+the table below shows.
+
+===============================  ========  ========  ==========  ==========  ======
+Figure                           ss cold   ff hot    ss, C -15   ff, C +15   Unit
+===============================  ========  ========  ==========  ==========  ======
+Shortest clk_2g high phase       255.0     254.1     254.9       253.8       ps
+Shortest clk_2g low phase        245.0     245.8     245.0       246.2       ps
+Restart equal for all requests   yes       yes       yes         yes
+Restart, ck rise to clk_2g rise  59.8      41.2      57.4        39.2        ps
+Bit errors in 280 bits           0         0         0           0           bits
+d0 is an even bit                yes       yes       yes         yes
+clk_2g fall to d change, min     11.3      9.1       11.6        8.3         ps
+clk_2g fall to d change, max     23.0      16.5      23.7        13.8        ps
+ck_in to ck delay                15.6      12.4      15.5        11.9        ps
+Clocking assembly power          144       184       147         229         uW
+Demux power                      42        56        46          67          uW
+===============================  ========  ========  ==========  ==========  ======
+
+The widest span of clk_2g fall to d change over the locked and crossed corners
+stays 8.2 to 24.7 ps, the span that the logic flow takes as its input delays.
 
 6. Design Notes
 ---------------
@@ -197,8 +241,8 @@ c2q on a ck rising edge, roughly 50 ps from either change, and the hold of the
 **Simulation time.** A first netlist with a 24-device flip-flop and an
 eight-stage hold counter ran 5 ns of the clocking alone in 4.5 CPU minutes.
 The flip-flop now has unclocked single-fin LVT keepers and 16 devices, and the
-hold counter has five stages. demux_tran runs 22 ns in 9 to 11 CPU minutes and
-r3_divider_reset 32.5 ns in about 5.
+hold counter has five stages. In the runs above demux_tran took 5.5 to 8 CPU
+minutes for 22 ns, and r3_divider_reset 2.7 to 4 for 32.5 ns.
 
 **Bench scripts.** In a .control block ``<`` and ``>`` redirect input and
 output, so comparisons must use lt, gt, le, ge, eq and ne. A measure that finds

@@ -98,6 +98,24 @@ strongarm slicers with their sr_latch cells, the decision assembly, and four
 dff cells as the first demux stage, each loaded by 0.5 fF. Mismatch is on at
 seed 1.
 
+The driver rxlane/r1_decision_timing.py is the sign-off command bench
+decision_timing. It writes its decks around the header and cells that sign-off
+supplies for the corner, and takes the supply from sign-off as well, so a run
+with a moved supply measures at that supply. No row reads the bench, so a whole
+sign-off run leaves it out, and it is run as below (``make r1``). One corner
+takes about 4 CPU minutes.
+
+::
+
+    signoff sim signoff/rx_lane.toml decision_timing --corner ss,ff
+
+The committed deck benches/r1_decision_timing.sp is the driver's deck at the
+default settings, written by ``python3 -m rxlane.r1_decision_timing
+--write-deck``. The measurements (edge crossings, setup and hold, the decided
+bits, the ramp thresholds and the worst over the cases) are tested on
+synthetic waveforms with known answers in tests/test_r1_timing.py, which also
+checks that the committed deck is the generated one.
+
 The data reaches the four slicer inputs from a 100 Ohm source, so that each
 level settles before the slicer edge and a weak bit keeps its 5 mV. Each
 reference side sits on its tap (vdd/2 plus or minus h1, with h1 = 40 mV)
@@ -136,7 +154,10 @@ edge and from the closing edge to the next change.
 
 The figures below are the worst over the 42 bits and over the four cases
 (duty 47 % and 53 %, ckb 3 ps late and 3 ps early) at each corner. They come
-from the schematic with mismatch at seed 1. The last column gives the timing
+from the schematic with mismatch at seed 1, by ``signoff sim
+signoff/rx_lane.toml decision_timing --corner CORNER``, which prints them as
+setup_ps, hold_ps, window_end_ps, sample_phase_ps, decision_ps,
+latch_setup_ps, latch_hold_ps and errors. The last column gives the timing
 plan of the Receive Lane Architecture, Section 3, and the window end expected
 by the Design Review of the Receive Lane Plan.
 
@@ -170,7 +191,31 @@ input 15.6 ps before the latch closes, against the 12 ps of the plan. The
 window ends one clock-to-output delay after the latch reopens, which is later
 than the 125 to 130 ps expected, so the hold figures include that delay.
 
-4.3 Power
+4.3 Crossed Corners
+-------------------
+
+The bench was also run once outside CI at four crossings of the locked
+corners, by ``make crossed`` (for example ``signoff sim signoff/rx_lane.toml
+decision_timing --corner ss --at temp=0``). ss cold is the ss models at 0 C
+and 0.665 V, ff hot the ff models at 85 C and 0.665 V, and the last two
+columns move rscale and cscale to the other end of their spread. Every bit is
+captured right, and no margin falls more than 0.1 ps below that of the ss
+corner, as the table below shows.
+
+==================================  =======  =======  ===========  ===========  ======
+Parameter                           ss cold  ff hot   ss, R C -15  ff, R C +15  Unit
+==================================  =======  =======  ===========  ===========  ======
+Setup at the demux flip-flops       37.1     39.8     36.1         42.1         ps
+Hold at the demux flip-flops        39.5     40.4     37.5         42.5         ps
+Window end after the slicer edge    137.5    132.3    138.6        130.5        ps
+Sampling phase after slicer edge    97.9     91.8     101.1        87.9         ps
+Decision time to the latch input    40.6     33.6     43.3         29.1         ps
+Latch input held before closing     18.5     25.7     16.0         30.2         ps
+Latch input steady after closing    46.0     37.4     49.8         31.7         ps
+Bits captured wrong                 0        0        0            0            of 168
+==================================  =======  =======  ===========  ===========  ======
+
+4.4 Power
 ---------
 
 The SR latches, muxes and D latches draw 41 uW at tt (34 uW at ss, 51 uW at

@@ -11,76 +11,81 @@ Slicer Bank
 =========
 
 The bank holds four StrongARM slicers with their SR latches, four 7-bit trim
-DACs, the shared threshold ladder and the calibration switch. The data input
-passes the calibration switch and a 0.5 pF coupling capacitor (Cs) into the
-common node ``inp``, which a 200 kOhm resistor (Rs) biases at the ladder's mid
-tap ``mid``. Each slicer's reference input ``inn_ep`` (``inn_em``, ``inn_op``,
-``inn_om``) is coupled from ``ref`` through its own Cs and biased through its
-own Rs at its DAC output ``tap_ep`` (and so on). The threshold is therefore the
-tap voltage less the mid tap, a resistor ratio times vdd. E+ and E- are clocked
-by ``ck``, O+ and O- by ``ckb``.
+DACs, the threshold ladder, the calibration switch and a matched copy of that
+switch on the reference side. The whole threshold is set on the data side.
+Each slicer has its own data-side coupling capacitor (Cs, 0.5 pF) from the
+calibration switch output ``drive``, and its own Rs (200 kOhm) biases that
+input at its DAC output ``tap_k``, which lies at vdd/2 - T for a threshold T.
+Each reference input is coupled from ``ref`` through its own Cs and biased
+through its own Rs at the ladder's mid tap. When a slicer decides a signal at
+its threshold, both of its inputs therefore sit at vdd/2 at every code, and T
+is a resistor ratio times vdd. E+ and E- are clocked by ``ck``, O+ and O- by
+``ckb``.
 
-The instances are placed in a fixed order: calibration switch, ladder, DACs
-(ep, em, op, om), slicers (same order), latches (same order). Mismatch is drawn
-in this order, so a deck that instantiates the bank first gets the lane's slicer
-offsets.
+The input nodes of each slicer are listed below. They are the nodes to probe
+for the eye at a slicer. The data node sits at its tap, not at vdd/2.
 
-1.1 Threshold ladder
---------------------
+=======  ==================  ==================  ==================
+Slicer   Data-side input     Reference input     DAC output
+=======  ==================  ==================  ==================
+E+       ``xbank.inp_ep``    ``xbank.inn_ep``    ``xbank.tap_ep``
+E-       ``xbank.inp_em``    ``xbank.inn_em``    ``xbank.tap_em``
+O+       ``xbank.inp_op``    ``xbank.inn_op``    ``xbank.tap_op``
+O-       ``xbank.inp_om``    ``xbank.inn_om``    ``xbank.tap_om``
+=======  ==================  ==================  ==================
 
-The ladder runs from vdd through 357.5, 375, 375 and 357.5 Ohm to vss, with
-``hi``, ``mid`` and ``lo`` at the three inner nodes. The span ``hi`` to ``lo``
-is 0.512 vdd, so one code step is vdd/250 (2.80 mV at tt, 2.66 mV at ss,
-2.94 mV at ff). The ladder draws 478 uA at tt. It is this stiff because the
-DACs load ``hi`` and ``lo``, and that load shrinks the span (section 3).
+The instances are placed in a fixed order: calibration switch and its copy,
+ladder, DACs (ep, em, op, om), couplings, slicers, latches. Mismatch is drawn
+in this order, so a deck that instantiates the bank first gets the lane's
+slicer offsets.
 
-1.2 Trim DAC
-------------
+1.1 Threshold ladder and trim DAC
+---------------------------------
 
-The DAC is a binary-weighted conductance divider. Bit k drives a resistor of
-6.4 MOhm / 2^k from an inverter whose supply rails are ``hi`` and ``lo``, and an
-eighth leg, equal to the LSB leg, is held at ``lo``. Code c then puts the output at
-lo + (hi - lo) c/128, offset binary with code 64 at the mid tap. An on device
-always sees the full gate drive (its source sits on ``hi`` or ``lo``), and its
-fin count follows the leg weight (1 to 64 fins), so each leg is an exact power
-of two in either state. The switch resistance is about 0.1 % of the leg. The DAC
-holds 29 transistors and its output resistance is 50 kOhm. That resistance
-adds to Rs, so after a code change the reference side settles with 125 ns
-rather than 100 ns.
+The ladder runs from vdd through 387, 375, 375 and 387 Ohm to vss, with
+``hi``, ``mid`` and ``lo`` at the inner nodes. With the four DACs at
+mid-range, which load ``hi`` to ``lo`` with 50 kOhm, the span is 0.4884 vdd
+and one DAC step is 2.671 mV at tt. A data step reaches the slicer input
+1.1 % smaller, because Cs works against about 5.4 fF of slicer input, so the
+step referred to the data is close to vdd/258 near code 64. The ladder draws
+459 uA at tt.
 
-Two other forms were rejected. A resistor string needs at least one switch per
-tap (128 at least, 254 as a tree). An R-2R ladder draws a current from ``hi``
-that jumps at every carry, and through the shared ladder those jumps give step
-errors of 5 % even with a 1 kOhm ladder. The current of the binary-weighted
-divider is a smooth function of the code, span x (1 - x) / 50 kOhm with
-x = c/128, so its loading bends the transfer curve but adds almost no step error.
+The DAC is a binary-weighted conductance divider. Bit k drives a leg of
+6.4 MOhm / 2^k from an inverter whose rails are ``hi`` and ``lo``, and an
+eighth leg equal to the LSB leg is held at ``hi``. The code bits drive the leg
+inverters directly, and a set bit pulls its leg to ``lo``, so the output is
+hi - (hi - lo) c/128. It falls as the code rises, code 64 sits at the mid
+tap, and the threshold is T = (c - 64)(hi - lo)/128, rising with the code.
+The fin count of each leg inverter follows its weight, so every leg is an
+exact power of two in either state. The output resistance is 50 kOhm, which
+adds to Rs, so a code change settles with about 126 ns at tt and 162 ns at
+ss.
 
-1.3 StrongARM slicer
---------------------
+1.2 Calibration switch and matched reference path
+-------------------------------------------------
 
-The slicer is an nmos-input StrongARM with outputs precharged high. ``outp``
-falls when ``inp`` is above ``inn``, so ``outp`` low is decision 1. The input
-pair has 24 fins per side for about 5 mV of offset sigma. At the lowest codes
-both inputs sit near 0.17 V, where the nmos pair is in weak inversion and did
-not resolve in half a period. A pmos input pair therefore charges two nodes
-(``ya``, ``yb``) that pull the internal nodes ``xp`` and ``xn`` down, with a
-clock inverter inside the cell for its tail. Neutralization capacitors from each
-internal node to the opposite input (0.5 fF on ``xp`` and ``xn``, 0.3 fF on
-``ya`` and ``yb``) cancel the uneven kickback of a neighbour slicer, as
-described in section 5.2.
+The calibration switch passes ``data`` to ``drive`` while ``cal_en`` is low
+and the reference while it is high. Both gates have 16 fins (340 Ohm at tt).
+Every slicer kicks both of its inputs alike at its clock edges, and the kicks
+reach ``drive`` through the data gate and ``refd`` through an always-on copy
+of the same cell. Rm (75 Ohm) between ``ref`` and that copy stands in for the
+Cherry-Hooper's output resistance (52 to 97 Ohm over the corners), so the two
+inputs of each slicer see the same source impedance in operation and in
+calibration (section 5.1).
 
-1.4 SR latch and calibration switch
------------------------------------
+1.3 StrongARM slicer and SR latch
+---------------------------------
 
-The SR latch is a pair of NAND gates with active-low set and reset, ``s`` from
-``outp`` and ``r`` from ``outn``, so ``q`` is 1 for decision 1. The input device
-of each NAND sits at the bottom of the stack (section 5.1).
+The slicer is the nmos-input StrongARM of the first lane, with outputs
+precharged high and 24-fin input pairs. Its pmos input path, added for the
+low common mode of the first lane's trim, is kept. Without it a 5 mV input
+at ss resolved 0.45 ps later (29.6 ps against 29.2 ps, edge to latch output)
+and the largest ff step did not fall (3.01 mV against 2.99 mV, first ladder,
+bisected as in section 4), so removing it bought nothing. The SR latch is the
+NAND latch of the decision path (section 5.2 covers the memory it gives the
+slicer).
 
-The calibration switch is a pair of transmission gates. ``data`` drives the
-data-side Cs while ``cal_en`` is low and ``ref`` drives it while ``cal_en`` is
-high. The data gate has 16 fins per device, the reference gate 4.
-
-1.5 Device sizes
+1.4 Device sizes
 ----------------
 
 The table below lists the sizes. Every transistor is SLVT with l = 20 nm.
@@ -93,20 +98,20 @@ strongarm       Npip, Npin (pmos inputs)    24 fins
 strongarm       Ntail, Nptl (tails)         16 fins
 strongarm       Nlnp, Nlnn, Nlpp, Nlpn      8 fins nmos, 6 fins pmos
 strongarm       precharge and reset         2 fins
-strongarm       Nxya, Nxyb; Nckp, Nckn      4 fins
-strongarm       Cnp, Cnn; Cyp, Cyn          0.5 fF; 0.3 fF
-sr_latch        all                         3 fins
-trim_dac        leg drivers, bit k          2^k fins nmos and pmos
+trim_dac        leg inverters, bit k        2^k fins nmos and pmos
 trim_dac        leg resistors, bit k        6.4 MOhm / 2^k
-trim_dac        code inverters              1 fin
-cal_switch      data gate; ref gate         16 fins; 4 fins
-slicer_bank     Cs, Rs                      0.5 pF, 200 kOhm
+trim_dac        termination                 1-fin pmos, 6.4 MOhm
+cal_switch      data gate, reference gate   16 fins each
+slicer_bank     Cs, Rs                      0.5 pF, 200 kOhm, on both inputs
+slicer_bank     ladder                      387, 375, 375, 387 Ohm
+slicer_bank     Rm                          75 Ohm
 ==============  ==========================  ====================================
 
 2. Ports
 ========
 
-The bank's ports are listed below in order.
+The bank's ports are listed below in order. They are unchanged from the first
+lane.
 
 ==================================  ===========  ====================================
 Port                                Direction    Function
@@ -124,182 +129,256 @@ vdd, vss                            supply
 3. Electrical Characteristics
 =============================
 
-The figures below are for slicer E+ at mismatch seed 1 with the other three
-slicers at code 64, unless the row says otherwise. ``trim_sweep`` (``make r2``)
-and ``bank_offsets`` (``make offsets``) are the runs of section 4, and the lane
-bench rows come from the lane's own threshold runs at its seed. The rows marked
-"DC sweep" come from an operating point of the bank at every code, and the rows
-marked "slicer bench" from one slicer and latch driven by ideal sources with
-5 mV that changes sign every cycle. Those two benches are not kept among the
-testbenches.
+The figures below come from the benches of section 4, run one corner at a
+time with ``python3 -m rxlane.slicer_trim --corner C``, ``python3 -m
+rxlane.slicer_offset --corner C`` and ``python3 -m rxlane.r12_settling
+--corner ss``, the commands that sign-off starts. ``make trim``, ``make
+offsets`` and ``make r12`` run them through ``signoff sim``. Thresholds
+are referred to the data source, in the lane's mismatch draw (seed 1) unless
+the row says otherwise.
 
-==========================================  ==========  ======  ==================
-Parameter                                   Value       Unit    Run
-==========================================  ==========  ======  ==================
-Largest threshold step, tt                  3.73        mV      trim_sweep
-Largest mean step over 8 codes, tt          3.15        mV      trim_sweep
-Smallest threshold step, tt                 2.19        mV      trim_sweep
-Threshold at code 127, tt                   177.4       mV      trim_sweep
-Threshold at code 0, tt                     -171.2      mV      trim_sweep
-Threshold range, tt                         171.2       mV      trim_sweep
-Offset at code 64, tt                       1.49        mV      trim_sweep
-Threshold at code 127, ss, nine codes       165.6       mV      trim_sweep
-Threshold at code 0, ss, nine codes         -161.3      mV      trim_sweep
-Threshold range, ss, nine codes             161.3       mV      trim_sweep
-Offset sigma, 10 seeds x 4 slicers, tt      3.40        mV      bank_offsets
-Worst offset, 10 seeds x 4 slicers, tt      11.75       mV      bank_offsets
-Offset at code 64, four slicers, tt         0.6 to 1.3  mV      lane bench
-Offset at code 64, four slicers, ss         1.0 to 2.0  mV      lane bench
-Offset at code 64, four slicers, ff         0.2 to 0.8  mV      lane bench
-DAC step, others at 64, tt                  2.78-2.79   mV      DC sweep
-DAC step, others at 0, ff                   2.93-2.95   mV      DC sweep
-DAC tap at code 127, others at 64, ss       166.6       mV      DC sweep
-DAC tap at code 0, others at 64, ss         -169.3      mV      DC sweep
-Decision, 5 mV, mid common mode, ss         29.1        ps      slicer bench
-Decision, 5 mV, 0.166 V common mode, ss     37.5        ps      slicer bench
-Decision, 5 mV, 0.171 V common mode, tt     29.7        ps      slicer bench
-Supply power of the bank, tt                548         uW      bank at code 64
-Capacitance at ``data``, 1 to 8 GHz, tt     12.1-12.7   fF      bank AC
-Kickback on ``inp``, tt                     45          mVpp    trim_sweep
-==========================================  ==========  ======  ==================
+==============================================  ========  ========  ========  ======
+Parameter                                       tt        ss        ff        Unit
+==============================================  ========  ========  ========  ======
+Threshold range, smaller end of four slicers    168.1     159.0     176.9     mV
+Largest step, four slicers together             2.790     2.653     2.941     mV
+Largest step of a bisected pair                 2.785     2.653     2.924     mV
+Smallest step                                   2.705     2.578     2.832     mV
+Mean step over nominal (vdd/258)                1.0066    1.0078    1.0050
+E+ step at its largest pair, swept alone        2.832     2.632     2.996     mV
+E+ step at the same pair, four together         2.775     2.651     2.921     mV
+Threshold of O- at code 0                       -179.4    -171.4    -187.5    mV
+Threshold of O- at code 127                     168.1     159.0     176.9     mV
+Drift at code 0, four slicers                   -0.48     -0.90     -0.08     mV
+                                                to -0.52  to -0.95  to -0.11
+Drift at code 127, four slicers                 2.45      2.20      2.52      mV
+                                                to 2.55   to 2.28   to 2.67
+Offset at code 64, E+, E-, O+, O-               0.02,     -0.23,    0.13,     mV
+                                                -0.90,    -1.46,    -0.52,
+                                                1.65,     1.21,     2.13,
+                                                -5.29     -5.59     -5.12
+slicer_trim CPU                                 282       287       349       s
+==============================================  ========  ========  ========  ======
 
-The decision time runs from the clock edge to ``q`` crossing vdd/2 and is the
-slower of the two directions. The supply power includes the ladder (334 uW)
-and excludes the clock drive of the slicer tails. The kickback is common to
-both inputs and settles within 30 ps of each edge.
+The drift is the threshold less (c - 64) vdd/258 and less the code-64
+threshold. It grows towards code 127 at every corner and for every slicer,
+because there the data input starts near 0.18 V and reaches vdd/2 only with
+the step, and the slicer's input capacitance is larger over that part of its
+range (the pmos input pair is on). The largest steps therefore lie between
+codes 111 and 127, and the four-slicer figure comes from the straight line
+between codes 112 and 126 (section 4.3). With E+ swept alone and the others at
+code 64, its step between codes 111 and 112 at ff is 0.075 mV larger than
+with the four together. The trim_step row reads the four together, and the
+margin of E+ alone is small (section 6).
 
-The largest step misses the specification's 3 mV. The taps are even, so the
-miss comes from the slicer. The direct largest step holds the ramp
-quantization, which is 0.8 mV for the 45 codes whose decisions alternated at
-0.2 mV per cycle (section 4). The mean step over 8 codes is free of most of it,
-and it still exceeds 3 mV between codes 119 and 127, where the offset of this
-slicer rises by 2.7 mV (section 5.6). At ss only the nine coarse codes were run
-(0.5 mV per cycle), which give the two ends. ff has not been swept.
+The offset and settling figures are listed below.
+
+==============================================  ========  ========  ========  ======
+Parameter                                       tt        ss        ff        Unit
+==============================================  ========  ========  ========  ======
+Worst offset before trim, 20 seeds x 4          -9.46     -9.85     -9.30     mV
+Offset sigma before trim                        3.81      3.89      3.79      mV
+Mean offset before trim                         0.29      -0.07     0.62      mV
+Worst threshold after the calibration search    3.18      2.81      3.75      mV
+Sigma after the calibration search              0.79      0.74      0.78      mV
+slicer_offset CPU                               1152      1059      1565      s
+Data side after the 1.4 us wait, code 0 to 64             0.029               mV
+Tap move of that step                                     -165.4              mV
+==============================================  ========  ========  ========  ======
 
 4. Threshold Measurement
 ========================
 
-``rxlane/threshold.py`` finds the threshold of a slicer from its decisions
-under a slow ramp of the data input. Each decision is read from the SR latch
-100 ps after the rising edge of the slicer's clock, and the input belonging to
-it is the mean of ``v(inp) - v(inn)`` over the clock period centred on that
-edge. The slicers kick both inputs by up to 29 mV at every clock edge, so a
-value read at the edge depends on the instant chosen. The period mean keeps the
-slow ramp and drops the kickback shape. The threshold is the mean of the two
-inputs that bracket the single change from 0 to 1. The function fails on
-unequal or empty inputs, values that are not finite, decisions other than 0 and
-1, an input that is no monotonic ramp, no transition, more than one transition
-and decisions that fall as the input rises.
+4.1 Held levels
+---------------
 
-The runs are far shorter than Rs Cs (100 ns), and in such a run the kickback
-still has a mean on each input (0.4 to 1 mV on ``inn``). That mean vanishes in
-steady state, where no DC flows through Cs. The differential mean at the flip
-does not contain it, so the threshold about ``mid`` is taken as the
-differential threshold plus the DC offset of the tap (tap minus mid at the
-operating point).
+A threshold is the level of a step applied to the data source, held while the
+slicer decides, at which its decision turns from 0 to 1. The bank is placed
+first in a deck of its own (``rxlane/threshold.py``). The data source has
+100 Ohm of output resistance (the Cherry-Hooper's, rounded up) and the
+reference node has the replica filter's 1 pF, restored through 100 Ohm so
+that the start of a run leaves no slow drift. Both clocks have 15 ps edges
+through 100 Ohm. The operating point is solved with the clocks low, and the
+clocks run five periods before the first decision that counts, because the
+slicers' mean kickback takes about four to settle on the couplings.
 
-The data source ramps through the AC coupling, so its step and ramp are raised
-by their own droop with the time constant 0.5 pF x (200 kOhm + 1.5 kOhm),
-scaled to the corner. The measured inputs are used in any case, so the
-correction only keeps the ramp steady.
+A held step droops through the coupling (about 126 ns at tt), by 1.4 mV a
+nanosecond at 173 mV. The source therefore adds the integral of its own level
+over that time constant (Rs and the DAC output resistance against Cs and the
+5.4 fF slicer input, scaled to the corner). A 173 mV level then stays within
+0.013 mV over 4 ns at tt, and within 0.008 mV at ff. A level step reaches the
+slicer within 0.05 % after 40 ps, and the next edge follows 45 ps after a
+level change. A change of more than 10 mV waits one more period.
 
-``bank_threshold_deck(codes, ramp)`` returns the deck body (title line first,
-no header, no cells) that instantiates the bank first and ramps ``data``
-through 1 kOhm, with ``ref`` at vdd/2 through 1 kOhm and both clocks through
-100 Ohm with 15 ps edges. ``bank_offsets(corner, seed, folder)`` runs a coarse
-ramp (1 mV per cycle) and then a 2 mV window around each slicer (0.2 mV per
-cycle, repeated at 0.4 mV if the decisions alternate), and returns the four
-thresholds about ``mid`` at code 64.
+ngspice cannot take the level with more than six digits, so each level is
+set by two sources in series, a part on a 0.1 mV grid and the remainder.
 
-``rxlane/trim_sweep.py`` measures one slicer over all 128 codes in two ngspice
-sessions, with the other three slicers at code 64. Nine coarse ramps
-(0.5 mV per cycle) locate the threshold in source terms, and 128 fine ramps of
-0.2 mV per cycle, each from its own operating point, measure every code. A code
-whose transition falls outside its window, or whose decisions alternate, is
-repeated with a window four times wider. Each threshold is then known to
-0.1 mV and each step to 0.2 mV.
+4.2 Slicer memory and the firm 1
+--------------------------------
 
-Within about 0.15 mV of its threshold a slicer can alternate between 0 and 1
-on successive cycles (for example 0, 1, 0, 1, 1 on a ramp of 0.045 mV per
-cycle). The pattern is the same with ``reltol`` at 1e-4 as at the default, so
-it is a small memory in the circuit and not solver noise. Its source has not
-been isolated. The likely one is the pmos input devices of the SR latch, whose
-drains sit at ``q`` or ``qb`` and so load ``outp`` and ``outn`` differently in
-the two latch states. A finer ramp than
-0.2 mV per cycle therefore fails the single-transition check.
+A slicer decides 1 a little more readily after a 0 than after a 1. Held at
+one level, its threshold after a 5 mV 0 lay about 0.2 mV below the one after
+a 5 mV 1 at tt, and with the SR latch replaced by fixed loads the two agreed
+within 0.05 mV. The latch loads the two slicer outputs differently in its two
+states. Left alone, this memory moved bisected thresholds by up to 0.2 mV with
+the order of the search.
 
-5. Application Notes
-====================
+Each test therefore takes two edges of the slicer's clock: a level 2 mV
+above the tested level, which leaves a firm 1 in the latch, and then the
+tested level. A test whose first decision is 0 counts as a 0, because the
+slicer then lies above both levels. The decision is read from the SR latch
+80 ps after the edge, and the latch state 5 ps before it. The threshold of
+every bench is the threshold after a firm 1. Searches of one slicer in three
+different orders agreed within 0.011 mV at ss, and a search made after the
+calibration switch differed by up to 0.04 mV from one made without it.
 
-5.1 Decision held by the SR latch load
---------------------------------------
+4.3 Bisection
+-------------
 
-Symptom: with a 5 mV input that changed sign every cycle, ``outp`` fell on every
-cycle and ``q`` never changed.
+The search runs inside ngspice (``rxlane/bisect.py``). The control script
+stops the transient at each read, sets the next level and resumes. A slicer's
+first test is at its predicted threshold, then the bracket widens from a given
+half width, doubling until it holds the threshold, and is then halved until it
+is 0.02 mV wide or less. One slicer keeps the edges until its bracket is
+closed, so the level moves in small steps, and the slicers of one clock are
+searched before the other clock's. Every decision is printed, and the Python
+side rebuilds each bracket from the printed decisions alone and fails on a
+garbled line, a read off its planned time, a 0 above a 1, or a bracket wider
+than 0.02 mV. A transient that ngspice aborts is repeated once with a shorter
+step, 1 ps after 2 ps (after 1.5 ps at ff).
 
-Cause: the set and reset devices of the NAND gates sat next to the outputs. In
-either latch state one of them had its channel formed and the other did not, so
-``outp`` and ``outn`` carried unequal gate capacitance, which favoured the
-decision already held.
+``slicer_trim`` bisects the four slicers together at codes 0, 1, 15, 16, 31,
+32, 63, 64, 95, 96, 111, 112, 126 and 127, so each pair gives one step
+directly, and then bisects E+ alone (the others at code 64) at the pair
+holding the largest step. The thresholds at the other codes lie on straight
+lines between the bisected codes, so each of those steps is the mean step of
+its interval. Bisecting all 128 codes of four slicers would take about
+1800 tests at two edges each, over 20 CPU minutes a corner. The predictions
+come from the nearest bisected code and a parabola through all of them, with
+half widths of 0.08 mV next to a bisected code and 0.3 mV further out.
 
-Fix: each NAND has its input device at the bottom of the stack, where both
-input devices have their channel formed in either state.
+4.4 Offsets and calibration
+---------------------------
 
-5.2 Threshold moved by the neighbour slicer
--------------------------------------------
+``slicer_offset`` places the bank first in a deck that writes ``.option seed=N``
+ahead of the header, for seeds 1 to 20. For each seed it bisects the four
+thresholds at code 64 from zero (half width 2 mV), then runs the calibration
+search. With ``cal_en`` set the data side is driven from the reference, so the
+input is zero, and the search looks for the lowest code whose decision is 0.
+The code is predicted from the code-64 threshold and a step of 1.01 vdd/258.
+The code below it must give a 1 and the code itself a 0, where a decision
+counts if the latch held a 1 before it, or if it is a 0. A slicer that fails
+either check moves by one code and is checked again. A slicer whose threshold
+lies within a few hundredths of a millivolt of zero can decide either way when
+its neighbours sit at other codes, so once it would return to a code it left,
+it stays at the higher one. The picked code is then set, both checks are read
+in calibration, the bench switches to operation and the threshold at the
+picked code is bisected.
 
-Symptom: with E+ at code 127, its threshold was 17 mV higher when E- sat at
-code 64 than when E- sat at code 127.
+The picked code leaves each slicer between 0 and one step above zero in
+calibration. In operation the threshold sat higher, by about 0.4 mV for E- of
+seed 2 at tt and by at least 1.35 mV for E- of seed 7 at ff, because in
+calibration both inputs see Rm and in operation the data side sees the
+bench's 100 Ohm source, 36 Ohm more than Rm at ff. The Cherry-Hooper's own
+output resistance (52 Ohm at ff) lies 12 Ohm below Rm, so the lane should see
+a smaller difference.
 
-Cause: E+ and E- fire on the same edge and share ``inp``. A strongly driven E-
-discharges one internal node early, and the gate-drain capacitance of its input
-device kicks ``inp`` while E+ is still deciding.
-
-Fix: capacitors from each internal node to the opposite input (section 1.3)
-make the kick on each input follow both internal nodes. The same test then
-gave 0.4 mV at code 127 and 0.4 mV at code 0, read at 0.5 mV per cycle.
-
-5.3 No decision at the lowest codes
------------------------------------
-
-Symptom: at tt with both inputs at 0.171 V (code 0), a 20 mV input did not
-resolve within half a period.
-
-Cause: the nmos input pair is in weak inversion at that common mode.
-
-Fix: the pmos input path of section 1.3. A 5 mV input now resolves within
-29.7 ps at tt and 37.5 ps at ss at the lowest common mode.
-
-5.4 Step error from the DAC load on the ladder
-----------------------------------------------
-
-Symptom: a nodal model of an R-2R DAC on the shared ladder gave steps from
-2.70 to 2.95 mV with a 1 kOhm ladder, and 1.80 to 4.26 mV with 10 kOhm.
-
-Cause: the current that an R-2R ladder draws from ``hi`` jumps at every carry,
-and the shared ladder turns those jumps into jumps of the span.
-
-Fix: the binary-weighted divider of section 1.2, whose current follows the code
-smoothly.
-
-5.5 Latch operating point
--------------------------
-
-The operating point can leave an SR latch at its metastable point, which draws
-about 34 uA until the transient resolves it. Supply current is therefore read
-from a transient, never from the operating point.
-
-5.6 Offset that follows the common mode
+4.5 Code settling and the planted fault
 ---------------------------------------
 
-The slicer's offset moves with its common mode, which follows the tap, so each
-threshold step is the DAC step plus the change of offset over 2.8 mV of common
-mode. With mismatch off the offset is 4.7 mV at code 0, -1.2 mV at code 64 and
--2.0 mV at code 127, which shortens the steps. At seed 1 it is 7.0, 1.5 and
-2.0 mV, and it rises by 2.7 mV between codes 120 and 127, which lengthens those
-steps by about 0.39 mV. The offset of each device weighs differently at each
-common mode, because the pmos path carries the decision at low common mode and
-the nmos pair at high common mode. This part of the step is random and is not
-held by the DAC.
-A DAC on the data side of each slicer would hold every slicer at the mid common
-mode and remove it, but that changes the bank's architecture.
+``rxlane/r12_settling.py`` runs ``benches/r12_trim_settling.sp`` at ss: the
+bank with its clocks held, E+ stepping from code 0 to 64 through 1 kOhm with a
+100 ps edge, and the data side's distance from its tap read 1.4 us later. The
+project's row trim_settling holds it below a quarter of the ss step (0.64 mV).
+
+The planted fault ``tests/faults/fault_circuit.patch`` swaps the 400 kOhm and
+200 kOhm legs of bits 4 and 5 of the trim DAC. On a patched copy,
+``signoff sim signoff/rx_lane.toml slicer_trim --corner tt`` read a largest
+step of 47.2 mV, so the row trim_step fails, while trim_range still passed at
+168.1 mV.
+
+5. Design Failures
+==================
+
+5.1 A 14 mV offset from unequal kick paths
+------------------------------------------
+
+Cause: with the reference inputs coupled straight from ``ref``, whose 1 pF
+holds it still, and the data inputs behind the 340 Ohm data gate, the slicer
+kicks moved the data side by about 25 mVpp and the reference side by 1 mVpp.
+Every slicer had a 14 mV offset at tt, and the 4-fin reference gate would have
+made it larger in calibration.
+
+Fix: the always-on copy of the calibration switch and Rm on the reference
+side, and a reference gate as wide as the data gate (section 1.2). With
+mismatch off the offset fell to about 0.1 mV.
+
+5.2 Thresholds that followed the search order
+---------------------------------------------
+
+Cause: the slicer's memory of its last decision (section 4.2). Bisections of
+one slicer in different orders differed by up to 0.25 mV at tt.
+
+Fix: every test follows a firm 1 on the slicer's previous edge. The same
+searches then agreed within 0.011 mV. The memory itself stays: it lies in the
+SR latch's input devices, whose loads on the slicer outputs depend on the
+latch state.
+
+5.3 The start of a run
+----------------------
+
+Cause: over the first four periods after the clocks start, the difference of
+the slicer inputs moved by up to 0.13 mV while the mean kickback settled on
+the couplings. With the
+replica filter driving ``ref`` (20 kOhm into 1 pF) the reference input drifted
+by 0.24 mV over 20 ns.
+
+Fix: five clock periods before the first decision, and the bench's reference
+node restored through 100 Ohm (section 4.1).
+
+5.4 Droop of large levels
+-------------------------
+
+Cause: with the droop time constant taken as Rs and the DAC against Cs only,
+a 173 mV level at the slicer rose by 0.009 mV a nanosecond, which moves the
+thresholds of the high codes with the time of their test. The slicer input
+adds 5.4 fF.
+
+Fix: the input capacitance in the time constant (section 4.1).
+
+5.5 Step too close to the limit at ff
+-------------------------------------
+
+Cause: with the ladder at 128/258 vdd the step referred to the data was 2.2 %
+above vdd/258 on average, from the 1.1 % loss at the slicer input and the
+larger steps near code 127. The largest ff step was 2.99 mV, and 3.05 mV with
+E+ swept alone.
+
+Fix: outer ladder resistors of 387 Ohm (span 0.4884 vdd), 1.6 % less span.
+The ff step fell to 2.94 mV, and the ss range to 159.0 mV.
+
+5.6 Time steps
+--------------
+
+ngspice stopped with "timestep too small" on near-metastable decisions with a
+time step above 2 ps at tt and ss and above 1.5 ps at ff, and the operating
+point of the bank takes gmin stepping (about 0.5 s). A DC sweep of the codes
+for the DAC levels did not converge, so the benches bisect thresholds only.
+
+6. Open Items
+=============
+
+The items below were not closed.
+
+- The slicer's memory of about 0.2 mV (section 4.2) comes from the SR latch,
+  which this bank does not own. A latch whose inputs see the same load in both
+  states (for example an inverter on each slicer output ahead of a NOR latch)
+  would remove it, but adds delay to the decision loop.
+- E+ swept alone at ff steps by 2.996 mV between codes 111 and 112, against
+  2.921 mV with the four together, which leaves no margin. An earlier run
+  (before the last change of the search widths) gave 3.001 mV. The cause of
+  the difference was not separated from the run-to-run spread of section 4.2.
+- slicer_offset takes 18 to 26 CPU minutes a corner and slicer_trim 5.8 at
+  ff, against the plan's 5 (section 3), because each test takes two clock
+  periods and one clock period of the bank costs about 0.29 CPU seconds
+  (0.4 at ff, with its shorter time step).
