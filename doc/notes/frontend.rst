@@ -18,6 +18,13 @@ resistor. The Cherry-Hooper output (``data``) drives the slicer bank. The
 noise and crosstalk testbenches load it with the bank itself, and frontend_tran
 with 20 fF.
 
+The Cherry-Hooper stage also sets the band limit of the chain. A gate resistor
+between the coupling capacitor and the transconductor works into that
+inverter's gate capacitance, and gate capacitors of both device types load the
+output. Both poles are set by transistor capacitance, so they move far less
+over the corners than poles of kit resistors and capacitors. Section 3 gives
+the reason and the figures.
+
 A replica chain with no input, built from the same cells, sets the bias. The
 replica TIA output is ``vb``, which biases both Cherry-Hooper inputs through
 their 100 kOhm resistors. Every inverter in the chain has the same size, so a
@@ -31,34 +38,116 @@ More light draws more current out of the pad node, so the TIA output rises and
 2. Device Sizes
 ===============
 
-The table below lists the sizes of the first cut. All six inverters (TIA and
-Cherry-Hooper, main and replica) use the same 104-fin SLVT unit, because the
-width sweep of the link-energy model scales them together.
+The table below lists the sizes. All six inverters (TIA and Cherry-Hooper,
+main and replica) use the same 104-fin SLVT unit, because the width sweep of
+the link-energy model scales them together. The sweep passes fins, rf_tia and
+rf_ch to the front end, and the band-limit parts follow fins, so their poles
+stay put at every width.
 
-==================  ==========================  ==================================
+==================  ==========================  ==========================================
 Cell                Device                      Size
-==================  ==========================  ==================================
+==================  ==========================  ==========================================
 tia                 Nn, Np                      SLVT, 104 fins each
-tia                 Rf                          900 Ohm
+tia                 Rf                          800 Ohm
 cherry_hooper       N1n, N1p, N2n, N2p          SLVT, 104 fins each
-cherry_hooper       Rf                          350 Ohm
+cherry_hooper       Rf                          380 Ohm
 cherry_hooper       Cc, Rb                      1 pF, 100 kOhm
+cherry_hooper       Rg                          500 Ohm (one 52 kOhm unit per fin)
+cherry_hooper       Ncn, Ncp                    SLVT gate capacitors, 1560 fins each
 pad_esd             Nesdn, Nesdp                LVT, 192 fins each, gate off
 pad_esd             Cpad                        95.5 fF
 ref_filter          Rf, Cf                      20 kOhm, 1 pF
-==================  ==========================  ==================================
+==================  ==========================  ==========================================
 
 The TIA input capacitance follows the plan's definition, C_I = Cgs + Cgd(1 + A0)
 with the open-loop gain A0 of 17, which gives 50 fF, a quarter of C_D (200 fF).
-The gate capacitance seen in the closed loop is smaller (28 fF at 1 GHz, tt),
-because the inverter gain falls to about 7.6 under the feedback resistor and the
-Cherry-Hooper load. The pad plate is trimmed so that the plate, the two clamps
-(4.3 fF together) and the wire load total 100 fF at tt.
+The pad plate is trimmed so that the plate, the two clamps (4.3 fF together)
+and the wire load total 100 fF at tt. R_F of the TIA and of the Cherry-Hooper
+were 900 and 350 Ohm before the band limit was added. With the band limit the
+chain no longer needs the TIA's bandwidth alone, and 800 and 380 Ohm keep the
+TIA at 0.69 kOhm and the stage at a gain of 4.85 (tt).
 
-3. Electrical Characteristics
+3. Band Limit
+=============
+
+3.1 Why the chain is band limited
+---------------------------------
+
+The aggressors reach the victim through the bond wires (k = 0.05) and the
+2 fF pad coupling, and the edge current of each aggressor wire excites the
+loop of photodiode, bond wire and pad, which resonates near 35 GHz. The
+victim's own light carries little above 10 GHz after the VCSEL and fibre, so
+the response above about 10 GHz adds mostly crosstalk. Before the band limit,
+the Cherry-Hooper stage had 81 GHz of bandwidth, the front end's
+transimpedance at 35 GHz was 3.15 kOhm at tt, nearly the 3.47 kOhm at 1 GHz,
+and the crosstalk row was missed at every corner (Section 6.1).
+
+A band limit made of kit resistors and capacitors moves with their spread.
+R and C sit 15 % high at ss and 15 % low at ff, so an RC pole at ff lies 1.83
+times higher than at ss, and a corner that leaves the ss eye open leaves ff
+too wide. Transistor capacitance does not follow cscale. A gate capacitor is
+a sixth smaller at ss and a fifth larger at ff, so a resistor against a gate
+moves its pole by only about 10 % between ss and ff, and the output load
+grows at ff where the stage's gm is largest. The table below gives the
+capacitance of a 100-fin SLVT gate capacitor at 0.475 vdd, from an AC run at
+1 GHz of each corner.
+
+==========================  =======  =======  =======  ======
+Device, 100 fins            tt       ss       ff       Unit
+==========================  =======  =======  =======  ======
+nmos_slvt, source at vss    5.6      4.7      6.9      fF
+pmos_slvt, source at vdd    6.0      5.1      7.3      fF
+==========================  =======  =======  =======  ======
+
+The two types are used in pairs, because the NMOS capacitance rises and the
+PMOS capacitance falls with the gate voltage, and their sum changes by under
+3 % over the 0.28 to 0.39 V of the output swing at tt.
+
+3.2 Stage figures
+-----------------
+
+The gate resistor Rg and the output capacitors Ncn and Ncp give the stage two
+poles, which bring its bandwidth to about 10 GHz. A stand-alone AC run of the stage, driven from an ideal
+source, biased from a replica TIA and loaded by 20 fF, gave the figures below.
+The run is a scratch deck and is not kept among the testbenches.
+
+==========================  =======  =======  =======  =========
+Parameter                   tt       ss       ff       Unit
+==========================  =======  =======  =======  =========
+Gain at 1 GHz               4.85     3.55     5.87     V/V
+Bandwidth (-3 dB)           10.7     9.2      11.5     GHz
+Gain before the change      4.41     3.22     5.36     V/V
+Bandwidth before            81.2     64.2     98.2     GHz
+==========================  =======  =======  =======  =========
+
+The stage's bandwidth now spreads by 1.25 from ss to ff, against 1.53 before.
+The front end's bandwidth spreads by 1.80 (Section 4.1), against 2.50 before.
+Most of the rest follows the TIA's R_F and the pad plate, which move with R
+and C.
+
+3.3 Output impedance
+--------------------
+
+The slicer bank mirrors the Cherry-Hooper's output resistance on its
+reference path to balance kickback. The table below gives the magnitude of the
+impedance at ``data`` at tt, with the bank removed, from an AC current into
+``data`` with the channel at the mean optical power.
+
+==========================  =======  =======  =======  =======  ======
+Front end                   1 GHz    10 GHz   20 GHz   40 GHz   Unit
+==========================  =======  =======  =======  =======  ======
+With the band limit         71.0     77.7     44.9     22.4     Ohm
+Before the change           69.3     73.9     94.9     116.5    Ohm
+==========================  =======  =======  =======  =======  ======
+
+Up to 10 GHz the impedance is unchanged within about 5 %. Above it the output
+capacitors take over, where the stage used to turn inductive. At 1 GHz the
+impedance is 99.4 Ohm at ss and 53.7 Ohm at ff.
+
+4. Electrical Characteristics
 =============================
 
-3.1 Transimpedance and Noise
+4.1 Transimpedance and Noise
 ----------------------------
 
 The sign-off bench frontend_noise (benches/frontend_noise.sp) measures the
@@ -69,7 +158,7 @@ slicer bank (clocks held low, calibration off, every code at 64). The bank is
 placed ahead of the front end, as in the slice, so both draw the lane's
 mismatch. Transimpedance is taken from the photocurrent. Noise is the output
 noise at ``data`` integrated from 1 MHz to 16 GHz, divided by the midband
-transimpedance at 1 GHz. A corner takes about 3 CPU seconds, and is run by the
+transimpedance at 1 GHz. A corner takes about 2 CPU seconds, and is run by the
 command below (``make r5``).
 
 ::
@@ -84,36 +173,38 @@ specification's noise row (at most 1.5 uA rms) is met at every corner.
 ==========================  =======  =======  =======  =========  ===============
 Parameter                   tt       ss       ff       Unit       Testbench
 ==========================  =======  =======  =======  =========  ===============
-Transimpedance at 1 GHz     3.47     2.79     3.63     kOhm       frontend_noise
-TIA transimpedance          0.787    0.867    0.678    kOhm       frontend_noise
-Bandwidth (-3 dB)           9.08     5.57     13.9     GHz        frontend_noise
-Input-referred noise        0.97     0.99     0.98     uA rms     frontend_noise
-Supply power                4.28     2.84     6.65     mW         frontend_noise
-Swing at data, 60 uApp      215      167      230      mVpp       frontend_tran
+Transimpedance at 1 GHz     3.37     2.72     3.51     kOhm       frontend_noise
+TIA transimpedance          0.694    0.765    0.599    kOhm       frontend_noise
+Bandwidth (-3 dB)           7.36     5.09     9.15     GHz        frontend_noise
+Input-referred noise        0.89     0.88     0.91     uA rms     frontend_noise
+Supply power                4.27     2.84     6.65     mW         frontend_noise
+Swing at data, 60 uApp      214      165      227      mVpp       frontend_tran
 ==========================  =======  =======  =======  =========  ===============
 
-The bandwidth at ss is 0.35 of the bit rate. The supply power includes the
+The bandwidth at ss is 0.32 of the bit rate. The supply power includes the
 replica chain and the 50 uA mean photocurrent, and not the bank, which has its
-own source. The slicer bank loads ``data`` a little more than the 20 fF of the
-earlier r5_frontend_ac testbench, which this bench replaces, and lowers the
-bandwidth from 9.32 to 9.08 GHz at tt.
+own source. The band limit draws no supply current, and the power is within
+0.2 % of the chain before it. frontend_tran has no sign-off entry, and its figures come
+from a run of the deck with the corner's header and cells included.
 
 The mean node voltages over the 16 bits of frontend_tran are listed below.
 
 ==========  =======  =======  ======
 Node        tt       ss       Unit
 ==========  =======  =======  ======
-pad         326.0    309.8    mV
-tia_out     370.8    360.9    mV
-vb          331.4    317.1    mV
-data        328.4    314.2    mV
-ref         332.1    317.7    mV
+pad         326.3    310.2    mV
+tia_out     366.1    355.7    mV
+vb          331.7    317.5    mV
+data        327.9    314.2    mV
+ref         324.4    312.3    mV
 ==========  =======  =======  ======
 
-The TIA output sits 45 mV above the pad because the mean photocurrent flows
+The TIA output sits 40 mV above the pad because the mean photocurrent flows
 through R_F. The AC coupling keeps that shift out of the Cherry-Hooper stage.
+The few mV between ``data`` and ``ref`` are the chains' mismatch, which the
+slicers' AC coupling removes.
 
-3.2 Crosstalk
+4.2 Crosstalk
 -------------
 
 The sign-off bench crosstalk (rxlane/crosstalk.py, a command bench) sends the
@@ -125,66 +216,100 @@ and 46.9 ps after the victim's. The figure (xtalk_pct) is the largest
 difference at ``data`` between a switching run and the quiet run, over 64
 bits after 8 warm-up bits, divided by the quiet run's peak-to-peak swing over
 the same bits. The slicer clocks are held low, because clocked slicers would
-add the same kickback to every run. A corner takes 75 to 100 CPU seconds, and
-is run by the command below (``make crosstalk``). tests/test_crosstalk.py tests
-the measurement on waves with known answers.
+add the same kickback to every run. A corner takes about 70 CPU seconds, and
+is run by the command below (``make crosstalk``). tests/test_crosstalk.py
+tests the measurement on waves with known answers.
 
 ::
 
     signoff sim signoff/rx_lane.toml crosstalk --corner CORNER
 
-The figures below miss the specification's crosstalk row (at most 10 %) at
-every corner. Section 6 gives the cause.
+The figures below meet the specification's crosstalk row (at most 10 %) at
+every corner. The last row gives the figure before the band limit.
 
 ==========================  =======  =======  =======  =========
 Parameter                   tt       ss       ff       Unit
 ==========================  =======  =======  =======  =========
-Victim swing at data        215.5    167.2    230.5    mVpp
-Largest difference          34.8     19.2     45.4     mV
-Aggressor delay of worst    46.9     46.9     46.9     ps
-Crosstalk                   16.2     11.5     19.7     %
+Victim swing at data        213.9    165.4    227.6    mVpp
+Largest difference          12.7     7.3      16.9     mV
+Aggressor delay of worst    31.3     46.9     46.9     ps
+Crosstalk                   5.92     4.41     7.44     %
+Crosstalk before            16.2     11.5     19.7     %
 ==========================  =======  =======  =======  =========
 
-Over the four aggressor delays the largest difference moves by 0.7 mV at ss,
-3.2 mV at tt and 3.1 mV at ff, and is largest at the latest delay at every
-corner. A whole PRBS7 period at tt gave 34.9 mV, against 34.8 mV over the 64
-bits.
+Over the four aggressor delays the largest difference moves by 0.6 mV at tt,
+0.4 mV at ss and 0.3 mV at ff. The transfer from one aggressor pad to
+``data`` at tt, from an AC run with the pad driven by 1 V, now peaks at
+0.69 V/V near 34 GHz, against 5.59 V/V at 35 GHz before.
 
-3.3 Crossed Corners
+4.3 Link Model
+--------------
+
+The model bench (``signoff sim signoff/rx_lane.toml model --corner CORNER``,
+about 130 CPU seconds a corner) takes the front end's pulse and aggressor
+responses at the slicer input from its own block runs. Its figures for the
+front end as drawn are listed below. The specification's BER row (at most
+1e-12, as log10 -12) is met at every corner. The rows marked before are the
+chain before the band limit, run on a copy of the tree taken before the
+latest changes to the slicer bank and its eye probe.
+
+==========================  =======  =======  =======  =========
+Parameter                   tt       ss       ff       Unit
+==========================  =======  =======  =======  =========
+Eye, h1 removed             120.9    87.0     139.2    mV
+h1                          47.3     53.0     34.7     mV
+Crosstalk, worst phase      24.8     13.7     33.9     mV
+Q                           8.85     8.30     9.40
+BER estimate, log10         -18.4    -16.3    -20.6
+Eye before                  140.0    102.1    158.4    mV
+Crosstalk before            63.0     35.0     86.4     mV
+BER estimate before         -11.3    -13.0    -9.4
+==========================  =======  =======  =======  =========
+
+The band limit costs 15 % of the ss eye and lowers the crosstalk term by a
+factor of 2.5 at ff. One lane run at ss with the band limit (``signoff sim
+signoff/rx_lane.toml lane --corner ss``, 485 CPU seconds) counted no errors
+in 254 bits, with an eye of 81.7 mV and 0.910 UI against the specification's
+60 mV and 0.40 UI, and a model agreement of 0.915. The lane has not been run
+at tt or ff with the band limit.
+
+4.4 Crossed Corners
 -------------------
 
-Both benches were also run once outside CI at four crossings of the locked
-corners, by ``make crossed`` (for example ``signoff sim signoff/rx_lane.toml
-frontend_noise crosstalk --corner ss --at temp=0``). The table gives their
-figures. ss cold is the ss models at 0 C and 0.665 V, ff hot is the ff
+The three benches were also run once outside CI at four crossings of the
+locked corners, by the commands of ``make crossed`` with the model bench
+added (for example ``signoff sim
+signoff/rx_lane.toml frontend_noise crosstalk model --corner ss --at
+temp=0``). ss cold is the ss models at 0 C and 0.665 V, ff hot is the ff
 models at 85 C and 0.665 V, and the last two columns move rscale and cscale
-to the other end of their spread.
+to the other end of their spread. The table gives their figures.
 
 ==========================  ========  ========  ===========  ===========  =========
 Parameter                   ss cold   ff hot    ss, R C -15  ff, R C +15  Unit
 ==========================  ========  ========  ===========  ===========  =========
-Transimpedance at 1 GHz     3.59      2.55      1.36         6.95         kOhm
-Bandwidth (-3 dB)           7.48      10.05     7.72         8.70         GHz
-Input-referred noise        0.92      1.10      1.20         0.82         uA rms
-Victim swing at data        219.7     159.5     84.4         404.2        mVpp
-Crosstalk                   13.0      17.4      15.2         16.0         %
+Transimpedance at 1 GHz     3.49      2.47      1.32         6.72         kOhm
+Bandwidth (-3 dB)           6.53      7.49      6.30         6.89         GHz
+Input-referred noise        0.82      1.02      1.12         0.71         uA rms
+Victim swing at data        219.8     156.7     82.8         405.6        mVpp
+Crosstalk                   5.05      6.42      6.12         5.23         %
+Crosstalk before            13.0      17.4      15.2         16.0         %
+Model eye, h1 removed       115.6     91.8      48.3         199.3        mV
+Model BER estimate, log10   -16.7     -18.8     -16.7        -12.9
 ==========================  ========  ========  ===========  ===========  =========
 
-Noise meets its row in every crossing, and crosstalk misses as at the locked
-corners. The transimpedance follows the resistor spread much more than the
-process. With R and C at -15 % the ss front end gives half the transimpedance
-of the ss corner (1.36 against 2.79 kOhm) and 84 mVpp at 60 uApp, while the
-ff front end with R and C at +15 % gives 6.95 kOhm and 404 mVpp. The lane's
-eye at these two crossings has not been simulated.
-
-4. Cherry-Hooper Stage
-======================
-
-A stand-alone AC run of the stage, driven from an ideal source, biased from a
-replica TIA and loaded by 20 fF, gave a gain of 4.41 at tt and 3.22 at ss and a
-bandwidth of 81 GHz at tt and 59 GHz at ss. That run is not kept among the
-testbenches. The bandwidth is far above the 14 GHz that the stage needs, so the
-stage has room to be made smaller when the width sweep trades power.
+Noise and crosstalk meet their rows in every crossing. The transimpedance
+follows the resistor spread much more than the process, so the two R and C
+crossings give half and twice the transimpedance of their corners. At ff
+with R and C 15 % high the model's eye holds 29.9 uA, against 32.2 uA at ss,
+because the band limit is lowest there (Rg is high and the gate capacitors
+are at their largest) and the 400 mVpp swing compresses. Its BER estimate
+(-12.9) is the smallest of all runs, against -6.3 for the chain before the
+band limit at the same crossing. At ss cold the model bench stopped in its
+width sweep (Section 6.4), and the eye and BER above are the design-point
+figures that it printed before the sweep. The model takes the supply and
+temperature of an --at run from the sign-off environment through
+rxlane/corners.py, as its trim step of vdd/258 (h1 step error 1.29 mV at
+0.665 V) shows for ff hot.
 
 5. Application Notes
 ====================
@@ -215,9 +340,9 @@ the noise plot, and prints each figure in the plot where it is made.
 -----------------------------------
 
 Symptom: with a 4 ps largest step the worst difference at tt read 29.6 mV,
-against 34.8 mV at 1 ps.
+against 34.8 mV at 1 ps, before the band limit.
 
-Cause: the difference is a ringing near 35 GHz (Section 6), about 28 ps a
+Cause: the difference was a ringing near 35 GHz (Section 6.1), about 28 ps a
 period, which a coarse step cuts short.
 
 Fix: the crosstalk bench steps at 1 ps at most. A 2 ps step read 33.8 mV and
@@ -229,15 +354,20 @@ a 0.5 ps step 35.0 mV, so 1 ps is within 1 % of the finer run.
 6.1 Crosstalk above the limit
 -----------------------------
 
-The crosstalk row is missed at every corner (Section 3.2). The difference at
-``data`` is a ringing near 35 GHz that follows each aggressor edge. The
-aggressor pad drives its own bond wire and photodiode, and the edge current in
-that wire couples into the victim's bond wire through k = 0.05. The victim's
-loop of photodiode capacitance, bond wire and pad resonates near 35 GHz, where
-the TIA input is lightly damped, and the Cherry-Hooper stage (81 GHz of
-bandwidth) passes the ringing to ``data`` with its full gain. An AC run of a
-scratch copy of frontend_noise at tt, driving one aggressor pad with 1 V and
-the photodiode with nothing, gave the transfer to ``data`` below.
+Symptom: before the band limit the crosstalk row was missed at every corner,
+at 16.2 % (tt), 11.5 % (ss) and 19.7 % (ff), and the model's BER row at tt
+(-11.3) and ff (-9.4).
+
+Cause: the difference at ``data`` was a ringing near 35 GHz after each
+aggressor edge, and at ff also a pulse of about 20 ps when both aggressors
+switch together. The aggressor pad drives its own bond wire and photodiode,
+and the edge current in that wire couples into the victim's bond wire through
+k = 0.05. The victim's loop of photodiode capacitance, bond wire and pad
+resonates near 35 GHz, where the TIA input is lightly damped, and the
+Cherry-Hooper stage (81 GHz of bandwidth) passed the ringing to ``data`` with
+its full gain. An AC run of a scratch copy of frontend_noise at tt, driving
+one aggressor pad with 1 V and the photodiode with nothing, gave the transfer
+to ``data`` below, in V/V. Every peak lay at 35.5 GHz.
 
 ====================================  ========  ========  ========  ========
 Path                                  10 GHz    20 GHz    30 GHz    Peak
@@ -247,25 +377,89 @@ Pad coupling alone (k set to zero)    0.24      0.13      0.25      1.37
 Bond wires alone (Cx set to zero)     0.13      0.76      2.03      4.55
 ====================================  ========  ========  ========  ========
 
-Every peak lies at 35.5 GHz, and the figures are in V/V. Scratch copies with
-one change each, all at tt, gave the figures below. The last two columns are
-the transfer of the first row above at 20 GHz and at its peak, and noise is
-in uA rms.
+A load at ``data`` or at the mid node left the peak near 4 to 5 V/V, and
+damping the pad loop (100 Ohm in series at the TIA input, or 100 Ohm and
+100 fF from pad to vss) cost 40 % or more of the bandwidth. A band limit of
+kit resistors and capacitors that cleared ff closed the ss eye, because its
+pole moves by 1.83 between ss and ff.
 
-====================================  ========  ========  ========  ========
-Change                                f3 (GHz)  Noise     20 GHz    Peak
-====================================  ========  ========  ========  ========
-None                                  9.02      0.97      0.82      5.54
-40 fF more at ``data``                9.41      0.99      0.81      5.05
-40 fF at the Cherry-Hooper mid node   8.79      0.95      0.76      4.12
-100 Ohm in series at the TIA input    4.23      1.02      0.48      5.40
-100 Ohm and 100 fF from pad to vss    5.35      1.04      0.73      2.56
-====================================  ========  ========  ========  ========
+Fix: the Cherry-Hooper stage carries the gate resistor Rg and the output gate
+capacitors of Section 3, and R_F of the TIA and the stage move to 800 and
+380 Ohm. Crosstalk is 5.9 %, 4.4 % and 7.4 % and the model's BER estimate
+-18.4, -16.3 and -20.6 at tt, ss and ff.
 
-No change among these is a fix: a load at ``data`` or at the mid node leaves
-the peak near 4 to 5 V/V, and damping the pad loop costs 40 % or more of the
-bandwidth. The cure belongs to the front-end cells (for example a
-Cherry-Hooper whose gain falls well before 35 GHz, or damping of the pad
-loop that keeps the ss bandwidth), and no change to the TIA or the
-Cherry-Hooper stage has been made here. The row stays unmet, at 11.5 % (ss)
-to 19.7 % (ff).
+The table below records every attempt. The crosstalk columns are the
+crosstalk bench, and the eye and BER columns the model bench, except where
+the change column says estimate. An estimate is a linear one: the AC transfer
+from light and from each aggressor pad to ``data``, with the bench's stimuli
+through an FFT, which read within 0.7 points of the crosstalk bench in the
+cases run both ways. Its last column is then the ss bandwidth of the AC run.
+
+=====================================================  ======  ======  ======  =======  ======  ======  ======
+Change (sizes at 104 fins)                             tt %    ss %    ff %    ss eye   BER tt  BER ss  BER ff
+=====================================================  ======  ======  ======  =======  ======  ======  ======
+None (R_F 900 and 350 Ohm)                             16.2    11.5    19.7    102.1    -11.3   -13.0   -9.4
+125 fF at ``data`` (1.2 fF a fin)                      10.2    6.0     15.1    92.8     -16.7   -15.8   -14.2
+125 fF at ``data``, 30 fF across R_F,CH                                10.5    79.4             -13.2   -18.1
+125 fF at ``data``, 45 fF across R_F,CH                                9.2     71.3             -11.0
+125 fF at ``data``, 150 Ohm and 50 fF to vss           6.7     3.7     10.5    74.7     -17.6   -11.8   -18.0
+30 Ohm supply resistor, 20 pF decoupling, estimate     14.9    10.1    18.2    5.2 GHz
+150 Ohm in series at ``data``, 60 fF, estimate         8.1     5.0     11.5    4.3 GHz
+Rg 600 Ohm, 1600-fin capacitors, R_F 600 and 550 Ohm   5.2     3.9     6.7     94.3     -18.3   -15.7   -20.4
+Rg 500 Ohm, 1560-fin capacitors, R_F 800 and 400 Ohm   5.8     4.3     7.3     91.4     -18.1   -16.1   -20.4
+Rg 500 Ohm, 1560-fin capacitors, R_F 800 and 380 Ohm   5.9     4.4     7.4     87.0     -18.4   -16.3   -20.6
+=====================================================  ======  ======  ======  =======  ======  ======  ======
+
+The last row is the design as drawn. The R_F 800 and 400 Ohm row gave 4 mV
+more ss eye, with the stage at a gain of 5.15 and 3.57 kOhm of transimpedance
+at tt, above the plan's gain of 4 to 5 and 3.5 kOhm. For the row with fixed
+1600-fin capacitors the model bench stopped in its width sweep (Section 6.2),
+and its eye and BER are those of the design point. The four rows with the
+125 fF load come from scratch copies with an earlier slicer bank, on which the
+unchanged chain gave BER estimates about 0.3 higher (-11.0, -12.7 and -9.2).
+
+6.2 Width sweep stopped by a fixed band limit
+---------------------------------------------
+
+Symptom: with Rg at 600 Ohm and 1600-fin capacitors as fixed sizes, the model
+bench printed its design point and then stopped in the width sweep at every
+corner ("no R_F,TIA brackets the 5.60 GHz target in 14 AC runs" at 98 fins,
+ss).
+
+Cause: the sweep passes only fins and the two R_F to the front end, so a fixed
+band limit loaded the narrow widths far more than the lane's width.
+
+Fix: Rg is one 52 kOhm unit per fin and the front end passes 15 capacitor fins
+per fin to the stage, so both poles stay put at every width. All 12 widths of
+the sweep then meet the eye and BER rows at tt, ss and ff.
+
+6.3 Supply resistor without effect
+----------------------------------
+
+Symptom: a 10 to 30 Ohm resistor from vdd to the front end's supply, decoupled
+by 20 pF, lowered the transimpedance by up to 22 % and the crosstalk estimate
+by under 1 point.
+
+Cause: the front end's bandwidth follows its resistors and capacitors, not gm,
+so a lower supply at ff lowers its gain and not its bandwidth (9.09 to
+8.76 GHz at tt with 30 Ohm).
+
+Fix: none taken. The resistor is not used.
+
+6.4 Width sweep at ss cold
+--------------------------
+
+Symptom: at the ss models, 0 C and 0.665 V, the model bench stopped in its
+width sweep at 73 fins ("the transimpedance stayed 3196 Ohm after 4 rounds").
+The bench with the chain before the band limit finished at that crossing. The
+locked corners and the other three crossings finish, with at most three rounds
+at any width.
+
+Cause: with the band limit in the stage, R_F,TIA moves the bandwidth weakly
+(5.0 to 5.7 GHz over 865 to 452 Ohm at 73 fins), and a higher R_F,CH also
+raises the bandwidth by about 6 %. The sweep retunes R_F,TIA after each
+R_F,CH step, so the transimpedance overshoots from round to round (940, 4772,
+2574 and 3196 Ohm against the 3000 Ohm target).
+
+Fix: open. It belongs to the sweep's resistor tuning, which would converge
+with more rounds or a damped R_F,CH step. The crossing is outside CI.
