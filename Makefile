@@ -67,7 +67,7 @@ crosstalk: setup
 # --at rscale on a deck that never uses it, so the clocking decks move cscale
 # alone.
 
-CROSSED_RC    = decision_timing frontend_noise crosstalk
+CROSSED_RC    = decision_timing frontend_noise crosstalk model slicer_trim trim_settling
 CROSSED_C     = divider_reset demux_tran
 CROSSED_ALL   = $(CROSSED_C) $(CROSSED_RC)
 

@@ -19,14 +19,22 @@ reference that follows the supply.
 
 Four StrongARM slicers work at half rate, E+ and E- on the rising edge of ck
 and O+ and O- on the rising edge of ckb. Both slicer inputs are AC coupled.
-The data side is biased at the mid tap of a shared ladder and each reference
-side at the output of its own 7-bit trim DAC, so a slicer's threshold is a
-resistor ratio times vdd (one code is vdd/250) and carries its offset
+Each slicer has its own data-side coupling capacitor, biased through Rs at
+vdd/2 - T by its own 7-bit trim DAC between the shared ladder rails, and its
+reference side is biased at the ladder's mid tap. Both inputs therefore sit at
+vdd/2 whenever a slicer decides at its threshold T, a higher code gives a
+higher threshold (about vdd/258 a code), and the threshold carries the offset
 correction, the eye centre and +h1 or -h1. SR latches hold the decisions, a
 select per phase takes the +h1 or -h1 decision by the other phase's latched
 bit, and a D latch per phase holds the chosen bit for the demultiplexer. The
 demultiplexer turns each 8 Gb/s stream into four bits at 2 GHz and presents
 d[7:0] just after the falling edge of clk_2g, d[0] being the earliest bit.
+
+The Cherry-Hooper stage sets the front end's upper band limit with a gate
+resistor ahead of its transconductor and a gate-capacitance load at its
+output. Both poles follow the devices' own capacitance, which moves against
+the resistor spread, so the band limit changes little over the corners and the
+aggressors' fast edges are kept from the slicers.
 
 The bench drives complementary 8 GHz clocks rail to rail with 15 ps edges
 through 100 Ohm. Two dividers make the 4 GHz and 2 GHz quadrature clocks, and a
@@ -80,26 +88,32 @@ ff      FF       0.735  0 C          -15 %
 The figures below come from the lane bench (rxlane/lane.py) on the schematic,
 with every block of the data path as transistors, PRBS7 at 60 uApp and both
 aggressors switching. Each column is one run of ``signoff sim
-signoff/rx_lane.toml lane --corner CORNER``. The bench first measures the
-front end's pulse response and each slicer's threshold at the lane's mismatch
-draw, derives the trim codes and the sampling phase, and then runs the PRBS7
-transient.
+signoff/rx_lane.toml lane --corner CORNER`` on this version. The bench first
+makes the model's block runs (pulse and aggressor responses at the slicer
+input, each slicer's threshold at the lane's mismatch draw, the clock path's
+phase), derives the trim codes and the sampling phase, runs the PRBS7
+transient, and then compares the model's eye with the transistor eye.
 
 ==============================  ==========  ==========  ==========  ======================
 Figure                          tt          ss          ff          Limit
 ==============================  ==========  ==========  ==========  ======================
 Bits compared                   254         254         254         at least 254
 Bit errors                      0           0           0           0
-Eye height, h1 removed          132.4 mV    90.1 mV     155.6 mV    60 mV at ss
-Eye width, h1 removed           0.951 UI    0.944 UI    0.899 UI    0.40 UI at ss
-Energy per bit                  0.313 pJ    0.216 pJ    0.473 pJ    0.6 pJ at tt
-h1 (pulse response)             44.2 mV     48.7 mV     29.5 mV
-Sampling delay after bit start  88 ps       94 ps       85 ps
-Trim codes E+, E-               79, 48      82, 45      74, 54
-Trim codes O+, O-               79, 48      82, 45      74, 54
+Eye height, h1 removed          107.0 mV    81.7 mV     117.5 mV    60 mV at ss
+Eye width, h1 removed           0.899 UI    0.910 UI    0.876 UI    0.40 UI at ss
+Energy per bit                  0.314 pJ    0.217 pJ    0.475 pJ    0.6 pJ at tt
+Model eye at the lane's delay   97.0 mV     74.8 mV     116.2 mV
+Model eye over lane eye         0.907       0.915       0.989       0.8 to 1.2
+h1 at the sampling delay        47.3 mV     53.0 mV     34.7 mV
+Sampling delay after bit start  105 ps      111 ps      101 ps
+Trim codes E+, E-               81, 47      85, 44      76, 52
+Trim codes O+, O-               81, 49      84, 46      75, 54
 Latency, bits                   28          28          28
-CPU of the bench                1126 s      1173 s      1236 s
+CPU of the bench                612 s       485 s       620 s
 ==============================  ==========  ==========  ==========  ======================
+
+At 45 uApp and tt (bench lane_45ua) the lane made 0 errors in 254 bits, with
+an eye of 74.7 mV and 0.88 UI.
 
 The eye at ss is shown below, before and after h1 is removed
 (doc/figures/eye_ss.png, made by rxlane/plots.py from the ss run). The slicers'
@@ -107,37 +121,158 @@ kickback is visible just after each clock edge.
 
 .. image:: figures/eye_ss.png
 
-The eye is taken at the data-side slicer input against the mid tap. Its h1 is
-fitted at the best delay, and the width is the open span with that h1 held
-fixed, as a loop-unrolled DFE applies it. The error count covers the bits
+Both eyes are the inner eye at E+'s slicer input (its data side less its
+reference side) with h1 removed, measured by one function
+(rxlane.measure.eye_with_h1_removed) over the same 254 counted PRBS7 bits after
+46 warm-up bits. The lane's eye is taken from the transistor run with both
+aggressors switching, at the delay that opens it most. The model's eye is
+taken on a waveform built from the model's own block runs at the same corner
+and seed: the measured 60 uApp pulse response summed over the lane's bits, plus
+each aggressor's measured single-bit response summed over its own PRBS9 or
+PRBS15 pattern, read at the lane's delay. In both, h1 is fitted at that delay
+and held, as a loop-unrolled DFE applies it. The error count covers the bits
 simulated and proves no low bit error rate, and ngspice's devices are silent
 in a transient.
 
 5. Block Characteristics
 ========================
 
-The block runs of the design review give the figures below. Each is a
-schematic run at mismatch seed 1.
+The block benches give the figures below, each run at every corner with
+``signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff`` on this version
+(slicer_trim and slicer_offset with ``python3 -m rxlane.slicer_trim`` and
+``python3 -m rxlane.slicer_offset``, the commands that sign-off starts). All are
+schematic runs at mismatch seed 1, except slicer_offset, which loops seeds 1
+to 20.
 
-======================================  =============  =============  =============  ======================
-Figure                                  tt             ss             ff             Run
-======================================  =============  =============  =============  ======================
-Front-end transimpedance at 1 GHz       3.47 kOhm      2.79 kOhm      3.63 kOhm      r5_frontend_ac
-Front-end bandwidth                     9.32 GHz       5.66 GHz       14.4 GHz       r5_frontend_ac
-Input-referred noise to 16 GHz          0.99 uA        1.01 uA        0.98 uA        r5_frontend_ac
-Front-end power (replica included)      4.26 mW        2.83 mW        6.63 mW        r5_frontend_ac
-Demux setup, worst                      39.8 ps        36.2 ps        42.1 ps        r1_decision_timing
-Demux hold, worst (reopening included)  40.0 ps        36.9 ps        42.7 ps        r1_decision_timing
+======================================  =============  =============  =============  =======================
+Figure                                  tt             ss             ff             Bench
+======================================  =============  =============  =============  =======================
+Front-end transimpedance at 1 GHz       3.37 kOhm      2.72 kOhm      3.51 kOhm      frontend_noise
+Front-end bandwidth                     7.36 GHz       5.09 GHz       9.15 GHz       frontend_noise
+Input-referred noise to 16 GHz          0.89 uA        0.88 uA        0.91 uA        frontend_noise
+Front-end power (replica included)      4.27 mW        2.84 mW        6.65 mW        frontend_noise
+Crosstalk, share of victim swing        5.9 %          4.4 %          7.4 %          crosstalk
+Slicer offset before trim, worst        9.46 mV        9.85 mV        9.30 mV        slicer_offset
+Slicer offset sigma before trim         3.81 mV        3.89 mV        3.79 mV        slicer_offset
+Slicer threshold after trim, worst      3.18 mV        2.81 mV        3.75 mV        slicer_offset
+Trim range, smaller end                 168.1 mV       159.0 mV       176.9 mV       slicer_trim
+Largest trim step                       2.79 mV        2.65 mV        2.94 mV        slicer_trim
+Residual 1.4 us after code 0 to 64                     0.029 mV                      trim_settling
+Demux setup, worst                      39.8 ps        36.2 ps        42.1 ps        decision_timing
+Demux hold, worst (reopening included)  40.0 ps        36.9 ps        42.7 ps        decision_timing
 clk_2g to d, min and max                9.6, 17.4 ps   11.8, 24.7 ps  8.2, 13.4 ps   demux_tran
-clk_2g shortest high after reset        254.2 ps       254.8 ps       253.7 ps       r3_divider_reset
-clk_2g restart after ck edge            46.4 ps        64.7 ps        35.3 ps        r3_divider_reset
-======================================  =============  =============  =============  ======================
+clk_2g shortest high after reset        254.2 ps       254.8 ps       253.7 ps       divider_reset
+clk_2g shortest low after reset         245.8 ps       245.1 ps       246.3 ps       divider_reset
+======================================  =============  =============  =============  =======================
 
-6. Open Items
+The demux_tran figures at ss and ff are those of the first lane, because its
+clocking and demux cells have not changed since; it was run again at tt only.
+
+6. Threshold Trim
+=================
+
+A slicer's threshold is the data level at which its decision flips. It is
+found by bisection to 0.02 mV with held levels, each test taking two clock
+edges (2 mV above the level, then the level) so that the SR latch's memory of
+the last decision does not bias it. slicer_trim bisects codes 0, 1, 15, 16, 31,
+32, 63, 64, 95, 96, 111, 112, 126 and 127 of the lane's four slicers, and E+
+alone at the pair with the largest step, and takes the codes between as
+straight lines between bisected codes, because bisecting all 128 codes would
+take over 20 CPU minutes a corner. The figures below are E+'s and the worst of
+the four, from ``python3 -m rxlane.slicer_trim --corner CORNER``.
+
+===========================  =========  =========  =========
+Figure                       tt         ss         ff
+===========================  =========  =========  =========
+Nominal step, vdd/258        2.71 mV    2.58 mV    2.85 mV
+E+ threshold at code 0       -174.1 mV  -166.1 mV  -182.3 mV
+E+ threshold at code 64      +0.02 mV   -0.23 mV   +0.13 mV
+E+ threshold at code 127     +173.4 mV  +164.4 mV  +182.1 mV
+E+ drift at code 0           -0.51 mV   -0.94 mV   -0.11 mV
+E+ drift at code 32          +0.12 mV   -0.10 mV   +0.34 mV
+E+ drift at code 96          +0.49 mV   +0.54 mV   +0.35 mV
+E+ drift at code 127         +2.46 mV   +2.22 mV   +2.52 mV
+Largest step, four together  2.79 mV    2.65 mV    2.94 mV
+Largest step, E+ alone       2.83 mV    2.63 mV    3.00 mV
+===========================  =========  =========  =========
+
+The drift is the measured threshold less the ideal one, (code - 64) times the
+nominal step plus the code-64 threshold. It grows towards code 127 because the
+DACs load the ladder unevenly there. The step of E+ swept alone at ff is
+2.996 mV, inside the specification's 3 mV by only 4 uV, which the design review
+records.
+
+The calibration search runs with cal_en set, so the data side sees the
+reference, and ends at the code pair whose decision on a zero input turns from
+1 to 0, the sequencer's 50 % ones point. The residual is therefore between 0
+and one step, 3.75 mV at most at ff. A code change settles through Rs, Cs and
+the DAC's output resistance, and 1.4 us after a step from code 0 to code 64 the
+data side lies 0.029 mV from its tap at ss.
+
+7. Link-Energy Model
+====================
+
+The model (model/, doc/notes/model.rst) follows Sections II to V of
+"CMOS-Driven VCSEL-Based Photonic Links: an Exploration of the
+Power-Sensitivity Trade-Off". It takes every figure from block runs at the
+corner and closes the budget below, from ``signoff sim signoff/rx_lane.toml
+model --corner tt,ss,ff`` on this version.
+
+===============================  =========  =========  =========
+Term at the slicer input         tt         ss         ff
+===============================  =========  =========  =========
+Transimpedance                   3.34 kOhm  2.69 kOhm  3.48 kOhm
+h-1                              9.3 mV     7.9 mV     9.3 mV
+h0                               140.0 mV   97.3 mV    159.4 mV
+h1                               47.3 mV    53.0 mV    34.7 mV
+h2                               -7.8 mV    -0.8 mV    -8.0 mV
+Peak-distortion eye, h1 removed  120.9 mV   87.0 mV    139.2 mV
+Eye, input-referred              36.2 uA    32.3 uA    40.0 uA
+Offset after trim                1.06 mV    1.21 mV    0.72 mV
+h1 step error                    1.36 mV    1.29 mV    1.42 mV
+Crosstalk, both aggressors       24.8 mV    13.7 mV    33.9 mV
+Jitter, 1 ps rms                 1.22 mV    0.79 mV    1.25 mV
+Noise, 1.5 uA rms                5.01 mV    4.04 mV    5.22 mV
+Q                                8.85       8.30       9.40
+BER estimate, log10              -18.4      -16.3      -20.6
+===============================  =========  =========  =========
+
+The BER is an estimate at 60 uApp that assumes 1.5 uA rms of noise and 1 ps
+rms of jitter, with both aggressors at their worst phase. The bathtub at ss
+(doc/figures/bathtub_ss.png) moves the sampling phase with the same budget.
+
+.. image:: figures/bathtub_ss.png
+
+The width sweep scales all six inverters together over C_I/C_D from 0.2 to
+1.3 in 12 points, chooses R_F,TIA and R_F,CH for the bandwidth by the
+reference's rule, and simulates each width's transimpedance, noise and eye.
+The photocurrent that meets 1e-12 at each width sets the VCSEL bias through
+0.8 A/W, the 12.6 dB budget and P = eta (I - I_th), 4 mA being the bias that
+delivers the bench's 60 uApp. Every width meets the eye and BER rows at every
+corner, and the least link energy lies on the sweep's lower edge.
+
+=============================  ========  ========  ========
+Figure                         tt        ss        ff
+=============================  ========  ========  ========
+Least link energy              0.587 pJ  0.603 pJ  0.694 pJ
+At C_I/C_D                     0.20      0.20      0.20
+Receiver power there           4.16 mW   3.31 mW   6.06 mW
+Transmitter power there        5.24 mW   6.34 mW   5.05 mW
+The lane's C_I/C_D (104 fins)  0.25      0.21      0.26
+=============================  ========  ========  ========
+
+The 4 mA reference bias implies 2.44 dB of extinction and 109.7 uA of mean
+photocurrent, which differ from the bench's 6 dB and 50 uA. The figure below
+splits the link energy at ss into its receiver and transmitter parts
+(doc/figures/link_energy_ss.png).
+
+.. image:: figures/link_energy_ss.png
+
+8. Open Items
 =============
 
 Every row of the specification that is not met or not built yet is listed with
 its reason in signoff/pending, which CI prints with the sign-off verdict. These
-include the model, the SystemVerilog logic and its flow, the block sign-off
-benches (noise, crosstalk, slicer offset and trim), the planted faults and the
-slicer bank layout.
+are the SystemVerilog logic, its bench and flow, the planted logic and layout
+faults, the slicer_offset bench's CPU time, and the crossed corner of ss
+devices with R and C 15 % low, where the model's eye is 48.3 mV.

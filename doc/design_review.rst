@@ -47,8 +47,14 @@ mismatch seed 1, unless the row says otherwise.
        AC coupled, the data side biased at the ladder's mid tap and each
        reference side at its code's tap, so the threshold is a resistor ratio
        times vdd.
-     - ``make r2`` (rxlane/trim_sweep.py): one slicer over all 128 codes,
-       wired as in the lane, at tt. Missed: the largest step between adjacent codes is 3.73 mV (code 121 to 122) against the specification's 3 mV, and the smallest 2.19 mV. The ends are +177.4 mV at code 127 and -171.2 mV at code 0, so the range is 171.2 mV. The taps themselves step by 2.78 to 2.80 mV. The slicer's own threshold against its reference input moves from +7.0 mV at code 0 to -0.9 mV near code 119 and +2.0 mV at code 127 as the common mode follows the tap, and adjacent steps scatter by about 0.5 mV around 2.8 mV, the resolution of the ramp windows. ss and ff were not run. The trim_step and trim_range rows stay pending until the slicer_trim bench exists.
+     - ``make r2`` on the first lane (a ramp sweep of one slicer at tt)
+       missed: the largest step was 3.73 mV against the specification's 3 mV,
+       because the slicer's own threshold moved with the common mode (+7.0 mV
+       at code 0 to +2.0 mV at code 127) while the taps stepped evenly. The
+       trim was then moved to the data side (Section 3). slicer_trim on this
+       version, four slicers bisected to 0.02 mV: largest step 2.79 mV at tt,
+       2.65 mV at ss and 2.94 mV at ff, smaller end of the range 168.1, 159.0
+       and 176.9 mV. Met.
    * - R3
      - div_rst froze the dividers, which stopped clk_2g and with it the
        logic that had to release the reset.
@@ -57,7 +63,7 @@ mismatch seed 1, unless the row says otherwise.
        dividers for a fixed count of ck cycles and releases them on a ck
        edge.
      - ``make r3`` (benches/r3_divider_reset.sp): the clocking assembly with
-       eight requests 65 ps apart over one clk_2g period, at tt, ss and ff. clk_2g restarted in the same ck cycle and phase after every request (46.4 ps after the ck edge at tt, 64.7 ps at ss, 35.3 ps at ff), after a pause of 746 ps. The deck is not yet a sign-off bench (listed in signoff/pending). The
+       eight requests 65 ps apart over one clk_2g period, at tt, ss and ff. clk_2g restarted in the same ck cycle and phase after every request (46.4 ps after the ck edge at tt, 64.7 ps at ss, 35.3 ps at ff), after a pause of 746 ps. The deck is now the sign-off bench divider_reset, whose project rows (shortest high and low at least 225 ps, one restart phase) are met at every corner. The
        logic bench case in which clk_2g stops is not built yet (listed in
        signoff/pending).
    * - R4
@@ -66,37 +72,57 @@ mismatch seed 1, unless the row says otherwise.
      - serious
      - The eye is budgeted input-referred, at least 26 uA (0.43 of 60 uApp)
        at ss.
-     - Not run yet: the model does not exist. The lane prints the eye in mV
-       and the front end's transimpedance is known from R5, so the input
-       referred eye can be formed once the ss lane runs.
+     - The model bench at ss (``signoff sim signoff/rx_lane.toml model
+       --corner ss``): peak-distortion eye 87.0 mV at 2.69 kOhm, or 32.3 uA
+       input-referred, offset after trim 1.21 mV, h1 step error 1.29 mV,
+       crosstalk 13.7 mV, jitter 0.79 mV, noise 4.04 mV, Q 8.30 and an
+       estimated BER of 1e-16.3. The lane's ss eye is 81.7 mV, or 30.4 uA over
+       the same transimpedance. Met at every corner (ber_estimate -18.4 at
+       tt, -20.6 at ff).
    * - R5
      - The front end had no closed budget at the slow corner.
      - serious as raised, partly confirmed
      - The front end is sized from the kit's unit inverter (Z_TIA 0.6 to
        0.9 kOhm, Cherry-Hooper gain 4 to 5).
-     - ``make r5 CORNER=ss`` (benches/r5_frontend_ac.sp) with the
-       photodiode, bond wire and pad: 3.47 kOhm and 9.32 GHz at tt, 2.79 kOhm and 5.66 GHz (0.35 of the bit rate) at ss, 3.63 kOhm and 14.4 GHz at ff. The TIA alone gives 0.79 kOhm at tt. The ff transimpedance lies above the planned band of 2.5 to 3.5 kOhm. The model's h-1, h0, h1 and
-       h2 at ss are not run yet.
+     - frontend_noise and the model's front-end runs on this version, with
+       the photodiode, bond wire, pad and the real slicer bank as load:
+       3.37 kOhm and 7.36 GHz at tt, 2.72 kOhm and 5.09 GHz (0.32 of the bit
+       rate) at ss, 3.51 kOhm and 9.15 GHz at ff; the TIA alone gives
+       0.69 kOhm at tt and the Cherry-Hooper a gain of 4.85. The model at ss
+       gives h-1, h0, h1 and h2 of 7.9, 97.3, 53.0 and -0.8 mV at the slicer
+       input. The first lane's figures (3.47 kOhm and 9.32 GHz at tt) changed
+       when the Cherry-Hooper gained its band limit (finding N1).
    * - R6
      - Slicer offset ate the trim range at ss.
      - serious
      - Input devices sized for about 5 mV offset sigma, step vdd/250, range
        budget of 63 ss steps less the worst offset.
-     - Partly run. The lane bench's four offsets at code 64 are at most 1.3 mV at tt, 2.0 mV at ss and 0.8 mV at ff (seed 1 only), and the R2 run gives a range of 171.2 mV at tt. The slicer_trim and slicer_offset sign-off
-       benches are not built yet.
+     - slicer_offset over seeds 1 to 20 (80 slicers): worst offset at code
+       64 of 9.46 mV at tt, 9.85 mV at ss and 9.30 mV at ff, sigma 3.8 to
+       3.9 mV. slicer_trim on the lane's four slicers: smallest end 159.0 mV
+       at ss, with the worst lane slicer at -5.6 mV of offset. Met.
    * - R7
      - The link-energy sweep's minimum sits on the sweep's edge.
      - moderate
      - The width is the least link energy among widths that meet the ss eye
        and BER rows, and the model says when it lies on the edge.
-     - Not run yet: the model does not exist.
+     - The model bench at tt, ss and ff over C_I/C_D 0.2 to 1.3 (12 points):
+       every width meets the eye and BER rows, and the least link energy lies
+       on the lower edge, 0.20, at every corner (0.603 pJ/bit at ss). The
+       model prints the edge flag. The 4 mA bias implies 2.44 dB of extinction
+       and 109.7 uA of mean photocurrent; the review's 1.9 dB and 140 uA left
+       out the threshold current. The lane's 104 fins sit at 0.21 at ss.
    * - R8
      - The CPU plan did not add up.
      - moderate
      - signoff runs benches side by side on the 8 cores.
      - .ci/run prints the wall time of the sign-off run and each bench's
-       CPU seconds (cpu_s). A whole sign-off run of this version took 1058 s
-       on 8 cores, and the lane bench 951 to 1055 CPU seconds a corner.
+       CPU seconds (cpu_s), and for deck benches the time of their one
+       ngspice thread. The first lane's whole sign-off run took 1058 s on 8
+       cores. On this version the lane takes 485 to 620 CPU seconds a
+       corner, the model 122 to 138, slicer_trim 282 to 349 and crosstalk 56
+       to 69. slicer_offset takes 1059 to 1565, against the plan's 5 minutes
+       (listed in signoff/pending).
 
 2. Cases from a Second Review
 =============================
@@ -132,8 +158,11 @@ was run for each and where it stands.
        for 1e-12 with that width's noise and eye, and convert it through
        0.8 A/W, 12.6 dB and the VCSEL equation to bias power, with 4 mA as
        the reference point.
-     - Not built yet: the model does not exist. The rule is listed in
-       signoff/pending.
+     - Built: the model's width sweep finds, at each width, the swing that
+       meets 1e-12 with that width's own noise and eye, and turns it into
+       VCSEL bias power through 0.8 A/W, 12.6 dB and the VCSEL equation, 4 mA
+       delivering the bench's 60 uApp. At ss the transmitter takes 6.34 mW and
+       the receiver 3.31 mW at the least-energy width.
    * - S4
      - The timing of d[7:0] against clk_2g was undefined, and no row checked
        the handover to the routed logic.
@@ -142,3 +171,178 @@ was run for each and where it stands.
      - benches/demux_tran.sp, 280 PRBS7 bits at each corner with no error: d[7:0] changes 9.6 to 17.4 ps after the falling edge of clk_2g at tt, 11.8 to 24.7 ps at ss and 8.2 to 13.4 ps at ff. The logic flow, which must take
        these as its input delays, is not built yet (listed in
        signoff/pending).
+
+3. Runs of the Trim Review
+==========================
+
+The trim was moved to the data side after the first lane, and a review of that
+change raised findings R9 to R13. The table gives the run that covers each on
+this version (``python3 -m rxlane.slicer_trim --corner CORNER`` and the
+trim_settling bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - Id
+     - Failing case
+     - Fix
+     - Run and result
+   * - R9
+     - Complementary trim set the threshold with the wrong sign.
+     - A higher code gives a higher threshold, one signed mapping in the
+       netlist, the lane and the model.
+     - slicer_trim, E+'s threshold at codes 0, 64 and 127: -166.1, -0.23 and
+       +164.4 mV at ss (-174.1, +0.02 and +173.4 mV at tt). The lane at tt,
+       ss and ff ran on codes derived with this mapping, with 0 errors.
+   * - R10
+     - The common mode at the decision still moved.
+     - The whole trim sits on the data side, and the reference side sits at
+       the mid tap.
+     - slicer_trim, drift (measured less ideal threshold) of E+ at codes 0,
+       32, 96 and 127: -0.94, -0.10, +0.54 and +2.22 mV at ss, -0.11, +0.34,
+       +0.35 and +2.52 mV at ff. The drift at code 127 comes from the DACs
+       loading the ladder, not from the slicer's common mode.
+   * - R11
+     - The range did not cover the offset the plan sized for.
+     - 24-fin input pairs kept (3.4 mV sigma), 12.4 mV of offset allowed.
+     - slicer_offset: sigma 3.89 mV and worst 9.85 mV over 80 slicers at ss.
+       slicer_trim: smaller end 159.0 mV at ss. Met.
+   * - R12
+     - The settling wait was too short at ss.
+     - One wait of 1.4 us after every code change.
+     - trim_settling (one DAC with its Rs, Cs and code switches at ss, code 0
+       to 64): 0.029 mV from the tap at the end of the wait, against a
+       project row of 0.64 mV. The logic bench case waits for the logic.
+   * - R13
+     - The ff step had no margin.
+     - Largest ff step planned at 2.95 mV, measured to 0.02 mV.
+     - slicer_trim at ff: 2.94 mV with the four slicers swept together (code
+       113), 3.00 mV (2.996) with E+ swept alone at its largest pair. The
+       ladder's outer resistors were raised from the plan's 128/258 vdd span
+       to 0.4884 vdd, because the plan's ratio gave 2.99 mV together and
+       3.05 mV alone (finding N4). Met, with 4 uV of margin alone.
+
+4. Findings of the Second Lane
+==============================
+
+Building the data-side trim, the model and the block benches met the cases
+below. Each is written up with its cause and fix in the block's design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - Id
+     - Failing case
+     - Fix
+     - Run and result
+   * - N1
+     - Crosstalk at the amplifier output was 16.2 % at tt, 11.5 % at ss and
+       19.7 % at ff against the specification's 10 %, and the model's BER
+       estimate missed at tt (1e-11.0) and ff (1e-9.2). The victim's bond
+       wire and pad ring near 35 GHz when the aggressors switch, and the
+       Cherry-Hooper (81 GHz) passed the ringing and the aggressors' edges.
+     - A gate resistor ahead of the Cherry-Hooper's transconductor and a
+       gate-capacitance load at its output set its band at 9.2 to 11.5 GHz.
+       The gate capacitance moves against the resistor spread, so the band
+       limit holds over the corners. R_F,TIA 800 Ohm and R_F,CH 380 Ohm keep
+       the gain. Four attempts before it are recorded in the front-end note:
+       a supply resistor (no effect), a capacitor at the output (15.1 % at
+       ff), a capacitor across R_F,CH (10.5 % at ff, the ss eye down to
+       79 mV), and a passive RC (10.5 % at ff, the ss BER missed).
+     - crosstalk: 5.9 % at tt, 4.4 % at ss, 7.4 % at ff. Model BER 1e-18.4,
+       1e-16.3 and 1e-20.6. Met.
+   * - N2
+     - Every slicer showed about 14 mV of offset in the bank, because its
+       kickback moved the data side 25 mV and the reference side 1 mV.
+     - A copy of the calibration switch and a 75 Ohm resistor on the
+       reference side, so that both sides see the same source. The
+       reference gate of the calibration switch equals the data gate.
+     - slicer_offset: worst offset 9.85 mV over 80 slicers. The copy matches
+       the Cherry-Hooper's output impedance up to about 10 GHz only; above
+       that the new band limit makes the data side capacitive (noted, not
+       changed).
+   * - N3
+     - A slicer's bisected threshold moved by up to 0.25 mV with the order
+       of the search, because the SR latch remembers the last decision.
+     - Each test takes two clock edges, the first 2 mV above the level.
+     - Three search orders agree within 0.011 mV.
+   * - N4
+     - The ff step was 2.99 mV with the four slicers together and 3.05 mV
+       with one alone, at the plan's ladder ratio.
+     - Ladder span 0.4884 vdd.
+     - See R13.
+   * - N5
+     - At ss devices and 0 C the model's width sweep stopped: its R_F,CH
+       refinement overshot back and forth (4772, 2574, 3196 Ohm against
+       3000 Ohm).
+     - The step is halved after three rounds, and up to seven rounds run.
+     - model at ss and 0 C: the sweep completes, ber_log10 -16.70.
+
+5. Crossed Corners
+==================
+
+Each block's shortest bench was run once, outside CI, at four crossings of the
+specification's ranges, with ``signoff sim signoff/rx_lane.toml BENCH --corner
+ss --at temp=0`` and the like. The locked corners are unchanged. Sign-off
+refuses --at rscale for a deck that never uses it, so the clocking decks
+(divider_reset, demux_tran) moved cscale alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Bench
+     - ss, 0 C, 0.665 V
+     - ff, 85 C, 0.665 V
+     - ss, R and C -15 %
+     - ff, R and C +15 %
+   * - divider_reset: high, low, restart
+     - 255.0, 245.0 ps, one phase
+     - 254.1, 245.8 ps, one phase
+     - 254.9, 245.0 ps, one phase (C only)
+     - 253.8, 246.2 ps, one phase (C only)
+   * - decision_timing: setup, hold, errors
+     - 37.1, 39.5 ps, 0
+     - 39.8, 40.4 ps, 0
+     - 36.1, 37.5 ps, 0
+     - 42.1, 42.5 ps, 0
+   * - demux_tran
+     - 0 errors
+     - 0 errors
+     - 0 errors (C only)
+     - 0 errors (C only)
+   * - frontend_noise: noise, Z, f3
+     - 0.82 uA, 3.49 kOhm, 6.53 GHz
+     - 1.02 uA, 2.47 kOhm, 7.49 GHz
+     - 1.12 uA, 1.32 kOhm, 6.30 GHz
+     - 0.71 uA, 6.72 kOhm, 6.89 GHz
+   * - crosstalk
+     - 5.05 %
+     - 6.42 %
+     - 6.12 %
+     - 5.23 %
+   * - model: eye, ber_log10
+     - 115.6 mV, -16.70
+     - 91.8 mV, -18.85
+     - 48.3 mV, -16.65
+     - 199.3 mV, -12.86
+   * - slicer_trim: range, step
+     - 159.2, 2.64 mV
+     - 159.4, 2.65 mV
+     - 160.1, 2.67 mV
+     - 176.0, 2.93 mV
+   * - trim_settling
+     - 0.028 mV
+     - not judged (row at ss)
+     - 0.0002 mV
+     - 0.031 mV
+
+Every row holds at the crossings but one. With ss devices and R and C 15 %
+low, the front end's transimpedance falls to 1.32 kOhm and the model's eye to
+48.3 mV, below the 60 mV of the eye row, although the estimated BER stays at
+1e-16.65. The lane was not run there. The case is listed in signoff/pending.
+The front-end, model and slicer rows come from this version. The clocking,
+decision and demux rows were run before finding N1 was fixed, which touched
+none of their cells.

@@ -141,12 +141,15 @@ def width_sweep(setting, design, say):
     return points, scale, transmitter
 
 
-def tune_chain(setting, card, rule, rscale, load, name, rounds=4, tolerance=0.03):
+def tune_chain(setting, card, rule, rscale, load, name, rounds=7, tolerance=0.03, damped_from=3):
     """Both resistors refined by AC runs: bandwidth by R_F,TIA, then the transimpedance cap by R_F,CH.
 
     The Cherry-Hooper's gain rises about as R_F,CH less 1/gm, so R_F,CH is
     rescaled on that line towards the cap (within the stage's bandwidth
     limit) and R_F,TIA is tuned again, which moves the transimpedance little.
+    From round damped_from on the step is halved (geometrically), because
+    where R_F,TIA barely sets the bandwidth the full step overshoots back and
+    forth (seen at ss devices and 0 C).
     """
     floor = 1 / (card.per_fin("gm") * rule["fins"])
     for round_index in range(rounds):
@@ -155,7 +158,8 @@ def tune_chain(setting, card, rule, rscale, load, name, rounds=4, tolerance=0.03
         at_limit = rule["rf_ch"] >= rule["rf_ch_limit"] and ratio > 1
         if abs(ratio - 1) < tolerance or at_limit:
             return figures
-        rule["rf_ch"] = min(floor + (rule["rf_ch"] - floor) * ratio, rule["rf_ch_limit"])
+        step = ratio if round_index < damped_from else math.sqrt(ratio)
+        rule["rf_ch"] = min(floor + (rule["rf_ch"] - floor) * step, rule["rf_ch_limit"])
     raise sweep.SweepError(f"{name}: the transimpedance stayed {figures['z_mid']:.0f} Ohm after {rounds} rounds")
 
 

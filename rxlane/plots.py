@@ -50,7 +50,7 @@ def channel_loss(folder):
 
 
 # ------------------------------------------------------------------------------
-# Lane eye and pulse response
+# Lane eye
 # ------------------------------------------------------------------------------
 
 def lane_eye(folder, corner):
@@ -76,38 +76,18 @@ def lane_eye(folder, corner):
     for axis in axes:
         axis.set_xlabel("time from sample (ps)")
         axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("v(inp) - v(mid) (mV)")
+    axes[0].set_ylabel("v(inp_ep) - v(inn_ep) (mV)")
     finish(figure, f"eye_{corner}.png", f"the transistor lane run at {corner}")
-
-
-def pulse_response(folder, corner):
-    base = lane.read_probes(Path(folder) / "base.txt", ["data", "ck"])
-    pulse = lane.read_probes(Path(folder) / "pulse.txt", ["data", "ck"])
-    response = np.interp(base["time"], pulse["time"], pulse["data"]) - base["data"]
-    start = lane.LEAD_IN + lane.PULSE_BIT * lane.UI
-    sample = lane.sampling_point(base["time"], response, start)
-    figure, axis = plt.subplots(figsize=(6, 3.5))
-    axis.plot((base["time"] - start) * 1e12, response * 1e3)
-    cursors = sample["phase"] + lane.UI * np.arange(-1, 4)
-    axis.plot(cursors * 1e12, np.interp(start + cursors, base["time"], response) * 1e3, "o")
-    axis.set_xlim(-100, 500)
-    axis.set_xlabel("time from optical bit start (ps)")
-    axis.set_ylabel("slicer input (mV)")
-    axis.set_title(f"pulse response at the slicer, {corner}: h0 {sample['h0'] * 1e3:.0f} mV, "
-                   f"h1 {sample['h1'] * 1e3:.0f} mV")
-    axis.grid(True, alpha=0.3)
-    finish(figure, f"pulse_{corner}.png", f"the transistor lane's pulse runs at {corner}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="datasheet figures")
     parser.add_argument("--lane", nargs=2, action="append", default=[], metavar=("CORNER", "FOLDER"),
-                        help="a lane run folder holding lane.txt, base.txt and pulse.txt")
+                        help="a lane run folder holding lane.txt")
     arguments = parser.parse_args()
     channel_loss(corners.ROOT / "build" / "plots")
     for corner, folder in arguments.lane:
         lane_eye(folder, corner)
-        pulse_response(folder, corner)
     return 0
 
 

@@ -270,8 +270,9 @@ The band limit costs 15 % of the ss eye and lowers the crosstalk term by a
 factor of 2.5 at ff. One lane run at ss with the band limit (``signoff sim
 signoff/rx_lane.toml lane --corner ss``, 485 CPU seconds) counted no errors
 in 254 bits, with an eye of 81.7 mV and 0.910 UI against the specification's
-60 mV and 0.40 UI, and a model agreement of 0.915. The lane has not been run
-at tt or ff with the band limit.
+60 mV and 0.40 UI, and a model agreement of 0.915. At tt and ff the lane
+gave eyes of 107.0 mV and 117.5 mV, no errors, and agreements of 0.907 and
+0.989 (``signoff sim signoff/rx_lane.toml lane --corner tt,ff``).
 
 4.4 Crossed Corners
 -------------------
@@ -304,9 +305,11 @@ with R and C 15 % high the model's eye holds 29.9 uA, against 32.2 uA at ss,
 because the band limit is lowest there (Rg is high and the gate capacitors
 are at their largest) and the 400 mVpp swing compresses. Its BER estimate
 (-12.9) is the smallest of all runs, against -6.3 for the chain before the
-band limit at the same crossing. At ss cold the model bench stopped in its
-width sweep (Section 6.4), and the eye and BER above are the design-point
-figures that it printed before the sweep. The model takes the supply and
+band limit at the same crossing. At ss cold the model bench first stopped in
+its width sweep (Section 6.4); with the damped step it completes and gives the
+figures above. At ss with R and C 15 % low the model's eye of 48.3 mV lies
+below the eye row's 60 mV, although its BER estimate stays at 1e-16.7; the
+case is listed in signoff/pending. The model takes the supply and
 temperature of an --at run from the sign-off environment through
 rxlane/corners.py, as its trim step of vdd/258 (h1 step error 1.29 mV at
 0.665 V) shows for ff hot.
@@ -461,5 +464,8 @@ raises the bandwidth by about 6 %. The sweep retunes R_F,TIA after each
 R_F,CH step, so the transimpedance overshoots from round to round (940, 4772,
 2574 and 3196 Ohm against the 3000 Ohm target).
 
-Fix: open. It belongs to the sweep's resistor tuning, which would converge
-with more rounds or a damped R_F,CH step. The crossing is outside CI.
+Fix: the sweep halves its R_F,CH step (geometrically) from the fourth round
+on and allows seven rounds (model/bench.py, tune_chain). The locked corners
+converge within three rounds, so their figures are unchanged. At ss cold the
+sweep now completes, with ber_log10 = -16.70 and an eye of 115.6 mV at the
+lane's width.

@@ -3,55 +3,64 @@
 .. Lane bench design notes
 .. -----------------------------------------------------------------------------
 
-=========
+==========
 Lane Bench
-=========
+==========
 
 1. Design
 =========
 
 The lane bench (rxlane/lane.py) runs at one corner, from the sign-off header
-and cell netlist when signoff starts it and from its own copies otherwise. It
-makes four kinds of run, all on the same slice netlist with the slicer bank
-instantiated first, so that every run draws the same mismatch.
+and cell netlist when signoff starts it and from its own copies otherwise. The
+same script serves the model bench (``--model``), which stops after the
+model's block runs, budget and width sweep. Both place the slicer bank first
+in every deck, so that every run draws the same mismatch.
 
-=====================  =========================================================
-Run                    Purpose
-=====================  =========================================================
-analog operating point channel, front end and slicer bank with the clocks held
-                       low, solved alone to start the transients (section 3.1)
-pulse response         a lone 1 among 0s, less the same run without it, with the
-                       clocks running; gives h0, h1, the other ISI and the
-                       sampling delay, and the clock path's phase
-slicer thresholds      the slicer bank alone under a slow data ramp at code 64
-                       (rxlane/threshold.py); gives each slicer's offset
-PRBS7 run              300 bits (46 warm-up, 254 counted) through the channel with
-                       both aggressors switching, codes and clock phase as derived
-=====================  =========================================================
+The table below lists the runs of the lane bench.
 
-Each trim code is 64 plus the rounded ratio of (target less offset) to the
-nominal step vdd/250, the target being +h1 for E+ and O+ and -h1 for E- and
-O-. The eye centre is taken as 0, because both slicer inputs are AC coupled
-and PRBS7 is balanced. The even slicers' clock edge is placed at the sampling
-delay of each even bit, from the clock path's phase measured in the pulse
-runs. The logic's view of d[7:0] is taken at each rising crossing of clk_2g,
-and the latency against the sent bits is searched, not assumed.
+======================  ========================================================
+Run                     Purpose
+======================  ========================================================
+model block runs        unit inverter, front-end AC and noise, pulse and
+                        aggressor responses at E+'s slicer input, each slicer's
+                        threshold at code 64 by bisection, and the whole slice
+                        with its clocks running for its power and clock phase
+analog operating point  channel, front end and slicer bank with the clocks held
+                        low, solved alone to start the transient (section 3.1)
+PRBS7 run               300 bits (46 warm-up, 254 counted) through the channel
+                        with both aggressors switching, codes and clock phase
+                        as derived
+======================  ========================================================
+
+Each trim code is 64 plus the rounded ratio of (target less threshold at code
+64) to the nominal step vdd/258, the target being +h1 for E+ and O+ and -h1 for
+E- and O-, and a higher code giving a higher threshold. The eye centre is taken
+as 0, because both slicer inputs are AC coupled and PRBS7 is balanced. The even
+slicers' clock edge is placed at the sampling delay of each even bit, from the
+clock path's phase measured in the slice run. The logic's view of d[7:0] is
+taken at each rising crossing of clk_2g, and the latency against the sent bits
+is searched, not assumed.
 
 2. Figures
 ==========
 
 The bench prints the figures below, in the units of the specification's rows.
 
-===============  ===================================================================
-Figure           Meaning
-===============  ===================================================================
-errors, bits     bit errors over the bits compared after the warm-up
-eye_mv, eye_ui   inner eye at the slicer input with h1 removed, height and width
-energy_pj        supply energy of the slice over the counted bits, per bit
-h1_mv            h1 of the pulse response at the sampling delay
-code_*           trim codes used, offset_* the measured offsets (magnitude)
-cpu_s            CPU seconds of the bench's simulations
-===============  ===================================================================
+================  ==================================================================
+Figure            Meaning
+================  ==================================================================
+errors, bits      bit errors over the bits compared after the warm-up
+eye_mv, eye_ui    inner eye at E+'s input pair with h1 removed, height and width
+eye_delay_ps      delay of the eye's best sample after the optical bit's start
+energy_pj         supply energy of the slice over the counted bits, per bit
+model_eye_mv      the model's eye on the same bits and aggressor patterns, read
+                  at eye_delay_ps
+eye_ratio         model_eye_mv over eye_mv
+h1_mv             h1 of the pulse response at the sampling delay
+code_*            trim codes used, offset_* the measured code-64 thresholds
+                  (magnitude)
+cpu_s             CPU seconds of the bench and its simulations
+================  ==================================================================
 
 3. Application Notes
 ====================
@@ -94,7 +103,17 @@ of the optical bit's start, which the channel alone already exceeds (72 ps).
 
 Fix: the search spans eight UI after the bit's start.
 
-3.4 Eye width with a per-delay h1
+3.4 Eye taken against the mid tap
+---------------------------------
+
+Symptom: once each slicer had its own data-side coupling, the eye probe of the
+first lane (the shared data node against the ladder's mid tap) no longer
+showed what a slicer compares.
+
+Fix: the eye is taken on E+'s own pair, its data side less its reference side,
+and the model's responses are measured at the same two nodes.
+
+3.5 Eye width with a per-delay h1
 ---------------------------------
 
 Symptom: the first lane run at tt reported an eye width of 1.0 UI, the cap of

@@ -134,12 +134,9 @@ path filters the fast aggressor spikes more than the data.
 4. Budget of the Slice as Drawn
 ===============================
 
-The figures below were printed by the model bench on the lane's netlist at
-mismatch seed 1. The slicer bank in these runs is the first lane's (trim on
-the reference side, step vdd/250), because the data-side bank was still being
-built. On the data-side bank (step vdd/258) the model bench at tt gave an eye
-of 140.0 mV, 63.0 mV of crosstalk, 1.06 mV of offset after trim, Q = 6.82 and
-ber_log10 = -11.34 in 164 CPU seconds; ss and ff were not run on it.
+The figures below were printed by ``signoff sim signoff/rx_lane.toml model
+--corner tt,ss,ff`` on this version, at mismatch seed 1, with the data-side
+slicer bank (step vdd/258) and the band-limited Cherry-Hooper.
 
 ========================  ========  ========  ========  ======
 Figure                    tt        ss        ff        Unit
@@ -148,35 +145,33 @@ gm per fin                0.167     0.113     0.235     mS
 A0                        17.0      15.2      16.2
 current per fin           9.73      6.81      14.43     uA
 C_I per fin               0.479     0.410     0.500     fF
-Z_mid at slicer input     3.42      2.75      3.57      kOhm
-f3 at slicer input        8.81      5.42      13.41     GHz
-input noise, 16 GHz       0.96      0.96      0.96      uA rms
-bank input capacitance    9.1       9.0       9.3       fF
-h-1                       5.3       5.4       5.0       mV
-h0                        152.8     109.3     172.1     mV
-h1                        38.9      45.6      26.2      mV
-h2                        -5.4      0.2       -6.4      mV
-eye (PDA, h1 removed)     139.7     102.1     157.8     mV
-offset after trim         1.34      1.22      0.76      mV
-h1 step error             1.40      1.33      1.47      mV
-crosstalk, worst phase    63.9      35.9      87.1      mV
-jitter, 1 ps rms          1.13      0.85      1.09      mV rms
-noise, 1.5 uA rms         5.13      4.13      5.35      mV rms
-Q                         6.70      7.25      6.07
-ber_log10                 -10.98    -12.67    -9.18
-front-end power           4.24      2.82      6.60      mW
-rest of the slice         0.76      0.63      0.97      mW
-model bench CPU           172       152       168       s
+Z_mid at slicer input     3.34      2.69      3.48      kOhm
+f3 at slicer input        7.23      4.98      9.03      GHz
+input noise, 16 GHz       0.88      0.87      0.90      uA rms
+bank input capacitance    9.9       9.7       10.1      fF
+h-1                       9.3       7.9       9.3       mV
+h0                        140.0     97.3      159.4     mV
+h1                        47.3      53.0      34.7      mV
+h2                        -7.8      -0.8      -8.0      mV
+eye (PDA, h1 removed)     120.9     87.0      139.2     mV
+offset after trim         1.06      1.21      0.72      mV
+h1 step error             1.36      1.29      1.42      mV
+crosstalk, worst phase    24.8      13.7      33.9      mV
+jitter, 1 ps rms          1.22      0.79      1.25      mV rms
+noise, 1.5 uA rms         5.01      4.04      5.22      mV rms
+Q                         8.85      8.30      9.40
+ber_log10                 -18.37    -16.27    -20.56
+front-end power           4.27      2.84      6.65      mW
+rest of the slice         0.76      0.63      0.96      mW
+model bench CPU           122       123       138       s
 ========================  ========  ========  ========  ======
 
-The ber_estimate row (at most -12) is met at ss and missed at tt and ff, by
-crosstalk. Each aggressor's edge injects about 4 uA for 15 ps through the
-2 fF pad coupling and the bond wires, which the front end turns into a spike
-of about 14 mV at tt, and both aggressors at their worst phase close 64 mV
-of the 140 mV eye at tt and 87 mV of 158 mV at ff. At ss the slower front end
-integrates the spikes down to 36 mV. A wider TIA lowers the pad's impedance
-and with it the crosstalk: in the sweeps the BER row holds from C_I/C_D = 0.6
-up at tt and from 0.9 up at ff, each with the front end sized at that corner.
+The ber_estimate row (at most -12) is met at every corner. Before the
+Cherry-Hooper gained its band limit, both aggressors at their worst phase
+closed 64 mV of a 140 mV eye at tt and 87 mV of 158 mV at ff, and the row was
+missed there (-10.98 and -9.18). Each aggressor edge injects about 4 uA for
+15 ps through the 2 fF pad coupling and the bond wires, which the old stage
+passed at full gain (the front-end note, finding N1 of the design review).
 
 5. Width Sweep
 ==============
@@ -216,27 +211,27 @@ with the width's own noise.
 C_I/C_D  Fins  R_F,TIA  R_F,CH  Noise  Eye    ber_log10  Needed  RX     TX     Energy
                (Ohm)    (Ohm)   (uA)   (mV)              (uApp)  (mW)   (mW)   (pJ/bit)
 =======  ====  =======  ======  =====  =====  =========  ======  =====  =====  =======
-0.20     98    983      477     1.05   109.6  -12.56     48.9    3.30   6.82   0.632
-0.30     146   1247     256     0.80   106.5  -12.88     42.1    4.60   6.09   0.668
-0.40     195   1321     182     0.70   104.8  -13.18     38.9    5.92   5.75   0.730
-0.50     244   1334     144     0.64   104.5  -13.46     37.0    7.25   5.55   0.800
-0.60     293   1321     121     0.60   105.1  -13.68     35.8    8.59   5.41   0.875
-0.70     341   1292     105     0.58   105.1  -13.88     35.0    9.89   5.33   0.951
-0.80     390   1259     94      0.56   105.7  -14.09     34.4    11.22  5.27   1.030
-0.90     439   1224     86      0.54   106.2  -14.30     33.9    12.55  5.21   1.110
-1.00     488   1183     79      0.54   106.8  -14.50     33.5    13.88  5.17   1.191
-1.10     536   1152     74      0.53   107.7  -14.68     33.1    15.18  5.14   1.270
-1.20     585   1115     70      0.52   107.7  -14.85     32.9    16.51  5.11   1.351
-1.30     634   1075     66      0.52   108.3  -14.95     32.9    17.84  5.11   1.434
+0.20     98    574      796     1.22   95.0   -16.78     44.5    3.31   6.34   0.603
+0.30     146   982      311     0.76   94.9   -15.69     33.7    4.61   5.20   0.613
+0.40     195   1084     216     0.65   95.4   -15.09     31.3    5.94   4.94   0.680
+0.50     244   1117     168     0.59   95.0   -14.89     30.0    7.27   4.80   0.754
+0.60     293   1112     140     0.56   94.7   -14.93     29.1    8.60   4.71   0.831
+0.70     341   1093     121     0.54   94.7   -15.05     28.5    9.90   4.64   0.908
+0.80     390   1070     108     0.52   95.1   -15.19     28.0    11.23  4.58   0.988
+0.90     439   1040     98      0.51   95.5   -15.33     27.6    12.56  4.54   1.069
+1.00     488   1011     91      0.50   95.9   -15.46     27.3    13.89  4.52   1.150
+1.10     536   979      84      0.50   95.9   -15.60     27.2    15.19  4.50   1.230
+1.20     585   948      80      0.49   96.3   -15.73     27.0    16.52  4.48   1.313
+1.30     634   919      76      0.49   96.7   -15.82     27.0    17.85  4.47   1.395
 =======  ====  =======  ======  =====  =====  =========  ======  =====  =====  =======
 
 Every width meets both rows at ss, and link energy is least at the narrow end
-of the sweep (0.632 pJ/bit at C_I/C_D = 0.20), so the pick lies on the
+of the sweep (0.603 pJ/bit at C_I/C_D = 0.20), so the pick lies on the
 sweep's edge. Each 0.1 of C_I/C_D costs about 1.3 mW of receiver power, while
-the transmitter saves only 0.7 mW going from 0.2 to 0.3, because the needed
-swing falls slowly once the front-end noise is below 1 uA. The lane's own
-width is C_I/C_D = 0.21 at ss, 0.12 of a sweep step from the pick, so the
-front end keeps its 104 fins.
+the transmitter saves 1.1 mW going from 0.2 to 0.3 and little after, because
+the needed swing falls slowly once the front-end noise is below 1 uA. The
+lane's own width is C_I/C_D = 0.21 at ss, 0.12 of a sweep step from the pick,
+so the front end keeps its 104 fins.
 
 .. figure:: ../figures/link_energy_ss.png
 
@@ -247,15 +242,13 @@ The picks at the three corners are listed below.
 ======  =======  ====  ========  ======  ======  =========  ==============
 Corner  C_I/C_D  Fins  Energy    RX      TX      On edge    Widths meeting
 ======  =======  ====  ========  ======  ======  =========  ==============
-tt      0.60     250   1.024     10.96   5.43    no         8 of 12
-ss      0.20     98    0.632     3.30    6.82    yes        12 of 12
-ff      0.90     360   1.822     23.86   5.30    no         5 of 12
+tt      0.20     83    0.587     4.16    5.24    yes        12 of 12
+ss      0.20     98    0.603     3.31    6.34    yes        12 of 12
+ff      0.20     80    0.694     6.06    5.05    yes        12 of 12
 ======  =======  ====  ========  ======  ======  =========  ==============
 
-At tt and ff the narrow widths miss the BER row by crosstalk (Section 4), so
-the least energy among the widths that meet it lies at 0.6 and 0.9. The
-width is chosen at ss, as the plan asks, and that choice leaves the BER row
-missed at tt and ff.
+The lane's 104 fins are 0.25 of C_D at tt and 0.26 at ff, within one sweep
+point of the pick at every corner.
 
 .. figure:: ../figures/bathtub_ss.png
 
@@ -267,20 +260,25 @@ missed at tt and ff.
 
 Both eyes are the inner eye with h1 removed, measured by the same function
 (``rxlane.measure.eye_with_h1_removed``) over the same 254 counted bits of
-the lane's PRBS7, after the same 46 warm-up bits, at the best sampling delay
-within 0 to 6 UI of each bit's start. The lane's eye is taken on E+'s
-data-side slicer input less the ladder's mid tap, from the transistor run
-with both aggressors switching. The model's eye is taken on the superposition
-of the measured victim pulse response over the lane's bits and of each
-aggressor's measured single-bit response over its own pattern (PRBS9 and
-PRBS15, bit edges on the victim's), every response measured at that same
-node in the model's block run. ``eye_ratio`` is the model's eye over the
-lane's, and both best delays are printed beside it.
+the lane's PRBS7, after the same 46 warm-up bits. The lane's eye is taken on
+E+'s input pair (data side less reference side) from the transistor run with
+both aggressors switching, at the delay that opens it most. The model's eye
+is taken on the superposition of the measured victim pulse response over the
+lane's bits and of each aggressor's measured single-bit response over its own
+pattern (PRBS9 and PRBS15, bit edges on the victim's), every response
+measured at that same pair in the model's block run, and it is read at the
+lane's delay. ``eye_ratio`` is the model's eye over the lane's.
 
-At tt (the lane bench run on the first lane's slicer bank, mismatch seed 1)
-the lane's eye was 132.4 mV at a delay of 84.0 ps and the model's 121.0 mV at
-82.0 ps, a ratio of 0.914. The lane had no error in 254 bits, and the bench
-took 671 CPU seconds. ss and ff were not run.
+The lane bench on this version (``signoff sim signoff/rx_lane.toml lane
+--corner tt,ss,ff``) gave the figures below.
+
+======  ========  =========  =========  =====
+Corner  Lane eye  Model eye  eye_ratio  Delay
+======  ========  =========  =========  =====
+tt      107.0 mV  97.0 mV    0.907      108 ps
+ss      81.7 mV   74.8 mV    0.915      116 ps
+ff      117.5 mV  116.2 mV   0.989      94 ps
+======  ========  =========  =========  =====
 
 7. Any Inverter Card
 ====================

@@ -5,38 +5,51 @@ wraplinkrx is the receive slice of a four-lane short-reach VCSEL optical module.
 ## Block diagram
 
 ```
- PD 100 fF --0.4 nH-- pad (pad_esd) -- tia --Cc-- cherry_hooper -- cal_switch --Cs--+-- inp of 4 slicers
-                                                                                   |
-     replica tia -- vb -- replica cherry_hooper -- ref_filter --Cs-- inn of slicer k (Rs to trim tap k)
+ PD 100 fF --0.4 nH-- pad (pad_esd) -- tia --Cc-- cherry_hooper -- cal_switch --+--Cs k-- inp of slicer k (Rs to trim_dac k)
+                                                                                |   x4
+     replica tia -- vb -- replica cherry_hooper -- ref_filter --Rm-- dummy switch --Cs k-- inn of slicer k (Rs to mid tap)
 
  strongarm x4 (E+ E- on ck, O+ O- on ckb) -> sr_latch x4 -> spec_mux x2 -> dlatch x2 -> demux 1:4 x2 -> d[7:0]
  ck_in, ckb_in 8 GHz -> clk_buf -> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> clk_2g;  div_rst -> dff synchroniser
 ```
 
-The threshold of each slicer is set on its reference side by a 7-bit trim DAC between the shared ladder rails, so a code step is a resistor ratio times vdd (vdd/250). The two slicers of each phase sit at +h1 and -h1, and the select of each phase takes the other phase's latched bit. The leaf cells are in `circuits/`, the levels above them in `circuits/assembly/`, and the bench channel (VCSEL and fibre response, photodiode, bond wires and aggressor pads) in `channel/`.
+The threshold of each slicer is set on its data side. Each slicer has its own coupling capacitor, biased through Rs at vdd/2 - T by its own 7-bit trim DAC between the shared ladder rails, while its reference side is biased at the ladder's mid tap. Both inputs therefore sit at vdd/2 whenever a slicer decides at its threshold, and a higher code gives a higher threshold, about vdd/258 a code. The two slicers of each phase sit at +h1 and -h1, and the select of each phase takes the other phase's latched bit. The Cherry-Hooper stage limits the front end's bandwidth with a gate resistor and a gate-capacitance load, so the aggressors' fast edges do not reach the slicers. The leaf cells are in `circuits/`, the levels above them in `circuits/assembly/`, and the bench channel (VCSEL and fibre response, photodiode, bond wires and aggressor pads) in `channel/`.
 
 ## Results
 
-The table below gives the figures of the transistor lane and the block runs. Every figure names the run that made it and is from the schematic (transistor netlists, mismatch seed 1). No figure comes from the model yet, and no layout exists.
+The table below holds every row of the specification that is built so far, with the project's own rows after them. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1) or from the model. No layout exists.
 
-The lane rows come from `signoff sim signoff/rx_lane.toml lane --corner CORNER` (the lane bench, rxlane/lane.py) at each corner, PRBS7 at 60 uApp with both aggressors switching. The block rows come from the design review's runs named in the last column.
+Each bench was run alone at each corner with `signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff` on this version, except slicer_trim and slicer_offset, which were run as `python3 -m rxlane.slicer_trim --corner CORNER` and `python3 -m rxlane.slicer_offset --corner CORNER`, the same commands that sign-off starts. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Bit errors, PRBS7, 60 uApp | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 bits | schematic, lane bench |
-| Eye at the slicer input, h1 removed | 132 mV, 0.95 UI | 90 mV, 0.94 UI | 156 mV, 0.90 UI | 60 mV and 0.40 UI at ss | schematic, lane bench |
-| Eye, input-referred (eye over z_mid) | 38 uA | 32 uA | 43 uA | 26 uA at ss (design review R4) | schematic, lane bench and r5_frontend_ac |
-| Receiver energy, clocks and replica included | 0.313 pJ/bit | 0.216 pJ/bit | 0.473 pJ/bit | 0.6 pJ/bit at tt (stretch 0.4) | schematic, lane bench |
-| h1 at the sampling delay | 44.2 mV | 48.7 mV | 29.5 mV | | schematic, lane bench pulse runs |
-| Slicer offsets at code 64 (lane seed, largest) | 1.3 mV | 2.0 mV | 0.8 mV | printed | schematic, lane bench threshold runs |
-| Front-end transimpedance, bandwidth | 3.47 kOhm, 9.3 GHz | 2.79 kOhm, 5.7 GHz | 3.63 kOhm, 14.4 GHz | | schematic, r5_frontend_ac |
-| Input-referred noise to 16 GHz | 0.99 uA rms | 1.01 uA rms | 0.98 uA rms | 1.5 uA rms | schematic, r5_frontend_ac (not yet a sign-off bench) |
-| clk_2g after a divider reset: shortest high, low | 254 ps, 246 ps | 255 ps, 245 ps | 254 ps, 246 ps | | schematic, r3_divider_reset |
-| Demux flip-flop setup and hold, skew and duty error | 40 ps, 40 ps | 36 ps, 37 ps | 42 ps, 43 ps | | schematic, r1_decision_timing |
+| Bit errors, PRBS7, 60 uApp | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 bits | schematic, lane |
+| Bit errors, PRBS7, 45 uApp | 0 of 254 | | | 0 at tt (stretch) | schematic, lane_45ua |
+| Eye at the slicer input, h1 removed | 107.0 mV, 0.90 UI | 81.7 mV, 0.91 UI | 117.5 mV, 0.88 UI | 60 mV and 0.40 UI at ss | schematic, lane |
+| Eye, input-referred (eye over the model's Z to the slicer input) | 32.1 uA | 30.4 uA | 33.7 uA | 26 uA at ss (design review R4) | schematic, lane and model |
+| Receiver energy, clocks and replica included | 0.314 pJ/bit | 0.217 pJ/bit | 0.475 pJ/bit | 0.6 pJ/bit at tt (stretch 0.4) | schematic, lane |
+| Model eye over lane eye (eye_ratio) | 0.907 | 0.915 | 0.989 | 0.8 to 1.2 | model and schematic, lane |
+| Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.4 (Q 8.85) | 1e-16.3 (Q 8.30) | 1e-20.6 (Q 9.40) | 1e-12 | model |
+| Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.587 pJ/bit at 0.20 | 0.603 pJ/bit at 0.20 | 0.694 pJ/bit at 0.20 | printed | model |
+| Input-referred noise to 16 GHz | 0.89 uA rms | 0.88 uA rms | 0.91 uA rms | 1.5 uA rms | schematic, frontend_noise |
+| Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
+| Slicer offset before trim, worst of 20 seeds x 4 slicers | 9.46 mV | 9.85 mV | 9.30 mV | printed | schematic, slicer_offset |
+| Slicer offset after trim, worst | 3.18 mV | 2.81 mV | 3.75 mV | 8 mV | schematic, slicer_offset |
+| Trim range, smaller end of the lane's four slicers | 168.1 mV | 159.0 mV | 176.9 mV | 150 mV | schematic, slicer_trim |
+| Largest trim step | 2.79 mV | 2.65 mV | 2.94 mV | 3 mV | schematic, slicer_trim |
+| clk_2g after a divider reset: shortest high, low; one restart phase | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps (project rows) | schematic, divider_reset |
+| Data side after a code step 0 to 64 and the 1.4 us wait | | 0.029 mV | | 0.64 mV at ss (project row) | schematic, trim_settling |
+| Front-end transimpedance and bandwidth at the amplifier output | 3.37 kOhm, 7.4 GHz | 2.72 kOhm, 5.1 GHz | 3.51 kOhm, 9.2 GHz | | schematic, frontend_noise |
+| h1 at the sampling delay | 47.3 mV | 53.0 mV | 34.7 mV | | schematic, model block runs |
+| Demux flip-flop setup and hold, skew and duty error | 40 ps, 40 ps | 36 ps, 37 ps | 42 ps, 43 ps | | schematic, decision_timing |
 
 ![Eye at the slicer input at ss](doc/figures/eye_ss.png)
 
-The lane figures come from a transient of a few hundred bits: the error count says that these bits were decided right, not that the bit error rate is low, and ngspice's devices are silent in a transient.
+The lane figures come from a transient of a few hundred bits: the error count says that these bits were decided right, not that the bit error rate is low, and ngspice's devices are silent in a transient. The BER is the model's estimate with the noise and jitter stated in the row.
+
+The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. The model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at every corner, and every width of the sweep meets the eye and BER rows, so the TIA sits within one sweep point of the model's choice. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
+
+Every row, cell and fault not yet met or built is listed in `signoff/pending` with its reason. These are the SystemVerilog logic, its bench and flow, the logic and layout faults, the slicer_offset bench's CPU time (18 to 26 CPU minutes a corner against the plan's 5), and the model's eye of 48.3 mV at the crossed corner of ss devices with R and C 15 % low.
 
 ## Getting started
 
@@ -47,11 +60,11 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 | `make lane` | main job: the transistor lane at tt, from block runs to the PRBS7 run, printing its progress and figures (about 15 CPU minutes) |
 | `make test` | the project's tests (`python3 -m pytest -q tests`) |
 
-`make lane CORNER=ss` runs another corner. `make r1`, `make r2`, `make r3` and `make r5` run the design review's runs (doc/design_review.rst).
+`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make r3` (divider_reset), `make r12` (trim_settling), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. CI (`.ci/run`) installs what it uses, runs `make test`, then the whole sign-off run, and prints its wall time and the CPU of each bench.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. CI (`.ci/run`) installs what it uses, runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread.
 
 ## Repository
 
@@ -61,7 +74,8 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | circuits/assembly/ | front end, slicer bank, decision path, clocking, demux, slice |
 | channel/ | bench channel: VCSEL and fibre response, photodiode and bond wires |
 | benches/ | ngspice decks of the block runs |
-| rxlane/ | lane bench, stimulus, measurements, deck runner |
+| rxlane/ | lane, crosstalk and slicer benches, stimulus, measurements |
+| model/ | link-energy model: equations, block runs, width sweep, plots |
 | tests/ | pytest tests; tests/cases holds inputs written here |
 | doc/ | design review, datasheet and design notes |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
