@@ -7,6 +7,7 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,10 @@ import numpy as np
 from rxlane import bisect, corners, spice, threshold
 
 SEEDS = tuple(range(1, 21))
+
+# Seeds are independent, so they run in a few processes of one ngspice thread
+# each; the bench would otherwise be the longest in the sign-off run.
+WORKERS = 4
 START_WIDTH = 2e-3
 AFTER_WIDTH = 0.08e-3
 ATTEMPTS = 6
@@ -129,6 +134,15 @@ def figures(before, after):
 # Bench
 # ------------------------------------------------------------------------------
 
+def run_seed(corner, seed, files, folder, step):
+    """Code-64 thresholds, picked codes and trimmed thresholds of one seed."""
+    offsets = threshold.run_search(folder, f"seed{seed}_code64", (64, 64, 64, 64), corner, seed, files,
+                                   {name: 0.0 for name in threshold.SLICERS},
+                                   {name: START_WIDTH for name in threshold.SLICERS})["thresholds"]
+    codes, trimmed = calibrate(corner, seed, files, folder, offsets, step)
+    return offsets, codes, trimmed
+
+
 def setting(arguments):
     if "SIGNOFF_CORNER" in os.environ:
         return (os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]),
@@ -142,6 +156,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, nargs=2, default=(SEEDS[0], SEEDS[-1]), metavar=("FIRST", "LAST"))
     parser.add_argument("--out", default=None)
+    parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run side by side")
     arguments = parser.parse_args()
     corner, folder, files = setting(arguments)
     vdd = corners.corner(corner)["vdd"]
@@ -149,12 +164,13 @@ def main():
     before, after = [], []
     print(f"slicer_offset {corner}: thresholds bisected to {bisect.RESOLUTION * 1e3:.2f} mV, "
           f"seeds {arguments.seeds[0]} to {arguments.seeds[1]}", flush=True)
+    seeds = range(arguments.seeds[0], arguments.seeds[1] + 1)
     try:
-        for seed in range(arguments.seeds[0], arguments.seeds[1] + 1):
-            offsets = threshold.run_search(folder, f"seed{seed}_code64", (64, 64, 64, 64), corner, seed, files,
-                                           {name: 0.0 for name in threshold.SLICERS},
-                                           {name: START_WIDTH for name in threshold.SLICERS})["thresholds"]
-            codes, trimmed = calibrate(corner, seed, files, folder, offsets, step)
+        # the pool is closed before cpu_seconds, so its workers' time is counted
+        with ProcessPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
+            runs = [pool.submit(run_seed, corner, seed, files, folder, step) for seed in seeds]
+            results = [run.result() for run in runs]
+        for seed, (offsets, codes, trimmed) in zip(seeds, results):
             before += [offsets[name] for name in threshold.SLICERS]
             after += [trimmed[name] for name in threshold.SLICERS]
             print(f"seed {seed:2d}: " + "  ".join(
