@@ -122,7 +122,10 @@ mismatch seed 1, unless the row says otherwise.
        cores. On this version the lane takes 485 to 620 CPU seconds a
        corner, the model 122 to 138, slicer_trim 282 to 349 and crosstalk 56
        to 69. slicer_offset takes 1059 to 1565, against the plan's 5 minutes
-       (listed in signoff/pending).
+       (listed in signoff/pending), and runs its seeds in four processes. The
+       whole sign-off run of .ci/run on a clean clone of this version took
+       1957 s on 8 cores (spec 1140 s, faults 817 s), above the 30 minutes
+       aimed at; with slicer_offset in one process it took 2424 s.
 
 2. Cases from a Second Review
 =============================

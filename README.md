@@ -64,7 +64,7 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. CI (`.ci/run`) installs what it uses, runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. CI (`.ci/run`) installs what it uses, runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. On 8 cores the whole sign-off run of this version took 1957 s in .ci/run on a clean clone (spec 1140 s, faults 817 s), above the 30 minutes aimed at.
 
 ## Repository
 
