@@ -21,6 +21,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog (Icarus Verilog) is not on PATH"; exit 1; }
 	@test -f $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi || { echo "ASAP7 models not found under PDK_ROOT"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
@@ -84,7 +85,8 @@ crossed: setup
 # ------------------------------------------------------------------------------
 
 plots: setup
-	$(PYTHON) -m rxlane.plots $(foreach corner,$(wildcard build/lane/*),--lane $(notdir $(corner)) $(corner))
+	$(PYTHON) -m rxlane.plots $(foreach corner,$(wildcard build/lane/*),--lane $(notdir $(corner)) $(corner)) \
+	    $(foreach run,$(wildcard build/lane/*/training.json),--training $(notdir $(patsubst %/,%,$(dir $(run)))) $(run))
 
 clean:
 	rm -rf build
@@ -116,3 +118,43 @@ offsets: setup
 
 r12: setup
 	$(SIM) trim_settling --corner ss -j 1 --out $(RUNS)/trim_settling
+
+# ------------------------------------------------------------------------------
+# Lane logic
+# ------------------------------------------------------------------------------
+# The RTL's cocotb cases around the model and the reset test, and the model's
+# parameter files that the cases read, made again from block runs at each
+# corner.
+
+.PHONY: logic logic-cases
+
+logic: setup
+	$(SIM) logic -j 2 --out $(RUNS)/logic
+
+logic-cases: setup
+	for corner in tt ss ff; do \
+	    $(PYTHON) -m model.slice --corner $$corner --out tests/cases/logic/slice_$$corner.json || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Doubled wire loads
+# ------------------------------------------------------------------------------
+# The model at ss with cwire moved from 0.15 fF to 0.30 fF, its four points
+# side by side, and the transistor lane at ss with 0.30 fF.
+
+.PHONY: wire-sweep wire-lane
+
+WIRE_JOBS   ?= 4
+WIRE_POINTS  = 015 020 025 030
+WIRE_RUNS    = $(foreach point,$(WIRE_POINTS),$(RUNS)/wire/cwire_$(point))
+
+wire-sweep: setup
+	$(MAKE) --no-print-directory -j $(WIRE_JOBS) $(WIRE_RUNS)
+	$(PYTHON) -m model.wire_sweep $(WIRE_RUNS) --csv build/wire_sweep.csv
+
+# the phony prerequisite makes every point run again
+$(RUNS)/wire/cwire_%: setup
+	$(SIM) model --corner ss --at cwire=$(patsubst 0%,0.%,$*)e-15 -j 1 --out $@
+
+wire-lane: setup
+	$(SIM) lane --corner ss --at cwire=0.30e-15 -j 1 --out $(RUNS)/wire/lane_ss_030

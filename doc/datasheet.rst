@@ -64,7 +64,7 @@ vdd, vss                supply     0.7 V +-5 %
 ======================  =========  =============================================
 
 The logic drives cal_en and cal_enb as a complementary pair, so the slice needs
-no inverter for the calibration switch.
+no inverter for the calibration switch. The logic's own ports are in Section 8.
 
 3. Operating Conditions
 =======================
@@ -91,32 +91,41 @@ aggressors switching. Each column is one run of ``signoff sim
 signoff/rx_lane.toml lane --corner CORNER`` on this version. The bench first
 makes the model's block runs (pulse and aggressor responses at the slicer
 input, each slicer's threshold at the lane's mismatch draw, the clock path's
-phase), derives the trim codes and the sampling phase, runs the PRBS7
-transient, and then compares the model's eye with the transistor eye.
+phase, the settling of a code change) and picks the sampling phase. It then
+runs the sequencer of the RTL on the model of those runs (Section 8), takes
+the four codes that the bring-up ends with, runs the PRBS7 transient on them,
+and compares the model's eye with the transistor eye.
 
 ==============================  ==========  ==========  ==========  ======================
 Figure                          tt          ss          ff          Limit
 ==============================  ==========  ==========  ==========  ======================
 Bits compared                   254         254         254         at least 254
 Bit errors                      0           0           0           0
-Eye height, h1 removed          107.0 mV    81.7 mV     117.5 mV    60 mV at ss
-Eye width, h1 removed           0.899 UI    0.910 UI    0.876 UI    0.40 UI at ss
+Eye height, h1 removed          108.8 mV    83.5 mV     119.6 mV    60 mV at ss
+Eye width, h1 removed           0.912 UI    0.925 UI    0.888 UI    0.40 UI at ss
 Energy per bit                  0.314 pJ    0.217 pJ    0.475 pJ    0.6 pJ at tt
 Model eye at the lane's delay   97.0 mV     74.8 mV     116.2 mV
-Model eye over lane eye         0.907       0.915       0.989       0.8 to 1.2
+Model eye over lane eye         0.891       0.895       0.972       0.8 to 1.2
 h1 at the sampling delay        47.3 mV     53.0 mV     34.7 mV
 Sampling delay after bit start  105 ps      111 ps      101 ps
-Trim codes E+, E-               81, 47      85, 44      76, 52
-Trim codes O+, O-               81, 49      84, 46      75, 54
+Settling of a code change       121.5 ns    161.8 ns    97.2 ns
+Trim codes E+, E- (sequencer)   72, 55      74, 54      69, 58
+Trim codes O+, O- (sequencer)   71, 57      73, 56      69, 59
 Latency, bits                   28          28          28
-CPU of the bench                612 s       485 s       620 s
+CPU of the bench                1098 s      1063 s      1141 s
 ==============================  ==========  ==========  ==========  ======================
 
-At 45 uApp and tt (bench lane_45ua) the lane made 0 errors in 254 bits, with
-an eye of 74.7 mV and 0.88 UI.
+The codes are the ones the sequencer found on the model, each within one code
+of the model's ideal code. Three lane runs went side by side with a fourth
+on eight cores, and the PRBS7 transient took about 890 s of the 1100 CPU
+seconds at tt.
+
+At 45 uApp and tt (bench lane_45ua, its own block runs and bring-up at that
+swing, codes 70, 58, 69 and 59) the lane made 0 errors in 254 bits, with an
+eye of 75.9 mV and 0.89 UI.
 
 The eye at ss is shown below, before and after h1 is removed
-(doc/figures/eye_ss.png, made by rxlane/plots.py from the ss run). The slicers'
+(doc/figures/eye_ss.png, made by rxlane/plots.py from the ss run above). The slicers'
 kickback is visible just after each clock edge.
 
 .. image:: figures/eye_ss.png
@@ -268,11 +277,228 @@ splits the link energy at ss into its receiver and transmitter parts
 
 .. image:: figures/link_energy_ss.png
 
-8. Open Items
+8. Lane Logic
 =============
+
+The lane logic (rtl/) is synthesisable SystemVerilog, one module a file. Its
+gearbox takes d[7:0] on the rising edge of clk_2g, half a period after the
+slice changes it, and divides clk_2g by four into clk_500 with a flip-flop of
+its own. Every other register runs on clk_500. The PRBS checker synchronises
+to PRBS7 from the data, the register block holds control, status, the trim
+codes and the sequencer's counts, and the sequencer trains the slice after
+reset without any register access.
+
+8.1 Ports
+---------
+
+rx_logic has the ports below. Register-port inputs are sampled on the rising
+edge of clk_500, and read data is registered, so it is valid in the clk_500
+cycle after the address.
+
+==================================  =====  =====  ========  =================================================
+Port                                Dir    Width  Clock     Function
+==================================  =====  =====  ========  =================================================
+clk_2g                              in     1                slice word clock, 2 GHz
+rst_n                               in     1      async     reset, released through a synchroniser per clock
+d                                   in     8      clk_2g    slice word, d[0] the earliest bit, an even bit
+clk_500                             out    1                clk_2g divided by four
+word                                out    32     clk_500   received word, word[0] the earliest bit
+trim_ep, trim_em, trim_op, trim_om  out    7      clk_500   trim codes of E+, E-, O+ and O-
+cal_en, cal_enb                     out    1      clk_500   calibration select and its complement
+div_rst                             out    1      clk_500   divider-reset request, eight cycles long
+reg_addr                            in     4      clk_500   register word address
+reg_wdata                           in     32     clk_500   write data
+reg_write                           in     1      clk_500   write strobe
+reg_rdata                           out    32     clk_500   read data
+trained, failed                     out    1      clk_500   sequencer in TRAINED or in FAILED
+==================================  =====  =====  ========  =================================================
+
+While the dividers are held, clk_2g stops low for about 746 ps and restarts
+with a full high phase. clk_500 is a flip-flop output on clk_2g, so it only
+stretches and never carries a short pulse, and no register loses its state.
+The bits of the pause are lost in whole pairs, so the gearbox's word boundary
+moves and the checker synchronises again.
+
+8.2 Register Map
+----------------
+
+The registers are 32 bits wide at word addresses. An address above 0xB reads
+as zero and sets STATUS.bad_address. The port has no read strobe, so the flag
+is set on any cycle that presents such an address.
+
+=====  ==============  ======  =======  ===============================================================
+Addr   Name            Access  Reset    Fields
+=====  ==============  ======  =======  ===============================================================
+0x0    CONTROL         RW      0x1      [0] enable, [1] restart (write 1), [2] override, [3] clear (write 1)
+0x1    STATUS          RO               [3:0] state, [7:4] fail code, [9:8] slicer, [10] checker locked,
+                                        [11] trained, [12] failed, [13] bad_address
+0x2    TRIM_EP         RW      64       [6:0] read: code on trim_ep; write: override code
+0x3    TRIM_EM         RW      64       as TRIM_EP, for trim_em
+0x4    TRIM_OP         RW      64       as TRIM_EP, for trim_op
+0x5    TRIM_OM         RW      64       as TRIM_EP, for trim_om
+0x6    H1_START        RW      9        [6:0] start of each speculative threshold from the eye centre, codes
+0x7    WAIT_CYCLES     RW      700      [15:0] wait after every code change, clk_500 cycles (1.4 us)
+0x8    TIMEOUT_CYCLES  RW      16384    [23:0] time-out of each step, clk_500 cycles (32.8 us)
+0x9    DENSITY_WORDS   RW      32       [15:0] words of each ones-density count
+0xA    LOCK_WORDS      RW      1024     [15:0] clean locked words of the lock check
+0xB    ERROR_COUNT     RO      0        [15:0] checker bit errors since the lock check, saturating
+=====  ==============  ======  =======  ===============================================================
+
+enable is set by reset, so the lane trains itself. Clearing it sends the
+sequencer to IDLE with the codes held. override also holds the sequencer in
+IDLE and drives the trim outputs from the values written to TRIM_*. restart
+starts the bring-up again from the divider reset, and clear clears
+ERROR_COUNT and bad_address. H1_START resets to 9 codes, half of the model's
+h1 cursor at tt (47.3 mV) over the tt step (2.71 mV), because each speculative
+threshold sits half the 0-to-1 cursor from the centre.
+
+8.3 Bring-Up Sequence
+---------------------
+
+The sequencer runs the steps below in order. Every code change is followed by
+WAIT_CYCLES of wait before ones are counted, because a code change settles
+through Rs, Cs and the DAC's output resistance (165 ns at ss). Each step, and
+each slicer within OFFSET and PLATEAU, has TIMEOUT_CYCLES to finish.
+
+=======  =====  ============================================================================
+State    Code   Action
+=======  =====  ============================================================================
+IDLE     0      codes held; left when enable is set and override clear
+DIVIDER  1      div_rst for 8 cycles, then 64 cycles for clk_2g and the demux to refill
+OFFSET   2      cal_en set; E+, E-, O+, O- in turn, each bisected for half ones on its phase's
+                bits while the other phase sits at code 0 (for a + slicer) or 127 (for a -
+                slicer), so the select routes the slicer under calibration
+CENTRE   3      all four slicers at their calibrated code plus one offset t; t bisected for the
+                three-quarter and the quarter ones points over all bits, the centre their mean
+PLATEAU  4      each slicer from the centre plus or minus H1_START; ones counted on its
+                phase's bits whose previous bit has the slicer's sign; the start must lie
+                between a quarter and three quarters; the quarter edge is bisected above it,
+                the three-quarter edge below it, and the slicer set halfway
+LOCK     5      final codes, the wait, then the checker must lock and stay locked with no bit
+                error for LOCK_WORDS words
+TRAINED  6      codes held, errors counted
+FAILED   7      all codes at 64, cal_en clear; left by restart, by clearing enable, or by reset
+=======  =====  ============================================================================
+
+A bisection closes when its bracket is one code wide. An end of the range is
+measured only when the bracket closes on it, and a step whose crossing lies
+outside the range fails with its range code. Of the last two codes, the one
+whose density lies nearer the target is kept. A higher code gives a higher
+threshold in the netlist, the model and the logic alike.
+
+The fail codes below are read from STATUS[7:4], and STATUS[9:8] names the
+slicer (0 E+, 1 E-, 2 O+, 3 O-).
+
+====  ===========================================================================
+Code  Failure
+====  ===========================================================================
+1     DIVIDER time-out
+2     OFFSET out of range: the slicer's half-ones point lies outside codes 0 to 127
+3     OFFSET time-out
+4     CENTRE out of range
+5     CENTRE time-out
+6     PLATEAU out of range: the start is off the plateau, or an edge lies outside the range
+7     PLATEAU time-out
+8     LOCK time-out: the checker did not lock
+9     LOCK errors: a bit error or a loss of lock during the lock check
+====  ===========================================================================
+
+The PRBS7 checker (x^7 + x^6 + 1 in time order) predicts each bit from the two
+received bits six and seven places before it, and locks after eight clean
+words in a row. An all-zero word predicts itself, so it never counts as clean.
+Once locked, the checker's own register runs free, so each received bit error
+is counted once, and a word with more than eight errors drops the lock.
+
+8.4 Logic Bench
+---------------
+
+The logic bench (rxlane/logic_bench.py, sign-off bench "logic") builds the RTL
+in Icarus and runs the cocotb cases of tb/logic_cases.py around the model,
+which plays the slice. Each clk_2g cycle the model returns d[7:0] from the
+pulse response at the lane's sampling phase, the thresholds that the trim
+codes set (the step and each slicer's offset at the lane's mismatch draw, a
+code change settling with the time constant of a trim_settling run at the
+corner), both aggressors with their own PRBS, and seeded Gaussian noise of
+1.5 uA rms referred to the input. In calibration the slicer input carries the
+same noise and no data. The parameters of tt, ss and ff come from the model's
+block runs at each corner (tests/cases/logic, written by ``python3 -m
+model.slice``). The bench then runs the reset test, in which every register
+starts unknown and every output bit that is X or Z is counted at each clk_2g
+edge over 4000 cycles after the release.
+
+The table below gives the cases of one run of ``python3 -m rxlane.logic_bench``
+on this version (152 CPU seconds, 80 s on two cores).
+
+=====================  ======  ==================================================================
+Case                   Result  Found
+=====================  ======  ==================================================================
+bringup_tt             pass    TRAINED, codes 72 55 71 57 (ideal 72 55 72 57), no error
+bringup_ss             pass    TRAINED, codes 74 54 73 56 (ideal 74 54 74 56), no error
+bringup_ff             pass    TRAINED, codes 69 58 69 59 (ideal 70 58 69 59), no error
+calibration_failure    pass    E- offset 200 mV: FAILED, fail code 2, slicer E-, 5152 of 16384
+                               cycles into its step, codes 64, cal_en clear
+divider_restart        pass    restart in CENTRE: one pause, OFFSET reached again, clk_500 phases
+                               1000 ps or longer, a register written before kept its value
+prbs_errors            pass    10 bits flipped after lock (isolated, two adjacent pairs and a run
+                               of three), ERROR_COUNT 10
+registers              pass    reset values, every RW register, unmapped 0xC to 0xF, bad_address
+                               and clear, a reset in training followed by OFFSET again
+r12_tt, r12_ss,        pass    O+ with its half point 2 mV from code 64, calibrated after O+
+r12_ff                         returns from code 127: +0.71, +0.58 and +0.85 mV, against half a
+                               step of 1.36, 1.29 and 1.42 mV
+reset test             pass    0 unknown output bits
+=====================  ======  ==================================================================
+
+The codes are E+, E-, O+ and O-. Every found code lies within one code of the
+model's ideal code, the centre of the slicer's conditional eye plus its
+offset. A bring-up takes about 290,000 clk_2g cycles (145 us) and 96 code
+changes. The trace of the ss bring-up in the lane bench is shown below
+(doc/figures/training_ss.png).
+
+.. image:: figures/training_ss.png
+
+9. Doubled Wire Loads
+=====================
+
+Nothing analog is drawn on ASAP7, so the wire load of every local net was
+doubled instead. The model's recorded sweep (``make wire-sweep``, four runs of
+the model bench at ss with cwire moved by ``--at``) gives the figures below.
+
+=========  ======  ======  =====  =====  =====  =========  =========
+cwire      Z_mid   f3      h1     Eye    Eye    ber_log10  Rest of
+(fF)       (kOhm)  (GHz)   (mV)   (mV)   (uA)              slice (mW)
+=========  ======  ======  =====  =====  =====  =========  =========
+0.15       2.692   4.98    53.0   87.0   32.3   -16.27     0.633
+0.20       2.691   4.97    53.4   86.8   32.2   -16.37     0.652
+0.25       2.691   4.96    52.3   86.5   32.2   -16.56     0.671
+0.30       2.690   4.95    52.8   86.3   32.1   -16.27     0.690
+=========  ======  ======  =====  =====  =====  =========  =========
+
+The front end's nodes carry device capacitances of many femtofarads, so the
+added 0.15 fF moves the eye by 0.6 mV. The BER estimate moves with the offset
+left after the rounded trim codes (1.21 to 0.76 mV), not with the wire load.
+The cost is in power, because the slicer and clock nodes are small, and the
+rest of the slice draws 9 % more. The transistor lane at ss with 0.30 fF
+(``make wire-lane``, on the sequencer's codes) is compared below with the ss
+lane of Section 4. No row of the specification is lost, and nothing needs to
+be recovered.
+
+==========================  ============  ============
+Lane at ss                  0.15 fF       0.30 fF
+==========================  ============  ============
+Bit errors                  0 of 254      0 of 254
+Eye height, h1 removed      83.5 mV       83.0 mV
+Eye width, h1 removed       0.925 UI      0.924 UI
+Energy per bit              0.217 pJ      0.221 pJ
+Model eye over lane eye     0.895         0.896
+Trim codes E+, E-, O+, O-   74 54 73 56   74 55 73 56
+==========================  ============  ============
+
+10. Open Items
+==============
 
 Every row of the specification that is not met or not built yet is listed with
 its reason in signoff/pending, which CI prints with the sign-off verdict. These
-are the SystemVerilog logic, its bench and flow, the planted logic and layout
-faults, the slicer_offset bench's CPU time, and the crossed corner of ss
+are the logic's flow and its five rows, the planted layout fault, the flow's
+input delays, the slicer_offset bench's CPU time, and the crossed corner of ss
 devices with R and C 15 % low, where the model's eye is 48.3 mV.

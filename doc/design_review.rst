@@ -63,9 +63,12 @@ mismatch seed 1, unless the row says otherwise.
        dividers for a fixed count of ck cycles and releases them on a ck
        edge.
      - ``make r3`` (benches/r3_divider_reset.sp): the clocking assembly with
-       eight requests 65 ps apart over one clk_2g period, at tt, ss and ff. clk_2g restarted in the same ck cycle and phase after every request (46.4 ps after the ck edge at tt, 64.7 ps at ss, 35.3 ps at ff), after a pause of 746 ps. The deck is now the sign-off bench divider_reset, whose project rows (shortest high and low at least 225 ps, one restart phase) are met at every corner. The
-       logic bench case in which clk_2g stops is not built yet (listed in
-       signoff/pending).
+       eight requests 65 ps apart over one clk_2g period, at tt, ss and ff. clk_2g restarted in the same ck cycle and phase after every request (46.4 ps after the ck edge at tt, 64.7 ps at ss, 35.3 ps at ff), after a pause of 746 ps. The deck is now the sign-off bench divider_reset, whose project rows (shortest high and low at least 225 ps, one restart phase) are met at every corner.
+       The logic bench (``python3 -m rxlane.logic_bench``) holds the logic's
+       case: in divider_restart, CONTROL.restart is written while the
+       sequencer is in CENTRE, the model stops clk_2g for 746 ps on the
+       request, and the sequencer reached OFFSET again. Every bring-up case
+       starts with such a pause. Met.
    * - R4
      - The BER row fixes noise at 1.5 uA rms input-referred, so a 70 mV ss
        eye at 3.3 kOhm gives Q = 6.4.
@@ -146,7 +149,7 @@ was run for each and where it stands.
        pulse into the running logic.
      - The hold starts only on the ck edge on which c2i and c2q are both
        high, keeps clk_2g low, and releases into a full high phase.
-     - ``make r3``: the shortest clk_2g high phase around the eight requests was 254.2 ps at tt, 254.8 ps at ss and 253.7 ps at ff, and the shortest low phase 245.1 ps or more, so no runt pulse was seen. Rows that hold both at 225 ps or more wait for the deck to become a sign-off bench (listed in signoff/pending).
+     - ``make r3``: the shortest clk_2g high phase around the eight requests was 254.2 ps at tt, 254.8 ps at ss and 253.7 ps at ff, and the shortest low phase 245.1 ps or more, so no runt pulse was seen. The sign-off bench divider_reset holds both at 225 ps or more at every corner. In the logic, clk_500 is a flip-flop output on clk_2g, so a pause only stretches it. The logic bench's divider_restart case measured every clk_500 phase across the pause at 1000 ps or longer (two clk_2g periods), and a register written before the pause kept its value. The gearbox's word boundary moves by whole bit pairs, and the checker synchronised again.
    * - S2
      - The D latch output can change when the latch reopens, before the next
        decision, so hold checked against the next decision is too late.
@@ -349,3 +352,39 @@ low, the front end's transimpedance falls to 1.32 kOhm and the model's eye to
 The front-end, model and slicer rows come from this version. The clocking,
 decision and demux rows were run before finding N1 was fixed, which touched
 none of their cells.
+
+6. Findings of the Logic
+========================
+
+Writing the lane logic and its bench met the cases below. Each is written up
+with its cause and fix in the logic's design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - Id
+     - Failing case
+     - Fix
+     - Run and result
+   * - L1
+     - The lane bench placed each speculative threshold one full 0-to-1 h1
+       cursor from the centre (codes 81 and 47 at tt), twice the DFE tap, so
+       about 23 mV of margin was given away. The wide eye hid it.
+     - The sequencer sets each speculative slicer halfway between the edges
+       of its conditional plateau, and the lane runs on the codes it finds
+       on the model. H1_START resets to half the tt cursor in codes.
+     - logic bench: every found code within one code of the model's ideal at
+       tt, ss and ff. Lane on those codes: 0 errors in 254 bits at tt, ss and
+       ff (eye 108.8, 83.5 and 119.6 mV). Met.
+   * - L2
+     - After an offset out of range the sequencer entered FAILED with
+       cal_en still set, so the slice stayed in calibration.
+     - Every path into FAILED clears cal_en.
+     - logic bench, calibration_failure (E- offset 200 mV): fail code 2,
+       slicer E-, codes 64, cal_en clear. Met.
+   * - L3
+     - A self-synchronising PRBS7 checker predicts an all-zero word from
+       itself, so a slice stuck at 0 would lock it with no error.
+     - An all-zero word never counts as clean.
+     - Shown by reading the checker's prediction, not by a bench case.

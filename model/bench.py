@@ -6,6 +6,7 @@
 import json
 import math
 import resource
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -14,6 +15,9 @@ from model.card import card_text
 from rxlane import corners
 
 LANE_FINS = 104
+
+# widths of the sweep run side by side, one ngspice thread each
+SWEEP_WORKERS = 4
 
 
 def cpu_seconds():
@@ -119,26 +123,38 @@ def width_sweep(setting, design, say):
         if not (math.isfinite(value) and 0.3 < value < 3):
             raise sweep.SweepError(f"the {name} ratio of the bank to its capacitance at the lane's width is {value}")
 
+    # each width runs in its own process, and its line is printed in order after
+    with ProcessPoolExecutor(max_workers=SWEEP_WORKERS) as pool:
+        runs = [pool.submit(width_point, setting, card, float(ratio), network, rscale, ac["bank_c"], scale,
+                            offset, h1_error, design["rest"], transmitter) for ratio in sweep.RATIOS]
+        results = [run.result() for run in runs]
     points = []
-    for ratio in sweep.RATIOS:
-        rule = sweep.width_rule(card, float(ratio), network)
-        name = f"w{rule['fins']}"
-        rule["rf_tia_equation"], rule["rf_ch_equation"] = rule["rf_tia"], rule["rf_ch"]
-        figures = tune_chain(setting, card, rule, rscale, ac["bank_c"], name)
-        width = {"fins": rule["fins"], "rf_tia": rule["rf_tia"] / rscale, "rf_ch": rule["rf_ch"] / rscale}
-        say(f"C_I/C_D {ratio:.2f}: {rule['fins']} fins, R_F,TIA {rule['rf_tia']:.0f} Ohm and R_F,CH "
+    for point, line in results:
+        say(line)
+        points.append(point)
+    return points, scale, transmitter
+
+
+def width_point(setting, card, ratio, network, rscale, load, scale, offset, h1_error, rest, transmitter):
+    """One width of the sweep: resistors tuned by AC runs, then its pulse responses, budget and energy."""
+    rule = sweep.width_rule(card, ratio, network)
+    name = f"w{rule['fins']}"
+    rule["rf_tia_equation"], rule["rf_ch_equation"] = rule["rf_tia"], rule["rf_ch"]
+    figures = tune_chain(setting, card, rule, rscale, load, name)
+    width = {"fins": rule["fins"], "rf_tia": rule["rf_tia"] / rscale, "rf_ch": rule["rf_ch"] / rscale}
+    line = (f"C_I/C_D {ratio:.2f}: {rule['fins']} fins, R_F,TIA {rule['rf_tia']:.0f} Ohm and R_F,CH "
             f"{rule['rf_ch']:.0f} Ohm ({rule['rf_tia_equation']:.0f} and {rule['rf_ch_equation']:.0f} Ohm "
             f"by the equations)")
-        responses = blocks.frontend_pulses(setting, width, name, load=ac["bank_c"])
-        victim = (responses["victim"][0], responses["victim"][1] * scale["victim"])
-        aggressors = [(time, values * scale["aggressor"]) for time, values in responses["aggressors"]]
-        z_mid = figures["z_mid"] * scale["transimpedance"]
-        budget = sweep.point_budget(victim, aggressors, z_mid, offset, h1_error)
-        energy = sweep.point_energy(budget, figures["noise"], z_mid, figures["power"], design["rest"], transmitter)
-        points.append({**rule, **energy, "z_mid": z_mid, "f3": figures["f3"], "noise": figures["noise"],
-                       "frontend_power": figures["power"], "eye": budget["eye"], "eye_bench": budget["eye_bench"],
-                       "ber_log10": budget["ber_log10"], "h1": budget["cursors"]["h1"]})
-    return points, scale, transmitter
+    responses = blocks.frontend_pulses(setting, width, name, load=load)
+    victim = (responses["victim"][0], responses["victim"][1] * scale["victim"])
+    aggressors = [(time, values * scale["aggressor"]) for time, values in responses["aggressors"]]
+    z_mid = figures["z_mid"] * scale["transimpedance"]
+    budget = sweep.point_budget(victim, aggressors, z_mid, offset, h1_error)
+    energy = sweep.point_energy(budget, figures["noise"], z_mid, figures["power"], rest, transmitter)
+    point = {**rule, **energy, "z_mid": z_mid, "f3": figures["f3"], "noise": figures["noise"],
+             "frontend_power": figures["power"], "eye": budget["eye"], "eye_bench": budget["eye_bench"],
+             "ber_log10": budget["ber_log10"], "h1": budget["cursors"]["h1"]}
+    return point, line
 
 
 def tune_chain(setting, card, rule, rscale, load, name, rounds=7, tolerance=0.03, damped_from=3):

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -212,15 +213,42 @@ def trim_step(setting):
     return threshold.nominal_step(setting.vdd)
 
 
-def trim_codes(offsets, step, h1, centre=0.0):
-    targets = {"ep": centre + h1, "em": centre - h1, "op": centre + h1, "om": centre - h1}
-    codes = {}
-    for name in SLICERS:
-        code = 64 + int(round((targets[name] - offsets[name]) / step))
-        if not 0 <= code <= 127:
-            raise ValueError(f"slicer {name} needs code {code}, outside the trim range")
-        codes[name] = code
-    return codes
+# ------------------------------------------------------------------------------
+# Training
+# ------------------------------------------------------------------------------
+
+STATE_NAMES = ["idle", "divider", "offset", "centre", "plateau", "lock", "trained", "failed"]
+TRAINED = 6
+
+
+def train(setting, design, sample, say):
+    """The sequencer's bring-up on the model of this corner's block runs.
+
+    The settling of a code change comes from a trim_settling run at the
+    corner. The logic bench builds the RTL and runs its bring-up case on
+    these parameters, and the codes that it ends with are the lane's.
+    """
+    from model import slice as slice_model
+    from rxlane import logic_bench
+
+    say("trim settling")
+    jump, residual = slice_model.settling_run(setting.corner, setting.folder / "settling")
+    tau = slice_model.settling_tau(jump, residual)
+    parameters = slice_model.parameters(setting, design, sample, tau)
+    say(f"sequencer on the model, settling {tau * 1e9:.0f} ns")
+    training = logic_bench.train(parameters, setting.folder / "training", seed=setting.seed)
+    (setting.folder / "training.json").write_text(json.dumps({"corner": setting.corner, **training}, indent=1))
+    if training["state"] != TRAINED:
+        raise RuntimeError(f"the sequencer ended in state {training['state']} with fail code {training['fail_code']}")
+    ideal = slice_model.Slice(parameters).ideal_codes()
+    return training, ideal, tau
+
+
+def print_trace(trace, say):
+    say("training trace: step, state, codes E+ E- O+ O-")
+    for index, entry in enumerate(trace):
+        codes = " ".join(f"{entry['codes'][name]:3d}" for name in SLICERS)
+        say(f"  {index:3d}  {STATE_NAMES[entry['state']]:8s} {codes}")
 
 
 # ------------------------------------------------------------------------------
@@ -313,9 +341,13 @@ def main():
     offsets = design["offsets"]
     say(f"h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV, other ISI {sample['isi'] * 1e3:.1f} mV, "
         f"phase {sample['phase'] * 1e12:.1f} ps")
-    codes = trim_codes(offsets, step, sample["h1"])
+    training, ideal, tau = train(setting, design, sample, say)
+    codes = training["codes"]
+    print_trace(training["trace"], say)
     say("offsets " + ", ".join(f"{name} {offsets[name] * 1e3:+.1f} mV" for name in SLICERS)
-        + f", step {step * 1e3:.2f} mV, codes " + ", ".join(f"{name} {codes[name]}" for name in SLICERS))
+        + f", step {step * 1e3:.2f} mV")
+    say("codes found " + ", ".join(f"{name} {codes[name]}" for name in SLICERS)
+        + "; ideal " + ", ".join(f"{name} {ideal[name]}" for name in SLICERS))
 
     say(f"PRBS7 run, {WARMUP_BITS + COUNTED_BITS} bits")
     count = WARMUP_BITS + COUNTED_BITS
@@ -333,9 +365,12 @@ def main():
 
     print(f"h1_mv = {sample['h1'] * 1e3:.3f}")
     print(f"sample_phase_ps = {sample['phase'] * 1e12:.2f}")
+    print(f"settling_ns = {tau * 1e9:.2f}")
+    print(f"training_changes = {len(training['trace'])}")
     for name in SLICERS:
         print(f"offset_{name}_mv = {abs(offsets[name]) * 1e3:.3f}")
         print(f"code_{name} = {codes[name]}")
+        print(f"ideal_code_{name} = {ideal[name]}")
     if comparison["latency"] is not None:
         print(f"latency_bits = {comparison['latency']}")
     print(f"errors = {comparison['errors']}")

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -80,14 +81,47 @@ def lane_eye(folder, corner):
     finish(figure, f"eye_{corner}.png", f"the transistor lane run at {corner}")
 
 
+# ------------------------------------------------------------------------------
+# Training trace
+# ------------------------------------------------------------------------------
+
+def training_trace(path, corner):
+    record = json.loads(Path(path).read_text())
+    trace = record["trace"]
+    if not trace:
+        raise ValueError(f"{path} holds no code changes")
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    steps = np.arange(len(trace))
+    for name, label in zip(lane.SLICERS, ("E+", "E-", "O+", "O-")):
+        axis.step(steps, [entry["codes"][name] for entry in trace], where="post", label=label, linewidth=1.2)
+
+    # state boundaries
+    states = [entry["state"] for entry in trace]
+    for index in range(1, len(states)):
+        if states[index] != states[index - 1]:
+            axis.axvline(index, color="grey", linestyle=":", linewidth=0.8)
+            axis.text(index + 0.5, 124, lane.STATE_NAMES[states[index]], fontsize=7, color="grey", va="top")
+    axis.set_ylim(-4, 131)
+    axis.set_xlabel("code change")
+    axis.set_ylabel("trim code")
+    axis.set_title(f"sequencer bring-up on the model at {corner}")
+    axis.legend(loc="lower right", fontsize=8, ncol=4)
+    axis.grid(True, alpha=0.3)
+    finish(figure, f"training_{corner}.png", f"the lane bench's training at {corner} (RTL on the model)")
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet figures")
     parser.add_argument("--lane", nargs=2, action="append", default=[], metavar=("CORNER", "FOLDER"),
                         help="a lane run folder holding lane.txt")
+    parser.add_argument("--training", nargs=2, action="append", default=[], metavar=("CORNER", "FILE"),
+                        help="a lane run's training.json")
     arguments = parser.parse_args()
     channel_loss(corners.ROOT / "build" / "plots")
     for corner, folder in arguments.lane:
         lane_eye(folder, corner)
+    for corner, path in arguments.training:
+        training_trace(path, corner)
     return 0
 
 

@@ -6,6 +6,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -115,27 +116,37 @@ def figures(measured, vdd):
 # Runs
 # ------------------------------------------------------------------------------
 
-def sweep(corner, files, folder, seed=SEED, codes_of=None, names=threshold.SLICERS, known=None):
-    """Bisected thresholds by slicer and code. codes_of maps a code to the four codes set."""
+def branch(corner, files, folder, seed, codes):
+    """Thresholds of the four slicers, together, at codes taken in order, each search from the last results."""
     vdd = corners.corner(corner)["vdd"]
-    codes_of = codes_of or (lambda code: (code,) * 4)
-    measured = {name: dict((known or {}).get(name, {})) for name in names}
     fallback = threshold.nominal_step(vdd) * 1.01
-    for code in search_order(bisected_codes()):
-        if all(code in measured[name] for name in names):
-            continue
-        if all(not found for found in measured.values()):
-            predictions = {name: 0.0 for name in names}
-            widths = {name: START_WIDTH for name in names}
+    measured = {name: {} for name in threshold.SLICERS}
+    for code in codes:
+        if not measured["ep"]:
+            predictions = {name: (code - 64) * fallback for name in threshold.SLICERS}
+            widths = {name: START_WIDTH for name in threshold.SLICERS}
         else:
-            guesses = {name: predict(measured[name], code, fallback) for name in names}
+            guesses = {name: predict(measured[name], code, fallback) for name in threshold.SLICERS}
             predictions = {name: guess[0] for name, guess in guesses.items()}
             widths = {name: guess[1] for name, guess in guesses.items()}
-        result = threshold.run_search(folder, f"code{code}", codes_of(code), corner, seed, files,
-                                      predictions, widths)
-        for name in names:
+        result = threshold.run_search(folder, f"code{code}", (code,) * 4, corner, seed, files, predictions, widths)
+        for name in threshold.SLICERS:
             measured[name][code] = result["thresholds"][name]
     return measured
+
+
+def sweep(corner, files, folder, seed=SEED):
+    """Bisected thresholds by slicer and code.
+
+    The codes above and below the middle are two branches, each searched
+    outward from the middle in a process of its own.
+    """
+    order = search_order(bisected_codes())
+    branches = ([code for code in order if code >= 64], [code for code in order if code < 64])
+    with ProcessPoolExecutor(max_workers=len(branches)) as pool:
+        runs = [pool.submit(branch, corner, files, folder, seed, codes) for codes in branches]
+        parts = [run.result() for run in runs]
+    return {name: {**parts[0][name], **parts[1][name]} for name in threshold.SLICERS}
 
 
 def alone(corner, files, folder, measured, code, seed=SEED):

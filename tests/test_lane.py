@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_lane.py
-# Trim codes, sampling point and word capture of the lane bench
+# Sampling point, word capture and training trace of the lane bench
 # ------------------------------------------------------------------------------
 
 import numpy as np
@@ -10,29 +10,6 @@ from rxlane import lane
 
 UI = lane.UI
 VDD = 0.7
-
-
-# ------------------------------------------------------------------------------
-# Trim codes
-# ------------------------------------------------------------------------------
-
-def test_codes_carry_h1_and_cancel_offsets():
-    offsets = {"ep": 0.0056, "em": -0.0028, "op": 0.0, "om": 0.0084}
-    codes = lane.trim_codes(offsets, 0.0028, 0.042)
-    assert codes == {"ep": 64 + 13, "em": 64 - 14, "op": 64 + 15, "om": 64 - 18}
-
-
-def test_codes_follow_the_sign_of_h1():
-    zero = {name: 0.0 for name in lane.SLICERS}
-    up, down = lane.trim_codes(zero, 0.0028, 0.028), lane.trim_codes(zero, 0.0028, -0.028)
-    assert up["ep"] == 74 and up["em"] == 54
-    assert down["ep"] == 54 and down["em"] == 74
-
-
-def test_code_outside_the_range_raises():
-    offsets = {name: 0.0 for name in lane.SLICERS}
-    with pytest.raises(ValueError):
-        lane.trim_codes(offsets, 0.0028, 0.2)
 
 
 # ------------------------------------------------------------------------------
@@ -101,3 +78,25 @@ def test_words_are_taken_on_rising_clk_2g():
     values = words @ (1 << np.arange(8))
     assert np.all(np.diff(values) == 1)
     assert crossings[0] == pytest.approx(107.5e-12, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Training trace
+# ------------------------------------------------------------------------------
+
+def test_trace_lines_name_the_state_and_the_four_codes():
+    lines = []
+    trace = [{"state": 2, "codes": {"ep": 63, "em": 64, "op": 0, "om": 0}},
+             {"state": 4, "codes": {"ep": 81, "em": 55, "op": 72, "om": 57}}]
+    lane.print_trace(trace, lines.append)
+    assert lines[1].split() == ["0", "offset", "63", "64", "0", "0"]
+    assert lines[2].split() == ["1", "plateau", "81", "55", "72", "57"]
+
+
+def test_trace_plot_needs_code_changes(tmp_path):
+    from rxlane import plots
+
+    path = tmp_path / "training.json"
+    path.write_text('{"corner": "ss", "trace": []}')
+    with pytest.raises(ValueError):
+        plots.training_trace(path, "ss")

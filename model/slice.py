@@ -1,0 +1,373 @@
+# ------------------------------------------------------------------------------
+# slice.py
+# The slice at bit level, as the logic sees it
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import prbs
+
+SLICERS = ("ep", "em", "op", "om")
+PRE, POST = 3, 12
+CURSORS = PRE + POST + 1
+MID_CODE = 64
+CODES = 128
+CLOCK_HALF_PS = 250.0
+SETTLED = 40.0
+NOISE_BLOCK = 1 << 16
+
+# the specification's input-referred rms, the clk_2g pause of the divider_reset
+# bench and the sequencer's wait after a code change
+NOISE_UA = 1.5
+PAUSE_PS = 746.0
+WAIT     = 1.4e-6
+
+FIELDS = ("corner", "vdd", "ui", "victim", "aggressors", "z_mid", "step", "offsets", "tau", "noise_ua",
+          "pause_ps", "seed")
+OPTIONAL = ("generated", "source")
+
+
+class SliceError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def _number(name, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SliceError(f"parameter {name} = {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise SliceError(f"parameter {name} = {value!r} is not finite")
+    if positive and not value > 0:
+        raise SliceError(f"parameter {name} = {value!r} must be positive")
+    return value
+
+
+def _cursors(name, values):
+    if not isinstance(values, (list, tuple)) or len(values) != CURSORS:
+        raise SliceError(f"parameter {name} must hold {CURSORS} cursors, h_-{PRE} to h_{POST}")
+    return [_number(f"{name}[{index}]", value) for index, value in enumerate(values)]
+
+
+def check(parameters):
+    """A validated copy of a parameter dict; anything missing, unknown or garbled raises SliceError."""
+    if not isinstance(parameters, dict):
+        raise SliceError("slice parameters must be a dict")
+    missing = [name for name in FIELDS if name not in parameters]
+    unknown = [name for name in parameters if name not in FIELDS + OPTIONAL]
+    if missing or unknown:
+        raise SliceError(f"slice parameters: missing {missing}, unknown {unknown}")
+
+    checked = {"corner": parameters["corner"]}
+    if not isinstance(checked["corner"], str) or not checked["corner"]:
+        raise SliceError(f"parameter corner = {checked['corner']!r} is not a corner name")
+    for name in ("vdd", "ui", "z_mid", "step", "tau", "pause_ps"):
+        checked[name] = _number(name, parameters[name], positive=True)
+    checked["noise_ua"] = _number("noise_ua", parameters["noise_ua"])
+    if checked["noise_ua"] < 0:
+        raise SliceError(f"parameter noise_ua = {checked['noise_ua']} is negative")
+    seed = parameters["seed"]
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise SliceError(f"parameter seed = {seed!r} is not a non-negative integer")
+    checked["seed"] = seed
+
+    checked["victim"] = _cursors("victim", parameters["victim"])
+    aggressors = parameters["aggressors"]
+    if not isinstance(aggressors, (list, tuple)) or len(aggressors) != 2:
+        raise SliceError("parameter aggressors must hold two cursor lists")
+    checked["aggressors"] = [_cursors(f"aggressors[{index}]", values) for index, values in enumerate(aggressors)]
+
+    offsets = parameters["offsets"]
+    if not isinstance(offsets, dict) or sorted(offsets) != sorted(SLICERS):
+        raise SliceError(f"parameter offsets must name exactly {', '.join(SLICERS)}")
+    checked["offsets"] = {name: _number(f"offsets.{name}", offsets[name]) for name in SLICERS}
+    for name in OPTIONAL:
+        if name in parameters:
+            checked[name] = parameters[name]
+    return checked
+
+
+def load(path):
+    try:
+        parameters = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SliceError(f"{path}: {error}") from error
+    return check(parameters)
+
+
+def periodic_signal(cursors, pattern):
+    # sum_k h_k (b[n-k] - mean) over one period of the pattern
+    bits = np.asarray(pattern, dtype=float)
+    bits = bits - bits.mean()
+    signal = np.zeros(bits.size)
+    for index, value in enumerate(cursors):
+        signal += value * np.roll(bits, index - PRE)
+    return signal
+
+
+# ------------------------------------------------------------------------------
+# Slice
+# ------------------------------------------------------------------------------
+
+class Slice:
+    def __init__(self, parameters):
+        self.parameters = parameters = check(parameters)
+        self.step = parameters["step"]
+        self.tau = parameters["tau"]
+        self.ui_ps = parameters["ui"] * 1e12
+        self.offsets = [parameters["offsets"][name] for name in SLICERS]
+        self.noise_rms = parameters["noise_ua"] * 1e-6 * parameters["z_mid"]
+        self.random = np.random.default_rng(parameters["seed"])
+
+        # victim PRBS7 and both aggressors, each over its own period
+        self.pattern = prbs.prbs7(127).tolist()
+        self.sent_bytes = [sum(self.pattern[(start + bit) % 127] << bit for bit in range(8)) for start in range(127)]
+        self.victim = periodic_signal(parameters["victim"], self.pattern).tolist()
+        first, second = prbs.aggressor_patterns(32767)
+        self.first = periodic_signal(parameters["aggressors"][0], first[:511]).tolist()
+        self.second = periodic_signal(parameters["aggressors"][1], second).tolist()
+
+        # thresholds settled at code 64
+        self.codes = (MID_CODE,) * 4
+        self.targets = [self.threshold(index, MID_CODE) for index in range(4)]
+        self.starts = list(self.targets)
+        self.changed = [0.0] * 4
+        self.moving = False
+
+        self.noise = []
+        self.noise_index = 0
+        self.position = 0
+        self.delivered = 0
+        self.previous = 0
+        self.decision_errors = 0
+        self.flips = set()
+
+    def threshold(self, index, code):
+        # T_k = offset_k + (c - 64) step
+        return self.offsets[index] + (code - MID_CODE) * self.step
+
+    def thresholds(self, time):
+        # each moves from where it stood at its last code change toward its target
+        if not self.moving:
+            return self.targets
+        values = []
+        settled = True
+        for index in range(4):
+            elapsed = time - self.changed[index]
+            if elapsed > SETTLED * self.tau:
+                values.append(self.targets[index])
+            else:
+                settled = False
+                decay = math.exp(-elapsed / self.tau)
+                values.append(self.targets[index] + (self.starts[index] - self.targets[index]) * decay)
+        self.moving = not settled
+        return values
+
+    def set_codes(self, time, codes):
+        codes = tuple(int(code) for code in codes)
+        if len(codes) != 4 or not all(0 <= code < CODES for code in codes):
+            raise SliceError(f"trim codes {codes} are not four codes from 0 to 127")
+        now = self.thresholds(time)
+        for index, code in enumerate(codes):
+            if code != self.codes[index]:
+                self.starts[index] = now[index]
+                self.targets[index] = self.threshold(index, code)
+                self.changed[index] = time
+                self.moving = True
+        self.codes = codes
+
+    def _noise_block(self):
+        self.noise = self.random.normal(0.0, self.noise_rms, NOISE_BLOCK).tolist() if self.noise_rms > 0 \
+            else [0.0] * NOISE_BLOCK
+        self.noise_index = 0
+
+    def byte(self, time, codes, cal_en):
+        """The 8 decided bits of the next clk_2g cycle as an integer, d[0] (even, earliest) in bit 0."""
+        if codes != self.codes:
+            self.set_codes(time, codes)
+        ep, em, op, om = self.thresholds(time)
+        if self.noise_index + 8 > len(self.noise):
+            self._noise_block()
+        noise, start = self.noise, self.noise_index
+        self.noise_index += 8
+
+        position = self.position
+        previous = self.previous
+        word = 0
+        for bit in range(8):
+            n = position + bit
+            # with cal_en the data side follows the quiet replica chain, so only
+            # that chain's own noise (taken at the same rms) reaches the slicers
+            signal = noise[start + bit]
+            if not cal_en:
+                signal += self.victim[n % 127] + self.first[n % 511] + self.second[n % 32767]
+
+            # speculative DFE: the previous decided bit picks the + or - slicer
+            if bit & 1:
+                level = op if previous else om
+            else:
+                level = ep if previous else em
+            previous = 1 if signal > level else 0
+            word |= previous << bit
+        self.previous = previous
+        self.position = position + 8
+
+        # wrong decisions of the slice itself, then the injected errors
+        if not cal_en:
+            self.decision_errors += (word ^ self.sent_bytes[position % 127]).bit_count()
+        if self.flips:
+            for bit in range(8):
+                if self.delivered + bit in self.flips:
+                    word ^= 1 << bit
+                    self.flips.discard(self.delivered + bit)
+        self.delivered += 8
+        return word
+
+    def pause(self):
+        """Divider reset: the length in ps of the stretched clk_2g low phase.
+
+        pause_ps is the whole low phase, as the divider_reset bench measures
+        it. The bits that arrive beyond the usual 250 ps are lost, rounded to
+        whole bit pairs, because the dividers restart in one phase and d[0]
+        stays an even bit.
+        """
+        pairs = round((self.parameters["pause_ps"] - CLOCK_HALF_PS) / (2 * self.ui_ps))
+        self.position += 2 * max(pairs, 0)
+        return self.parameters["pause_ps"]
+
+    def inject(self, indices):
+        # output bit indices, counted over every bit delivered since the start
+        self.flips.update(int(index) for index in indices)
+
+    def sent(self, index):
+        """Data bit at stream position index, as the channel sent it."""
+        return self.pattern[index % 127]
+
+    # ideal codes
+    def ideal_thresholds(self):
+        # conditional eye centres: h0 and the other cursors at their mid level,
+        # h1 at the previous bit, every cursor less the pattern's mean
+        h = self.parameters["victim"]
+        mean = sum(self.pattern) / len(self.pattern)
+        others = sum(value for index, value in enumerate(h) if index not in (PRE, PRE + 1))
+        base = (h[PRE] + others) * (0.5 - mean)
+        plus, minus = base + h[PRE + 1] * (1 - mean), base - h[PRE + 1] * mean
+        return {"ep": plus, "em": minus, "op": plus, "om": minus}
+
+    def ideal_codes(self):
+        codes = {}
+        for index, (name, centre) in enumerate(self.ideal_thresholds().items()):
+            code = MID_CODE + round((centre - self.offsets[index]) / self.step)
+            codes[name] = min(max(code, 0), CODES - 1)
+        return codes
+
+    def threshold_of(self, name, code):
+        return self.threshold(SLICERS.index(name), code)
+
+
+# ------------------------------------------------------------------------------
+# Parameters from the block runs
+# ------------------------------------------------------------------------------
+
+def settling_tau(jump_mv, residual_mv, wait=WAIT):
+    """Time constant of a code change from the trim_settling deck's jump and its residual after the wait."""
+    jump, residual = abs(float(jump_mv)), abs(float(residual_mv))
+    if not (math.isfinite(jump) and math.isfinite(residual)) or residual <= 0 or jump <= residual:
+        raise SliceError(f"a jump of {jump_mv} mV and a residual of {residual_mv} mV give no time constant")
+    return wait / math.log(jump / residual)
+
+
+def settling_run(corner, folder):
+    from rxlane import r12_settling, spice, threshold
+
+    files = threshold.default_files(corner, folder)
+    log = spice.run(threshold.compose(r12_settling.body(), 1, files), folder, "r12")
+    values = spice.values(log)
+    for name in ("jump_mv", "residual_mv"):
+        if name not in values:
+            raise SliceError(f"the trim_settling run printed no {name}")
+    return values["jump_mv"], values["residual_mv"]
+
+
+def parameters(setting, design, sample, tau):
+    from model import pda
+    from rxlane import lane
+
+    time, response = design["pulses"]["victim"]
+    victim = pda.cursors(time, response, 0.0, sample["phase"], lane.UI, PRE, POST)
+    aggressors = [pda.cursors(aggressor_time, aggressor, 0.0, sample["phase"], lane.UI, PRE, POST)
+                  for aggressor_time, aggressor in design["pulses"]["aggressors"]]
+    return check({"corner": setting.corner, "vdd": float(setting.vdd), "ui": lane.UI,
+                  "victim": [float(value) for value in victim],
+                  "aggressors": [[float(value) for value in values] for values in aggressors],
+                  "z_mid": float(design["ac"]["z_mid"]), "step": float(design["step"]),
+                  "offsets": {name: float(design["offsets"][name]) for name in SLICERS},
+                  "tau": float(tau), "noise_ua": NOISE_UA, "pause_ps": PAUSE_PS, "seed": int(setting.seed)})
+
+
+def write(path, parameters, command):
+    # generated key first, so the file's opening lines name its generator
+    record = {"generated": f"generated by `{command}`, do not edit", **parameters}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Generator
+# ------------------------------------------------------------------------------
+
+def main(arguments=None):
+    from model import bench
+    from rxlane import corners, lane, spice
+
+    parser = argparse.ArgumentParser(prog="python3 -m model.slice",
+                                     description="slice parameters for the logic bench from the model's block runs")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--seed", type=int, default=1, help="mismatch and noise seed")
+    parser.add_argument("--work", default=None, help="run folder of the block runs")
+    options = parser.parse_args(arguments)
+    say = lambda text: print(f"slice {options.corner}: {text}", flush=True)
+
+    folder = Path(options.work or corners.ROOT / "build" / "slice" / options.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(corners.header(options.corner))
+    netlist.write_text(corners.cells_netlist())
+    setting = lane.Setting(options.corner, folder, header, netlist, seed=options.seed)
+    try:
+        design = bench.design_point(setting, lane.trim_step(setting), say)
+        time, response = design["pulses"]["victim"]
+        sample = lane.sampling_point(time, response, 0.0)
+        say("trim settling after a code step")
+        jump, residual = settling_run(options.corner, folder / "settling")
+        tau = settling_tau(jump, residual)
+        result = parameters(setting, design, sample, tau)
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        print(f"slice {options.corner}: {error}", file=sys.stderr)
+        return 1
+    result["source"] = {"h0_mv": sample["h0"] * 1e3, "h1_mv": sample["h1"] * 1e3,
+                        "phase_ps": sample["phase"] * 1e12, "jump_mv": jump, "residual_mv": residual}
+    command = f"python3 -m model.slice --corner {options.corner} --out {options.out}"
+    write(options.out, result, command)
+
+    model = Slice(result)
+    say(f"tau {tau * 1e9:.1f} ns, h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV")
+    for name, code in model.ideal_codes().items():
+        say(f"{name}: offset {result['offsets'][name] * 1e3:+.2f} mV, ideal code {code}, "
+            f"threshold {model.threshold_of(name, code) * 1e3:+.2f} mV")
+    print(f"cpu_s = {bench.cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# wire_sweep.py
+# Model figures against the wire load
+# ------------------------------------------------------------------------------
+
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+# printed name, heading, unit, format
+COLUMNS = [
+    ("bank_ff",              "bank",      "fF",     "{:6.2f}"),
+    ("z_mid_kohm",           "Z_mid",     "kOhm",   "{:6.3f}"),
+    ("f3_ghz",               "f3",        "GHz",    "{:5.2f}"),
+    ("h0_mv",                "h0",        "mV",     "{:6.1f}"),
+    ("h1_mv",                "h1",        "mV",     "{:6.1f}"),
+    ("eye_mv",               "eye",       "mV",     "{:6.1f}"),
+    ("eye_ua",               "eye",       "uA",     "{:6.2f}"),
+    ("offset_after_trim_mv", "offset",    "mV",     "{:6.2f}"),
+    ("crosstalk_mv",         "xtalk",     "mV",     "{:6.1f}"),
+    ("q",                    "Q",         "",       "{:5.2f}"),
+    ("ber_log10",            "ber_log10", "",       "{:9.2f}"),
+    ("rest_mw",              "rest",      "mW",     "{:6.3f}"),
+    ("cpu_s",                "CPU",       "s",      "{:5.0f}"),
+]
+
+FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
+WIRE = re.compile(r"\.param\s+cwire\s*=\s*(\S+)", re.IGNORECASE)
+
+
+class WireSweepError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading one run
+# ------------------------------------------------------------------------------
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.fullmatch(line.strip())
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise WireSweepError(f"{name} = {word} is not a number") from None
+        if name in figures and figures[name] != value:
+            raise WireSweepError(f"{name} was printed twice, as {figures[name]:g} and {value:g}")
+        figures[name] = value
+    return figures
+
+
+def read_run(folder, corner="ss", bench="model"):
+    """The wire load and figures of one signoff sim run of one point."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise WireSweepError(f"no run folder {folder}")
+    points = sorted((folder / "spec" / bench).glob("*/command.log"))
+    if len(points) != 1:
+        raise WireSweepError(f"{folder} holds {len(points)} runs of the {bench} bench, not one")
+    point = points[0].parent
+    if point.name.split("_")[0] != corner:
+        raise WireSweepError(f"{point} is not a run at {corner}")
+
+    header = point / "header.spice"
+    if not header.is_file():
+        raise WireSweepError(f"no header.spice in {point}")
+    loads = WIRE.findall(header.read_text())
+    if not loads:
+        raise WireSweepError(f"{header} sets no cwire")
+    try:
+        cwire = float(loads[-1])
+    except ValueError:
+        raise WireSweepError(f"{header} sets cwire to {loads[-1]}, not a plain number") from None
+
+    figures = read_figures(points[0].read_text())
+    missing = [name for name, *_ in COLUMNS if name not in figures]
+    if missing:
+        raise WireSweepError(f"{points[0]} printed no {', '.join(missing)}")
+    broken = [name for name, *_ in COLUMNS if not math.isfinite(figures[name])]
+    if broken:
+        raise WireSweepError(f"{points[0]} printed {', '.join(broken)} as not finite")
+    return {"cwire": cwire, "run": str(folder), **{name: figures[name] for name, *_ in COLUMNS}}
+
+
+def read_runs(folders, corner="ss"):
+    if not folders:
+        raise WireSweepError("no runs given")
+    rows = sorted((read_run(folder, corner) for folder in folders), key=lambda row: row["cwire"])
+    loads = [row["cwire"] for row in rows]
+    if len(set(loads)) != len(loads):
+        raise WireSweepError("two runs share one cwire")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Table and CSV
+# ------------------------------------------------------------------------------
+
+def table(rows):
+    headings = ["cwire"] + [heading for _, heading, _, _ in COLUMNS]
+    units = ["fF"] + [unit for _, _, unit, _ in COLUMNS]
+    widths = [6] + [len(form.format(0.0)) for *_, form in COLUMNS]
+    lines = ["  ".join(word.rjust(width) for word, width in zip(headings, widths)),
+             "  ".join(word.rjust(width) for word, width in zip(units, widths))]
+    for row in rows:
+        cells = [f"{row['cwire'] * 1e15:.3f}"] + [form.format(row[name]) for name, _, _, form in COLUMNS]
+        lines.append("  ".join(cell.rjust(width) for cell, width in zip(cells, widths)))
+    return "\n".join(lines)
+
+
+def write_csv(rows, path, corner="ss"):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by model/wire_sweep.py from the model bench at {corner}\n")
+        writer = csv.writer(handle)
+        writer.writerow(["cwire_ff"] + [name for name, *_ in COLUMNS] + ["run"])
+        for row in rows:
+            writer.writerow([f"{row['cwire'] * 1e15:.4g}"] + [f"{row[name]:.6g}" for name, *_ in COLUMNS]
+                            + [row["run"]])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.wire_sweep",
+                                     description="one table of the model's figures from signoff sim runs at several cwire")
+    parser.add_argument("runs", nargs="+", help="--out folders of signoff sim ... model --at cwire=VALUE")
+    parser.add_argument("--corner", default="ss")
+    parser.add_argument("--csv", help="also write the table here")
+    options = parser.parse_args(arguments)
+    try:
+        rows = read_runs(options.runs, options.corner)
+    except (WireSweepError, OSError) as error:
+        print(f"wire sweep stopped: {error}", file=sys.stderr)
+        return 1
+    print(f"model at {options.corner} against the wire load on every local net")
+    print(table(rows))
+    if options.csv:
+        write_csv(rows, options.csv, options.corner)
+        print(f"written to {options.csv}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,323 @@
+# ------------------------------------------------------------------------------
+# logic_bench.py
+# rx_logic cases in Icarus with the slice model
+# ------------------------------------------------------------------------------
+
+import argparse
+import importlib.util
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = ROOT / "tb"
+CASES = ROOT / "tests" / "cases" / "logic"
+
+TOPLEVEL = "rx_logic_bench"
+TEST_MODULE = "logic_cases"
+RESET_TOP = "rx_logic_reset_tb"
+
+# two simulator processes, each about half the CPU
+GROUPS = {"first": ["bringup_tt", "bringup_ss", "calibration_failure", "prbs_errors", "registers"],
+          "second": ["bringup_ff", "divider_restart", "r12_tt", "r12_ss", "r12_ff"]}
+CASE_NAMES = [name for group in GROUPS.values() for name in group]
+
+# wall-clock guards against a hung process only; the cases stop by cycle counts
+BUILD_MINUTES = 5
+CASES_MINUTES = 30
+RESET_MINUTES = 5
+
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def rtl_sources():
+    sources = sorted(RTL.glob("*.sv"))
+    if not any(path.name == "rx_logic.sv" for path in sources):
+        raise BenchError(f"no rx_logic.sv in {RTL}")
+    return sources
+
+
+def check_tools():
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not on PATH")
+    if importlib.util.find_spec("cocotb") is None or importlib.util.find_spec("cocotb_tools") is None:
+        raise BenchError("cocotb is not installed")
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def parse_results(path, expected):
+    """Pass or fail of every expected case from a cocotb results file; a missing case or file raises."""
+    path = Path(path)
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise BenchError(f"results file {path} is missing or unreadable: {error}") from error
+    outcome = {}
+    for testcase in tree.getroot().iter("testcase"):
+        name = testcase.get("name", "")
+        # a skipped case did not pass
+        failed = any(child.tag in ("failure", "error", "skipped") for child in testcase)
+        outcome[name] = not failed
+    missing = [name for name in expected if name not in outcome]
+    if missing:
+        raise BenchError(f"results file {path} has no result for {', '.join(missing)}")
+    return {name: outcome[name] for name in expected}
+
+
+def read_case(folder, name):
+    path = Path(folder) / f"{name}.json"
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"case record {path} is missing or unreadable: {error}") from error
+    if record.get("case") != name or not isinstance(record.get("passed"), bool):
+        raise BenchError(f"case record {path} does not hold the result of {name}")
+    return record
+
+
+def crashed(record):
+    return any(str(failure).startswith("stopped:") for failure in record.get("failures", []))
+
+
+def parse_unknown(text):
+    found = UNKNOWN.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the reset test printed {len(found)} unknown_outputs lines, not one")
+    return int(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_logged(command, log, minutes, environment=None):
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT, env=environment,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired as error:
+            raise BenchError(f"{' '.join(map(str, command))} ran past {minutes} min (see {log})") from error
+    return done.returncode
+
+
+def worker(arguments):
+    return [sys.executable, "-m", "rxlane.logic_bench", "--worker", *arguments]
+
+
+def build(folder):
+    code = run_logged(worker(["build", "--folder", str(folder)]), folder / "build.log", BUILD_MINUTES)
+    if code != 0:
+        raise BenchError(f"the cocotb build failed (see {folder / 'build.log'})")
+
+
+def start_cases(folder, group, cases, parameters=None):
+    command = worker(["cases", "--folder", str(folder), "--group", group, "--cases", ",".join(cases)])
+    if parameters is not None:
+        command += ["--parameters", str(parameters)]
+    log = open(folder / f"{group}.log", "w")
+    process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+    return process, log
+
+
+def finish_cases(process, log, group, folder):
+    try:
+        code = process.wait(timeout=CASES_MINUTES * 60)
+    except subprocess.TimeoutExpired as error:
+        process.kill()
+        process.wait()
+        raise BenchError(f"cases {group} ran past {CASES_MINUTES} min (see {folder / (group + '.log')})") from error
+    finally:
+        log.close()
+    return code
+
+
+def reset_test(folder):
+    simulation = folder / "reset_tb.vvp"
+    compiled = run_logged(["iverilog", "-g2012", "-o", str(simulation), "-s", RESET_TOP,
+                           *map(str, rtl_sources()), str(TB / "rx_logic_reset_tb.sv")],
+                          folder / "reset_build.log", BUILD_MINUTES)
+    if compiled != 0:
+        raise BenchError(f"the reset testbench did not compile (see {folder / 'reset_build.log'})")
+    log = folder / "reset.log"
+    code = run_logged(["vvp", "-n", str(simulation)], log, RESET_MINUTES)
+    if code != 0:
+        raise BenchError(f"the reset test exited with {code} (see {log})")
+    return parse_unknown(log.read_text())
+
+
+def collect(folder, group_codes):
+    """Case results of every group; crashes and missing records raise after the rest are read."""
+    outcome, records, problems = {}, {}, []
+    for group, cases in GROUPS.items():
+        try:
+            outcome.update(parse_results(folder / group / "results.xml", cases))
+        except BenchError as error:
+            problems.append(str(error))
+        for name in cases:
+            try:
+                records[name] = read_case(folder, name)
+            except BenchError as error:
+                problems.append(str(error))
+        if group_codes.get(group) not in (0, None):
+            problems.append(f"cases {group} exited with {group_codes[group]} (see {folder / (group + '.log')})")
+    for name, record in records.items():
+        if crashed(record):
+            problems.append(f"case {name} crashed: {record['failures'][-1]}")
+        if name in outcome and outcome[name] != record["passed"]:
+            problems.append(f"case {name}: results file and case record disagree")
+    return outcome, records, problems
+
+
+def summary_line(name, passed, record):
+    record = record or {}
+    parts = [record.get("summary", "")] + ([] if passed else record.get("failures", [])[:1])
+    text = f"case {name}: {'passed' if passed else 'FAILED'}" + "".join(f", {part}" for part in parts if part)
+    # only the figures below take the name = value form
+    return text.replace(" = ", " ")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rxlane.logic_bench",
+                                     description="rx_logic cases in Icarus with the slice model, and the reset test")
+    parser.add_argument("--worker", choices=["build", "cases"], help="one step of the bench in its own process")
+    parser.add_argument("--folder")
+    parser.add_argument("--group")
+    parser.add_argument("--cases")
+    parser.add_argument("--parameters")
+    options = parser.parse_args(arguments)
+    if options.worker:
+        return run_worker(options)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    problems, unknown, outcome, records = [], None, {}, {}
+    try:
+        check_tools()
+        for name in CASE_NAMES + ["trace_tt", "trace_ss", "trace_ff"]:
+            (folder / f"{name}.json").unlink(missing_ok=True)
+        build(folder)
+        for group in GROUPS:
+            (folder / group / "results.xml").unlink(missing_ok=True)
+        running = {group: start_cases(folder, group, cases) for group, cases in GROUPS.items()}
+        try:
+            unknown = reset_test(folder)
+        except BenchError as error:
+            problems.append(str(error))
+        codes = {}
+        for group in GROUPS:
+            try:
+                codes[group] = finish_cases(*running[group], group, folder)
+            except BenchError as error:
+                problems.append(str(error))
+        outcome, records, found = collect(folder, codes)
+        problems += found
+    except BenchError as error:
+        problems.append(str(error))
+
+    for name in CASE_NAMES:
+        if name in outcome:
+            print(summary_line(name, outcome[name], records.get(name)))
+    for problem in problems:
+        print(f"logic bench: {problem}", file=sys.stderr)
+    # nothing that could not run is printed as a zero
+    if len(outcome) == len(CASE_NAMES):
+        print(f"failures = {sum(not passed for passed in outcome.values())}")
+        print(f"cases = {len(outcome)}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 1 if problems else 0
+
+
+# ------------------------------------------------------------------------------
+# Worker steps
+# ------------------------------------------------------------------------------
+
+def case_filter(cases):
+    # cocotb matches the filter against module.case
+    return r"\.(" + "|".join(re.escape(name) for name in cases) + r")$"
+
+
+def run_worker(options):
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(options.folder).resolve()
+    # the simulator's Python takes this process's path, so the model and tb/ import there
+    for path in (str(ROOT), str(TB)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    if options.worker == "build":
+        runner.build(sources=[*rtl_sources(), TB / f"{TOPLEVEL}.sv"], hdl_toplevel=TOPLEVEL,
+                     build_dir=folder / "sim_build", timescale=("1ps", "1ps"), always=True)
+        return 0
+
+    environment = {"LOGIC_RUN_DIR": str(folder), "LOGIC_CASES": str(CASES)}
+    if options.parameters:
+        environment["LOGIC_PARAMETERS"] = str(Path(options.parameters).resolve())
+    test_dir = folder / options.group
+    test_dir.mkdir(parents=True, exist_ok=True)
+    runner.test(hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog", test_module=TEST_MODULE,
+                build_dir=folder / "sim_build", test_dir=test_dir, results_xml=str(test_dir / "results.xml"),
+                test_filter=case_filter(options.cases.split(",")), extra_env=environment)
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Training for the lane bench
+# ------------------------------------------------------------------------------
+
+def train(parameters, folder, seed=1):
+    """Bring-up alone on one parameter dict: found codes, trace, final state and fail code.
+
+    state and each trace entry's state are STATUS.state codes (6 is TRAINED).
+    """
+    from model import slice as slice_model
+
+    check_tools()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    given = dict(slice_model.check(parameters), seed=int(seed))
+    path = folder / "parameters.json"
+    slice_model.write(path, given, "rxlane.logic_bench.train")
+    for name in ("bringup_given.json", "trace_given.json"):
+        (folder / name).unlink(missing_ok=True)
+
+    build(folder)
+    process, log = start_cases(folder, "given", ["bringup_given"], path)
+    code = finish_cases(process, log, "given", folder)
+    parse_results(folder / "given" / "results.xml", ["bringup_given"])
+    record = read_case(folder, "bringup_given")
+    if code != 0 or crashed(record):
+        raise BenchError(f"the bring-up did not run through (see {folder / 'given.log'})")
+    try:
+        trace = json.loads((folder / "trace_given.json").read_text())["trace"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise BenchError(f"no training trace in {folder}: {error}") from error
+    found = record["found"]
+    return {"codes": found["codes"], "trace": trace, "state": found["state"], "fail_code": found["fail_code"]}
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,438 @@
+# ------------------------------------------------------------------------------
+# logic_cases.py
+# rx_logic cases against the slice model
+# ------------------------------------------------------------------------------
+
+import copy
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ValueChange
+
+from model.slice import SLICERS, load
+from slice_driver import (CENTRE, CLEAR, CONTROL, DENSITY_WORDS, DIVIDER, ENABLE, ERROR_COUNT, FAILED, H1_START,
+                          LOCK_WORDS, OFFSET, OVERRIDE, PLATEAU, RESTART, TIMEOUT_CYCLES, TRAINED, TRIMS, WAIT_CYCLES,
+                          RegisterPort, SliceDriver, state_name)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(os.environ.get("LOGIC_CASES", ROOT / "tests" / "cases" / "logic"))
+RUN = Path(os.environ.get("LOGIC_RUN_DIR", "."))
+
+RESET_CYCLES = 16
+# the register block leaves reset two clk_500 edges after clk_500 starts
+SYNC_CYCLES = 32
+BRINGUP_CYCLES = 600_000
+OFFSET_CYCLES = 300_000
+MORE_WORDS = 200
+CYCLES_PER_WORD = 4
+
+RESET_VALUES = {CONTROL: 0x1, TRIMS["ep"]: 64, TRIMS["em"]: 64, TRIMS["op"]: 64, TRIMS["om"]: 64, H1_START: 9,
+                WAIT_CYCLES: 700, TIMEOUT_CYCLES: 16384, DENSITY_WORDS: 32, LOCK_WORDS: 1024, ERROR_COUNT: 0}
+
+
+# ------------------------------------------------------------------------------
+# Case record
+# ------------------------------------------------------------------------------
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.found = {}
+        self.failures = []
+        self.summary = ""
+
+    def say(self, text):
+        print(f"{self.name}: {text}", flush=True)
+
+    def check(self, condition, text):
+        self.say(f"{'ok  ' if condition else 'FAIL'} {text}")
+        if not condition:
+            self.failures.append(text)
+        return condition
+
+    def write(self):
+        RUN.mkdir(parents=True, exist_ok=True)
+        record = {"case": self.name, "passed": not self.failures, "summary": self.summary, "failures": self.failures,
+                  "found": self.found}
+        (RUN / f"{self.name}.json").write_text(json.dumps(record, indent=1, default=str) + "\n")
+
+
+async def run_case(name, body, *arguments):
+    case = Case(name)
+    try:
+        await body(case, *arguments)
+    except Exception as error:
+        case.failures.append(f"stopped: {error!r}")
+        case.say(f"stopped: {error!r}")
+        raise
+    finally:
+        case.write()
+    assert not case.failures, f"{name}: {'; '.join(case.failures)}"
+
+
+def corner_parameters(corner):
+    return load(CASES / f"slice_{corner}.json")
+
+
+async def begin(dut, parameters):
+    driver = SliceDriver(dut, parameters)
+    port = RegisterPort(dut)
+    dut.rst_n.value = 0
+    driver.start()
+    await driver.run(RESET_CYCLES)
+    driver.follow()
+    await driver.run(1)
+    dut.rst_n.value = 1
+    await driver.run(SYNC_CYCLES)
+    return driver, port
+
+
+def code_table(case, driver, codes):
+    ideal = driver.slice.ideal_codes()
+    found_mv, ideal_mv = driver.thresholds_mv(codes), driver.thresholds_mv(ideal)
+    case.say("slicer  found  ideal  found mV  ideal mV")
+    for name in SLICERS:
+        case.say(f"{name:6s}  {codes[name]:5d}  {ideal[name]:5d}  {found_mv[name]:+8.2f}  {ideal_mv[name]:+8.2f}")
+    return {"found": codes, "ideal": ideal, "found_mv": found_mv, "ideal_mv": ideal_mv}
+
+
+# ------------------------------------------------------------------------------
+# Bring-up
+# ------------------------------------------------------------------------------
+
+async def bringup(case, dut, parameters, trace_name):
+    driver, port = await begin(dut, parameters)
+    ended = await driver.reach({TRAINED, FAILED}, BRINGUP_CYCLES)
+    status = await port.status()
+    codes = await port.codes()
+    case.found.update(state=status["state"], state_name=state_name(status["state"]), fail_code=status["fail_code"],
+                      codes=codes, cycles=driver.cycle, code_changes=len(driver.trace))
+    (RUN / trace_name).write_text(json.dumps({"corner": parameters["corner"], "trace": driver.trace,
+                                              "states": driver.states, "pauses": driver.pauses}, indent=1) + "\n")
+    case.check(ended, f"training ended within {BRINGUP_CYCLES} clk_2g cycles, after {driver.cycle} "
+                      f"and {len(driver.trace)} code changes")
+    case.check(status["state"] == TRAINED and status["trained"],
+               f"state {state_name(status['state'])}, fail code {status['fail_code']}, slicer {status['slicer']}")
+    case.found["table"] = code_table(case, driver, codes)
+
+    # the lock check and 200 more words, by the checker and by the model's own decisions
+    lock_words = await port.read(LOCK_WORDS)
+    trained_at = driver.cycle_of(TRAINED)
+    lock_errors = (driver.errors_between(trained_at - lock_words * CYCLES_PER_WORD, trained_at)
+                   if trained_at is not None else None)
+    errors_at_trained = await port.read(ERROR_COUNT)
+    await driver.run(MORE_WORDS * CYCLES_PER_WORD)
+    more_errors = driver.errors_between(trained_at, driver.cycle + 1) if trained_at is not None else None
+    status = await port.status()
+    errors = await port.read(ERROR_COUNT)
+    case.found.update(error_count_at_trained=errors_at_trained, error_count=errors, locked=status["locked"],
+                      model_errors_lock=lock_errors, model_errors_more=more_errors)
+    case.check(status["state"] == TRAINED and status["locked"] == 1,
+               f"{MORE_WORDS} words later: state {state_name(status['state'])}, locked {status['locked']}")
+    case.check(errors == errors_at_trained, f"ERROR_COUNT {errors_at_trained} just after TRAINED, {errors} "
+                                            f"{MORE_WORDS} words later")
+    case.check(lock_errors == 0 and more_errors == 0,
+               f"model decision errors: {lock_errors} over the lock check, {more_errors} from TRAINED to the end")
+    ideal = case.found["table"]["ideal"]
+    case.summary = (f"{state_name(status['state'])} after {driver.cycle} clk_2g cycles, codes "
+                    + " ".join(f"{name} {codes[name]}" for name in SLICERS) + ", ideal "
+                    + " ".join(f"{name} {ideal[name]}" for name in SLICERS))
+    return driver
+
+
+@cocotb.test()
+async def bringup_tt(dut):
+    await run_case("bringup_tt", bringup, dut, corner_parameters("tt"), "trace_tt.json")
+
+
+@cocotb.test()
+async def bringup_ss(dut):
+    await run_case("bringup_ss", bringup, dut, corner_parameters("ss"), "trace_ss.json")
+
+
+@cocotb.test()
+async def bringup_ff(dut):
+    await run_case("bringup_ff", bringup, dut, corner_parameters("ff"), "trace_ff.json")
+
+
+@cocotb.test()
+async def bringup_given(dut):
+    # a parameter file named by the caller, for the lane bench's train()
+    parameters = load(os.environ["LOGIC_PARAMETERS"])
+    await run_case("bringup_given", bringup, dut, parameters, "trace_given.json")
+
+
+# ------------------------------------------------------------------------------
+# Calibration that cannot succeed
+# ------------------------------------------------------------------------------
+
+async def offset_out_of_range(case, dut):
+    parameters = corner_parameters("tt")
+    parameters["offsets"]["em"] += 0.200
+    driver, port = await begin(dut, parameters)
+    ended = await driver.reach({FAILED, TRAINED}, OFFSET_CYCLES)
+    status = await port.status()
+    timeout = await port.read(TIMEOUT_CYCLES)
+    case.found.update(status=status, cycles=driver.cycle)
+    case.check(ended and status["state"] == FAILED,
+               f"state {state_name(status['state'])} after {driver.cycle} clk_2g cycles")
+    case.check(status["fail_code"] == 2 and status["slicer"] == 1,
+               f"fail code {status['fail_code']}, slicer {status['slicer']} (2 and E- expected)")
+
+    start, failed = driver.cycle_of(OFFSET, slicer=1), driver.cycle_of(FAILED)
+    if start is None or failed is None:
+        case.check(False, "the E- step or the failure is missing from the state record")
+    else:
+        spent = (failed - start) / CYCLES_PER_WORD
+        case.found["step_clk_500"] = spent
+        case.check(spent <= timeout, f"failed {spent:.0f} clk_500 cycles after the E- step began "
+                                     f"(TIMEOUT_CYCLES {timeout})")
+
+    # codes and cal_en from the failure on
+    driver.record_views = True
+    views = [{"codes": driver.codes, "cal_en": driver.cal_en, "div_rst": driver.div_rst}]
+    await driver.run(4000)
+    views += driver.views
+    ends = [view for view in views if any(code in (0, 127) for code in view["codes"])]
+    case.check(not ends, f"no trim code at 0 or 127 over {len(views)} views after the failure "
+                         f"(codes now {dict(zip(SLICERS, driver.codes))})")
+    high = [view for view in views if view["cal_en"] or view["div_rst"]]
+    case.check(not high, f"cal_en and div_rst low after the failure ({len(high)} of {len(views)} views with "
+                         f"either high, cal_en now {driver.cal_en}, div_rst now {driver.div_rst})")
+    codes = await port.codes()
+    case.check(all(code not in (0, 127) for code in codes.values()), f"TRIM registers read {codes}")
+    case.summary = (f"{state_name(status['state'])}, fail code {status['fail_code']}, slicer {status['slicer']}, "
+                    f"cal_en {driver.cal_en} after the failure")
+
+
+@cocotb.test()
+async def calibration_failure(dut):
+    await run_case("calibration_failure", offset_out_of_range, dut)
+
+
+# ------------------------------------------------------------------------------
+# Divider reset during training
+# ------------------------------------------------------------------------------
+
+async def clock_edges(signal, edges):
+    while True:
+        await ValueChange(signal)
+        edges.append((cocotb.utils.get_sim_time("ps"), int(signal.value)))
+
+
+async def restart_in_training(case, dut):
+    driver, port = await begin(dut, corner_parameters("tt"))
+    reached = await driver.reach({CENTRE, PLATEAU, FAILED}, BRINGUP_CYCLES)
+    case.check(reached and driver.state in (CENTRE, PLATEAU), f"training reached {state_name(driver.state)}")
+    await driver.run(3000)
+
+    # a register written before the pause
+    await port.write(LOCK_WORDS, 1000)
+    pauses = len(driver.pauses)
+    edges = []
+    watcher = cocotb.start_soon(clock_edges(dut.clk_500, edges))
+    restarted_in = state_name(driver.state)
+    restart_cycle = driver.cycle
+    await port.write(CONTROL, ENABLE | RESTART)
+    again = await driver.wait_for(lambda view: view.state == OFFSET and len(view.pauses) > pauses, 20_000)
+    await driver.run(64)
+    watcher.cancel()
+
+    divider = driver.cycle_of(DIVIDER, after=restart_cycle)
+    case.found.update(restarted_in=restarted_in, pauses=driver.pauses[pauses:], divider_cycle=divider)
+    case.check(restarted_in in ("CENTRE", "PLATEAU"), f"CONTROL.restart written in {restarted_in}")
+    case.check(divider is not None, "the sequencer went back to DIVIDER")
+    case.check(len(driver.pauses) - pauses == 1, f"{len(driver.pauses) - pauses} clk_2g pause(s) after the restart")
+    case.check(again, f"OFFSET reached again (state {state_name(driver.state)})")
+
+    phases = {0: [], 1: []}
+    for (time, level), (next_time, _) in zip(edges, edges[1:]):
+        phases[level].append(next_time - time)
+    shortest = {level: min(values) if values else None for level, values in phases.items()}
+    longest = {level: max(values) if values else None for level, values in phases.items()}
+    case.found["clk_500_phases_ps"] = {"shortest_high": shortest[1], "shortest_low": shortest[0],
+                                      "longest_high": longest[1], "longest_low": longest[0], "edges": len(edges)}
+    case.check(len(edges) > 8 and None not in shortest.values() and min(shortest.values()) >= 1000,
+               f"clk_500 across the pause: high {shortest[1]} to {longest[1]} ps, low {shortest[0]} to "
+               f"{longest[0]} ps over {len(edges)} edges")
+    kept = await port.read(LOCK_WORDS)
+    case.check(kept == 1000, f"LOCK_WORDS written before the pause reads {kept}")
+    case.summary = (f"restart in {restarted_in}, OFFSET reached again, clk_500 phases {min(shortest.values())} "
+                    f"ps or longer")
+
+
+@cocotb.test()
+async def divider_restart(dut):
+    await run_case("divider_restart", restart_in_training, dut)
+
+
+# ------------------------------------------------------------------------------
+# PRBS errors after lock
+# ------------------------------------------------------------------------------
+
+async def injected_errors(case, dut):
+    driver, port = await begin(dut, corner_parameters("tt"))
+    ideal = driver.slice.ideal_codes()
+    for name, address in TRIMS.items():
+        await port.write(address, ideal[name])
+    await port.write(CONTROL, ENABLE | OVERRIDE)
+    held = await driver.wait_for(lambda view: view.codes == tuple(ideal[name] for name in SLICERS), 1000)
+    case.check(held, f"override codes on the trims: {dict(zip(SLICERS, driver.codes))}")
+    await driver.run(4000)
+    status = await port.status()
+    case.check(status["locked"] == 1, f"checker locked at the ideal codes (state {state_name(status['state'])})")
+    await port.write(CONTROL, ENABLE | OVERRIDE | CLEAR)
+    before = await port.read(ERROR_COUNT)
+
+    # isolated errors in separate words, then adjacent pairs and a run of three
+    base = driver.slice.delivered + 400
+    indices = [base + 5, base + 133, base + 262,
+               base + 400, base + 401,
+               base + 543, base + 544,
+               base + 700, base + 701, base + 702]
+    errors_before = driver.slice.decision_errors
+    driver.slice.inject(indices)
+    await driver.run((indices[-1] - driver.slice.delivered) // 8 + 40 * CYCLES_PER_WORD)
+    after = await port.read(ERROR_COUNT)
+    status = await port.status()
+    slice_errors = driver.slice.decision_errors - errors_before
+    case.found.update(injected=len(indices), before=before, after=after, model_errors=slice_errors)
+    case.check(slice_errors == 0, f"model decision errors while the flips went out: {slice_errors}")
+    case.check(after - before == len(indices), f"ERROR_COUNT {before} -> {after} for {len(indices)} injected")
+    case.check(status["locked"] == 1, "checker still locked")
+    case.summary = f"{len(indices)} bits flipped, ERROR_COUNT {before} to {after}"
+
+
+@cocotb.test()
+async def prbs_errors(dut):
+    await run_case("prbs_errors", injected_errors, dut)
+
+
+# ------------------------------------------------------------------------------
+# Register accesses
+# ------------------------------------------------------------------------------
+
+async def read_reset_values(case, port, label):
+    control = await port.read(CONTROL)
+    trims = {name: await port.read(address) for name, address in TRIMS.items()}
+    others = {address: await port.read(address) for address in (H1_START, WAIT_CYCLES, TIMEOUT_CYCLES,
+                                                                 DENSITY_WORDS, LOCK_WORDS, ERROR_COUNT)}
+    status = await port.status()
+    read = {CONTROL: control, **{TRIMS[name]: value for name, value in trims.items()}, **others}
+    wrong = {f"{address:#x}": (value, RESET_VALUES[address]) for address, value in read.items()
+             if value != RESET_VALUES[address]}
+    case.check(not wrong, f"{label}: reset values read back (wrong: {wrong})")
+    case.check(status["bad_address"] == 0 and status["fail_code"] == 0 and not status["failed"],
+               f"{label}: STATUS {status}")
+
+
+async def register_accesses(case, dut):
+    driver, port = await begin(dut, corner_parameters("tt"))
+    await read_reset_values(case, port, "after reset")
+
+    # every RW register, with its unused bits set
+    writes = [(CONTROL, 0x0, 0x0), (CONTROL, ENABLE | OVERRIDE, 0x5),
+              (TRIMS["ep"], 0xFFFFFF80 | 0x55, 0x55), (TRIMS["em"], 0xFFFFFF80 | 0x03, 0x03),
+              (TRIMS["op"], 0xFFFFFF80 | 0x64, 0x64), (TRIMS["om"], 0xFFFFFF80 | 0x7F, 0x7F),
+              (H1_START, 0xFFFFFF80 | 0x2A, 0x2A), (WAIT_CYCLES, 0xFFFF1234, 0x1234),
+              (TIMEOUT_CYCLES, 0xFF123456, 0x123456), (DENSITY_WORDS, 0xFFFF0040, 0x40),
+              (LOCK_WORDS, 0xABCD0800, 0x0800),
+              (CONTROL, ENABLE | RESTART | OVERRIDE, 0x5), (CONTROL, ENABLE | OVERRIDE | CLEAR, 0x5)]
+    for address, data, expected in writes:
+        await port.write(address, data)
+        value = await port.read(address)
+        case.check(value == expected, f"register {address:#x} written {data:#010x}, reads {value:#x} "
+                                      f"({expected:#x} expected)")
+    case.check(driver.codes == (0x55, 0x03, 0x64, 0x7F), f"override codes on the trims: {driver.codes}")
+
+    # unmapped addresses
+    for address in range(0xC, 0x10):
+        value = await port.read(address)
+        case.check(value == 0, f"unmapped {address:#x} reads {value:#x}")
+    status = await port.status()
+    case.check(status["bad_address"] == 1, "STATUS.bad_address set by an unmapped read")
+    await port.write(CONTROL, ENABLE | OVERRIDE | CLEAR)
+    status = await port.status()
+    case.check(status["bad_address"] == 0, "CONTROL.clear clears STATUS.bad_address")
+
+    # reset in the middle of training
+    for address, value in ((WAIT_CYCLES, 700), (TIMEOUT_CYCLES, 16384), (DENSITY_WORDS, 32), (LOCK_WORDS, 1024)):
+        await port.write(address, value)
+    changes = len(driver.trace)
+    await port.write(CONTROL, ENABLE)
+    under_way = await driver.wait_for(lambda view: view.state == OFFSET and len(view.trace) >= changes + 3,
+                                      40_000)
+    case.check(under_way, f"training under way (state {state_name(driver.state)}, "
+                          f"{len(driver.trace) - changes} code changes)")
+    await port.write(H1_START, 20)
+    await port.write(LOCK_WORDS, 50)
+    dut.rst_n.value = 0
+    await driver.run(RESET_CYCLES)
+    dut.rst_n.value = 1
+    reset_cycle = driver.cycle
+    await driver.run(SYNC_CYCLES)
+    await read_reset_values(case, port, "after a reset in training")
+    again = await driver.wait_for(lambda view: view.cycle_of(OFFSET, after=reset_cycle) is not None, 20_000)
+    case.check(again, f"training started again and reached OFFSET (state {state_name(driver.state)})")
+    case.summary = f"{len(case.failures)} of the register checks failed"
+
+
+@cocotb.test()
+async def registers(dut):
+    await run_case("registers", register_accesses, dut)
+
+
+# ------------------------------------------------------------------------------
+# Design review R12: calibration just after an end-code return
+# ------------------------------------------------------------------------------
+
+HALF_POINT_MV = 2.0
+
+
+async def settling_after_end_code(case, dut, corner):
+    parameters = copy.deepcopy(corner_parameters(corner))
+    # O+ at -2 mV at code 64, so its 1/2 point lies 2 mV above code 64
+    parameters["offsets"]["op"] = -HALF_POINT_MV * 1e-3
+    driver, port = await begin(dut, parameters)
+    step, tau = parameters["step"], parameters["tau"]
+    done = await driver.wait_for(lambda view: (view.state == OFFSET and view.slicer == 3) or view.state == FAILED,
+                                 OFFSET_CYCLES)
+    case.check(done and driver.state == OFFSET, f"O+ calibrated (state {state_name(driver.state)}, "
+                                                f"slicer {driver.slicer})")
+    code = await port.read(TRIMS["op"])
+
+    # the O phase stood at an end code while E- was calibrated
+    first = next((index for index, entry in enumerate(driver.trace)
+                  if entry["state"] == OFFSET and entry["slicer"] == 2), None)
+    before = driver.trace[first - 1]["codes"]["op"] if first else None
+    probe = driver.trace[first]["codes"]["op"] if first is not None else None
+    threshold = parameters["offsets"]["op"] + (code - 64) * step
+    jump = abs((probe - before) * step) if None not in (probe, before) else float("nan")
+    residual = jump * math.exp(-700 * 2e-9 / tau)
+    case.found.update(corner=corner, tau_ns=tau * 1e9, code=code, threshold_mv=threshold * 1e3,
+                      step_mv=step * 1e3, came_from=before, first_probe=probe, residual_mv=residual * 1e3)
+    case.say(f"tau {tau * 1e9:.1f} ns, O+ from code {before} to {probe}, jump {jump * 1e3:.1f} mV, "
+             f"{residual * 1e3:.4f} mV left after the wait")
+    case.check(before in (0, 127), f"O+ came to its first probe from code {before}")
+    case.check(abs(threshold) <= step / 2, f"O+ calibrated at code {code}, threshold {threshold * 1e3:+.2f} mV "
+                                           f"(half a step {step / 2 * 1e3:.2f} mV)")
+    case.summary = (f"tau {tau * 1e9:.1f} ns, O+ from code {before}, calibrated at {code}, threshold "
+                    f"{threshold * 1e3:+.2f} mV against half a step of {step / 2 * 1e3:.2f} mV")
+
+
+@cocotb.test()
+async def r12_tt(dut):
+    await run_case("r12_tt", settling_after_end_code, dut, "tt")
+
+
+@cocotb.test()
+async def r12_ss(dut):
+    await run_case("r12_ss", settling_after_end_code, dut, "ss")
+
+
+@cocotb.test()
+async def r12_ff(dut):
+    await run_case("r12_ff", settling_after_end_code, dut, "ff")

@@ -1,0 +1,54 @@
+// -----------------------------------------------------------------------------
+// rx_logic_bench.sv
+// rx_logic with one view of its slice controls
+// -----------------------------------------------------------------------------
+
+module rx_logic_bench (
+  input  logic        clk_2g,
+  input  logic        rst_n,
+  input  logic [7:0]  d,
+  input  logic [3:0]  reg_addr,
+  input  logic [31:0] reg_wdata,
+  input  logic        reg_write,
+  output logic        clk_500,
+  output logic [31:0] word,
+  output logic [31:0] reg_rdata,
+  output logic        trained,
+  output logic        failed,
+  output logic [6:0]  trim_ep,
+  output logic [6:0]  trim_em,
+  output logic [6:0]  trim_op,
+  output logic [6:0]  trim_om,
+  output logic        cal_en,
+  output logic        cal_enb,
+  output logic        div_rst,
+  output logic [35:0] slice_view
+);
+
+  rx_logic u_logic (
+    .clk_2g    (clk_2g),
+    .rst_n     (rst_n),
+    .d         (d),
+    .trim_ep   (trim_ep),
+    .trim_em   (trim_em),
+    .trim_op   (trim_op),
+    .trim_om   (trim_om),
+    .cal_en    (cal_en),
+    .cal_enb   (cal_enb),
+    .div_rst   (div_rst),
+    .clk_500   (clk_500),
+    .word      (word),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_write (reg_write),
+    .reg_rdata (reg_rdata),
+    .trained   (trained),
+    .failed    (failed)
+  );
+
+  // The slice model reads this on every change instead of six ports every
+  // cycle. STATUS state and slicer are taken from the top's own nets, so the
+  // trace carries them without a register read.
+  assign slice_view = {u_logic.slicer, u_logic.state, div_rst, cal_en, trim_om, trim_op, trim_em, trim_ep};
+
+endmodule
