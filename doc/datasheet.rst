@@ -293,7 +293,9 @@ reset without any register access.
 
 rx_logic has the ports below. Register-port inputs are sampled on the rising
 edge of clk_500, and read data is registered, so it is valid in the clk_500
-cycle after the address.
+cycle after the address. The clk_500 domain leaves reset two clk_500 edges
+after clk_500 starts, about 12 clk_2g cycles after rst_n is released, and
+the register port can be used from then on.
 
 ==================================  =====  =====  ========  =================================================
 Port                                Dir    Width  Clock     Function
@@ -500,5 +502,6 @@ Trim codes E+, E-, O+, O-   74 54 73 56   74 55 73 56
 Every row of the specification that is not met or not built yet is listed with
 its reason in signoff/pending, which CI prints with the sign-off verdict. These
 are the logic's flow and its five rows, the planted layout fault, the flow's
-input delays, the slicer_offset bench's CPU time, and the crossed corner of ss
-devices with R and C 15 % low, where the model's eye is 48.3 mV.
+input delays, the slicer_offset bench's CPU time, the wall time of the whole
+sign-off run (3741 s against the 30 minutes aimed at), and the crossed corner
+of ss devices with R and C 15 % low, where the model's eye is 48.3 mV.

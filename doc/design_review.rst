@@ -125,10 +125,16 @@ mismatch seed 1, unless the row says otherwise.
        cores. On this version the lane takes 485 to 620 CPU seconds a
        corner, the model 122 to 138, slicer_trim 282 to 349 and crosstalk 56
        to 69. slicer_offset takes 1059 to 1565, against the plan's 5 minutes
-       (listed in signoff/pending), and runs its seeds in four processes. The
-       whole sign-off run of .ci/run on a clean clone of this version took
-       1957 s on 8 cores (spec 1140 s, faults 817 s), above the 30 minutes
-       aimed at; with slicer_offset in one process it took 2424 s.
+       (listed in signoff/pending), and runs its seeds in four processes. A
+       clean-clone run of the version before took 1957 s on 8 cores (spec
+       1140 s, faults 817 s). With the logic and its fault added, the run of
+       this version took 3741 s on another machine of the same kind (spec
+       2248 s, faults 1491 s), where the lane took 1150 to 1256 CPU seconds a
+       corner and slicer_offset 2224 to 3279. The width sweep of the model now
+       runs its widths in four processes and slicer_trim its two halves of
+       the code range in two, which shortens the fault phase but not the
+       spec phase, which is bound by CPU. The miss is listed in
+       signoff/pending.
 
 2. Cases from a Second Review
 =============================
