@@ -286,10 +286,11 @@ def settling_tau(jump_mv, residual_mv, wait=WAIT):
     return wait / math.log(jump / residual)
 
 
-def settling_run(corner, folder):
+def settling_run(corner, folder, files=None):
+    """jump_mv and residual_mv of the trim_settling deck, on the given header and cell netlist."""
     from rxlane import r12_settling, spice, threshold
 
-    files = threshold.default_files(corner, folder)
+    files = files or threshold.default_files(corner, folder)
     log = spice.run(threshold.compose(r12_settling.body(), 1, files), folder, "r12")
     values = spice.values(log)
     for name in ("jump_mv", "residual_mv"):
@@ -349,7 +350,7 @@ def main(arguments=None):
         time, response = design["pulses"]["victim"]
         sample = lane.sampling_point(time, response, 0.0)
         say("trim settling after a code step")
-        jump, residual = settling_run(options.corner, folder / "settling")
+        jump, residual = settling_run(options.corner, folder / "settling", (header, netlist))
         tau = settling_tau(jump, residual)
         result = parameters(setting, design, sample, tau)
     except (spice.SimulationError, ValueError, RuntimeError) as error:

@@ -224,15 +224,16 @@ TRAINED = 6
 def train(setting, design, sample, say):
     """The sequencer's bring-up on the model of this corner's block runs.
 
-    The settling of a code change comes from a trim_settling run at the
-    corner. The logic bench builds the RTL and runs its bring-up case on
+    The settling of a code change comes from a trim_settling run on the
+    corner's own header and cell netlist. The logic bench builds the RTL and runs its bring-up case on
     these parameters, and the codes that it ends with are the lane's.
     """
     from model import slice as slice_model
     from rxlane import logic_bench
 
     say("trim settling")
-    jump, residual = slice_model.settling_run(setting.corner, setting.folder / "settling")
+    jump, residual = slice_model.settling_run(setting.corner, setting.folder / "settling",
+                                              (setting.header, setting.netlist))
     tau = slice_model.settling_tau(jump, residual)
     parameters = slice_model.parameters(setting, design, sample, tau)
     say(f"sequencer on the model, settling {tau * 1e9:.0f} ns")
