@@ -480,8 +480,8 @@ The front end's nodes carry device capacitances of many femtofarads, so the
 added 0.15 fF moves the eye by 0.6 mV. The BER estimate moves with the offset
 left after the rounded trim codes (1.21 to 0.76 mV), not with the wire load.
 The cost is in power, because the slicer and clock nodes are small, and the
-rest of the slice draws 9 % more. The transistor lane at ss with 0.30 fF
-(``make wire-lane``, on the sequencer's codes) is compared below with the ss
+rest of the slice draws 9 % more. The transistor lane (schematic) at ss with
+0.30 fF (``make wire-lane``, on the sequencer's codes) is compared below with the ss
 lane of Section 4. No row of the specification is lost, and nothing needs to
 be recovered.
 
@@ -503,5 +503,5 @@ Every row of the specification that is not met or not built yet is listed with
 its reason in signoff/pending, which CI prints with the sign-off verdict. These
 are the logic's flow and its five rows, the planted layout fault, the flow's
 input delays, the slicer_offset bench's CPU time, the wall time of the whole
-sign-off run (3741 s against the 30 minutes aimed at), and the crossed corner
+sign-off run (3547 s against the 30 minutes aimed at), and the crossed corner
 of ss devices with R and C 15 % low, where the model's eye is 48.3 mV.

@@ -128,9 +128,9 @@ mismatch seed 1, unless the row says otherwise.
        (listed in signoff/pending), and runs its seeds in four processes. A
        clean-clone run of the version before took 1957 s on 8 cores (spec
        1140 s, faults 817 s). With the logic and its fault added, the run of
-       this version took 3741 s on another machine of the same kind (spec
-       2248 s, faults 1491 s), where the lane took 1150 to 1256 CPU seconds a
-       corner and slicer_offset 2224 to 3279. The width sweep of the model now
+       this version took 3547 s on another machine of the same kind (spec
+       2241 s, faults 1305 s), where the lane took 1144 to 1228 CPU seconds a
+       corner and slicer_offset 2214 to 3268. The width sweep of the model now
        runs its widths in four processes and slicer_trim its two halves of
        the code range in two, which shortens the fault phase but not the
        spec phase, which is bound by CPU. The miss is listed in

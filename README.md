@@ -52,7 +52,7 @@ The lane figures come from a transient of a few hundred bits: the error count sa
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. The model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at every corner, and every width of the sweep meets the eye and BER rows, so the TIA sits within one sweep point of the model's choice. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
-Every row, cell and fault not yet met or built is listed in `signoff/pending` with its reason. These are the logic's flow and its five rows, the layout fault, the flow's input delays, the slicer_offset bench's CPU time (37 to 55 CPU minutes a corner in the last CI run against the plan's 5), the whole sign-off run's wall time (3741 s against 30 minutes), and the model's eye of 48.3 mV at the crossed corner of ss devices with R and C 15 % low.
+Every row, cell and fault not yet met or built is listed in `signoff/pending` with its reason. These are the logic's flow and its five rows, the layout fault, the flow's input delays, the slicer_offset bench's CPU time (37 to 55 CPU minutes a corner in the last CI run against the plan's 5), the whole sign-off run's wall time (3547 s against 30 minutes), and the model's eye of 48.3 mV at the crossed corner of ss devices with R and C 15 % low.
 
 ## Getting started
 
@@ -67,7 +67,7 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. On 8 cores the whole sign-off run of this version took 3741 s in .ci/run on a clean clone (spec 2248 s, faults 1491 s), far above the 30 minutes aimed at, and the miss is listed in `signoff/pending`. The spec phase is bound by CPU: about 16,500 CPU seconds on 8 cores, of which slicer_offset takes 7,777 and the four lanes 4,825. The same lane bench took 598 to 658 CPU seconds a corner in the clean-clone run of the version before, on another machine of the same kind, and 1150 to 1256 here, the training adding under a minute. The fault phase waits on slicer_trim at ff with the planted DAC fault, whose bisections miss their predictions at the swapped bits (1632 CPU seconds).
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. On 8 cores the whole sign-off run of this version took 3547 s in .ci/run on a clean clone (spec 2241 s, faults 1305 s), far above the 30 minutes aimed at, and the miss is listed in `signoff/pending`. The spec phase is bound by CPU: about 16,300 CPU seconds on 8 cores, of which slicer_offset takes 7,746 and the four lanes 4,727. The same lane bench took 598 to 658 CPU seconds a corner in the clean-clone run of the version before, on another machine of the same kind, and 1144 to 1228 here, the training adding under a minute. The fault phase waits on slicer_trim at ff with the planted DAC fault, whose bisections miss their predictions at the swapped bits (1349 CPU seconds).
 
 ## Repository
 
