@@ -158,3 +158,43 @@ $(RUNS)/wire/cwire_%: setup
 
 wire-lane: setup
 	$(SIM) lane --corner ss --at cwire=0.30e-15 -j 1 --out $(RUNS)/wire/lane_ss_030
+
+# ------------------------------------------------------------------------------
+# Logic flow
+# ------------------------------------------------------------------------------
+# rx_logic through the stock OpenROAD flow on asap7, then the picture of the
+# routed logic. The flow's own make lvs fails as installed and is not called.
+
+.PHONY: flow flow-plot
+
+PYTHON_EXE ?= /opt/eda/bin/python
+
+flow: setup
+	$(SIM) flow -j 1 --out $(RUNS)/flow
+	$(MAKE) --no-print-directory flow-plot
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py --build $(RUNS)/flow/spec/flow/tt
+
+# ------------------------------------------------------------------------------
+# Margin scans
+# ------------------------------------------------------------------------------
+# The lowest error-free swing of the transistor lane at each corner, one
+# corner a core and its swings in turn, and its sampling phase window at ss,
+# three lane runs at a time. margin-plot draws doc/figures/margin_ss.png from
+# whichever of the two runs exist.
+
+.PHONY: sensitivity timing-margin margin-plot
+
+MARGIN_RUNS = $(RUNS)/timing_margin $(RUNS)/sensitivity
+
+sensitivity: setup
+	$(SIM) sensitivity --corner tt,ss,ff -j 3 --out $(RUNS)/sensitivity
+	$(MAKE) --no-print-directory margin-plot
+
+timing-margin: setup
+	$(SIM) timing_margin --corner ss -j 1 --out $(RUNS)/timing_margin
+	$(MAKE) --no-print-directory margin-plot
+
+margin-plot: setup
+	$(PYTHON) -m rxlane.margin plot $(wildcard $(MARGIN_RUNS))

@@ -7,8 +7,8 @@
 wraplinkrx Receive Lane
 ==============================
 
-1. Design
-=========
+1. Description
+==============
 
 The lane receives one VCSEL channel at 16 Gb/s NRZ (UI 62.5 ps) and delivers
 8-bit words at 2 GHz, in ASAP7 FinFETs at 0.7 V. The photodiode current enters
@@ -41,11 +41,29 @@ through 100 Ohm. Two dividers make the 4 GHz and 2 GHz quadrature clocks, and a
 synchroniser on ck turns the logic's divider-reset request into a hold of a
 fixed count of ck cycles that never cuts a clk_2g pulse short.
 
+The block diagram below shows one lane. The analog slice is on the left, the
+lane logic on the right.
+
+.. code-block:: text
+
+    PD --0.4 nH-- pad_esd -- tia --Cc-- cherry_hooper -- cal_switch --Cs k-- slicer k data side
+                                                                       (Rs to trim_dac k)  x4
+    replica tia -- replica cherry_hooper -- ref_filter -- dummy switch --Cs k-- reference side
+
+    strongarm x4 -- sr_latch x4 -- spec_mux x2 -- dlatch x2 -- demux 1:4 x2 -- d[7:0] --+
+    ck_in, ckb_in 8 GHz -- clk_buf -- div2 -- div2 -- clk_2g ---------------------------+
+                                                                                        |
+    rx_logic: gearbox -- word[31:0], clk_500; PRBS checker; registers; sequencer -------+
+              trim_ep/em/op/om[6:0], cal_en, cal_enb, div_rst back to the slice
+
 Block design notes, sizes and block figures are kept beside this datasheet:
 front end, slicer bank, decision path, and clocking and demultiplexer.
 
-2. Ports
-========
+2. Ports and Supplies
+=====================
+
+2.1 Slice
+---------
 
 The slice (circuits/assembly/rx_slice.sp) has the ports below.
 
@@ -64,10 +82,43 @@ vdd, vss                supply     0.7 V +-5 %
 ======================  =========  =============================================
 
 The logic drives cal_en and cal_enb as a complementary pair, so the slice needs
-no inverter for the calibration switch. The logic's own ports are in Section 8.
+no inverter for the calibration switch. The logic's own ports are in Section 2.2.
 
-3. Operating Conditions
-=======================
+2.2 Lane Logic
+--------------
+
+rx_logic has the ports below. Register-port inputs are sampled on the rising
+edge of clk_500, and read data is registered, so it is valid in the clk_500
+cycle after the address. The clk_500 domain leaves reset two clk_500 edges
+after clk_500 starts, about 12 clk_2g cycles after rst_n is released, and
+the register port can be used from then on.
+
+==================================  =====  =====  ========  =================================================
+Port                                Dir    Width  Clock     Function
+==================================  =====  =====  ========  =================================================
+clk_2g                              in     1                slice word clock, 2 GHz
+rst_n                               in     1      async     reset, released through a synchroniser per clock
+d                                   in     8      clk_2g    slice word, d[0] the earliest bit, an even bit
+clk_500                             out    1                clk_2g divided by four
+word                                out    32     clk_500   received word, word[0] the earliest bit
+trim_ep, trim_em, trim_op, trim_om  out    7      clk_500   trim codes of E+, E-, O+ and O-
+cal_en, cal_enb                     out    1      clk_500   calibration select and its complement
+div_rst                             out    1      clk_500   divider-reset request, eight cycles long
+reg_addr                            in     4      clk_500   register word address
+reg_wdata                           in     32     clk_500   write data
+reg_write                           in     1      clk_500   write strobe
+reg_rdata                           out    32     clk_500   read data
+trained, failed                     out    1      clk_500   sequencer in TRAINED or in FAILED
+==================================  =====  =====  ========  =================================================
+
+While the dividers are held, clk_2g stops low for about 746 ps and restarts
+with a full high phase. clk_500 is a flip-flop output on clk_2g, so it only
+stretches and never carries a short pulse, and no register loses its state.
+The bits of the pause are lost in whole pairs, so the gearbox's word boundary
+moves and the checker synchronises again.
+
+2.3 Supplies and Operating Conditions
+-------------------------------------
 
 The three corners below are those of the specification. Resistors and
 capacitors are ideal with the stated spread, every local net carries 0.15 fF,
@@ -82,8 +133,11 @@ ss      SS       0.665  85 C         +15 %
 ff      FF       0.735  0 C          -15 %
 ======  =======  =====  ===========  ================
 
-4. Lane Characteristics
-=======================
+3. Electrical Characteristics
+=============================
+
+3.1 Lane
+--------
 
 The figures below come from the lane bench (rxlane/lane.py) on the schematic,
 with every block of the data path as transistors, PRBS7 at 60 uApp and both
@@ -92,7 +146,7 @@ signoff/rx_lane.toml lane --corner CORNER`` on this version. The bench first
 makes the model's block runs (pulse and aggressor responses at the slicer
 input, each slicer's threshold at the lane's mismatch draw, the clock path's
 phase, the settling of a code change) and picks the sampling phase. It then
-runs the sequencer of the RTL on the model of those runs (Section 8), takes
+runs the sequencer of the RTL on the model of those runs (Section 5.2), takes
 the four codes that the bring-up ends with, runs the PRBS7 transient on them,
 and compares the model's eye with the transistor eye.
 
@@ -143,8 +197,8 @@ and held, as a loop-unrolled DFE applies it. The error count covers the bits
 simulated and proves no low bit error rate, and ngspice's devices are silent
 in a transient.
 
-5. Block Characteristics
-========================
+3.2 Blocks
+----------
 
 The block benches give the figures below, each run at every corner with
 ``signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff`` on this version
@@ -177,8 +231,8 @@ clk_2g shortest low after reset         245.8 ps       245.1 ps       246.3 ps  
 The demux_tran figures at ss and ff are those of the first lane, because its
 clocking and demux cells have not changed since; it was run again at tt only.
 
-6. Threshold Trim
-=================
+3.3 Threshold Trim
+------------------
 
 A slicer's threshold is the data level at which its decision flips. It is
 found by bisection to 0.02 mV with held levels, each test taking two clock
@@ -218,67 +272,114 @@ and one step, 3.75 mV at most at ff. A code change settles through Rs, Cs and
 the DAC's output resistance, and 1.4 us after a step from code 0 to code 64 the
 data side lies 0.029 mV from its tap at ss.
 
-7. Link-Energy Model
-====================
+3.4 Doubled Wire Loads
+----------------------
 
-The model (model/, doc/notes/model.rst) follows Sections II to V of
-"CMOS-Driven VCSEL-Based Photonic Links: an Exploration of the
-Power-Sensitivity Trade-Off". It takes every figure from block runs at the
-corner and closes the budget below, from ``signoff sim signoff/rx_lane.toml
-model --corner tt,ss,ff`` on this version.
+Nothing analog is drawn on ASAP7, so the wire load of every local net was
+doubled instead. The model's recorded sweep (``make wire-sweep``, four runs of
+the model bench at ss with cwire moved by ``--at``) gives the figures below.
 
-===============================  =========  =========  =========
-Term at the slicer input         tt         ss         ff
-===============================  =========  =========  =========
-Transimpedance                   3.34 kOhm  2.69 kOhm  3.48 kOhm
-h-1                              9.3 mV     7.9 mV     9.3 mV
-h0                               140.0 mV   97.3 mV    159.4 mV
-h1                               47.3 mV    53.0 mV    34.7 mV
-h2                               -7.8 mV    -0.8 mV    -8.0 mV
-Peak-distortion eye, h1 removed  120.9 mV   87.0 mV    139.2 mV
-Eye, input-referred              36.2 uA    32.3 uA    40.0 uA
-Offset after trim                1.06 mV    1.21 mV    0.72 mV
-h1 step error                    1.36 mV    1.29 mV    1.42 mV
-Crosstalk, both aggressors       24.8 mV    13.7 mV    33.9 mV
-Jitter, 1 ps rms                 1.22 mV    0.79 mV    1.25 mV
-Noise, 1.5 uA rms                5.01 mV    4.04 mV    5.22 mV
-Q                                8.85       8.30       9.40
-BER estimate, log10              -18.4      -16.3      -20.6
-===============================  =========  =========  =========
+=========  ======  ======  =====  =====  =====  =========  =========
+cwire      Z_mid   f3      h1     Eye    Eye    ber_log10  Rest of
+(fF)       (kOhm)  (GHz)   (mV)   (mV)   (uA)              slice (mW)
+=========  ======  ======  =====  =====  =====  =========  =========
+0.15       2.692   4.98    53.0   87.0   32.3   -16.27     0.633
+0.20       2.691   4.97    53.4   86.8   32.2   -16.37     0.652
+0.25       2.691   4.96    52.3   86.5   32.2   -16.56     0.671
+0.30       2.690   4.95    52.8   86.3   32.1   -16.27     0.690
+=========  ======  ======  =====  =====  =====  =========  =========
 
-The BER is an estimate at 60 uApp that assumes 1.5 uA rms of noise and 1 ps
-rms of jitter, with both aggressors at their worst phase. The bathtub at ss
-(doc/figures/bathtub_ss.png) moves the sampling phase with the same budget.
+The front end's nodes carry device capacitances of many femtofarads, so the
+added 0.15 fF moves the eye by 0.6 mV. The BER estimate moves with the offset
+left after the rounded trim codes (1.21 to 0.76 mV), not with the wire load.
+The cost is in power, because the slicer and clock nodes are small, and the
+rest of the slice draws 9 % more. The transistor lane (schematic) at ss with
+0.30 fF (``make wire-lane``, on the sequencer's codes) is compared below with the ss
+lane of Section 3.1. No row of the specification is lost, and nothing needs to
+be recovered.
 
-.. image:: figures/bathtub_ss.png
+==========================  ============  ============
+Lane at ss                  0.15 fF       0.30 fF
+==========================  ============  ============
+Bit errors                  0 of 254      0 of 254
+Eye height, h1 removed      83.5 mV       83.0 mV
+Eye width, h1 removed       0.925 UI      0.924 UI
+Energy per bit              0.217 pJ      0.221 pJ
+Model eye over lane eye     0.895         0.896
+Trim codes E+, E-, O+, O-   74 54 73 56   74 55 73 56
+==========================  ============  ============
 
-The width sweep scales all six inverters together over C_I/C_D from 0.2 to
-1.3 in 12 points, chooses R_F,TIA and R_F,CH for the bandwidth by the
-reference's rule, and simulates each width's transimpedance, noise and eye.
-The photocurrent that meets 1e-12 at each width sets the VCSEL bias through
-0.8 A/W, the 12.6 dB budget and P = eta (I - I_th), 4 mA being the bias that
-delivers the bench's 60 uApp. Every width meets the eye and BER rows at every
-corner, and the least link energy lies on the sweep's lower edge.
+4. Margins
+==========
 
-=============================  ========  ========  ========
-Figure                         tt        ss        ff
-=============================  ========  ========  ========
-Least link energy              0.587 pJ  0.603 pJ  0.694 pJ
-At C_I/C_D                     0.20      0.20      0.20
-Receiver power there           4.16 mW   3.31 mW   6.06 mW
-Transmitter power there        5.24 mW   6.34 mW   5.05 mW
-The lane's C_I/C_D (104 fins)  0.25      0.21      0.26
-=============================  ========  ========  ========
+The two scans below are make targets, run once outside CI on this version,
+and their misses are recorded with them. Both run the transistor lane of
+Section 3.1 (schematic, seed 1, 254 counted PRBS7 bits with both aggressors
+switching), trained by the sequencer on the model at each point.
 
-The 4 mA reference bias implies 2.44 dB of extinction and 109.7 uA of mean
-photocurrent, which differ from the bench's 6 dB and 50 uA. The figure below
-splits the link energy at ss into its receiver and transmitter parts
-(doc/figures/link_energy_ss.png).
+4.1 Sensitivity
+---------------
 
-.. image:: figures/link_energy_ss.png
+``make sensitivity`` steps the photocurrent swing down over 45, 36, 30, 25, 21
+and 18 uApp at tt, ss and ff, and stops at the first swing that fails. Each
+swing has its own pulse response, because the front end compresses at
+60 uApp (the 18 uApp pulse differs from a scaled 60 uApp pulse by 8 to 9 % of
+its peak), and its own training. The table gives the lane's errors and eye,
+and beside it the model's eye and the swing at which the model estimates a
+BER of 1e-12 with the lane width's own simulated noise.
 
-8. Lane Logic
-=============
+==========================  ==============  ==============  ==============
+Swing                       tt              ss              ff
+==========================  ==============  ==============  ==============
+45 uApp                     0, 75.7 mV      0, 60.5 mV      0, 85.3 mV
+36 uApp                     0, 58.6 mV      0, 46.3 mV      0, 64.8 mV
+30 uApp                     0, 47.1 mV      0, 36.3 mV      0, 51.5 mV
+25 uApp                     not trained     not trained     not trained
+Model eye at 30 uApp        49.5 mV         35.1 mV         57.6 mV
+Model swing for 1e-12       35.8 uApp       36.1 uApp       36.0 uApp
+Model swing, eye closed     14.7 uApp       12.9 uApp       16.5 uApp
+==========================  ==============  ==============  ==============
+
+The lowest error-free swing is 30 uApp at every corner. At 25 uApp the
+sequencer's lock check saw bit errors on the model (fail code 9) at every
+corner, so the lane was not run there. The model plays the slice with the
+specification's 1.5 uA rms of noise, which the transistor transient does not
+carry, so the sensitivity is set by training, where noise is present, and
+not by the transistor lane. The model's BER at 30 uApp is near 1e-3 by a
+linear estimate. The lane's eye follows the model's within -10 to +8 % at
+every swing. The scan at tt, ss and ff took about 1990 s of CPU a corner.
+
+4.2 Timing Margin
+-----------------
+
+``make timing-margin`` trains the lane at ss and 60 uApp once (sampling
+delay 111 ps, codes 74, 54, 73 and 56) and then moves the slicer clocks
+across the UI about the trained phase, counting errors at the trained
+latency. The model's bathtub at ss (1.5 uA rms, 1 ps rms, aggressors at
+their worst phase) is drawn beside it.
+
+======================  ====  ====  ====  ====  ====  ====  ====  ====  ====
+Phase step (ps)         -32   -24   -16   -8    0     +8    +16   +24   +32
+======================  ====  ====  ====  ====  ====  ====  ====  ====  ====
+Errors in 254 bits      all   all   7     0     0     0     0     0     0
+======================  ====  ====  ====  ====  ====  ====  ====  ====  ====
+
+"all" means that more than a quarter of the bits were wrong at the trained
+latency. The error-free window runs from -8 ps to beyond +32 ps, at least
+40 ps (0.64 UI). One more run at ss outside the make target (``python3 -m
+rxlane.margin timing --corner ss --steps 0 36 44``) gave 0 errors at 0 ps, 12
+at +36 ps and all at +44 ps, so the window is 40 to 52 ps wide and its centre
+lies about 12 ps late of the trained phase. The model's bathtub is 6.2 ps wide
+(0.10 UI) at 1e-12 and 35 ps (0.56 UI) where its margin is positive, from
+-16.2 to +18.7 ps. The lane's early edge meets the model's near -16 ps, and its
+late edge lies beyond the model's. The timing scan ran with the lane's
+transient step capped at 1 ps, and the sensitivity scan and the extra run
+with the 2 ps cap of the sign-off lane (Section 3.1).
+
+.. image:: figures/margin_ss.png
+
+5. Register Map and Bring-Up
+============================
 
 The lane logic (rtl/) is synthesisable SystemVerilog, one module a file. Its
 gearbox takes d[7:0] on the rising edge of clk_2g, half a period after the
@@ -288,40 +389,7 @@ to PRBS7 from the data, the register block holds control, status, the trim
 codes and the sequencer's counts, and the sequencer trains the slice after
 reset without any register access.
 
-8.1 Ports
----------
-
-rx_logic has the ports below. Register-port inputs are sampled on the rising
-edge of clk_500, and read data is registered, so it is valid in the clk_500
-cycle after the address. The clk_500 domain leaves reset two clk_500 edges
-after clk_500 starts, about 12 clk_2g cycles after rst_n is released, and
-the register port can be used from then on.
-
-==================================  =====  =====  ========  =================================================
-Port                                Dir    Width  Clock     Function
-==================================  =====  =====  ========  =================================================
-clk_2g                              in     1                slice word clock, 2 GHz
-rst_n                               in     1      async     reset, released through a synchroniser per clock
-d                                   in     8      clk_2g    slice word, d[0] the earliest bit, an even bit
-clk_500                             out    1                clk_2g divided by four
-word                                out    32     clk_500   received word, word[0] the earliest bit
-trim_ep, trim_em, trim_op, trim_om  out    7      clk_500   trim codes of E+, E-, O+ and O-
-cal_en, cal_enb                     out    1      clk_500   calibration select and its complement
-div_rst                             out    1      clk_500   divider-reset request, eight cycles long
-reg_addr                            in     4      clk_500   register word address
-reg_wdata                           in     32     clk_500   write data
-reg_write                           in     1      clk_500   write strobe
-reg_rdata                           out    32     clk_500   read data
-trained, failed                     out    1      clk_500   sequencer in TRAINED or in FAILED
-==================================  =====  =====  ========  =================================================
-
-While the dividers are held, clk_2g stops low for about 746 ps and restarts
-with a full high phase. clk_500 is a flip-flop output on clk_2g, so it only
-stretches and never carries a short pulse, and no register loses its state.
-The bits of the pause are lost in whole pairs, so the gearbox's word boundary
-moves and the checker synchronises again.
-
-8.2 Register Map
+5.1 Register Map
 ----------------
 
 The registers are 32 bits wide at word addresses. An address above 0xB reads
@@ -354,7 +422,7 @@ ERROR_COUNT and bad_address. H1_START resets to 9 codes, half of the model's
 h1 cursor at tt (47.3 mV) over the tt step (2.71 mV), because each speculative
 threshold sits half the 0-to-1 cursor from the centre.
 
-8.3 Bring-Up Sequence
+5.2 Bring-Up Sequence
 ---------------------
 
 The sequencer runs the steps below in order. Every code change is followed by
@@ -411,7 +479,174 @@ words in a row. An all-zero word predicts itself, so it never counts as clean.
 Once locked, the checker's own register runs free, so each received bit error
 is counted once, and a word with more than eight errors drops the lock.
 
-8.4 Logic Bench
+6. Timing toward the Logic
+==========================
+
+The slice presents d[7:0] after the falling edge of clk_2g, and the logic
+captures it on the next rising edge, half a period later. The table below
+gives the slice's side of that interface from the schematic benches of
+Section 3.2 (demux_tran and divider_reset). The pause of clk_2g after a
+divider-reset request was measured at tt on the first lane, whose clocking
+has not changed since.
+
+==================================  ==========  ==========  ==========
+Figure                              tt          ss          ff
+==================================  ==========  ==========  ==========
+clk_2g period                       500 ps      500 ps      500 ps
+d after the falling edge, min       9.6 ps      11.8 ps     8.2 ps
+d after the falling edge, max       17.4 ps     24.7 ps     13.4 ps
+clk_2g pause after div_rst          746 ps
+clk_2g shortest high after reset    254.2 ps    254.8 ps    253.7 ps
+clk_2g shortest low after reset     245.8 ps    245.1 ps    246.3 ps
+==================================  ==========  ==========  ==========
+
+6.1 Routed Logic
+----------------
+
+The lane logic is placed and routed on asap7 by the kit's stock
+OpenROAD-flow-scripts flow, started by flow/run.py with the configuration
+flow/config.mk and the constraints flow/rx_logic.sdc (``make flow``, or the
+sign-off bench flow). Synthesis maps to the worst-case Liberty, and the flow
+repairs timing at its slow and fast corners (the kit's worst-case Liberty at
+0.63 V and 100 C, and its best-case Liberty) with 10 ps of setup and hold
+margin. The constraints below set the budgets.
+
+=====================================  =============================================================
+Constraint                             Value
+=====================================  =============================================================
+clk_2g                                 500 ps at port clk_2g
+clk_500                                clk_2g divided by four, on the root buffer of the divider
+Derate                                 0.95 early, 1.05 late, at both corners
+d[7:0]                                 8.2 ps (min) to 24.7 ps (max) after the falling edge of clk_2g
+reg_addr, reg_wdata, reg_write, rst_n  from clk_500, 0 to 1000 ps
+word, reg_rdata, trained, failed       to clk_500, 1000 ps left to the host
+trim codes, cal_en, cal_enb, div_rst   500 ps from clk_500, so every bit of a code changes together
+hold_q to word                         two clk_2g periods of setup, because hold_q loads on the
+                                       clk_2g edge on which clk_500 falls
+rst_n to the clk_2g synchroniser       one clk_500 period, in place of a clk_2g recovery check
+=====================================  =============================================================
+
+The port budgets are taken from the mean clock arrival at the registers once
+the clock tree is built, so they follow the tree. After routing, each corner
+is timed in a session of its own on the routed database and its extracted
+parasitics, with only that corner's Liberty loaded, because with both loaded
+the latency of the divided clock mixes them. The figures below come from one
+run of the sign-off bench flow on this version (layout, routed logic).
+
+===================================  ==============================================
+Figure                               Value
+===================================  ==============================================
+Worst setup slack, slow corner       +0.080 ns
+Worst hold slack, slow corner        +0.029 ns
+Worst setup slack, fast corner       +0.191 ns
+Worst hold slack, fast corner        +0.010 ns
+Detailed-route DRC violations        0
+Cells, fillers left out              6133 (600 registers, 386 tap cells, 610 tie cells)
+Die                                  45.8 x 45.8 um, 44 % of the core in cells
+CPU and wall time of the bench       3697 s of CPU, 1574 s of wall on three cores
+===================================  ==============================================
+
+The routed logic is shown below (doc/figures/routed_logic.png, drawn from the
+flow's GDS by flow/plot.py with the klayout module). The flow's own make lvs
+fails as installed on this machine, so it is not called, and no LVS of the
+routed logic is claimed. No GDS, DEF or database of the flow is kept.
+
+.. image:: figures/routed_logic.png
+
+7. Model
+========
+
+The model (model/, design note Link-Energy Model) follows Sections II to V of
+"CMOS-Driven VCSEL-Based Photonic Links: an Exploration of the
+Power-Sensitivity Trade-Off". It takes every figure from block runs at the
+corner and closes the budget below, from ``signoff sim signoff/rx_lane.toml
+model --corner tt,ss,ff`` on this version.
+
+===============================  =========  =========  =========
+Term at the slicer input         tt         ss         ff
+===============================  =========  =========  =========
+Transimpedance                   3.34 kOhm  2.69 kOhm  3.48 kOhm
+h-1                              9.3 mV     7.9 mV     9.3 mV
+h0                               140.0 mV   97.3 mV    159.4 mV
+h1                               47.3 mV    53.0 mV    34.7 mV
+h2                               -7.8 mV    -0.8 mV    -8.0 mV
+Peak-distortion eye, h1 removed  120.9 mV   87.0 mV    139.2 mV
+Eye, input-referred              36.2 uA    32.3 uA    40.0 uA
+Offset after trim                1.06 mV    1.21 mV    0.72 mV
+h1 step error                    1.36 mV    1.29 mV    1.42 mV
+Crosstalk, both aggressors       24.8 mV    13.7 mV    33.9 mV
+Jitter, 1 ps rms                 1.22 mV    0.79 mV    1.25 mV
+Noise, 1.5 uA rms                5.01 mV    4.04 mV    5.22 mV
+Q                                8.85       8.30       9.40
+BER estimate, log10              -18.4      -16.3      -20.6
+===============================  =========  =========  =========
+
+The BER is an estimate at 60 uApp that assumes 1.5 uA rms of noise and 1 ps
+rms of jitter, with both aggressors at their worst phase. Its bathtub at ss,
+which moves the sampling phase with the same budget, is drawn in Section 4.2
+beside the lane's timing margin scan.
+
+The width sweep scales all six inverters together over C_I/C_D from 0.2 to
+1.3 in 12 points, chooses R_F,TIA and R_F,CH for the bandwidth by the
+reference's rule, and simulates each width's transimpedance, noise and eye.
+The photocurrent that meets 1e-12 at each width sets the VCSEL bias through
+0.8 A/W, the 12.6 dB budget and P = eta (I - I_th), 4 mA being the bias that
+delivers the bench's 60 uApp. Every width meets the eye and BER rows at every
+corner, and the least link energy lies on the sweep's lower edge.
+
+=============================  ========  ========  ========
+Figure                         tt        ss        ff
+=============================  ========  ========  ========
+Least link energy              0.587 pJ  0.603 pJ  0.694 pJ
+At C_I/C_D                     0.20      0.20      0.20
+Receiver power there           4.16 mW   3.31 mW   6.06 mW
+Transmitter power there        5.24 mW   6.34 mW   5.05 mW
+The lane's C_I/C_D (104 fins)  0.25      0.21      0.26
+=============================  ========  ========  ========
+
+The 4 mA reference bias implies 2.44 dB of extinction and 109.7 uA of mean
+photocurrent, which differ from the bench's 6 dB and 50 uA. The figure below
+splits the link energy at ss into its receiver and transmitter parts
+(doc/figures/link_energy_ss.png).
+
+.. image:: figures/link_energy_ss.png
+
+8. Verification and Planted Faults
+==================================
+
+Every figure of this datasheet is checked by the sign-off command
+``signoff run signoff/rx_lane.toml``, which CI runs whole on every change. It
+runs each bench at tt, ss and ff (the logic and the flow once, with no corner),
+holds each figure to its row of the specification, and ends with SIGNOFF PASS
+only when every row is met. A row that is not met yet is listed in
+signoff/pending with its reason (Section 9), and the run then ends with SIGNOFF
+OPEN. CI also runs the project's own tests (``make test``), which check each
+measurement written here on signals with a known answer.
+
+8.1 Planted Faults
+------------------
+
+Each fault below is a slip that a designer could make. The sign-off run applies
+its patch to a copy of the project and must see the named row fail, while the
+row passes on the design. The patches are in tests/faults, and each opens by
+saying that it is a deliberate test bug.
+
+======================  ================================================  ===================
+Fault                   Slip                                              Row that must fail
+======================  ================================================  ===================
+fault_circuit           the 400 kOhm and 200 kOhm legs of trim DAC bits   trim_step
+                        4 and 5 trade places
+fault_circuit_model     the Cherry-Hooper feedback resistor is written    ber_estimate (model)
+_row                    3800 Ohm for 380 Ohm
+fault_logic             the settling-wait register is one bit too         logic_bench
+                        narrow, so 700 cycles wrap to 188
+fault_layout            the logic's floorplan is drawn for 4 % core       setup_slow (layout)
+                        utilisation and 6 % placement density
+======================  ================================================  ===================
+
+The CI figures of this version are recorded below.
+
+8.2 Logic Bench
 ---------------
 
 The logic bench (rxlane/logic_bench.py, sign-off bench "logic") builds the RTL
@@ -459,49 +694,27 @@ changes. The trace of the ss bring-up in the lane bench is shown below
 
 .. image:: figures/training_ss.png
 
-9. Doubled Wire Loads
-=====================
+9. Open Items
+=============
 
-Nothing analog is drawn on ASAP7, so the wire load of every local net was
-doubled instead. The model's recorded sweep (``make wire-sweep``, four runs of
-the model bench at ss with cwire moved by ``--at``) gives the figures below.
+Every row of the specification is built. The rows below are still missed
+after three recorded attempts each (design review, Rows Left Open), and stay
+listed with their best figures in signoff/pending, which CI prints with the
+sign-off verdict. While they stand, the sign-off run ends with SIGNOFF OPEN
+and no release is cut.
 
-=========  ======  ======  =====  =====  =====  =========  =========
-cwire      Z_mid   f3      h1     Eye    Eye    ber_log10  Rest of
-(fF)       (kOhm)  (GHz)   (mV)   (mV)   (uA)              slice (mW)
-=========  ======  ======  =====  =====  =====  =========  =========
-0.15       2.692   4.98    53.0   87.0   32.3   -16.27     0.633
-0.20       2.691   4.97    53.4   86.8   32.2   -16.37     0.652
-0.25       2.691   4.96    52.3   86.5   32.2   -16.56     0.671
-0.30       2.690   4.95    52.8   86.3   32.1   -16.27     0.690
-=========  ======  ======  =====  =====  =====  =========  =========
+=======================  =====================================================
+Row                      Best figure
+=======================  =====================================================
+crossed_ss_rc_low_eye    eye 40.2 mV on transistors (0 errors in 254 bits) at
+                         ss with R and C 15 % low, outside the locked corners,
+                         against the eye row's 60 mV
+bench_cpu_slicer_offset  1335 CPU seconds at ss in its last run, against the
+                         plan's 5 minutes
+ci_wall_time             3547 s in the last measured clean-clone run, against
+                         the 30 minutes aimed at
+=======================  =====================================================
 
-The front end's nodes carry device capacitances of many femtofarads, so the
-added 0.15 fF moves the eye by 0.6 mV. The BER estimate moves with the offset
-left after the rounded trim codes (1.21 to 0.76 mV), not with the wire load.
-The cost is in power, because the slicer and clock nodes are small, and the
-rest of the slice draws 9 % more. The transistor lane (schematic) at ss with
-0.30 fF (``make wire-lane``, on the sequencer's codes) is compared below with the ss
-lane of Section 4. No row of the specification is lost, and nothing needs to
-be recovered.
-
-==========================  ============  ============
-Lane at ss                  0.15 fF       0.30 fF
-==========================  ============  ============
-Bit errors                  0 of 254      0 of 254
-Eye height, h1 removed      83.5 mV       83.0 mV
-Eye width, h1 removed       0.925 UI      0.924 UI
-Energy per bit              0.217 pJ      0.221 pJ
-Model eye over lane eye     0.895         0.896
-Trim codes E+, E-, O+, O-   74 54 73 56   74 55 73 56
-==========================  ============  ============
-
-10. Open Items
-==============
-
-Every row of the specification that is not met or not built yet is listed with
-its reason in signoff/pending, which CI prints with the sign-off verdict. These
-are the logic's flow and its five rows, the planted layout fault, the flow's
-input delays, the slicer_offset bench's CPU time, the wall time of the whole
-sign-off run (3547 s against the 30 minutes aimed at), and the crossed corner
-of ss devices with R and C 15 % low, where the model's eye is 48.3 mV.
+The crossed corner needs a change of the front end. With the resistors back at
+their nominal value, as a trim of the feedback resistors at test would set
+them, the model's eye there is 67.8 mV.

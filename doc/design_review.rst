@@ -180,9 +180,7 @@ was run for each and where it stands.
        the handover to the routed logic.
      - d[7:0] changes just after the falling edge of clk_2g, so the logic
        samples it on the rising edge.
-     - benches/demux_tran.sp, 280 PRBS7 bits at each corner with no error: d[7:0] changes 9.6 to 17.4 ps after the falling edge of clk_2g at tt, 11.8 to 24.7 ps at ss and 8.2 to 13.4 ps at ff. The logic flow, which must take
-       these as its input delays, is not built yet (listed in
-       signoff/pending).
+     - benches/demux_tran.sp, 280 PRBS7 bits at each corner with no error: d[7:0] changes 9.6 to 17.4 ps after the falling edge of clk_2g at tt, 11.8 to 24.7 ps at ss and 8.2 to 13.4 ps at ff. The logic's flow takes 8.2 ps and 24.7 ps after the falling edge as the minimum and maximum input delays of d[7:0], and the sign-off bench flow meets setup and hold at its slow and fast corners with a 5 % derate (datasheet, Timing toward the Logic).
 
 3. Runs of the Trim Review
 ==========================
@@ -394,3 +392,75 @@ with its cause and fix in the logic's design note.
        itself, so a slice stuck at 0 would lock it with no error.
      - An all-zero word never counts as clean.
      - Shown by reading the checker's prediction, not by a bench case.
+
+7. Rows Left Open
+=================
+
+The rows below are still missed after three recorded attempts each. They stay
+in signoff/pending with their best figures, and the sign-off run prints them
+as unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 60
+
+   * - Row
+     - Miss
+     - Attempts and results
+   * - bench_cpu_slicer_offset
+     - slicer_offset costs 1335 (ss, its last run) CPU seconds a corner in the last
+       clean-clone CI run, against the plan's 5 minutes.
+     - Attempt 1: Seeds in four processes: wall time only, CPU unchanged (R8).
+
+       Attempt 2: ngspice settings on the seed-1 code-64 deck: a 3, 4 or 5 ps
+       maximum step aborts with "timestep too small" at the reference node,
+       the gear method took 51.0 s against 43.0 s and moved two thresholds by
+       up to 0.031 mV, and reltol 2e-3 gave no gain (46.6 s).
+
+       Attempt 3: Both slicers of a clock learn from every test, the next level is
+       aimed from the slicer outputs 15 and 20 ps after the edge (the
+       threshold still comes from the decisions alone, to 0.02 mV), searches
+       stop one halving earlier, and calibration runs whose result was
+       thrown away are skipped. Seed 1 at tt went from 146 to 70 clock edges,
+       and the bench at ss from 2214 to 1335 CPU seconds with every code
+       equal and every trimmed threshold within 0.021 mV. Leaving out the
+       firm edge when the latch already holds 1 moved a threshold by
+       0.063 mV and was dropped. Each test needs two edges of one clock
+       (250 ps) and each run a 0.78 ns lead-in, so a further large cut needs
+       a different bench.
+   * - ci_wall_time
+     - The whole sign-off run in .ci/run took 3547 s in the last measured run on a clean clone,
+       against the 30 minutes aimed at.
+     - Attempt 1: The model's width sweep in four processes and slicer_trim's two
+       halves of the code range in two (R8): shorter single runs, not a
+       shorter spec phase, which is bound by CPU.
+
+       Attempt 2: The lane's transient step is capped at 2 ps instead of 1 ps. At tt
+       the eye moved from 108.8 to 108.0 mV, the width and energy stayed at
+       0.912 UI and 0.314 pJ/bit, and the bench's CPU fell from about 1144 to
+       780 seconds. slicer_trim now runs four parts of the code range side
+       by side, for the fault phase, which waits on it: 194 s of wall at tt
+       on a loaded machine, range 168.08 mV and step 2.80 mV against 168.09
+       and 2.79 mV.
+
+       Attempt 3: slicer_offset's shared and aimed search (above), 1.66 times less
+       CPU.
+   * - crossed_ss_rc_low_eye
+     - ss devices with R and C 15 % low, outside the locked corners: the eye
+       at the slicer input is 40.2 mV on transistors, against the eye row's
+       60 mV.
+     - Attempt 1: The crossed corners run (Section 5): model eye 48.3 mV, BER
+       estimate 1e-16.65.
+
+       Attempt 2: The transistor lane at the crossing (``signoff sim
+       signoff/rx_lane.toml lane --corner ss --at rscale=0.85 --at
+       cscale=0.85``, seed 1, on the sequencer's codes 67, 60, 67 and 62): 0
+       errors in 254 bits, eye 40.2 mV and 0.92 UI, model eye 39.6 mV (ratio
+       0.98), h1 20.8 mV. The transimpedance falls with about the square of
+       the resistor spread, because both stages' gains follow their feedback
+       resistors.
+
+       Attempt 3: The model at ss with C 15 % low and R at nominal, as a trim of the
+       feedback resistors at test would set it: eye 67.8 mV, BER estimate
+       1e-17.0. A resistor trim is not part of the plan, so the miss stays
+       open for the next revision of the front end.

@@ -17,6 +17,9 @@ UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 BIT_RATE = 1 / UI
 STEP = 1e-12
+# ngspice would cap the step at STEP; 2 ps, as in the threshold searches,
+# moved the tt eye by 0.8 mV and cut the transient's CPU by a third
+TMAX = 2e-12
 
 WARMUP_BITS = 46
 COUNTED_BITS = 254
@@ -125,7 +128,7 @@ def channel_lines(power_pwl, aggressor_pwls):
 
 def transient(stop, output, probes):
     names = " ".join(PROBES[name] for name in probes)
-    return [f".tran {STEP:.1e} {stop:.4e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    return [f".tran {STEP:.1e} {stop:.4e} 0 {TMAX:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
             "run", f"wrdata {output} {names}", ".endc", ".end", ""]
 
 

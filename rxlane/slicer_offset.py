@@ -19,9 +19,12 @@ SEEDS = tuple(range(1, 21))
 # Seeds are independent, so they run in a few processes of one ngspice thread
 # each; the bench would otherwise be the longest in the sign-off run.
 WORKERS = 4
-START_WIDTH = 2e-3
-AFTER_WIDTH = 0.08e-3
 ATTEMPTS = 6
+
+# First half widths of 128 and 4 resolution steps, a little narrower, so the
+# last halving lands just inside the resolution and not one halving beyond it.
+START_WIDTH = 128 * bisect.RESOLUTION * 0.999
+AFTER_WIDTH = 4 * bisect.RESOLUTION * 0.999
 
 # threshold step over nominal near code 64, from slicer_trim at tt
 GAIN = 1.01
@@ -59,10 +62,15 @@ def calibrate(corner, seed, files, folder, offsets, step):
     threshold lies within a few hundredths of a millivolt of zero can decide
     either way with the neighbours at other codes, so once it would return
     to a code it left it stays at the higher of the two.
+
+    A slicer that moved up has already been checked at the code below its
+    new one, in the picked run before. The below run is left out when no
+    pending slicer needs a fresh check, and the last decision at that code
+    is used. A slicer that fails its picked check is not searched.
     """
     codes = {name: first_zero_code(offsets[name], step) for name in threshold.SLICERS}
     visited = {name: {codes[name]} for name in threshold.SLICERS}
-    locked, settled = set(), {}
+    locked, settled, known = set(), {}, {}
 
     def move(name, change):
         target = codes[name] + change
@@ -75,12 +83,18 @@ def calibrate(corner, seed, files, folder, offsets, step):
 
     for attempt in range(ATTEMPTS):
         pending = [name for name in threshold.SLICERS if name not in settled]
+        checked = [name for name in pending if name not in locked and codes[name] > 0]
         below = tuple(max(0, codes[name] - 1) for name in threshold.SLICERS)
-        check = threshold.run_search(folder, f"seed{seed}_below{attempt}", below, corner, seed, files,
-                                     {}, {}, cal=True, check_edges=2)["check"]
+        if any((name, codes[name] - 1) not in known for name in checked):
+            check = threshold.run_search(folder, f"seed{seed}_below{attempt}", below, corner, seed, files,
+                                         {}, {}, cal=True, check_edges=2)["check"]
+            known.update(((name, code), check[name][0]) for name, code in zip(threshold.SLICERS, below)
+                         if check.get(name))
+        else:
+            check = {name: [known[name, codes[name] - 1]] for name in checked}
         ready = []
         for name in pending:
-            if name not in locked and codes[name] > 0 and decision(check, name) == 0:
+            if name in checked and decision(check, name) == 0:
                 move(name, -1)
                 if name not in locked:
                     continue
@@ -89,12 +103,15 @@ def calibrate(corner, seed, files, folder, offsets, step):
             continue
 
         predictions = {name: offsets[name] + (codes[name] - 64) * step for name in ready}
+        movable = [name for name in ready if name not in locked and codes[name] < 127]
         result = threshold.run_search(folder, f"seed{seed}_picked{attempt}",
                                       tuple(codes[name] for name in threshold.SLICERS), corner, seed, files,
                                       predictions, {name: AFTER_WIDTH for name in ready},
-                                      cal=True, check_edges=2)
+                                      cal=True, check_edges=2, shared=True, movable=movable, guided=True)
+        known.update(((name, codes[name]), result["check"][name][0]) for name in threshold.SLICERS
+                     if result["check"].get(name))
         for name in ready:
-            if name not in locked and codes[name] < 127 and decision(result["check"], name) == 1:
+            if name in movable and decision(result["check"], name) == 1:
                 move(name, 1)
             else:
                 settled[name] = result["thresholds"][name]
@@ -138,7 +155,8 @@ def run_seed(corner, seed, files, folder, step):
     """Code-64 thresholds, picked codes and trimmed thresholds of one seed."""
     offsets = threshold.run_search(folder, f"seed{seed}_code64", (64, 64, 64, 64), corner, seed, files,
                                    {name: 0.0 for name in threshold.SLICERS},
-                                   {name: START_WIDTH for name in threshold.SLICERS})["thresholds"]
+                                   {name: START_WIDTH for name in threshold.SLICERS}, shared=True,
+                                   guided=True)["thresholds"]
     codes, trimmed = calibrate(corner, seed, files, folder, offsets, step)
     return offsets, codes, trimmed
 
@@ -156,7 +174,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, nargs=2, default=(SEEDS[0], SEEDS[-1]), metavar=("FIRST", "LAST"))
     parser.add_argument("--out", default=None)
-    parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run side by side")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("SLICER_OFFSET_WORKERS", WORKERS)),
+                        help="seeds run side by side (default SLICER_OFFSET_WORKERS or 4)")
     arguments = parser.parse_args()
     corner, folder, files = setting(arguments)
     vdd = corners.corner(corner)["vdd"]

@@ -135,18 +135,24 @@ def branch(corner, files, folder, seed, codes):
     return measured
 
 
-def sweep(corner, files, folder, seed=SEED):
-    """Bisected thresholds by slicer and code.
+def branches(codes):
+    """Four runs of codes: above and below the middle, each split into a near and a far part.
 
-    The codes above and below the middle are two branches, each searched
-    outward from the middle in a process of its own.
+    Each part is searched outward from its own first code, so a far part
+    starts from the nominal line with the wide bracket.
     """
-    order = search_order(bisected_codes())
-    branches = ([code for code in order if code >= 64], [code for code in order if code < 64])
-    with ProcessPoolExecutor(max_workers=len(branches)) as pool:
-        runs = [pool.submit(branch, corner, files, folder, seed, codes) for codes in branches]
-        parts = [run.result() for run in runs]
-    return {name: {**parts[0][name], **parts[1][name]} for name in threshold.SLICERS}
+    upper = search_order([code for code in codes if code >= 64])
+    lower = search_order([code for code in codes if code < 64])
+    return [part for half in (upper, lower) for part in (half[:len(half) // 2], half[len(half) // 2:]) if part]
+
+
+def sweep(corner, files, folder, seed=SEED):
+    """Bisected thresholds by slicer and code, four runs side by side."""
+    parts = branches(bisected_codes())
+    with ProcessPoolExecutor(max_workers=len(parts)) as pool:
+        runs = [pool.submit(branch, corner, files, folder, seed, codes) for codes in parts]
+        found = [run.result() for run in runs]
+    return {name: {code: value for part in found for code, value in part[name].items()} for name in threshold.SLICERS}
 
 
 def alone(corner, files, folder, measured, code, seed=SEED):

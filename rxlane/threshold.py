@@ -114,6 +114,12 @@ def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE):
     return lines
 
 
+def output_difference():
+    # slicer outputs in the bank, the difference positive toward a decided 1
+    last = "[length(time) - 1]"
+    return {name: f"v(xbank.sn_{name}){last} - v(xbank.sp_{name}){last}" for name in SLICERS}
+
+
 def switch_to_data(vdd):
     # cal_en falls and cal_enb rises through their 1 kOhm
     return [f"alter vcal dc = 0", f"alter vcalb dc = {vdd:g}"]
@@ -141,7 +147,7 @@ def default_files(corner, folder):
 # ------------------------------------------------------------------------------
 
 def search_deck(codes, corner, predictions, widths, cal=False, check_edges=0, tmax="2p",
-                title="slicer bank threshold search"):
+                title="slicer bank threshold search", shared=False, movable=(), guided=False):
     vdd = corners.corner(corner)["vdd"]
     switch = switch_to_data(vdd) if (cal and check_edges and predictions) else None
     stop = bisect.run_length(check_edges=check_edges)
@@ -149,7 +155,8 @@ def search_deck(codes, corner, predictions, widths, cal=False, check_edges=0, tm
     lines += ["", ".control"]
     if predictions:
         lines += bisect.search_control(predictions, widths, vdd, stop, tmax=tmax, check_edges=check_edges,
-                                       switch=switch)
+                                       switch=switch, shared=shared, movable=movable,
+                                       guide=output_difference() if guided else None)
     else:
         lines += bisect.search_control({}, {}, vdd, stop, tmax=tmax, check_edges=check_edges)
     lines += [".endc", ".end"]
@@ -163,12 +170,17 @@ TIME_STEPS = {"ff": ("1.5p", "1p")}
 DEFAULT_STEPS = ("2p", "1p")
 
 
-def run_search(folder, name, codes, corner, seed, files, predictions, widths, cal=False, check_edges=0):
-    """One transient at one code setting. A run that ngspice aborts is repeated once with a shorter step."""
+def run_search(folder, name, codes, corner, seed, files, predictions, widths, cal=False, check_edges=0,
+               shared=False, movable=(), guided=False):
+    """One transient at one code setting. A run that ngspice aborts is repeated once with a shorter step.
+
+    A slicer in movable whose check gives a 1 first is not searched and has no threshold.
+    """
     folder = Path(folder).resolve()
     vdd = corners.corner(corner)["vdd"]
     for attempt, tmax in enumerate(TIME_STEPS.get(corner, DEFAULT_STEPS)):
-        deck = search_deck(codes, corner, predictions, widths, cal=cal, check_edges=check_edges, tmax=tmax)
+        deck = search_deck(codes, corner, predictions, widths, cal=cal, check_edges=check_edges, tmax=tmax,
+                           shared=shared, movable=movable, guided=guided)
         try:
             log = spice.run(compose(deck, seed, files), folder, name if not attempt else f"{name}_{tmax}")
             break
@@ -179,7 +191,11 @@ def run_search(folder, name, codes, corner, seed, files, predictions, widths, ca
     if check_edges:
         result["check"] = bisect.checks(log, vdd)
     if predictions:
-        result["thresholds"], result["records"] = bisect.thresholds(log, list(predictions), vdd)
+        names = [slicer for slicer in predictions
+                 if not (slicer in movable and result["check"].get(slicer) and result["check"][slicer][0] == 1)]
+        result["thresholds"], result["records"] = {}, []
+        if names:
+            result["thresholds"], result["records"] = bisect.thresholds(log, names, vdd)
     return result
 
 

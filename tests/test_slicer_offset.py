@@ -61,12 +61,13 @@ def test_check_without_a_counted_decision_fails():
 # Calibration search against a fake bank
 # ------------------------------------------------------------------------------
 
-def fake_bank(thresholds_at_64, step, flip=()):
+def fake_bank(thresholds_at_64, step, flip=(), searched=None):
     """run_search stand-in: threshold(c) = offset + (c - 64) step; a slicer in flip decides
     1 at its code 64 when the others sit below their picked codes, else 0."""
     runs = []
 
-    def run_search(folder, name, codes, corner, seed, files, predictions, widths, cal=False, check_edges=0):
+    def run_search(folder, name, codes, corner, seed, files, predictions, widths, cal=False, check_edges=0,
+                   shared=False, movable=(), guided=False):
         runs.append(name)
         values = {slicer: thresholds_at_64[slicer] + (code - 64) * step
                   for slicer, code in zip(slicer_offset.threshold.SLICERS, codes)}
@@ -76,7 +77,10 @@ def fake_bank(thresholds_at_64, step, flip=()):
                 check[slicer] = [0 if "below" in name else 1]
             else:
                 check[slicer] = [int(values[slicer] < 0)]
-        return {"check": check, "thresholds": {slicer: values[slicer] for slicer in predictions}}
+        kept = [slicer for slicer in predictions if not (slicer in movable and check[slicer][0] == 1)]
+        if searched is not None and predictions:
+            searched.append((name, kept))
+        return {"check": check, "thresholds": {slicer: values[slicer] for slicer in kept}}
     return run_search, runs
 
 
@@ -108,3 +112,34 @@ def test_calibration_stops_a_slicer_that_flips(monkeypatch):
     codes, after = slicer_offset.calibrate("tt", 1, None, None, offsets, STEP)
     assert codes["em"] == 65
     assert len(runs) <= 2 * slicer_offset.ATTEMPTS
+
+
+def test_slicer_that_moves_up_needs_no_second_below_run(monkeypatch):
+    # em starts one code low, fails its picked check and is not searched there
+    true = {"ep": 1.3e-3, "em": -5.3e-3, "op": 0.2e-3, "om": 7.9e-3}
+    guess = dict(true, em=-5.3e-3 + STEP)
+    searched = []
+    run, runs = fake_bank(true, STEP, searched=searched)
+    monkeypatch.setattr(slicer_offset.threshold, "run_search", run)
+    codes, after = slicer_offset.calibrate("tt", 1, None, None, guess, STEP)
+    assert codes["em"] == 66 and 0 < after["em"] <= STEP
+    assert runs == ["seed1_below0", "seed1_picked0", "seed1_picked1"]
+    assert searched == [("seed1_picked0", ["ep", "op", "om"]), ("seed1_picked1", ["em"])]
+
+
+def test_slicer_that_moves_down_gets_a_fresh_below_run(monkeypatch):
+    true = {"ep": 1.3e-3, "em": -5.3e-3, "op": 0.2e-3, "om": 7.9e-3}
+    guess = dict(true, em=-5.3e-3 - STEP)
+    run, runs = fake_bank(true, STEP)
+    monkeypatch.setattr(slicer_offset.threshold, "run_search", run)
+    codes, after = slicer_offset.calibrate("tt", 1, None, None, guess, STEP)
+    assert codes["em"] == 66 and 0 < after["em"] <= STEP
+    assert runs == ["seed1_below0", "seed1_picked0", "seed1_below1", "seed1_picked1"]
+
+
+def test_start_widths_close_just_inside_the_resolution():
+    for width in (slicer_offset.START_WIDTH, slicer_offset.AFTER_WIDTH):
+        last = width
+        while last > slicer_offset.bisect.RESOLUTION:
+            last /= 2
+        assert 0.99 * slicer_offset.bisect.RESOLUTION < last <= slicer_offset.bisect.RESOLUTION * (1 - 1e-6)

@@ -89,3 +89,14 @@ def test_search_order_starts_at_64_and_covers_the_pairs():
     order = slicer_trim.search_order(slicer_trim.bisected_codes())
     assert order[0] == 64 and {0, 1, 126, 127} <= set(order)
     assert len(order) == 2 * len(slicer_trim.PAIRS)
+
+
+def test_branches_cover_every_code_once_in_four_runs():
+    parts = slicer_trim.branches(slicer_trim.bisected_codes())
+    assert len(parts) == 4
+    codes = [code for part in parts for code in part]
+    assert sorted(codes) == slicer_trim.bisected_codes()
+    assert parts[0][0] == 64 and parts[2][0] == 63
+    for part in parts:
+        steps = [abs(code - part[0]) for code in part]
+        assert steps == sorted(steps)

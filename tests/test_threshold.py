@@ -81,6 +81,23 @@ def test_only_the_tested_slicer_counts():
     assert bisect.counts(test, "ep", VDD) == 1
 
 
+def test_shared_record_counts_for_both_slicers_on_its_clock():
+    test = record(2e-3, slicer="ep", output=HIGH, other=HIGH)
+    test.previous["em"] = HIGH
+    test.prior = 4e-3
+    assert bisect.counts(test, "em", VDD) == 1
+    assert bisect.counts(test, "ep", VDD) == 1
+    assert bisect.counts(test, "op", VDD) is None
+
+
+def test_shared_zero_after_a_failed_firm_edge_needs_a_firm_step_above():
+    test = record(2e-3, slicer="ep", previous=LOW, output=HIGH)
+    test.prior = 2e-3 + bisect.FIRM_STEP
+    assert bisect.counts(test, "ep", VDD) == 0
+    test.prior = 2e-3 + 0.2 * bisect.FIRM_STEP
+    assert bisect.counts(test, "ep", VDD) is None
+
+
 def test_zero_input_check_counts_a_one_only_after_a_one():
     names = ["op", "om"]
     check = bisect.Decision(0, None, 1, 0.0, 1e-9, 1.08e-9, dict(zip(names, (HIGH, LOW))), dict(zip(names, (LOW, LOW))))
@@ -128,7 +145,14 @@ def test_record_line_is_read():
     assert found.previous == {"op": 0.69, "om": 0.001}
 
 
+def test_record_line_with_prior_is_read():
+    [found] = bisect.read_log(LINE + " prior 0.00321")
+    assert found.prior == pytest.approx(0.00321)
+    assert bisect.read_log(LINE)[0].prior is None
+
+
 @pytest.mark.parametrize("line", [LINE.replace("qb 0.002", "qb"), LINE.replace("qa 0.7", "qa nan"),
+                                  LINE + " prior nan", LINE + " prior",
                                   LINE.replace("slicer 2", "slicer 0"), LINE.replace("phase 1", "phase 3")])
 def test_garbled_record_fails(line):
     with pytest.raises(bisect.SearchError):
@@ -155,6 +179,15 @@ def test_bad_search_requests_are_refused():
         bisect.search_control({"ep": 0.0}, {"ep": 0.0}, VDD, 1e-9)
     with pytest.raises(ValueError):
         threshold.code_bits(128)
+    with pytest.raises(ValueError):
+        bisect.search_control({"ep": 0.0}, {"ep": 1e-3}, VDD, 1e-9, movable=["ep"])
+    with pytest.raises(ValueError):
+        bisect.search_control({"ep": 0.0}, {"ep": 1e-3}, VDD, 1e-9, guide=threshold.output_difference())
+
+
+def test_plain_search_is_unchanged_by_the_shared_options():
+    lines = bisect.search_control({"ep": 0.0, "op": 1e-3}, {"ep": 2e-3, "op": 2e-3}, VDD, 1e-8, check_edges=2)
+    assert not any("prior" in line or "bcheck" in line or "bgain" in line for line in lines)
 
 
 # ------------------------------------------------------------------------------
@@ -164,7 +197,7 @@ def test_bad_search_requests_are_refused():
 FAKE = {"ep": 3.7e-3, "em": -1.25e-3, "op": 0.4e-3, "om": -6.1e-3}
 
 
-def fake_deck(values, stop, search=True, check_edges=0):
+def fake_deck(values, stop, search=True, check_edges=0, **options):
     lines = ["ideal comparators under the search script", ".param vdd=0.7",
              "Vcoarse coarse 0 dc 0", "Vfine level coarse dc 0",
              f"Vck ck 0 pulse(0 0.7 {bisect.FIRST_EDGE - 7.5e-12:.6g} 15p 15p 47.5p 125p)",
@@ -176,8 +209,14 @@ def fake_deck(values, stop, search=True, check_edges=0):
                   f"S{name} c{name} {name}_q {clock} 0 sampler", f"C{name} {name}_q 0 10f",
                   f"R{name} {name}_q 0 1e12"]
     searched = values if search else {}
+    if options.get("guide"):
+        # a difference that grows with the distance from the threshold, 0.3 mV off it
+        for name, value in values.items():
+            lines.append(f"Bd{name} d{name} 0 v = 0.2 * tanh(200 * (v(level) - {value - 0.3e-3:.9g}))")
+        options["guide"] = {name: f"v(d{name})[length(time) - 1]" for name in values}
     lines += [".control", *bisect.search_control({name: 0.0 for name in searched}, {name: 2e-3 for name in searched},
-                                                 0.7, stop, tmax="5p", check_edges=check_edges), ".endc", ".end"]
+                                                 0.7, stop, tmax="5p", check_edges=check_edges, **options),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -187,6 +226,26 @@ def test_control_script_finds_known_thresholds(tmp_path):
     for name, value in FAKE.items():
         assert found[name] == pytest.approx(value, abs=bisect.RESOLUTION / 2), name
     assert re.search(r"search finished after \d+ tests", log)
+
+
+@pytest.mark.parametrize("guided", [False, True])
+def test_shared_search_finds_known_thresholds(tmp_path, guided):
+    options = {"shared": True, "guide": guided}
+    log = spice.run(fake_deck(FAKE, bisect.run_length(), **options), tmp_path, "shared")
+    found, records = bisect.thresholds(log, list(FAKE), 0.7)
+    for name, value in FAKE.items():
+        assert found[name] == pytest.approx(value, abs=bisect.RESOLUTION / 2), name
+    assert all(record.prior is not None for record in records)
+
+
+def test_slicer_failing_its_check_is_not_searched(tmp_path):
+    # em and om decide 1 at zero, so with both movable only ep and op are searched
+    log = spice.run(fake_deck(FAKE, bisect.run_length(check_edges=2), check_edges=2, shared=True,
+                              movable=["em", "om", "op"]), tmp_path, "movable")
+    records = bisect.read_log(log)
+    assert {record.slicer for record in records} == {"ep", "op"}
+    found, _ = bisect.thresholds(log, ["ep", "op"], 0.7)
+    assert found["op"] == pytest.approx(FAKE["op"], abs=bisect.RESOLUTION / 2)
 
 
 def test_calibration_check_reads_decisions_at_zero(tmp_path):

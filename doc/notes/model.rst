@@ -35,7 +35,7 @@ sweep.py            width rule and the budget of one width
 blocks.py           block runs through the sign-off header and cell netlist
 bench.py            model bench: design point, width sweep, record
 __main__.py         sweep of any inverter card by the equations alone
-plots.py            link-energy and bathtub figures
+plots.py            link-energy figure
 ==================  ============================================================
 
 2. Equations
@@ -250,10 +250,9 @@ ff      0.20     80    0.694     6.06    5.05    yes        12 of 12
 The lane's 104 fins are 0.25 of C_D at tt and 0.26 at ff, within one sweep
 point of the pick at every corner.
 
-.. figure:: ../figures/bathtub_ss.png
-
-   BER estimate against sampling phase at ss, 1.5 uA rms, 1 ps rms,
-   aggressors at worst phase.
+The bathtub at ss, the BER estimate against sampling phase with 1.5 uA rms,
+1 ps rms and the aggressors at their worst phase, is drawn beside the
+transistor lane's timing margin scan in the datasheet's margin section.
 
 6. Agreement with the Lane
 ==========================
@@ -311,7 +310,7 @@ Command                                             Output
 ``python3 -m rxlane.lane --corner tt``              Section 6, in build/lane/tt
 ``make model CORNER=ss``                            the model bench by
                                                     ``signoff sim``
-``make model-plots``                                the two figures, from
+``make model-plots``                                link-energy figure, from
                                                     ``make model CORNER=ss``
 ==================================================  ===========================
 

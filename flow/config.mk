@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------
+# config.mk
+# ORFS configuration of rx_logic on asap7
+# ------------------------------------------------------------------------------
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+export PLATFORM      = asap7
+export DESIGN_NAME   = rx_logic
+export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SDC_FILE      = $(FLOW_DIR)/rx_logic.sdc
+
+# Yosys' own reader takes no return statement in a function
+export SYNTH_HDL_FRONTEND = slang
+
+# corners
+export CORNER            = WC
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
+
+# floorplan
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# timing repair after the tree, on port budgets at its mean arrival
+export RX_LOGIC_SDC           = $(SDC_FILE)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN      = 10
+export SETUP_SLACK_MARGIN     = 10
+export POST_SYNTH_TCL         = $(FLOW_DIR)/clock_root.tcl

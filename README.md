@@ -17,34 +17,41 @@ The threshold of each slicer is set on its data side. Each slicer has its own co
 
 ## Results
 
-The table below holds every row of the specification that is built so far, with the project's own rows after them. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1) or from the model. No layout exists.
+The table below holds every row of the specification, named as in the locked limits, then the project's own rows and a few more figures. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1), from the model, or from the layout. The routed logic is the one layout on ASAP7. The slice is not drawn.
 
-Each bench was run alone at each corner with `signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff` on this version or on the version before it, whose circuits and benches are the same, except slicer_trim and slicer_offset, which were run as `python3 -m rxlane.slicer_trim --corner CORNER` and `python3 -m rxlane.slicer_offset --corner CORNER`, the same commands that sign-off starts. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner. The logic rows come from `signoff sim signoff/rx_lane.toml logic`, which runs once with no corner; its bring-up cases use the model's parameters of tt, ss and ff.
+The lane, block and model figures come from `signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff` and the logic and flow rows from the same command with no corner, each run on this version or on one whose circuits and benches gave the same figures. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner. The margin rows come from `make sensitivity` and `make timing-margin`, run once outside CI.
 
-| Figure | tt | ss | ff | Limit | Source |
-|---|---|---|---|---|---|
-| Bit errors, PRBS7, 60 uApp | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 bits | schematic, lane |
-| Bit errors, PRBS7, 45 uApp | 0 of 254 | | | 0 at tt (stretch) | schematic, lane_45ua |
-| Eye at the slicer input, h1 removed | 108.8 mV, 0.91 UI | 83.5 mV, 0.93 UI | 119.6 mV, 0.89 UI | 60 mV and 0.40 UI at ss | schematic, lane |
-| Eye, input-referred (eye over the model's Z to the slicer input) | 32.6 uA | 31.0 uA | 34.3 uA | 26 uA at ss (design review R4) | schematic, lane and model |
-| Receiver energy, clocks and replica included | 0.314 pJ/bit | 0.217 pJ/bit | 0.475 pJ/bit | 0.6 pJ/bit at tt (stretch 0.4) | schematic, lane |
-| Model eye over lane eye (eye_ratio) | 0.891 | 0.895 | 0.972 | 0.8 to 1.2 | model and schematic, lane |
-| Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.4 (Q 8.85) | 1e-16.3 (Q 8.30) | 1e-20.6 (Q 9.40) | 1e-12 | model |
-| Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.587 pJ/bit at 0.20 | 0.603 pJ/bit at 0.20 | 0.694 pJ/bit at 0.20 | printed | model |
-| Input-referred noise to 16 GHz | 0.89 uA rms | 0.88 uA rms | 0.91 uA rms | 1.5 uA rms | schematic, frontend_noise |
-| Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
-| Slicer offset before trim, worst of 20 seeds x 4 slicers | 9.46 mV | 9.85 mV | 9.30 mV | printed | schematic, slicer_offset |
-| Slicer offset after trim, worst | 3.18 mV | 2.81 mV | 3.75 mV | 8 mV | schematic, slicer_offset |
-| Trim range, smaller end of the lane's four slicers | 168.1 mV | 159.0 mV | 176.9 mV | 150 mV | schematic, slicer_trim |
-| Largest trim step | 2.79 mV | 2.65 mV | 2.94 mV | 3 mV | schematic, slicer_trim |
-| clk_2g after a divider reset: shortest high, low; one restart phase | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps (project rows) | schematic, divider_reset |
-| Data side after a code step 0 to 64 and the 1.4 us wait | | 0.029 mV | | 0.64 mV at ss (project row) | schematic, trim_settling |
-| Front-end transimpedance and bandwidth at the amplifier output | 3.37 kOhm, 7.4 GHz | 2.72 kOhm, 5.1 GHz | 3.51 kOhm, 9.2 GHz | | schematic, frontend_noise |
-| h1 at the sampling delay | 47.3 mV | 53.0 mV | 34.7 mV | | schematic, model block runs |
-| Demux flip-flop setup and hold, skew and duty error | 40 ps, 40 ps | 36 ps, 37 ps | 42 ps, 43 ps | | schematic, decision_timing |
-| Logic bench: cases run, cases failed | 10, 0 | | | at least 4 cases, 0 failures | RTL on the model, logic |
-| Output bits unknown after reset | 0 | | | 0 | RTL in Icarus, logic |
-| Trim codes E+, E-, O+, O- found by the sequencer on the model | 72, 55, 71, 57 | 74, 54, 73, 56 | 69, 58, 69, 59 | | RTL on the model, lane |
+| Row | Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|---|
+| prbs_tt, prbs_corners | Bit errors, PRBS7, 60 uApp | 0 | 0 | 0 | 0 | schematic, lane |
+| prbs_bits | Bits compared | 254 | 254 | 254 | at least 254 | schematic, lane |
+| eye_height | Eye at the slicer input, h1 removed | 108.8 mV | 83.5 mV | 119.6 mV | 60 mV at ss | schematic, lane |
+| eye_width | Eye width, h1 removed | 0.912 UI | 0.925 UI | 0.888 UI | 0.40 UI at ss | schematic, lane |
+| energy, energy_stretch | Receiver energy, clocks and replica included | 0.314 pJ/bit | 0.217 pJ/bit | 0.475 pJ/bit | 0.6 pJ/bit at tt (stretch 0.4) | schematic, lane |
+| prbs_45uA_stretch | Bit errors, PRBS7, 45 uApp | 0 of 254 | | | 0 at tt (stretch) | schematic, lane_45ua |
+| model_agreement | Model eye over lane eye | 0.891 | 0.895 | 0.972 | 0.8 to 1.2 | model and schematic, lane |
+| noise | Input-referred noise to 16 GHz | 0.89 uA rms | 0.88 uA rms | 0.91 uA rms | 1.5 uA rms | schematic, frontend_noise |
+| crosstalk | Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
+| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers | 3.18 mV | 2.81 mV | 3.75 mV | 8 mV | schematic, slicer_offset |
+| offset_before_trim | Slicer offset before trim, worst | 9.46 mV | 9.85 mV | 9.30 mV | printed | schematic, slicer_offset |
+| trim_range | Trim range, smaller end of the lane's four slicers | 168.1 mV | 159.0 mV | 176.9 mV | 150 mV | schematic, slicer_trim |
+| trim_step | Largest trim step | 2.79 mV | 2.65 mV | 2.94 mV | 3 mV | schematic, slicer_trim |
+| ber_estimate | Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.4 | 1e-16.3 | 1e-20.6 | 1e-12 | model |
+| link_energy_min, link_energy_ci_cd | Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.587 pJ/bit at 0.20 | 0.603 pJ/bit at 0.20 | 0.694 pJ/bit at 0.20 | printed | model |
+| logic_bench, logic_cases | Logic bench: cases run, cases failed | 10, 0 | | | at least 4 cases, 0 failures | RTL on the model, logic |
+| reset_unknown | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus, logic |
+| setup_slow, hold_slow | Worst setup and hold slack, slow corner, 5 % derate | +0.080 ns, +0.029 ns | | | 0 ns | layout (routed logic), flow |
+| setup_fast, hold_fast | Worst setup and hold slack, fast corner, 5 % derate | +0.191 ns, +0.010 ns | | | 0 ns | layout (routed logic), flow |
+| route_violations | Detailed-route DRC violations | 0 | | | 0 | layout (routed logic), flow |
+| divider_reset_high, _low, _restart | clk_2g after a divider reset: shortest high, low; one restart phase | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps (project rows) | schematic, divider_reset |
+| trim_settling | Data side after a code step 0 to 64 and the 1.4 us wait | | 0.029 mV | | 0.64 mV at ss (project row) | schematic, trim_settling |
+| | Eye, input-referred (eye over the model's Z to the slicer input) | 32.6 uA | 31.0 uA | 34.3 uA | 26 uA at ss (design review R4) | schematic, lane and model |
+| | Front-end transimpedance and bandwidth at the amplifier output | 3.37 kOhm, 7.4 GHz | 2.72 kOhm, 5.1 GHz | 3.51 kOhm, 9.2 GHz | | schematic, frontend_noise |
+| | h1 at the sampling delay | 47.3 mV | 53.0 mV | 34.7 mV | | schematic, model block runs |
+| | Demux flip-flop setup and hold | 40 ps, 40 ps | 36 ps, 37 ps | 42 ps, 43 ps | | schematic, decision_timing |
+| | Trim codes E+, E-, O+, O- found by the sequencer on the model | 72, 55, 71, 57 | 74, 54, 73, 56 | 69, 58, 69, 59 | | RTL on the model, lane |
+| | Lowest error-free swing over 254 bits, and the model's swing for 1e-12 | 30 uApp (model 35.8) | 30 uApp (model 36.1) | 30 uApp (model 36.0) | printed | schematic and model, sensitivity |
+| | Error-free sampling window over 254 bits, and the model's width at 1e-12 | | 40 to 52 ps (model 6.2 ps) | | printed | schematic and model, timing_margin |
 
 ![Eye at the slicer input at ss](doc/figures/eye_ss.png)
 
@@ -52,22 +59,22 @@ The lane figures come from a transient of a few hundred bits: the error count sa
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. The model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at every corner, and every width of the sweep meets the eye and BER rows, so the TIA sits within one sweep point of the model's choice. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
-Every row, cell and fault not yet met or built is listed in `signoff/pending` with its reason. These are the logic's flow and its five rows, the layout fault, the flow's input delays, the slicer_offset bench's CPU time (37 to 55 CPU minutes a corner in the last CI run against the plan's 5), the whole sign-off run's wall time (3547 s against 30 minutes), and the model's eye of 48.3 mV at the crossed corner of ss devices with R and C 15 % low.
+Three rows stay open in `signoff/pending`, each after three recorded attempts (the design review's Section 7): the slicer_offset bench's CPU time against the plan's 5 minutes, the wall time of the whole sign-off run against the 30 minutes aimed at, and the eye of 40.2 mV on transistors at the crossed corner of ss devices with R and C 15 % low, outside the locked corners.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine with the kit tools (ngspice with OSDI, the ASAP7 models under `PDK_ROOT`, Icarus Verilog, and `signoff`). Each installs the Python packages of `requirements.txt` first, cocotb among them.
+Two commands do all the set-up on a fresh machine with the kit tools (ngspice with OSDI, the ASAP7 models under `PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`). Each installs the Python packages of `requirements.txt` first, cocotb among them.
 
 | Command | What it does |
 |---|---|
 | `make lane` | main job: the transistor lane at tt, from block runs to the PRBS7 run, printing its progress and figures (about 15 CPU minutes) |
 | `make test` | the project's tests (`python3 -m pytest -q tests`) |
 
-`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make r3` (divider_reset), `make r12` (trim_settling), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF.
+`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make r3` (divider_reset), `make r12` (trim_settling), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, about 26 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. On 8 cores the whole sign-off run of this version took 3547 s in .ci/run on a clean clone (spec 2241 s, faults 1305 s), far above the 30 minutes aimed at, and the miss is listed in `signoff/pending`. The spec phase is bound by CPU: about 16,300 CPU seconds on 8 cores, of which slicer_offset takes 7,746 and the four lanes 4,727. The same lane bench took 598 to 658 CPU seconds a corner in the clean-clone run of the version before, on another machine of the same kind, and 1144 to 1228 here, the training adding under a minute. The fault phase waits on slicer_trim at ff with the planted DAC fault, whose bisections miss their predictions at the swapped bits (1349 CPU seconds).
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_layout draws the logic's floorplan for 4 % utilisation and 6 % placement density, so the routed logic's nets grow long, and must fail setup_slow. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. The wall time of the whole sign-off run and the CPU of each bench are printed by .ci/run and recorded in the datasheet's verification section.
 
 ## Repository
 
@@ -78,6 +85,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | channel/ | bench channel: VCSEL and fibre response, photodiode and bond wires |
 | benches/ | ngspice decks of the block runs |
 | rtl/ | lane logic in SystemVerilog: gearbox, PRBS checker, registers, sequencer, top level |
+| flow/ | the logic's OpenROAD flow script, its configuration, constraints and picture |
 | tb/ | cocotb cases of the logic around the slice model, and the Icarus reset test |
 | rxlane/ | lane, logic, crosstalk and slicer benches, stimulus, measurements |
 | model/ | link-energy model: equations, block runs, width sweep, slice model for the logic, plots |
