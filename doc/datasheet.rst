@@ -629,7 +629,8 @@ measurement written here on signals with a known answer.
 Each fault below is a slip that a designer could make. The sign-off run applies
 its patch to a copy of the project and must see the named row fail, while the
 row passes on the design. The patches are in tests/faults, and each opens by
-saying that it is a deliberate test bug.
+saying that it is a deliberate test bug. No layout fault is planted yet
+(Section 9).
 
 ======================  ================================================  ===================
 Fault                   Slip                                              Row that must fail
@@ -640,8 +641,6 @@ fault_circuit_model     the Cherry-Hooper feedback resistor is written    ber_es
 _row                    3800 Ohm for 380 Ohm
 fault_logic             the settling-wait register is one bit too         logic_bench
                         narrow, so 700 cycles wrap to 188
-fault_layout            the logic's floorplan is drawn for 4 % core       setup_slow (layout)
-                        utilisation and 6 % placement density
 ======================  ================================================  ===================
 
 The CI figures of this version are recorded below.
@@ -697,8 +696,8 @@ changes. The trace of the ss bring-up in the lane bench is shown below
 9. Open Items
 =============
 
-Every row of the specification is built. The rows below are still missed
-after three recorded attempts each (design review, Rows Left Open), and stay
+Every row of the specification is built, and three of the four planted
+faults. The items below are still missed after three recorded attempts each (design review, Rows Left Open), and stay
 listed with their best figures in signoff/pending, which CI prints with the
 sign-off verdict. While they stand, the sign-off run ends with SIGNOFF OPEN
 and no release is cut.
@@ -706,6 +705,10 @@ and no release is cut.
 =======================  =====================================================
 Row                      Best figure
 =======================  =====================================================
+fault_layout             no floorplan slip tried was caught by a flow row
+                         within a fault run (repaired to about zero at 10 %
+                         and 15 % utilisation, -218 ps and still repairing
+                         after 20 minutes at 4 %)
 crossed_ss_rc_low_eye    eye 40.2 mV on transistors (0 errors in 254 bits) at
                          ss with R and C 15 % low, outside the locked corners,
                          against the eye row's 60 mV

@@ -445,6 +445,26 @@ as unmet.
 
        Attempt 3: slicer_offset's shared and aimed search (above), 1.66 times less
        CPU.
+   * - fault_layout
+     - No floorplan slip tried was caught by a flow row within the time of a
+       fault run, so no layout fault is planted.
+     - Attempt 1: 15 % core utilisation and 25 % placement density. The
+       flow's repair after the clock tree brought setup to about +1 ps, so
+       the routed logic would meet its rows. The run was stopped there.
+
+       Attempt 2: 10 % and 15 %. Setup after the tree was +1.05 ps, and the
+       repair after global routing ended near -84.9 ps of estimated setup
+       slack with 170 failing endpoints after 475 passes. On the design the
+       extracted slack of the routed logic came out about 83 ps better than
+       that estimate (-2.9 ps estimated, +80 ps routed), so the slip would
+       end near zero. Two runs were stopped, one in the detailed router and
+       one in global routing, so no routed figure exists.
+
+       Attempt 3: 4 % and 6 %. The repair after the tree stayed at -218 ps
+       with 197 failing endpoints after more than 1200 passes, about 20
+       minutes, which is too long for a fault run beside CI's 30 minutes.
+       A slip that the flow cannot repair, such as two pins placed on one
+       spot, was not tried.
    * - crossed_ss_rc_low_eye
      - ss devices with R and C 15 % low, outside the locked corners: the eye
        at the slicer input is 40.2 mV on transistors, against the eye row's

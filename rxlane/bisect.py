@@ -358,26 +358,7 @@ def search_control(predictions, widths, vdd, stop, tmax="2p", resolution=RESOLUT
         lines += ["end", 'echo "search finished after $&bcount tests"']
         return lines
 
-    lines += [# the edge that sets the firm 1, then the test edge
-              "  let bph = bphase[bpick]",
-              "  let bpre = blevel + bfirm",
-              "  if blastphase < 0",
-              "    let bt1 = bfirst + bph * bperiod / 2",
-              "  else",
-              "    if bph = blastphase",
-              "      let bt1 = blastedge + bperiod",
-              "    else",
-              "      let bt1 = blastedge + 1.5 * bperiod",
-              "    end",
-              "    if abs(bpre - blastlevel) > bbigstep",
-              "      let bt1 = bt1 + bperiod",
-              "    end",
-              "  end",
-              *["  " + line for line in apply_level("bpre")],
-              "  let btedge = bt1 + bperiod",
-              "  let bt1read = bt1 + breaddelay",
-              *["  " + line for line in stop_at("bt1read")],
-              *["  " + line for line in apply_level("blevel")],
+    lines += [*firm_and_test_edges(),
               "  if bph = 0",
               *["    " + line for line in read_edge(0)],
               "  else",
@@ -478,27 +459,32 @@ def choose_level():
             "  end"]
 
 
+def firm_and_test_edges():
+    """Loop lines that apply the firm level on one edge and the test level for the next."""
+    return ["  let bph = bphase[bpick]",
+            "  let bpre = blevel + bfirm",
+            "  if blastphase < 0",
+            "    let bt1 = bfirst + bph * bperiod / 2",
+            "  else",
+            "    if bph = blastphase",
+            "      let bt1 = blastedge + bperiod",
+            "    else",
+            "      let bt1 = blastedge + 1.5 * bperiod",
+            "    end",
+            "    if abs(bpre - blastlevel) > bbigstep",
+            "      let bt1 = bt1 + bperiod",
+            "    end",
+            "  end",
+            *["  " + line for line in apply_level("bpre")],
+            "  let btedge = bt1 + bperiod",
+            "  let bt1read = bt1 + breaddelay",
+            *["  " + line for line in stop_at("bt1read")],
+            *["  " + line for line in apply_level("blevel")]]
+
+
 def shared_edges(guide=None):
     """Loop body of a shared search after the slicer and level are chosen."""
-    lines = ["  let bph = bphase[bpick]",
-             "  let bpre = blevel + bfirm",
-             "  if blastphase < 0",
-             "    let bt1 = bfirst + bph * bperiod / 2",
-             "  else",
-             "    if bph = blastphase",
-             "      let bt1 = blastedge + bperiod",
-             "    else",
-             "      let bt1 = blastedge + 1.5 * bperiod",
-             "    end",
-             "    if abs(bpre - blastlevel) > bbigstep",
-             "      let bt1 = bt1 + bperiod",
-             "    end",
-             "  end",
-             *["  " + line for line in apply_level("bpre")],
-             "  let btedge = bt1 + bperiod",
-             "  let bt1read = bt1 + breaddelay",
-             *["  " + line for line in stop_at("bt1read")],
-             *["  " + line for line in apply_level("blevel")],
+    lines = [*firm_and_test_edges(),
              "  let brec = blevel",
              "  let bprior = bpre"]
     for phase in (0, 1):

@@ -74,3 +74,49 @@ the dependent processes for each bit, and a clk_2g cycle cost about 80 us of
 CPU. Vector expressions, a generate chain for the free-running register and
 $countones bring it to about 12 us, and a bring-up now takes about 40 CPU
 seconds in the cocotb bench.
+
+4. Routed Logic
+===============
+
+flow/run.py runs the stock OpenROAD-flow-scripts flow on rx_logic for asap7
+and times the routed result at the slow and fast corners, one corner to an
+openroad session. The failures below were met on the way, each with its cause
+and fix.
+
+**Yosys could not read the RTL.** Its own Verilog reader takes no return
+statement in a function (sequencer.sv). SYNTH_HDL_FRONTEND is set to slang.
+
+**The clk_500 clock was lost at the tree step.** asap7 registers have only an
+inverting output, so synthesis drives clk_500 through an inverter after the
+divider register, and the flow's clock-inverter repair cloned that inverter
+once for each register, taking a clock defined on it away. Synthesis had also
+merged the top phase bit into the divider register, so the clock net drove
+the phase counter too. A hook after synthesis (flow/clock_root.tcl) puts a
+BUFx12f named clk_500_root after the inverter, moves only register clock pins
+to it, and clk_500 is defined on its output.
+
+**No tree was built for clk_500.** The tree builder took the inserted buffer's
+net as built already (CTS-0105). The root buffer is marked as a netlist cell,
+and the hook renames it, because insert_buffer numbers the name it is given.
+
+**The reset release missed its clk_2g recovery check by about 900 ps.** rst_n
+comes from the host on clk_500 and also enters the clk_2g reset synchroniser,
+whose second stage takes up a release that misses an edge. That path is held
+to one clk_500 period, with its hold check removed.
+
+**hold_q into word needed 32 chains of hold buffers.** clk_500 arrives about
+400 ps after clk_2g, so the default single-cycle check from the clk_2g
+holding register into the clk_500 word register asked for hold buffers and
+still failed by 40 ps. hold_q loads on the clk_2g edge on which clk_500
+falls, so the path has two clk_2g periods of setup, and the constraints say
+so with a multicycle path.
+
+**A time-out left tools running.** The script starts make in a session of
+its own and stops the whole group when its guard runs out.
+
+**No layout fault was caught.** The planted floorplan slip was tried at 15 %
+utilisation and 25 % density, and at 10 % and 15 %, and the flow's repair
+brought setup back to about zero after the clock tree in both. At 4 % and
+6 % its repair after the tree stayed at -218 ps with 197 failing endpoints
+after more than 1200 passes, too long for a fault run. The layout fault is
+listed as open.

@@ -59,7 +59,7 @@ The lane figures come from a transient of a few hundred bits: the error count sa
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. The model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at every corner, and every width of the sweep meets the eye and BER rows, so the TIA sits within one sweep point of the model's choice. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
-Three rows stay open in `signoff/pending`, each after three recorded attempts (the design review's Section 7): the slicer_offset bench's CPU time against the plan's 5 minutes, the wall time of the whole sign-off run against the 30 minutes aimed at, and the eye of 40.2 mV on transistors at the crossed corner of ss devices with R and C 15 % low, outside the locked corners.
+Four items stay open in `signoff/pending`, each after three recorded attempts (the design review's Section 7): the layout fault, which no floorplan slip tried could plant within the time of a fault run, the slicer_offset bench's CPU time against the plan's 5 minutes, the wall time of the whole sign-off run against the 30 minutes aimed at, and the eye of 40.2 mV on transistors at the crossed corner of ss devices with R and C 15 % low, outside the locked corners.
 
 ## Getting started
 
@@ -74,7 +74,7 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_layout draws the logic's floorplan for 4 % utilisation and 6 % placement density, so the routed logic's nets grow long, and must fail setup_slow. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. The wall time of the whole sign-off run and the CPU of each bench are printed by .ci/run and recorded in the datasheet's verification section.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. No layout fault is planted: the floorplan slips tried on the routed logic were either repaired by the flow or took too long for a fault run, and the item is listed in `signoff/pending`. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. The wall time of the whole sign-off run and the CPU of each bench are printed by .ci/run and recorded in the datasheet's verification section.
 
 ## Repository
 
