@@ -133,8 +133,9 @@ mismatch seed 1, unless the row says otherwise.
        corner and slicer_offset 2214 to 3268. The width sweep of the model now
        runs its widths in four processes and slicer_trim its two halves of
        the code range in two, which shortens the fault phase but not the
-       spec phase, which is bound by CPU. The miss is listed in
-       signoff/pending.
+       spec phase, which is bound by CPU. With the flow added and the later
+       cuts of Section 7, the final clean-clone run took 3870 s (spec 2738 s,
+       faults 1131 s). The miss is listed in signoff/pending.
 
 2. Cases from a Second Review
 =============================
@@ -408,8 +409,8 @@ as unmet.
      - Miss
      - Attempts and results
    * - bench_cpu_slicer_offset
-     - slicer_offset costs 1335 (ss, its last run) CPU seconds a corner in the last
-       clean-clone CI run, against the plan's 5 minutes.
+     - slicer_offset costs 1337, 1490 and 2383 CPU seconds at tt, ss and ff
+       in the final clean-clone CI run, against the plan's 5 minutes.
      - Attempt 1: Seeds in four processes: wall time only, CPU unchanged (R8).
 
        Attempt 2: ngspice settings on the seed-1 code-64 deck: a 3, 4 or 5 ps
@@ -429,8 +430,8 @@ as unmet.
        (250 ps) and each run a 0.78 ns lead-in, so a further large cut needs
        a different bench.
    * - ci_wall_time
-     - The whole sign-off run in .ci/run took 3547 s in the last measured run on a clean clone,
-       against the 30 minutes aimed at.
+     - The whole sign-off run in .ci/run took 3870 s on a clean clone (spec
+       2738 s, faults 1131 s), against the 30 minutes aimed at.
      - Attempt 1: The model's width sweep in four processes and slicer_trim's two
        halves of the code range in two (R8): shorter single runs, not a
        shorter spec phase, which is bound by CPU.
@@ -443,8 +444,12 @@ as unmet.
        on a loaded machine, range 168.08 mV and step 2.80 mV against 168.09
        and 2.79 mV.
 
-       Attempt 3: slicer_offset's shared and aimed search (above), 1.66 times less
-       CPU.
+       Attempt 3: slicer_offset's shared and aimed search (above). In the
+       final clean-clone CI run slicer_offset took 1337 to 2383 CPU seconds a
+       corner against 2214 to 3268 before, and the lanes 754 to 795 against
+       1144 to 1228, but the flow bench (3922 CPU seconds, 1403 s of wall)
+       joined the run and started last, so the whole sign-off run took 3870 s
+       (spec 2738 s, faults 1131 s). The spec phase stays bound by CPU.
    * - fault_layout
      - No floorplan slip tried was caught by a flow row within the time of a
        fault run, so no layout fault is planted.

@@ -19,23 +19,23 @@ The threshold of each slicer is set on its data side. Each slicer has its own co
 
 The table below holds every row of the specification, named as in the locked limits, then the project's own rows and a few more figures. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1), from the model, or from the layout. The routed logic is the one layout on ASAP7. The slice is not drawn.
 
-The lane, block and model figures come from `signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff` and the logic and flow rows from the same command with no corner, each run on this version or on one whose circuits and benches gave the same figures. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner. The margin rows come from `make sensitivity` and `make timing-margin`, run once outside CI.
+The lane, logic, crosstalk, slicer and model rows come from the final clean-clone CI run of this version (`signoff run signoff/rx_lane.toml` in `.ci/run`), and the other block rows from `signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff` on versions whose cells and benches are the same. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner. The margin rows come from `make sensitivity` and `make timing-margin`, run once outside CI.
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners | Bit errors, PRBS7, 60 uApp | 0 | 0 | 0 | 0 | schematic, lane |
 | prbs_bits | Bits compared | 254 | 254 | 254 | at least 254 | schematic, lane |
-| eye_height | Eye at the slicer input, h1 removed | 108.8 mV | 83.5 mV | 119.6 mV | 60 mV at ss | schematic, lane |
-| eye_width | Eye width, h1 removed | 0.912 UI | 0.925 UI | 0.888 UI | 0.40 UI at ss | schematic, lane |
+| eye_height | Eye at the slicer input, h1 removed | 108.0 mV | 83.5 mV | 119.5 mV | 60 mV at ss | schematic, lane |
+| eye_width | Eye width, h1 removed | 0.912 UI | 0.925 UI | 0.889 UI | 0.40 UI at ss | schematic, lane |
 | energy, energy_stretch | Receiver energy, clocks and replica included | 0.314 pJ/bit | 0.217 pJ/bit | 0.475 pJ/bit | 0.6 pJ/bit at tt (stretch 0.4) | schematic, lane |
 | prbs_45uA_stretch | Bit errors, PRBS7, 45 uApp | 0 of 254 | | | 0 at tt (stretch) | schematic, lane_45ua |
-| model_agreement | Model eye over lane eye | 0.891 | 0.895 | 0.972 | 0.8 to 1.2 | model and schematic, lane |
+| model_agreement | Model eye over lane eye | 0.898 | 0.896 | 0.977 | 0.8 to 1.2 | model and schematic, lane |
 | noise | Input-referred noise to 16 GHz | 0.89 uA rms | 0.88 uA rms | 0.91 uA rms | 1.5 uA rms | schematic, frontend_noise |
 | crosstalk | Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
-| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers | 3.18 mV | 2.81 mV | 3.75 mV | 8 mV | schematic, slicer_offset |
-| offset_before_trim | Slicer offset before trim, worst | 9.46 mV | 9.85 mV | 9.30 mV | printed | schematic, slicer_offset |
+| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers | 3.18 mV | 2.82 mV | 3.75 mV | 8 mV | schematic, slicer_offset |
+| offset_before_trim | Slicer offset before trim, worst | 9.47 mV | 9.86 mV | 9.30 mV | printed | schematic, slicer_offset |
 | trim_range | Trim range, smaller end of the lane's four slicers | 168.1 mV | 159.0 mV | 176.9 mV | 150 mV | schematic, slicer_trim |
-| trim_step | Largest trim step | 2.79 mV | 2.65 mV | 2.94 mV | 3 mV | schematic, slicer_trim |
+| trim_step | Largest trim step | 2.80 mV | 2.65 mV | 2.94 mV | 3 mV | schematic, slicer_trim |
 | ber_estimate | Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.4 | 1e-16.3 | 1e-20.6 | 1e-12 | model |
 | link_energy_min, link_energy_ci_cd | Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.587 pJ/bit at 0.20 | 0.603 pJ/bit at 0.20 | 0.694 pJ/bit at 0.20 | printed | model |
 | logic_bench, logic_cases | Logic bench: cases run, cases failed | 10, 0 | | | at least 4 cases, 0 failures | RTL on the model, logic |
@@ -45,7 +45,7 @@ The lane, block and model figures come from `signoff sim signoff/rx_lane.toml BE
 | route_violations | Detailed-route DRC violations | 0 | | | 0 | layout (routed logic), flow |
 | divider_reset_high, _low, _restart | clk_2g after a divider reset: shortest high, low; one restart phase | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps (project rows) | schematic, divider_reset |
 | trim_settling | Data side after a code step 0 to 64 and the 1.4 us wait | | 0.029 mV | | 0.64 mV at ss (project row) | schematic, trim_settling |
-| | Eye, input-referred (eye over the model's Z to the slicer input) | 32.6 uA | 31.0 uA | 34.3 uA | 26 uA at ss (design review R4) | schematic, lane and model |
+| | Eye, input-referred (eye over the model's Z to the slicer input) | 32.3 uA | 31.0 uA | 34.3 uA | 26 uA at ss (design review R4) | schematic, lane and model |
 | | Front-end transimpedance and bandwidth at the amplifier output | 3.37 kOhm, 7.4 GHz | 2.72 kOhm, 5.1 GHz | 3.51 kOhm, 9.2 GHz | | schematic, frontend_noise |
 | | h1 at the sampling delay | 47.3 mV | 53.0 mV | 34.7 mV | | schematic, model block runs |
 | | Demux flip-flop setup and hold | 40 ps, 40 ps | 36 ps, 37 ps | 42 ps, 43 ps | | schematic, decision_timing |
@@ -70,11 +70,11 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 | `make lane` | main job: the transistor lane at tt, from block runs to the PRBS7 run, printing its progress and figures (about 15 CPU minutes) |
 | `make test` | the project's tests (`python3 -m pytest -q tests`) |
 
-`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make r3` (divider_reset), `make r12` (trim_settling), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, about 26 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
+`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make r3` (divider_reset), `make r12` (trim_settling), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, 23 to 26 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows and parts are still open it ends with SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending` with its reason. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. No layout fault is planted: the floorplan slips tried on the routed logic were either repaired by the flow or took too long for a fault run, and the item is listed in `signoff/pending`. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. The wall time of the whole sign-off run and the CPU of each bench are printed by .ci/run and recorded in the datasheet's verification section.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The items now in `signoff/pending` are the project's own (the layout fault, the slicer_offset CPU, the CI wall time and the crossed corner), which the command does not check, so the whole run ends with SIGNOFF PASS and CI prints them beside the verdict. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. No layout fault is planted: the floorplan slips tried on the routed logic were either repaired by the flow or took too long for a fault run, and the item is listed in `signoff/pending`. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, the whole sign-off run took 3870 s (spec 2738 s, faults 1131 s) against the 30 minutes aimed at, and the miss is listed in `signoff/pending`. The spec phase is bound by CPU, and the flow bench (3922 CPU seconds, 1403 s of wall) started last. The CPU of each bench is in the datasheet's verification section.
 
 ## Repository
 
