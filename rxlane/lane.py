@@ -224,24 +224,38 @@ STATE_NAMES = ["idle", "divider", "offset", "centre", "plateau", "lock", "traine
 TRAINED = 6
 
 
-def train(setting, design, sample, say):
-    """The sequencer's bring-up on the model of this corner's block runs.
-
-    The settling of a code change comes from a trim_settling run on the
-    corner's own header and cell netlist. The logic bench builds the RTL and runs its bring-up case on
-    these parameters, and the codes that it ends with are the lane's.
-    """
+def settling(setting, say):
+    """Time constant of a code change, from a trim_settling run on the corner's own header and cell netlist."""
     from model import slice as slice_model
-    from rxlane import logic_bench
 
     say("trim settling")
     jump, residual = slice_model.settling_run(setting.corner, setting.folder / "settling",
                                               (setting.header, setting.netlist))
-    tau = slice_model.settling_tau(jump, residual)
+    return slice_model.settling_tau(jump, residual)
+
+
+def bring_up(setting, design, sample, tau):
+    """The logic bench's bring-up case on the model of this corner, written to training.json."""
+    from model import slice as slice_model
+    from rxlane import logic_bench
+
     parameters = slice_model.parameters(setting, design, sample, tau)
-    say(f"sequencer on the model, settling {tau * 1e9:.0f} ns")
     training = logic_bench.train(parameters, setting.folder / "training", seed=setting.seed)
     (setting.folder / "training.json").write_text(json.dumps({"corner": setting.corner, **training}, indent=1))
+    return training, parameters
+
+
+def train(setting, design, sample, say):
+    """The sequencer's bring-up on the model of this corner's block runs.
+
+    The logic bench builds the RTL and runs its bring-up case on these
+    parameters, and the codes that it ends with are the lane's.
+    """
+    from model import slice as slice_model
+
+    tau = settling(setting, say)
+    say(f"sequencer on the model, settling {tau * 1e9:.0f} ns")
+    training, parameters = bring_up(setting, design, sample, tau)
     if training["state"] != TRAINED:
         raise RuntimeError(f"the sequencer ended in state {training['state']} with fail code {training['fail_code']}")
     ideal = slice_model.Slice(parameters).ideal_codes()

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import lane, measure, prbs, spice
+from rxlane import lane, measure, prbs, spice, threshold
 
 UI = lane.UI
 RECORD = "margin.json"
@@ -189,27 +189,17 @@ def setting_at(base, name, swing):
 def prepare(setting, say):
     """Block runs at 60 uApp, the sampling point on the victim pulse and the trim settling time."""
     from model import bench
-    from model import slice as slice_model
 
     design = bench.design_point(setting, lane.trim_step(setting), say)
     time, response = design["pulses"]["victim"]
     sample = lane.sampling_point(time, response, 0.0)
     say(f"h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV, phase {sample['phase'] * 1e12:.1f} ps")
-    say("trim settling")
-    jump, residual = slice_model.settling_run(setting.corner, setting.folder / "settling",
-                                              (setting.header, setting.netlist))
-    return design, sample, slice_model.settling_tau(jump, residual)
+    return design, sample, lane.settling(setting, say)
 
 
 def train_at(setting, design, sample, tau):
     """The sequencer's bring-up on the model, as the lane bench trains, in the setting's folder."""
-    from model import slice as slice_model
-    from rxlane import logic_bench
-
-    parameters = slice_model.parameters(setting, design, sample, tau)
-    training = logic_bench.train(parameters, setting.folder / "training", seed=setting.seed)
-    (setting.folder / "training.json").write_text(json.dumps({"corner": setting.corner, **training}, indent=1))
-    return training
+    return lane.bring_up(setting, design, sample, tau)[0]
 
 
 def patterns(counted):
@@ -368,12 +358,7 @@ def print_sensitivity(record):
             print(f"eye_ui_{name}uapp = {point['eye_ui']:.4f}")
             print(f"model_eye_mv_{name}uapp = {point['model_eye_mv']:.3f}")
     print(f"points_run = {len(points)}")
-    print(f"cpu_s = {total_cpu():.0f}")
-
-
-def total_cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return own.ru_utime + own.ru_stime + child_seconds()
+    print(f"cpu_s = {threshold.cpu_seconds():.0f}")
 
 
 # ------------------------------------------------------------------------------
@@ -469,7 +454,7 @@ def print_timing(record):
         print(f"errors_{step_name(point['phase'])} = {point['errors']}")
     print(f"bits = {min(point['bits'] for point in record['points'])}")
     print(f"eye_mv = {record['points'][0]['eye_mv']:.3f}")
-    print(f"cpu_s = {total_cpu():.0f}")
+    print(f"cpu_s = {threshold.cpu_seconds():.0f}")
 
 
 # ------------------------------------------------------------------------------
