@@ -1,7 +1,7 @@
-frontend_noise front-end transimpedance, bandwidth, power and input-referred noise
+frontend_noise front-end transimpedance, bandwidth, power and input-referred noise at the slicer pair
 * ------------------------------------------------------------------------------
 * frontend_noise.sp
-* Front-end transimpedance, bandwidth and input noise
+* Front-end transimpedance, bandwidth and noise at the slicer pair
 * ------------------------------------------------------------------------------
 
 * This ngspice refuses .noise under KLU, so the deck runs on Sparse 1.3.
@@ -17,7 +17,7 @@ frontend_noise front-end transimpedance, bandwidth, power and input-referred noi
 * Supply and channel
 * ------------------------------------------------------------------------------
 * The optical source holds the 62.5 uW mean. Its AC amplitude of 1.25 W gives
-* 1 A of photocurrent, so v(data) reads directly in Ohm.
+* 1 A of photocurrent, so the slicer pair reads directly in Ohm.
 
 Vdd       vdd       0      {vdd}
 Vdd_bank  vdd_bank  0      {vdd}
@@ -45,21 +45,24 @@ op
 let p_frontend_mw = -i(vdd)*v(vdd)*1e3
 print p_frontend_mw
 
-* transimpedance and bandwidth
+* transimpedance and bandwidth at E+'s input pair
 ac dec 50 1meg 100g
-meas ac z_mid find vm(data) at=1e9
+let z_pair = vm(xbank.inp_ep, xbank.inn_ep)
+meas ac z_mid find z_pair at=1e9
 meas ac z_tia find vm(xfe.tia_out) at=1e9
 let z_mid_kohm = z_mid/1e3
 let z_tia_kohm = z_tia/1e3
 let f3_target = z_mid/sqrt(2)
-meas ac f3 when vm(data)=f3_target fall=1
+meas ac f3 when z_pair=f3_target fall=1
 let f3_ghz = f3/1e9
 print z_mid_kohm z_tia_kohm f3_ghz
 let z_mid_ohm = z_mid
 
-* input-referred noise, 1 MHz to 16 GHz
-* The noise plot sees the AC plot's vectors only by the plot name.
-noise v(data) vpower dec 50 1meg 16g
+* input-referred noise at the same pair, 1 MHz to 16 GHz
+* The replica's noise reaches the reference side unfiltered, so the pair
+* carries both chains. The noise plot sees the AC plot's vectors only by the
+* plot name.
+noise v(xbank.inp_ep, xbank.inn_ep) vpower dec 50 1meg 16g
 setplot noise2
 let noise_ua = onoise_total/ac1.z_mid_ohm*1e6
 print noise_ua

@@ -81,6 +81,13 @@ while request lt 8
   while rise_at lt stop
     meas tran fall_at when v(clk_2g)=$&half fall=1 td=$&rise_at
     meas tran next_rise when v(clk_2g)=$&half rise=1 td=$&fall_at
+
+    * A failed meas keeps its old value, so a clk_2g that stops would hold
+    * the walk in place for good. Leave it, and let the error void the run.
+    if next_rise le rise_at
+      break
+    end
+
     let high = fall_at - rise_at
     let low = next_rise - fall_at
     if high lt high_min

@@ -132,13 +132,14 @@ def _slice_controls(setting):
 
 
 def _circuit(setting, title, width, load, shunt):
-    """Deck head and front end on its own supply vdd_fe; returns lines, output node and reference node.
+    """Deck head and front end on its own supply vdd_fe; returns lines, output node, reference node and TIA output.
 
     With load None the front end drives the lane's slicer bank (clocks held
-    low) and the output is E+'s data-side slicer input. With a capacitance it
-    drives that capacitor alone and the output is its own node, which the
-    width sweep uses because it runs ten times faster. shunt keeps or drops
-    the lane's 1 TOhm node shunt on a front end alone.
+    low), and the output and reference are E+'s input pair. With a capacitance
+    the main and replica outputs each drive such a capacitor alone, which the
+    width sweep uses because it runs ten times faster, and the pair is data
+    against ref. shunt keeps or drops the lane's 1 TOhm node shunt on a front
+    end alone.
     """
     if load is None:
         lines = slice_deck.deck_head(setting, title)
@@ -151,7 +152,7 @@ def _circuit(setting, title, width, load, shunt):
              ".param mismatch=1", *([".option rshunt=1e12"] if shunt else []), "",
              "Vdd vdd 0 {vdd}",
              f"Xfe pad data ref vb vdd_fe 0 frontend {_frontend_parameters(width)}".rstrip(),
-             f"Cload data 0 {load:.6g}", *_nodesets(""), ""]
+             f"Cload data 0 {load:.6g}", f"Cload_ref ref 0 {load:.6g}", *_nodesets(""), ""]
     return lines, "data", "ref", "xfe.tia_out"
 
 
@@ -160,7 +161,7 @@ def _nodesets(prefix):
     # 1e25 V and no error, for some resistor values only. Starting every chain
     # node near the switching point (about 0.475 vdd) avoids them.
     nodes = ["pad", f"{prefix}data", f"{prefix}vb", f"{prefix}xfe.tia_out", f"{prefix}xfe.rep_in",
-             f"{prefix}xfe.rep_out", f"{prefix}xfe.xamp.gate", f"{prefix}xfe.xamp.mid"]
+             f"{prefix}ref", f"{prefix}xfe.xamp.gate", f"{prefix}xfe.xamp.mid"]
     return [".nodeset " + " ".join(f"v({node})={{0.475*vdd}}" for node in nodes)]
 
 
@@ -187,16 +188,17 @@ def _checked_run(setting, decks, name):
 def frontend_ac(setting, width=None, name="design", load=None):
     """Transimpedance, bandwidth, input noise and supply power of the front end.
 
-    Transimpedance is taken from the photocurrent to the output node, the
-    photodiode sitting at the mean of 60 uApp at 6 dB. With the bank as load,
-    the bank's input capacitance is measured too, from the current that the
-    front end delivers into it.
+    Transimpedance and noise are taken between the output and the reference
+    node, so the replica's noise counts, the photodiode sitting at the mean of
+    60 uApp at 6 dB. With the bank as load, the bank's data-side input
+    capacitance is measured too, from the current that the front end delivers
+    into it.
     """
     low, high = stimulus.optical_levels(60e-6)
     title = f"front end AC and noise, {name}"
     decks = []
     for shunt in ((True,) if load is None else (False, True)):
-        circuit, node, _, tia_out = _circuit(setting, title, width, load, shunt)
+        circuit, node, reference, tia_out = _circuit(setting, title, width, load, shunt)
         bank = []
         if load is None:
             bank = ["let bank_susceptance = imag(i(v.xslice.vsense)/v(xslice.data))",
@@ -215,12 +217,13 @@ def frontend_ac(setting, width=None, name="design", load=None):
                  f"let tia_out_v = v({tia_out})",
                  "print frontend_w tia_out_v",
                  "ac dec 40 10meg 100g",
-                 f"meas ac z_mid find vm({node}) at={MIDBAND:g}",
+                 f"let z_pair = vm({node}, {reference})",
+                 f"meas ac z_mid find z_pair at={MIDBAND:g}",
                  *bank,
                  "let f3_level = z_mid/sqrt(2)",
-                 f"meas ac f3 when vm({node})=f3_level fall=1",
+                 "meas ac f3 when z_pair=f3_level fall=1",
                  "let z_mid_ohm = z_mid",
-                 f"noise v({node}) vpower dec 40 10meg {NOISE_STOP:g}",
+                 f"noise v({node}, {reference}) vpower dec 40 10meg {NOISE_STOP:g}",
                  "setplot noise2",
                  "let noise_a = onoise_total/ac1.z_mid_ohm",
                  "print noise_a",
@@ -303,7 +306,8 @@ def slice_power(setting):
     deck = slice_deck.deck_head(setting, "slice supply power with clocks running") + slice_deck.slice_instance()
     deck += _slice_controls(setting)
     deck += slice_deck.clock_sources(0.0) + slice_deck.channel_lines(power, [quiet, quiet])
-    deck += slice_deck.initial_conditions(setting, "average")
+    codes = {slicer: 64 for slicer in slice_deck.SLICERS}
+    deck += slice_deck.initial_conditions(setting, slice_deck.analog_point(setting, "average", codes), codes)
     deck += slice_deck.transient(SLICE_STOP, "slice.txt", probes)
     spice.run("\n".join(deck), setting.folder, "slice")
     waves = slice_deck.read_probes(setting.folder / "slice.txt", probes)

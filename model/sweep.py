@@ -101,12 +101,23 @@ def point_budget(victim, aggressors, z_mid, offset, h1_error, swing=SWING, ui=UI
     phase, values = pda.best_phase(time, response, 0.0, ui)
     eye = pda.eye_height(values)
     worst = sum(pda.crosstalk(t, q, ui)[0] for t, q in aggressors)
-    bench = sum(float(np.abs(pda.cursors(t, q, 0.0, phase, ui)).sum()) for t, q in aggressors)
+    bench = bench_crosstalk(aggressors, phase, ui)
     rate = pda.slope(time, response, 0.0, phase, ui)
     terms = pda.budget(eye, worst, offset, h1_error, rate, JITTER, NOISE_ROW, z_mid)
     cursors = {f"h{index - pda.PRE}": float(values[index]) for index in range(pda.PRE - 1, pda.PRE + 3)}
     return {**terms, "phase": phase, "slope": rate, "crosstalk_bench": bench, "eye_bench": eye - bench,
             "cursors": cursors, "values": values, "swing": swing}
+
+
+def bench_crosstalk(aggressors, phase, ui=UI):
+    # aggressor edges on the victim's, as the lane's sources place them
+    return sum(float(np.abs(pda.cursors(time, response, 0.0, phase, ui)).sum()) for time, response in aggressors)
+
+
+def bench_eye(victim, aggressors, phase, ui=UI):
+    """Peak-distortion eye with h1 removed at one sampling phase, less the crosstalk at the bench's phase."""
+    time, response = victim
+    return pda.eye_height(pda.cursors(time, response, 0.0, phase, ui)) - bench_crosstalk(aggressors, phase, ui)
 
 
 def point_energy(budget, noise, z_mid, frontend_power, rest_power, transmitter):

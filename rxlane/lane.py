@@ -37,6 +37,10 @@ SLICER_MID = "xbank.inn_ep"
 PROBES = {
     "data": f"v(xslice.{SLICER_INPUT})",
     "mid": f"v(xslice.{SLICER_MID})",
+    **{f"{side}_{name}": f"v(xslice.xbank.{side}_{name})" for name in SLICERS[1:] for side in ("inp", "inn")},
+    **{f"q_{name}": f"v(xslice.{name}_q)" for name in SLICERS},
+    "drive": "v(xslice.xbank.drive)",
+    "refd": "v(xslice.xbank.refd)",
     "ck": "v(xslice.ck)",
     "clk_2g": "v(clk_2g)",
     "supply": "i(vdd)",
@@ -128,7 +132,7 @@ def channel_lines(power_pwl, aggressor_pwls):
 
 def transient(stop, output, probes):
     names = " ".join(PROBES[name] for name in probes)
-    return [f".tran {STEP:.1e} {stop:.4e} 0 {TMAX:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    return [f".tran {STEP:.1e} {stop:.4e} 0 {TMAX:.1e}", ".control", "set wr_singlescale", "set wr_vecnames",
             "run", f"wrdata {output} {names}", ".endc", ".end", ""]
 
 
@@ -152,28 +156,63 @@ def analog_slice(frontend="", frontend_supply="vdd", sense=False):
             f"Xslice pad cal_en cal_enb {codes} vdd{supply} 0 rx_slice_analog", ""]
 
 
-def initial_conditions(setting, start):
-    # The whole slice's operating point does not converge (its latches and
-    # metastable slicers stall gmin and source stepping), so the analog part
-    # (channel, front end and slicer bank, clocks held low) is solved alone and
-    # the transient starts from it with uic. Its instance order matches the
-    # slice's, so the mismatch draws are the same. Logic nodes start at 0 V and
-    # settle within the 0.6 ns lead-in, the dividers being held in reset.
+def analog_point(setting, start, codes):
+    """Node voltages of the analog part at the run's own codes.
+
+    The whole slice's operating point does not converge (its latches and
+    metastable slicers stall gmin and source stepping), so the analog part
+    (channel, front end and slicer bank, clocks held low) is solved alone.
+    Its instance order matches the slice's, so the mismatch draws are the
+    same.
+    """
     quiet = stimulus.dc_pwl(setting.vdd / 2)
     power = stimulus.optical_pwl([0, 1], setting.swing, lead_in=LEAD_IN, start=start)
     deck = deck_head(setting, "lane analog operating point") + analog_slice()
-    deck += supply_and_controls(setting, {slicer: 64 for slicer in SLICERS}, RESET_RELEASE)
+    deck += supply_and_controls(setting, codes, RESET_RELEASE)
     deck += channel_lines(power, [quiet, quiet])
     deck += [".control", "op", f"print all > analog_{start}.txt", ".endc", ".end", ""]
     spice.run("\n".join(deck), setting.folder, f"analog_{start}")
-    lines = []
+    analog = {}
     for line in (setting.folder / f"analog_{start}.txt").read_text().splitlines():
         name, _, value = (part.strip() for part in line.partition(" = "))
         if value and "#" not in name and name not in ("xslice.ck", "xslice.ckb"):
-            lines.append(f".ic v({name})={float(value):.6g}")
-    if len(lines) < 50:
-        raise spice.SimulationError(f"the analog operating point gave only {len(lines)} node voltages")
-    return lines + [""]
+            analog[name] = float(value)
+    if len(analog) < 50:
+        raise spice.SimulationError(f"the analog operating point gave only {len(analog)} node voltages")
+    return analog
+
+
+def initial_conditions(setting, analog, codes):
+    """.ic lines that start the slice at its analog operating point.
+
+    Every node of the slice outside the analog part is held at 0 V, and the
+    transient's own operating point solves the devices' internal nodes under
+    these holds, so nothing kicks the slicers' AC couplings at the start. The
+    dividers are held in reset while the logic settles in the lead-in.
+    """
+    held = [name for name in slice_nodes(setting, codes) if name not in analog]
+    return ([f".ic v({name})={value:.6g}" for name, value in analog.items()]
+            + [f".ic v({name})=0" for name in held] + [""])
+
+
+def slice_nodes(setting, codes):
+    """Nodes of the whole slice and its outputs, read from a two-step run's variable list."""
+    quiet = stimulus.dc_pwl(setting.vdd / 2)
+    deck = deck_head(setting, "lane node list") + slice_instance()
+    deck += supply_and_controls(setting, codes, RESET_RELEASE)
+    deck += clock_sources(0.0) + channel_lines(quiet, [quiet, quiet])
+    deck += [".control", "set filetype=ascii", "tran 1p 2p 0 1p uic", "write nodes.raw", ".endc", ".end", ""]
+    spice.run("\n".join(deck), setting.folder, "nodes")
+    names = []
+    for line in (setting.folder / "nodes.raw").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[2] == "voltage" and fields[1].startswith("v(") and "#" not in fields[1]:
+            name = fields[1][2:-1]
+            if name.startswith("xslice.") or name == "clk_2g" or (name[0] == "d" and name[1:].isdigit()):
+                names.append(name)
+    if len(names) < 200:
+        raise spice.SimulationError(f"the slice's node list holds only {len(names)} nodes")
+    return names
 
 
 def read_probes(path, probes):
@@ -283,10 +322,12 @@ def lane_run(setting, codes, sample, clock_phase, bits, aggressors):
     probes = list(PROBES)
     deck = deck_head(setting, "lane PRBS7 at 16 Gb/s") + slice_instance()
     deck += supply_and_controls(setting, codes, RESET_RELEASE)
-    deck += clock_sources(float(delay)) + channel_lines(power, aggressor_pwls) + initial_conditions(setting, "average")
+    analog = analog_point(setting, "average", codes)
+    deck += clock_sources(float(delay)) + channel_lines(power, aggressor_pwls)
+    deck += initial_conditions(setting, analog, codes)
     deck += transient(stop, "lane.txt", probes)
     spice.run("\n".join(deck), setting.folder, "lane", minutes=40)
-    return read_probes(setting.folder / "lane.txt", probes)
+    return read_probes(setting.folder / "lane.txt", probes), analog
 
 
 def words_on_clock(waves, vdd):
@@ -297,6 +338,53 @@ def words_on_clock(waves, vdd):
     crossings = time[edges] + (vdd / 2 - clock[edges]) / (clock[edges + 1] - clock[edges]) * (time[edges + 1] - time[edges])
     bits = np.array([np.interp(crossings, time, waves[f"d{index}"]) > vdd / 2 for index in range(8)]).T.astype(int)
     return crossings, bits
+
+
+def speculative_figures(setting, waves, analog, codes, bits, sample):
+    """Realised threshold of each slicer against its code's, and the bits on which each phase's pair disagrees.
+
+    The code's threshold is the mid tap less the slicer's DAC tap at the
+    analog operating point, and the realised one is read over the counted
+    bits from the slicer's own input pair. A lane whose AC couplings never
+    reach their codes' biases shows realised thresholds near zero, and a pair
+    that never disagrees shows no speculation at all.
+    """
+    window = (LEAD_IN + WARMUP_BITS * UI, LEAD_IN + len(bits) * UI)
+    signal = waves["drive"] - waves["refd"]
+    rest = analog["xslice.xbank.drive"] - analog["xslice.xbank.refd"]
+    pairs = {"ep": waves["data"] - waves["mid"],
+             **{name: waves[f"inp_{name}"] - waves[f"inn_{name}"] for name in SLICERS[1:]}}
+    step = trim_step(setting)
+    figures = {}
+    for name in SLICERS:
+        coded = analog["xslice.xbank.mid"] - analog[f"xslice.xbank.tap_{name}"]
+        realised = measure.realised_threshold(waves["time"], signal, pairs[name], *window, rest)
+        figures[name] = {"code": codes[name], "coded": coded, "realised": realised,
+                         "error_steps": abs(realised - coded) / step}
+
+    instants = LEAD_IN + sample["phase"] + UI * np.arange(WARMUP_BITS, len(bits))
+    counts, decided = measure.pair_disagreements(
+        waves["time"], waves["ck"], {"even": waves["q_ep"], "odd": waves["q_op"]},
+        {"even": waves["q_em"], "odd": waves["q_om"]}, instants, setting.vdd, 0.8 * CLOCK_PERIOD)
+    return {"thresholds": figures, "disagreements": counts, "decided": decided}
+
+
+def print_speculative(figures):
+    for name, entry in figures["thresholds"].items():
+        print(f"threshold_{name}_mv = {entry['realised'] * 1e3:.3f}")
+        print(f"code_threshold_{name}_mv = {entry['coded'] * 1e3:.3f}")
+    print(f"threshold_error_steps = {max(entry['error_steps'] for entry in figures['thresholds'].values()):.4f}")
+    for phase in ("even", "odd"):
+        print(f"disagreements_{phase} = {figures['disagreements'][phase]}")
+        print(f"decided_{phase} = {figures['decided'][phase]}")
+    print(f"disagreements = {min(figures['disagreements'].values())}")
+
+
+def budget_eye(design, phase):
+    """The model's own eye at a sampling phase: peak distortion with h1 removed, less crosstalk at the bench's phase."""
+    from model import sweep
+
+    return sweep.bench_eye(design["pulses"]["victim"], design["pulses"]["aggressors"], phase)
 
 
 def model_eye(design, bits, aggressors, time, delay=None):
@@ -371,7 +459,7 @@ def main():
     count = WARMUP_BITS + COUNTED_BITS
     bits = prbs.prbs7(count, arguments.prbs_state)
     aggressors = (prbs.prbs9(count, arguments.aggressor_states[0]), prbs.prbs15(count, arguments.aggressor_states[1]))
-    waves = lane_run(setting, codes, sample, clock_phase, bits, aggressors)
+    waves, analog = lane_run(setting, codes, sample, clock_phase, bits, aggressors)
 
     _, words = words_on_clock(waves, setting.vdd)
     comparison = measure.compare_bits(bits, words, warmup=WARMUP_BITS)
@@ -379,7 +467,9 @@ def main():
                                       warmup=WARMUP_BITS, delays=(0.0, 6 * UI))
     window = (LEAD_IN + WARMUP_BITS * UI, LEAD_IN + len(bits) * UI)
     energy = measure.energy_per_bit(waves["time"], waves["supply"], setting.vdd, *window, BIT_RATE)
-    modelled = model_eye(design, bits, aggressors, np.arange(0.0, waves["time"][-1], 0.5e-12), eye["delay"])
+    superposed = model_eye(design, bits, aggressors, np.arange(0.0, waves["time"][-1], 0.5e-12), eye["delay"])
+    modelled = budget_eye(design, eye["delay"])
+    speculative = speculative_figures(setting, waves, analog, codes, bits, sample)
 
     print(f"h1_mv = {sample['h1'] * 1e3:.3f}")
     print(f"sample_phase_ps = {sample['phase'] * 1e12:.2f}")
@@ -397,9 +487,11 @@ def main():
     print(f"eye_ui = {eye['width']:.4f}")
     print(f"eye_delay_ps = {eye['delay'] * 1e12:.2f}")
     print(f"energy_pj = {energy:.4f}")
-    print(f"model_eye_mv = {modelled['height'] * 1e3:.3f}")
-    print(f"model_eye_delay_ps = {modelled['delay'] * 1e12:.2f}")
-    print(f"eye_ratio = {modelled['height'] / eye['height']:.4f}")
+    print_speculative(speculative)
+    print(f"model_eye_mv = {modelled * 1e3:.3f}")
+    print(f"eye_ratio = {modelled / eye['height']:.4f}")
+    print(f"superposition_eye_mv = {superposed['height'] * 1e3:.3f}")
+    print(f"superposition_ratio = {superposed['height'] / eye['height']:.4f}")
     print(f"cpu_s = {bench.cpu_seconds():.0f}")
     return 0
 

@@ -213,12 +213,15 @@ def lane_point(setting, codes, sample, clock_phase, counted, victim=None, aggres
     """One lane transient: the received words, the eye and, with the pulses given, the model's eye."""
     started, cpu = monotonic(), child_seconds()
     bits, aggressors = patterns(counted)
-    waves = lane.lane_run(setting, codes, sample, clock_phase, bits, aggressors)
+    waves, analog = lane.lane_run(setting, codes, sample, clock_phase, bits, aggressors)
     _, words = lane.words_on_clock(waves, setting.vdd)
     eye = measure.eye_with_h1_removed(waves["time"], waves["data"] - waves["mid"], bits, lane.LEAD_IN, UI,
                                       warmup=lane.WARMUP_BITS, delays=(0.0, 6 * UI))
+    speculative = lane.speculative_figures(setting, waves, analog, codes, bits, sample)
     result = {"words": words.tolist(), "eye_mv": eye["height"] * 1e3, "eye_ui": eye["width"],
-              "eye_delay_ps": eye["delay"] * 1e12}
+              "eye_delay_ps": eye["delay"] * 1e12,
+              "threshold_error_steps": max(entry["error_steps"] for entry in speculative["thresholds"].values()),
+              "disagreements": min(speculative["disagreements"].values())}
     if victim is not None:
         design = {"pulses": {"victim": victim, "aggressors": aggressor_pulses}}
         grid = np.arange(0.0, waves["time"][-1], 0.5e-12)

@@ -263,3 +263,93 @@ def energy_per_bit(times, supply_current, vdd, start, stop, bit_rate):
     if energy <= 0:
         raise MeasurementError("the supply took in energy over the window: pass ngspice's i(vdd) unchanged")
     return energy / bits * 1e12
+
+
+# ------------------------------------------------------------------------------
+# Speculative slicers in the lane
+# ------------------------------------------------------------------------------
+
+def window_mean(times, values, start, stop):
+    """Time-weighted mean of values over [start, stop], its ends interpolated."""
+    values = _samples("values", values)
+    times = _time_axis(times, values.size)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"window {start:g} s to {stop:g} s is not inside the data")
+    inside = (times > start) & (times < stop)
+    window = np.concatenate([[start], times[inside], [stop]])
+    sampled = np.concatenate([[np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)]])
+    return float(np.sum(0.5 * (sampled[1:] + sampled[:-1]) * np.diff(window)) / (stop - start))
+
+
+def realised_threshold(times, signal, pair, start, stop, signal_at_rest):
+    """Threshold that a slicer applies to the signal over [start, stop].
+
+    signal is what both coupling capacitors of the slicer are driven with
+    (data side less reference side), and pair is the slicer's own input pair
+    (data side less reference side). The pair follows the signal less the
+    capacitors' held difference, and the slicer decides 1 while the pair is
+    positive, so the threshold is the mean of signal less pair, taken from
+    the signal's level at the operating point. A coupling that has not
+    reached its code's bias shows here as a threshold away from the code's.
+    """
+    signal = _samples("signal", signal)
+    pair = _samples("pair", pair)
+    if signal.size != pair.size:
+        raise MeasurementError(f"{signal.size} signal samples against {pair.size} pair samples")
+    return window_mean(times, signal - pair, start, stop) - _number("signal_at_rest", signal_at_rest)
+
+
+def crossings(times, wave, level, direction=0):
+    """Times at which wave crosses level, rising (+1), falling (-1) or either (0)."""
+    wave = _samples("wave", wave)
+    times = _time_axis(times, wave.size)
+    above = wave > _number("level", level)
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def pair_disagreements(times, clock, first, second, instants, vdd, hold):
+    """Bits on which the two slicers of each clock phase decide differently.
+
+    Each instant is a counted bit's sampling time at the slicers. Its
+    deciding edge is the clock crossing nearest it (rising for the even pair,
+    falling for the odd pair), and both latched decisions of that pair are
+    read hold after the edge. first and second map "even" and "odd" to the
+    latch outputs of the +h1 and -h1 slicers. Returns the counts for each
+    phase and the number of bits each phase decided.
+    """
+    clock = _samples("clock", clock)
+    times = _time_axis(times, clock.size)
+    vdd = _number("vdd", vdd, low=0)
+    hold = _number("hold", hold, low=0)
+    instants = _samples("instants", instants)
+    rising = crossings(times, clock, vdd / 2, +1)
+    falling = crossings(times, clock, vdd / 2, -1)
+    if rising.size < 2 or falling.size < 2:
+        raise MeasurementError("the slicer clock shows too few edges")
+    outputs = {}
+    for phase in ("even", "odd"):
+        for name, latches in (("+h1", first), ("-h1", second)):
+            wave = _samples(f"{phase} {name} output", latches[phase])
+            if wave.size != times.size:
+                raise MeasurementError(f"{wave.size} {phase} {name} samples against {times.size} time points")
+            outputs[phase, name] = wave
+    counts = {"even": 0, "odd": 0}
+    decided = {"even": 0, "odd": 0}
+    for instant in instants:
+        nearest = {"even": rising[np.argmin(np.abs(rising - instant))],
+                   "odd": falling[np.argmin(np.abs(falling - instant))]}
+        phase = min(nearest, key=lambda name: abs(nearest[name] - instant))
+        edge = nearest[phase]
+        if abs(edge - instant) > hold / 2 or edge + hold > times[-1]:
+            raise MeasurementError(f"no slicer edge decides the bit sampled at {instant:g} s")
+        plus = np.interp(edge + hold, times, outputs[phase, "+h1"]) > vdd / 2
+        minus = np.interp(edge + hold, times, outputs[phase, "-h1"]) > vdd / 2
+        counts[phase] += int(plus != minus)
+        decided[phase] += 1
+    return counts, decided

@@ -12,7 +12,7 @@ from rxlane import bisect, corners, spice
 SLICERS = bisect.NAMES
 BANK = corners.ROOT / "circuits" / "assembly" / "slicer_bank.sp"
 
-# data source, the Cherry-Hooper output resistance at ss rounded up
+# data and reference sources, the Cherry-Hooper output resistance at ss rounded up
 SOURCE_RESISTANCE = 100.0
 
 # coupling time constant of each data side: Rs and the DAC output resistance
@@ -84,10 +84,9 @@ def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE):
              "Bdata   source  0 v = {vdd/2} + v(level) + v(droop)",
              f"Rdata   source  data {SOURCE_RESISTANCE:g}",
              "",
-             "* reference, the replica filter's capacitor restored through 100 Ohm",
+             "* reference, the replica Cherry-Hooper's output like the data's",
              "Vref    refsrc  0 {vdd/2}",
-             "Rref    refsrc  ref 100",
-             "Cref    ref     0 {1p*cscale}",
+             f"Rref    refsrc  ref {SOURCE_RESISTANCE:g}",
              "",
              "* calibration select",
              f"Vcal    calsrc  0 dc {vdd if cal else 0:g}",

@@ -13,7 +13,6 @@ LEAVES = {
     "pad_esd": "pad vdd vss",
     "tia": "in out vdd vss",
     "cherry_hooper": "in out vb vdd vss",
-    "ref_filter": "in out vss",
     "cal_switch": "data ref cal_en cal_enb out vdd vss",
     "trim_dac": "code0 code1 code2 code3 code4 code5 code6 hi lo out vdd vss",
     "strongarm": "inp inn clk outp outn vdd vss",

@@ -39,9 +39,11 @@ def slicer_edge(pair, parity, duty, skew):
     return START + pair * PERIOD + parity * (duty * PERIOD + skew)
 
 
-def timing_waves(bits, duty=0.5, skew=0.0, flipped=()):
+def timing_waves(bits, duty=0.5, skew=0.0, flipped=(), weak=(), misjudged=()):
     # an ideal loop: SR latches 20 ps, D latch input 30 ps and output 40 ps after
     # the slicer edge, flip-flops 90 ps after the nominal edge and 15 ps to q
+    # On a weak bit the slicer that the previous bit does not pick decides the
+    # other way, and on a misjudged bit the slicer that it picks does.
     time = np.arange(0, r1.stop_time(bits), STEP)
     pairs = range(len(bits) // 2 + 4)
     waves = {
@@ -58,7 +60,13 @@ def timing_waves(bits, duty=0.5, skew=0.0, flipped=()):
         waves[data] = levels(time, [(edge + DATA_DELAY, bit) for edge, bit in zip(edges, stream)], stream[0])
         waves[latch] = levels(time, [(edge + LATCH_DELAY, bit) for edge, bit in zip(edges, stream)], stream[0])
         for name in names:
-            waves[f"{name}_q"] = levels(time, [(edge + SLICER, bit) for edge, bit in zip(edges, stream)], stream[0])
+            decided = []
+            for pair, (edge, bit) in enumerate(zip(edges, stream)):
+                index = 2 * pair + parity
+                picked = index > 0 and name == names[1 - bits[index - 1]]
+                wrong = index in (misjudged if picked else weak)
+                decided.append((edge + SLICER, bit ^ int(wrong)))
+            waves[f"{name}_q"] = levels(time, decided, stream[0])
 
         # demux flip-flops on the nominal clocks, one of two pairs each
         for flop in (0, 1):
@@ -134,6 +142,25 @@ def test_wrong_capture_is_counted(bits):
     assert report["errors"] == 1
     assert report["capture_errors"] == 1
     assert report["decision_errors"] == 0
+
+
+def test_slicers_that_disagree_follow_the_previous_bit(bits):
+    # the other slicer is wrong on every bit from 8 on, so only the select rule
+    # of the measurement keeps the count at zero
+    weak = range(r1.WARM_UP_BITS, len(bits))
+    time, waves = timing_waves(bits, weak=weak)
+    report = r1.measure(time, waves, bits, VDD, 0.5, 0.0)
+    assert report["decision_errors"] == report["errors"] == 0
+
+
+def test_picked_slicer_that_decides_wrong_is_counted(bits):
+    # bits 20 and 25 decided wrong by the picked slicer but captured as sent
+    # count against the decision and the capture, not as errors
+    time, waves = timing_waves(bits, misjudged=(20, 25))
+    report = r1.measure(time, waves, bits, VDD, 0.5, 0.0)
+    assert report["decision_errors"] == 2
+    assert report["capture_errors"] == 2
+    assert report["errors"] == 0
 
 
 def test_missing_sampling_clock_fails(bits):

@@ -14,12 +14,11 @@
 * calibration select and its matched reference path
 * Every slicer kicks both inputs alike at its clock edges. The kicks land on
 * drive through the data gate and on refd through an always-on copy of the
-* same gate, and Rm stands in for the Cherry-Hooper's output resistance, so
-* the two sides move together. Without the copy the data side moved by about
-* 25 mVpp and the reference side by 1 mVpp, which gave a 14 mV offset.
-Rm    ref   refm {75*rscale}
-Xcal  data  refm cal_en cal_enb drive vdd vss cal_switch
-Xdum  refm  refm vss    vdd     refd  vdd vss cal_switch
+* same gate, each behind a Cherry-Hooper output, so the two sides move
+* together. Without the copy the data side moved by about 25 mVpp and the
+* reference side by 1 mVpp, which gave a 14 mV offset.
+Xcal  data  ref  cal_en cal_enb drive vdd vss cal_switch
+Xdum  ref   ref  vss    vdd     refd  vdd vss cal_switch
 
 * threshold ladder
 * hi - lo is 0.4884 vdd with the four DACs at mid-range, which load hi to lo
@@ -71,7 +70,6 @@ Xlom  sp_om sn_om om_q om_qb vdd vss sr_latch
 
 * wire load
 Cw1   drive  vss {cwire}
-Cw25  refm   vss {cwire}
 Cw26  refd   vss {cwire}
 Cw2   mid    vss {cwire}
 Cw3   hi     vss {cwire}

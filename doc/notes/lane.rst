@@ -26,7 +26,10 @@ model block runs        unit inverter, front-end AC and noise, pulse and
                         threshold at code 64 by bisection, and the whole slice
                         with its clocks running for its power and clock phase
 analog operating point  channel, front end and slicer bank with the clocks held
-                        low, solved alone to start the transient (section 3.1)
+                        low at the lane's own codes, solved alone to start the
+                        transient (sections 3.1 and 3.6)
+node list               two steps of the whole slice, for the names of the nodes
+                        that the start holds at 0 V
 PRBS7 run               300 bits (46 warm-up, 254 counted) through the channel
                         with both aggressors switching, codes and clock phase
                         as derived
@@ -53,9 +56,20 @@ errors, bits      bit errors over the bits compared after the warm-up
 eye_mv, eye_ui    inner eye at E+'s input pair with h1 removed, height and width
 eye_delay_ps      delay of the eye's best sample after the optical bit's start
 energy_pj         supply energy of the slice over the counted bits, per bit
-model_eye_mv      the model's eye on the same bits and aggressor patterns, read
-                  at eye_delay_ps
+model_eye_mv      the model's own budget eye at eye_delay_ps: the peak-distortion
+                  eye of the victim's pulse with h1 removed, less the aggressors'
+                  crosstalk at the bench's phase
 eye_ratio         model_eye_mv over eye_mv
+superposition_*   the sum of the pulse responses over the lane's bits and
+                  aggressor patterns, read at eye_delay_ps, and its ratio to
+                  eye_mv
+threshold_*_mv    each slicer's realised threshold over the counted bits, and
+                  code_threshold_* its code's (mid tap less its DAC tap at the
+                  operating point)
+threshold_error   the worst distance of a realised threshold from its code's,
+_steps            in nominal trim steps
+disagreements_*   counted bits on which the two slicers of the even or odd
+                  phase decide apart, and decided_* the bits that phase decided
 h1_mv             h1 of the pulse response at the sampling delay
 code_*            trim codes used, offset_* the measured code-64 thresholds
                   (magnitude)
@@ -77,11 +91,11 @@ Cause: the slice holds many latches, and slicers held in evaluation with equal
 inputs sit at a metastable point, which the stepping methods do not leave.
 
 Fix: the channel, front end and slicer bank are solved alone with the clocks
-held low, and each transient starts from that solution with ``uic``. Their
-instance order matches the slice's, so the mismatch draws are the same. Logic
-nodes start at 0 V and settle within the 0.6 ns lead-in while div_rst holds the
-dividers. The long time constants (Cs against Rs, the reference filter) start
-settled, which a start from 0 V would not give.
+held low, and each transient starts from that solution. Their instance order
+matches the slice's, so the mismatch draws are the same. Logic nodes start at
+0 V and settle within the 0.6 ns lead-in while div_rst holds the dividers.
+The long time constants (Cs against Rs) start settled, which a start from 0 V
+would not give. Section 3.6 gives the start as it now is.
 
 3.2 Both clocks low at time zero
 --------------------------------
@@ -123,3 +137,41 @@ Cause: h1 was fitted anew at every delay, so near the bit edges the fit took
 out ISI that a DFE with one fixed tap cannot.
 
 Fix: the width is now taken with h1 held at its value at the best delay.
+
+3.6 Lane never on its trained thresholds
+----------------------------------------
+
+Symptom: the realised thresholds of E+ and E- sat 1 to 7 mV apart during the
+counted bits, against about 45 mV between their codes, so every lane figure
+described a half-rate slicer without its DFE.
+
+Cause: the analog operating point was solved with every code at 64 and the
+sequencer's codes applied at time zero. A code change settles through Rs and
+Cs with 121 ns at tt and 162 ns at ss, and the transient lasts 22 ns. The
+start with ``uic`` also left the devices' internal nodes at 0 V, which ``.ic``
+cannot reach, so the front end jumped by about 180 mV at the start
+and left the reference side of each coupling about 11 mV off its bias.
+
+Fix: the analog operating point is solved at the run's own codes. Every other
+node of the slice is held at 0 V by ``.ic``, and the transient runs without
+``uic``, so ngspice solves the internal nodes under these holds and the
+couplings start at their codes' biases. The bench prints each slicer's
+realised threshold (the mean over the counted bits of the signal driving its
+couplings less its own input pair) against its code's, and the bits on which
+the two slicers of a phase decide apart.
+
+3.7 Pairs that agree on every bit
+---------------------------------
+
+Symptom: at tt the two slicers of each phase decided alike on all 127 counted
+bits of their phase, on thresholds within 0.14 of a step of their codes.
+
+Cause: at 60 uApp the eye without the DFE is still open at tt. The drive
+signal's inner levels at the sampling instants lie 30.7 mV or more from the
+centre, outside the speculative thresholds at about +-23 mV, so both slicers
+see every bit alike and the select changes no decision. The DFE widens the eye
+there (112 mV with h1 removed) rather than deciding bits.
+
+Fix: none in the circuit. The speculative loop is shown deciding bits by the
+decision_timing bench at ss and ff, whose middle bits lie inside +-h1, and by
+the lane at the corners where the eye without the DFE closes.
