@@ -9,7 +9,7 @@ JOBS    ?= 2
 SIM      = signoff sim signoff/rx_lane.toml
 RUNS     = build/runs
 
-.PHONY: all setup lane test signoff review r1 r2 r3 r5 demux crosstalk crossed offsets plots clean
+.PHONY: all setup lane test signoff review r1 r2 r3 r5 supply demux crosstalk crossed offsets plots clean
 
 all: test lane
 
@@ -53,6 +53,9 @@ r3: setup
 
 r5: setup
 	$(SIM) frontend_noise --corner $(CORNER) -j $(JOBS) --out $(RUNS)/frontend_noise/$(CORNER)
+
+supply: setup
+	$(SIM) supply --corner $(CORNER) -j $(JOBS) --out $(RUNS)/supply/$(CORNER)
 
 demux: setup
 	$(SIM) demux_tran --corner $(CORNER) -j $(JOBS) --out $(RUNS)/demux_tran/$(CORNER)

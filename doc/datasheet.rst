@@ -13,9 +13,11 @@ wraplinkrx Receive Lane
 The lane receives one VCSEL channel at 16 Gb/s NRZ (UI 62.5 ps) and delivers
 8-bit words at 2 GHz, in ASAP7 FinFETs at 0.7 V. The photodiode current enters
 a shunt-feedback inverter TIA whose output is AC coupled into an inverter
-Cherry-Hooper stage. An identical replica chain with no input biases both
-Cherry-Hooper inputs and, through an RC low-pass, gives the slicers a quiet
-reference that follows the supply.
+Cherry-Hooper stage. An identical replica chain with no input, whose pad
+carries a dummy capacitor in place of the photodiode, biases both
+Cherry-Hooper inputs and drives the reference side of every slicer directly.
+Supply ripple then reaches both inputs of each slicer alike, and the slicer
+rejects it as common mode.
 
 Four StrongARM slicers work at half rate, E+ and E- on the rising edge of ck
 and O+ and O- on the rising edge of ckb. Both slicer inputs are AC coupled.
@@ -48,7 +50,7 @@ logic below.
 
     PD --0.4 nH-- pad_esd -- tia --Cc-- cherry_hooper -- cal_switch --Cs k-- slicer k data side
                                                                        (Rs to trim_dac k)  x4
-    replica tia -- replica cherry_hooper -- ref_filter -- dummy switch --Cs k-- reference side
+    Cdummy -- replica tia -- replica cherry_hooper -- dummy switch --------Cs k-- reference side
 
     strongarm x4 -- sr_latch x4 -- spec_mux x2 -- dlatch x2 -- demux 1:4 x2 -- d[7:0] --+
     ck_in, ckb_in 8 GHz -- clk_buf -- div2 -- div2 -- clk_2g ---------------------------+
@@ -618,16 +620,41 @@ splits the link energy at ss into its receiver and transmitter parts
 8. Verification and Planted Faults
 ==================================
 
-Every figure of this datasheet is checked by the sign-off command
-``signoff run signoff/rx_lane.toml``, which CI runs whole on every change. It
-runs each bench at tt, ss and ff (the logic and the flow once, with no corner),
-holds each figure to its row of the specification, and ends with SIGNOFF PASS
-only when every row is met. A row that is not met yet is listed in
-signoff/pending with its reason (Section 9), and the run then ends with SIGNOFF
-OPEN. The items that remain in signoff/pending are the project's own and are
-not checks of the sign-off command, so the run ends with SIGNOFF PASS while
-they stand, and CI prints them beside the verdict. CI also runs the project's own tests (``make test``), which check each
-measurement written here on signals with a known answer.
+CI runs the project's tests (``make test``), which check each measurement
+written here on signals with a known answer, and then the whole sign-off run
+``signoff run signoff/rx_lane.toml``. The sign-off run runs each bench at the
+corners of its rows (the logic and the flow once, with no corner), holds each
+figure named by a row of the specification or by one of the project's own
+rows, and plants the faults of Section 8.1. A row that is not met is listed in
+signoff/pending with its reason (Section 9), and the run then ends with
+SIGNOFF OPEN. Figures that no row names are printed by the same benches and
+are not judged, and the make-target runs are not part of the sign-off run.
+The table below says which figures of each section sign-off holds and which
+come from a recorded run.
+
+=========  ==========================================  ===========================================
+Section    Held by a sign-off row                      From a recorded run, not judged in CI
+=========  ==========================================  ===========================================
+3.1        bit errors and bits at every corner, eye    lane_45ua's errors (a stretch row, printed),
+           height and width at ss, energy at tt,       sampling delay, h1, codes, settling and
+           model agreement, realised thresholds and    latency, printed by the lane bench
+           pair disagreements at every corner
+3.2        noise, crosstalk, offset after trim, trim   offset before trim (printed), clk_2g to d
+           range and step, supply transfer, divider    (demux_tran, ``signoff sim`` only)
+           reset, trim settling at ss, decision
+           errors, setup and hold at ss and ff
+3.3        trim range and step                         thresholds and drifts of E+, printed by
+                                                       slicer_trim
+3.4        none                                        ``make wire-sweep`` and ``make wire-lane``
+4          none                                        ``make sensitivity``, ``make timing-margin``
+6          flow slacks and route violations            demux_tran, the clk_2g pause after a
+                                                       divider reset
+7          BER estimate                                the budget terms and the width sweep,
+                                                       printed by the model bench
+8.2        logic failures, cases and unknown outputs   the case table, from one run of the bench
+Review     none                                        crossed corners (``make crossed`` and the
+                                                       lane runs named in the design review)
+=========  ==========================================  ===========================================
 
 8.1 Planted Faults
 ------------------
@@ -647,6 +674,8 @@ fault_circuit_model_row   the Cherry-Hooper feedback resistor is written    ber_
                           3800 Ohm for 380 Ohm
 fault_logic               the settling-wait register is one bit too         logic_bench
                           narrow, so 700 cycles wrap to 188
+fault_speculative         the even speculative mux takes its select from    decision_errors
+                          the odd latch with sel and selb crossed
 ========================  ================================================  ====================
 
 CI (.ci/run) installs what it uses, runs the tests and the whole sign-off run,

@@ -134,7 +134,7 @@ mismatch seed 1, unless the row says otherwise.
        runs its widths in four processes and slicer_trim its two halves of
        the code range in two, which shortens the fault phase but not the
        spec phase, which is bound by CPU. With the flow added and the later
-       cuts of Section 7, the final clean-clone run took 3870 s (spec 2738 s,
+       cuts of Section 8, the final clean-clone run took 3870 s (spec 2738 s,
        faults 1131 s). The miss is listed in signoff/pending.
 
 2. Cases from a Second Review
@@ -394,7 +394,128 @@ with its cause and fix in the logic's design note.
      - An all-zero word never counts as clean.
      - Shown by reading the checker's prediction, not by a bench case.
 
-7. Rows Left Open
+7. Findings of the Built-Lane Review
+====================================
+
+The built lane was reviewed by reading its netlists, benches, measurements and
+waveforms, with short scratch decks of the project's own cells. Eight findings
+on the lane follow (B1 to B8). Lane figures come from the lane bench of the
+final clean-clone CI run of this version (schematic, seed 1), and block
+figures from the runs named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 26 37
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run and result
+   * - B1
+     - The lane's transient started with ``uic`` from an operating point
+       solved with every code at 64, and a code change settles with 121 ns at
+       tt and 162 ns at ss against a 22 ns transient. During the counted bits
+       E+ and E- sat 1 to 7 mV apart instead of about 45 mV, so the lane was a
+       half-rate slicer without its DFE, and a swapped sel and selb would have
+       passed.
+     - serious
+     - The analog operating point is solved at the lane's own codes, every
+       other node of the slice is held at 0 V by ``.ic``, and the transient
+       runs without ``uic``, so ngspice solves the devices' internal nodes
+       under those holds (lane design note, section 3.6). The lane prints each
+       slicer's realised threshold against its code's and the bits on which
+       the two slicers of a phase disagree, with the project rows
+       lane_threshold and lane_disagreements at every corner. decision_timing
+       joins the whole run with rows at ss and ff, and fault_speculative
+       (sel and selb crossed at the even mux) is aimed at it.
+     - Lane: worst realised threshold @@THR@@ of a step from its code's at
+       tt, ss and ff, 0 errors in 254 bits at every corner. Disagreements on
+       the even and odd phase: @@DIS@@. At tt and ff the eye without the DFE
+       is open at 60 uApp, so the pairs agree on every bit (Section 8).
+       decision_timing: 0 errors in 168 bits at ss and ff, setup 36.2 and
+       42.2 ps, hold 36.9 and 42.7 ps. fault_speculative: 16 wrong bits at ss
+       and at ff, the even bits whose sample lies inside +-h1.
+   * - B2
+     - The reference was the replica behind an 8 MHz filter, so above 8 MHz
+       it followed nothing while the data side followed the supply: 3.3 to
+       3.9 V/V at 1.9 GHz and 6.1 to 9.3 V/V at 4.9 GHz from vdd to E+'s
+       input pair.
+     - serious
+     - The filter and Rm are gone. The replica Cherry-Hooper drives the
+       reference sides directly, and a 126 fF dummy at the replica pad stands
+       in for the photodiode behind its bond wire (front-end design note,
+       section 6.5). A supply bench with the project row supply_gain (at most
+       1 V/V, design review R14) at every corner, and frontend_noise measured
+       at the slicer pair.
+     - supply: 0.68, 0.73 and 0.73 V/V at tt, ss and ff (one chain alone
+       10.1, 6.2 and 12.3 V/V). frontend_noise at the pair: 1.26, 1.26 and
+       1.28 uA rms. A 100 fF dummy that spreads with the corner gave 1.61 V/V
+       at ff. Both from ``signoff sim`` on this version, and again in the CI
+       run.
+   * - B3
+     - model_agreement compared the lane's eye with the superposition of
+       transistor pulse responses over the lane's bits, so it checked
+       superposition and not the model's equations behind ber_estimate.
+     - moderate
+     - The row's ratio is the model's own budget eye (peak-distortion eye
+       with h1 removed, less crosstalk at the bench's phase) at the lane's
+       sampling delay over the lane's eye. The superposition ratio is printed
+       beside it.
+     - Lane: @@RATIO@@ at tt, ss and ff (superposition @@SUP@@). Met.
+   * - B4
+     - slicer_trim bisects 14 codes and interpolates the rest, so trim_step
+       sees 7 of the 127 steps; legs 2 and 3 swapped still printed 2.713 mV.
+     - serious
+     - Not fixed yet. The DAC transfer at every code by DC runs, with the
+       DAC fault aimed at it, belongs with the work on the sign-off run's
+       cost, which it shortens.
+     - Listed in signoff/pending (review_b4_trim_every_code).
+   * - B5
+     - Three rules for the calibration residual (model nearest code,
+       slicer_offset first code that decides 0, RTL nearer of two codes),
+       and tt figures for the divider pause, trim step and droop correction
+       at every corner.
+     - moderate
+     - Not fixed yet, for the same reason as B4.
+     - Listed in signoff/pending (review_b5_calibration_rule).
+   * - B6
+     - The datasheet said that the sign-off command checks every figure,
+       which is not so for the make-target scans, the crossed corners, the
+       wire sweep and the logic case table. frontend_noise and the
+       divider-reset deck had no known-answer test.
+     - moderate
+     - Each datasheet section says which figures sign-off holds and which
+       come from a recorded run. tests/test_frontend_noise.py runs the
+       deck's own noise lines on a resistor (4kT/R), and
+       tests/test_divider_reset.py runs the divider-reset deck's own
+       measurement on PWL clocks with a planted runt pulse. The latter found
+       that a clk_2g stuck high kept the deck's edge walk looping until
+       sign-off's time-out, and the walk now stops there.
+     - make test: the resistor gives 0.5003 uA rms against 0.5024 uA by
+       4kT/R, a 70 ps runt reads 70 ps, a restart one ck cycle late reads
+       restart_equal 0. The divider-reset figures at ss are unchanged
+       (254.8 ps, 245.1 ps, restart 1).
+   * - B7
+     - The design review carried figures of earlier runs beside the
+       datasheet's.
+     - minor
+     - Each figure of this section and of the datasheet names its run.
+     - Read against the CI run of this version.
+   * - B8
+     - 254 noise-free PRBS7 bits never show the couplings' droop over long
+       runs (about 4 mV at ss and 11 mV at ff over 31 equal bits), and Rm
+       matched the Cherry-Hooper's output only at tt.
+     - minor
+     - Rm is gone with B2. Long-run patterns wait for a PRBS31 mode.
+     - Listed in signoff/pending (review_b8_long_runs).
+
+The lane figures made before this version describe the lane without its DFE:
+prbs_tt and prbs_corners, lane_45ua, the sensitivity and timing-margin scans,
+the lane at doubled wire loads and the lane at the crossed corner of ss with R
+and C 15 % low. Each of them has been run again on this version.
+
+8. Rows Left Open
 =================
 
 The rows below are still missed after three recorded attempts each. They stay

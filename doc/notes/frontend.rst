@@ -29,8 +29,10 @@ A replica chain with no input, built from the same cells, sets the bias. The
 replica TIA output is ``vb``, which biases both Cherry-Hooper inputs through
 their 100 kOhm resistors. Every inverter in the chain has the same size, so a
 gate held at ``vb`` sits at the switching point and no bias loop is needed. The
-replica Cherry-Hooper output passes an RC low-pass (20 kOhm, 1 pF, 8 MHz) to
-``ref``, the quiet reference for the slicers.
+replica Cherry-Hooper output is ``ref``, which drives the reference side of
+every slicer directly, and the replica pad carries a dummy capacitor in place
+of the photodiode. Both chains then carry supply ripple to the two inputs of
+each slicer alike, and the slicer rejects it as common mode (section 6.5).
 
 More light draws more current out of the pad node, so the TIA output rises and
 ``data`` rises. The polarity matches the lane's decision convention.
@@ -56,7 +58,7 @@ cherry_hooper       Rg                          500 Ohm (one 52 kOhm unit per fi
 cherry_hooper       Ncn, Ncp                    SLVT gate capacitors, 1560 fins each
 pad_esd             Nesdn, Nesdp                LVT, 192 fins each, gate off
 pad_esd             Cpad                        95.5 fF
-ref_filter          Rf, Cf                      20 kOhm, 1 pF
+frontend            Cdummy                      126 fF at the replica pad
 ==================  ==========================  ==========================================
 
 The TIA input capacitance follows the plan's definition, C_I = Cgs + Cgd(1 + A0)
@@ -156,9 +158,10 @@ It drives the channel's photodiode, bond wire and pad at the mean optical
 power, holds both aggressor pads at vdd/2, and loads ``data`` with the lane's
 slicer bank (clocks held low, calibration off, every code at 64). The bank is
 placed ahead of the front end, as in the slice, so both draw the lane's
-mismatch. Transimpedance is taken from the photocurrent. Noise is the output
-noise at ``data`` integrated from 1 MHz to 16 GHz, divided by the midband
-transimpedance at 1 GHz. A corner takes about 2 CPU seconds, and is run by the
+mismatch. Transimpedance is taken from the photocurrent to E+'s input pair,
+its data side less its reference side. Noise is the output noise of that pair
+integrated from 1 MHz to 16 GHz, divided by the midband transimpedance at
+1 GHz, so both chains count. A corner takes about 2 CPU seconds, and is run by the
 command below (``make r5``).
 
 ::
@@ -173,15 +176,15 @@ specification's noise row (at most 1.5 uA rms) is met at every corner.
 ==========================  =======  =======  =======  =========  ===============
 Parameter                   tt       ss       ff       Unit       Testbench
 ==========================  =======  =======  =======  =========  ===============
-Transimpedance at 1 GHz     3.37     2.72     3.51     kOhm       frontend_noise
+Transimpedance at 1 GHz     3.33     2.69     3.48     kOhm       frontend_noise
 TIA transimpedance          0.694    0.765    0.599    kOhm       frontend_noise
-Bandwidth (-3 dB)           7.36     5.09     9.15     GHz        frontend_noise
-Input-referred noise        0.89     0.88     0.91     uA rms     frontend_noise
+Bandwidth (-3 dB)           7.24     4.98     9.04     GHz        frontend_noise
+Input-referred noise        1.26     1.26     1.28     uA rms     frontend_noise
 Supply power                4.27     2.84     6.65     mW         frontend_noise
 Swing at data, 60 uApp      214      165      227      mVpp       frontend_tran
 ==========================  =======  =======  =======  =========  ===============
 
-The bandwidth at ss is 0.32 of the bit rate. The supply power includes the
+The bandwidth at ss is 0.31 of the bit rate. The supply power includes the
 replica chain and the 50 uA mean photocurrent, and not the bank, which has its
 own source. The band limit draws no supply current, and the power is within
 0.2 % of the chain before it. frontend_tran has no sign-off entry, and its figures come
@@ -469,3 +472,48 @@ on and allows seven rounds (model/bench.py, tune_chain). The locked corners
 converge within three rounds, so their figures are unchanged. At ss cold the
 sweep now completes, with ber_log10 = -16.70 and an eye of 115.6 mV at the
 lane's width.
+
+6.5 Supply reaching the slicers
+-------------------------------
+
+Symptom: an AC run from vdd to E+'s input pair gave 3.3 to 3.9 V/V at 1.9 GHz
+and 6.1 to 9.3 V/V at 4.9 GHz at tt, ss and ff, so 0.45 mV rms of supply noise
+near 5 GHz equalled the whole 1.5 uA noise allowance.
+
+Cause: the reference was the replica behind an 8 MHz RC filter, so above
+8 MHz it followed nothing, while the data side followed the supply through the
+TIA and the Cherry-Hooper.
+
+Fix: the filter and the 75 Ohm resistor that stood in for the Cherry-Hooper's
+output resistance are gone, and the replica Cherry-Hooper drives the
+reference sides through the always-on copy of the calibration switch. A dummy
+capacitor at the replica pad stands in for the photodiode. The supply bench
+(benches/supply.sp, ``make supply``) runs an AC sweep from vdd to each
+slicer's input pair from 10 MHz to 16 GHz with the mean photocurrent in the
+main chain. One chain alone gives 10.1, 6.2 and 12.3 V/V at tt, ss and ff.
+
+A dummy of 100 fF that spreads with the corner's capacitors gave 0.54, 0.25
+and 1.61 V/V at tt, ss and ff, because the off-chip photodiode stays at
+100 fF while the dummy falls to 85 fF at ff. The photodiode behind its 0.4 nH
+bond wire also looks larger than 100 fF near the 7 to 13 GHz peaks of one
+chain. A sweep of the dummy from 90 to 140 fF put tt's best near 112 fF, ss's
+near 100 fF, and ff's above 140 fF, and the worst corner lowest at 126 fF, so
+the dummy is 126 fF. The table below gives the figures of the supply and
+noise benches with it (``signoff sim signoff/rx_lane.toml supply
+--corner CORNER`` and frontend_noise, schematic).
+
+==================================  ======  ======  ======  ======
+Parameter                           tt      ss      ff      Unit
+==================================  ======  ======  ======  ======
+Supply to slicer pair, largest      0.68    0.73    0.73    V/V
+Frequency of the largest            4.9     4.1     13.6    GHz
+Input-referred noise, slicer pair   1.26    1.26    1.28    uA rms
+Input-referred noise, data alone    0.88    0.88    0.91    uA rms
+==================================  ======  ======  ======  ======
+
+The pair carries about the square root of two times one chain's noise, as
+planned, and the 126 fF dummy adds about 0.01 uA rms over 100 fF. No capacitor
+alone reaches the planned 0.5 V/V at all three corners, because the mean
+photocurrent moves the main TIA's output about 35 mV above the replica's. A
+sink of the mean photocurrent at the replica input would need a loop that
+tracks the light, and is not built.

@@ -7,7 +7,7 @@ wraplinkrx is the receive slice of a four-lane short-reach VCSEL optical module.
 ```
  PD 100 fF --0.4 nH-- pad (pad_esd) -- tia --Cc-- cherry_hooper -- cal_switch --+--Cs k-- inp of slicer k (Rs to trim_dac k)
                                                                                 |   x4
-     replica tia -- vb -- replica cherry_hooper -- ref_filter --Rm-- dummy switch --Cs k-- inn of slicer k (Rs to mid tap)
+     Cdummy -- replica tia -- vb -- replica cherry_hooper -- dummy switch -----------Cs k-- inn of slicer k (Rs to mid tap)
 
  strongarm x4 (E+ E- on ck, O+ O- on ckb) -> sr_latch x4 -> spec_mux x2 -> dlatch x2 -> demux 1:4 x2 -> d[7:0]
  ck_in, ckb_in 8 GHz -> clk_buf -> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> clk_2g;  div_rst -> dff synchroniser
