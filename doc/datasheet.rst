@@ -150,88 +150,126 @@ makes the model's block runs (pulse and aggressor responses at the slicer
 input, each slicer's threshold at the lane's mismatch draw, the clock path's
 phase, the settling of a code change) and picks the sampling phase. It then
 runs the sequencer of the RTL on the model of those runs (Section 5.2), takes
-the four codes that the bring-up ends with, runs the PRBS7 transient on them,
-and compares the model's eye with the transistor eye.
+the four codes that the bring-up ends with, and runs the PRBS7 transient on
+them. The transient starts from the operating point of the analog part solved
+at those codes, so each slicer's AC couplings hold its code's bias from the
+first bit. Sign-off holds the rows named in the last column. lane_threshold
+and lane_disagreements are the project's own rows (the design review, finding
+B1), and the thresholds are the realised ones over the counted bits.
 
-==============================  ==========  ==========  ==========  ======================
-Figure                          tt          ss          ff          Limit
-==============================  ==========  ==========  ==========  ======================
-Bits compared                   254         254         254         at least 254
-Bit errors                      0           0           0           0
-Eye height, h1 removed          108.0 mV    83.5 mV     119.5 mV    60 mV at ss
-Eye width, h1 removed           0.912 UI    0.925 UI    0.889 UI    0.40 UI at ss
-Energy per bit                  0.314 pJ    0.217 pJ    0.475 pJ    0.6 pJ at tt
-Model eye at the lane's delay   97.0 mV     74.8 mV     116.8 mV
-Model eye over lane eye         0.898       0.896       0.977       0.8 to 1.2
-h1 at the sampling delay        47.3 mV     53.0 mV     34.7 mV
-Sampling delay after bit start  105 ps      111 ps      101 ps
-Settling of a code change       121.5 ns    161.8 ns    97.2 ns
-Trim codes E+, E- (sequencer)   72, 55      74, 54      69, 58
-Trim codes O+, O- (sequencer)   71, 57      73, 56      69, 59
-Latency, bits                   28          28          28
-CPU of the bench                761 s       754 s       795 s
-==============================  ==========  ==========  ==========  ======================
+===============================  =============  =============  =============  =============================
+Figure                           tt             ss             ff             Row and limit
+===============================  =============  =============  =============  =============================
+Bits compared                    254            254            254            prbs_bits, at least 254
+Bit errors                       0              0              0              prbs_tt and prbs_corners, 0
+Eye height, h1 removed           112.3 mV       86.5 mV        126.1 mV       eye_height, 60 mV at ss
+Eye width, h1 removed            0.937 UI       0.950 UI       0.926 UI       eye_width, 0.40 UI at ss
+Energy per bit                   0.314 pJ       0.217 pJ       0.475 pJ       energy, 0.6 pJ at tt
+Model budget eye at the delay    96.2 mV        74.0 mV        115.7 mV
+Model eye over lane eye          0.856          0.856          0.917          model_agreement, 0.8 to 1.2
+Superposition eye                97.0 mV        74.7 mV        116.7 mV
+Superposition over lane eye      0.863          0.864          0.925
+Thresholds E+, E- (mV)           +21.0, -24.3   +25.2, -25.5   +16.4, -17.2
+Thresholds O+, O- (mV)           +18.4, -19.0   +22.6, -23.0   +13.6, -11.6
+Worst realised less coded        0.134 step     0.095 step     0.173 step     lane_threshold, 0.25 step
+Disagreements, even and odd      0, 0           24, 20         0, 0           lane_disagreements, 1
+h1 at the sampling delay         47.5 mV        53.1 mV        34.9 mV
+Sampling delay after bit start   105 ps         111 ps         101 ps
+Settling of a code change        121.5 ns       161.8 ns       97.2 ns
+Trim codes E+, E- (sequencer)    72, 55         74, 54         70, 58
+Trim codes O+, O- (sequencer)    71, 57         73, 55         69, 60
+Latency, bits                    28             28             28
+CPU of the bench                 534 s          528 s          558 s
+===============================  =============  =============  =============  =============================
 
 The codes are the ones the sequencer found on the model, each within one code
 of the model's ideal code. The transient's step is capped at 2 ps, as in the
-threshold searches. A 1 ps cap gave an eye 0.8 mV higher at tt (108.8 mV)
-with the same width and energy, at about 1.5 times the CPU.
+threshold searches. A 1 ps cap gave an eye 0.8 mV higher at tt on an earlier
+version, with the same width and energy, at about 1.5 times the CPU.
+
+Each slicer's realised threshold is the mean, over the counted bits, of the
+signal that drives its two coupling capacitors less its own input pair, taken
+from the signal's level at the operating point. The code's threshold is the
+ladder's mid tap less the slicer's DAC tap at the operating point. The two
+slicers of a phase sit about h1 apart, so they decide a bit apart only when
+its sample lies between their thresholds. At ss the pairs disagree on 24
+and 20 bits, and the select picks the right one. At tt and ff the eye without the DFE
+is still open at 60 uApp, so the pairs agree on every bit and the DFE widens
+the eye rather than deciding bits (Section 9).
 
 At 45 uApp and tt (bench lane_45ua, its own block runs and bring-up at that
-swing, codes 70, 58, 69 and 59) the lane made 0 errors in 254 bits, with an
-eye of 75.7 mV and 0.895 UI.
+swing, codes 70, 58, 69 and 59) the lane made 0 errors in 254 bits, with an eye of
+79.6 mV and 0.928 UI, realised thresholds within 0.10 of a step of their codes,
+and no pair disagreements.
 
-The eye at ss is shown below, before and after h1 is removed
-(doc/figures/eye_ss.png, made by rxlane/plots.py from the ss run above). The slicers'
-kickback is visible just after each clock edge.
+The figure below shows the ss lane of the CI run (doc/figures/eye_ss.png,
+made by rxlane/plots.py). On the left is the signal that drives the couplings
+of E+ and E-, folded at the sampling delay and coloured by the previous bit,
+with the two slicers' realised thresholds. After a 1 the E+ threshold
+separates the bits, after a 0 the E- threshold. On the right is E+'s input
+pair with h1 removed. The slicers' kickback is visible just after each clock
+edge.
 
 .. image:: figures/eye_ss.png
 
-Both eyes are the inner eye at E+'s slicer input (its data side less its
-reference side) with h1 removed, measured by one function
-(rxlane.measure.eye_with_h1_removed) over the same 254 counted PRBS7 bits after
-46 warm-up bits. The lane's eye is taken from the transistor run with both
-aggressors switching, at the delay that opens it most. The model's eye is
-taken on a waveform built from the model's own block runs at the same corner
-and seed: the measured 60 uApp pulse response summed over the lane's bits, plus
-each aggressor's measured single-bit response summed over its own PRBS9 or
-PRBS15 pattern, read at the lane's delay. In both, h1 is fitted at that delay
-and held, as a loop-unrolled DFE applies it. The error count covers the bits
+The lane's eye is the inner eye at E+'s slicer input (its data side less its
+reference side) with h1 removed, measured by rxlane.measure.eye_with_h1_removed
+over the 254 counted PRBS7 bits after 46 warm-up bits, at the delay that opens
+it most. h1 is fitted at that delay and held, as a loop-unrolled DFE applies
+it. The model's eye in the agreement row is the model's own budget eye at the
+lane's delay: the peak-distortion eye of the measured 60 uApp pulse response
+with h1 removed, less the aggressors' crosstalk at the bench's phase (each
+aggressor's single-bit response summed in magnitude one UI apart). The
+superposition eye sums the same pulse responses over the lane's own bits and
+aggressor patterns, and is printed beside it. The error count covers the bits
 simulated and proves no low bit error rate, and ngspice's devices are silent
 in a transient.
 
 3.2 Blocks
 ----------
 
-The block benches give the figures below. crosstalk, slicer_offset and
-slicer_trim come from the final clean-clone CI run of this version, and the
-others from ``signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff`` on
-versions whose cells and benches are the same. All are schematic runs at
-mismatch seed 1, except slicer_offset, which loops seeds 1 to 20.
+The block benches give the figures below, from the final clean-clone CI run of
+this version, except demux_tran, which no row reads and which was run with
+``signoff sim`` on the first lane, whose clocking and demux cells have not
+changed since (at tt again on a later version). All are schematic runs at
+mismatch seed 1, except slicer_offset, which loops seeds 1 to 20. Every figure
+but the offset before trim, its sigma and the demux_tran figures is held by a
+sign-off row at the corners shown.
 
 ======================================  =============  =============  =============  =======================
 Figure                                  tt             ss             ff             Bench
 ======================================  =============  =============  =============  =======================
-Front-end transimpedance at 1 GHz       3.37 kOhm      2.72 kOhm      3.51 kOhm      frontend_noise
-Front-end bandwidth                     7.36 GHz       5.09 GHz       9.15 GHz       frontend_noise
-Input-referred noise to 16 GHz          0.89 uA        0.88 uA        0.91 uA        frontend_noise
+Transimpedance to the slicer pair       3.33 kOhm      2.69 kOhm      3.48 kOhm      frontend_noise
+Front-end bandwidth                     7.24 GHz       4.98 GHz       9.04 GHz       frontend_noise
+Input-referred noise at the pair        1.26 uA        1.26 uA        1.28 uA        frontend_noise
 Front-end power (replica included)      4.27 mW        2.84 mW        6.65 mW        frontend_noise
+Supply to a slicer pair, largest        0.68 V/V       0.73 V/V       0.73 V/V       supply
+Frequency of the largest                4.9 GHz        4.1 GHz        13.6 GHz       supply
 Crosstalk, share of victim swing        5.9 %          4.4 %          7.4 %          crosstalk
-Slicer offset before trim, worst        9.47 mV        9.86 mV        9.30 mV        slicer_offset
-Slicer offset sigma before trim         3.81 mV        3.89 mV        3.79 mV        slicer_offset
-Slicer threshold after trim, worst      3.18 mV        2.82 mV        3.75 mV        slicer_offset
-Trim range, smaller end                 168.1 mV       159.0 mV       176.9 mV       slicer_trim
-Largest trim step                       2.80 mV        2.65 mV        2.94 mV        slicer_trim
+Slicer offset before trim, worst        9.90 mV        10.06 mV       10.08 mV       slicer_offset
+Slicer offset sigma before trim         3.80 mV        3.89 mV        3.77 mV        slicer_offset
+Slicer threshold after trim, worst      2.82 mV        2.62 mV        2.76 mV        slicer_offset
+Trim range, smaller end                 167.6 mV       158.8 mV       176.2 mV       slicer_trim
+Largest trim step                       2.80 mV        2.66 mV        2.94 mV        slicer_trim
 Residual 1.4 us after code 0 to 64                     0.029 mV                      trim_settling
-Demux setup, worst                      39.8 ps        36.2 ps        42.1 ps        decision_timing
-Demux hold, worst (reopening included)  40.0 ps        36.9 ps        42.7 ps        decision_timing
+Decision errors, of 168 bits                           0              0              decision_timing
+Demux setup, worst                                     36.2 ps        42.2 ps        decision_timing
+Demux hold, worst (reopening included)                 36.9 ps        42.7 ps        decision_timing
+Slicer and latch to the D latch                        43.7 ps        29.0 ps        decision_timing
 clk_2g to d, min and max                9.6, 17.4 ps   11.8, 24.7 ps  8.2, 13.4 ps   demux_tran
 clk_2g shortest high after reset        254.2 ps       254.8 ps       253.7 ps       divider_reset
 clk_2g shortest low after reset         245.8 ps       245.1 ps       246.3 ps       divider_reset
 ======================================  =============  =============  =============  =======================
 
-The demux_tran figures at ss and ff are those of the first lane, because its
-clocking and demux cells have not changed since; it was run again at tt only.
+The noise is the output noise of E+'s input pair (data side less reference
+side) integrated to 16 GHz over the transimpedance to the same pair, so the
+replica chain's noise counts. The supply bench sweeps vdd from 10 MHz to
+16 GHz with the mean photocurrent in the main chain, and gives the largest
+transfer to any of the four input pairs. Scratch runs of the same deck with
+one chain alone gave 10.1, 6.2 and 12.3 V/V at tt, ss and ff, and the
+replica, which now drives the reference sides directly through a copy of the
+calibration switch, cancels all but the figures above. decision_timing runs at ss and ff only, the slowest and fastest
+decision loop (design review, finding R1).
 
 3.3 Threshold Trim
 ------------------
@@ -251,28 +289,31 @@ worst of the four, from the final clean-clone CI run of this version.
 Figure                       tt         ss         ff
 ===========================  =========  =========  =========
 Nominal step, vdd/258        2.71 mV    2.58 mV    2.85 mV
-E+ threshold at code 0       -174.1 mV  -166.1 mV  -182.3 mV
-E+ threshold at code 64      +0.02 mV   -0.23 mV   +0.13 mV
-E+ threshold at code 127     +173.4 mV  +164.4 mV  +182.1 mV
-E+ drift at code 0           -0.51 mV   -0.94 mV   -0.11 mV
-E+ drift at code 32          +0.13 mV   -0.11 mV   +0.35 mV
-E+ drift at code 96          +0.49 mV   +0.54 mV   +0.36 mV
-E+ drift at code 127         +2.45 mV   +2.21 mV   +2.51 mV
-Largest step, four together  2.80 mV    2.65 mV    2.94 mV
-Largest step, E+ alone       2.91 mV    2.64 mV    2.99 mV
+E+ threshold at code 0       -174.6 mV  -166.3 mV  -183.1 mV
+E+ threshold at code 64      -0.43 mV   -0.43 mV   -0.68 mV
+E+ threshold at code 127     +172.9 mV  +164.2 mV  +181.3 mV
+E+ drift at code 0           -0.51 mV   -0.95 mV   -0.10 mV
+E+ drift at code 32          +0.13 mV   -0.11 mV   +0.36 mV
+E+ drift at code 96          +0.49 mV   +0.53 mV   +0.36 mV
+E+ drift at code 127         +2.44 mV   +2.20 mV   +2.52 mV
+Smaller end of the range     167.6 mV   158.8 mV   176.2 mV
+Largest step, four together  2.80 mV    2.66 mV    2.94 mV
+Largest step, E+ alone       2.92 mV    2.64 mV    2.99 mV
 ===========================  =========  =========  =========
 
 The drift is the measured threshold less the ideal one, (code - 64) times the
 nominal step plus the code-64 threshold. It grows towards code 127 because the
 DACs load the ladder unevenly there. E+ is swept alone at the pair that holds
 the largest step (codes 126 and 127 at tt and ss, 111 and 112 at ff). Its step
-there at ff is 2.995 mV, inside the specification's 3 mV by only 5 uV, which
-the design review records.
+there at ff is 2.986 mV, inside the specification's 3 mV by 14 uV. No row
+reads the step of one slicer alone, and slicer_trim sees only the steps at the
+codes it bisects (design review, finding B4).
 
 The calibration search runs with cal_en set, so the data side sees the
 reference, and ends at the code pair whose decision on a zero input turns from
 1 to 0, the sequencer's 50 % ones point. The residual is therefore between 0
-and one step, 3.75 mV at most at ff. A code change settles through Rs, Cs and
+and one step, 2.82 mV at most (tt), where the RTL keeps the nearer of the two
+codes (design review, finding B5). A code change settles through Rs, Cs and
 the DAC's output resistance, and 1.4 us after a step from code 0 to code 64 the
 data side lies 0.029 mV from its tap at ss.
 
@@ -282,6 +323,9 @@ data side lies 0.029 mV from its tap at ss.
 Nothing analog is drawn on ASAP7, so the wire load of every local net was
 doubled instead. The model's recorded sweep (``make wire-sweep``, four runs of
 the model bench at ss with cwire moved by ``--at``) gives the figures below.
+It was run on the version before the replica drove the reference sides
+directly, and has not been run again, so its transimpedance is at the data
+side alone.
 
 =========  ======  ======  =====  =====  =====  =========  =========
 cwire      Z_mid   f3      h1     Eye    Eye    ber_log10  Rest of
@@ -298,20 +342,22 @@ added 0.15 fF moves the eye by 0.6 mV. The BER estimate moves with the offset
 left after the rounded trim codes (1.21 to 0.76 mV), not with the wire load.
 The cost is in power, because the slicer and clock nodes are small, and the
 rest of the slice draws 9 % more. The transistor lane (schematic) at ss with
-0.30 fF (``make wire-lane``, on the sequencer's codes) is compared below with the ss
-lane of Section 3.1. No row of the specification is lost, and nothing needs to
-be recovered.
+0.30 fF (``make wire-lane``, on the sequencer's codes, run once on this
+version) is compared below with the ss lane of Section 3.1. No row of the
+specification is lost, and nothing needs to be recovered.
 
-==========================  ============  ============
-Lane at ss                  0.15 fF       0.30 fF
-==========================  ============  ============
-Bit errors                  0 of 254      0 of 254
-Eye height, h1 removed      83.5 mV       83.0 mV
-Eye width, h1 removed       0.925 UI      0.924 UI
-Energy per bit              0.217 pJ      0.221 pJ
-Model eye over lane eye     0.895         0.896
-Trim codes E+, E-, O+, O-   74 54 73 56   74 55 73 56
-==========================  ============  ============
+============================  ============  ============
+Lane at ss                    0.15 fF       0.30 fF
+============================  ============  ============
+Bit errors                    0 of 254      0 of 254
+Eye height, h1 removed        86.5 mV       85.5 mV
+Eye width, h1 removed         0.950 UI      0.950 UI
+Energy per bit                0.217 pJ      0.221 pJ
+Model eye over lane eye       0.856         0.862
+Worst realised less coded     0.095 step    0.094 step
+Disagreements, even and odd   24, 20        21, 17
+Trim codes E+, E-, O+, O-     74 54 73 55   74 55 73 56
+============================  ============  ============
 
 4. Margins
 ==========
@@ -319,7 +365,8 @@ Trim codes E+, E-, O+, O-   74 54 73 56   74 55 73 56
 The two scans below are make targets, run once outside CI on this version,
 and their misses are recorded with them. Both run the transistor lane of
 Section 3.1 (schematic, seed 1, 254 counted PRBS7 bits with both aggressors
-switching), trained by the sequencer on the model at each point.
+switching, started at the codes it runs on), trained by the sequencer on the
+model at each point.
 
 4.1 Sensitivity
 ---------------
@@ -327,37 +374,44 @@ switching), trained by the sequencer on the model at each point.
 ``make sensitivity`` steps the photocurrent swing down over 45, 36, 30, 25, 21
 and 18 uApp at tt, ss and ff, and stops at the first swing that fails. Each
 swing has its own pulse response, because the front end compresses at
-60 uApp (the 18 uApp pulse differs from a scaled 60 uApp pulse by 8 to 9 % of
-its peak), and its own training. The table gives the lane's errors and eye,
-and beside it the model's eye and the swing at which the model estimates a
-BER of 1e-12 with the lane width's own simulated noise.
+60 uApp (the 18 uApp pulse differs from a scaled 60 uApp pulse by 8.0 to 8.9 %
+of its peak), and its own training. The table gives the lane's errors and
+eye, the eye of the model's pulse responses summed over the lane's bits at
+30 uApp, and the swing at which the model estimates a BER of 1e-12 with the
+lane width's own simulated noise at the slicer pair.
 
 ==========================  ==============  ==============  ==============
 Swing                       tt              ss              ff
 ==========================  ==============  ==============  ==============
-45 uApp                     0, 75.7 mV      0, 60.5 mV      0, 85.3 mV
-36 uApp                     0, 58.6 mV      0, 46.3 mV      0, 64.8 mV
-30 uApp                     0, 47.1 mV      0, 36.3 mV      0, 51.5 mV
-25 uApp                     not trained     not trained     not trained
-Model eye at 30 uApp        49.5 mV         35.1 mV         57.6 mV
-Model swing for 1e-12       35.8 uApp       36.1 uApp       36.0 uApp
-Model swing, eye closed     14.7 uApp       12.9 uApp       16.5 uApp
+45 uApp                     0, 79.6 mV      0, 63.2 mV      0, 92.1 mV
+36 uApp                     0, 62.2 mV      0, 48.7 mV      0, 72.0 mV
+30 uApp                     0, 50.7 mV      0, 38.8 mV      0, 58.8 mV
+25 uApp                     not trained     0, 30.4 mV      not trained
+21 uApp                                     not trained
+Pair disagreements          0 at each       8 to 14         0 at each
+Summed pulses at 30 uApp    49.8 mV         35.1 mV         57.9 mV
+Model swing for 1e-12       44.8 uApp       45.8 uApp       44.4 uApp
+Model swing, eye closed     14.9 uApp       12.6 uApp       16.9 uApp
 ==========================  ==============  ==============  ==============
 
-The lowest error-free swing is 30 uApp at every corner. At 25 uApp the
-sequencer's lock check saw bit errors on the model (fail code 9) at every
-corner, so the lane was not run there. The model plays the slice with the
+The lowest error-free swing is 30 uApp at tt and ff and 25 uApp at ss. Below
+it the sequencer's lock check saw bit errors on the model (fail code 9), so
+the lane was not run there. The model plays the slice with the
 specification's 1.5 uA rms of noise, which the transistor transient does not
-carry, so the sensitivity is set by training, where noise is present, and
-not by the transistor lane. The model's BER at 30 uApp is near 1e-3 by a
-linear estimate. The lane's eye follows the model's within -10 to +8 % at
-every swing. The scan at tt, ss and ff took about 1990 s of CPU a corner.
+carry, so the sensitivity is set by training, where noise is present, and not
+by the transistor lane. The disagreement row counts the counted bits on which
+the two slicers of a phase decided apart, the fewer of the two phases, over
+the swings run. At tt and ff the eye without the DFE stays open at every
+swing, so the pairs agree on every bit. The model's 1e-12 swing now takes the
+noise at the slicer pair, both chains (1.25 uA rms at ss), where the earlier
+scan took the data side alone (0.88 uA rms), so it rose from about 36 uApp.
+The scan took 1386, 1626 and 1428 CPU seconds at tt, ss and ff.
 
 4.2 Timing Margin
 -----------------
 
 ``make timing-margin`` trains the lane at ss and 60 uApp once (sampling
-delay 111 ps, codes 74, 54, 73 and 56) and then moves the slicer clocks
+delay 111 ps, codes 74, 54, 73 and 55) and then moves the slicer clocks
 across the UI about the trained phase, counting errors at the trained
 latency. The model's bathtub at ss (1.5 uA rms, 1 ps rms, aggressors at
 their worst phase) is drawn beside it.
@@ -365,20 +419,17 @@ their worst phase) is drawn beside it.
 ======================  ====  ====  ====  ====  ====  ====  ====  ====  ====
 Phase step (ps)         -32   -24   -16   -8    0     +8    +16   +24   +32
 ======================  ====  ====  ====  ====  ====  ====  ====  ====  ====
-Errors in 254 bits      all   all   7     0     0     0     0     0     0
+Errors in 254 bits      51    0     0     0     0     0     0     0     all
 ======================  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-"all" means that more than a quarter of the bits were wrong at the trained
-latency. The error-free window runs from -8 ps to beyond +32 ps, at least
-40 ps (0.64 UI). One more run at ss outside the make target (``python3 -m
-rxlane.margin timing --corner ss --steps 0 36 44``) gave 0 errors at 0 ps, 12
-at +36 ps and all at +44 ps, so the window is 40 to 52 ps wide and its centre
-lies about 12 ps late of the trained phase. The model's bathtub is 6.2 ps wide
-(0.10 UI) at 1e-12 and 35 ps (0.56 UI) where its margin is positive, from
--16.2 to +18.7 ps. The lane's early edge meets the model's near -16 ps, and its
-late edge lies beyond the model's. The timing scan ran with the lane's
-transient step capped at 1 ps, and the sensitivity scan and the extra run
-with the 2 ps cap of the sign-off lane (Section 3.1).
+"all" means that every bit was wrong at the trained latency. The error-free
+window runs from -24 ps to +24 ps, at least 48 ps (0.77 UI) and less than
+64 ps. The two slicers of each phase decided 12 to 64 bits apart at every
+step, so the DFE was deciding bits across the window. The model's bathtub is
+6.4 ps wide (0.10 UI) at 1e-12 and 35.2 ps (0.56 UI) where its margin is
+positive. The bathtub carries 1.5 uA rms of noise and 1 ps rms of jitter over
+1e12 bits, and the lane window is a noiseless transient of 254 bits, so they
+measure different things. The scan took 3376 CPU seconds.
 
 .. image:: figures/margin_ss.png
 
@@ -549,7 +600,7 @@ Worst hold slack, fast corner        +0.010 ns
 Detailed-route DRC violations        0
 Cells, fillers left out              6133 (600 registers, 386 tap cells, 610 tie cells)
 Die                                  45.8 x 45.8 um, 44 % of the core in cells
-CPU and wall time of the bench       3922 s of CPU, 1403 s of wall on four cores
+CPU and wall time of the bench       2104 s of CPU, 776 s of wall on four cores
 ===================================  ==============================================
 
 The routed logic is shown below (doc/figures/routed_logic.png, drawn from the
@@ -565,26 +616,27 @@ routed logic is claimed. No GDS, DEF or database of the flow is kept.
 The model (model/, design note Link-Energy Model) follows Sections II to V of
 "CMOS-Driven VCSEL-Based Photonic Links: an Exploration of the
 Power-Sensitivity Trade-Off". It takes every figure from block runs at the
-corner and closes the budget below, from ``signoff sim signoff/rx_lane.toml
-model --corner tt,ss,ff`` on this version.
+corner and closes the budget below, from the model bench of the final
+clean-clone CI run of this version. Sign-off holds the BER estimate.
 
 ===============================  =========  =========  =========
 Term at the slicer input         tt         ss         ff
 ===============================  =========  =========  =========
-Transimpedance                   3.34 kOhm  2.69 kOhm  3.48 kOhm
-h-1                              9.3 mV     7.9 mV     9.3 mV
-h0                               140.0 mV   97.3 mV    159.4 mV
-h1                               47.3 mV    53.0 mV    34.7 mV
-h2                               -7.8 mV    -0.8 mV    -8.0 mV
-Peak-distortion eye, h1 removed  120.9 mV   87.0 mV    139.2 mV
+Transimpedance, slicer pair      3.33 kOhm  2.69 kOhm  3.48 kOhm
+Noise at the pair, both chains   1.25 uA    1.25 uA    1.28 uA
+h-1                              9.4 mV     7.9 mV     9.3 mV
+h0                               139.8 mV   97.1 mV    159.3 mV
+h1                               47.5 mV    53.1 mV    34.9 mV
+h2                               -7.7 mV    -0.7 mV    -8.0 mV
+Peak-distortion eye, h1 removed  120.8 mV   86.9 mV    139.2 mV
 Eye, input-referred              36.2 uA    32.3 uA    40.0 uA
-Offset after trim                1.06 mV    1.21 mV    0.72 mV
+Offset after trim                1.35 mV    1.01 mV    1.32 mV
 h1 step error                    1.36 mV    1.29 mV    1.42 mV
-Crosstalk, both aggressors       24.8 mV    13.7 mV    33.9 mV
+Crosstalk, both aggressors       24.6 mV    13.6 mV    33.7 mV
 Jitter, 1 ps rms                 1.22 mV    0.79 mV    1.25 mV
-Noise, 1.5 uA rms                5.01 mV    4.04 mV    5.22 mV
-Q                                8.85       8.30       9.40
-BER estimate, log10              -18.4      -16.3      -20.6
+Noise, 1.5 uA rms                5.00 mV    4.03 mV    5.22 mV
+Q                                8.81       8.36       9.32
+BER estimate, log10              -18.2      -16.5      -20.2
 ===============================  =========  =========  =========
 
 The BER is an estimate at 60 uApp that assumes 1.5 uA rms of noise and 1 ps
@@ -594,19 +646,22 @@ beside the lane's timing margin scan.
 
 The width sweep scales all six inverters together over C_I/C_D from 0.2 to
 1.3 in 12 points, chooses R_F,TIA and R_F,CH for the bandwidth by the
-reference's rule, and simulates each width's transimpedance, noise and eye.
-The photocurrent that meets 1e-12 at each width sets the VCSEL bias through
-0.8 A/W, the 12.6 dB budget and P = eta (I - I_th), 4 mA being the bias that
-delivers the bench's 60 uApp. Every width meets the eye and BER rows at every
-corner, and the least link energy lies on the sweep's lower edge.
+reference's rule, and simulates each width's transimpedance, noise at the
+slicer pair (both chains) and eye. The photocurrent that meets 1e-12 with each
+width's own noise sets the VCSEL bias through 0.8 A/W, the 12.6 dB budget and
+P = eta (I - I_th), 4 mA being the bias that delivers the bench's 60 uApp.
+Every width meets the eye and BER rows at every corner. The least link energy
+lies on the sweep's lower edge at tt and ff, and at 0.30 at ss, one sweep
+point above the lane's width, because the narrow widths' noise at the pair
+(1.78 uA rms at 0.20 at ss) raises the swing that they need.
 
 =============================  ========  ========  ========
 Figure                         tt        ss        ff
 =============================  ========  ========  ========
-Least link energy              0.587 pJ  0.603 pJ  0.694 pJ
-At C_I/C_D                     0.20      0.20      0.20
-Receiver power there           4.16 mW   3.31 mW   6.06 mW
-Transmitter power there        5.24 mW   6.34 mW   5.05 mW
+Least link energy              0.646 pJ  0.672 pJ  0.744 pJ
+At C_I/C_D                     0.20      0.30      0.20
+Receiver power there           4.16 mW   4.61 mW   6.06 mW
+Transmitter power there        6.17 mW   6.14 mW   5.84 mW
 The lane's C_I/C_D (104 fins)  0.25      0.21      0.26
 =============================  ========  ========  ========
 
@@ -685,20 +740,26 @@ gives the final clean-clone CI run of this version on eight cores.
 =================  ============  ============  ============
 Bench CPU          tt            ss            ff
 =================  ============  ============  ============
-lane               761 s         754 s         795 s
-lane_45ua          766 s
-slicer_offset      1337 s        1490 s        2383 s
-slicer_trim        577 s         583 s         747 s
-model              195 s         202 s         214 s
-crosstalk          134 s         134 s         138 s
-logic              141 s
-flow               3922 s
+lane               534 s         528 s         558 s
+lane_45ua          542 s
+slicer_offset      755 s         886 s         1465 s
+slicer_trim        360 s         380 s         465 s
+model              166 s         172 s         179 s
+crosstalk          83 s          81 s          81 s
+decision_timing                  225 s         202 s
+logic              82 s
+flow               2104 s
 =================  ============  ============  ============
 
-The whole sign-off run took 3870 s of wall time (spec 2738 s, faults 1131 s),
-against the 30 minutes aimed at, and ended with SIGNOFF PASS. The flow took
-1403 s of it and started last, after about 22 minutes, because the benches
-before it held every core. 428 tests ran and passed.
+The deck benches run on one ngspice thread each: divider_reset took 151 to
+166 s of wall a corner, frontend_noise 3 to 4 s and supply 2 s at most. The
+whole sign-off run took 2372 s of wall time (spec 1660 s, faults 710 s),
+against the 30 minutes aimed at, and ended with SIGNOFF OPEN, the one open
+item being lane_disagreements (Section 9). Each planted fault was caught:
+fault_circuit by a step of 44.5 to 49.5 mV, fault_circuit_model_row by a BER
+estimate of 1e-0.28 to 1e-0.81, fault_logic by 3 failed checks, and
+fault_speculative by 16 wrong bits at ss and at ff. 475 tests ran and passed.
+The flow took 776 s of the spec phase's wall on four cores.
 
 8.2 Logic Bench
 ---------------
@@ -718,7 +779,9 @@ starts unknown and every output bit that is X or Z is counted at each clk_2g
 edge over 4000 cycles after the release.
 
 The table below gives the cases of one run of ``python3 -m rxlane.logic_bench``
-on this version (152 CPU seconds, 80 s on two cores).
+on an earlier version with the same RTL, cases and parameter files (152 CPU
+seconds, 80 s on two cores). The logic bench of the CI run of this version
+ran the same 10 cases with no failure and no unknown output.
 
 =====================  ======  ==================================================================
 Case                   Result  Found
@@ -751,27 +814,39 @@ changes. The trace of the ss bring-up in the lane bench is shown below
 9. Open Items
 =============
 
-Every row of the specification is built, and three of the four planted
-faults. The items below are still missed after three recorded attempts each (design review, Rows Left Open), and stay
-listed with their best figures in signoff/pending, which CI prints with the
-sign-off verdict. They are the project's own items, so the sign-off run ends
-with SIGNOFF PASS beside them.
+Every row of the specification is built, and three of its four planted
+faults. The items below stand in signoff/pending, which CI prints with the
+sign-off verdict. The first is a project row that the sign-off run judges, so
+the run ends with SIGNOFF OPEN. The others are the project's own items, which
+the command does not check. Rows missed after three recorded attempts are
+written up in the design review, Rows Left Open.
 
-=======================  =====================================================
-Row                      Best figure
-=======================  =====================================================
-fault_layout             no floorplan slip tried was caught by a flow row
-                         within a fault run (repaired to about zero at 10 %
-                         and 15 % utilisation, -218 ps and still repairing
-                         after 20 minutes at 4 %)
-crossed_ss_rc_low_eye    eye 40.2 mV on transistors (0 errors in 254 bits) at
-                         ss with R and C 15 % low, outside the locked corners,
-                         against the eye row's 60 mV
-bench_cpu_slicer_offset  1337 to 2383 CPU seconds a corner in the final CI
-                         run, against the plan's 5 minutes
-ci_wall_time             3870 s of sign-off in the final clean-clone CI run,
-                         against the 30 minutes aimed at
-=======================  =====================================================
+================================  =====================================================
+Item                              Best figure or state
+================================  =====================================================
+lane_disagreements                0 bits on each phase at tt and ff (met at ss, 24
+                                  and 20), because the eye without the DFE is open
+                                  there at 60 uApp and at every swing down to 30 uApp
+fault_layout                      no floorplan slip tried was caught by a flow row
+                                  within a fault run (repaired to about zero at 10 %
+                                  and 15 % utilisation, -218 ps and still repairing
+                                  after 20 minutes at 4 %)
+crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
+                                  ss with R and C 15 % low, outside the locked
+                                  corners, against the eye row's 60 mV
+bench_cpu_slicer_offset           755 to 1465 CPU seconds a corner in the final CI
+                                  run, against the plan's 10 minutes
+ci_wall_time                      2372 s of sign-off in the final clean-clone CI
+                                  run (spec 1660 s, faults 710 s), against the 30
+                                  minutes aimed at
+review_b4_trim_every_code         trim_step sees the steps at the 14 bisected codes
+                                  only; the DAC transfer at every code is not built
+review_b5_calibration_rule        three rules for the calibration residual, and tt
+                                  figures used at every corner
+review_b8_long_runs               no long runs of equal bits in the lane; waits for a
+                                  PRBS31 mode
+slicer_sg13g2                     locked limits copied, slicer not built
+================================  =====================================================
 
 The crossed corner needs a change of the front end. With the resistors back at
 their nominal value, as a trim of the feedback resistors at test would set

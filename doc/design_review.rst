@@ -135,7 +135,9 @@ mismatch seed 1, unless the row says otherwise.
        the code range in two, which shortens the fault phase but not the
        spec phase, which is bound by CPU. With the flow added and the later
        cuts of Section 8, the final clean-clone run took 3870 s (spec 2738 s,
-       faults 1131 s). The miss is listed in signoff/pending.
+       faults 1131 s). On the version after the review of the built lane
+       (Section 7) it took 2372 s (spec 1660 s, faults 710 s). The miss is
+       listed in signoff/pending.
 
 2. Cases from a Second Review
 =============================
@@ -429,9 +431,9 @@ figures from the runs named in the row.
        lane_threshold and lane_disagreements at every corner. decision_timing
        joins the whole run with rows at ss and ff, and fault_speculative
        (sel and selb crossed at the even mux) is aimed at it.
-     - Lane: worst realised threshold @@THR@@ of a step from its code's at
-       tt, ss and ff, 0 errors in 254 bits at every corner. Disagreements on
-       the even and odd phase: @@DIS@@. At tt and ff the eye without the DFE
+     - Lane: worst realised threshold 0.134, 0.095 and 0.173 of a step from
+       its code's at tt, ss and ff, 0 errors in 254 bits at every corner. Disagreements on
+       the even and odd phase: 0 and 0 at tt, 24 and 20 at ss, 0 and 0 at ff. At tt and ff the eye without the DFE
        is open at 60 uApp, so the pairs agree on every bit (Section 8).
        decision_timing: 0 errors in 168 bits at ss and ff, setup 36.2 and
        42.2 ps, hold 36.9 and 42.7 ps. fault_speculative: 16 wrong bits at ss
@@ -449,7 +451,7 @@ figures from the runs named in the row.
        1 V/V, design review R14) at every corner, and frontend_noise measured
        at the slicer pair.
      - supply: 0.68, 0.73 and 0.73 V/V at tt, ss and ff (one chain alone
-       10.1, 6.2 and 12.3 V/V). frontend_noise at the pair: 1.26, 1.26 and
+       10.1, 6.2 and 12.3 V/V in scratch runs). frontend_noise at the pair: 1.26, 1.26 and
        1.28 uA rms. A 100 fF dummy that spreads with the corner gave 1.61 V/V
        at ff. Both from ``signoff sim`` on this version, and again in the CI
        run.
@@ -462,7 +464,10 @@ figures from the runs named in the row.
        with h1 removed, less crosstalk at the bench's phase) at the lane's
        sampling delay over the lane's eye. The superposition ratio is printed
        beside it.
-     - Lane: @@RATIO@@ at tt, ss and ff (superposition @@SUP@@). Met.
+     - Lane: 0.856, 0.856 and 0.917 at tt, ss and ff (superposition 0.863,
+       0.864 and 0.925). Met. The review gave the model's budget eye over the lane
+       eye as 1.12, 1.04 and 1.17 in the last CI run before this version,
+       on the lane without its DFE.
    * - B4
      - slicer_trim bisects 14 codes and interpolates the rest, so trim_step
        sees 7 of the 127 steps; legs 2 and 3 swapped still printed 2.713 mV.
@@ -530,8 +535,9 @@ as unmet.
      - Miss
      - Attempts and results
    * - bench_cpu_slicer_offset
-     - slicer_offset costs 1337, 1490 and 2383 CPU seconds at tt, ss and ff
-       in the final clean-clone CI run, against the plan's 5 minutes.
+     - slicer_offset costs 755, 886 and 1465 CPU seconds at tt, ss and ff
+       in the final clean-clone CI run of this version, against the plan's
+       10 minutes a corner.
      - Attempt 1: Seeds in four processes: wall time only, CPU unchanged (R8).
 
        Attempt 2: ngspice settings on the seed-1 code-64 deck: a 3, 4 or 5 ps
@@ -551,8 +557,8 @@ as unmet.
        (250 ps) and each run a 0.78 ns lead-in, so a further large cut needs
        a different bench.
    * - ci_wall_time
-     - The whole sign-off run in .ci/run took 3870 s on a clean clone (spec
-       2738 s, faults 1131 s), against the 30 minutes aimed at.
+     - The whole sign-off run in .ci/run took 2372 s on a clean clone of this
+       version (spec 1660 s, faults 710 s), against the 30 minutes aimed at.
      - Attempt 1: The model's width sweep in four processes and slicer_trim's two
        halves of the code range in two (R8): shorter single runs, not a
        shorter spec phase, which is bound by CPU.
@@ -571,6 +577,13 @@ as unmet.
        1144 to 1228, but the flow bench (3922 CPU seconds, 1403 s of wall)
        joined the run and started last, so the whole sign-off run took 3870 s
        (spec 2738 s, faults 1131 s). The spec phase stays bound by CPU.
+
+       Run of this version: the reference side of the threshold searches is
+       now a source like the data side, with no filter capacitor, and
+       slicer_offset took 755 to 1465 CPU seconds a corner, the lanes 528 to
+       558 and the flow 2104 CPU seconds (776 s of wall). With decision_timing
+       and the supply bench added, the whole sign-off run took 2372 s (spec
+       1660 s, faults 710 s).
    * - fault_layout
      - No floorplan slip tried was caught by a flow row within the time of a
        fault run, so no layout fault is planted.
@@ -591,9 +604,33 @@ as unmet.
        minutes, which is too long for a fault run beside CI's 30 minutes.
        A slip that the flow cannot repair, such as two pins placed on one
        spot, was not tried.
+   * - lane_disagreements
+     - At tt and ff the two slicers of each phase decide every counted bit
+       alike, so the project row (at least one disagreement on each phase)
+       is missed there. It is met at ss.
+     - Analysis: with h1 removed by speculation, the eye without the DFE is
+       h0 less h1 less the other ISI. In the CI run's lane at tt the signal's
+       lowest 1 and highest 0 at the sampling instants lie at +31.0 and
+       -30.6 mV, outside the speculative thresholds at about +-23 mV, and at
+       ff at +42.6 and -43.0 mV against about +-16 mV, so no bit falls between
+       them. At ss they lie at +14.2 and -12.2 mV against about +-25 mV, and
+       the pairs disagree.
+
+       Attempt 1: The lane at 60 uApp (lane bench, seed 1): 0 and 0
+       disagreements at tt and at ff on 127 bits a phase, 24 and 20 at ss.
+
+       Attempt 2: The lane at 45 uApp (lane_45ua, tt): 0 and 0 on 127 bits a
+       phase, with an eye of 79.6 mV.
+
+       Attempt 3: The sensitivity scan (Section 4.1 of the datasheet), the
+       lane at 45, 36 and 30 uApp at tt and ff: 0 at every swing, against 8
+       to 14 at ss from 45 down to 25 uApp. At the crossed corner of ss with
+       R and C 15 % low (h1 20.8 mV) the pair disagreed on 1 even bit and no
+       odd bit. The speculative loop deciding bits is held by decision_timing
+       at ss and ff instead, whose middle bits lie inside +-h1.
    * - crossed_ss_rc_low_eye
      - ss devices with R and C 15 % low, outside the locked corners: the eye
-       at the slicer input is 40.2 mV on transistors, against the eye row's
+       at the slicer input is 42.4 mV on transistors, against the eye row's
        60 mV.
      - Attempt 1: The crossed corners run (Section 5): model eye 48.3 mV, BER
        estimate 1e-16.65.
@@ -610,3 +647,8 @@ as unmet.
        feedback resistors at test would set it: eye 67.8 mV, BER estimate
        1e-17.0. A resistor trim is not part of the plan, so the miss stays
        open for the next revision of the front end.
+
+       The lane of attempt 2 ran without its DFE (Section 7, B1). Run again on
+       this version, started at its codes 67, 60, 67 and 62: 0 errors in 254
+       bits, eye 42.4 mV and 0.954 UI, realised thresholds within 0.07 of a
+       step of their codes, model budget eye 39.2 mV (ratio 0.926).

@@ -54,30 +54,57 @@ def channel_loss(folder):
 # Lane eye
 # ------------------------------------------------------------------------------
 
+def operating_point(folder):
+    values = {}
+    for line in (Path(folder) / "analog_average.txt").read_text().splitlines():
+        name, _, value = (part.strip() for part in line.partition(" = "))
+        if value:
+            values[name] = float(value)
+    return values
+
+
 def lane_eye(folder, corner):
     waves = lane.read_probes(Path(folder) / "lane.txt", list(lane.PROBES))
+    point = operating_point(folder)
     bits = prbs.prbs7(lane.WARMUP_BITS + lane.COUNTED_BITS)
-    signal = waves["data"] - waves["mid"]
-    eye = measure.eye_with_h1_removed(waves["time"], signal, bits, lane.LEAD_IN, lane.UI,
+    pair = waves["data"] - waves["mid"]
+    eye = measure.eye_with_h1_removed(waves["time"], pair, bits, lane.LEAD_IN, lane.UI,
                                       warmup=lane.WARMUP_BITS, delays=(0.0, 6 * lane.UI))
 
+    # the signal both couplings of E+ and E- see, with their realised thresholds
+    drive = waves["drive"] - waves["refd"]
+    rest = point["xslice.xbank.drive"] - point["xslice.xbank.refd"]
+    signal = drive - rest
+    window = (lane.LEAD_IN + lane.WARMUP_BITS * lane.UI, lane.LEAD_IN + len(bits) * lane.UI)
+    pairs = {"E+": pair, "E-": waves["inp_em"] - waves["inn_em"]}
+    thresholds = {name: measure.realised_threshold(waves["time"], drive, value, *window, rest)
+                  for name, value in pairs.items()}
+
     # fold two UI around the best delay, h1 taken out with the fixed tap
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.5), sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.5))
     grid = np.linspace(-lane.UI, lane.UI, 161)
     for index in range(max(lane.WARMUP_BITS, 1), len(bits) - 2):
         centre = lane.LEAD_IN + index * lane.UI + eye["delay"]
         if centre + lane.UI > waves["time"][-1]:
             break
-        trace = np.interp(centre + grid, waves["time"], signal) * 1e3
-        axes[0].plot(grid * 1e12, trace, color="tab:blue", alpha=0.08, linewidth=0.8)
-        removed = trace - eye["h1"] * 1e3 * (2 * bits[index - 1] - 1)
+        colour = "tab:red" if bits[index - 1] else "tab:blue"
+        axes[0].plot(grid * 1e12, np.interp(centre + grid, waves["time"], signal) * 1e3, color=colour, alpha=0.08,
+                     linewidth=0.8)
+        removed = np.interp(centre + grid, waves["time"], pair) * 1e3 - eye["h1"] * 1e3 * (2 * bits[index - 1] - 1)
         axes[1].plot(grid * 1e12, removed, color="tab:blue", alpha=0.08, linewidth=0.8)
-    axes[0].set_title(f"slicer input, {corner}")
-    axes[1].set_title(f"h1 removed: {eye['height'] * 1e3:.0f} mV, {eye['width']:.2f} UI")
+    for (name, value), colour in zip(thresholds.items(), ("tab:red", "tab:blue")):
+        axes[0].axhline(value * 1e3, color=colour, linestyle="--", linewidth=1.0)
+        axes[0].text(-lane.UI * 1e12, value * 1e3, f" {name} {value * 1e3:+.1f} mV", color=colour, fontsize=7,
+                     va="bottom")
+    axes[0].set_title(f"signal at the couplings, {corner}: red after a 1, blue after a 0")
+    axes[1].set_title(f"E+ input pair, h1 removed: {eye['height'] * 1e3:.0f} mV, {eye['width']:.2f} UI")
     for axis in axes:
         axis.set_xlabel("time from sample (ps)")
         axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("v(inp_ep) - v(inn_ep) (mV)")
+    axes[0].set_ylabel("v(drive) - v(refd) (mV)")
+    axes[1].set_ylabel("v(inp_ep) - v(inn_ep) (mV)")
+    axes[0].title.set_fontsize(9)
+    axes[1].title.set_fontsize(9)
     finish(figure, f"eye_{corner}.png", f"the transistor lane run at {corner}")
 
 

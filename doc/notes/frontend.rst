@@ -490,7 +490,8 @@ reference sides through the always-on copy of the calibration switch. A dummy
 capacitor at the replica pad stands in for the photodiode. The supply bench
 (benches/supply.sp, ``make supply``) runs an AC sweep from vdd to each
 slicer's input pair from 10 MHz to 16 GHz with the mean photocurrent in the
-main chain. One chain alone gives 10.1, 6.2 and 12.3 V/V at tt, ss and ff.
+main chain. Scratch runs of the same deck with one chain alone gave 10.1, 6.2
+and 12.3 V/V at tt, ss and ff.
 
 A dummy of 100 fF that spreads with the corner's capacitors gave 0.54, 0.25
 and 1.61 V/V at tt, ss and ff, because the off-chip photodiode stays at

@@ -163,14 +163,18 @@ the two slicers of a phase decide apart.
 3.7 Pairs that agree on every bit
 ---------------------------------
 
-Symptom: at tt the two slicers of each phase decided alike on all 127 counted
-bits of their phase, on thresholds within 0.14 of a step of their codes.
+Symptom: at tt and ff the two slicers of each phase decided alike on all 127
+counted bits of their phase, on thresholds within 0.18 of a step of their
+codes. At ss they decided 24 and 20 bits apart.
 
-Cause: at 60 uApp the eye without the DFE is still open at tt. The drive
-signal's inner levels at the sampling instants lie 30.7 mV or more from the
-centre, outside the speculative thresholds at about +-23 mV, so both slicers
-see every bit alike and the select changes no decision. The DFE widens the eye
-there (112 mV with h1 removed) rather than deciding bits.
+Cause: at 60 uApp the eye without the DFE is still open at tt and ff. In the
+lanes of the CI run the signal at the couplings has its lowest 1 and highest
+0 at +31.0 and -30.6 mV at tt, outside the speculative thresholds at about
++-23 mV, and at +42.6 and -43.0 mV at ff, outside about +-16 mV. Both slicers
+then see every bit alike and the select changes no decision, and the DFE
+widens the eye (112 and 126 mV with h1 removed) rather than deciding bits. At
+ss the lowest 1 and highest 0 lie at +14.2 and -12.2 mV, inside about
++-25 mV.
 
 Fix: none in the circuit. The speculative loop is shown deciding bits by the
 decision_timing bench at ss and ff, whose middle bits lie inside +-h1, and by

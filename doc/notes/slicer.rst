@@ -68,10 +68,11 @@ The calibration switch passes ``data`` to ``drive`` while ``cal_en`` is low
 and the reference while it is high. Both gates have 16 fins (340 Ohm at tt).
 Every slicer kicks both of its inputs alike at its clock edges, and the kicks
 reach ``drive`` through the data gate and ``refd`` through an always-on copy
-of the same cell. Rm (75 Ohm) between ``ref`` and that copy stands in for the
-Cherry-Hooper's output resistance (52 to 97 Ohm over the corners), so the two
+of the same cell. ``ref`` is the replica Cherry-Hooper's output, so the two
 inputs of each slicer see the same source impedance in operation and in
-calibration (section 5.1).
+calibration (section 5.1). A 75 Ohm resistor (Rm) stood in for the
+Cherry-Hooper's output resistance while ``ref`` came from a filter, and went
+with the filter.
 
 1.3 StrongARM slicer and SR latch
 ---------------------------------
@@ -104,7 +105,6 @@ trim_dac        termination                 1-fin pmos, 6.4 MOhm
 cal_switch      data gate, reference gate   16 fins each
 slicer_bank     Cs, Rs                      0.5 pF, 200 kOhm, on both inputs
 slicer_bank     ladder                      387, 375, 375, 387 Ohm
-slicer_bank     Rm                          75 Ohm
 ==============  ==========================  ====================================
 
 2. Ports
@@ -195,9 +195,9 @@ Tap move of that step                                     -165.4              mV
 A threshold is the level of a step applied to the data source, held while the
 slicer decides, at which its decision turns from 0 to 1. The bank is placed
 first in a deck of its own (``rxlane/threshold.py``). The data source has
-100 Ohm of output resistance (the Cherry-Hooper's, rounded up) and the
-reference node has the replica filter's 1 pF, restored through 100 Ohm so
-that the start of a run leaves no slow drift. Both clocks have 15 ps edges
+100 Ohm of output resistance (the Cherry-Hooper's, rounded up), and the
+reference node is a source of the same resistance, as the replica
+Cherry-Hooper drives it in the lane. Both clocks have 15 ps edges
 through 100 Ohm. The operating point is solved with the clocks low, and the
 clocks run five periods before the first decision that counts, because the
 slicers' mean kickback takes about four to settle on the couplings.
@@ -278,10 +278,10 @@ picked code is bisected.
 The picked code leaves each slicer between 0 and one step above zero in
 calibration. In operation the threshold sat higher, by about 0.4 mV for E- of
 seed 2 at tt and by at least 1.35 mV for E- of seed 7 at ff, because in
-calibration both inputs see Rm and in operation the data side sees the
-bench's 100 Ohm source, 36 Ohm more than Rm at ff. The Cherry-Hooper's own
-output resistance (52 Ohm at ff) lies 12 Ohm below Rm, so the lane should see
-a smaller difference.
+calibration both inputs saw Rm and in operation the data side saw the
+bench's 100 Ohm source, 36 Ohm more than Rm at ff. Both sides now see the
+same 100 Ohm, as both come from a Cherry-Hooper output in the lane, and the
+figures of this section are those of the bench before that change.
 
 4.5 Code settling and the planted fault
 ---------------------------------------
@@ -311,7 +311,8 @@ made it larger in calibration.
 
 Fix: the always-on copy of the calibration switch and Rm on the reference
 side, and a reference gate as wide as the data gate (section 1.2). With
-mismatch off the offset fell to about 0.1 mV.
+mismatch off the offset fell to about 0.1 mV. Rm later went with the
+reference filter, and the replica Cherry-Hooper now drives the copy.
 
 5.2 Thresholds that followed the search order
 ---------------------------------------------
@@ -334,7 +335,8 @@ replica filter driving ``ref`` (20 kOhm into 1 pF) the reference input drifted
 by 0.24 mV over 20 ns.
 
 Fix: five clock periods before the first decision, and the bench's reference
-node restored through 100 Ohm (section 4.1).
+node restored through 100 Ohm (section 4.1). The filter is gone from the
+lane, and the bench's reference is now a 100 Ohm source like its data.
 
 5.4 Droop of large levels
 -------------------------

@@ -19,47 +19,52 @@ The threshold of each slicer is set on its data side. Each slicer has its own co
 
 The table below holds every row of the specification, named as in the locked limits, then the project's own rows and a few more figures. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1), from the model, or from the layout. The routed logic is the one layout on ASAP7. The slice is not drawn.
 
-The lane, logic, crosstalk, slicer and model rows come from the final clean-clone CI run of this version (`signoff run signoff/rx_lane.toml` in `.ci/run`), and the other block rows from `signoff sim signoff/rx_lane.toml BENCH --corner tt,ss,ff` on versions whose cells and benches are the same. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner. The margin rows come from `make sensitivity` and `make timing-margin`, run once outside CI.
+Every figure in the table comes from the final clean-clone CI run of this version (`signoff run signoff/rx_lane.toml` in `.ci/run`), except the rows marked as make targets, which were run once outside CI on this version, and the demux figures, which come from `signoff sim` on an earlier version with the same cells. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner, and starts from the operating point of its analog part at those codes.
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners | Bit errors, PRBS7, 60 uApp | 0 | 0 | 0 | 0 | schematic, lane |
 | prbs_bits | Bits compared | 254 | 254 | 254 | at least 254 | schematic, lane |
-| eye_height | Eye at the slicer input, h1 removed | 108.0 mV | 83.5 mV | 119.5 mV | 60 mV at ss | schematic, lane |
-| eye_width | Eye width, h1 removed | 0.912 UI | 0.925 UI | 0.889 UI | 0.40 UI at ss | schematic, lane |
+| eye_height | Eye at the slicer input, h1 removed | 112.3 mV | 86.5 mV | 126.1 mV | 60 mV at ss | schematic, lane |
+| eye_width | Eye width, h1 removed | 0.937 UI | 0.950 UI | 0.926 UI | 0.40 UI at ss | schematic, lane |
 | energy, energy_stretch | Receiver energy, clocks and replica included | 0.314 pJ/bit | 0.217 pJ/bit | 0.475 pJ/bit | 0.6 pJ/bit at tt (stretch 0.4) | schematic, lane |
 | prbs_45uA_stretch | Bit errors, PRBS7, 45 uApp | 0 of 254 | | | 0 at tt (stretch) | schematic, lane_45ua |
-| model_agreement | Model eye over lane eye | 0.898 | 0.896 | 0.977 | 0.8 to 1.2 | model and schematic, lane |
-| noise | Input-referred noise to 16 GHz | 0.89 uA rms | 0.88 uA rms | 0.91 uA rms | 1.5 uA rms | schematic, frontend_noise |
+| model_agreement | Model budget eye over lane eye | 0.856 | 0.856 | 0.917 | 0.8 to 1.2 | model and schematic, lane |
+| noise | Input-referred noise to 16 GHz at the slicer pair, both chains | 1.26 uA rms | 1.26 uA rms | 1.28 uA rms | 1.5 uA rms | schematic, frontend_noise |
 | crosstalk | Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
-| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers | 3.18 mV | 2.82 mV | 3.75 mV | 8 mV | schematic, slicer_offset |
-| offset_before_trim | Slicer offset before trim, worst | 9.47 mV | 9.86 mV | 9.30 mV | printed | schematic, slicer_offset |
-| trim_range | Trim range, smaller end of the lane's four slicers | 168.1 mV | 159.0 mV | 176.9 mV | 150 mV | schematic, slicer_trim |
-| trim_step | Largest trim step | 2.80 mV | 2.65 mV | 2.94 mV | 3 mV | schematic, slicer_trim |
-| ber_estimate | Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.4 | 1e-16.3 | 1e-20.6 | 1e-12 | model |
-| link_energy_min, link_energy_ci_cd | Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.587 pJ/bit at 0.20 | 0.603 pJ/bit at 0.20 | 0.694 pJ/bit at 0.20 | printed | model |
+| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers | 2.82 mV | 2.62 mV | 2.76 mV | 8 mV | schematic, slicer_offset |
+| offset_before_trim | Slicer offset before trim, worst | 9.90 mV | 10.06 mV | 10.08 mV | printed | schematic, slicer_offset |
+| trim_range | Trim range, smaller end of the lane's four slicers | 167.6 mV | 158.8 mV | 176.2 mV | 150 mV | schematic, slicer_trim |
+| trim_step | Largest trim step, at the bisected codes | 2.80 mV | 2.66 mV | 2.94 mV | 3 mV | schematic, slicer_trim |
+| ber_estimate | Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.2 | 1e-16.5 | 1e-20.2 | 1e-12 | model |
+| link_energy_min, link_energy_ci_cd | Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.646 pJ/bit at 0.20 | 0.672 pJ/bit at 0.30 | 0.744 pJ/bit at 0.20 | printed | model |
 | logic_bench, logic_cases | Logic bench: cases run, cases failed | 10, 0 | | | at least 4 cases, 0 failures | RTL on the model, logic |
 | reset_unknown | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus, logic |
 | setup_slow, hold_slow | Worst setup and hold slack, slow corner, 5 % derate | +0.080 ns, +0.029 ns | | | 0 ns | layout (routed logic), flow |
 | setup_fast, hold_fast | Worst setup and hold slack, fast corner, 5 % derate | +0.191 ns, +0.010 ns | | | 0 ns | layout (routed logic), flow |
 | route_violations | Detailed-route DRC violations | 0 | | | 0 | layout (routed logic), flow |
-| divider_reset_high, _low, _restart | clk_2g after a divider reset: shortest high, low; one restart phase | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps (project rows) | schematic, divider_reset |
-| trim_settling | Data side after a code step 0 to 64 and the 1.4 us wait | | 0.029 mV | | 0.64 mV at ss (project row) | schematic, trim_settling |
-| | Eye, input-referred (eye over the model's Z to the slicer input) | 32.3 uA | 31.0 uA | 34.3 uA | 26 uA at ss (design review R4) | schematic, lane and model |
-| | Front-end transimpedance and bandwidth at the amplifier output | 3.37 kOhm, 7.4 GHz | 2.72 kOhm, 5.1 GHz | 3.51 kOhm, 9.2 GHz | | schematic, frontend_noise |
-| | h1 at the sampling delay | 47.3 mV | 53.0 mV | 34.7 mV | | schematic, model block runs |
-| | Demux flip-flop setup and hold | 40 ps, 40 ps | 36 ps, 37 ps | 42 ps, 43 ps | | schematic, decision_timing |
-| | Trim codes E+, E-, O+, O- found by the sequencer on the model | 72, 55, 71, 57 | 74, 54, 73, 56 | 69, 58, 69, 59 | | RTL on the model, lane |
-| | Lowest error-free swing over 254 bits, and the model's swing for 1e-12 | 30 uApp (model 35.8) | 30 uApp (model 36.1) | 30 uApp (model 36.0) | printed | schematic and model, sensitivity |
-| | Error-free sampling window over 254 bits, and the model's width at 1e-12 | | 40 to 52 ps (model 6.2 ps) | | printed | schematic and model, timing_margin |
+| lane_threshold | Realised slicer threshold less its code's, worst of four (project row) | 0.134 step | 0.095 step | 0.173 step | 0.25 step | schematic, lane |
+| lane_disagreements | Counted bits on which a phase's two slicers decide apart, even and odd (project row) | 0, 0 | 24, 20 | 0, 0 | at least 1 (missed at tt and ff, pending) | schematic, lane |
+| supply_gain | Largest transfer from vdd to a slicer's input pair, 10 MHz to 16 GHz (project row) | 0.68 V/V | 0.73 V/V | 0.73 V/V | 1 V/V | schematic, supply |
+| decision_errors, decision_setup, decision_hold | Decision path: wrong bits of 168, setup and hold at the first demux stage (project rows) | | 0, 36.2 ps, 36.9 ps | 0, 42.2 ps, 42.7 ps | 0 bits, 0 ps | schematic, decision_timing |
+| divider_reset_high, _low, _restart | clk_2g after a divider reset: shortest high, low; one restart phase (project rows) | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps | schematic, divider_reset |
+| trim_settling | Data side after a code step 0 to 64 and the 1.4 us wait (project row) | | 0.029 mV | | 0.64 mV at ss | schematic, trim_settling |
+| | Eye, input-referred (eye over the model's Z to the slicer pair) | 33.7 uA | 32.2 uA | 36.3 uA | 26 uA at ss (design review R4) | schematic, lane and model |
+| | Front-end transimpedance and bandwidth at the slicer pair | 3.33 kOhm, 7.2 GHz | 2.69 kOhm, 5.0 GHz | 3.48 kOhm, 9.0 GHz | | schematic, frontend_noise |
+| | h1 at the sampling delay | 47.5 mV | 53.1 mV | 34.9 mV | | schematic, model block runs |
+| | Trim codes E+, E-, O+, O- found by the sequencer on the model | 72, 55, 71, 57 | 74, 54, 73, 55 | 70, 58, 69, 60 | | RTL on the model, lane |
+| | Lowest error-free swing over 254 bits, and the model's swing for 1e-12 | 30 uApp (model 44.8) | 25 uApp (model 45.8) | 30 uApp (model 44.4) | printed | schematic and model, make sensitivity |
+| | Error-free sampling window over 254 bits, and the model's width at 1e-12 | | 48 to 64 ps (model 6.4 ps) | | printed | schematic and model, make timing-margin |
 
 ![Eye at the slicer input at ss](doc/figures/eye_ss.png)
 
 The lane figures come from a transient of a few hundred bits: the error count says that these bits were decided right, not that the bit error rate is low, and ngspice's devices are silent in a transient. The BER is the model's estimate with the noise and jitter stated in the row.
 
-The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. The model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at every corner, and every width of the sweep meets the eye and BER rows, so the TIA sits within one sweep point of the model's choice. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
+The lane runs on its trained thresholds: each slicer's realised threshold over the counted bits lies within 0.18 of a step of its code's at every corner. At ss the two slicers of each phase decide 24 and 20 bits apart, and the speculative select takes the right one. At tt and ff the eye without the DFE is still open at 60 uApp, so the two slicers of a phase agree on every bit and the DFE widens the eye rather than deciding bits. The project row asking for a disagreement on each phase is therefore missed at tt and ff and listed in `signoff/pending`, and the speculative loop deciding bits at every corner of its rows is held by decision_timing, whose middle bits lie inside +-h1. The replica chain drives the reference sides directly, with a 126 fF dummy at its pad, so the supply reaches a slicer's input pair with at most 0.73 V/V, where one chain alone gives 6 to 12 V/V.
 
-Four items stay open in `signoff/pending`, each after three recorded attempts (the design review's Section 7): the layout fault, which no floorplan slip tried could plant within the time of a fault run, the slicer_offset bench's CPU time against the plan's 5 minutes, the wall time of the whole sign-off run against the 30 minutes aimed at, and the eye of 40.2 mV on transistors at the crossed corner of ss devices with R and C 15 % low, outside the locked corners.
+The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. With the noise taken at the slicer pair, both chains, the model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at tt and ff, and at 0.30 at ss, where the narrowest width's noise (1.78 uA rms) raises the swing it needs. Every width of the sweep meets the eye and BER rows, and the TIA sits within one sweep point of the model's choice at every corner. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
+
+The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, the layout fault, the slicer_offset bench's CPU time, the wall time of the whole sign-off run, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), three findings of the review of the built lane left for the work on the sign-off run's cost (the trim at every code, one calibration rule, long-run patterns), and the slicer drawn on IHP SG13G2, whose locked limits are copied but which is not built yet.
 
 ## Getting started
 
@@ -70,11 +75,15 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 | `make lane` | main job: the transistor lane at tt, from block runs to the PRBS7 run, printing its progress and figures (about 15 CPU minutes) |
 | `make test` | the project's tests (`python3 -m pytest -q tests`) |
 
-`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make r3` (divider_reset), `make r12` (trim_settling), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, 23 to 26 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
+`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make supply` (the supply transfer to the slicer pairs), `make r3` (divider_reset), `make r12` (trim_settling), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, 23 to 26 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The items now in `signoff/pending` are the project's own (the layout fault, the slicer_offset CPU, the CI wall time and the crossed corner), which the command does not check, so the whole run ends with SIGNOFF PASS and CI prints them beside the verdict. `signoff/rx_lane.limits.toml` is an equal copy of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells and the benches. The whole run also plants the project's faults in a copy of the project: fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. No layout fault is planted: the floorplan slips tried on the routed logic were either repaired by the flow or took too long for a fault run, and the item is listed in `signoff/pending`. CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, the whole sign-off run took 3870 s (spec 2738 s, faults 1131 s) against the 30 minutes aimed at, and the miss is listed in `signoff/pending`. The spec phase is bound by CPU, and the flow bench (3922 CPU seconds, 1403 s of wall) started last. The CPU of each bench is in the datasheet's verification section.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of its rows and holds each figure to the specification's rows and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The whole run of this version ends with SIGNOFF OPEN, because the project's row lane_disagreements is missed at tt and ff and stands in `signoff/pending`. The other items there are the project's own, which the command does not check, and CI prints them all beside the verdict. `signoff/rx_lane.limits.toml` and `signoff/slicer_sg13g2.limits.toml` are equal copies of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells, the benches and the project's rows.
+
+The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. No layout fault is planted: the floorplan slips tried on the routed logic were either repaired by the flow or took too long for a fault run, and the item is listed in `signoff/pending`.
+
+CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 475 tests passed, every planted fault was caught, and the whole sign-off run took 2372 s (spec 1660 s, faults 710 s) against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. The CPU of each bench is in the datasheet's verification section.
 
 ## Repository
 
