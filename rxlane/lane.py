@@ -188,7 +188,7 @@ def initial_conditions(setting, analog, codes):
     Every node of the slice outside the analog part is held at 0 V, and the
     transient's own operating point solves the devices' internal nodes under
     these holds, so nothing kicks the slicers' AC couplings at the start. The
-    dividers are held in reset while the logic settles in the lead-in.
+    dividers are held in reset while the logic settles in its lead-in.
     """
     held = [name for name in slice_nodes(setting, codes) if name not in analog]
     return ([f".ic v({name})={value:.6g}" for name, value in analog.items()]

@@ -249,6 +249,14 @@ output, so comparisons must use lt, gt, le, ge, eq and ne. A measure that finds
 no crossing prints an error line that fails the run, so the benches search for
 edges only where the waveform must have them.
 
+**A stopped clk_2g.** A known-answer test of the divider-reset deck
+(tests/test_divider_reset.py, the deck's own measurement lines on PWL clocks)
+found that a clk_2g stuck high held the deck's edge walk in place, because a
+failed measure keeps its old value, so ngspice ran until sign-off's time-out.
+The walk now leaves when the next rising edge does not lie past the last one,
+and the failed measure voids the run. The figures of the deck at ss are
+unchanged.
+
 7. Not Covered
 --------------
 
