@@ -179,7 +179,7 @@ Settling of a code change        121.5 ns       161.8 ns       97.2 ns
 Trim codes E+, E- (sequencer)    72, 55         74, 54         70, 58
 Trim codes O+, O- (sequencer)    71, 57         73, 55         69, 60
 Latency, bits                    28             28             28
-CPU of the bench                 534 s          528 s          558 s
+CPU of the bench                 392 s          381 s          406 s
 ===============================  =============  =============  =============  =============================
 
 The codes are the ones the sequencer found on the model, each within one code
@@ -600,7 +600,7 @@ Worst hold slack, fast corner        +0.010 ns
 Detailed-route DRC violations        0
 Cells, fillers left out              6133 (600 registers, 386 tap cells, 610 tie cells)
 Die                                  45.8 x 45.8 um, 44 % of the core in cells
-CPU and wall time of the bench       2104 s of CPU, 776 s of wall on four cores
+CPU and wall time of the bench       1928 s of CPU, 693 s of wall on four cores
 ===================================  ==============================================
 
 The routed logic is shown below (doc/figures/routed_logic.png, drawn from the
@@ -740,26 +740,28 @@ gives the final clean-clone CI run of this version on eight cores.
 =================  ============  ============  ============
 Bench CPU          tt            ss            ff
 =================  ============  ============  ============
-lane               534 s         528 s         558 s
-lane_45ua          542 s
-slicer_offset      755 s         886 s         1465 s
-slicer_trim        360 s         380 s         465 s
-model              166 s         172 s         179 s
-crosstalk          83 s          81 s          81 s
-decision_timing                  225 s         202 s
-logic              82 s
-flow               2104 s
+lane               392 s         381 s         406 s
+lane_45ua          400 s
+slicer_offset      622 s         750 s         1103 s
+slicer_trim        317 s         281 s         398 s
+model              89 s          91 s          85 s
+crosstalk          63 s          66 s          60 s
+decision_timing                  245 s         227 s
+logic              48 s
+flow               1928 s
 =================  ============  ============  ============
 
-The deck benches run on one ngspice thread each: divider_reset took 151 to
-166 s of wall a corner, frontend_noise 3 to 4 s and supply 2 s at most. The
-whole sign-off run took 2372 s of wall time (spec 1660 s, faults 710 s),
-against the 30 minutes aimed at, and ended with SIGNOFF OPEN, the one open
+The deck benches run on one ngspice thread each: divider_reset took 164 to
+173 s of wall a corner, frontend_noise 1 to 2 s and supply 1 s. The whole
+sign-off run took 1938 s of wall time (spec 1352 s, faults 585 s), against the
+30 minutes aimed at, and ended with SIGNOFF OPEN, the one open
 item being lane_disagreements (Section 9). Each planted fault was caught:
 fault_circuit by a step of 44.5 to 49.5 mV, fault_circuit_model_row by a BER
 estimate of 1e-0.28 to 1e-0.81, fault_logic by 3 failed checks, and
 fault_speculative by 16 wrong bits at ss and at ff. 475 tests ran and passed.
-The flow took 776 s of the spec phase's wall on four cores.
+The flow took 693 s of the spec phase's wall on four cores. An earlier
+clean-clone run of the same version on the same machine gave the same figures
+and took 2372 s (spec 1660 s, faults 710 s), its bench CPU 10 to 90 % higher.
 
 8.2 Logic Bench
 ---------------
@@ -834,10 +836,10 @@ fault_layout                      no floorplan slip tried was caught by a flow r
 crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
                                   ss with R and C 15 % low, outside the locked
                                   corners, against the eye row's 60 mV
-bench_cpu_slicer_offset           755 to 1465 CPU seconds a corner in the final CI
+bench_cpu_slicer_offset           622 to 1103 CPU seconds a corner in the final CI
                                   run, against the plan's 10 minutes
-ci_wall_time                      2372 s of sign-off in the final clean-clone CI
-                                  run (spec 1660 s, faults 710 s), against the 30
+ci_wall_time                      1938 s of sign-off in the final clean-clone CI
+                                  run (spec 1352 s, faults 585 s), against the 30
                                   minutes aimed at
 review_b4_trim_every_code         trim_step sees the steps at the 14 bisected codes
                                   only; the DAC transfer at every code is not built

@@ -136,7 +136,7 @@ mismatch seed 1, unless the row says otherwise.
        spec phase, which is bound by CPU. With the flow added and the later
        cuts of Section 8, the final clean-clone run took 3870 s (spec 2738 s,
        faults 1131 s). On the version after the review of the built lane
-       (Section 7) it took 2372 s (spec 1660 s, faults 710 s). The miss is
+       (Section 7) it took 1938 s (spec 1352 s, faults 585 s). The miss is
        listed in signoff/pending.
 
 2. Cases from a Second Review
@@ -535,7 +535,7 @@ as unmet.
      - Miss
      - Attempts and results
    * - bench_cpu_slicer_offset
-     - slicer_offset costs 755, 886 and 1465 CPU seconds at tt, ss and ff
+     - slicer_offset costs 622, 750 and 1103 CPU seconds at tt, ss and ff
        in the final clean-clone CI run of this version, against the plan's
        10 minutes a corner.
      - Attempt 1: Seeds in four processes: wall time only, CPU unchanged (R8).
@@ -557,8 +557,8 @@ as unmet.
        (250 ps) and each run a 0.78 ns lead-in, so a further large cut needs
        a different bench.
    * - ci_wall_time
-     - The whole sign-off run in .ci/run took 2372 s on a clean clone of this
-       version (spec 1660 s, faults 710 s), against the 30 minutes aimed at.
+     - The whole sign-off run in .ci/run took 1938 s on a clean clone of this
+       version (spec 1352 s, faults 585 s), against the 30 minutes aimed at.
      - Attempt 1: The model's width sweep in four processes and slicer_trim's two
        halves of the code range in two (R8): shorter single runs, not a
        shorter spec phase, which is bound by CPU.
@@ -579,11 +579,13 @@ as unmet.
        (spec 2738 s, faults 1131 s). The spec phase stays bound by CPU.
 
        Run of this version: the reference side of the threshold searches is
-       now a source like the data side, with no filter capacitor, and
-       slicer_offset took 755 to 1465 CPU seconds a corner, the lanes 528 to
-       558 and the flow 2104 CPU seconds (776 s of wall). With decision_timing
-       and the supply bench added, the whole sign-off run took 2372 s (spec
-       1660 s, faults 710 s).
+       now a source like the data side, with no filter capacitor. In the
+       final clean-clone run of this version slicer_offset took 622 to 1103
+       CPU seconds a corner, the lanes 381 to 406 and the flow 1928 CPU
+       seconds (693 s of wall), and with decision_timing and the supply bench
+       added the whole sign-off run took 1938 s (spec 1352 s, faults 585 s).
+       An earlier clean-clone run of the same version on the same machine
+       took 2372 s, its benches taking more CPU.
    * - fault_layout
      - No floorplan slip tried was caught by a flow row within the time of a
        fault run, so no layout fault is planted.

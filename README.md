@@ -83,7 +83,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. No layout fault is planted: the floorplan slips tried on the routed logic were either repaired by the flow or took too long for a fault run, and the item is listed in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 475 tests passed, every planted fault was caught, and the whole sign-off run took 2372 s (spec 1660 s, faults 710 s) against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. The CPU of each bench is in the datasheet's verification section.
+CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 475 tests passed, every planted fault was caught, and the whole sign-off run took 1938 s (spec 1352 s, faults 585 s) against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. An earlier clean-clone run of the same version on the same machine took 2372 s, its benches taking more CPU. The CPU of each bench is in the datasheet's verification section.
 
 ## Repository
 
