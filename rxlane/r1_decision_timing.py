@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rxlane import corners, spice
+from rxlane.measure import crossings
 
 DECK = corners.ROOT / "benches" / "r1_decision_timing.sp"
 
@@ -278,15 +279,6 @@ wrdata wave.txt {" ".join(probes)}
 # ------------------------------------------------------------------------------
 # Waveform measurement
 # ------------------------------------------------------------------------------
-
-def crossings(time, wave, level, direction=0):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction:
-        index = index[above[index + 1] == (direction > 0)]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def read_waves(path, names):
     time, columns = spice.read_wrdata(path, len(names))

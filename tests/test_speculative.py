@@ -7,18 +7,11 @@ import numpy as np
 import pytest
 
 from rxlane import lane, measure
+from test_lane import VDD, square
 
 UI = lane.UI
 PERIOD = 2 * UI
-VDD = 0.7
 HOLD = 0.8 * PERIOD
-
-
-def square(time, period, delay, edge=15e-12):
-    phase = np.mod(time - delay, period)
-    rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip((phase - period / 2) / edge, 0, 1)
-    return VDD * (rise - fall)
 
 
 # ------------------------------------------------------------------------------
