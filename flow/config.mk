@@ -26,10 +26,30 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
+# A free site on each side of every cell. Pin access between abutting cells
+# took 40 s in global and again in detailed routing, and 5 s with the gap.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# routing
+export FASTROUTE_TCL                = $(FLOW_DIR)/fastroute.tcl
+export DETAILED_ROUTE_END_ITERATION = 10
+
 # timing repair after the tree, on port budgets at its mean arrival
 export RX_LOGIC_SDC           = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 10
 export SETUP_SLACK_MARGIN     = 10
+export RX_LOGIC_REPAIR_ITERATIONS = 100
 export POST_SYNTH_TCL         = $(FLOW_DIR)/clock_root.tcl
+
+# Timing is repaired once, after the tree. Placement parasitics come within
+# 2 ps of the extracted routing on this block, while the global-route estimate
+# reads its worst path 95 ps slower, so a repair after global routing chases
+# paths that the routed block meets.
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# The stage reports cost about 100 s a run, and corner_timing.tcl judges the
+# routed block on its own.
+export SKIP_REPORT_METRICS = 1

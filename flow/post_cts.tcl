@@ -7,5 +7,7 @@
 set ::clock_tree_built 1
 source $::env(RX_LOGIC_SDC)
 
-repair_timing_helper
+# Setup and hold each meet their margins within 50 repair iterations here. The
+# bound stops a floorplan that cannot close from repairing for a thousand.
+repair_timing_helper -max_iterations $::env(RX_LOGIC_REPAIR_ITERATIONS)
 detailed_placement

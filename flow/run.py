@@ -29,13 +29,15 @@ CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 # CI runs the flow beside other benches; FLOW_CORES lowers the count
 CORES = int(os.environ.get("FLOW_CORES", "4"))
 
-# wall-clock guards against a hung tool only; the detailed router alone takes
-# about 15 minutes on three cores
+# The wall-clock limit guards against a hung tool only. The whole flow takes
+# about 9 minutes on four cores.
 FLOW_MINUTES = 50
 TIMING_MINUTES = 5
 
 SLACK = re.compile(r"^corner_timing: (setup|hold)_slack_ps = (\S+)\s*$", re.M)
 DRC_METRIC = "detailedroute__route__drc_errors"
+ELAPSED = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                     r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ")
 
 
 class FlowError(RuntimeError):
@@ -91,6 +93,19 @@ def parse_violations(text):
         if isinstance(count, bool) or not isinstance(count, int) or count < 0:
             raise FlowError(f"{DRC_METRIC} = {count!r} is not a count")
     return max(counts)
+
+
+def parse_step_time(text):
+    """Wall and CPU seconds of one flow step from its log; a missing, repeated or garbled line raises."""
+    lines = [line for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if len(lines) != 1:
+        raise FlowError(f"the step log has {len(lines)} elapsed-time lines, one expected")
+    match = ELAPSED.match(lines[0])
+    if not match:
+        raise FlowError(f"the elapsed-time line {lines[0]!r} is garbled")
+    hours, minutes, seconds, user, system = match.groups()
+    wall = int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)
+    return wall, float(user) + float(system)
 
 
 # ------------------------------------------------------------------------------
@@ -157,6 +172,14 @@ def route_violations(folder):
         raise FlowError(f"route metrics {path} are missing: {error}") from error
 
 
+def route_time(folder):
+    path = folder / "logs" / PLATFORM / DESIGN / VARIANT / "5_2_route.log"
+    try:
+        return parse_step_time(path.read_text())
+    except OSError as error:
+        raise FlowError(f"route log {path} is missing: {error}") from error
+
+
 def cpu_seconds():
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
@@ -177,6 +200,7 @@ def main():
             figures[f"setup_slack_{corner}_ns"] = slack["setup"]
             figures[f"hold_slack_{corner}_ns"] = slack["hold"]
         figures["violations"] = route_violations(folder)
+        figures["route_wall_s"], figures["route_cpu_s"] = route_time(folder)
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
@@ -185,6 +209,8 @@ def main():
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"violations = {figures['violations']}")
+    print(f"route_wall_s = {figures['route_wall_s']:.1f}")
+    print(f"route_cpu_s = {figures['route_cpu_s']:.1f}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0

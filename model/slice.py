@@ -22,11 +22,14 @@ CLOCK_HALF_PS = 250.0
 SETTLED = 40.0
 NOISE_BLOCK = 1 << 16
 
-# the specification's input-referred rms, the clk_2g pause of the divider_reset
-# bench and the sequencer's wait after a code change
+# the specification's input-referred rms and the sequencer's wait after a code
+# change
 NOISE_UA = 1.5
-PAUSE_PS = 746.0
 WAIT     = 1.4e-6
+
+# the divider_reset deck cut to its first request
+DIVIDER_DECK = Path(__file__).resolve().parent.parent / "benches" / "r3_divider_reset.sp"
+PAUSE_CUTS   = {".tran 1p 32.5n": ".tran 1p 4.5n", "while request lt 8": "while request lt 1"}
 
 FIELDS = ("corner", "vdd", "ui", "victim", "aggressors", "z_mid", "step", "offsets", "tau", "noise_ua",
           "pause_ps", "seed")
@@ -299,7 +302,23 @@ def settling_run(corner, folder, files=None):
     return values["jump_mv"], values["residual_mv"]
 
 
-def parameters(setting, design, sample, tau):
+def pause_run(corner, folder, files=None):
+    """clk_2g's low phase around one divider reset request, in ps, from the divider_reset deck at the corner."""
+    from rxlane import spice, threshold
+
+    deck = DIVIDER_DECK.read_text()
+    for line, cut in PAUSE_CUTS.items():
+        if deck.count(line) != 1:
+            raise SliceError(f"the divider_reset deck no longer holds '{line}' once")
+        deck = deck.replace(line, cut)
+    files = files or threshold.default_files(corner, folder)
+    values = spice.values(spice.run(threshold.compose(deck, 1, files), folder, "pause"))
+    if "pause_ps_0" not in values:
+        raise SliceError("the divider reset run printed no pause_ps_0")
+    return values["pause_ps_0"]
+
+
+def parameters(setting, design, sample, tau, pause_ps):
     from model import pda
     from rxlane import lane
 
@@ -312,7 +331,8 @@ def parameters(setting, design, sample, tau):
                   "aggressors": [[float(value) for value in values] for values in aggressors],
                   "z_mid": float(design["ac"]["z_mid"]), "step": float(design["step"]),
                   "offsets": {name: float(design["offsets"][name]) for name in SLICERS},
-                  "tau": float(tau), "noise_ua": NOISE_UA, "pause_ps": PAUSE_PS, "seed": int(setting.seed)})
+                  "tau": float(tau), "noise_ua": NOISE_UA, "pause_ps": float(pause_ps),
+                  "seed": int(setting.seed)})
 
 
 def write(path, parameters, command):
@@ -352,7 +372,9 @@ def main(arguments=None):
         say("trim settling after a code step")
         jump, residual = settling_run(options.corner, folder / "settling", (header, netlist))
         tau = settling_tau(jump, residual)
-        result = parameters(setting, design, sample, tau)
+        say("clk_2g pause after a divider reset")
+        pause_ps = pause_run(options.corner, folder / "pause", (header, netlist))
+        result = parameters(setting, design, sample, tau, pause_ps)
     except (spice.SimulationError, ValueError, RuntimeError) as error:
         print(f"slice {options.corner}: {error}", file=sys.stderr)
         return 1
@@ -362,7 +384,7 @@ def main(arguments=None):
     write(options.out, result, command)
 
     model = Slice(result)
-    say(f"tau {tau * 1e9:.1f} ns, h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV")
+    say(f"pause {pause_ps:.1f} ps, tau {tau * 1e9:.1f} ns, h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV")
     for name, code in model.ideal_codes().items():
         say(f"{name}: offset {result['offsets'][name] * 1e3:+.2f} mV, ideal code {code}, "
             f"threshold {model.threshold_of(name, code) * 1e3:+.2f} mV")

@@ -10,6 +10,10 @@ from scipy import optimize
 
 from model import frontend, link, pda
 
+# trim codes
+MID_CODE = 64
+CODES    = 128
+
 UI = 62.5e-12
 BIT_RATE = 1 / UI
 C_D = 200e-15
@@ -132,15 +136,27 @@ def point_energy(budget, noise, z_mid, frontend_power, rest_power, transmitter):
 
 
 def trim_terms(offsets, step):
-    """Largest offset left after code quantisation, and half a step of h1 error."""
+    """Largest offset left after calibration, and half a step of h1 error.
+
+    Calibration ends as the sequencer ends it: of the two codes around the
+    flip at zero input, the one whose threshold lies nearer zero, the lower
+    on a tie. Each threshold is the code-64 offset moved by whole steps.
+    """
+    from rxlane import slicer_offset
+
     if not step > 0 or not math.isfinite(step):
         raise SweepError(f"trim step {step!r} must be positive")
     residuals = []
     for name, offset in offsets.items():
         if not math.isfinite(offset):
             raise SweepError(f"offset of {name} is not finite")
-        code = round(-offset / step)
-        residuals.append(abs(offset + code * step))
+        flip = min(CODES - 1, max(1, MID_CODE + math.floor(-offset / step) + 1))
+        below, above = offset + (flip - 1 - MID_CODE) * step, offset + (flip - MID_CODE) * step
+        try:
+            kept = slicer_offset.nearer_code((flip - 1, below), (flip, above))
+        except slicer_offset.CalibrationError as error:
+            raise SweepError(f"slicer {name}: {error}") from error
+        residuals.append(abs(offset + (kept - MID_CODE) * step))
     if not residuals:
         raise SweepError("no slicer offsets")
     return max(residuals), step / 2

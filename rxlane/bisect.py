@@ -643,3 +643,366 @@ def update_slicers(phase, guide=None):
 def run_length(max_edges=MAX_EDGES, check_edges=0, first_edge=FIRST_EDGE, period=PERIOD):
     # longest transient the search can need: every test a clock change and a settling wait
     return first_edge + (check_edges + 2) * period + (max_edges + 2) * 3.5 * period
+
+
+# ------------------------------------------------------------------------------
+# Aimed searches
+# ------------------------------------------------------------------------------
+# An aimed search reads the output difference of both slicers on the tested
+# clock at probe times after each test edge, from the stored waveform, so
+# the readings cost no stop. The latest probe whose reading still lies
+# within AIM_RANGE of its zero gives an estimate of the threshold. Where the
+# probe two earlier is in range too, the estimate comes from the difference
+# of the two readings, because each slicer adds an offset of its own of up
+# to about 20 mV to its output difference (tt, seed 2), which biased single
+# readings by up to a third of the distance. The gains grow about twofold a
+# probe and move with the corner by up to sevenfold (ss reads at 20 ps what
+# tt reads at 15 ps). Each is therefore learnt from two readings of one
+# slicer at two levels after a 1, and a probe not yet learnt moves with the
+# one learnt last. An estimate from learnt gains is taken as good to a tenth
+# of its distance from the tested level, otherwise to a half. The starting
+# gains and zeros were read from tt, seed 1, E+ at code 64. The brackets and
+# thresholds still come from the decisions alone.
+#
+# As in every search here, each test takes a firm edge and a test edge, so
+# every slicer's previous decision was taken at the test level plus the firm
+# step. A slicer's threshold moves with the decision of the other clock's
+# slicers on the edge before, whose reset kick lands on its own edge: O+ of
+# seed 18 at ff lay 0.16 mV lower when E- decided 1 there than when it
+# decided 0. So that edge stays as it was.
+
+AIM_PROBES = tuple(step * 1.25e-12 for step in range(4, 25))
+AIM_GAINS  = (0.85, 2.75, 4.8, 7.2, 11.7, 21.4, 38.1, 80.5, 157.0, 289.0, 633.0, 1180.0, 2390.0, 4910.0, 8300.0,
+              15300.0, 23400.0, 32900.0, 42200.0, 50900.0, 57200.0)
+AIM_ZEROS  = (-0.3e-3, -1.3e-3, -2.5e-3, -4.3e-3, -5.7e-3, -6.4e-3, -6.8e-3, -6.8e-3, -7.1e-3, -7.7e-3, -9.5e-3,
+              -12e-3, -15e-3, -15e-3, -13e-3, -8.5e-3, -5e-3, -2.3e-3, -0.7e-3, 0.4e-3, 0.8e-3)
+AIM_RANGE      = 0.07
+AIM_SPREAD     = (0.5, 0.1)
+AIM_ZERO_ERROR = 20e-3
+AIM_FLOOR      = 0.002e-3
+AIM_LEARN      = 1e-3
+AIM_REACH      = 20e-3
+MAX_AIMED      = 12
+
+# After the search the bench switches to calibration at level zero. The
+# input difference before the first edge 45 ps after the switch sat within
+# 6 uV of its final value (tt, seed 1), and within 0.3 uV after 107 ps.
+CHECK_SETTLE = 100e-12
+CHECK_EDGES  = 2
+
+GAINS = re.compile(r"^probe gains((?:\s+" + NUMBER + r")+)\s+learnt((?:\s+[01])+)\s*$", re.M | re.I)
+
+
+def aim_length(max_edges=MAX_EDGES, first_edge=FIRST_EDGE, period=PERIOD):
+    # every test a clock change and a settling wait, then the check
+    return first_edge + (max_edges + 2) * 3.5 * period + CHECK_SETTLE + (CHECK_EDGES + 2) * period
+
+
+def aimed_control(predictions, widths, vdd, stop, difference, tmax="2p", resolution=RESOLUTION,
+                  max_edges=MAX_EDGES, first_edge=FIRST_EDGE, period=PERIOD, read_delay=READ_DELAY,
+                  big_step=BIG_STEP, firm_step=FIRM_STEP, gains=None, learnt=None, check=None):
+    """ngspice control lines of an aimed, shared search, with an optional calibration check at its end.
+
+    predictions and widths are as in search_control. difference maps each
+    slicer to an ngspice expression of its output difference, positive
+    toward a 1. gains and learnt carry the probe gains from an earlier run.
+    check, when given, holds the lines that switch the bench to calibration.
+    """
+    if not predictions and not check:
+        raise ValueError("nothing to search and nothing to check")
+    for name in predictions:
+        if name not in NAMES:
+            raise ValueError(f"no slicer {name}")
+        if not widths[name] > 0:
+            raise ValueError(f"slicer {name}: bracket half width {widths[name]} is not positive")
+    if set(difference) != set(NAMES):
+        raise ValueError("an aimed search reads every slicer")
+    gains = list(AIM_GAINS if gains is None else gains)
+    learnt = list([0] * len(AIM_PROBES) if learnt is None else learnt)
+    if len(gains) != len(AIM_PROBES) or len(learnt) != len(AIM_PROBES) or not all(gain > 0 for gain in gains):
+        raise ValueError(f"probe gains {gains} do not fit {len(AIM_PROBES)} probes")
+
+    probes = len(AIM_PROBES)
+    lines = ["set numdgt=12"]
+    lines += vector("bact", [1 if name in predictions else 0 for name in NAMES])
+    lines += vector("bpred", [predictions.get(name, 0.0) for name in NAMES])
+    lines += vector("bwide", [widths.get(name, 1e-3) for name in NAMES])
+    lines += vector("bphase", [clock for _, _, clock in SLICERS])
+    for name in ("bzlev", "bolev", "bhz", "bho", "bptest", "bdone", "best", "bhas", "bunc", "baims"):
+        lines += vector(name, [0.0] * len(NAMES))
+    lines += vector("bprev", [-1.0] * len(NAMES))
+    lines += vector("bpt", AIM_PROBES) + vector("bgain", gains) + vector("bgain0", gains)
+    lines += vector("bzero", AIM_ZEROS) + vector("blearnt", learnt)
+    for name in ("bgr", "bgl", "bgv"):
+        lines += vector(name, [0.0] * (len(NAMES) * probes))
+    lines += ["let bscale = 1"]
+    lines += [f"let bres = {resolution * (1 - 1e-6):.12g}", f"let bclose = {0.45 * resolution:.12g}",
+              f"let bfull = {0.999 * resolution:.12g}", f"let bperiod = {period:.12g}",
+              f"let bfirst = {first_edge:.12g}", f"let breaddelay = {read_delay:.12g}",
+              f"let bholdread = {HOLD_READ:.12g}", f"let bbigstep = {big_step:.12g}",
+              f"let bfirm = {firm_step:.12g}", f"let bhalf = {vdd / 2:.12g}", f"let brange = {AIM_RANGE:.12g}",
+              f"let bspread0 = {AIM_SPREAD[0]:.12g}", f"let bspread1 = {AIM_SPREAD[1]:.12g}",
+              f"let bzerr = {AIM_ZERO_ERROR:.12g}",
+              f"let bfloor = {AIM_FLOOR:.12g}", f"let blearn = {AIM_LEARN:.12g}", f"let breach = {AIM_REACH:.12g}",
+              "let blastedge = -1", "let blastphase = -1", "let blastpick = -1", "let blastlevel = 0",
+              "let bcount = 0", "let bstart = 1e-12", "stop when time > $&bstart",
+              f"tran 1p {stop:.6g} 0 {tmax}"]
+
+    lines += [f"while bcount < {max_edges}", *choose_slicer(), *aim_or_bisect(), *firm_and_test_edges(),
+              "  let brec = blevel", "  let bprior = bpre",
+              "  let btread = btedge + breaddelay", *["  " + line for line in stop_at("btread")],
+              "  let btstop = time[length(time) - 1]", "  let bthold = btedge - bholdread"]
+    for phase in (0, 1):
+        lines += ["  if bph = 0" if phase == 0 else "  else"]
+        lines += ["    " + line for line in read_aimed_edge(phase)]
+        lines += [f'    echo "search edge $&bcount slicer $&bpick phase $&bph {RECORD} prior $&bprior"']
+        lines += ["    " + line for line in update_slicers(phase)]
+        for letter, index in zip("ab", [index for index, (_, _, clock) in enumerate(SLICERS) if clock == phase]):
+            lines += ["    " + line.replace("{difference}", difference[NAMES[index]])
+                      for line in estimate(letter, index, probes)]
+    lines += ["  end",
+              "  let blastedge = btedge", "  let blastphase = bph", "  let blastpick = bpick",
+              "  let blastlevel = blevel", "  let bcount = bcount + 1",
+              "end",
+              'echo "search finished after $&bcount tests"']
+    if check:
+        lines += end_check(check)
+    for index in range(probes):
+        lines += [f"let bgo{index} = bgain0[{index}] * bscale", f"let blo{index} = blearnt[{index}]",
+                  f"if blo{index} = 1", f"  let bgo{index} = bgain[{index}]", "end"]
+    lines += ['echo "probe gains ' + " ".join(f"$&bgo{index}" for index in range(probes))
+              + " learnt " + " ".join(f"$&blo{index}" for index in range(probes)) + '"']
+    return lines
+
+
+def read_aimed_edge(phase):
+    """Decisions at the read and latch states before the edge, the latter from the stored waveform."""
+    lines = [*read_latches(phase, "q")]
+    for letter, (_, probe, _) in zip("ab", [slicer for slicer in SLICERS if slicer[2] == phase]):
+        lines += [f"let bp{letter} = -1", f"meas tran bp{letter} find {probe} at=$&bthold"]
+    return lines
+
+
+def read_probe(letter):
+    # reading of probe bj, kept with whether it lies in range
+    return ["let btp = btedge + bpt[bj]",
+            "let brd = 1e3",
+            f"meas tran brd find bdiff{letter} at=$&btp",
+            "let bcur[bj] = brd",
+            "let bhave[bj] = 1",
+            "let binr[bj] = 0",
+            "if abs(brd - bzero[bj]) < brange",
+            "  let binr[bj] = 1",
+            "end"]
+
+
+def learn_at(letter, index, probes):
+    # Gain of probe bj from this reading and the slicer's last one there at another level, then this one kept.
+    # Only readings after a 1 count, since the latch state moves a slicer's output difference.
+    slot = f"{index * probes} + bj"
+    return ["if bj >= 0",
+            f"  if bhave[bj] = 1 & binr[bj] = 1 & bp{letter} > bhalf",
+            f"    let bslot = {slot}",
+            "    if bgv[bslot] = 1",
+            "      if abs(brec - bgl[bslot]) > 1e-9 & abs(bcur[bj] - bgr[bslot]) > blearn",
+            "        let bgnew = (bcur[bj] - bgr[bslot]) / (brec - bgl[bslot])",
+            "        let bgold = bgain0[bj] * bscale",
+            "        if blearnt[bj] = 1",
+            "          let bgold = bgain[bj]",
+            "        end",
+            "        if bgnew > bgold / 50 & bgnew < bgold * 50",
+            "          let bgain[bj] = bgnew",
+            "          let blearnt[bj] = 1",
+            "          let bscale = bgnew / bgain0[bj]",
+            "        end",
+            "      end",
+            "    end",
+            "    let bgr[bslot] = bcur[bj]",
+            "    let bgl[bslot] = brec",
+            "    let bgv[bslot] = 1",
+            "  end",
+            "end"]
+
+
+def estimate(letter, index, probes):
+    """Probe readings of one slicer after a test edge, the gains they teach, and its new estimate.
+
+    The latest probe still in range is found by bisection over the probe
+    times, since a reading only grows with time. The probe two earlier and
+    the one of the slicer's last estimate are read as well, for the offset
+    and for the gains.
+    """
+    lines = [f"let bdiff{letter} = {{difference}}",
+             f"let bhave = vector({probes}) * 0", f"let binr = vector({probes}) * 0", f"let bcur = vector({probes}) * 0",
+             "let blo = -1", f"let bhi = {probes}",
+             "while bhi - blo > 1",
+             "  let bj = floor((blo + bhi) / 2)",
+             *["  " + line for line in read_probe(letter)],
+             "  if binr[bj] = 1",
+             "    let blo = bj",
+             "  else",
+             "    let bhi = bj",
+             "  end",
+             "end",
+             "let bfound = blo",
+             "let bearly = bfound - 2",
+             "let bj = bearly",
+             "if bj >= 0",
+             "  if bhave[bj] = 0",
+             *["    " + line for line in read_probe(letter)],
+             "  end",
+             "end",
+             f"let bj = bprev[{index}]",
+             "if bj >= 0",
+             "  if bhave[bj] = 0",
+             *["    " + line for line in read_probe(letter)],
+             "  end",
+             "end",
+             *learn_at(letter, index, probes),
+             "let bj = bfound", *learn_at(letter, index, probes),
+             "let bj = bearly", *learn_at(letter, index, probes),
+
+             # one reading against its zero, or two readings two probes apart
+             "if bfound >= 0",
+             "  let bgf = bgain0[bfound] * bscale",
+             "  let bspread = bspread0",
+             "  if blearnt[bfound] = 1",
+             "    let bgf = bgain[bfound]",
+             "    let bspread = bspread1",
+             "  end",
+             f"  let best[{index}] = brec - (bcur[bfound] - bzero[bfound]) / bgf",
+             "  if bearly >= 0",
+             "    if binr[bearly] = 1",
+             "      let bge = bgain0[bearly] * bscale",
+             "      if blearnt[bearly] = 1",
+             "        let bge = bgain[bearly]",
+             "      else",
+             "        let bspread = bspread0",
+             "      end",
+             "      let bdv = (bcur[bfound] - bzero[bfound] - bcur[bearly] + bzero[bearly]) / (bgf - bge)",
+             f"      let best[{index}] = brec - bdv",
+             "    end",
+             "  end",
+             f"  let bunc[{index}] = bspread * abs(brec - best[{index}]) + bzerr / bgf + bfloor",
+             f"  let bhas[{index}] = 1",
+             f"  if abs(brec - best[{index}]) > breach",
+             f"    let bhas[{index}] = 0",
+             "  end",
+             f"  let bprev[{index}] = bfound",
+             "end",
+             f"let bshowe = best[{index}]",
+             f"let bshowu = bunc[{index}]",
+             f'echo "estimate slicer {index} level $&brec probe $&bfound threshold $&bshowe within $&bshowu"']
+    return lines
+
+
+def aim_or_bisect():
+    """Level of the next test: aimed from the estimate, else the prediction, a widening step or the midpoint.
+
+    A slicer not yet tested starts at its prediction unless its estimate is
+    better than the prediction's half width. An estimate good to a
+    resolution aims one resolution inside a bracket end when that level lies
+    on the other side of the estimate, which closes the bracket when the
+    decision goes as expected and otherwise moves the end by a resolution.
+    Otherwise the aim lies just above the estimate, or just below it when a
+    1 already lies there, so that a good estimate needs one more test to
+    close. An aim outside the open bracket, or past MAX_AIMED aims, falls
+    back to bisection.
+    """
+    return ["  let baim = 0",
+            f"  if bhas[bpick] = 1 & baims[bpick] < {MAX_AIMED}",
+            "    let baim = 1",
+            "    if bptest[bpick] = 0 & bunc[bpick] >= bwide[bpick]",
+            "      let baim = 0",
+            "    end",
+            "  end",
+            "  if baim = 1",
+            "    let bev = best[bpick]",
+            "    let buv = bunc[bpick]",
+            "    let bdonepick = 0",
+            "    if bho[bpick] = 1 & buv < bres",
+            "      if bolev[bpick] - bfull < bev",
+            "        let baimed = bolev[bpick] - bfull",
+            "        let bdonepick = 1",
+            "      end",
+            "    end",
+            "    if bdonepick = 0 & bhz[bpick] = 1 & buv < bres",
+            "      if bzlev[bpick] + bfull > bev",
+            "        let baimed = bzlev[bpick] + bfull",
+            "        let bdonepick = 1",
+            "      end",
+            "    end",
+            "    if bdonepick = 0",
+            "      let baimed = bev + bclose",
+            "      if bho[bpick] = 1",
+            "        if bolev[bpick] <= baimed",
+            "          let baimed = bev - bclose",
+            "        end",
+            "      end",
+            "    end",
+            "    if bhz[bpick] = 1",
+            "      if baimed <= bzlev[bpick]",
+            "        let baim = 0",
+            "      end",
+            "    end",
+            "    if bho[bpick] = 1",
+            "      if baimed >= bolev[bpick]",
+            "        let baim = 0",
+            "      end",
+            "    end",
+            "  end",
+            "  if baim = 1",
+            "    let blevel = baimed",
+            "    let bptest[bpick] = 1",
+            "    let baims[bpick] = baims[bpick] + 1",
+            "  else",
+            *["  " + line for line in choose_level()],
+            "  end"]
+
+
+def end_check(switch):
+    """Switch to calibration at level zero, then an edge of each clock once it has settled.
+
+    A decision counts if it is a 0 or if the latch held a 1 before it. A
+    second edge of each clock follows only when a first one did not count.
+    """
+    lines = ["let blevel = 0", *apply_level("blevel"), *switch,
+             "let bnow = time[length(time) - 1]",
+             f"let bn = floor((bnow + {CHECK_SETTLE:.12g} - bfirst) / (bperiod / 2)) + 1",
+             "if bn < 0",
+             "  let bn = 0",
+             "end",
+             "let bmissing = 0"]
+    for edge in range(CHECK_EDGES):
+        body = []
+        for step in range(2):
+            body += [f"let btedge = bfirst + (bn + {2 * edge + step}) * bperiod / 2",
+                     f"let bph = bn + {step} - 2 * floor((bn + {step}) / 2)",
+                     "let btread = btedge + breaddelay", *stop_at("btread"),
+                     "let btstop = time[length(time) - 1]", "let bthold = btedge - bholdread"]
+            for phase in (0, 1):
+                body += ["if bph = 0" if phase == 0 else "else"]
+                body += ["  " + line for line in read_latches(phase, "q")]
+                for letter, (_, probe, _) in zip("ab", [slicer for slicer in SLICERS if slicer[2] == phase]):
+                    body += [f"  let bp{letter} = -1", f"  meas tran bp{letter} find {probe} at=$&bthold",
+                             f"  if bq{letter} > bhalf & bp{letter} <= bhalf", "    let bmissing = 1", "  end"]
+            body += ["end", f'echo "check edge {edge} phase $&bph {RECORD}"']
+        if edge:
+            lines += ["if bmissing = 1", "  let bmissing = 0", *["  " + line for line in body], "end"]
+        else:
+            lines += body
+    return lines
+
+
+def probe_gains(log):
+    """Probe gains and the flags of those learnt, from the end of an aimed search log."""
+    found = GAINS.findall(log)
+    if not found:
+        raise SearchError("the log holds no probe gains")
+    gains = [float(value) for value in found[-1][0].split()]
+    learnt = [int(value) for value in found[-1][-1].split()]
+    if len(gains) != len(AIM_PROBES) or len(learnt) != len(AIM_PROBES):
+        raise SearchError(f"{len(gains)} probe gains, expected {len(AIM_PROBES)}")
+    if not all(np.isfinite(gain) and gain > 0 for gain in gains):
+        raise SearchError(f"probe gains {gains} are not all positive")
+    return gains, learnt

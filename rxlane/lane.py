@@ -251,8 +251,18 @@ def sampling_point(time, response, start):
     return best
 
 
+_middle_steps = {}
+
+
 def trim_step(setting):
-    return threshold.nominal_step(setting.vdd)
+    """Threshold step near code 64 from DC runs of the trim DACs at the setting's corner, run once a folder."""
+    from rxlane import dac_transfer
+
+    key = (setting.corner, setting.seed, str(setting.folder))
+    if key not in _middle_steps:
+        _middle_steps[key] = dac_transfer.middle_step(setting.corner, setting.seed,
+                                                      (setting.header, setting.netlist), setting.folder / "dac")
+    return _middle_steps[key]
 
 
 # ------------------------------------------------------------------------------
@@ -273,12 +283,20 @@ def settling(setting, say):
     return slice_model.settling_tau(jump, residual)
 
 
-def bring_up(setting, design, sample, tau):
+def divider_pause(setting, say):
+    """clk_2g's low phase after a divider reset request, from a run on the corner's own header and cell netlist."""
+    from model import slice as slice_model
+
+    say("divider reset pause")
+    return slice_model.pause_run(setting.corner, setting.folder / "pause", (setting.header, setting.netlist))
+
+
+def bring_up(setting, design, sample, tau, pause_ps):
     """The logic bench's bring-up case on the model of this corner, written to training.json."""
     from model import slice as slice_model
     from rxlane import logic_bench
 
-    parameters = slice_model.parameters(setting, design, sample, tau)
+    parameters = slice_model.parameters(setting, design, sample, tau, pause_ps)
     training = logic_bench.train(parameters, setting.folder / "training", seed=setting.seed)
     (setting.folder / "training.json").write_text(json.dumps({"corner": setting.corner, **training}, indent=1))
     return training, parameters
@@ -293,8 +311,9 @@ def train(setting, design, sample, say):
     from model import slice as slice_model
 
     tau = settling(setting, say)
-    say(f"sequencer on the model, settling {tau * 1e9:.0f} ns")
-    training, parameters = bring_up(setting, design, sample, tau)
+    pause_ps = divider_pause(setting, say)
+    say(f"sequencer on the model, settling {tau * 1e9:.0f} ns, pause {pause_ps:.1f} ps")
+    training, parameters = bring_up(setting, design, sample, tau, pause_ps)
     if training["state"] != TRAINED:
         raise RuntimeError(f"the sequencer ended in state {training['state']} with fail code {training['fail_code']}")
     ideal = slice_model.Slice(parameters).ideal_codes()
@@ -320,7 +339,8 @@ def lane_run(setting, codes, sample, clock_phase, bits, aggressors):
     delay = np.mod(LEAD_IN + sample["phase"] - clock_phase, CLOCK_PERIOD)
     stop = LEAD_IN + len(bits) * UI + DRAIN
     probes = list(PROBES)
-    deck = deck_head(setting, "lane PRBS7 at 16 Gb/s") + slice_instance()
+    # KLU takes about a tenth less CPU than the sparse solver on this deck, with the same waveforms
+    deck = deck_head(setting, "lane PRBS7 at 16 Gb/s") + [".option klu"] + slice_instance()
     deck += supply_and_controls(setting, codes, RESET_RELEASE)
     analog = analog_point(setting, "average", codes)
     deck += clock_sources(float(delay)) + channel_lines(power, aggressor_pwls)

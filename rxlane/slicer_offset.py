@@ -4,10 +4,10 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -19,15 +19,17 @@ SEEDS = tuple(range(1, 21))
 # Seeds are independent, so they run in a few processes of one ngspice thread
 # each; the bench would otherwise be the longest in the sign-off run.
 WORKERS = 4
-ATTEMPTS = 6
+ATTEMPTS = 5
 
-# First half widths of 128 and 4 resolution steps, a little narrower, so the
-# last halving lands just inside the resolution and not one halving beyond it.
+# First half widths of 128 and 16 resolution steps, a little narrower, so
+# the last halving lands just inside the resolution and not one halving
+# beyond it. A threshold at a pair code lay up to 0.25 mV from its
+# prediction, because the decisions of the other clock's slicers on the edge
+# before a test move it by up to 0.16 mV.
 START_WIDTH = 128 * bisect.RESOLUTION * 0.999
-AFTER_WIDTH = 4 * bisect.RESOLUTION * 0.999
+AFTER_WIDTH = 16 * bisect.RESOLUTION * 0.999
 
-# threshold step over nominal near code 64, from slicer_trim at tt
-GAIN = 1.01
+LOWEST, HIGHEST = 0, 127
 
 
 class CalibrationError(RuntimeError):
@@ -35,14 +37,98 @@ class CalibrationError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Calibration search
+# Calibration rule
 # ------------------------------------------------------------------------------
+# The sequencer bisects the codes on the ones density at zero input and keeps,
+# of the two codes around the flip, the one whose density lies nearer one
+# half, the lower on a tie. Without noise that is the code whose threshold
+# lies nearer zero. The bench takes the flip from the thresholds in operation
+# and reads each slicer's decision at zero in calibration at both codes as
+# well. The two views differ through the other slicers' decisions around each
+# edge, by up to 0.24 mV in the runs made (ss, seed 5, E- at code 64), so a
+# slicer whose threshold lies that close to zero can decide against its sign.
+# Such a code is printed, and it is the kept one under either view.
 
-def first_zero_code(offset, step):
-    """Lowest code whose threshold lies above zero, from the offset at code 64."""
-    if not step > 0:
-        raise ValueError(f"step {step} is not positive")
-    return min(127, max(0, 64 + math.floor(-offset / step) + 1))
+def nearer_code(low, high):
+    """Kept code of a pair (code, threshold) around the flip, the lower on a tie."""
+    (low_code, low_threshold), (high_code, high_threshold) = low, high
+    if high_code != low_code + 1:
+        raise CalibrationError(f"codes {low_code} and {high_code} are not neighbours")
+    if not (np.isfinite(low_threshold) and np.isfinite(high_threshold)):
+        raise CalibrationError(f"codes {low_code} and {high_code}: a threshold is not finite")
+    if not low_threshold <= 0 < high_threshold:
+        raise CalibrationError(f"thresholds {low_threshold * 1e3:+.4f} mV at code {low_code} and "
+                               f"{high_threshold * 1e3:+.4f} mV at code {high_code} do not straddle zero")
+    low_distance, high_distance = -low_threshold, high_threshold
+    return low_code if low_distance <= high_distance else high_code
+
+
+@dataclass
+class Slicer:
+    """What one slicer's calibration knows: thresholds in operation and decisions at zero in calibration."""
+    name: str
+    step: float
+    thresholds: dict = field(default_factory=dict)
+    decisions: dict = field(default_factory=dict)
+
+    def predicted(self, code):
+        """Threshold at code, from the nearest bisected code along the measured or the given step."""
+        if code in self.thresholds:
+            return self.thresholds[code]
+        if not self.thresholds:
+            raise CalibrationError(f"slicer {self.name}: no threshold to predict from")
+        known = sorted(self.thresholds, key=lambda each: (abs(each - code), each))
+        step = self.step
+        if len(known) > 1:
+            first, second = sorted(known[:2])
+            step = (self.thresholds[second] - self.thresholds[first]) / (second - first)
+        return self.thresholds[known[0]] + (code - known[0]) * step
+
+    def flip(self):
+        """Lowest code whose threshold lies above zero: bisected where known, predicted elsewhere."""
+        codes = sorted(self.thresholds)
+        values = [self.thresholds[code] for code in codes]
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise CalibrationError(f"slicer {self.name}: thresholds do not rise with the code: "
+                                   + ", ".join(f"{code} {value * 1e3:+.4f} mV" for code, value in zip(codes, values)))
+        code = min(HIGHEST, max(LOWEST + 1, codes[0]))
+        while code > LOWEST + 1 and self.predicted(code - 1) > 0:
+            code -= 1
+        while code < HIGHEST and self.predicted(code) <= 0:
+            code += 1
+        if self.predicted(code - 1) > 0 or self.predicted(code) <= 0:
+            raise CalibrationError(f"slicer {self.name}: zero lies outside the trim range")
+        return code
+
+    def needs(self):
+        """Codes of the pair still to bisect, then those still to check, nearer predicted zero first."""
+        code = self.flip()
+        pair = sorted((code - 1, code), key=lambda each: (abs(self.predicted(each)), each))
+        return ([each for each in pair if each not in self.thresholds]
+                + [each for each in pair if each in self.thresholds and each not in self.decisions])
+
+    def kept(self):
+        code = self.flip()
+        return nearer_code((code - 1, self.thresholds[code - 1]), (code, self.thresholds[code]))
+
+
+def next_run(slicers):
+    """Code of each slicer in the next run and the slicers to bisect there, or None when all are settled.
+
+    A slicer with nothing left sits at the code it would keep.
+    """
+    needs = {slicer.name: slicer.needs() for slicer in slicers}
+    if not any(needs.values()):
+        return None
+    codes, searched = {}, []
+    for slicer in slicers:
+        if needs[slicer.name]:
+            codes[slicer.name] = needs[slicer.name][0]
+            if codes[slicer.name] not in slicer.thresholds:
+                searched.append(slicer.name)
+        else:
+            codes[slicer.name] = slicer.kept()
+    return codes, searched
 
 
 def decision(check, name):
@@ -52,72 +138,77 @@ def decision(check, name):
     return check[name][0]
 
 
-def calibrate(corner, seed, files, folder, offsets, step):
-    """Codes where each slicer's decision on a zero signal turns from 1 to 0, and the thresholds there.
+def disagreements(slicers):
+    """Codes whose check at zero in calibration and threshold in operation give opposite signs."""
+    found = []
+    for slicer in slicers:
+        for code, value in slicer.decisions.items():
+            if code in slicer.thresholds and value != int(slicer.thresholds[code] < 0):
+                found.append((slicer.name, code, slicer.thresholds[code]))
+    return found
 
-    In calibration the data side is driven from the reference, so the input
-    is zero. The code below the picked one must give a 1 and the picked code
-    a 0. A slicer that fails either check moves by one code and is checked
-    and searched again, and the others keep their result. A slicer whose
-    threshold lies within a few hundredths of a millivolt of zero can decide
-    either way with the neighbours at other codes, so once it would return
-    to a code it left it stays at the higher of the two.
 
-    A slicer that moved up has already been checked at the code below its
-    new one, in the picked run before. The below run is left out when no
-    pending slicer needs a fresh check, and the last decision at that code
-    is used. A slicer that fails its picked check is not searched.
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Setting:
+    corner: str
+    files: tuple
+    folder: Path
+    step: float
+    input_c: float
+
+
+def calibrate(setting, seed, offsets, gains, learnt):
+    """Bisected thresholds and zero-input checks around each slicer's flip, run by run until every pair is known.
+
+    Each run sets every slicer to one code of its pair, bisects the slicers
+    whose threshold there is still unknown in operation, and ends with the
+    check in calibration.
     """
-    codes = {name: first_zero_code(offsets[name], step) for name in threshold.SLICERS}
-    visited = {name: {codes[name]} for name in threshold.SLICERS}
-    locked, settled, known = set(), {}, {}
-
-    def move(name, change):
-        target = codes[name] + change
-        if target in visited[name]:
-            codes[name] = max(target, codes[name])
-            locked.add(name)
-        else:
-            codes[name] = target
-            visited[name].add(target)
-
+    slicers = [Slicer(name, setting.step, {64: offsets[name]}) for name in threshold.SLICERS]
+    runs, tests = 0, 0
     for attempt in range(ATTEMPTS):
-        pending = [name for name in threshold.SLICERS if name not in settled]
-        checked = [name for name in pending if name not in locked and codes[name] > 0]
-        below = tuple(max(0, codes[name] - 1) for name in threshold.SLICERS)
-        if any((name, codes[name] - 1) not in known for name in checked):
-            check = threshold.run_search(folder, f"seed{seed}_below{attempt}", below, corner, seed, files,
-                                         {}, {}, cal=True, check_edges=2)["check"]
-            known.update(((name, code), check[name][0]) for name, code in zip(threshold.SLICERS, below)
-                         if check.get(name))
-        else:
-            check = {name: [known[name, codes[name] - 1]] for name in checked}
-        ready = []
-        for name in pending:
-            if name in checked and decision(check, name) == 0:
-                move(name, -1)
-                if name not in locked:
-                    continue
-            ready.append(name)
-        if not ready:
-            continue
+        planned = next_run(slicers)
+        if planned is None:
+            return slicers, runs, tests
+        codes, searched = planned
+        by_name = {slicer.name: slicer for slicer in slicers}
+        predictions = {name: by_name[name].predicted(codes[name]) for name in searched}
+        result = threshold.run_aimed(setting.folder, f"seed{seed}_run{attempt}",
+                                     tuple(codes[name] for name in threshold.SLICERS), setting.corner, seed,
+                                     setting.files, predictions, {name: AFTER_WIDTH for name in searched},
+                                     gains=gains, learnt=learnt, check=True, input_c=setting.input_c)
+        runs, tests = runs + 1, tests + len(result["records"])
+        gains, learnt = result["gains"], result["learnt"]
+        for slicer in slicers:
+            code = codes[slicer.name]
+            if slicer.name in result["thresholds"]:
+                slicer.thresholds[code] = result["thresholds"][slicer.name]
+            slicer.decisions.setdefault(code, decision(result["check"], slicer.name))
+    if next_run(slicers) is None:
+        return slicers, runs, tests
+    raise CalibrationError(f"seed {seed}: a code pair is still open after {ATTEMPTS} runs")
 
-        predictions = {name: offsets[name] + (codes[name] - 64) * step for name in ready}
-        movable = [name for name in ready if name not in locked and codes[name] < 127]
-        result = threshold.run_search(folder, f"seed{seed}_picked{attempt}",
-                                      tuple(codes[name] for name in threshold.SLICERS), corner, seed, files,
-                                      predictions, {name: AFTER_WIDTH for name in ready},
-                                      cal=True, check_edges=2, shared=True, movable=movable, guided=True)
-        known.update(((name, codes[name]), result["check"][name][0]) for name in threshold.SLICERS
-                     if result["check"].get(name))
-        for name in ready:
-            if name in movable and decision(result["check"], name) == 1:
-                move(name, 1)
-            else:
-                settled[name] = result["thresholds"][name]
-        if len(settled) == len(threshold.SLICERS):
-            return codes, settled
-    raise CalibrationError(f"seed {seed}: no code pair settled after {ATTEMPTS} attempts")
+
+def search_code64(setting, seed, gains=None, learnt=None):
+    return threshold.run_aimed(setting.folder, f"seed{seed}_code64", (64, 64, 64, 64), setting.corner, seed,
+                               setting.files, {name: 0.0 for name in threshold.SLICERS},
+                               {name: START_WIDTH for name in threshold.SLICERS}, gains=gains, learnt=learnt,
+                               input_c=setting.input_c)
+
+
+def run_seed(setting, seed, gains, learnt, first=None):
+    """Code-64 thresholds, then the pair around each slicer's flip and the kept code.
+
+    first, when given, is the seed's code-64 search already run.
+    """
+    first = first or search_code64(setting, seed, gains, learnt)
+    offsets = first["thresholds"]
+    slicers, runs, tests = calibrate(setting, seed, offsets, first["gains"], first["learnt"])
+    return offsets, slicers, runs + 1, tests + len(first["records"])
 
 
 # ------------------------------------------------------------------------------
@@ -147,19 +238,20 @@ def figures(before, after):
             "after_sigma_mv": float(np.std(after, ddof=1)) * 1e3, "slicers": len(before)}
 
 
+def seed_line(seed, offsets, slicers, runs, tests):
+    # code-64 threshold, the pair with its thresholds, and the kept code
+    parts = []
+    for slicer in slicers:
+        high = slicer.flip()
+        parts.append(f"{slicer.name} {offsets[slicer.name] * 1e3:+7.3f} | {high - 1:3d} "
+                     f"{slicer.thresholds[high - 1] * 1e3:+6.3f} {high:3d} {slicer.thresholds[high] * 1e3:+6.3f} "
+                     f"> {slicer.kept():3d}")
+    return f"seed {seed:2d}: " + "  ".join(parts) + f"  ({runs} runs, {tests} tests)"
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-
-def run_seed(corner, seed, files, folder, step):
-    """Code-64 thresholds, picked codes and trimmed thresholds of one seed."""
-    offsets = threshold.run_search(folder, f"seed{seed}_code64", (64, 64, 64, 64), corner, seed, files,
-                                   {name: 0.0 for name in threshold.SLICERS},
-                                   {name: START_WIDTH for name in threshold.SLICERS}, shared=True,
-                                   guided=True)["thresholds"]
-    codes, trimmed = calibrate(corner, seed, files, folder, offsets, step)
-    return offsets, codes, trimmed
-
 
 def setting(arguments):
     if "SIGNOFF_CORNER" in os.environ:
@@ -179,23 +271,45 @@ def main():
     arguments = parser.parse_args()
     corner, folder, files = setting(arguments)
     vdd = corners.corner(corner)["vdd"]
-    step = threshold.nominal_step(vdd) * GAIN
-    before, after = [], []
+    nominal = threshold.nominal_step(vdd)
     print(f"slicer_offset {corner}: thresholds bisected to {bisect.RESOLUTION * 1e3:.2f} mV, "
           f"seeds {arguments.seeds[0]} to {arguments.seeds[1]}", flush=True)
     seeds = range(arguments.seeds[0], arguments.seeds[1] + 1)
     try:
+        input_c = threshold.input_capacitance(corner, files, folder)
+        bench = Setting(corner, files, Path(folder), nominal, input_c)
+        print(f"slicer_offset {corner}: slicer input {input_c * 1e15:.2f} fF in the droop of held levels", flush=True)
+
+        # The probe gains move with the corner, so the code-64 search of the
+        # first seed runs alone from the tt gains and hands the gains it
+        # learnt to every other seed. It is the same search whichever seeds
+        # run, so each seed's result does not depend on the others.
+        first = search_code64(bench, SEEDS[0])
+        gains, learnt = first["gains"], first["learnt"]
+
         # the pool is closed before cpu_seconds, so its workers' time is counted
         with ProcessPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
-            runs = [pool.submit(run_seed, corner, seed, files, folder, step) for seed in seeds]
+            runs = [pool.submit(run_seed, bench, seed, gains, learnt, first if seed == SEEDS[0] else None)
+                    for seed in seeds]
             results = [run.result() for run in runs]
-        for seed, (offsets, codes, trimmed) in zip(seeds, results):
-            before += [offsets[name] for name in threshold.SLICERS]
-            after += [trimmed[name] for name in threshold.SLICERS]
-            print(f"seed {seed:2d}: " + "  ".join(
-                f"{name} {offsets[name] * 1e3:+7.3f} mV, code {codes[name]:3d}, {trimmed[name] * 1e3:+6.3f} mV"
-                for name in threshold.SLICERS), flush=True)
+        before, after, steps, disagreeing = [], [], [], []
+        for seed, (offsets, slicers, count, tests) in zip(seeds, results):
+            print(seed_line(seed, offsets, slicers, count, tests), flush=True)
+            for slicer in slicers:
+                high = slicer.flip()
+                before.append(offsets[slicer.name])
+                after.append(slicer.thresholds[slicer.kept()])
+                steps.append(slicer.thresholds[high] - slicer.thresholds[high - 1])
+            for name, code, value in disagreements(slicers):
+                disagreeing.append(abs(value))
+                print(f"seed {seed:2d}: {name} at code {code} decides at zero in calibration against its "
+                      f"threshold {value * 1e3:+.4f} mV in operation", flush=True)
         values = figures(before, after)
+        values["gain"] = float(np.mean(steps)) / nominal
+        values["input_c_ff"] = input_c * 1e15
+        values["check_disagreements"] = len(disagreeing)
+        if disagreeing:
+            values["check_disagreement_mv"] = max(disagreeing) * 1e3
     except (spice.SimulationError, bisect.SearchError, CalibrationError, ValueError) as error:
         print(f"slicer_offset failed: {error}", file=sys.stderr)
         print(f"cpu_s = {threshold.cpu_seconds():.1f}")

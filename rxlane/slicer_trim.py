@@ -11,103 +11,144 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import bisect, corners, spice, threshold
+from rxlane import bisect, corners, dac_transfer, spice, threshold
 
-SEED = 1
+SEED  = 1
 CODES = 128
 
-# first code of each bisected pair, so that each pair gives one step directly
-PAIRS = (0, 15, 31, 63, 95, 111, 126)
-DRIFT_CODES = (0, 32, 96, 127)
+# bisected codes: the ends and both sides of the longer carries
+BISECTED = (0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126, 127)
+
+# Four runs, each outward from its first code. A run's first search has the
+# widest bracket and one far from a known code the next widest, so the runs
+# that hold fewer codes hold more of those.
+BRANCHES = ((64, 95), (111, 126, 127), (63, 31, 15), (7, 3, 1, 0))
 END_CODES = (0, 64, 127)
 
-# half widths of the first bracket: next to a bisected code, and further out
-NEAR_WIDTH = 0.08e-3
-FAR_WIDTH = 0.3e-3
+# half widths of the first bracket: next to a bisected code, further out,
+# and with nothing bisected yet
+NEAR_WIDTH  = 0.08e-3
+FAR_WIDTH   = 0.3e-3
 START_WIDTH = 2e-3
 
+# The DC transfer is referred to the threshold by the coupling ratio taken
+# with the clocks low, while a decision sees the slicer input as it starts to
+# evaluate. The ratio that the bisections gave lay 1.0 to 1.5 % below it at
+# tt, ss and ff, so a move from a single bisected code is trusted to 3 %.
+RATIO_DOUBT = 0.03
+
 
 # ------------------------------------------------------------------------------
-# Codes and figures
+# Fit and prediction
 # ------------------------------------------------------------------------------
-
-def bisected_codes():
-    return sorted({code for first in PAIRS for code in (first, first + 1)})
-
 
 def search_order(codes, start=64):
     # outward from the start, so each prediction leans on a nearby result
     return sorted(codes, key=lambda code: (abs(code - start), code))
 
 
-def fill(measured):
-    """Thresholds at every code: the bisected ones, and straight lines between them."""
+def fit(measured, curve):
+    """Offset and scale that carry the DC transfer curve onto the bisected thresholds, by least squares."""
     codes = sorted(measured)
-    if not codes or codes[0] != 0 or codes[-1] != CODES - 1:
-        raise ValueError("codes 0 and 127 must be bisected")
-    values = np.array([measured[code] for code in codes], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise ValueError("a bisected threshold is not finite")
-    return np.interp(np.arange(CODES), codes, values)
-
-
-def mean_step(measured):
-    codes = np.array(sorted(measured), dtype=float)
     if len(codes) < 2:
-        raise ValueError("a step needs two bisected codes")
-    values = np.array([measured[code] for code in sorted(measured)])
-    return float(np.polyfit(codes, values, 1)[0])
+        raise ValueError("a fit needs two bisected codes")
+    found = np.array([measured[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(found)):
+        raise ValueError("a bisected threshold is not finite")
+    base = np.asarray(curve, dtype=float)[codes]
+    if np.ptp(base) <= 0:
+        raise ValueError("the transfer does not move over the bisected codes")
+    scale, offset = np.polyfit(base, found, 1)
+    return float(offset), float(scale)
 
 
-def predict(measured, code, fallback_step):
-    """Expected threshold at code: the nearest bisected code moved along a fit of all of them.
+def predict(measured, code, curve):
+    """Expected threshold at code and the half width of its first bracket.
 
-    The fit is a parabola once three codes are known, because the ladder
-    loading and the slicer input capacitance bend the curve at its ends.
+    The transfer curve gives the shape. With one code bisected it is moved
+    onto that code, and with more it is also scaled by their fit.
     """
+    if not measured:
+        return float(curve[code]), START_WIDTH
     nearest = min(measured, key=lambda known: (abs(known - code), known))
-    width = NEAR_WIDTH if abs(nearest - code) == 1 else FAR_WIDTH
+    distance = float(curve[code] - curve[nearest])
     if len(measured) < 2:
-        return measured[nearest] + (code - nearest) * fallback_step, width
-    codes = np.array(sorted(measured), dtype=float)
-    values = np.array([measured[known] for known in sorted(measured)])
-    fit = np.poly1d(np.polyfit(codes, values, min(2, len(codes) - 1)))
-    return measured[nearest] + fit(code) - fit(nearest), width
+        return measured[nearest] + distance, max(NEAR_WIDTH, RATIO_DOUBT * abs(distance))
+    width = NEAR_WIDTH if abs(nearest - code) == 1 else FAR_WIDTH
+    return measured[nearest] + fit(measured, curve)[1] * distance, width
 
 
-def figures(measured, vdd):
-    """Printed figures from the bisected thresholds of each slicer (volts in, mV out).
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures(measured, transfer, vdd, coupling_c, pair=None):
+    """Printed figures from the bisected thresholds and the DC transfer of each slicer (volts in, mV out).
+
+    Each slicer's transfer, taken with the four DACs at one code, is fitted
+    to its bisected thresholds, which were searched the same way. The fit's
+    scale gives the coupling ratio that the decisions see, and its residuals
+    the slicer's own drift with code. The threshold at every code is the
+    fitted transfer plus the residuals drawn as straight lines between the
+    bisected codes, so it passes through every bisected threshold. pair,
+    when given, holds a slicer's tap - mid at a code and the next with the
+    other DACs at 64, as (slicer, code, lower, upper) in volts, and takes
+    the same fit and drift. step_mv is the largest step in magnitude of
+    either.
 
     range_mv is the smaller end of the range over the four slicers, counted
     from zero in the direction the end must lie, so an end on the wrong side
-    of zero is negative. step_mv is the largest step between neighbouring
-    codes, over the bisected pairs and the straight lines between them.
+    of zero is negative.
     """
     nominal = threshold.nominal_step(vdd)
-    values, steps = {}, []
-    ends, largest, smallest, pair_steps = [], None, None, []
+    values, together, ends, worst, scales, drifts = {}, {}, [], {}, {}, {}
     for name in threshold.SLICERS:
         found = measured[name]
-        curve = fill(found)
-        ends += [-curve[0], curve[-1]]
-        step = np.diff(curve)
-        index = int(np.argmax(step))
-        if largest is None or step[index] > largest[0]:
-            largest = (step[index], index, name)
-        smallest = step.min() if smallest is None else min(smallest, step.min())
-        pair_steps += [found[first + 1] - found[first] for first in PAIRS if first in found and first + 1 in found]
+        for code in (0, CODES - 1):
+            if code not in found:
+                raise ValueError(f"slicer {name}: code {code} must be bisected")
+        base = transfer.thresholds(name, together=True)
+        offset, scale = fit(found, base)
+        if not scale > 0:
+            raise ValueError(f"slicer {name}: thresholds fall as the transfer rises (scale {scale:.4f})")
+        codes = sorted(found)
+        residuals = {code: found[code] - offset - scale * base[code] for code in codes}
+        drift = np.interp(np.arange(CODES), codes, [residuals[code] for code in codes])
+        together[name] = offset + scale * base + drift
+        scales[name], drifts[name] = scale, drift
+        worst[name] = max(residuals.items(), key=lambda item: (abs(item[1]), -item[0]))
+        ends += [-found[0], found[CODES - 1]]
+        ratio = transfer.ratio[name] / scale
         for code in END_CODES:
-            values[f"{name}_t{code}_mv"] = curve[code] * 1e3
-        for code in DRIFT_CODES:
-            ideal = (code - 64) * nominal + curve[64]
-            values[f"{name}_drift{code}_mv"] = (curve[code] - ideal) * 1e3
-        values[f"{name}_gain"] = mean_step(found) / nominal
+            if code in found:
+                values[f"{name}_t{code}_mv"] = found[code] * 1e3
+        values[f"{name}_gain"] = float(np.mean(np.diff(together[name]))) / nominal
+        values[f"{name}_ratio"] = ratio
+        values[f"{name}_input_c_ff"] = coupling_c * (1 / ratio - 1) * 1e15
+        values[f"{name}_residual_mv"] = abs(worst[name][1]) * 1e3
+        values[f"{name}_residual_code"] = worst[name][0]
+
+    steps = {"together": dac_transfer.step_figures(together, nominal)}
+    if pair:
+        name, code, lower, upper = pair
+        step = scales[name] * (lower - upper) / transfer.ratio[name] + drifts[name][code + 1] - drifts[name][code]
+        steps["pair"] = {"step_mv": abs(step) * 1e3, "step_code": code, "step_slicer": threshold.SLICERS.index(name),
+                         "min_step_mv": step * 1e3, "monotonic": int(step > 0)}
+    larger = max(steps, key=lambda setting: steps[setting]["step_mv"])
     values["range_mv"] = min(ends) * 1e3
-    values["step_mv"] = largest[0] * 1e3
-    values["step_code"] = largest[1]
-    values["step_slicer"] = threshold.SLICERS.index(largest[2])
-    values["step_min_mv"] = smallest * 1e3
-    values["step_bisected_mv"] = max(pair_steps) * 1e3
+    values["step_mv"] = steps[larger]["step_mv"]
+    values["step_code"] = steps[larger]["step_code"]
+    values["step_slicer"] = steps[larger]["step_slicer"]
+    values["step_together_mv"] = steps["together"]["step_mv"]
+    if pair:
+        values["step_alone_mv"] = steps["pair"]["step_mv"]
+        values["step_alone_code"] = pair[1]
+        values["step_alone_slicer"] = threshold.SLICERS.index(pair[0])
+    values["min_step_mv"] = min(figure["min_step_mv"] for figure in steps.values())
+    values["monotonic"] = min(figure["monotonic"] for figure in steps.values())
+    values["residual_mv"] = max(abs(value) for _, value in worst.values()) * 1e3
+    if transfer.held_shift:
+        values["held_shift_mv"] = max(transfer.held_shift.values()) * 1e3
     values["nominal_step_mv"] = nominal * 1e3
     return values
 
@@ -116,95 +157,98 @@ def figures(measured, vdd):
 # Runs
 # ------------------------------------------------------------------------------
 
-def branch(corner, files, folder, seed, codes):
-    """Thresholds of the four slicers, together, at codes taken in order, each search from the last results."""
-    vdd = corners.corner(corner)["vdd"]
-    fallback = threshold.nominal_step(vdd) * 1.01
+def branch(corner, files, folder, seed, codes, curves, input_c):
+    """Thresholds of the four slicers, together, at codes taken in order, each search from the last results.
+
+    Each test level counts for both slicers on its clock, and the levels are
+    aimed from the slicers' outputs. The brackets come from the decisions.
+    """
     measured = {name: {} for name in threshold.SLICERS}
     for code in codes:
-        if not measured["ep"]:
-            predictions = {name: (code - 64) * fallback for name in threshold.SLICERS}
-            widths = {name: START_WIDTH for name in threshold.SLICERS}
-        else:
-            guesses = {name: predict(measured[name], code, fallback) for name in threshold.SLICERS}
-            predictions = {name: guess[0] for name, guess in guesses.items()}
-            widths = {name: guess[1] for name, guess in guesses.items()}
-        result = threshold.run_search(folder, f"code{code}", (code,) * 4, corner, seed, files, predictions, widths)
+        guesses = {name: predict(measured[name], code, curves[name]) for name in threshold.SLICERS}
+        predictions = {name: guess[0] for name, guess in guesses.items()}
+        widths = {name: guess[1] for name, guess in guesses.items()}
+        result = threshold.run_search(folder, f"code{code}", (code,) * 4, corner, seed, files, predictions, widths,
+                                      shared=True, guided=True, input_c=input_c)
         for name in threshold.SLICERS:
             measured[name][code] = result["thresholds"][name]
     return measured
 
 
-def branches(codes):
-    """Four runs of codes: above and below the middle, each split into a near and a far part.
-
-    Each part is searched outward from its own first code, so a far part
-    starts from the nominal line with the wide bracket.
-    """
-    upper = search_order([code for code in codes if code >= 64])
-    lower = search_order([code for code in codes if code < 64])
-    return [part for half in (upper, lower) for part in (half[:len(half) // 2], half[len(half) // 2:]) if part]
-
-
-def sweep(corner, files, folder, seed=SEED):
+def sweep(corner, files, folder, seed, curves, input_c, workers=len(BRANCHES)):
     """Bisected thresholds by slicer and code, four runs side by side."""
-    parts = branches(bisected_codes())
-    with ProcessPoolExecutor(max_workers=len(parts)) as pool:
-        runs = [pool.submit(branch, corner, files, folder, seed, codes) for codes in parts]
+    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(BRANCHES)))) as pool:
+        runs = [pool.submit(branch, corner, files, folder, seed, codes, curves, input_c) for codes in BRANCHES]
         found = [run.result() for run in runs]
     return {name: {code: value for part in found for code, value in part[name].items()} for name in threshold.SLICERS}
 
 
-def alone(corner, files, folder, measured, code, seed=SEED):
-    """E+ swept alone (the others at 64) at code and code + 1, for the ladder-loading check."""
-    values = {}
-    for each in (code, code + 1):
-        prediction = measured["ep"][each]
-        result = threshold.run_search(folder, f"alone{each}", (each, 64, 64, 64), corner, seed, files,
-                                      {"ep": prediction}, {"ep": FAR_WIDTH})
-        values[each] = result["thresholds"]["ep"]
-    return values[code + 1] - values[code]
+def alone_pair(corner, seed, files, folder, name, code):
+    """Tap - mid of one slicer at code and code + 1 with the others at 64, by DC runs."""
+    held = {other: dac_transfer.HELD_CODE for other in threshold.SLICERS}
+    planned = [(f"alone{each:03d}", {**held, name: each}) for each in (code, code + 1)]
+    found = dac_transfer.measure(corner, seed, files, folder, planned, couple=False, name="dac_alone")
+    try:
+        lower, upper = (found[f"{label}_tap_{name}"] - found[f"{label}_mid"] for label, _ in planned)
+    except KeyError as error:
+        raise dac_transfer.TransferError(f"the ladder-loading run printed no {error}") from error
+    return name, code, lower, upper
 
 
 def setting(arguments):
-    # inside sign-off, the corner and its files come from the environment
+    # inside sign-off the corner, its files and the seed come from the environment,
+    # and the seed is empty when a row has no samples
     if "SIGNOFF_CORNER" in os.environ:
         return (os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]),
-                (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])))
+                (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])),
+                int(os.environ.get("SIGNOFF_SEED") or SEED))
     folder = Path(arguments.out or corners.ROOT / "build" / "slicer_trim" / arguments.corner)
-    return arguments.corner, folder, threshold.default_files(arguments.corner, folder)
+    return arguments.corner, folder, threshold.default_files(arguments.corner, folder), SEED
 
 
-def write_table(path, measured):
+def write_tables(folder, measured, transfer):
     lines = ["# code  " + "  ".join(f"{name}_mv" for name in threshold.SLICERS)]
-    for code in bisected_codes():
+    for code in BISECTED:
         lines.append(f"{code:5d}  " + "  ".join(f"{measured[name][code] * 1e3:10.4f}" for name in threshold.SLICERS))
-    Path(path).write_text("\n".join(lines) + "\n")
+    (Path(folder) / "thresholds.txt").write_text("\n".join(lines) + "\n")
+
+    # DC transfer at the clocks-low ratio, relative to code 64
+    curves = {name: transfer.thresholds(name, together=True) for name in threshold.SLICERS}
+    lines = ["# code  " + "  ".join(f"{name}_mv" for name in curves)]
+    for code in range(CODES):
+        lines.append(f"{code:5d}  " + "  ".join(f"{curve[code] * 1e3:10.5f}" for curve in curves.values()))
+    (Path(folder) / "transfer.txt").write_text("\n".join(lines) + "\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description="thresholds of the lane's four slicers over the trim codes")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("SLICER_TRIM_WORKERS", len(BRANCHES))),
+                        help="runs side by side (default SLICER_TRIM_WORKERS or 4)")
     arguments = parser.parse_args()
-    corner, folder, files = setting(arguments)
-    vdd = corners.corner(corner)["vdd"]
+    corner, folder, files, seed = setting(arguments)
+    entry = corners.corner(corner)
+    coupling_c = threshold.COUPLING_C * entry["params"]["cscale"]
     print(f"slicer_trim {corner}: codes bisected to {bisect.RESOLUTION * 1e3:.2f} mV, four slicers together: "
-          + " ".join(str(code) for code in bisected_codes()), flush=True)
-    print("slicer_trim: the thresholds between bisected codes lie on straight lines between them", flush=True)
+          + " ".join(str(code) for code in BISECTED), flush=True)
+    print("slicer_trim: every code from the DC transfer, fitted to the bisected thresholds", flush=True)
     try:
-        measured = sweep(corner, files, folder)
-        values = figures(measured, vdd)
-        code = int(values["step_code"])
-        first = max(pair for pair in PAIRS if pair <= code)
-        values["step_alone_code"] = first
-        values["step_alone_mv"] = alone(corner, files, folder, measured, first) * 1e3
-        values["step_together_mv"] = (measured["ep"][first + 1] - measured["ep"][first]) * 1e3
+        transfer = dac_transfer.run(corner, seed, files, folder, together=True, alone=())
+        curves = {name: transfer.thresholds(name, together=True) for name in threshold.SLICERS}
+        input_c = threshold.input_capacitance(corner, files, folder, seed)
+        print(f"slicer_trim {corner}: slicer input {input_c * 1e15:.2f} fF in the droop of held levels", flush=True)
+        measured = sweep(corner, files, folder, seed, curves, input_c, arguments.workers)
+        values = figures(measured, transfer, entry["vdd"], coupling_c)
+
+        # ladder-loading check: the largest step again with the other DACs at 64
+        pair = alone_pair(corner, seed, files, folder, threshold.SLICERS[values["step_slicer"]], values["step_code"])
+        values = figures(measured, transfer, entry["vdd"], coupling_c, pair)
+        write_tables(folder, measured, transfer)
     except (spice.SimulationError, bisect.SearchError, ValueError) as error:
         print(f"slicer_trim failed: {error}", file=sys.stderr)
         print(f"cpu_s = {threshold.cpu_seconds():.1f}")
         return 1
-    write_table(folder / "thresholds.txt", measured)
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {threshold.cpu_seconds():.1f}")

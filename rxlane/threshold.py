@@ -7,6 +7,8 @@ import os
 import resource
 from pathlib import Path
 
+import numpy as np
+
 from rxlane import bisect, corners, spice
 
 SLICERS = bisect.NAMES
@@ -16,8 +18,9 @@ BANK = corners.ROOT / "circuits" / "assembly" / "slicer_bank.sp"
 SOURCE_RESISTANCE = 100.0
 
 # coupling time constant of each data side: Rs and the DAC output resistance
-# against Cs and the slicer input, whose 5.4 fF was read from the 1.1 % loss
-# of a data step at the slicer (tt)
+# against Cs and the slicer input. The searches take the slicer input from
+# input_capacitance at their corner; 5.4 fF, read once at tt, stands only in
+# the decks that measure it and in the DC runs, where no level droops.
 COUPLING_R = 250e3
 COUPLING_C = 0.5e-12
 INPUT_C    = 5.4e-15
@@ -25,6 +28,14 @@ INPUT_C    = 5.4e-15
 # the clocks run this many periods before the first decision that counts,
 # because the slicers' mean kickback settles on Cs over about four
 CLOCK_LEAD = 5
+
+# Aimed searches start the clocks 10 ps into the run and give them one
+# period: with the data and reference both behind 100 Ohm, each slicer's
+# input difference before its second edge sat within 2 uV of its value
+# 24 edges on (tt and ff, seed 1), and the code-64 thresholds of seed 2 at
+# ff moved by 0.3 uV with five periods instead.
+AIMED_START = 10e-12
+AIMED_LEAD  = 1
 
 
 # ------------------------------------------------------------------------------
@@ -42,16 +53,16 @@ def nominal_step(vdd):
     return vdd / 258
 
 
-def coupling_time(corner):
+def coupling_time(corner, input_c=INPUT_C):
     params = corners.corner(corner)["params"]
-    return COUPLING_R * params["rscale"] * (COUPLING_C * params["cscale"] + INPUT_C)
+    return COUPLING_R * params["rscale"] * (COUPLING_C * params["cscale"] + input_c)
 
 
 # ------------------------------------------------------------------------------
 # Bank deck
 # ------------------------------------------------------------------------------
 
-def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE):
+def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE, lead=CLOCK_LEAD, input_c=INPUT_C):
     """Slicer bank placed first, then the sources of a lane-like testbench.
 
     The data level is held by a source that adds its own droop through the
@@ -63,7 +74,7 @@ def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE):
     pins = " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
     outputs = " ".join(f"{name}_q {name}_qb" for name in SLICERS)
     period = bisect.PERIOD
-    start = first_edge - CLOCK_LEAD * period - 7.5e-12
+    start = first_edge - lead * period - 7.5e-12
     if start < 0:
         raise ValueError(f"first edge at {first_edge * 1e12:.1f} ps leaves no room for the clock lead-in")
     lines = [f".include {BANK}",
@@ -78,7 +89,7 @@ def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE):
              "* held data level with its droop added",
              "Vcoarse coarse  0 dc 0",
              "Vfine   level   coarse dc 0",
-             f"Gdroop  0 droop level 0 {1 / coupling_time(corner):.9g}",
+             f"Gdroop  0 droop level 0 {1 / coupling_time(corner, input_c):.9g}",
              "Cdroop  droop   0 1",
              "Rdroop  droop   0 1e15",
              "Bdata   source  0 v = {vdd/2} + v(level) + v(droop)",
@@ -119,9 +130,18 @@ def output_difference():
     return {name: f"v(xbank.sn_{name}){last} - v(xbank.sp_{name}){last}" for name in SLICERS}
 
 
+def output_waveforms():
+    # whole output differences, for readings at times already passed
+    return {name: f"v(xbank.sn_{name}) - v(xbank.sp_{name})" for name in SLICERS}
+
+
 def switch_to_data(vdd):
     # cal_en falls and cal_enb rises through their 1 kOhm
     return [f"alter vcal dc = 0", f"alter vcalb dc = {vdd:g}"]
+
+
+def switch_to_calibration(vdd):
+    return [f"alter vcal dc = {vdd:g}", "alter vcalb dc = 0"]
 
 
 def compose(body, seed, files):
@@ -146,11 +166,11 @@ def default_files(corner, folder):
 # ------------------------------------------------------------------------------
 
 def search_deck(codes, corner, predictions, widths, cal=False, check_edges=0, tmax="2p",
-                title="slicer bank threshold search", shared=False, movable=(), guided=False):
+                title="slicer bank threshold search", shared=False, movable=(), guided=False, input_c=INPUT_C):
     vdd = corners.corner(corner)["vdd"]
     switch = switch_to_data(vdd) if (cal and check_edges and predictions) else None
     stop = bisect.run_length(check_edges=check_edges)
-    lines = [title] + bank_netlist(codes, corner, cal=cal)
+    lines = [title] + bank_netlist(codes, corner, cal=cal, input_c=input_c)
     lines += ["", ".control"]
     if predictions:
         lines += bisect.search_control(predictions, widths, vdd, stop, tmax=tmax, check_edges=check_edges,
@@ -170,21 +190,22 @@ DEFAULT_STEPS = ("2p", "1p")
 
 
 def run_search(folder, name, codes, corner, seed, files, predictions, widths, cal=False, check_edges=0,
-               shared=False, movable=(), guided=False):
+               shared=False, movable=(), guided=False, input_c=INPUT_C):
     """One transient at one code setting. A run that ngspice aborts is repeated once with a shorter step.
 
     A slicer in movable whose check gives a 1 first is not searched and has no threshold.
     """
     folder = Path(folder).resolve()
     vdd = corners.corner(corner)["vdd"]
-    for attempt, tmax in enumerate(TIME_STEPS.get(corner, DEFAULT_STEPS)):
+    steps = TIME_STEPS.get(corner, DEFAULT_STEPS)
+    for attempt, tmax in enumerate(steps):
         deck = search_deck(codes, corner, predictions, widths, cal=cal, check_edges=check_edges, tmax=tmax,
-                           shared=shared, movable=movable, guided=guided)
+                           shared=shared, movable=movable, guided=guided, input_c=input_c)
         try:
             log = spice.run(compose(deck, seed, files), folder, name if not attempt else f"{name}_{tmax}")
             break
         except spice.SimulationError:
-            if attempt:
+            if attempt == len(steps) - 1:
                 raise
     result = {"log": log}
     if check_edges:
@@ -198,6 +219,104 @@ def run_search(folder, name, codes, corner, seed, files, predictions, widths, ca
     return result
 
 
+def aimed_first_edge(lead=AIMED_LEAD):
+    return AIMED_START + 7.5e-12 + lead * bisect.PERIOD
+
+
+def aimed_deck(codes, corner, predictions, widths, gains=None, learnt=None, check=False, tmax="2p",
+               input_c=INPUT_C, lead=AIMED_LEAD, title="slicer bank aimed threshold search"):
+    vdd = corners.corner(corner)["vdd"]
+    first_edge = aimed_first_edge(lead)
+    lines = [title] + bank_netlist(codes, corner, first_edge=first_edge, lead=lead, input_c=input_c)
+
+    # The operating point converged in a third of the iterations without gmin
+    # stepping (source stepping takes over when Newton alone fails).
+    lines += ["", ".option gminsteps=0", "", ".control"]
+    lines += bisect.aimed_control(predictions, widths, vdd, bisect.aim_length(first_edge=first_edge),
+                                  output_waveforms(), tmax=tmax, first_edge=first_edge, gains=gains, learnt=learnt,
+                                  check=switch_to_calibration(vdd) if check else None)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_aimed(folder, name, codes, corner, seed, files, predictions, widths, gains=None, learnt=None, check=False,
+              input_c=INPUT_C, lead=AIMED_LEAD):
+    """One aimed search at one code setting, in operation from its operating point.
+
+    With check, the bench then switches to calibration at level zero and
+    reads each slicer's decision there. A run that ngspice aborts is
+    repeated once with a shorter step.
+    """
+    folder = Path(folder).resolve()
+    vdd = corners.corner(corner)["vdd"]
+    steps = TIME_STEPS.get(corner, DEFAULT_STEPS)
+    for attempt, tmax in enumerate(steps):
+        deck = aimed_deck(codes, corner, predictions, widths, gains, learnt, check, tmax, input_c, lead)
+        try:
+            log = spice.run(compose(deck, seed, files), folder, name if not attempt else f"{name}_{tmax}")
+            break
+        except spice.SimulationError:
+            if attempt == len(steps) - 1:
+                raise
+    result = {"log": log, "thresholds": {}, "records": []}
+    if predictions:
+        result["thresholds"], result["records"] = bisect.thresholds(log, list(predictions), vdd)
+    if check:
+        result["check"] = bisect.checks(log, vdd)
+    result["gains"], result["learnt"] = bisect.probe_gains(log)
+    return result
+
+
+# Input capacitance from the loss of a data step at the slicer inputs, read
+# just before each slicer's edges with the clocks running. Both levels lie
+# above every code-64 threshold, so the decisions stay the same across the
+# step.
+STEP_LEVELS = (20e-3, 40e-3)
+STEP_AT     = 6 * bisect.PERIOD
+
+
+def input_capacitance(corner, files, folder, seed=1):
+    """Mean slicer input capacitance at code 64, from the step of each data input over the step of the data."""
+    folder = Path(folder).resolve()
+    params = corners.corner(corner)["params"]
+    first, second = STEP_LEVELS
+    start = AIMED_START + STEP_AT
+    period = bisect.PERIOD
+    lines = ["slicer input capacitance from a data step"]
+    lines += [line if not line.startswith("Vcoarse") else
+              f"Vcoarse coarse  0 pwl(0 0 1p {first:.6g} {start:.6g} {first:.6g} {start + 1e-12:.6g} {second:.6g})"
+              for line in bank_netlist((64,) * 4, corner, first_edge=aimed_first_edge(), lead=AIMED_LEAD)]
+    lines += ["", ".control", f"tran 0.5p {start + 4 * period:.6g} 0 {TIME_STEPS.get(corner, DEFAULT_STEPS)[0]}"]
+
+    # two edges of each slicer's clock before the step, two more after it has settled
+    reads = {}
+    for name, _, clock in bisect.SLICERS:
+        edges = AIMED_START + 7.5e-12 + clock * period / 2 + period * np.arange(40)
+        before = [edge for edge in edges if edge < start][-2:]
+        after = [edge for edge in edges if edge > start + 2 * period][:2]
+        lines.append(f"let input_{name} = v(xbank.inp_{name}) - v(xbank.inn_{name})")
+        for label, times in (("before", before), ("after", after)):
+            for index, edge in enumerate(times):
+                key = f"{label}{index}_{name}"
+                reads.setdefault(name, {}).setdefault(label, []).append(key)
+                lines.append(f"meas tran {key} find input_{name} at={edge - bisect.HOLD_READ:.6g}")
+    lines += ["quit", ".endc", ".end"]
+    log = spice.run(compose("\n".join(lines) + "\n", seed, files), folder, "input_capacitance")
+    found = spice.values(log)
+    capacitances = []
+    for name in SLICERS:
+        keys = reads[name]["before"] + reads[name]["after"]
+        missing = [key for key in keys if key not in found]
+        if missing or len(keys) != 4:
+            raise spice.SimulationError(f"input capacitance: {', '.join(missing) or 'edges'} missing in the log")
+        step = np.mean([found[key] for key in reads[name]["after"]]) - np.mean([found[key] for key in reads[name]["before"]])
+        ratio = step / (second - first)
+        if not 0.9 < ratio < 1:
+            raise spice.SimulationError(f"input capacitance: slicer {name} takes {ratio:.5f} of a data step")
+        capacitances.append(COUPLING_C * params["cscale"] * (1 / ratio - 1))
+    return float(np.mean(capacitances))
+
+
 def bank_offsets(corner, seed, folder, files=None, width=2e-3):
     """Thresholds of the four slicers at code 64, referred to the data level, in volts.
 
@@ -206,8 +325,9 @@ def bank_offsets(corner, seed, folder, files=None, width=2e-3):
     """
     folder = Path(folder)
     files = files or default_files(corner, folder)
+    input_c = input_capacitance(corner, files, folder, seed)
     result = run_search(folder, "offsets", (64, 64, 64, 64), corner, seed, files,
-                        {name: 0.0 for name in SLICERS}, {name: width for name in SLICERS})
+                        {name: 0.0 for name in SLICERS}, {name: width for name in SLICERS}, input_c=input_c)
     return result["thresholds"]
 
 

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_flow.py
-# Flow bench: slack and route violation readers
+# Flow bench: slack, route violation and step time readers
 # ------------------------------------------------------------------------------
 
 import importlib.util
@@ -70,3 +70,29 @@ def test_missing_or_garbled_violation_count_raises(name):
 def test_missing_route_metrics_raise(tmp_path):
     with pytest.raises(run.FlowError):
         run.route_violations(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Step time
+# ------------------------------------------------------------------------------
+
+def test_step_time_is_read_in_seconds():
+    wall, cpu = run.parse_step_time(case("route_step.log"))
+    assert wall == pytest.approx(264.71)
+    assert cpu == pytest.approx(883.52)
+
+
+def test_step_time_over_an_hour():
+    line = "Elapsed time: 1:02:03[h:]min:sec. CPU time: user 7000.5 sys 12.5 (188%). Peak memory: 1KB.\n"
+    assert run.parse_step_time(line) == pytest.approx((3723.0, 7013.0))
+
+
+@pytest.mark.parametrize("name", ["route_step_unfinished.log", "route_step_twice.log", "route_step_garbled.log"])
+def test_missing_repeated_or_garbled_step_time_raises(name):
+    with pytest.raises(run.FlowError):
+        run.parse_step_time(case(name))
+
+
+def test_missing_route_log_raises(tmp_path):
+    with pytest.raises(run.FlowError):
+        run.route_time(tmp_path)

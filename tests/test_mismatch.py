@@ -4,10 +4,11 @@
 # ------------------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
 import pytest
 
-from rxlane import corners, lane, spice
+from rxlane import corners, lane, spice, threshold
 
 DEVICES = ["xsep.ninp", "xsep.ninn", "xsom.ninp", "xsom.ninn"]
 
@@ -55,3 +56,21 @@ def test_seed_changes_the_draws(folder):
 
 def test_same_seed_repeats(folder):
     assert bank_alone(5, folder) == bank_alone(5, folder)
+
+
+def aimed_search_deck(seed, folder):
+    # the aimed search deck as the offset bench writes it, its control swapped for the draws
+    deck = threshold.aimed_deck((64, 63, 65, 64), "tt", {"ep": 0.0}, {"ep": 1e-3})
+    body = deck.split(".control")[0]
+    shows = [f"show n.xbank.{device.split('.')[0]}.{device.split('.')[1]} : delvtrand" for device in DEVICES]
+    body += "\n".join([".control", *shows, "quit", ".endc", ".end", ""])
+    folder = Path(folder)
+    header, cells = folder / f"header_{seed}.spice", folder / "cells.spice"
+    header.write_text(corners.header("tt"))
+    cells.write_text(corners.cells_netlist())
+    return draws(spice.run(threshold.compose(body, seed, (header, cells)), folder, f"aimed_{seed}"))
+
+
+def test_aimed_search_deck_repeats_the_slice_draws(folder):
+    assert aimed_search_deck(3, folder) == bank_alone(3, folder)
+    assert aimed_search_deck(3, folder) != aimed_search_deck(4, folder)

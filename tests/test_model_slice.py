@@ -133,6 +133,20 @@ def test_pause_skips_whole_bit_pairs():
     assert model.position == 12
 
 
+def test_pause_run_takes_the_divider_deck_cut_to_one_request():
+    deck = slice_model.DIVIDER_DECK.read_text()
+    for line in slice_model.PAUSE_CUTS:
+        assert deck.count(line) == 1
+
+
+def test_pause_run_refuses_a_deck_without_its_cut(tmp_path, monkeypatch):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(slice_model.DIVIDER_DECK.read_text().replace("while request lt 8", "while request lt 4"))
+    monkeypatch.setattr(slice_model, "DIVIDER_DECK", deck)
+    with pytest.raises(slice_model.SliceError, match="while request lt 8"):
+        slice_model.pause_run("tt", tmp_path / "run")
+
+
 def test_injected_errors_flip_the_output_only():
     victim = [0.0] * 16
     victim[3], victim[4] = 0.10, 0.04

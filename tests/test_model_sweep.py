@@ -38,6 +38,19 @@ def test_largest_offset_left_after_the_codes(order):
     assert h1_error == pytest.approx(1.4e-3)
 
 
+def test_trim_terms_refuse_an_offset_beyond_the_trim_range():
+    for offset in (0.2, -0.2):
+        with pytest.raises(sweep.SweepError, match="straddle"):
+            sweep.trim_terms({"ep": offset}, 1e-3)
+
+
+def test_trim_terms_keep_the_nearer_code_on_either_side_of_the_flip():
+    # 1.0 mV above a flip and 1.8 below it, then the other way round
+    assert sweep.trim_terms({"ep": 1.0e-3}, 2.8e-3)[0] == pytest.approx(1.0e-3)
+    assert sweep.trim_terms({"ep": -1.0e-3}, 2.8e-3)[0] == pytest.approx(1.0e-3)
+    assert sweep.trim_terms({"ep": 1.9e-3}, 2.8e-3)[0] == pytest.approx(0.9e-3)
+
+
 def test_trim_terms_reject_garbled_input():
     with pytest.raises(sweep.SweepError):
         sweep.trim_terms({"ep": float("nan")}, 2.8e-3)

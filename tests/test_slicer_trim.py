@@ -1,102 +1,232 @@
 # ------------------------------------------------------------------------------
 # test_slicer_trim.py
-# Trim figures from bisected thresholds
+# Trim figures from bisected thresholds and the DC transfer
 # ------------------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
-from rxlane import slicer_trim, threshold
+from rxlane import dac_transfer, slicer_trim, threshold
 
 VDD = 0.7
 STEP = threshold.nominal_step(VDD)
+RATIO = 0.99
+COUPLING_C = 0.5e-12
+WEIGHTS = (1, 2, 4, 8, 16, 32, 64)
+SLICERS = threshold.SLICERS
 
 
-def ideal(offsets, step=STEP, bump=None):
-    """Bisected thresholds of an ideal DAC, with an optional extra step at one code."""
+def ideal_taps(weights=WEIGHTS, step=None, mid=0.35):
+    """Taps of an ideal DAC whose threshold step is STEP, one step optionally set to step = (code, volts)."""
+    lsb = STEP * RATIO
+    value = np.array([sum(w for bit, w in enumerate(weights) if (code >> bit) & 1) for code in range(128)])
+    taps = mid + (64 - value) * lsb
+    if step:
+        taps[step[0] + 1:] -= (step[1] - STEP) * RATIO
+    return taps
+
+
+def transfer(changed=None, alone=None, **change):
+    """Four ideal DACs, one of them (changed) built with change, swept together and alone."""
+    taps = {name: ideal_taps(**(change if name == changed else {})) for name in SLICERS}
+    result = dac_transfer.Transfer(taps={name: (alone or {}).get(name, taps[name]) for name in SLICERS},
+                                   mids={name: np.full(128, 0.35) for name in SLICERS},
+                                   ratio={name: RATIO for name in SLICERS},
+                                   input_c={name: 2e-15 for name in SLICERS})
+    result.together_taps = taps
+    result.together_mid = np.full(128, 0.35)
+    return result
+
+
+def bisected(source, offsets=(0.0,) * 4, scale=1.0, drift=None):
+    """Bisected thresholds that follow the transfer, with offsets, a scale and an optional drift at one code."""
     found = {}
-    for name, offset in zip(threshold.SLICERS, offsets):
-        values = {code: offset + (code - 64) * step for code in slicer_trim.bisected_codes()}
-        if bump and bump[0] == name:
-            values = {code: value + (bump[2] if code > bump[1] else 0.0) for code, value in values.items()}
-        found[name] = values
+    for name, offset in zip(SLICERS, offsets):
+        curve = source.thresholds(name, together=True)
+        found[name] = {code: offset + scale * curve[code] for code in slicer_trim.BISECTED}
+        if drift and drift[0] == name:
+            found[name][drift[1]] += drift[2]
     return found
 
 
+def figures(source, **options):
+    return slicer_trim.figures(bisected(source, **options), source, VDD, COUPLING_C)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
 def test_known_range_and_step():
-    values = slicer_trim.figures(ideal((1e-3, -2e-3, 0.5e-3, 0.0)), VDD)
+    values = figures(transfer(), offsets=(1e-3, -2e-3, 0.5e-3, 0.0))
     # smaller end: em at code 127, 63 steps less its 2 mV
     assert values["range_mv"] == pytest.approx((63 * STEP - 2e-3) * 1e3, abs=1e-6)
-    assert values["step_mv"] == pytest.approx(STEP * 1e3, abs=1e-6)
+    assert values["step_mv"] == pytest.approx(STEP * 1e3, rel=1e-6)
+    assert values["monotonic"] == 1
     assert values["ep_t64_mv"] == pytest.approx(1.0, abs=1e-9)
-    assert values["em_drift0_mv"] == pytest.approx(0.0, abs=1e-9)
-    assert values["op_gain"] == pytest.approx(1.0, abs=1e-9)
+    assert values["op_gain"] == pytest.approx(1.0, rel=1e-9)
+    assert values["em_ratio"] == pytest.approx(RATIO, rel=1e-9)
+    assert values["residual_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_double_step_is_caught():
-    values = slicer_trim.figures(ideal((0.0,) * 4, step=2 * STEP), VDD)
-    assert values["step_mv"] == pytest.approx(2 * STEP * 1e3, abs=1e-6)
-    assert values["ep_gain"] == pytest.approx(2.0, abs=1e-9)
+def test_lone_jump_between_bisected_codes_is_caught():
+    # one 5 mV step at 47 to 48, between the bisected codes 31 and 63
+    values = figures(transfer("ep", step=(47, 5e-3)))
+    assert values["step_mv"] == pytest.approx(5.0, rel=1e-6)
+    assert values["step_code"] == 47
+    assert values["step_slicer"] == SLICERS.index("ep")
+    assert values["monotonic"] == 1
+
+
+def test_swapped_legs_two_and_three_are_caught():
+    # bit 2 weighs 8 and bit 3 weighs 4: code 7 is 11 steps and code 8 is 4
+    values = figures(transfer("op", weights=(1, 2, 8, 4, 16, 32, 64)))
+    assert values["monotonic"] == 0
+    assert values["step_mv"] == pytest.approx(7 * STEP * 1e3, rel=1e-6)
+    assert values["step_mv"] == pytest.approx(19.0, abs=0.1)
+    assert values["min_step_mv"] == pytest.approx(-7 * STEP * 1e3, rel=1e-6)
+    assert values["step_code"] % 16 == 7
+    assert values["step_slicer"] == SLICERS.index("op")
+
+
+def test_fit_scale_gives_the_ratio_the_decisions_see():
+    values = figures(transfer(), scale=1.02)
+    assert values["om_ratio"] == pytest.approx(RATIO / 1.02, rel=1e-9)
+    assert values["om_input_c_ff"] == pytest.approx(COUPLING_C * (1.02 / RATIO - 1) * 1e15, rel=1e-9)
+    assert values["step_mv"] == pytest.approx(1.02 * STEP * 1e3, rel=1e-6)
+    assert values["om_gain"] == pytest.approx(1.02, rel=1e-9)
+
+
+def test_drift_at_one_code_shows_as_a_residual():
+    values = figures(transfer(), drift=("em", 111, 0.2e-3))
+    assert values["em_residual_code"] == 111
+    assert values["em_residual_mv"] > 0.15
+    assert values["residual_mv"] == pytest.approx(values["em_residual_mv"])
+    assert values["ep_residual_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_between_bisected_codes_is_drawn_as_a_line():
+    # 0.32 mV more at code 111, less what the fit takes up, spreads over the
+    # 16 steps from 95 and the 15 steps to 126
+    values = figures(transfer(), drift=("op", 111, 0.32e-3))
+    assert (STEP + 0.016e-3) * 1e3 < values["step_mv"] < (STEP + 0.021e-3) * 1e3
+    assert values["step_slicer"] == SLICERS.index("op")
+    assert 95 <= values["step_code"] < 111
+    assert values["min_step_mv"] < STEP * 1e3 - 0.015
 
 
 def test_largest_step_found_in_either_slicer_order():
-    # a 0.3 mV extra step between codes 63 and 64, on one slicer or another
-    first = slicer_trim.figures(ideal((0.0,) * 4, bump=("em", 63, 0.3e-3)), VDD)
-    second = slicer_trim.figures(ideal((0.0,) * 4, bump=("om", 63, 0.3e-3)), VDD)
-    for values, slicer in ((first, "em"), (second, "om")):
-        assert values["step_mv"] == pytest.approx((STEP + 0.3e-3) * 1e3, abs=1e-6)
-        assert values["step_code"] == 63
-        assert values["step_slicer"] == threshold.SLICERS.index(slicer)
-        assert values["step_bisected_mv"] == pytest.approx(values["step_mv"], abs=1e-9)
+    for first, second in (("em", "om"), ("om", "em")):
+        source = transfer()
+        source.together_taps[first] = ideal_taps(step=(20, STEP + 1e-3))
+        source.together_taps[second] = ideal_taps(step=(90, STEP + 0.5e-3))
+        values = figures(source)
+        assert values["step_mv"] == pytest.approx((STEP + 1e-3) * 1e3, rel=1e-4)
+        assert (values["step_slicer"], values["step_code"]) == (SLICERS.index(first), 20)
+
+
+def pair(name, code, step):
+    """Tap - mid at code and code + 1 of an ideal DAC alone, whose step there is step."""
+    taps = ideal_taps()
+    lower = taps[code] - 0.35
+    return name, code, lower, lower - step * RATIO
+
+
+def test_ladder_loading_pair_takes_the_fit():
+    source = transfer()
+    values = slicer_trim.figures(bisected(source, scale=1.02), source, VDD, COUPLING_C, pair("em", 40, STEP))
+    assert values["step_alone_mv"] == pytest.approx(1.02 * STEP * 1e3, rel=1e-6)
+    assert (values["step_alone_code"], values["step_alone_slicer"]) == (40, SLICERS.index("em"))
+    assert values["step_together_mv"] == pytest.approx(1.02 * STEP * 1e3, rel=1e-6)
+
+
+def test_larger_step_of_the_pair_counts():
+    # the pair carries a step the together sweep does not
+    source = transfer()
+    values = slicer_trim.figures(bisected(source), source, VDD, COUPLING_C, pair("op", 100, STEP + 1e-3))
+    assert values["step_together_mv"] == pytest.approx(STEP * 1e3, rel=1e-6)
+    assert values["step_alone_mv"] == pytest.approx((STEP + 1e-3) * 1e3, rel=1e-6)
+    assert values["step_mv"] == values["step_alone_mv"]
+    assert (values["step_slicer"], values["step_code"]) == (SLICERS.index("op"), 100)
+
+
+def test_falling_pair_step_is_not_monotonic():
+    source = transfer()
+    values = slicer_trim.figures(bisected(source), source, VDD, COUPLING_C, pair("ep", 7, -2 * STEP))
+    assert values["monotonic"] == 0
+    assert values["min_step_mv"] == pytest.approx(-2 * STEP * 1e3, rel=1e-6)
 
 
 def test_end_on_the_wrong_side_gives_a_negative_range():
-    # codes counting down: code 0 lands at +174 mV
-    values = slicer_trim.figures(ideal((0.0,) * 4, step=-STEP), VDD)
+    values = figures(transfer(), offsets=(0.0, 0.0, 0.2, 0.0))
     assert values["range_mv"] < 0
-    assert values["step_min_mv"] < 0
 
 
 def test_missing_end_code_fails():
-    found = ideal((0.0,) * 4)
+    source = transfer()
+    found = bisected(source)
     del found["op"][127]
     with pytest.raises(ValueError, match="127"):
-        slicer_trim.figures(found, VDD)
+        slicer_trim.figures(found, source, VDD, COUPLING_C)
 
 
-def test_value_that_is_not_finite_fails():
-    found = ideal((0.0,) * 4)
+def test_missing_transfer_code_fails():
+    source = transfer()
+    source.together_taps["em"] = source.together_taps["em"][1:]
+    with pytest.raises(ValueError, match="127 codes"):
+        slicer_trim.figures(bisected(transfer()), source, VDD, COUPLING_C)
+
+
+def test_tap_that_is_not_finite_fails():
+    source = transfer()
+    found = bisected(source)
+    source.taps["om"][90] = np.inf
+    with pytest.raises(ValueError, match="code 90"):
+        slicer_trim.figures(found, source, VDD, COUPLING_C)
+
+
+def test_bisected_value_that_is_not_finite_fails():
+    source = transfer()
+    found = bisected(source)
     found["ep"][31] = float("nan")
     with pytest.raises(ValueError):
-        slicer_trim.figures(found, VDD)
+        slicer_trim.figures(found, source, VDD, COUPLING_C)
 
 
-def test_fill_draws_straight_lines():
-    curve = slicer_trim.fill({0: -1.0, 10: 0.0, 127: 11.7})
-    assert curve[5] == pytest.approx(-0.5)
-    assert len(curve) == 128
+def test_thresholds_falling_with_the_transfer_fail():
+    with pytest.raises(ValueError, match="fall"):
+        figures(transfer(), scale=-1.0)
 
 
-def test_prediction_uses_the_nearest_code():
-    measured = {64: 1e-3, 63: 1e-3 - STEP}
-    value, width = slicer_trim.predict(measured, 65, STEP)
-    assert value == pytest.approx(1e-3 + STEP)
-    assert width == slicer_trim.NEAR_WIDTH
-    assert slicer_trim.predict(measured, 79, STEP)[1] == slicer_trim.FAR_WIDTH
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+def test_prediction_follows_the_transfer():
+    curve = transfer("ep", step=(47, 5e-3)).thresholds("ep", together=True)
+    assert slicer_trim.predict({}, 95, curve) == (pytest.approx(curve[95]), slicer_trim.START_WIDTH)
+
+    # one code known: moved onto it, the bracket grows with the distance
+    value, width = slicer_trim.predict({64: 1e-3}, 31, curve)
+    assert value == pytest.approx(1e-3 + curve[31] - curve[64])
+    assert width == pytest.approx(slicer_trim.RATIO_DOUBT * abs(curve[31] - curve[64]))
+
+    # two codes known: scaled by their fit
+    measured = {64: 1e-3, 95: 1e-3 + 1.1 * (curve[95] - curve[64])}
+    value, width = slicer_trim.predict(measured, 111, curve)
+    assert value == pytest.approx(measured[95] + 1.1 * (curve[111] - curve[95]))
+    assert width == slicer_trim.FAR_WIDTH
 
 
-def test_search_order_starts_at_64_and_covers_the_pairs():
-    order = slicer_trim.search_order(slicer_trim.bisected_codes())
-    assert order[0] == 64 and {0, 1, 126, 127} <= set(order)
-    assert len(order) == 2 * len(slicer_trim.PAIRS)
+def test_branches_cover_every_code_once_outward():
+    codes = [code for part in slicer_trim.BRANCHES for code in part]
+    assert sorted(codes) == list(slicer_trim.BISECTED)
+    assert len(slicer_trim.BRANCHES) == 4
+    for part in slicer_trim.BRANCHES:
+        assert list(part) == slicer_trim.search_order(part)
+    assert {0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126, 127} <= set(codes)
 
 
-def test_branches_cover_every_code_once_in_four_runs():
-    parts = slicer_trim.branches(slicer_trim.bisected_codes())
-    assert len(parts) == 4
-    codes = [code for part in parts for code in part]
-    assert sorted(codes) == slicer_trim.bisected_codes()
-    assert parts[0][0] == 64 and parts[2][0] == 63
-    for part in parts:
-        steps = [abs(code - part[0]) for code in part]
-        assert steps == sorted(steps)
+def test_fit_needs_two_codes():
+    with pytest.raises(ValueError):
+        slicer_trim.fit({64: 0.0}, np.arange(128.0))

@@ -256,6 +256,139 @@ def test_calibration_check_reads_decisions_at_zero(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Aimed search against clocked ideal comparators
+# ------------------------------------------------------------------------------
+
+def aimed_fake_deck(values, offset=0.3e-3, search=True, check=False, gains=None, learnt=None):
+    """Ideal comparators whose output difference grows as exp(t / 2 ps) from their clock edge, like the
+    slicers at tt, and crosses zero offset below the decision threshold."""
+    lines = ["ideal comparators under the aimed search script", ".param vdd=0.7",
+             "Vcoarse coarse 0 dc 0", "Vfine level coarse dc 0", "Vcal cal 0 dc 0", "Vcalb calb 0 dc 0.7",
+             f"Vck ck 0 pulse(0 0.7 {bisect.FIRST_EDGE - 7.5e-12:.6g} 15p 15p 47.5p 125p)",
+             f"Vckb ckb 0 pulse(0 0.7 {bisect.FIRST_EDGE + 62.5e-12 - 7.5e-12:.6g} 15p 15p 47.5p 125p)",
+             ".model sampler sw vt=0.35 vh=0 ron=100 roff=1e12"]
+    for name, value in values.items():
+        clock, start = ("ck", bisect.FIRST_EDGE) if name in ("ep", "em") else ("ckb", bisect.FIRST_EDGE + 62.5e-12)
+        since = f"(time - {start:.6g} - 125p * floor((time - {start:.6g}) / 125p))"
+        lines += [f"B{name} c{name} 0 v = v(level) > {value:.9g} ? 0.7 : 0",
+                  f"S{name} c{name} {name}_q {clock} 0 sampler", f"C{name} {name}_q 0 10f",
+                  f"R{name} {name}_q 0 1e12",
+                  f"Bd{name} d{name} 0 v = 0.35 * tanh(0.85 * exp(({since} - 5p) / 1.9p) / 0.35"
+                  f" * (v(level) - {value - offset:.9g}))"]
+    difference = {name: f"v(d{name})" for name in values}
+    searched = values if search else {}
+    lines += [".control", *bisect.aimed_control({name: 0.0 for name in searched}, {name: 2e-3 for name in searched},
+                                                0.7, bisect.aim_length(), difference, tmax="1p", gains=gains,
+                                                learnt=learnt, check=threshold.switch_to_calibration(0.7) if check else None),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3e-3])
+def test_aimed_search_finds_known_thresholds(tmp_path, offset):
+    log = spice.run(aimed_fake_deck(FAKE, offset), tmp_path, "aimed")
+    found, records = bisect.thresholds(log, list(FAKE), 0.7)
+    for name, value in FAKE.items():
+        assert found[name] == pytest.approx(value, abs=bisect.RESOLUTION / 2), name
+    assert all(record.prior is not None for record in records)
+    assert len(records) < bisect.MAX_EDGES
+    gains, learnt = bisect.probe_gains(log)
+    assert len(gains) == len(bisect.AIM_PROBES) and any(learnt)
+
+
+def test_aimed_search_takes_fewer_tests_than_bisection(tmp_path):
+    # readings centred on the thresholds, against the same search without them
+    aimed = bisect.read_log(spice.run(aimed_fake_deck(FAKE, 0.0), tmp_path, "aimed"))
+    plain = bisect.read_log(spice.run(fake_deck(FAKE, bisect.run_length(), shared=True), tmp_path, "plain"))
+    assert len(aimed) <= 0.6 * len(plain)
+
+
+def test_aimed_check_at_the_end_reads_decisions_at_zero(tmp_path):
+    log = spice.run(aimed_fake_deck(FAKE, search=False, check=True), tmp_path, "aimed_check")
+    found = bisect.checks(log, 0.7)
+    assert {name: values[0] for name, values in found.items()} == {"ep": 0, "em": 1, "op": 0, "om": 1}
+    records = bisect.read_log(log, kind="check")
+    assert all(record.level == 0 for record in records)
+
+
+def test_learnt_gains_are_carried_into_the_next_run(tmp_path):
+    first = spice.run(aimed_fake_deck(FAKE, 0.0), tmp_path, "first")
+    gains, learnt = bisect.probe_gains(first)
+    second = spice.run(aimed_fake_deck(FAKE, 0.0, gains=gains, learnt=learnt), tmp_path, "second")
+    carried = bisect.probe_gains(second)[1]
+    assert all(after >= before for before, after in zip(learnt, carried))
+    assert "bgain[4] = " + f"{gains[4]:.12g}" in aimed_fake_deck(FAKE, gains=gains, learnt=learnt)
+
+
+CASES = corners.ROOT / "tests" / "cases" / "offset"
+
+
+def test_aimed_search_log_is_read():
+    log = (CASES / "aimed_tt_seed1.log").read_text()
+    found, records = bisect.thresholds(log, list(threshold.SLICERS), 0.7)
+    known = {"ep": 2.27097e-3, "em": 1.29517e-3, "op": -1.40176e-3, "om": -0.35729e-3}
+    for name, value in known.items():
+        assert found[name] == pytest.approx(value, abs=1e-8), name
+    assert len(records) == 11
+    assert bisect.checks(log, 0.7) == {"ep": [0], "em": [0], "op": [1], "om": [1]}
+    gains, learnt = bisect.probe_gains(log)
+    assert gains[12] == pytest.approx(2780.74) and learnt[:5] == [0, 1, 0, 1, 1]
+
+
+def test_aimed_search_log_cut_short_or_without_gains_fails():
+    with pytest.raises(bisect.SearchError, match="garbled"):
+        bisect.checks((CASES / "aimed_garbled_check.log").read_text(), 0.7)
+    with pytest.raises(bisect.SearchError, match="gains"):
+        bisect.probe_gains((CASES / "aimed_no_gains.log").read_text())
+
+
+GAINS_LINE = "probe gains " + " ".join(["1.5"] * len(bisect.AIM_PROBES)) + " learnt " + " ".join(["0"] * len(bisect.AIM_PROBES))
+
+
+@pytest.mark.parametrize("log", ["no gains here\n", GAINS_LINE.replace(" 1.5", "", 1),
+                                 GAINS_LINE.replace("1.5", "-1.5", 1), GAINS_LINE.replace("1.5", "nan", 1)])
+def test_missing_or_garbled_probe_gains_fail(log):
+    with pytest.raises(bisect.SearchError):
+        bisect.probe_gains(log)
+
+
+def test_probe_gains_are_read():
+    gains, learnt = bisect.probe_gains("noise\n" + GAINS_LINE.replace("learnt 0", "learnt 1") + "\n")
+    assert gains == [1.5] * len(bisect.AIM_PROBES) and learnt[0] == 1 and sum(learnt) == 1
+
+
+def test_bad_aimed_requests_are_refused():
+    difference = threshold.output_waveforms()
+    with pytest.raises(ValueError):
+        bisect.aimed_control({}, {}, VDD, 1e-9, difference)
+    with pytest.raises(ValueError):
+        bisect.aimed_control({"xx": 0.0}, {"xx": 1e-3}, VDD, 1e-9, difference)
+    with pytest.raises(ValueError):
+        bisect.aimed_control({"ep": 0.0}, {"ep": 0.0}, VDD, 1e-9, difference)
+    with pytest.raises(ValueError):
+        bisect.aimed_control({"ep": 0.0}, {"ep": 1e-3}, VDD, 1e-9, {"ep": "v(x)"})
+    with pytest.raises(ValueError):
+        bisect.aimed_control({"ep": 0.0}, {"ep": 1e-3}, VDD, 1e-9, difference, gains=[1.0])
+
+
+def test_aborted_run_is_retried_and_a_last_abort_fails(tmp_path, monkeypatch):
+    calls = []
+
+    def aborting(deck, folder, name="run", minutes=30):
+        calls.append(name)
+        raise spice.SimulationError("Timestep too small")
+    monkeypatch.setattr(spice, "run", aborting)
+    with pytest.raises(spice.SimulationError):
+        threshold.run_aimed(tmp_path, "aborts", (64,) * 4, "ff", 1, (tmp_path / "h", tmp_path / "c"),
+                            {"ep": 0.0}, {"ep": 1e-3})
+    assert calls == ["aborts", "aborts_1p"]
+    monkeypatch.setattr(threshold, "TIME_STEPS", {"ff": ("1.5p",)})
+    with pytest.raises(spice.SimulationError):
+        threshold.run_aimed(tmp_path, "once", (64,) * 4, "ff", 1, (tmp_path / "h", tmp_path / "c"),
+                            {"ep": 0.0}, {"ep": 1e-3})
+
+
+# ------------------------------------------------------------------------------
 # Bank deck text
 # ------------------------------------------------------------------------------
 
@@ -278,3 +411,46 @@ def test_nominal_step_and_coupling_time():
     assert threshold.nominal_step(0.7) == pytest.approx(2.713e-3, abs=1e-6)
     assert threshold.coupling_time("ss") > threshold.coupling_time("tt") > threshold.coupling_time("ff")
     assert threshold.coupling_time("tt") == pytest.approx(126.4e-9, rel=0.01)
+    assert threshold.coupling_time("tt", input_c=10.4e-15) == pytest.approx(127.6e-9, rel=0.001)
+
+
+def test_aimed_deck_starts_the_clocks_early_and_solves_without_gmin_stepping():
+    deck = threshold.aimed_deck((64, 63, 65, 64), "tt", {"ep": 0.0}, {"ep": 1e-3})
+    assert deck.splitlines()[0] == "slicer bank aimed threshold search"
+    clock = next(line for line in deck.splitlines() if line.startswith("Vck "))
+    assert "pulse(0 {vdd} 1e-11 " in clock
+    assert threshold.aimed_first_edge() == pytest.approx(142.5e-12)
+    assert ".option gminsteps=0" in deck.splitlines()
+    assert "Vem0    em0s 0 0.7" in deck and "Vem6    em6s 0 0" in deck
+
+
+# ------------------------------------------------------------------------------
+# Slicer input capacitance
+# ------------------------------------------------------------------------------
+
+def fake_bank(capacitance):
+    """bank_netlist stand-in: each data input behind 0.5 pF with a known capacitance to ground."""
+    def netlist(codes, corner, cal=False, first_edge=None, lead=None, input_c=None):
+        lines = [".param vdd=0.7", "Vcoarse coarse  0 dc 0", "Vck ck 0 dc 0", "Xbank coarse bank"]
+        lines += [".subckt bank drive"]
+        for name in threshold.SLICERS:
+            lines += [f"Cs{name} drive inp_{name} 0.5p", f"Cin{name} inp_{name} 0 {capacitance:g}",
+                      f"Rin{name} inp_{name} 0 1e12", f"Vn{name} inn_{name} 0 dc 0"]
+        return lines + [".ends bank"]
+    return netlist
+
+
+@pytest.mark.parametrize("capacitance", [5.4e-15, 10.8e-15])
+def test_input_capacitance_known_answer(tmp_path, monkeypatch, capacitance):
+    monkeypatch.setattr(threshold, "bank_netlist", fake_bank(capacitance))
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param rscale=1 cscale=1 cwire=0\n")
+    cells.write_text("\n")
+    found = threshold.input_capacitance("tt", (header, cells), tmp_path)
+    assert found == pytest.approx(capacitance, rel=0.01)
+
+
+def test_input_capacitance_without_its_readings_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run", minutes=30: "before0_ep = 0.02\n")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        threshold.input_capacitance("tt", (tmp_path / "h", tmp_path / "c"), tmp_path)
