@@ -9,7 +9,7 @@ JOBS    ?= 2
 SIM      = signoff sim signoff/rx_lane.toml
 RUNS     = build/runs
 
-.PHONY: all setup lane test signoff review r1 r2 r3 r5 supply demux crosstalk crossed offsets plots clean
+.PHONY: all setup lane test signoff review r1 r2 r3 r5 supply demux crosstalk dac crossed offsets plots clean
 
 all: test lane
 
@@ -62,6 +62,9 @@ demux: setup
 
 crosstalk: setup
 	$(SIM) crosstalk --corner $(CORNER) -j $(JOBS) --out $(RUNS)/crosstalk/$(CORNER)
+
+dac: setup
+	$(SIM) dac_transfer --corner $(CORNER) -j $(JOBS) --out $(RUNS)/dac_transfer/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Crossed corners, run once outside CI

@@ -166,20 +166,20 @@ Eye height, h1 removed           112.3 mV       86.5 mV        126.1 mV       ey
 Eye width, h1 removed            0.937 UI       0.950 UI       0.926 UI       eye_width, 0.40 UI at ss
 Energy per bit                   0.314 pJ       0.217 pJ       0.475 pJ       energy, 0.6 pJ at tt
 Model budget eye at the delay    96.2 mV        74.0 mV        115.7 mV
-Model eye over lane eye          0.856          0.856          0.917          model_agreement, 0.8 to 1.2
+Model eye over lane eye          0.857          0.856          0.917          model_agreement, 0.8 to 1.2
 Superposition eye                97.0 mV        74.7 mV        116.7 mV
 Superposition over lane eye      0.863          0.864          0.925
-Thresholds E+, E- (mV)           +21.0, -24.3   +25.2, -25.5   +16.4, -17.2
-Thresholds O+, O- (mV)           +18.4, -19.0   +22.6, -23.0   +13.6, -11.6
-Worst realised less coded        0.134 step     0.095 step     0.173 step     lane_threshold, 0.25 step
-Disagreements, even and odd      0, 0           24, 20         0, 0           lane_disagreements, 1
+Thresholds E+, E- (mV)           +21.0, -24.3   +25.2, -25.5   +13.6, -17.2
+Thresholds O+, O- (mV)           +21.0, -19.0   +22.6, -20.5   +13.6, -11.6
+Worst realised less coded        0.137 step     0.096 step     0.175 step     lane_threshold, 0.25 step
+Disagreements, even and odd      0, 0           24, 17         0, 0           lane_disagreements, 1
 h1 at the sampling delay         47.5 mV        53.1 mV        34.9 mV
 Sampling delay after bit start   105 ps         111 ps         101 ps
 Settling of a code change        121.5 ns       161.8 ns       97.2 ns
-Trim codes E+, E- (sequencer)    72, 55         74, 54         70, 58
-Trim codes O+, O- (sequencer)    71, 57         73, 55         69, 60
+Trim codes E+, E- (sequencer)    72, 55         74, 54         69, 58
+Trim codes O+, O- (sequencer)    72, 57         73, 56         69, 60
 Latency, bits                    28             28             28
-CPU of the bench                 392 s          381 s          406 s
+CPU of the bench                 583 s          558 s          590 s
 ===============================  =============  =============  =============  =============================
 
 The codes are the ones the sequencer found on the model, each within one code
@@ -193,7 +193,7 @@ from the signal's level at the operating point. The code's threshold is the
 ladder's mid tap less the slicer's DAC tap at the operating point. The two
 slicers of a phase sit about h1 apart, so they decide a bit apart only when
 its sample lies between their thresholds. At ss the pairs disagree on 24
-and 20 bits, and the select picks the right one. At tt and ff the eye without the DFE
+and 17 bits, and the select picks the right one. At tt and ff the eye without the DFE
 is still open at 60 uApp, so the pairs agree on every bit and the DFE widens
 the eye rather than deciding bits (Section 9).
 
@@ -246,11 +246,11 @@ Front-end power (replica included)      4.27 mW        2.84 mW        6.65 mW   
 Supply to a slicer pair, largest        0.68 V/V       0.73 V/V       0.73 V/V       supply
 Frequency of the largest                4.9 GHz        4.1 GHz        13.6 GHz       supply
 Crosstalk, share of victim swing        5.9 %          4.4 %          7.4 %          crosstalk
-Slicer offset before trim, worst        9.90 mV        10.06 mV       10.08 mV       slicer_offset
-Slicer offset sigma before trim         3.80 mV        3.89 mV        3.77 mV        slicer_offset
-Slicer threshold after trim, worst      2.82 mV        2.62 mV        2.76 mV        slicer_offset
-Trim range, smaller end                 167.6 mV       158.8 mV       176.2 mV       slicer_trim
-Largest trim step                       2.80 mV        2.66 mV        2.94 mV        slicer_trim
+Slicer offset before trim, worst        9.91 mV        10.06 mV       10.08 mV       slicer_offset
+Slicer offset sigma before trim         3.80 mV        3.89 mV        3.78 mV        slicer_offset
+Slicer threshold after trim, worst      1.35 mV        1.38 mV        1.39 mV        slicer_offset
+Trim range, smaller end                 167.6 mV       158.8 mV       176.1 mV       slicer_trim
+Largest trim step, every code           2.80 mV        2.65 mV        2.95 mV        slicer_trim
 Residual 1.4 us after code 0 to 64                     0.029 mV                      trim_settling
 Decision errors, of 168 bits                           0              0              decision_timing
 Demux setup, worst                                     36.2 ps        42.2 ps        decision_timing
@@ -277,45 +277,53 @@ decision loop (design review, finding R1).
 A slicer's threshold is the data level at which its decision flips. It is
 found by bisection to 0.02 mV with held levels, each test taking two clock
 edges (2 mV above the level, then the level) so that the SR latch's memory of
-the last decision does not bias it. slicer_trim bisects codes 0, 1, 15, 16, 31,
-32, 63, 64, 95, 96, 111, 112, 126 and 127 of the lane's four slicers, and E+
-alone at the pair with the largest step, and takes the codes between as
-straight lines between bisected codes, because bisecting all 128 codes would
-take over 20 CPU minutes a corner. The codes are searched in four runs side by
-side, each outward from its first code. The figures below are E+'s and the
-worst of the four, from the final clean-clone CI run of this version.
+the last decision does not bias it. Each trim DAC's output is taken at all 128
+codes by DC runs of the slicer bank (the dac_transfer bench, each DAC swept
+with the other three at code 64) and referred to the threshold through the
+data side's coupling. slicer_trim bisects the four slicers together at the
+carries 0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126 and 127, fits the DC transfer
+of the four DACs at one code to those thresholds, and draws the fit's residual
+between bisected codes, so every one of the 127 steps is seen and the bisected
+codes show the slicer's own drift with code. The figures below come from the
+final clean-clone CI run of this version (schematic, seed 1).
 
-===========================  =========  =========  =========
-Figure                       tt         ss         ff
-===========================  =========  =========  =========
-Nominal step, vdd/258        2.71 mV    2.58 mV    2.85 mV
-E+ threshold at code 0       -174.6 mV  -166.3 mV  -183.1 mV
-E+ threshold at code 64      -0.43 mV   -0.43 mV   -0.68 mV
-E+ threshold at code 127     +172.9 mV  +164.2 mV  +181.3 mV
-E+ drift at code 0           -0.51 mV   -0.95 mV   -0.10 mV
-E+ drift at code 32          +0.13 mV   -0.11 mV   +0.36 mV
-E+ drift at code 96          +0.49 mV   +0.53 mV   +0.36 mV
-E+ drift at code 127         +2.44 mV   +2.20 mV   +2.52 mV
-Smaller end of the range     167.6 mV   158.8 mV   176.2 mV
-Largest step, four together  2.80 mV    2.66 mV    2.94 mV
-Largest step, E+ alone       2.92 mV    2.64 mV    2.99 mV
-===========================  =========  =========  =========
+===================================  =========  =========  =========  ============
+Figure                               tt         ss         ff         Bench
+===================================  =========  =========  =========  ============
+Nominal step, vdd/258                2.71 mV    2.58 mV    2.85 mV
+Largest DAC step at the threshold    2.70 mV    2.56 mV    2.83 mV    dac_transfer
+Smallest DAC step at the threshold   2.68 mV    2.54 mV    2.82 mV    dac_transfer
+Coupling ratio, clocks held          0.9964     0.9968     0.9958     dac_transfer
+E+ threshold at code 0               -174.6 mV  -166.3 mV  -183.1 mV  slicer_trim
+E+ threshold at code 64              -0.43 mV   -0.44 mV   -0.68 mV   slicer_trim
+E+ threshold at code 127             +172.9 mV  +164.1 mV  +181.3 mV  slicer_trim
+Coupling ratio of the decisions      0.9839     0.9826     0.9854     slicer_trim
+Worst residual against the fit       0.67 mV    0.46 mV    0.86 mV    slicer_trim
+Smaller end of the range             167.6 mV   158.8 mV   176.1 mV   slicer_trim
+Largest step, every code             2.80 mV    2.65 mV    2.95 mV    slicer_trim
+Smallest step, every code            2.70 mV    2.57 mV    2.83 mV    slicer_trim
+Largest step, its DAC alone          2.76 mV    2.61 mV    2.90 mV    slicer_trim
+===================================  =========  =========  =========  ============
 
-The drift is the measured threshold less the ideal one, (code - 64) times the
-nominal step plus the code-64 threshold. It grows towards code 127 because the
-DACs load the ladder unevenly there. E+ is swept alone at the pair that holds
-the largest step (codes 126 and 127 at tt and ss, 111 and 112 at ff). Its step
-there at ff is 2.986 mV, inside the specification's 3 mV by 14 uV. No row
-reads the step of one slicer alone, and slicer_trim sees only the steps at the
-codes it bisects (design review, finding B4).
+Every step rises at every corner, in both benches. The decisions see a
+coupling about 1.3 % smaller than the DC and AC runs with the clocks held,
+because the slicer's input capacitance grows while it evaluates. The
+residual forms the same V for all four slicers, its bottom near code 64, so
+the threshold bends a little against the DAC's straight transfer. The largest
+step is measured again with its DAC alone (the other three at 64), the
+ladder-loading check. The held slicers' thresholds move by at most 1 uV while
+one DAC sweeps.
 
-The calibration search runs with cal_en set, so the data side sees the
-reference, and ends at the code pair whose decision on a zero input turns from
-1 to 0, the sequencer's 50 % ones point. The residual is therefore between 0
-and one step, 2.82 mV at most (tt), where the RTL keeps the nearer of the two
-codes (design review, finding B5). A code change settles through Rs, Cs and
-the DAC's output resistance, and 1.4 us after a step from code 0 to code 64 the
-data side lies 0.029 mV from its tap at ss.
+The calibration ends as the sequencer ends it. Of the two codes around the
+flip of the decision at zero input, the slicer keeps the one whose threshold
+lies nearer zero, the lower on a tie, and slicer_offset, the model's budget
+and the RTL use that one rule (design review, finding B5). The residual is
+therefore within half a step, 1.39 mV at most over 20 seeds. The threshold
+searches correct held levels for the coupling's droop with the slicer input
+capacitance measured at their own corner (5.75, 6.24 and 5.12 fF at tt, ss and ff, from the
+loss of a data step with the clocks running). A code change settles through
+Rs, Cs and the DAC's output resistance, and 1.4 us after a step from code 0 to
+code 64 the data side lies 0.029 mV from its tap at ss.
 
 3.4 Doubled Wire Loads
 ----------------------
@@ -342,8 +350,9 @@ added 0.15 fF moves the eye by 0.6 mV. The BER estimate moves with the offset
 left after the rounded trim codes (1.21 to 0.76 mV), not with the wire load.
 The cost is in power, because the slicer and clock nodes are small, and the
 rest of the slice draws 9 % more. The transistor lane (schematic) at ss with
-0.30 fF (``make wire-lane``, on the sequencer's codes, run once on this
-version) is compared below with the ss lane of Section 3.1. No row of the
+0.30 fF (``make wire-lane``, on the sequencer's codes, run once on the
+version before this one, whose circuits are the same) is compared below with
+the ss lane of Section 3.1. No row of the
 specification is lost, and nothing needs to be recovered.
 
 ============================  ============  ============
@@ -354,9 +363,9 @@ Eye height, h1 removed        86.5 mV       85.5 mV
 Eye width, h1 removed         0.950 UI      0.950 UI
 Energy per bit                0.217 pJ      0.221 pJ
 Model eye over lane eye       0.856         0.862
-Worst realised less coded     0.095 step    0.094 step
-Disagreements, even and odd   24, 20        21, 17
-Trim codes E+, E-, O+, O-     74 54 73 55   74 55 73 56
+Worst realised less coded     0.096 step    0.094 step
+Disagreements, even and odd   24, 17        21, 17
+Trim codes E+, E-, O+, O-     74 54 73 56   74 55 73 56
 ============================  ============  ============
 
 4. Margins
@@ -541,8 +550,9 @@ The slice presents d[7:0] after the falling edge of clk_2g, and the logic
 captures it on the next rising edge, half a period later. The table below
 gives the slice's side of that interface from the schematic benches of
 Section 3.2 (demux_tran and divider_reset). The pause of clk_2g after a
-divider-reset request was measured at tt on the first lane, whose clocking
-has not changed since.
+divider-reset request is the divider_reset deck's, and the lane and model
+benches measure it again at their own corner, on the deck cut to its first
+request, for the slice model that trains the lane.
 
 ==================================  ==========  ==========  ==========
 Figure                              tt          ss          ff
@@ -550,7 +560,7 @@ Figure                              tt          ss          ff
 clk_2g period                       500 ps      500 ps      500 ps
 d after the falling edge, min       9.6 ps      11.8 ps     8.2 ps
 d after the falling edge, max       17.4 ps     24.7 ps     13.4 ps
-clk_2g pause after div_rst          746 ps
+clk_2g pause after div_rst          745.8 ps    745.2 ps    746.3 ps
 clk_2g shortest high after reset    254.2 ps    254.8 ps    253.7 ps
 clk_2g shortest low after reset     245.8 ps    245.1 ps    246.3 ps
 ==================================  ==========  ==========  ==========
@@ -562,9 +572,12 @@ The lane logic is placed and routed on asap7 by the kit's stock
 OpenROAD-flow-scripts flow, started by flow/run.py with the configuration
 flow/config.mk and the constraints flow/rx_logic.sdc (``make flow``, or the
 sign-off bench flow). Synthesis maps to the worst-case Liberty, and the flow
-repairs timing at its slow and fast corners (the kit's worst-case Liberty at
-0.63 V and 100 C, and its best-case Liberty) with 10 ps of setup and hold
-margin. The constraints below set the budgets.
+repairs timing once, after the clock tree, at its slow and fast corners (the
+kit's worst-case Liberty at 0.63 V and 100 C, and its best-case Liberty) with
+10 ps of setup and hold margin, within 100 iterations of the repair. Placement
+leaves a free site beside every cell for pin access, and the global router
+takes a sixth of M2 and a quarter of M3 so that long wires go up to M4 and M5.
+The constraints below set the budgets.
 
 =====================================  =============================================================
 Constraint                             Value
@@ -587,20 +600,21 @@ is timed in a session of its own on the routed database and its extracted
 parasitics, with only that corner's Liberty loaded, because with both loaded
 the latency of the divided clock mixes them. The figures below come from the
 flow bench of the final clean-clone CI run of this version (layout, routed
-logic). An earlier run of the same bench through ``signoff sim`` gave the same
-slacks and violations.
+logic). Two trial runs of the same flow settings outside CI gave the same
+slacks and violations. The cell count and density were read from the CI run's
+routed database.
 
 ===================================  ==============================================
 Figure                               Value
 ===================================  ==============================================
-Worst setup slack, slow corner       +0.080 ns
-Worst hold slack, slow corner        +0.029 ns
+Worst setup slack, slow corner       +0.056 ns
+Worst hold slack, slow corner        +0.031 ns
 Worst setup slack, fast corner       +0.191 ns
-Worst hold slack, fast corner        +0.010 ns
+Worst hold slack, fast corner        +0.012 ns
 Detailed-route DRC violations        0
-Cells, fillers left out              6133 (600 registers, 386 tap cells, 610 tie cells)
-Die                                  45.8 x 45.8 um, 44 % of the core in cells
-CPU and wall time of the bench       1928 s of CPU, 693 s of wall on four cores
+Cells, fillers and decaps left out   6518 (600 registers, 386 tap cells, 610 tie cells)
+Die                                  45.8 x 45.8 um, 43 % of the core in cells
+CPU and wall time of the bench       1216 s of CPU, 600 s of wall on four cores
 ===================================  ==============================================
 
 The routed logic is shown below (doc/figures/routed_logic.png, drawn from the
@@ -698,12 +712,12 @@ Section    Held by a sign-off row                      From a recorded run, not 
            range and step, supply transfer, divider    (demux_tran, ``signoff sim`` only)
            reset, trim settling at ss, decision
            errors, setup and hold at ss and ff
-3.3        trim range and step                         thresholds and drifts of E+, printed by
-                                                       slicer_trim
+3.3        trim range, step and monotonic transfer,    thresholds of E+, the fitted coupling and
+           DAC step and monotonic DC transfer          residual, printed by slicer_trim
 3.4        none                                        ``make wire-sweep`` and ``make wire-lane``
 4          none                                        ``make sensitivity``, ``make timing-margin``
 6          flow slacks and route violations            demux_tran, the clk_2g pause after a
-                                                       divider reset
+                                                       divider reset (printed by the lane)
 7          BER estimate                                the budget terms and the width sweep,
                                                        printed by the model bench
 8.2        logic failures, cases and unknown outputs   the case table, from one run of the bench
@@ -717,13 +731,12 @@ Review     none                                        crossed corners (``make c
 Each fault below is a slip that a designer could make. The sign-off run applies
 its patch to a copy of the project and must see the named row fail, while the
 row passes on the design. The patches are in tests/faults, and each opens by
-saying that it is a deliberate test bug. No layout fault is planted yet
-(Section 9).
+saying that it is a deliberate test bug.
 
 ========================  ================================================  ====================
 Fault                     Slip                                              Row that must fail
 ========================  ================================================  ====================
-fault_circuit             the 400 kOhm and 200 kOhm legs of trim DAC bits   trim_step
+fault_circuit             the 400 kOhm and 200 kOhm legs of trim DAC bits   dac_step
                           4 and 5 trade places
 fault_circuit_model_row   the Cherry-Hooper feedback resistor is written    ber_estimate (model)
                           3800 Ohm for 380 Ohm
@@ -731,6 +744,8 @@ fault_logic               the settling-wait register is one bit too         logi
                           narrow, so 700 cycles wrap to 188
 fault_speculative         the even speculative mux takes its select from    decision_errors
                           the odd latch with sel and selb crossed
+fault_layout              the floorplan is sized for pads, 4 % core         setup_slow
+                          utilisation and 0.06 placement density
 ========================  ================================================  ====================
 
 CI (.ci/run) installs what it uses, runs the tests and the whole sign-off run,
@@ -740,28 +755,32 @@ gives the final clean-clone CI run of this version on eight cores.
 =================  ============  ============  ============
 Bench CPU          tt            ss            ff
 =================  ============  ============  ============
-lane               392 s         381 s         406 s
-lane_45ua          400 s
-slicer_offset      622 s         750 s         1103 s
-slicer_trim        317 s         281 s         398 s
-model              89 s          91 s          85 s
-crosstalk          63 s          66 s          60 s
-decision_timing                  245 s         227 s
-logic              48 s
-flow               1928 s
+lane               583 s         558 s         590 s
+lane_45ua          576 s
+slicer_offset      589 s         746 s         883 s
+slicer_trim        191 s         228 s         477 s
+dac_transfer       50 s          51 s          150 s
+model              160 s         136 s         154 s
+crosstalk          90 s          85 s          85 s
+decision_timing                  272 s         259 s
+logic              68 s
+flow               1216 s
 =================  ============  ============  ============
 
-The deck benches run on one ngspice thread each: divider_reset took 164 to
-173 s of wall a corner, frontend_noise 1 to 2 s and supply 1 s. The whole
-sign-off run took 1938 s of wall time (spec 1352 s, faults 585 s), against the
-30 minutes aimed at, and ended with SIGNOFF OPEN, the one open
-item being lane_disagreements (Section 9). Each planted fault was caught:
-fault_circuit by a step of 44.5 to 49.5 mV, fault_circuit_model_row by a BER
-estimate of 1e-0.28 to 1e-0.81, fault_logic by 3 failed checks, and
-fault_speculative by 16 wrong bits at ss and at ff. 475 tests ran and passed.
-The flow took 693 s of the spec phase's wall on four cores. An earlier
-clean-clone run of the same version on the same machine gave the same figures
-and took 2372 s (spec 1660 s, faults 710 s), its bench CPU 10 to 90 % higher.
+The spec phase of this run shared the machine with flow trials, which raised
+every bench's CPU and wall time against a quiet machine (the lanes took 465
+to 494 CPU seconds in the CI run before, with 1 s less of DC runs and 38 s
+less of divider run). The deck benches run on one ngspice thread each:
+divider_reset took 418 to 469 s of wall a corner, frontend_noise 6 to 9 s and
+supply 2 to 4 s. The whole sign-off run took 2906 s of wall time (spec
+1655 s, faults 1250 s), against the 30 minutes aimed at, and ended with
+SIGNOFF OPEN, the one open item being lane_disagreements (Section 9). Each
+planted fault was caught: fault_circuit by a DAC step of 79.0 to 87.4 mV,
+fault_circuit_model_row by a BER estimate of 1e-0.28 to 1e-0.81, fault_logic
+by 3 failed checks, fault_speculative by 16 wrong bits at ss and at ff, and
+fault_layout by a setup slack of -0.047 ns at the slow corner. The faulted
+flow took 1248 s of wall, most of the fault phase. 554 tests ran and passed.
+The flow took 600 s of the spec phase's wall on four cores.
 
 8.2 Logic Bench
 ---------------
@@ -816,35 +835,29 @@ changes. The trace of the ss bring-up in the lane bench is shown below
 9. Open Items
 =============
 
-Every row of the specification is built, and three of its four planted
-faults. The items below stand in signoff/pending, which CI prints with the
-sign-off verdict. The first is a project row that the sign-off run judges, so
-the run ends with SIGNOFF OPEN. The others are the project's own items, which
-the command does not check. Rows missed after three recorded attempts are
-written up in the design review, Rows Left Open.
+Every row of the specification is built, and its four planted faults. The
+items below stand in signoff/pending, which CI prints with the sign-off
+verdict. The first is a project row that the sign-off run judges, so the run
+ends with SIGNOFF OPEN. The others are the project's own items, which the
+command does not check. Rows missed after recorded attempts are written up in
+the design review, Rows Left Open.
 
 ================================  =====================================================
 Item                              Best figure or state
 ================================  =====================================================
 lane_disagreements                0 bits on each phase at tt and ff (met at ss, 24
-                                  and 20), because the eye without the DFE is open
+                                  and 17), because the eye without the DFE is open
                                   there at 60 uApp and at every swing down to 30 uApp
-fault_layout                      no floorplan slip tried was caught by a flow row
-                                  within a fault run (repaired to about zero at 10 %
-                                  and 15 % utilisation, -218 ps and still repairing
-                                  after 20 minutes at 4 %)
 crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
                                   ss with R and C 15 % low, outside the locked
                                   corners, against the eye row's 60 mV
-bench_cpu_slicer_offset           622 to 1103 CPU seconds a corner in the final CI
-                                  run, against the plan's 10 minutes
-ci_wall_time                      1938 s of sign-off in the final clean-clone CI
-                                  run (spec 1352 s, faults 585 s), against the 30
+bench_cpu_slicer_offset           589, 746 and 883 CPU seconds at tt, ss and ff in the
+                                  final CI run, against the plan's 10 minutes
+ci_wall_time                      2906 s of sign-off in the final clean-clone CI run
+                                  (spec 1655 s, faults 1250 s), against the 30
                                   minutes aimed at
-review_b4_trim_every_code         trim_step sees the steps at the 14 bisected codes
-                                  only; the DAC transfer at every code is not built
-review_b5_calibration_rule        three rules for the calibration residual, and tt
-                                  figures used at every corner
+review_b5_logic_cases             the logic bench's committed slice cases still hold
+                                  the 746 ps pause and the vdd/258 step
 review_b8_long_runs               no long runs of equal bits in the lane; waits for a
                                   PRBS31 mode
 slicer_sg13g2                     locked limits copied, slicer not built

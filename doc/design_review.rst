@@ -431,9 +431,9 @@ figures from the runs named in the row.
        lane_threshold and lane_disagreements at every corner. decision_timing
        joins the whole run with rows at ss and ff, and fault_speculative
        (sel and selb crossed at the even mux) is aimed at it.
-     - Lane: worst realised threshold 0.134, 0.095 and 0.173 of a step from
+     - Lane: worst realised threshold 0.137, 0.096 and 0.175 of a step from
        its code's at tt, ss and ff, 0 errors in 254 bits at every corner. Disagreements on
-       the even and odd phase: 0 and 0 at tt, 24 and 20 at ss, 0 and 0 at ff. At tt and ff the eye without the DFE
+       the even and odd phase: 0 and 0 at tt, 24 and 17 at ss, 0 and 0 at ff. At tt and ff the eye without the DFE
        is open at 60 uApp, so the pairs agree on every bit (Section 8).
        decision_timing: 0 errors in 168 bits at ss and ff, setup 36.2 and
        42.2 ps, hold 36.9 and 42.7 ps. fault_speculative: 16 wrong bits at ss
@@ -472,18 +472,37 @@ figures from the runs named in the row.
      - slicer_trim bisects 14 codes and interpolates the rest, so trim_step
        sees 7 of the 127 steps; legs 2 and 3 swapped still printed 2.713 mV.
      - serious
-     - Not fixed yet. The DAC transfer at every code by DC runs, with the
-       DAC fault aimed at it, belongs with the work on the sign-off run's
-       cost, which it shortens.
-     - Listed in signoff/pending (review_b4_trim_every_code).
+     - Each trim DAC's tap at all 128 codes by DC runs of the bank
+       (dac_transfer), referred to the threshold through the coupling, with
+       the project's rows dac_step (at most 3 mV) and dac_monotonic at every
+       corner, and fault_circuit aimed at dac_step. slicer_trim bisects the
+       carries 0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126 and 127, fits the DC
+       transfer to them and reads its step at every code, with the project's
+       row trim_monotonic. Tests plant a 5 mV step at 47 to 48 between
+       bisected codes and swap legs 2 and 3 of an ideal DAC.
+     - CI run: dac_step 2.70, 2.56 and 2.83 mV, trim_step 2.80, 2.65 and
+       2.95 mV at tt, ss and ff,
+       every step rising. The planted step reads 5 mV at code 47 and the
+       swapped legs 19 mV with monotonic 0 (make test). fault_circuit is
+       caught by dac_step.
    * - B5
      - Three rules for the calibration residual (model nearest code,
        slicer_offset first code that decides 0, RTL nearer of two codes),
        and tt figures for the divider pause, trim step and droop correction
        at every corner.
      - moderate
-     - Not fixed yet, for the same reason as B4.
-     - Listed in signoff/pending (review_b5_calibration_rule).
+     - slicer_offset bisects both codes around the flip and keeps the one
+       whose threshold lies nearer zero, the lower on a tie, as the RTL
+       does, and the model's budget takes the same function. The lane and
+       model benches measure the divider pause and the trim step at their
+       corner (the divider deck cut to one request, and DC runs of the DACs
+       around code 64), and every threshold search measures the slicer
+       input capacitance for its droop correction at its corner.
+     - CI run: offset after trim 1.35, 1.38 and 1.39 mV at tt, ss and
+       ff, against 2.82, 2.62 and 2.76 mV with the first code that decides
+       0. Lane: pause 745.8, 745.2 and 746.3 ps, step 2.68, 2.55 and
+       2.82 mV against vdd/258 of 2.71, 2.58 and 2.85 mV. Slicer input
+       5.75, 6.24 and 5.12 fF.
    * - B6
      - The datasheet said that the sign-off command checks every figure,
        which is not so for the make-target scans, the crossed corners, the
@@ -535,9 +554,10 @@ as unmet.
      - Miss
      - Attempts and results
    * - bench_cpu_slicer_offset
-     - slicer_offset costs 622, 750 and 1103 CPU seconds at tt, ss and ff
+     - slicer_offset costs 589, 746 and 882 CPU seconds at tt, ss and ff
        in the final clean-clone CI run of this version, against the plan's
-       10 minutes a corner.
+       10 minutes a corner. The run shared the machine with flow trials,
+       which raised every bench's CPU.
      - Attempt 1: Seeds in four processes: wall time only, CPU unchanged (R8).
 
        Attempt 2: ngspice settings on the seed-1 code-64 deck: a 3, 4 or 5 ps
@@ -556,9 +576,27 @@ as unmet.
        0.063 mV and was dropped. Each test needs two edges of one clock
        (250 ps) and each run a 0.78 ns lead-in, so a further large cut needs
        a different bench.
+
+       Attempt 4 (this version): a different bench. Each seed takes three
+       runs with no separate check run: the code-64 search, then one run at
+       each code of the pair around the flip, predicted from the code-64
+       threshold and then from the seed's own step, with the calibration
+       check read at the end of each run. The aimed levels are read from the
+       stored waveform instead of stopping the transient, with probe gains
+       learnt at each corner from seed 1, and the clocks run one period
+       before the first decision instead of five. Seed 1 at tt went from
+       42.6 to about 29 CPU seconds, the bench from 712 to 651 tests and
+       242 to 184 simulated ns at tt, and from 1140 to 724 tests at ff.
+       Side by side under the same load (seeds 1 to 4, one process each) the
+       new bench took 0.78 of the old CPU at tt and 0.65 at ff. tt meets the
+       10 minutes, ss and ff miss them. ff keeps its 1.5 ps step, because at
+       2 ps KLU aborted three runs of four and the gear method moved
+       thresholds by up to 0.1 mV.
    * - ci_wall_time
-     - The whole sign-off run in .ci/run took 1938 s on a clean clone of this
-       version (spec 1352 s, faults 585 s), against the 30 minutes aimed at.
+     - The whole sign-off run in .ci/run took 2906 s on a clean clone of
+       this version (spec 1655 s, faults 1250 s), against the 30 minutes
+       aimed at, on a machine that also ran flow trials during its spec
+       phase.
      - Attempt 1: The model's width sweep in four processes and slicer_trim's two
        halves of the code range in two (R8): shorter single runs, not a
        shorter spec phase, which is bound by CPU.
@@ -586,26 +624,15 @@ as unmet.
        added the whole sign-off run took 1938 s (spec 1352 s, faults 585 s).
        An earlier clean-clone run of the same version on the same machine
        took 2372 s, its benches taking more CPU.
-   * - fault_layout
-     - No floorplan slip tried was caught by a flow row within the time of a
-       fault run, so no layout fault is planted.
-     - Attempt 1: 15 % core utilisation and 25 % placement density. The
-       flow's repair after the clock tree brought setup to about +1 ps, so
-       the routed logic would meet its rows. The run was stopped there.
 
-       Attempt 2: 10 % and 15 %. Setup after the tree was +1.05 ps, and the
-       repair after global routing ended near -84.9 ps of estimated setup
-       slack with 170 failing endpoints after 475 passes. On the design the
-       extracted slack of the routed logic came out about 83 ps better than
-       that estimate (-2.9 ps estimated, +80 ps routed), so the slip would
-       end near zero. Two runs were stopped, one in the detailed router and
-       one in global routing, so no routed figure exists.
-
-       Attempt 3: 4 % and 6 %. The repair after the tree stayed at -218 ps
-       with 197 failing endpoints after more than 1200 passes, about 20
-       minutes, which is too long for a fault run beside CI's 30 minutes.
-       A slip that the flow cannot repair, such as two pins placed on one
-       spot, was not tried.
+       Attempt 4 (this version): the cuts of Section 9. The flow bench took
+       600 s of wall and 1216 CPU seconds in the CI run against 693 s and
+       1928, fault_circuit ran dac_transfer in 5.5 minutes instead of
+       slicer_trim's bisections, and slicer_trim took 191 to 477 CPU seconds
+       against 335 to 439. The layout fault, now planted, reruns the whole
+       flow on a die ten times too large, and its detailed route made the
+       fault phase 1250 s long (the faulted flow took 1248 s of wall), so the
+       whole run still missed the 30 minutes.
    * - lane_disagreements
      - At tt and ff the two slicers of each phase decide every counted bit
        alike, so the project row (at least one disagreement on each phase)
@@ -654,3 +681,77 @@ as unmet.
        this version, started at its codes 67, 60, 67 and 62: 0 errors in 254
        bits, eye 42.4 mV and 0.954 UI, realised thresholds within 0.07 of a
        step of their codes, model budget eye 39.2 mV (ratio 0.926).
+
+9. Cost of the Sign-off Run
+===========================
+
+The whole sign-off run took 3870 s on a clean clone before the cuts of
+Section 8 and 1938 to 2300 s after them, against the 30 minutes aimed at, and
+every later design adds benches to it. The cuts below keep every row, corner,
+seed count and counted bit. Figures marked CI come from the final clean-clone
+CI run of this version, whose spec phase shared the machine with flow trials.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Bench
+     - Change
+     - Result
+   * - flow
+     - A free site beside every cell in placement, so that pin access
+       between abutting cells stops costing the routers 40 s each. The
+       global router is given a sixth of M2 and a quarter of M3, so that
+       long wires go up to M4 and M5. Timing is repaired once, after the
+       clock tree, within 100 iterations of the repair, and not again after
+       global routing, whose estimate read the worst path 95 ps slower than
+       the extracted routing. The stage reports are left out, and the
+       detailed router may take up to 10 iterations.
+     - A trial of the flow before: 877 s of wall and 2322 CPU seconds on
+       four cores, beside other work. CI: 600 s and 1216 CPU seconds, setup
+       slack +0.056 and +0.191 ns, hold slack +0.031 and +0.012 ns at the
+       slow and fast corners, 0 violations. Detailed route took 319 s of the
+       600.
+   * - slicer_offset
+     - Three runs a seed with aimed searches read from the stored waveform,
+       one clock period of lead-in, and the sequencer's calibration rule
+       (Section 8, attempt 4).
+     - CI: 589, 746 and 882 CPU seconds against 779, 859 and 1254 in the
+       CI run before.
+   * - slicer_trim
+     - Twelve carries bisected with predictions from the DC transfer, and
+       every code from the DC runs.
+     - CI: 191, 228 and 477 CPU seconds against 335, 345 and 439.
+   * - lane
+     - The PRBS7 transient runs on KLU. The lane at tt gave the same
+       figures as on the sparse solver. The lane now also runs the divider
+       deck cut to one request (about 38 CPU seconds) and DC runs of the
+       DACs around code 64 (about 1 s) for the corner's pause and step.
+     - CI: 590, 558 and 583 CPU seconds at tt, ss and ff, beside flow
+       trials, against 482, 465 and 494.
+   * - faults
+     - fault_circuit is aimed at dac_step, whose bench runs DC points in
+       minutes, instead of trim_step, whose bench bisects thresholds.
+       fault_layout is planted (Section 10).
+     - CI: fault_circuit ended 5.5 minutes into the fault phase, where it
+       took 12.8 minutes before.
+
+10. The Layout Fault
+====================
+
+The planted slip is a floorplan sized for the module's pads instead of for
+the logic: 4 % core utilisation and a placement density of 0.06, which spread
+the cells over a core ten times the area they need (tests/faults/
+fault_layout.patch). The flow's repair after the clock tree now stops after
+100 iterations, a bound that the design meets within about 50, so the run ends
+instead of repairing for a thousand passes, and the routed logic misses setup
+at the slow corner. The earlier attempts at 15 % and 10 % utilisation were
+repaired back to about zero slack, and two pins on one spot or pins inside the
+die stop the flow with an error, which is no catch.
+
+In a trial run the faulted flow ended with a setup slack of -0.047 ns at the
+slow corner in 1013 s of wall, beside other work, and in the CI run
+fault_layout was caught by setup_slow at -0.047 ns after 1248 s of wall,
+with hold, the fast corner and the route violations met. The detailed route of the large die is the longest
+step of the fault phase, so the fault costs the whole run about as much as the
+flow itself.

@@ -36,13 +36,13 @@ export FASTROUTE_TCL                = $(FLOW_DIR)/fastroute.tcl
 export DETAILED_ROUTE_END_ITERATION = 10
 
 # timing repair after the tree, on port budgets at its mean arrival
-export RX_LOGIC_SDC           = $(SDC_FILE)
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
-export HOLD_SLACK_MARGIN      = 10
-export SETUP_SLACK_MARGIN     = 10
+export RX_LOGIC_SDC               = $(SDC_FILE)
+export SKIP_CTS_REPAIR_TIMING     = 1
+export POST_CTS_TCL               = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN          = 10
+export SETUP_SLACK_MARGIN         = 10
 export RX_LOGIC_REPAIR_ITERATIONS = 100
-export POST_SYNTH_TCL         = $(FLOW_DIR)/clock_root.tcl
+export POST_SYNTH_TCL             = $(FLOW_DIR)/clock_root.tcl
 
 # Timing is repaired once, after the tree. Placement parasitics come within
 # 2 ps of the extracted routing on this block, while the global-route estimate
@@ -50,6 +50,6 @@ export POST_SYNTH_TCL         = $(FLOW_DIR)/clock_root.tcl
 # paths that the routed block meets.
 export SKIP_INCREMENTAL_REPAIR = 1
 
-# The stage reports cost about 100 s a run, and corner_timing.tcl judges the
+# The stage reports cost about 90 s a run, and corner_timing.tcl judges the
 # routed block on its own.
 export SKIP_REPORT_METRICS = 1

@@ -165,7 +165,7 @@ the two slicers of a phase decide apart.
 
 Symptom: at tt and ff the two slicers of each phase decided alike on all 127
 counted bits of their phase, on thresholds within 0.18 of a step of their
-codes. At ss they decided 24 and 20 bits apart.
+codes. At ss they decided 24 and 17 bits apart.
 
 Cause: at 60 uApp the eye without the DFE is still open at tt and ff. In the
 lanes of the CI run the signal at the couplings has its lowest 1 and highest

@@ -135,8 +135,12 @@ path filters the fast aggressor spikes more than the data.
 ===============================
 
 The figures below were printed by ``signoff sim signoff/rx_lane.toml model
---corner tt,ss,ff`` on this version, at mismatch seed 1, with the data-side
-slicer bank (step vdd/258) and the band-limited Cherry-Hooper.
+--corner tt,ss,ff`` on an earlier version, at mismatch seed 1, with the
+data-side slicer bank (step vdd/258) and the band-limited Cherry-Hooper. The
+rows offset after trim, h1 step error, Q and ber_log10 come from the model
+bench of the final clean-clone CI run of this version, whose trim step is the
+DC runs' step near code 64 at each corner and whose calibration keeps the
+nearer of the two codes at the flip, as the sequencer does.
 
 ========================  ========  ========  ========  ======
 Figure                    tt        ss        ff        Unit
@@ -154,13 +158,13 @@ h0                        140.0     97.3      159.4     mV
 h1                        47.3      53.0      34.7      mV
 h2                        -7.8      -0.8      -8.0      mV
 eye (PDA, h1 removed)     120.9     87.0      139.2     mV
-offset after trim         1.06      1.21      0.72      mV
-h1 step error             1.36      1.29      1.42      mV
+offset after trim         1.33      1.01      1.32      mV
+h1 step error             1.34      1.27      1.41      mV
 crosstalk, worst phase    24.8      13.7      33.9      mV
 jitter, 1 ps rms          1.22      0.79      1.25      mV rms
 noise, 1.5 uA rms         5.01      4.04      5.22      mV rms
-Q                         8.85      8.30      9.40
-ber_log10                 -18.37    -16.27    -20.56
+Q                         8.82      8.36      9.32
+ber_log10                 -18.25    -16.51    -20.24
 front-end power           4.27      2.84      6.65      mW
 rest of the slice         0.76      0.63      0.96      mW
 model bench CPU           122       123       138       s

@@ -46,9 +46,9 @@ The ladder runs from vdd through 387, 375, 375 and 387 Ohm to vss, with
 ``hi``, ``mid`` and ``lo`` at the inner nodes. With the four DACs at
 mid-range, which load ``hi`` to ``lo`` with 50 kOhm, the span is 0.4884 vdd
 and one DAC step is 2.671 mV at tt. A data step reaches the slicer input
-1.1 % smaller, because Cs works against about 5.4 fF of slicer input, so the
-step referred to the data is close to vdd/258 near code 64. The ladder draws
-459 uA at tt.
+a little smaller, because Cs works against the slicer input, about 1.8 fF
+with the clocks held and 5.7 fF with them running at tt, so the step referred
+to the data is close to vdd/258 near code 64. The ladder draws 459 uA at tt.
 
 The DAC is a binary-weighted conductance divider. Bit k drives a leg of
 6.4 MOhm / 2^k from an inverter whose rails are ``hi`` and ``lo``, and an
@@ -129,59 +129,41 @@ vdd, vss                            supply
 3. Electrical Characteristics
 =============================
 
-The figures below come from the benches of section 4, run one corner at a
-time with ``python3 -m rxlane.slicer_trim --corner C``, ``python3 -m
-rxlane.slicer_offset --corner C`` and ``python3 -m rxlane.r12_settling
---corner ss``, the commands that sign-off starts. ``make trim``, ``make
-offsets`` and ``make r12`` run them through ``signoff sim``. Thresholds
-are referred to the data source, in the lane's mismatch draw (seed 1) unless
-the row says otherwise.
+The figures below come from the dac_transfer, slicer_trim and slicer_offset
+benches of the final clean-clone CI run of this version (schematic), and the
+settling figures from its trim_settling bench. ``make trim``, ``make offsets``
+and ``make r12`` run them through ``signoff sim``. Thresholds are referred to
+the data source, in the lane's mismatch draw (seed 1) unless the row says
+otherwise.
 
 ==============================================  ========  ========  ========  ======
 Parameter                                       tt        ss        ff        Unit
 ==============================================  ========  ========  ========  ======
-Threshold range, smaller end of four slicers    168.1     159.0     176.9     mV
-Largest step, four slicers together             2.790     2.653     2.941     mV
-Largest step of a bisected pair                 2.785     2.653     2.924     mV
-Smallest step                                   2.705     2.578     2.832     mV
-Mean step over nominal (vdd/258)                1.0066    1.0078    1.0050
-E+ step at its largest pair, swept alone        2.832     2.632     2.996     mV
-E+ step at the same pair, four together         2.775     2.651     2.921     mV
-Threshold of O- at code 0                       -179.4    -171.4    -187.5    mV
-Threshold of O- at code 127                     168.1     159.0     176.9     mV
-Drift at code 0, four slicers                   -0.48     -0.90     -0.08     mV
-                                                to -0.52  to -0.95  to -0.11
-Drift at code 127, four slicers                 2.45      2.20      2.52      mV
-                                                to 2.55   to 2.28   to 2.67
-Offset at code 64, E+, E-, O+, O-               0.02,     -0.23,    0.13,     mV
-                                                -0.90,    -1.46,    -0.52,
-                                                1.65,     1.21,     2.13,
-                                                -5.29     -5.59     -5.12
-slicer_trim CPU                                 282       287       349       s
+Threshold range, smaller end of four slicers    167.6     158.8     176.1     mV
+Largest step, every code, four together         2.800     2.652     2.947     mV
+Smallest step, every code                       2.702     2.575     2.830     mV
+Largest step, its DAC alone                     2.756     2.611     2.902     mV
+Largest DAC step at the threshold, DC           2.697     2.561     2.833     mV
+Coupling ratio of the decisions                 0.9839    0.9826    0.9854
+Worst residual against the DC transfer          0.67      0.46      0.86      mV
+slicer_trim CPU                                 191       228       477       s
+dac_transfer CPU                                50        51        150       s
 ==============================================  ========  ========  ========  ======
 
-The drift is the threshold less (c - 64) vdd/258 and less the code-64
-threshold. It grows towards code 127 at every corner and for every slicer,
-because there the data input starts near 0.18 V and reaches vdd/2 only with
-the step, and the slicer's input capacitance is larger over that part of its
-range (the pmos input pair is on). The largest steps therefore lie between
-codes 111 and 127, and the four-slicer figure comes from the straight line
-between codes 112 and 126 (section 4.3). With E+ swept alone and the others at
-code 64, its step between codes 111 and 112 at ff is 0.075 mV larger than
-with the four together. The trim_step row reads the four together, and the
-margin of E+ alone is small (section 6).
-
-The offset and settling figures are listed below.
+The residual is the bisected threshold less the DC transfer fitted to it. It
+forms the same V for all four slicers, its bottom near code 64 and its arms
+rising to the ends, where the data input sits far from vdd/2 and the slicer's
+input capacitance differs. The largest steps therefore lie near codes 0 and 127.
 
 ==============================================  ========  ========  ========  ======
 Parameter                                       tt        ss        ff        Unit
 ==============================================  ========  ========  ========  ======
-Worst offset before trim, 20 seeds x 4          -9.46     -9.85     -9.30     mV
-Offset sigma before trim                        3.81      3.89      3.79      mV
-Mean offset before trim                         0.29      -0.07     0.62      mV
-Worst threshold after the calibration search    3.18      2.81      3.75      mV
-Sigma after the calibration search              0.79      0.74      0.78      mV
-slicer_offset CPU                               1152      1059      1565      s
+Worst offset before trim, 20 seeds x 4          -9.91     -10.06    -10.08    mV
+Offset sigma before trim                        3.80      3.89      3.78      mV
+Worst threshold after calibration               +1.35     -1.38     -1.39     mV
+Sigma after calibration                         0.80      0.76      0.84      mV
+Slicer input capacitance, clocks running        5.75      6.24      5.12      fF
+slicer_offset CPU                               589       746       882       s
 Data side after the 1.4 us wait, code 0 to 64             0.029               mV
 Tap move of that step                                     -165.4              mV
 ==============================================  ========  ========  ========  ======
@@ -198,14 +180,18 @@ first in a deck of its own (``rxlane/threshold.py``). The data source has
 100 Ohm of output resistance (the Cherry-Hooper's, rounded up), and the
 reference node is a source of the same resistance, as the replica
 Cherry-Hooper drives it in the lane. Both clocks have 15 ps edges
-through 100 Ohm. The operating point is solved with the clocks low, and the
-clocks run five periods before the first decision that counts, because the
-slicers' mean kickback takes about four to settle on the couplings.
+through 100 Ohm. The operating point is solved with the clocks low. In
+slicer_trim's searches the clocks run five periods before the first decision
+that counts. slicer_offset's searches start the clocks 10 ps into the run and
+give them one period, because each slicer's input difference before its
+second edge sat within 2 uV of its value 24 edges on (tt and ff, seed 1).
 
 A held step droops through the coupling (about 126 ns at tt), by 1.4 mV a
 nanosecond at 173 mV. The source therefore adds the integral of its own level
 over that time constant (Rs and the DAC output resistance against Cs and the
-5.4 fF slicer input, scaled to the corner). A 173 mV level then stays within
+slicer input). The slicer input is measured at the bench's own corner from
+the loss of a 20 mV data step at the slicer inputs with the clocks running,
+5.75 fF at tt, 6.24 fF at ss and 5.12 fF at ff. A 173 mV level then stays within
 0.013 mV over 4 ns at tt, and within 0.008 mV at ff. A level step reaches the
 slicer within 0.05 % after 40 ps, and the next edge follows 45 ps after a
 level change. A change of more than 10 mV waits one more period.
@@ -247,41 +233,54 @@ garbled line, a read off its planned time, a 0 above a 1, or a bracket wider
 than 0.02 mV. A transient that ngspice aborts is repeated once with a shorter
 step, 1 ps after 2 ps (after 1.5 ps at ff).
 
-``slicer_trim`` bisects the four slicers together at codes 0, 1, 15, 16, 31,
-32, 63, 64, 95, 96, 111, 112, 126 and 127, so each pair gives one step
-directly, and then bisects E+ alone (the others at code 64) at the pair
-holding the largest step. The thresholds at the other codes lie on straight
-lines between the bisected codes, so each of those steps is the mean step of
-its interval. Bisecting all 128 codes of four slicers would take about
-1800 tests at two edges each, over 20 CPU minutes a corner. The predictions
-come from the nearest bisected code and a parabola through all of them, with
-half widths of 0.08 mV next to a bisected code and 0.3 mV further out.
+``rxlane/dac_transfer.py`` takes each DAC's tap at all 128 codes by operating
+points of the bank, one DAC swept with the other three at code 64, and the
+coupling ratio of each data side from a 100 MHz AC point (the real part of
+the drive over the slicer input, so the path through Rs drops out). A
+threshold follows the tap less the mid tap over that ratio. The dac_transfer
+bench prints the largest and smallest step of the four DACs at the threshold
+and whether every step rises.
+
+``slicer_trim`` bisects the four slicers together at the carries 0, 1, 3, 7,
+15, 31, 63, 64, 95, 111, 126 and 127, in four runs side by side, each outward
+from its first code, with the predictions taken from the DC transfer. The DC
+transfer of the four DACs at one code is fitted to the bisected thresholds,
+which gives the coupling the decisions see, and the fit's residual is drawn
+as straight lines between bisected codes. The threshold at every code is the
+fitted transfer plus that residual, so each of the 127 steps is the DAC's own
+step with the slicer's slow drift added. The largest step is measured again
+by DC runs with its DAC alone, the ladder-loading check.
 
 4.4 Offsets and calibration
 ---------------------------
 
 ``slicer_offset`` places the bank first in a deck that writes ``.option seed=N``
-ahead of the header, for seeds 1 to 20. For each seed it bisects the four
-thresholds at code 64 from zero (half width 2 mV), then runs the calibration
-search. With ``cal_en`` set the data side is driven from the reference, so the
-input is zero, and the search looks for the lowest code whose decision is 0.
-The code is predicted from the code-64 threshold and a step of 1.01 vdd/258.
-The code below it must give a 1 and the code itself a 0, where a decision
-counts if the latch held a 1 before it, or if it is a 0. A slicer that fails
-either check moves by one code and is checked again. A slicer whose threshold
-lies within a few hundredths of a millivolt of zero can decide either way when
-its neighbours sit at other codes, so once it would return to a code it left,
-it stays at the higher one. The picked code is then set, both checks are read
-in calibration, the bench switches to operation and the threshold at the
-picked code is bisected.
+ahead of the header, for seeds 1 to 20. Each seed takes three runs. The first
+bisects the four thresholds at code 64 from zero. The other two each put every
+slicer at one code of the pair around its flip, predicted from the code-64
+threshold and the nominal step, and then from the seed's own measured step,
+and bisect the thresholds there. A slicer whose pair holds code 64 reuses its
+first threshold. At the end of each run the bench switches to calibration, so
+the input is zero, settles for 100 ps and reads each slicer's decision on one
+edge, a second only where the first does not count.
 
-The picked code leaves each slicer between 0 and one step above zero in
-calibration. In operation the threshold sat higher, by about 0.4 mV for E- of
-seed 2 at tt and by at least 1.35 mV for E- of seed 7 at ff, because in
-calibration both inputs saw Rm and in operation the data side saw the
-bench's 100 Ohm source, 36 Ohm more than Rm at ff. Both sides now see the
-same 100 Ohm, as both come from a Cherry-Hooper output in the lane, and the
-figures of this section are those of the bench before that change.
+The calibration ends by the sequencer's rule. Of the two codes around the
+flip, the slicer keeps the one whose threshold lies nearer zero, the lower on
+a tie, and the trimmed figure is that code's threshold. The model's budget
+takes the same rule on its own offsets and step. A code whose calibration
+check disagrees with the sign of its threshold is printed with its
+threshold. In the runs of this version such codes lay within 0.25 mV of zero
+(5 at tt, 3 at ss, 2 at ff), and the kept code was the same under either
+view.
+
+The searches are aimed. Each test's level comes from the slicers' regenerating
+outputs read from the stored waveform 15 and 20 ps after the previous edge,
+with probe gains learnt at each corner from seed 1's code-64 search, and the
+bracket still comes from the decisions alone. On seeds 1 to 4 at tt the new
+bench and the bench before it agreed within 0.019 mV on every threshold, and at
+ff 22 of 29 agreed within 0.02 mV and the largest difference was 0.033 mV. The
+bench before it stopped the transient three times a test, and those stops alone
+moved ff thresholds by up to 0.024 mV.
 
 4.5 Code settling and the planted fault
 ---------------------------------------
@@ -292,10 +291,10 @@ bank with its clocks held, E+ stepping from code 0 to 64 through 1 kOhm with a
 project's row trim_settling holds it below a quarter of the ss step (0.64 mV).
 
 The planted fault ``tests/faults/fault_circuit.patch`` swaps the 400 kOhm and
-200 kOhm legs of bits 4 and 5 of the trim DAC. On a patched copy,
-``signoff sim signoff/rx_lane.toml slicer_trim --corner tt`` read a largest
-step of 47.2 mV, so the row trim_step fails, while trim_range still passed at
-168.1 mV.
+200 kOhm legs of bits 4 and 5 of the trim DAC. On a patched copy the
+dac_transfer bench read a largest step of 83.2 mV at code 31 and a transfer
+that falls at codes 31 to 32 at tt, so the project's row dac_step fails in a
+few minutes, where slicer_trim's bisections took over 20 CPU minutes.
 
 5. Design Failures
 ==================
@@ -336,7 +335,9 @@ by 0.24 mV over 20 ns.
 
 Fix: five clock periods before the first decision, and the bench's reference
 node restored through 100 Ohm (section 4.1). The filter is gone from the
-lane, and the bench's reference is now a 100 Ohm source like its data.
+lane, and the bench's reference is now a 100 Ohm source like its data. With
+both sides behind 100 Ohm the inputs settle by the second edge, so
+slicer_offset's searches now give the clocks one period.
 
 5.4 Droop of large levels
 -------------------------
@@ -363,9 +364,22 @@ The ff step fell to 2.94 mV, and the ss range to 159.0 mV.
 --------------
 
 ngspice stopped with "timestep too small" on near-metastable decisions with a
-time step above 2 ps at tt and ss and above 1.5 ps at ff, and the operating
-point of the bank takes gmin stepping (about 0.5 s). A DC sweep of the codes
-for the DAC levels did not converge, so the benches bisect thresholds only.
+time step above 2 ps at tt and ss and above 1.5 ps at ff. At 2 ps at ff, KLU
+aborted three runs of four, the gear method moved thresholds by up to 0.1 mV,
+and the default solver took two to three times the CPU, so ff stays at 1.5 ps.
+
+5.7 Operating points of the DAC transfer
+----------------------------------------
+
+Cause: a DC sweep of the code lines did not converge, and every operating
+point of the bank from its start values meets a singular matrix in the
+slicers' high-impedance nodes. At the default reltol two stepping orders left
+taps 30 uV apart at ff, and about one point in 500 ended in NaN on every node.
+
+Fix: each point skips plain Newton, takes three gmin steps and then source
+stepping, at reltol 1e-6, where the two orders agree within 1 uV. The bench
+checks that every error in its log is a failed operating point and runs those
+points again with dynamic gmin stepping.
 
 6. Open Items
 =============
@@ -376,11 +390,10 @@ The items below were not closed.
   which this bank does not own. A latch whose inputs see the same load in both
   states (for example an inverter on each slicer output ahead of a NOR latch)
   would remove it, but adds delay to the decision loop.
-- E+ swept alone at ff steps by 2.996 mV between codes 111 and 112, against
-  2.921 mV with the four together, which leaves no margin. An earlier run
-  (before the last change of the search widths) gave 3.001 mV. The cause of
-  the difference was not separated from the run-to-run spread of section 4.2.
-- slicer_offset takes 18 to 26 CPU minutes a corner and slicer_trim 5.8 at
-  ff, against the plan's 5 (section 3), because each test takes two clock
-  periods and one clock period of the bank costs about 0.29 CPU seconds
-  (0.4 at ff, with its shorter time step).
+- A slicer's threshold moves with the decisions of the other clock's slicers
+  on the edge before it, by 0.16 mV for O+ of seed 18 at ff, because their
+  reset kick lands on its own edge. It is the likely cause of the difference
+  between a step with one DAC swept alone and with four together.
+- slicer_trim's searches still stop the transient 5 ps before each
+  edge, the kind of stop that moved slicer_offset's thresholds at ff by up
+  to 0.024 mV before its searches were aimed from stored waveforms.

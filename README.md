@@ -32,27 +32,29 @@ Every figure in the table comes from the final clean-clone CI run of this versio
 | model_agreement | Model budget eye over lane eye | 0.856 | 0.856 | 0.917 | 0.8 to 1.2 | model and schematic, lane |
 | noise | Input-referred noise to 16 GHz at the slicer pair, both chains | 1.26 uA rms | 1.26 uA rms | 1.28 uA rms | 1.5 uA rms | schematic, frontend_noise |
 | crosstalk | Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
-| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers | 2.82 mV | 2.62 mV | 2.76 mV | 8 mV | schematic, slicer_offset |
-| offset_before_trim | Slicer offset before trim, worst | 9.90 mV | 10.06 mV | 10.08 mV | printed | schematic, slicer_offset |
-| trim_range | Trim range, smaller end of the lane's four slicers | 167.6 mV | 158.8 mV | 176.2 mV | 150 mV | schematic, slicer_trim |
-| trim_step | Largest trim step, at the bisected codes | 2.80 mV | 2.66 mV | 2.94 mV | 3 mV | schematic, slicer_trim |
+| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers, nearer of the two codes at the flip | 1.35 mV | 1.38 mV | 1.39 mV | 8 mV | schematic, slicer_offset |
+| offset_before_trim | Slicer offset before trim, worst | 9.91 mV | 10.06 mV | 10.08 mV | printed | schematic, slicer_offset |
+| trim_range | Trim range, smaller end of the lane's four slicers | 167.6 mV | 158.8 mV | 176.1 mV | 150 mV | schematic, slicer_trim |
+| trim_step | Largest trim step, every code (DC transfer fitted to 12 bisected codes) | 2.80 mV | 2.65 mV | 2.95 mV | 3 mV | schematic, slicer_trim |
 | ber_estimate | Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.2 | 1e-16.5 | 1e-20.2 | 1e-12 | model |
 | link_energy_min, link_energy_ci_cd | Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.646 pJ/bit at 0.20 | 0.672 pJ/bit at 0.30 | 0.744 pJ/bit at 0.20 | printed | model |
 | logic_bench, logic_cases | Logic bench: cases run, cases failed | 10, 0 | | | at least 4 cases, 0 failures | RTL on the model, logic |
 | reset_unknown | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus, logic |
-| setup_slow, hold_slow | Worst setup and hold slack, slow corner, 5 % derate | +0.080 ns, +0.029 ns | | | 0 ns | layout (routed logic), flow |
-| setup_fast, hold_fast | Worst setup and hold slack, fast corner, 5 % derate | +0.191 ns, +0.010 ns | | | 0 ns | layout (routed logic), flow |
+| setup_slow, hold_slow | Worst setup and hold slack, slow corner, 5 % derate | +0.056 ns, +0.031 ns | | | 0 ns | layout (routed logic), flow |
+| setup_fast, hold_fast | Worst setup and hold slack, fast corner, 5 % derate | +0.191 ns, +0.012 ns | | | 0 ns | layout (routed logic), flow |
 | route_violations | Detailed-route DRC violations | 0 | | | 0 | layout (routed logic), flow |
-| lane_threshold | Realised slicer threshold less its code's, worst of four (project row) | 0.134 step | 0.095 step | 0.173 step | 0.25 step | schematic, lane |
-| lane_disagreements | Counted bits on which a phase's two slicers decide apart, even and odd (project row) | 0, 0 | 24, 20 | 0, 0 | at least 1 (missed at tt and ff, pending) | schematic, lane |
+| lane_threshold | Realised slicer threshold less its code's, worst of four (project row) | 0.137 step | 0.096 step | 0.175 step | 0.25 step | schematic, lane |
+| lane_disagreements | Counted bits on which a phase's two slicers decide apart, even and odd (project row) | 0, 0 | 24, 17 | 0, 0 | at least 1 (missed at tt and ff, pending) | schematic, lane |
 | supply_gain | Largest transfer from vdd to a slicer's input pair, 10 MHz to 16 GHz (project row) | 0.68 V/V | 0.73 V/V | 0.73 V/V | 1 V/V | schematic, supply |
 | decision_errors, decision_setup, decision_hold | Decision path: wrong bits of 168, setup and hold at the first demux stage (project rows) | | 0, 36.2 ps, 36.9 ps | 0, 42.2 ps, 42.7 ps | 0 bits, 0 ps | schematic, decision_timing |
 | divider_reset_high, _low, _restart | clk_2g after a divider reset: shortest high, low; one restart phase (project rows) | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps | schematic, divider_reset |
 | trim_settling | Data side after a code step 0 to 64 and the 1.4 us wait (project row) | | 0.029 mV | | 0.64 mV at ss | schematic, trim_settling |
+| dac_step, dac_monotonic | Largest trim DAC step between adjacent codes, referred to the threshold, and every step rising (project rows) | 2.70 mV, yes | 2.56 mV, yes | 2.83 mV, yes | 3 mV, rising | schematic DC, dac_transfer |
+| trim_monotonic | Every step of the threshold at every code rising (project row) | yes | yes | yes | rising | schematic, slicer_trim |
 | | Eye, input-referred (eye over the model's Z to the slicer pair) | 33.7 uA | 32.2 uA | 36.3 uA | 26 uA at ss (design review R4) | schematic, lane and model |
 | | Front-end transimpedance and bandwidth at the slicer pair | 3.33 kOhm, 7.2 GHz | 2.69 kOhm, 5.0 GHz | 3.48 kOhm, 9.0 GHz | | schematic, frontend_noise |
 | | h1 at the sampling delay | 47.5 mV | 53.1 mV | 34.9 mV | | schematic, model block runs |
-| | Trim codes E+, E-, O+, O- found by the sequencer on the model | 72, 55, 71, 57 | 74, 54, 73, 55 | 70, 58, 69, 60 | | RTL on the model, lane |
+| | Trim codes E+, E-, O+, O- found by the sequencer on the model | 72, 55, 72, 57 | 74, 54, 73, 56 | 69, 58, 69, 60 | | RTL on the model, lane |
 | | Lowest error-free swing over 254 bits, and the model's swing for 1e-12 | 30 uApp (model 44.8) | 25 uApp (model 45.8) | 30 uApp (model 44.4) | printed | schematic and model, make sensitivity |
 | | Error-free sampling window over 254 bits, and the model's width at 1e-12 | | 48 to 64 ps (model 6.4 ps) | | printed | schematic and model, make timing-margin |
 
@@ -60,11 +62,11 @@ Every figure in the table comes from the final clean-clone CI run of this versio
 
 The lane figures come from a transient of a few hundred bits: the error count says that these bits were decided right, not that the bit error rate is low, and ngspice's devices are silent in a transient. The BER is the model's estimate with the noise and jitter stated in the row.
 
-The lane runs on its trained thresholds: each slicer's realised threshold over the counted bits lies within 0.18 of a step of its code's at every corner. At ss the two slicers of each phase decide 24 and 20 bits apart, and the speculative select takes the right one. At tt and ff the eye without the DFE is still open at 60 uApp, so the two slicers of a phase agree on every bit and the DFE widens the eye rather than deciding bits. The project row asking for a disagreement on each phase is therefore missed at tt and ff and listed in `signoff/pending`, and the speculative loop deciding bits at every corner of its rows is held by decision_timing, whose middle bits lie inside +-h1. The replica chain drives the reference sides directly, with a 126 fF dummy at its pad, so the supply reaches a slicer's input pair with at most 0.73 V/V, where one chain alone gives 6 to 12 V/V.
+The lane runs on its trained thresholds: each slicer's realised threshold over the counted bits lies within 0.18 of a step of its code's at every corner. At ss the two slicers of each phase decide 24 and 17 bits apart, and the speculative select takes the right one. At tt and ff the eye without the DFE is still open at 60 uApp, so the two slicers of a phase agree on every bit and the DFE widens the eye rather than deciding bits. The project row asking for a disagreement on each phase is therefore missed at tt and ff and listed in `signoff/pending`, and the speculative loop deciding bits at every corner of its rows is held by decision_timing, whose middle bits lie inside +-h1. The replica chain drives the reference sides directly, with a 126 fF dummy at its pad, so the supply reaches a slicer's input pair with at most 0.73 V/V, where one chain alone gives 6 to 12 V/V.
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. With the noise taken at the slicer pair, both chains, the model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at tt and ff, and at 0.30 at ss, where the narrowest width's noise (1.78 uA rms) raises the swing it needs. Every width of the sweep meets the eye and BER rows, and the TIA sits within one sweep point of the model's choice at every corner. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
-The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, the layout fault, the slicer_offset bench's CPU time, the wall time of the whole sign-off run, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), three findings of the review of the built lane left for the work on the sign-off run's cost (the trim at every code, one calibration rule, long-run patterns), and the slicer drawn on IHP SG13G2, whose locked limits are copied but which is not built yet.
+The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, the slicer_offset bench's CPU time at ss and ff, the wall time of the whole sign-off run, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), and the slicer drawn on IHP SG13G2, whose locked limits are copied but which is not built yet.
 
 ## Getting started
 
@@ -75,15 +77,15 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 | `make lane` | main job: the transistor lane at tt, from block runs to the PRBS7 run, printing its progress and figures (about 15 CPU minutes) |
 | `make test` | the project's tests (`python3 -m pytest -q tests`) |
 
-`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make supply` (the supply transfer to the slicer pairs), `make r3` (divider_reset), `make r12` (trim_settling), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, 23 to 26 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
+`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make supply` (the supply transfer to the slicer pairs), `make r3` (divider_reset), `make r12` (trim_settling), `make dac` (dac_transfer, each trim DAC at every code), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, about 10 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of its rows and holds each figure to the specification's rows and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The whole run of this version ends with SIGNOFF OPEN, because the project's row lane_disagreements is missed at tt and ff and stands in `signoff/pending`. The other items there are the project's own, which the command does not check, and CI prints them all beside the verdict. `signoff/rx_lane.limits.toml` and `signoff/slicer_sg13g2.limits.toml` are equal copies of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells, the benches and the project's rows.
 
-The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail trim_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. No layout fault is planted: the floorplan slips tried on the routed logic were either repaired by the flow or took too long for a fault run, and the item is listed in `signoff/pending`.
+The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout enters a floorplan sized for pads, 4 % utilisation and a placement density of 0.06, and must fail setup_slow, because the flow's bounded repair cannot bring the spread logic back to time.
 
-CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 475 tests passed, every planted fault was caught, and the whole sign-off run took 1938 s (spec 1352 s, faults 585 s) against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. An earlier clean-clone run of the same version on the same machine took 2372 s, its benches taking more CPU. The CPU of each bench is in the datasheet's verification section.
+CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 554 tests passed, all five planted faults were caught, and the whole sign-off run took 2906 s (spec 1655 s, faults 1250 s) against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. Its spec phase shared the machine with flow trials, and the faulted flow of fault_layout took 1248 s of wall. The CPU of each bench is in the datasheet's verification section.
 
 ## Repository
 
