@@ -752,6 +752,8 @@ die stop the flow with an error, which is no catch.
 In a trial run the faulted flow ended with a setup slack of -0.047 ns at the
 slow corner in 1013 s of wall, beside other work, and in the CI run
 fault_layout was caught by setup_slow at -0.047 ns after 1248 s of wall,
-with hold, the fast corner and the route violations met. The detailed route of the large die is the longest
+with hold, the fast corner and the route violations met. The failing paths
+are the recovery checks of the gearbox's registers against the clk_2g reset,
+which fans out from one synchroniser flip-flop across the spread core. The detailed route of the large die is the longest
 step of the fault phase, so the fault costs the whole run about as much as the
 flow itself.
