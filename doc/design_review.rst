@@ -757,3 +757,35 @@ are the recovery checks of the gearbox's registers against the clk_2g reset,
 which fans out from one synchroniser flip-flop across the spread core. The detailed route of the large die is the longest
 step of the fault phase, so the fault costs the whole run about as much as the
 flow itself.
+
+Other slips were run once each and caught nothing. A core margin of 100 um
+(setup +0.031 ns at the slow corner), no core margin, an aspect ratio of 10
+(+0.053 ns), 3 um pins, every pin within 15 um of one edge, and signal routing
+on M1 to M7 all met every row. A lowest routing layer of M3 stops the
+detailed router with an error, and a highest of M4 stops the floorplan, which
+is no catch. With its long wires on M4 and M5 the block keeps enough slack on
+every path that only a much larger die breaks timing.
+
+The flow settings of Section 9 came from these trials, each a whole flow run
+or a rerun of its later steps, on four cores beside other work (slacks in ns
+at the slow corner, every run with 0 route violations):
+
+==================================================  ===============  ========
+Trial                                               Wall / CPU s     Setup
+==================================================  ===============  ========
+Flow before                                         877 / 2322       +0.080
+No repair after global routing, M2 0.7, M3 0.6,     709 / 1787       +0.045
+placement density 0.50
+Density 0.60, a free site beside each cell, no      578 / 1455       +0.057
+stage reports
+M2 0.85, M3 0.75, at most 10 route iterations       510 / 1220       +0.056
+Utilisation 55 %, density 0.70                      516 / 1230       +0.067
+Final settings, twice                               586, 563 /       +0.056
+                                                    1230, 1386
+Final settings on two cores                         735 / 1216       +0.056
+==================================================  ===============  ========
+
+The final settings gave the same routed database on every run and on two
+cores. Detailed routing alone takes about 4.4 minutes of it, and reading the
+two corners' Liberty files about 5 s in each of the flow's 19 steps.
+
