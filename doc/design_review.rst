@@ -774,14 +774,12 @@ at the slow corner, every run with 0 route violations):
 Trial                                               Wall / CPU s     Setup
 ==================================================  ===============  ========
 Flow before                                         877 / 2322       +0.080
-No repair after global routing, M2 0.7, M3 0.6,     709 / 1787       +0.045
-placement density 0.50
-Density 0.60, a free site beside each cell, no      578 / 1455       +0.057
-stage reports
-M2 0.85, M3 0.75, at most 10 route iterations       510 / 1220       +0.056
+No global-route repair, M2 0.7 M3 0.6, density 0.5  709 / 1787       +0.045
+Density 0.6, a site beside each cell, no reports    578 / 1455       +0.057
+M2 0.85 M3 0.75, at most 10 route iterations        510 / 1220       +0.056
 Utilisation 55 %, density 0.70                      516 / 1230       +0.067
-Final settings, twice                               586, 563 /       +0.056
-                                                    1230, 1386
+Final settings, first run                           586 / 1230       +0.056
+Final settings, second run                          563 / 1386       +0.056
 Final settings on two cores                         735 / 1216       +0.056
 ==================================================  ===============  ========
 
