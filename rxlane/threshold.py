@@ -189,24 +189,28 @@ TIME_STEPS = {"ff": ("1.5p", "1p")}
 DEFAULT_STEPS = ("2p", "1p")
 
 
+def run_stepped(folder, name, corner, seed, files, deck_at):
+    """Log of the deck that deck_at(tmax) writes, run again with each shorter step of the corner after an abort."""
+    folder = Path(folder).resolve()
+    steps = TIME_STEPS.get(corner, DEFAULT_STEPS)
+    for attempt, tmax in enumerate(steps):
+        try:
+            return spice.run(compose(deck_at(tmax), seed, files), folder, name if not attempt else f"{name}_{tmax}")
+        except spice.SimulationError:
+            if attempt == len(steps) - 1:
+                raise
+
+
 def run_search(folder, name, codes, corner, seed, files, predictions, widths, cal=False, check_edges=0,
                shared=False, movable=(), guided=False, input_c=INPUT_C):
     """One transient at one code setting. A run that ngspice aborts is repeated once with a shorter step.
 
     A slicer in movable whose check gives a 1 first is not searched and has no threshold.
     """
-    folder = Path(folder).resolve()
     vdd = corners.corner(corner)["vdd"]
-    steps = TIME_STEPS.get(corner, DEFAULT_STEPS)
-    for attempt, tmax in enumerate(steps):
-        deck = search_deck(codes, corner, predictions, widths, cal=cal, check_edges=check_edges, tmax=tmax,
-                           shared=shared, movable=movable, guided=guided, input_c=input_c)
-        try:
-            log = spice.run(compose(deck, seed, files), folder, name if not attempt else f"{name}_{tmax}")
-            break
-        except spice.SimulationError:
-            if attempt == len(steps) - 1:
-                raise
+    log = run_stepped(folder, name, corner, seed, files, lambda tmax: search_deck(
+        codes, corner, predictions, widths, cal=cal, check_edges=check_edges, tmax=tmax, shared=shared,
+        movable=movable, guided=guided, input_c=input_c))
     result = {"log": log}
     if check_edges:
         result["check"] = bisect.checks(log, vdd)
@@ -247,17 +251,9 @@ def run_aimed(folder, name, codes, corner, seed, files, predictions, widths, gai
     reads each slicer's decision there. A run that ngspice aborts is
     repeated once with a shorter step.
     """
-    folder = Path(folder).resolve()
     vdd = corners.corner(corner)["vdd"]
-    steps = TIME_STEPS.get(corner, DEFAULT_STEPS)
-    for attempt, tmax in enumerate(steps):
-        deck = aimed_deck(codes, corner, predictions, widths, gains, learnt, check, tmax, input_c, lead)
-        try:
-            log = spice.run(compose(deck, seed, files), folder, name if not attempt else f"{name}_{tmax}")
-            break
-        except spice.SimulationError:
-            if attempt == len(steps) - 1:
-                raise
+    log = run_stepped(folder, name, corner, seed, files, lambda tmax: aimed_deck(
+        codes, corner, predictions, widths, gains, learnt, check, tmax, input_c, lead))
     result = {"log": log, "thresholds": {}, "records": []}
     if predictions:
         result["thresholds"], result["records"] = bisect.thresholds(log, list(predictions), vdd)
