@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
 JOBS    ?= 2
 SIM      = signoff sim signoff/rx_lane.toml
@@ -36,7 +37,8 @@ lane: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
+	signoff run signoff/slicer_sg13g2.toml
 	signoff run signoff/rx_lane.toml
 
 # ------------------------------------------------------------------------------
@@ -204,3 +206,26 @@ timing-margin: setup
 
 margin-plot: setup
 	$(PYTHON) -m rxlane.margin plot $(wildcard $(MARGIN_RUNS))
+
+# ------------------------------------------------------------------------------
+# Slicer drawn on IHP SG13G2
+# ------------------------------------------------------------------------------
+# The GDS stays in build/ and only its picture is committed.
+
+.PHONY: layout layout-png slicer-sg
+
+LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SLICER_GDS = build/layout/slicer_sg.gds
+
+layout: $(SLICER_GDS)
+
+$(SLICER_GDS): layout/slicer_sg.py circuits/sg13g2/slicer_sg.sp
+	$(LAYOUT_ENV) $(PYTHON_EXE) layout/slicer_sg.py --out $@
+
+slicer-sg: layout
+	signoff sim signoff/slicer_sg13g2.toml decision --corner $(CORNER) -j 1 --out $(RUNS)/slicer_sg/decision
+	signoff sim signoff/slicer_sg13g2.toml trim --corner $(CORNER) -j 1 --out $(RUNS)/slicer_sg/trim
+	signoff sim signoff/slicer_sg13g2.toml offset --corner $(CORNER) -j 2 --out $(RUNS)/slicer_sg/offset
+
+layout-png: $(SLICER_GDS)
+	$(LAYOUT_ENV) $(PYTHON_EXE) layout/slicer_sg.py --out $(SLICER_GDS) --png doc/figures/slicer_sg_layout.png

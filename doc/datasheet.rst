@@ -746,6 +746,9 @@ fault_speculative         the even speculative mux takes its select from    deci
                           the odd latch with sel and selb crossed
 fault_layout              the floorplan is sized for pads, 4 % core         setup_slow
                           utilisation and 0.06 placement density
+fault_slicer_layout       the drawn slicer's vss rail loses its substrate   lvs (slicer
+                          ties, so the transistors' substrate is a net of   configuration)
+                          its own
 ========================  ================================================  ====================
 
 CI (.ci/run) installs what it uses, runs the tests and the whole sign-off run,
@@ -835,7 +838,7 @@ changes. The trace of the ss bring-up in the lane bench is shown below
 9. Open Items
 =============
 
-Every row of the specification is built, and its four planted faults. The
+Every row of the specification is built, with its planted faults. The
 items below stand in signoff/pending, which CI prints with the sign-off
 verdict. The first is a project row that the sign-off run judges, so the run
 ends with SIGNOFF OPEN. The others are the project's own items, which the
@@ -860,9 +863,95 @@ review_b5_logic_cases             the logic bench's committed slice cases still 
                                   the 746 ps pause and the vdd/258 step
 review_b8_long_runs               no long runs of equal bits in the lane; waits for a
                                   PRBS31 mode
-slicer_sg13g2                     locked limits copied, slicer not built
+slicer_sg13g2 rows                the six rows of the drawn slicer are met at every
+                                  corner on the extracted slicer with the schematic
+                                  trim, and stay open because trim_sg has no layout
+                                  (Section 10)
 ================================  =====================================================
 
 The crossed corner needs a change of the front end. With the resistors back at
 their nominal value, as a trim of the feedback resistors at test would set
 them, the model's eye there is 67.8 mV.
+
+
+10. Slicer Drawn on IHP SG13G2
+==============================
+
+ASAP7 has no rule deck for analog layout, so the slicer is drawn on IHP
+SG13G2 at the lane's 8 GHz half-rate clock and signed off in a configuration
+of its own, signoff/slicer_sg13g2.toml. The ASAP7 lane does not use it. The
+slicer, slicer_sg, is an HBT master-slave CML latch from vcc with emitter
+followers at its outputs. Its trim, trim_sg, is a schematic leaf that holds
+the two input couplings, the ladder and a 7-bit resistor DAC on the data side.
+The design notes of the slicer drawn on IHP SG13G2 give the sizes and the
+design failures.
+
+10.1 Ports and Supplies
+-----------------------
+
+=========================  =========  ==========================================
+Port                       Direction  Function
+=========================  =========  ==========================================
+inp, inn                   in         slicer_sg inputs, from trim_sg
+ck, ckb                    in         8 GHz CML clock, 1.05 to 1.45 V
+outp, outn                 out        decision, held for a whole period
+data, ref                  in         trim_sg inputs, AC coupled
+code0 .. code6             in         trim code at vdd, higher code higher threshold
+vcc                        supply     2.5 V +-5 %, latch, followers and trim
+vdd, vss                   supply     1.2 V +-5 %, code inverters; ground
+=========================  =========  ==========================================
+
+10.2 Figures
+------------
+
+The figures below come from the slicer configuration's sign-off run of this
+version. Every run simulates the slicer's netlist extracted by Magic from the
+drawn layout (wiring capacitance only) with the schematic of trim_sg. The
+decision bench loads the slicer with a copy of its own trim and slicer. Offsets
+come from the kit's 20 mismatch samples at tt.
+
+============================  ==========  ==========  ==========  ==========  ============
+Figure                        tt          ss          ss_cold     ff          Limit
+============================  ==========  ==========  ==========  ==========  ============
+Decision time, 5 mV           19.3 ps     26.5 ps     23.1 ps     14.7 ps     30 ps
+Output swing, differential    496 mV      507 mV      467 mV      497 mV      300 mV
+Tail headroom                 0.38 V      0.41 V      0.35 V      0.37 V      printed
+Trim range, smaller end       167.4 mV    157.0 mV    158.2 mV    178.0 mV    150 mV
+Largest trim step             2.70 mV     2.53 mV     2.54 mV     2.87 mV     3 mV
+Trim monotonic                yes         yes         yes         yes         project row
+Offset before trim            0.8 to 19.9 mV                                  printed
+Offset after trim             at most 1.45 mV                                 8 mV
+Power, vcc and vdd            14.4 mW                                         printed
+============================  ==========  ==========  ==========  ==========  ============
+
+The schematic slicer decides in 20.8 ps at ss, so the drawn wiring costs
+5.6 ps there. The trim's transfer is read at every code with the clocks off
+and referred to the input by thresholds found by decisions at codes 0, 64 and
+127. Those thresholds differ by 3.7 to 6.0 mV from the transfer referred by
+the coupling ratio at 100 MHz, which the trim_check row prints. The power is
+the plan's 5 mW three times over: the two latches draw some 1.7 mA each, the
+followers some 1 mA each and the ladder 0.4 mA.
+
+10.3 Layout, DRC and LVS
+------------------------
+
+layout/slicer_sg.py draws the slicer from the kit's fixed npn13G2 cell and
+its rppd PCells, mirrored about one vertical axis, with wires written by hand
+on Metal1 to Metal4, and stops if its devices or resistor sizes differ from
+the schematic or if a pair's two nets differ in wire length on any layer.
+The cell is 45.5 um by 36.6 um (1666 um2). The kit's KLayout deck finds no
+DRC error (density and antenna rules are not run), netgen matches all 26
+devices and 8 ports, and the extraction holds 61.7 fF of wiring capacitance.
+The GDS is built into build/layout by ``make layout`` and is not committed.
+
+.. image:: figures/slicer_sg_layout.png
+
+10.4 Sign-off
+-------------
+
+``signoff run signoff/slicer_sg13g2.toml`` ends with SIGNOFF OPEN. Its drawn
+checks pass, and the planted fault fault_slicer_layout is caught by LVS. Each
+of its six rows is met on the extracted slicer and still failed by the
+command, because trim_sg, a cell of every bench, has no layout. The rows stand
+in signoff/pending with their worst figures.
+

@@ -787,3 +787,49 @@ The final settings gave the same routed database on every run and on two
 cores. Detailed routing alone takes about 4.4 minutes of it, and reading the
 two corners' Liberty files about 5 s in each of the flow's 19 steps.
 
+
+11. The Slicer Drawn on IHP SG13G2
+==================================
+
+The plan review's findings R15 and R16 concern the slicer drawn on IHP
+SG13G2, which is now built. The table gives the fix in the design and the run
+that covers each, from the slicer configuration's sign-off run of this
+version, on the slicer's extracted netlist with the schematic trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R15
+     - With an emitter follower in front of the input pair, the stack at
+       2.375 V and 85 C left -0.22 V for the tail, and no corner covered
+       2.375 V at 0 C.
+     - serious
+     - The inputs are AC coupled and biased one ladder unit (about 0.17 V)
+       below vcc, followers drive only the outputs, and the locked corners
+       hold ss_cold.
+     - decision bench at tt, ss, ss_cold and ff: the least voltage across a
+       tail resistor while deciding is 0.38, 0.41, 0.35 and 0.37 V, and a
+       5 mV input decides in 19.3, 26.5, 23.1 and 14.7 ps against 30 ps.
+   * - R16
+     - A current steered into the latch's loads follows 2 V_T atanh(x), with
+       steps from 0.96 mV to 22 mV.
+     - moderate
+     - The trim is a level on the data side: a 7-bit binary-weighted resistor
+       DAC between vcc and the ladder's lo tap biases the data input through
+       its coupling, and the reference input sits at the mid tap.
+     - trim bench at every corner, all 128 codes: monotonic, largest step
+       2.70, 2.53, 2.54 and 2.87 mV against 3 mV, smaller end of the range
+       167.4, 157.0, 158.2 and 178.0 mV against 150 mV.
+
+The six rows of the configuration are met, but the sign-off command fails a
+row while a cell of its bench has no layout, and trim_sg is a schematic leaf.
+They stand in signoff/pending with their worst figures, and the run ends with
+SIGNOFF OPEN. The design failures met on the way, the latch's memory of its
+last decision, a trim transfer read with the clocks tracking and an operating
+point that would not converge, are in the design notes of the slicer.

@@ -17,7 +17,7 @@ The threshold of each slicer is set on its data side. Each slicer has its own co
 
 ## Results
 
-The table below holds every row of the specification, named as in the locked limits, then the project's own rows and a few more figures. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1), from the model, or from the layout. The routed logic is the one layout on ASAP7. The slice is not drawn.
+The table below holds every row of the specification, named as in the locked limits, then the project's own rows and a few more figures. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1), from the model, or from the layout. The routed logic is the one layout on ASAP7, and the slice is not drawn there. The slicer drawn on IHP SG13G2 has a section of its own below.
 
 Every figure in the table comes from the final clean-clone CI run of this version (`signoff run signoff/rx_lane.toml` in `.ci/run`), except the rows marked as make targets, which were run once outside CI on this version, and the demux figures, which come from `signoff sim` on an earlier version with the same cells. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner, and starts from the operating point of its analog part at those codes.
 
@@ -66,7 +66,27 @@ The lane runs on its trained thresholds: each slicer's realised threshold over t
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. With the noise taken at the slicer pair, both chains, the model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at tt and ff, and at 0.30 at ss, where the narrowest width's noise (1.78 uA rms) raises the swing it needs. Every width of the sweep meets the eye and BER rows, and the TIA sits within one sweep point of the model's choice at every corner. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
-The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, the slicer_offset bench's CPU time at ss and ff, the wall time of the whole sign-off run, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), and the slicer drawn on IHP SG13G2, whose locked limits are copied but which is not built yet.
+The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, the slicer_offset bench's CPU time at ss and ff, the wall time of the whole sign-off run, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), and the six rows of the slicer drawn on IHP SG13G2, which are met on its extracted netlist but stay open because its trim is a schematic leaf with no layout.
+
+## Slicer drawn on IHP SG13G2
+
+ASAP7 has no rule deck for analog layout, so the slicer is drawn on IHP SG13G2 at the lane's 8 GHz half-rate clock and signed off in its own configuration, `signoff/slicer_sg13g2.toml`. The ASAP7 lane does not use it. `slicer_sg` (circuits/sg13g2/slicer_sg.sp) is an HBT master-slave CML latch from a 2.5 V supply vcc, with emitter followers at its outputs only. `trim_sg` (circuits/sg13g2/trim_sg.sp) is a schematic leaf: 600 fF MIM couplings and bias resistors on both inputs, the ladder, and a 7-bit resistor DAC on the data side whose thick-oxide switches work at the bias level. `layout/slicer_sg.py` draws the slicer from the kit's fixed npn13G2 cell and its rppd PCells, mirrored about one axis and wired by hand, into build/layout (`make layout`; the GDS is not committed).
+
+The figures below come from the slicer configuration's sign-off run of this version, on the slicer's netlist extracted by Magic from the drawn layout (wiring capacitance) with the schematic trim. The decision bench loads the slicer with a copy of its own trim and slicer, and the offsets come from the kit's 20 mismatch samples at tt.
+
+| Row | Figure | tt | ss | ss_cold | ff | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| decision_time | 5 mV, ck edge to half the output swing | 19.3 ps | 26.5 ps | 23.1 ps | 14.7 ps | 30 ps | layout (extracted), decision |
+| output_swing | Settled differential swing | 496 mV | 507 mV | 467 mV | 497 mV | 300 mV | layout (extracted), decision |
+| offset_before_trim | Offset before trim, 20 samples | 0.8 to 19.9 mV | | | | printed | layout (extracted), offset |
+| offset_after_trim | Offset after calibration, 20 samples | at most 1.45 mV | | | | 8 mV | layout (extracted), offset |
+| trim_range | Threshold range, smaller end | 167.4 mV | 157.0 mV | 158.2 mV | 178.0 mV | 150 mV | layout (extracted), trim |
+| trim_step | Largest step, all 128 codes | 2.70 mV | 2.53 mV | 2.54 mV | 2.87 mV | 3 mV | layout (extracted), trim |
+| power | Slicer and trim, vcc and vdd | 14.4 mW | | | | printed | layout (extracted), decision |
+
+The kit's KLayout deck finds no DRC error in the 45.5 um by 36.6 um cell, netgen matches its 26 devices and 8 ports, and the extraction holds 61.7 fF of wiring. The planted fault `fault_slicer_layout` draws the vss rail without its substrate ties and is caught by LVS. The run ends with SIGNOFF OPEN: each row above is met, but the command fails a row while a cell of its bench has no layout, and trim_sg has none, so the six rows (with the project's trim_monotonic) stand in `signoff/pending`. The datasheet's Section 10 and the design notes of the slicer drawn on IHP SG13G2 give the details.
+
+![Layout of slicer_sg](doc/figures/slicer_sg_layout.png)
 
 ## Getting started
 
@@ -77,13 +97,13 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 | `make lane` | main job: the transistor lane at tt, from block runs to the PRBS7 run, printing its progress and figures (about 15 CPU minutes) |
 | `make test` | the project's tests (`python3 -m pytest -q tests`) |
 
-`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make supply` (the supply transfer to the slicer pairs), `make r3` (divider_reset), `make r12` (trim_settling), `make dac` (dac_transfer, each trim DAC at every code), `make demux`, and `make r1` (decision_timing at ss and ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, about 10 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
+`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make supply` (the supply transfer to the slicer pairs), `make r3` (divider_reset), `make r12` (trim_settling), `make dac` (dac_transfer, each trim DAC at every code), `make demux`, and `make r1` (decision_timing at ss and ff). `make layout` draws the SG13G2 slicer, and `make slicer-sg` runs its decision, trim and offset benches at `CORNER` (tt, ss, ss_cold or ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, about 10 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench at the corners of its rows and holds each figure to the specification's rows and to the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The whole run of this version ends with SIGNOFF OPEN, because the project's row lane_disagreements is missed at tt and ff and stands in `signoff/pending`. The other items there are the project's own, which the command does not check, and CI prints them all beside the verdict. `signoff/rx_lane.limits.toml` and `signoff/slicer_sg13g2.limits.toml` are equal copies of the locked limits, and `signoff/rx_lane.toml` adds the leaf cells, the benches and the project's rows.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench of the lane at the corners of its rows and holds each figure to the specification's rows and to the project's own rows, and `signoff run signoff/slicer_sg13g2.toml` does the same, with DRC, LVS and extraction, for the slicer drawn on IHP SG13G2. Each run's last line is its verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The lane's whole run of this version ends with SIGNOFF OPEN, because the project's row lane_disagreements is missed at tt and ff and stands in `signoff/pending`, and the slicer's ends with SIGNOFF OPEN because its rows wait for a layout of trim_sg. The items there without a configuration's name are the project's own, which the command does not check, and CI prints them all beside the verdicts. `signoff/rx_lane.limits.toml` and `signoff/slicer_sg13g2.limits.toml` are equal copies of the locked limits, and `signoff/rx_lane.toml` and `signoff/slicer_sg13g2.toml` add the leaf cells, the benches and the project's rows.
 
-The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout enters a floorplan sized for pads, 4 % utilisation and a placement density of 0.06, and must fail setup_slow, because the flow's bounded repair cannot bring the spread logic back to time.
+The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout enters a floorplan sized for pads, 4 % utilisation and a placement density of 0.06, and must fail setup_slow, because the flow's bounded repair cannot bring the spread logic back to time. In the slicer's configuration, fault_slicer_layout draws the slicer's vss rail without its substrate ties and must fail LVS.
 
 CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, then the whole sign-off run, and prints its wall time, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 554 tests passed, all five planted faults were caught, and the whole sign-off run took 2906 s (spec 1655 s, faults 1250 s) against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. Its spec phase shared the machine with flow trials, and the faulted flow of fault_layout took 1248 s of wall. The CPU of each bench is in the datasheet's verification section.
 
@@ -93,8 +113,10 @@ CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian
 |---|---|
 | circuits/ | leaf cells, one subcircuit a file |
 | circuits/assembly/ | front end, slicer bank, decision path, clocking, demux, slice |
+| circuits/sg13g2/ | the slicer and its trim on IHP SG13G2 |
+| layout/ | the KLayout script that draws the SG13G2 slicer |
 | channel/ | bench channel: VCSEL and fibre response, photodiode and bond wires |
-| benches/ | ngspice decks of the block runs |
+| benches/ | ngspice decks of the block runs; benches/sg13g2 those of the SG13G2 slicer |
 | rtl/ | lane logic in SystemVerilog: gearbox, PRBS checker, registers, sequencer, top level |
 | flow/ | the logic's OpenROAD flow script, its configuration, constraints and picture |
 | tb/ | cocotb cases of the logic around the slice model, and the Icarus reset test |
