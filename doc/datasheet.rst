@@ -751,39 +751,44 @@ fault_slicer_layout       the drawn slicer's vss rail loses its substrate   lvs 
                           its own
 ========================  ================================================  ====================
 
-CI (.ci/run) installs what it uses, runs the tests and the whole sign-off run,
-and prints the wall time and each command bench's CPU seconds. The table below
-gives the final clean-clone CI run of this version on eight cores.
+CI (.ci/run) installs what it uses, runs the tests, draws the SG13G2 slicer,
+runs the slicer's whole sign-off and then the lane's, and prints the wall
+times and each command bench's CPU seconds. The table below gives the final
+clean-clone CI run of this version on eight cores, with no other work of the
+project on the machine.
 
 =================  ============  ============  ============
 Bench CPU          tt            ss            ff
 =================  ============  ============  ============
-lane               583 s         558 s         590 s
-lane_45ua          576 s
-slicer_offset      589 s         746 s         883 s
-slicer_trim        191 s         228 s         477 s
-dac_transfer       50 s          51 s          150 s
-model              160 s         136 s         154 s
-crosstalk          90 s          85 s          85 s
-decision_timing                  272 s         259 s
-logic              68 s
-flow               1216 s
+lane               662 s         637 s         667 s
+lane_45ua          666 s
+slicer_offset      735 s         914 s         1029 s
+slicer_trim        230 s         328 s         550 s
+dac_transfer       55 s          63 s          147 s
+model              173 s         173 s         177 s
+crosstalk          111 s         104 s         103 s
+decision_timing                  265 s         279 s
+logic              86 s
+flow               1201 s
 =================  ============  ============  ============
 
-The spec phase of this run shared the machine with flow trials, which raised
-every bench's CPU and wall time against a quiet machine (the lanes took 465
-to 494 CPU seconds in the CI run before, with 1 s less of DC runs and 38 s
-less of divider run). The deck benches run on one ngspice thread each:
-divider_reset took 418 to 469 s of wall a corner, frontend_noise 6 to 9 s and
-supply 2 to 4 s. The whole sign-off run took 2906 s of wall time (spec
-1655 s, faults 1250 s), against the 30 minutes aimed at, and ended with
-SIGNOFF OPEN, the one open item being lane_disagreements (Section 9). Each
-planted fault was caught: fault_circuit by a DAC step of 79.0 to 87.4 mV,
-fault_circuit_model_row by a BER estimate of 1e-0.28 to 1e-0.81, fault_logic
-by 3 failed checks, fault_speculative by 16 wrong bits at ss and at ff, and
-fault_layout by a setup slack of -0.047 ns at the slow corner. The faulted
-flow took 1248 s of wall, most of the fault phase. 554 tests ran and passed.
-The flow took 600 s of the spec phase's wall on four cores.
+Every bench took more CPU than in the CI run before (the lane 662 s at tt
+against 583 s), although that run shared its spec phase with flow trials and
+the benches are unchanged, so the machine's own speed moves these figures by
+up to a fifth. The deck benches run on one ngspice thread each: divider_reset
+took 257 to 273 s of wall a corner, frontend_noise 3 to 4 s and supply 2 to
+3 s, and of the SG13G2 slicer, decision 18 to 21 s, trim 79 to 99 s and each
+offset sample 26 to 44 s. The whole sign-off took 2750 s of wall time, 189 s
+for the slicer's configuration and 2561 s for the lane's (spec 1411 s, faults
+1149 s), against the 30 minutes aimed at. Both ended with SIGNOFF OPEN, the
+lane's open item being lane_disagreements and the slicer's its six rows
+(Section 9). Each planted fault was caught: fault_circuit by a DAC step of
+79.0 to 87.4 mV, fault_circuit_model_row by a BER estimate of 1e-0.28 to
+1e-0.81, fault_logic by 3 failed checks, fault_speculative by 16 wrong bits at
+ss and at ff, fault_layout by a setup slack of -0.047 ns at the slow corner,
+and fault_slicer_layout by LVS, with the 18 transistors' substrate on a net
+apart from vss. 559 tests ran and passed. The flow took 528 s of the spec
+phase's wall on four cores.
 
 8.2 Logic Bench
 ---------------
@@ -840,9 +845,9 @@ changes. The trace of the ss bring-up in the lane bench is shown below
 
 Every row of the specification is built, with its planted faults. The
 items below stand in signoff/pending, which CI prints with the sign-off
-verdict. The first is a project row that the sign-off run judges, so the run
-ends with SIGNOFF OPEN. The others are the project's own items, which the
-command does not check. Rows missed after recorded attempts are written up in
+verdicts. The first and the last are rows that the two sign-off runs judge,
+so both end with SIGNOFF OPEN. The others are the project's own items, which
+the command does not check. Rows missed after recorded attempts are written up in
 the design review, Rows Left Open.
 
 ================================  =====================================================
@@ -854,10 +859,10 @@ lane_disagreements                0 bits on each phase at tt and ff (met at ss, 
 crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
                                   ss with R and C 15 % low, outside the locked
                                   corners, against the eye row's 60 mV
-bench_cpu_slicer_offset           589, 746 and 883 CPU seconds at tt, ss and ff in the
-                                  final CI run, against the plan's 10 minutes
-ci_wall_time                      2906 s of sign-off in the final clean-clone CI run
-                                  (spec 1655 s, faults 1250 s), against the 30
+bench_cpu_slicer_offset           735, 914 and 1029 CPU seconds at tt, ss and ff in
+                                  the final CI run, against the plan's 10 minutes
+ci_wall_time                      2750 s of sign-off in the final clean-clone CI run
+                                  (slicer 189 s, lane 2561 s), against the 30
                                   minutes aimed at
 review_b5_logic_cases             the logic bench's committed slice cases still hold
                                   the 746 ps pause and the vdd/258 step
@@ -904,8 +909,8 @@ vdd, vss                   supply     1.2 V +-5 %, code inverters; ground
 10.2 Figures
 ------------
 
-The figures below come from the slicer configuration's sign-off run of this
-version. Every run simulates the slicer's netlist extracted by Magic from the
+The figures below come from the slicer configuration's sign-off run in the
+final clean-clone CI run of this version. Every run simulates the slicer's netlist extracted by Magic from the
 drawn layout (wiring capacitance only) with the schematic of trim_sg. The
 decision bench loads the slicer with a copy of its own trim and slicer. Offsets
 come from the kit's 20 mismatch samples at tt.
@@ -930,7 +935,8 @@ and referred to the input by thresholds found by decisions at codes 0, 64 and
 127. Those thresholds differ by 3.7 to 6.0 mV from the transfer referred by
 the coupling ratio at 100 MHz, which the trim_check row prints. The power is
 the plan's 5 mW three times over: the two latches draw some 1.7 mA each, the
-followers some 1 mA each and the ladder 0.4 mA.
+followers some 1 mA each and the ladder 0.4 mA. The configuration's whole
+run took 189 s of wall on eight cores in that CI run.
 
 10.3 Layout, DRC and LVS
 ------------------------

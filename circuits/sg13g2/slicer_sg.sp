@@ -23,6 +23,9 @@ XQdmp  mp    inp  inp   vss npn13G2 Nx=1
 XQdmn  mn    inn  inn   vss npn13G2 Nx=1
 
 * master clock pair and tail
+* The tail takes some 1.7 mA from the clock's high level less a base-emitter
+* drop, and the 0.24 kOhm loads give about 0.4 V of swing, enough to steer the
+* slave's pair fully.
 XQmct  mt    ck   mtail vss npn13G2 Nx=1
 XQmcr  mr    ckb  mtail vss npn13G2 Nx=1
 XRmt   mtail vss  vss   rppd w=1u l=0.9u
@@ -44,6 +47,8 @@ XQdsp  sp    mp   mp    vss npn13G2 Nx=1
 XQdsn  sn    mn   mn    vss npn13G2 Nx=1
 
 * slave clock pair and tail
+* The 0.3 kOhm loads give about 0.5 V, which keeps 0.47 V at ss_cold against the
+* 0.3 V that the outputs need.
 XQsct  st    ckb  stail vss npn13G2 Nx=1
 XQscr  sr    ck   stail vss npn13G2 Nx=1
 XRst   stail vss  vss   rppd w=1u l=0.9u
@@ -51,6 +56,7 @@ XRslp  vcc   sp   vss   rppd w=1u l=0.9u
 XRsln  vcc   sn   vss   rppd w=1u l=0.9u
 
 * output followers
+* About 1 mA each; at half that the schematic decided 1.6 ps later at ss.
 XQfp   vcc   sp   outp  vss npn13G2 Nx=1
 XQfn   vcc   sn   outn  vss npn13G2 Nx=1
 XRfp   outp  vss  vss   rppd w=1u l=5u

@@ -6,22 +6,23 @@
 .subckt trim_sg data ref code0 code1 code2 code3 code4 code5 code6 inp inn vcc vdd vss
 
 * input coupling
-* About 290 fF against some 20 fF at each base keeps the coupling near 0.93.
+* About 600 fF against some 20 fF at each base keeps the coupling near 0.97,
+* where the corners move it by 2 % at most.
 * Top plates face the bases, so the bottom plate's substrate load stays on the
 * driven side.
 XCp   inp  data cap_cmim w=20u l=20u
 XCn   inn  ref  cap_cmim w=20u l=20u
 
 * bias resistors
-* The DAC's long legs load their node with several hundred fF, so a resistor
-* keeps them off the base.
+* The DAC's long legs carry their own substrate capacitance, so a resistor
+* keeps it off the base.
 XRbp  tdat inp  vss rhigh w=1u l=13.42u
 XRbn  tref inn  vss rhigh w=1u l=13.42u
 
 * ladder, hi at vcc
 * The DAC spans two equal units, 13.4 % of vcc, and the mid tap sits one unit
-* below vcc, about half the latch's load drop. At 0.4 mA the lo tap loads the
-* DAC by about 1 %, which bends its steps by as much.
+* below vcc, about half the latch's load drop. At 0.4 mA the lo tap's 0.7 kOhm
+* is 1.4 % of the DAC's output resistance.
 XRu1  vcc  mid  vss rppd w=2u l=2.93u
 XRu2  mid  lo   vss rppd w=2u l=2.93u
 XRlb  lo   vss  vss rppd w=2u l=41.2u
@@ -32,8 +33,9 @@ XRref mid  tref vss rhigh w=1u l=33.85u
 * code level shifters
 * Each bit is inverted at vdd, and two ratioed stages at vcc pull h and hb
 * down from the vdd-level bit and its complement. A cross-coupled shifter
-* left a second operating point, which the kit's models failed to find at some
-* codes. The long pull-ups draw some 10 uA while their node is low.
+* left a second operating point, which the kit's models failed to find at code
+* 63 of one mismatch sample. The long pull-ups draw some 4 uA while their node
+* is low.
 XIp0  cb0  code0 vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u
 XIn0  cb0  code0 vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XLn0  hb0  code0 vss  vss  sg13_hv_nmos w=1u   l=0.45u
@@ -99,8 +101,7 @@ XSl6  d6   hb6   lo   vcc  sg13_hv_pmos w=16u  l=0.45u
 XSt   dt   vss   vcc  vcc  sg13_hv_pmos w=1u  l=0.45u
 
 * binary legs and an LSB termination at hi
-* A 6.4 MOhm LSB puts the output at 50 kOhm, which loads the lo tap by under
-* 3 % of its own resistance.
+* A 6.4 MOhm LSB puts the output at 50 kOhm.
 XRl0  d0   tdat vss rhigh w=1u l=4329.2u
 XRl1  d1   tdat vss rhigh w=1u l=2164.5u
 XRl2  d2   tdat vss rhigh w=1u l=1082.2u
