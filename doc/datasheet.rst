@@ -932,7 +932,7 @@ Power, vcc and vdd            14.4 mW                                         pr
 The schematic slicer decides in 20.8 ps at ss, so the drawn wiring costs
 5.6 ps there. The trim's transfer is read at every code with the clocks off
 and referred to the input by thresholds found by decisions at codes 0, 64 and
-127. Those thresholds differ by 3.7 to 6.0 mV from the transfer referred by
+127. Those thresholds differ by 3.7 to 7.9 mV from the transfer referred by
 the coupling ratio at 100 MHz, which the trim_check row prints. The power is
 the plan's 5 mW three times over: the two latches draw some 1.7 mA each, the
 followers some 1 mA each and the ladder 0.4 mA. The configuration's whole

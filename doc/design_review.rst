@@ -837,6 +837,5 @@ the schematic trim.
 The six rows of the configuration are met, but the sign-off command fails a
 row while a cell of its bench has no layout, and trim_sg is a schematic leaf.
 They stand in signoff/pending with their worst figures, and the run ends with
-SIGNOFF OPEN. The design failures met on the way, the latch's memory of its
-last decision, a trim transfer read with the clocks tracking and an operating
-point that would not converge, are in the design notes of the slicer.
+SIGNOFF OPEN. The design failures met on the way are in the design notes of
+the slicer drawn on IHP SG13G2, each with its cause and fix.

@@ -51,3 +51,20 @@ def test_offset_follows_an_added_input(tmp_path):
     assert after["threshold_mv"] - before["threshold_mv"] == pytest.approx(-3.0, abs=0.2)
     assert after["code"] == before["code"] + 1
     assert after["after_mv"] < 1.4
+
+
+def test_search_ending_at_its_edge_prints_no_figures(tmp_path):
+    # a window of 5 to 29 mV at code 64 holds no threshold, so every
+    # decision is 0 and the search ends at its lower edge
+    copy_project(tmp_path)
+    deck = tmp_path / "benches" / "sg13g2" / "offset.sp"
+    text = deck.read_text()
+    assert text.count("let low = -24m\nlet high = 24m\n") == 1
+    deck.write_text(text.replace("let low = -24m\nlet high = 24m\n", "let low = 5m\nlet high = 29m\n"))
+    result = subprocess.run(
+        ["signoff", "sim", "signoff/slicer_sg13g2.toml", "offset", "--schematic", "--corner", "tt",
+         "--samples", "0", "-j", "1", "--out", "build/offset"],
+        cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    line = next(line for line in result.stdout.splitlines() if line.startswith("offset tt"))
+    assert "clipped=1" in line
+    assert "after_mv=" not in line and "before_mv=" not in line

@@ -71,8 +71,10 @@ Cloadn outn 0 20f
 * A test runs two periods from the operating point, and a decision of 1 puts
 * the threshold below its input. A threshold is found by bisection on the
 * input, nine halvings of 48 mV at code 64 and seven of 12 mV at a trim code,
-* both ending 0.09 mV wide. Every vector is made before the first analysis,
-* so that it lives in the constant plot and outlasts each run's own.
+* both ending 0.09 mV wide. A threshold that ends at the edge of its search
+* lies outside it, and the figures are then left unprinted, so that the run
+* fails. Every vector is made before the first analysis, so that it lives in
+* the constant plot and outlasts each run's own.
 let code = 0
 let rest = 0
 let j = 0
@@ -100,6 +102,9 @@ let chosen = 0
 let before_mv = 0
 let after_mv = 0
 let threshold_mv = 0
+let clipped = 0
+let edge_low = 0
+let edge_high = 0
 
 * threshold at code 64
 let code = 64
@@ -114,6 +119,8 @@ end
 reset
 let low = -24m
 let high = 24m
+let edge_low = low
+let edge_high = high
 let n = 0
 while n < 9
   let x = (low + high)/2
@@ -131,6 +138,12 @@ while n < 9
   let n = n + 1
 end
 let before = (low + high)/2
+if before - edge_low < 0.1m
+  let clipped = 1
+end
+if edge_high - before < 0.1m
+  let clipped = 1
+end
 
 * coupling ratio at 100 MHz and the bias at code 64
 * Each analysis starts from a reset circuit, so that no operating point is
@@ -232,6 +245,8 @@ end
 reset
 let low = -6m
 let high = 6m
+let edge_low = low
+let edge_high = high
 let n = 0
 while n < 7
   let x = (low + high)/2
@@ -249,6 +264,12 @@ while n < 7
   let n = n + 1
 end
 let at_below = (low + high)/2
+if at_below - edge_low < 0.1m
+  let clipped = 1
+end
+if edge_high - at_below < 0.1m
+  let clipped = 1
+end
 let code = below + 1
 let rest = code
 let j = 0
@@ -261,6 +282,8 @@ end
 reset
 let low = -6m
 let high = 6m
+let edge_low = low
+let edge_high = high
 let n = 0
 while n < 7
   let x = (low + high)/2
@@ -278,6 +301,12 @@ while n < 7
   let n = n + 1
 end
 let at_above = (low + high)/2
+if at_above - edge_low < 0.1m
+  let clipped = 1
+end
+if edge_high - at_above < 0.1m
+  let clipped = 1
+end
 let after = abs(at_below)
 let chosen = below
 if abs(at_above) < abs(at_below)
@@ -288,11 +317,15 @@ end
 let threshold_mv = 1e3*before
 let before_mv = 1e3*abs(before)
 let after_mv = 1e3*after
-echo "threshold_mv = $&threshold_mv"
-echo "before_mv = $&before_mv"
-echo "after_mv = $&after_mv"
-echo "code = $&chosen"
-echo "flipped = $&flipped"
-echo "ratio = $&ratio"
+if clipped > 0
+  echo "clipped = 1"
+else
+  echo "threshold_mv = $&threshold_mv"
+  echo "before_mv = $&before_mv"
+  echo "after_mv = $&after_mv"
+  echo "code = $&chosen"
+  echo "flipped = $&flipped"
+  echo "ratio = $&ratio"
+end
 .endc
 .end

@@ -74,8 +74,9 @@ Cloadn outn 0 20f
 * 2 to 3 % from the one at 100 MHz with the clocks off, so each half of the
 * codes takes its own from them, and the range is read from the decisions
 * themselves. A threshold is found by bisection on the input, eight halvings
-* of 24 mV at code 64 and seven of 12 mV around each end's prediction, both
-* ending 0.09 mV wide. Every vector is made before the first analysis, so that
+* of 24 mV, at code 64 and around each end's prediction, ending 0.09 mV wide.
+* A threshold that ends at the edge of its search lies outside it, and the
+* figures are then left unprinted, so that the run fails. Every vector is made before the first analysis, so that
 * it lives in the constant plot.
 let code = 0
 let rest = 0
@@ -92,6 +93,9 @@ let step = 0
 let largest = 0
 let monotonic = 0
 let at64 = 0
+let clipped = 0
+let edge_low = 0
+let edge_high = 0
 let at0 = 0
 let at127 = 0
 let predicted0 = 0
@@ -141,6 +145,8 @@ end
 reset
 let low = -12m
 let high = 12m
+let edge_low = low
+let edge_high = high
 let n = 0
 while n < 8
   let x = (low + high)/2
@@ -157,6 +163,12 @@ while n < 8
   let n = n + 1
 end
 let at64 = (low + high)/2
+if at64 - edge_low < 0.1m
+  let clipped = 1
+end
+if edge_high - at64 < 0.1m
+  let clipped = 1
+end
 let predicted0 = at64 + (bias[0] - bias[64])/ratio
 let predicted127 = at64 + (bias[127] - bias[64])/ratio
 let code = 0
@@ -169,10 +181,12 @@ while j < 7
   let j = j + 1
 end
 reset
-let low = predicted0 - 6m
-let high = predicted0 + 6m
+let low = predicted0 - 12m
+let high = predicted0 + 12m
+let edge_low = low
+let edge_high = high
 let n = 0
-while n < 7
+while n < 8
   let x = (low + high)/2
   alterparam input = $&x
   reset
@@ -187,6 +201,12 @@ while n < 7
   let n = n + 1
 end
 let at0 = (low + high)/2
+if at0 - edge_low < 0.1m
+  let clipped = 1
+end
+if edge_high - at0 < 0.1m
+  let clipped = 1
+end
 let code = 127
 let rest = code
 let j = 0
@@ -197,10 +217,12 @@ while j < 7
   let j = j + 1
 end
 reset
-let low = predicted127 - 6m
-let high = predicted127 + 6m
+let low = predicted127 - 12m
+let high = predicted127 + 12m
+let edge_low = low
+let edge_high = high
 let n = 0
-while n < 7
+while n < 8
   let x = (low + high)/2
   alterparam input = $&x
   reset
@@ -215,6 +237,12 @@ while n < 7
   let n = n + 1
 end
 let at127 = (low + high)/2
+if at127 - edge_low < 0.1m
+  let clipped = 1
+end
+if edge_high - at127 < 0.1m
+  let clipped = 1
+end
 let end_error = abs(at0 - predicted0)
 if abs(at127 - predicted127) > end_error
   let end_error = abs(at127 - predicted127)
@@ -251,14 +279,18 @@ let step_mv = 1e3*largest
 let end_error_mv = 1e3*end_error
 let threshold0_mv = 1e3*at0
 let threshold127_mv = 1e3*at127
-echo "range_mv = $&range_mv"
-echo "step_mv = $&step_mv"
-echo "monotonic = $&monotonic"
-echo "end_error_mv = $&end_error_mv"
-echo "threshold0_mv = $&threshold0_mv"
-echo "threshold127_mv = $&threshold127_mv"
-echo "ratio = $&ratio"
-echo "ratio_low = $&ratio_low"
-echo "ratio_high = $&ratio_high"
+if clipped > 0
+  echo "clipped = 1"
+else
+  echo "range_mv = $&range_mv"
+  echo "step_mv = $&step_mv"
+  echo "monotonic = $&monotonic"
+  echo "end_error_mv = $&end_error_mv"
+  echo "threshold0_mv = $&threshold0_mv"
+  echo "threshold127_mv = $&threshold127_mv"
+  echo "ratio = $&ratio"
+  echo "ratio_low = $&ratio_low"
+  echo "ratio_high = $&ratio_high"
+end
 .endc
 .end

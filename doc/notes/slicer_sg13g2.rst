@@ -114,3 +114,15 @@ Over the 20 mismatch samples at tt the offset before trim spreads from 0.8 to
 the sign-off, spread from -2.3 to +1.8 mV, so most of the spread comes from
 the latch. The calibration ends by the lane's rule, the nearer of the two
 codes at the flip, and leaves at most 1.45 mV.
+
+2.5 A search that ended at its edge
+-----------------------------------
+
+The trim bench first searched each end's threshold within 6 mV of its
+prediction from the DC transfer. At ff the threshold at code 0 lay 7.9 mV
+from it, so the search ended at its edge and read -182.0 mV where the
+decisions give -180.0 mV. Cause: the coupling ratio at 100 MHz, which the
+prediction uses, is some 4 % below the one a decision sees at ff. Fix: the
+end searches span 24 mV, and every search of the trim and offset benches that
+ends at its edge leaves the figures unprinted, so that the run fails. The
+range and the largest step were not moved by it.
