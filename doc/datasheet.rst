@@ -760,34 +760,35 @@ project on the machine.
 =================  ============  ============  ============
 Bench CPU          tt            ss            ff
 =================  ============  ============  ============
-lane               662 s         637 s         667 s
+lane               663 s         644 s         683 s
 lane_45ua          666 s
-slicer_offset      735 s         914 s         1029 s
-slicer_trim        230 s         328 s         550 s
-dac_transfer       55 s          63 s          147 s
-model              173 s         173 s         177 s
-crosstalk          111 s         104 s         103 s
-decision_timing                  265 s         279 s
-logic              86 s
-flow               1201 s
+slicer_offset      723 s         871 s         1001 s
+slicer_trim        258 s         282 s         572 s
+dac_transfer       77 s          88 s          219 s
+model              174 s         183 s         190 s
+crosstalk          90 s          90 s          87 s
+decision_timing                  346 s         320 s
+logic              79 s
+flow               1442 s
 =================  ============  ============  ============
 
-Every bench took more CPU than in the CI run before (the lane 662 s at tt
-against 583 s), although that run shared its spec phase with flow trials and
-the benches are unchanged, so the machine's own speed moves these figures by
-up to a fifth. The deck benches run on one ngspice thread each: divider_reset
-took 257 to 273 s of wall a corner, frontend_noise 3 to 4 s and supply 2 to
-3 s, and of the SG13G2 slicer, decision 18 to 21 s, trim 79 to 99 s and each
-offset sample 26 to 44 s. The whole sign-off took 2750 s of wall time, 189 s
-for the slicer's configuration and 2561 s for the lane's (spec 1411 s, faults
-1149 s), against the 30 minutes aimed at. Both ended with SIGNOFF OPEN, the
+Most benches took more CPU than in the CI run of the version before (the
+lane 663 s at tt against 583 s), although that run shared its spec phase with
+flow trials and the lane's benches are unchanged, so the machine's own speed
+moves these figures by up to a fifth. The deck benches run on one ngspice
+thread each: divider_reset took 315 to 331 s of wall a corner,
+frontend_noise 1 to 4 s and supply 1 to 2 s, and of the SG13G2 slicer,
+decision 16 to 21 s, trim 69 to 88 s and each offset sample 24 to 38 s. The
+whole sign-off took 2798 s of wall time, 171 s for the slicer's configuration
+and 2627 s for the lane's (spec 1473 s, faults 1153 s), against the 30
+minutes aimed at. Both ended with SIGNOFF OPEN, the
 lane's open item being lane_disagreements and the slicer's its six rows
 (Section 9). Each planted fault was caught: fault_circuit by a DAC step of
 79.0 to 87.4 mV, fault_circuit_model_row by a BER estimate of 1e-0.28 to
 1e-0.81, fault_logic by 3 failed checks, fault_speculative by 16 wrong bits at
 ss and at ff, fault_layout by a setup slack of -0.047 ns at the slow corner,
 and fault_slicer_layout by LVS, with the 18 transistors' substrate on a net
-apart from vss. 559 tests ran and passed. The flow took 528 s of the spec
+apart from vss. 560 tests ran and passed. The flow took 621 s of the spec
 phase's wall on four cores.
 
 8.2 Logic Bench
@@ -859,10 +860,10 @@ lane_disagreements                0 bits on each phase at tt and ff (met at ss, 
 crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
                                   ss with R and C 15 % low, outside the locked
                                   corners, against the eye row's 60 mV
-bench_cpu_slicer_offset           735, 914 and 1029 CPU seconds at tt, ss and ff in
+bench_cpu_slicer_offset           723, 871 and 1001 CPU seconds at tt, ss and ff in
                                   the final CI run, against the plan's 10 minutes
-ci_wall_time                      2750 s of sign-off in the final clean-clone CI run
-                                  (slicer 189 s, lane 2561 s), against the 30
+ci_wall_time                      2798 s of sign-off in the final clean-clone CI run
+                                  (slicer 171 s, lane 2627 s), against the 30
                                   minutes aimed at
 review_b5_logic_cases             the logic bench's committed slice cases still hold
                                   the 746 ps pause and the vdd/258 step
@@ -936,7 +937,7 @@ and referred to the input by thresholds found by decisions at codes 0, 64 and
 the coupling ratio at 100 MHz, which the trim_check row prints. The power is
 the plan's 5 mW three times over: the two latches draw some 1.7 mA each, the
 followers some 1 mA each and the ladder 0.4 mA. The configuration's whole
-run took 189 s of wall on eight cores in that CI run.
+run took 171 s of wall on eight cores in that CI run.
 
 10.3 Layout, DRC and LVS
 ------------------------

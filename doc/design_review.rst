@@ -554,12 +554,12 @@ as unmet.
      - Miss
      - Attempts and results
    * - bench_cpu_slicer_offset
-     - slicer_offset costs 735, 914 and 1029 CPU seconds at tt, ss and ff
+     - slicer_offset costs 723, 871 and 1001 CPU seconds at tt, ss and ff
        in the final clean-clone CI run of this version, against the plan's
-       10 minutes a corner. The CI run before gave 589, 746 and 882 while it
-       shared the machine with flow trials. The bench is unchanged, and
-       every bench took more CPU in the later run, so the machine's own
-       speed moves these figures by up to a fifth.
+       10 minutes a corner. The CI run of the version before gave 589, 746
+       and 882 while it shared the machine with flow trials. The bench is
+       unchanged, and most benches took more CPU in the later run, so the
+       machine's own speed moves these figures by up to a fifth.
      - Attempt 1: Seeds in four processes: wall time only, CPU unchanged (R8).
 
        Attempt 2: ngspice settings on the seed-1 code-64 deck: a 3, 4 or 5 ps
@@ -595,9 +595,9 @@ as unmet.
        2 ps KLU aborted three runs of four and the gear method moved
        thresholds by up to 0.1 mV.
    * - ci_wall_time
-     - The whole sign-off in .ci/run took 2750 s on a clean clone of this
-       version, 189 s for the slicer drawn on IHP SG13G2 and 2561 s for the
-       lane (spec 1411 s, faults 1149 s), against the 30 minutes aimed at.
+     - The whole sign-off in .ci/run took 2798 s on a clean clone of this
+       version, 171 s for the slicer drawn on IHP SG13G2 and 2627 s for the
+       lane (spec 1473 s, faults 1153 s), against the 30 minutes aimed at.
        The CI run before took 2906 s for the lane alone on a machine that
        also ran flow trials during its spec phase.
      - Attempt 1: The model's width sweep in four processes and slicer_trim's two
@@ -694,8 +694,8 @@ every later design adds benches to it. The cuts below keep every row, corner,
 seed count and counted bit. Figures marked CI come from the clean-clone CI run
 of the version before the slicer drawn on IHP SG13G2, whose spec phase shared
 the machine with flow trials. In the final clean-clone CI run of this version
-the sign-off took 2750 s, 189 s for the slicer's configuration and 2561 s for
-the lane's (spec 1411 s, faults 1149 s).
+the sign-off took 2798 s, 171 s for the slicer's configuration and 2627 s for
+the lane's (spec 1473 s, faults 1153 s).
 
 .. list-table::
    :header-rows: 1
