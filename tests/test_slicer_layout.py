@@ -8,6 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -46,27 +48,22 @@ def test_layout_is_drawn(tmp_path):
     assert (tmp_path / "slicer_sg.gds").stat().st_size > 10000
 
 
-def test_changed_resistor_stops_the_script(tmp_path):
-    script, schematic = copy_project(tmp_path)
-    edit(schematic, "XRmt   mtail vss  vss   rppd w=1u l=0.9u", "XRmt   mtail vss  vss   rppd w=1u l=1.1u")
-    result = draw(script, tmp_path)
-    assert result.returncode != 0
-    assert "resistor table differs" in result.stderr
-    assert not (tmp_path / "slicer_sg.gds").exists()
-
-
-def test_missing_transistor_stops_the_script(tmp_path):
-    script, schematic = copy_project(tmp_path)
-    edit(schematic, "XQfn   vcc   sn   outn  vss npn13G2 Nx=1\n", "")
-    result = draw(script, tmp_path)
-    assert result.returncode != 0
-    assert "Qfn" in result.stderr
-
-
-def test_unequal_halves_stop_the_script(tmp_path):
+# file edited, text replaced, replacement, what the script must say
+STOPS = [
+    ("schematic", "XRmt   mtail vss  vss   rppd w=1u l=0.9u", "XRmt   mtail vss  vss   rppd w=1u l=1.1u",
+     "resistor table differs"),
+    ("schematic", "XQfn   vcc   sn   outn  vss npn13G2 Nx=1\n", "", "Qfn"),
     # one half's input lane 5 nm longer than the other's
-    script, _ = copy_project(tmp_path)
-    edit(script, "(side * RISER, ROW_T + B_Y)], LANE)", "(side * RISER + 0.005 * (side > 0), ROW_T + B_Y)], LANE)")
+    ("script", "(side * RISER, ROW_T + B_Y)], LANE)", "(side * RISER + 0.005 * (side > 0), ROW_T + B_Y)], LANE)",
+     "inp and inn are wired unequally"),
+]
+
+
+@pytest.mark.parametrize("edited, old, new, message", STOPS, ids=["resistor", "transistor", "halves"])
+def test_slip_stops_the_script(tmp_path, edited, old, new, message):
+    script, schematic = copy_project(tmp_path)
+    edit(script if edited == "script" else schematic, old, new)
     result = draw(script, tmp_path)
     assert result.returncode != 0
-    assert "inp and inn are wired unequally" in result.stderr
+    assert message in result.stderr
+    assert not (tmp_path / "slicer_sg.gds").exists()

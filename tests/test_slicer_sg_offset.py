@@ -18,13 +18,18 @@ def copy_project(folder):
         shutil.copytree(ROOT / part, folder / part)
 
 
-def offset_figures(folder):
+def offset_line(folder):
     result = subprocess.run(
         ["signoff", "sim", "signoff/slicer_sg13g2.toml", "offset", "--schematic", "--corner", "tt",
          "--samples", "0", "-j", "1", "--out", "build/offset"],
         cwd=folder, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    line = next(line for line in result.stdout.splitlines() if line.startswith("offset tt:"))
+    line = next(line for line in result.stdout.splitlines() if line.startswith("offset tt"))
+    return result.returncode, line
+
+
+def offset_figures(folder):
+    status, line = offset_line(folder)
+    assert status == 0, line
     names = ("threshold_mv", "after_mv", "code", "flipped")
     return {name: float(re.search(rf"\b{name}=(-?[0-9.e+-]+)(?:,|$)", line).group(1)) for name in names}
 
@@ -61,10 +66,6 @@ def test_search_ending_at_its_edge_prints_no_figures(tmp_path):
     text = deck.read_text()
     assert text.count("let low = -24m\nlet high = 24m\n") == 1
     deck.write_text(text.replace("let low = -24m\nlet high = 24m\n", "let low = 5m\nlet high = 29m\n"))
-    result = subprocess.run(
-        ["signoff", "sim", "signoff/slicer_sg13g2.toml", "offset", "--schematic", "--corner", "tt",
-         "--samples", "0", "-j", "1", "--out", "build/offset"],
-        cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    line = next(line for line in result.stdout.splitlines() if line.startswith("offset tt"))
+    _, line = offset_line(tmp_path)
     assert "clipped=1" in line
     assert "after_mv=" not in line and "before_mv=" not in line
