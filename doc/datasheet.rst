@@ -213,7 +213,7 @@ edge.
 .. image:: figures/eye_ss.png
 
 The lane's eye is the inner eye at E+'s slicer input (its data side less its
-reference side) with h1 removed, measured by rxlane.measure.eye_with_h1_removed
+reference side) with h1 removed, measured by sim.measure.eye_with_h1_removed
 over the 254 counted PRBS7 bits after 46 warm-up bits, at the delay that opens
 it most. h1 is fitted at that delay and held, as a loop-unrolled DFE applies
 it. The model's eye in the agreement row is the model's own budget eye at the

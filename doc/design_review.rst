@@ -34,7 +34,7 @@ mismatch seed 1, unless the row says otherwise.
      - A D latch after each mux, transparent on its own phase. Each mux
        selects on the other phase's latch, which is opaque while this latch
        is transparent.
-     - ``make r1`` (rxlane/r1_decision_timing.py): slicers, SR latches,
+     - ``make r1`` (rxlane/decision_timing.py): slicers, SR latches,
        muxes, D latches and dff first demux stage, 0-1-1 and 1-0-0 with the
        middle sample at +-5 mV and +-35 mV beside +-150 mV bits, 47 % and
        53 % duty, ckb 3 ps early and late. Every captured bit was right (168 of 168 at each corner). Worst setup at the demux flip-flops 36.2 ps at ss and 42.1 ps at ff, worst hold 36.9 ps at ss and 42.7 ps at ff. The decision is held 15.6 ps before its latch closes at ss (plan 12 ps). The select takes 17.2 ps at ss against the plan's 8 ps, which the faster slicer (26.9 ps against 30 ps) absorbs.

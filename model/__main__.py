@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from model import bench, frontend, link, sweep
+from model import design, frontend, link, sweep
 from model.card import CardError, read_card
 
 
@@ -38,7 +38,7 @@ def main(arguments=None):
             rule = sweep.width_rule(card, float(ratio), network)
             points.append(sweep.analytic_point(card, rule, network, offset, h1_error, options.rest_mw * 1e-3,
                                                transmitter))
-        bench.print_sweep(card, points, None, transmitter, print_figure, say)
+        design.print_sweep(card, points, None, transmitter, print_figure, say)
     except (CardError, ValueError) as error:
         print(f"model stopped: {error}", file=sys.stderr)
         return 1

@@ -8,8 +8,7 @@ import math
 import numpy as np
 
 from model.card import BOLTZMANN, KELVIN, InverterCard
-from rxlane import lane as slice_deck
-from rxlane import prbs, spice, stimulus, threshold
+from sim import corners, prbs, slice_deck, spice, stimulus, threshold
 
 UI = slice_deck.UI
 UNIT_FINS = 10
@@ -147,8 +146,8 @@ def _circuit(setting, title, width, load, shunt):
         lines += _slice_controls(setting) + _nodesets("xslice.")
         return lines, f"xslice.{slice_deck.SLICER_INPUT}", f"xslice.{slice_deck.SLICER_MID}", "xslice.xfe.tia_out"
     lines = [title, f".option seed={setting.seed}", f".include {setting.header}", f".include {setting.netlist}",
-             f".include {slice_deck.corners.ROOT / 'circuits' / 'assembly' / 'frontend.sp'}",
-             *[f".include {slice_deck.corners.ROOT / 'channel' / (name + '.sp')}" for name in slice_deck.CHANNEL],
+             f".include {corners.ROOT / 'circuits' / 'assembly' / 'frontend.sp'}",
+             *[f".include {corners.ROOT / 'channel' / (name + '.sp')}" for name in slice_deck.CHANNEL],
              ".param mismatch=1", *([".option rshunt=1e12"] if shunt else []), "",
              "Vdd vdd 0 {vdd}",
              f"Xfe pad data ref vb vdd_fe 0 frontend {_frontend_parameters(width)}".rstrip(),

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # slice.py
-# The slice at bit level, as the logic sees it
+# Bit-level slice model as the logic sees it
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -11,7 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import prbs
+from model import pda
+from model.design import design_point
+from sim import corners, prbs, settling_deck, slice_deck, spice, threshold
+from sim.cpu import cpu_seconds
 
 SLICERS = ("ep", "em", "op", "om")
 PRE, POST = 3, 12
@@ -291,10 +294,8 @@ def settling_tau(jump_mv, residual_mv, wait=WAIT):
 
 def settling_run(corner, folder, files=None):
     """jump_mv and residual_mv of the trim_settling deck, on the given header and cell netlist."""
-    from rxlane import r12_settling, spice, threshold
-
     files = files or threshold.default_files(corner, folder)
-    log = spice.run(threshold.compose(r12_settling.body(), 1, files), folder, "r12")
+    log = spice.run(threshold.compose(settling_deck.body(), 1, files), folder, "r12")
     values = spice.values(log)
     for name in ("jump_mv", "residual_mv"):
         if name not in values:
@@ -304,8 +305,6 @@ def settling_run(corner, folder, files=None):
 
 def pause_run(corner, folder, files=None):
     """clk_2g's low phase around one divider reset request, in ps, from the divider_reset deck at the corner."""
-    from rxlane import spice, threshold
-
     deck = DIVIDER_DECK.read_text()
     for line, cut in PAUSE_CUTS.items():
         if deck.count(line) != 1:
@@ -319,14 +318,11 @@ def pause_run(corner, folder, files=None):
 
 
 def parameters(setting, design, sample, tau, pause_ps):
-    from model import pda
-    from rxlane import lane
-
     time, response = design["pulses"]["victim"]
-    victim = pda.cursors(time, response, 0.0, sample["phase"], lane.UI, PRE, POST)
-    aggressors = [pda.cursors(aggressor_time, aggressor, 0.0, sample["phase"], lane.UI, PRE, POST)
+    victim = pda.cursors(time, response, 0.0, sample["phase"], slice_deck.UI, PRE, POST)
+    aggressors = [pda.cursors(aggressor_time, aggressor, 0.0, sample["phase"], slice_deck.UI, PRE, POST)
                   for aggressor_time, aggressor in design["pulses"]["aggressors"]]
-    return check({"corner": setting.corner, "vdd": float(setting.vdd), "ui": lane.UI,
+    return check({"corner": setting.corner, "vdd": float(setting.vdd), "ui": slice_deck.UI,
                   "victim": [float(value) for value in victim],
                   "aggressors": [[float(value) for value in values] for values in aggressors],
                   "z_mid": float(design["ac"]["z_mid"]), "step": float(design["step"]),
@@ -347,9 +343,6 @@ def write(path, parameters, command):
 # ------------------------------------------------------------------------------
 
 def main(arguments=None):
-    from model import bench
-    from rxlane import corners, lane, spice
-
     parser = argparse.ArgumentParser(prog="python3 -m model.slice",
                                      description="slice parameters for the logic bench from the model's block runs")
     parser.add_argument("--corner", default="tt")
@@ -364,11 +357,11 @@ def main(arguments=None):
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text(corners.header(options.corner))
     netlist.write_text(corners.cells_netlist())
-    setting = lane.Setting(options.corner, folder, header, netlist, seed=options.seed)
+    setting = slice_deck.Setting(options.corner, folder, header, netlist, seed=options.seed)
     try:
-        design = bench.design_point(setting, lane.trim_step(setting), say)
+        design = design_point(setting, slice_deck.trim_step(setting), say)
         time, response = design["pulses"]["victim"]
-        sample = lane.sampling_point(time, response, 0.0)
+        sample = slice_deck.sampling_point(time, response, 0.0)
         say("trim settling after a code step")
         jump, residual = settling_run(options.corner, folder / "settling", (header, netlist))
         tau = settling_tau(jump, residual)
@@ -388,7 +381,7 @@ def main(arguments=None):
     for name, code in model.ideal_codes().items():
         say(f"{name}: offset {result['offsets'][name] * 1e3:+.2f} mV, ideal code {code}, "
             f"threshold {model.threshold_of(name, code) * 1e3:+.2f} mV")
-    print(f"cpu_s = {bench.cpu_seconds():.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

@@ -9,6 +9,7 @@ import numpy as np
 from scipy import optimize
 
 from model import frontend, link, pda
+from sim.calibration import CalibrationError, nearer_code
 
 # trim codes
 MID_CODE = 64
@@ -142,8 +143,6 @@ def trim_terms(offsets, step):
     flip at zero input, the one whose threshold lies nearer zero, the lower
     on a tie. Each threshold is the code-64 offset moved by whole steps.
     """
-    from rxlane import slicer_offset
-
     if not step > 0 or not math.isfinite(step):
         raise SweepError(f"trim step {step!r} must be positive")
     residuals = []
@@ -153,8 +152,8 @@ def trim_terms(offsets, step):
         flip = min(CODES - 1, max(1, MID_CODE + math.floor(-offset / step) + 1))
         below, above = offset + (flip - 1 - MID_CODE) * step, offset + (flip - MID_CODE) * step
         try:
-            kept = slicer_offset.nearer_code((flip - 1, below), (flip, above))
-        except slicer_offset.CalibrationError as error:
+            kept = nearer_code((flip - 1, below), (flip, above))
+        except CalibrationError as error:
             raise SweepError(f"slicer {name}: {error}") from error
         residuals.append(abs(offset + (kept - MID_CODE) * step))
     if not residuals:

@@ -5,13 +5,13 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rxlane import corners, prbs, spice, stimulus
+from sim import corners, prbs, spice, stimulus
+from sim.cpu import child_seconds
 
 UI           = 62.5e-12
 LEAD_IN      = 0.5e-9
@@ -192,8 +192,7 @@ def main():
     print(f"worst_phase_ps = {phase * 1e12:.2f}")
     print(f"peak_mv = {peak * 1e3:.3f}")
     print(f"xtalk_pct = {percent(peak, victim_swing):.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"cpu_s = {child_seconds():.0f}")
     return 0
 
 

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from rxlane import corners, prbs
+from sim import corners, prbs
 
 DECK = corners.ROOT / "benches" / "demux_tran.sp"
 

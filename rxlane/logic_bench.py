@@ -4,17 +4,14 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import importlib.util
-import json
 import os
 import re
-import shutil
-import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from rxlane.threshold import cpu_seconds
+from rxlane.training import (BUILD_MINUTES, BenchError, build, check_tools, crashed, finish_cases, parse_results,
+                             read_case, run_logged, start_cases)
+from sim.cpu import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -30,16 +27,10 @@ GROUPS = {"first": ["bringup_tt", "bringup_ss", "calibration_failure", "prbs_err
           "second": ["bringup_ff", "divider_restart", "r12_tt", "r12_ss", "r12_ff"]}
 CASE_NAMES = [name for group in GROUPS.values() for name in group]
 
-# wall-clock guards against a hung process only; the cases stop by cycle counts
-BUILD_MINUTES = 5
-CASES_MINUTES = 30
+# wall-clock guard against a hung process only; the reset test stops by a cycle count
 RESET_MINUTES = 5
 
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.M)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def rtl_sources():
@@ -49,51 +40,9 @@ def rtl_sources():
     return sources
 
 
-def check_tools():
-    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not on PATH")
-    if importlib.util.find_spec("cocotb") is None or importlib.util.find_spec("cocotb_tools") is None:
-        raise BenchError("cocotb is not installed")
-
-
 # ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
-
-def parse_results(path, expected):
-    """Pass or fail of every expected case from a cocotb results file; a missing case or file raises."""
-    path = Path(path)
-    try:
-        tree = ElementTree.parse(path)
-    except (OSError, ElementTree.ParseError) as error:
-        raise BenchError(f"results file {path} is missing or unreadable: {error}") from error
-    outcome = {}
-    for testcase in tree.getroot().iter("testcase"):
-        name = testcase.get("name", "")
-        # a skipped case did not pass
-        failed = any(child.tag in ("failure", "error", "skipped") for child in testcase)
-        outcome[name] = not failed
-    missing = [name for name in expected if name not in outcome]
-    if missing:
-        raise BenchError(f"results file {path} has no result for {', '.join(missing)}")
-    return {name: outcome[name] for name in expected}
-
-
-def read_case(folder, name):
-    path = Path(folder) / f"{name}.json"
-    try:
-        record = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise BenchError(f"case record {path} is missing or unreadable: {error}") from error
-    if record.get("case") != name or not isinstance(record.get("passed"), bool):
-        raise BenchError(f"case record {path} does not hold the result of {name}")
-    return record
-
-
-def crashed(record):
-    return any(str(failure).startswith("stopped:") for failure in record.get("failures", []))
-
 
 def parse_unknown(text):
     found = UNKNOWN.findall(text)
@@ -105,47 +54,6 @@ def parse_unknown(text):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-def run_logged(command, log, minutes, environment=None):
-    with open(log, "w") as handle:
-        try:
-            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT, env=environment,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{' '.join(map(str, command))} ran past {minutes} min (see {log})") from error
-    return done.returncode
-
-
-def worker(arguments):
-    return [sys.executable, "-m", "rxlane.logic_bench", "--worker", *arguments]
-
-
-def build(folder):
-    code = run_logged(worker(["build", "--folder", str(folder)]), folder / "build.log", BUILD_MINUTES)
-    if code != 0:
-        raise BenchError(f"the cocotb build failed (see {folder / 'build.log'})")
-
-
-def start_cases(folder, group, cases, parameters=None):
-    command = worker(["cases", "--folder", str(folder), "--group", group, "--cases", ",".join(cases)])
-    if parameters is not None:
-        command += ["--parameters", str(parameters)]
-    log = open(folder / f"{group}.log", "w")
-    process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
-    return process, log
-
-
-def finish_cases(process, log, group, folder):
-    try:
-        code = process.wait(timeout=CASES_MINUTES * 60)
-    except subprocess.TimeoutExpired as error:
-        process.kill()
-        process.wait()
-        raise BenchError(f"cases {group} ran past {CASES_MINUTES} min (see {folder / (group + '.log')})") from error
-    finally:
-        log.close()
-    return code
-
 
 def reset_test(folder):
     simulation = folder / "reset_tb.vvp"
@@ -277,41 +185,6 @@ def run_worker(options):
                 build_dir=folder / "sim_build", test_dir=test_dir, results_xml=str(test_dir / "results.xml"),
                 test_filter=case_filter(options.cases.split(",")), extra_env=environment)
     return 0
-
-
-# ------------------------------------------------------------------------------
-# Training for the lane bench
-# ------------------------------------------------------------------------------
-
-def train(parameters, folder, seed=1):
-    """Bring-up alone on one parameter dict: found codes, trace, final state and fail code.
-
-    state and each trace entry's state are STATUS.state codes (6 is TRAINED).
-    """
-    from model import slice as slice_model
-
-    check_tools()
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    given = dict(slice_model.check(parameters), seed=int(seed))
-    path = folder / "parameters.json"
-    slice_model.write(path, given, "rxlane.logic_bench.train")
-    for name in ("bringup_given.json", "trace_given.json"):
-        (folder / name).unlink(missing_ok=True)
-
-    build(folder)
-    process, log = start_cases(folder, "given", ["bringup_given"], path)
-    code = finish_cases(process, log, "given", folder)
-    parse_results(folder / "given" / "results.xml", ["bringup_given"])
-    record = read_case(folder, "bringup_given")
-    if code != 0 or crashed(record):
-        raise BenchError(f"the bring-up did not run through (see {folder / 'given.log'})")
-    try:
-        trace = json.loads((folder / "trace_given.json").read_text())["trace"]
-    except (OSError, json.JSONDecodeError, KeyError) as error:
-        raise BenchError(f"no training trace in {folder}: {error}") from error
-    found = record["found"]
-    return {"codes": found["codes"], "trace": trace, "state": found["state"], "fail_code": found["fail_code"]}
 
 
 if __name__ == "__main__":

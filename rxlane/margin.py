@@ -6,7 +6,6 @@
 import argparse
 import json
 import math
-import resource
 import sys
 from time import monotonic
 from concurrent.futures import ProcessPoolExecutor
@@ -14,9 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import lane, measure, prbs, spice, threshold
+from model import blocks, pda, sweep
+from model.design import design_point
+from model.eyes import model_eye
+from rxlane.training import STATE_NAMES, TRAINED, bring_up, settling
+from sim import measure, prbs, slice_deck, spice
+from sim.cpu import child_seconds, cpu_seconds
 
-UI = lane.UI
+UI = slice_deck.UI
 RECORD = "margin.json"
 
 # swings step down from 60 uApp, the lane bench's own point
@@ -40,11 +44,6 @@ AGGRESSOR_STATES = (0x0F3, 0x1D2B)
 
 class MarginError(ValueError):
     pass
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------
@@ -183,27 +182,25 @@ def find_records(folders):
 def setting_at(base, name, swing):
     folder = base.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    return lane.Setting(base.corner, folder, base.header, base.netlist, swing * 1e-6, base.seed)
+    return slice_deck.Setting(base.corner, folder, base.header, base.netlist, swing * 1e-6, base.seed)
 
 
 def prepare(setting, say):
     """Block runs at 60 uApp, the sampling point on the victim pulse and the trim settling time."""
-    from model import bench
-
-    design = bench.design_point(setting, lane.trim_step(setting), say)
+    design = design_point(setting, slice_deck.trim_step(setting), say)
     time, response = design["pulses"]["victim"]
-    sample = lane.sampling_point(time, response, 0.0)
+    sample = slice_deck.sampling_point(time, response, 0.0)
     say(f"h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV, phase {sample['phase'] * 1e12:.1f} ps")
-    return design, sample, lane.settling(setting, say)
+    return design, sample, settling(setting, say)
 
 
 def train_at(setting, design, sample, tau):
     """The sequencer's bring-up on the model, as the lane bench trains, in the setting's folder."""
-    return lane.bring_up(setting, design, sample, tau)[0]
+    return bring_up(setting, design, sample, tau)[0]
 
 
 def patterns(counted):
-    count = lane.WARMUP_BITS + counted
+    count = slice_deck.WARMUP_BITS + counted
     bits = prbs.prbs7(count, PRBS_STATE)
     aggressors = (prbs.prbs9(count, AGGRESSOR_STATES[0]), prbs.prbs15(count, AGGRESSOR_STATES[1]))
     return bits, aggressors
@@ -213,11 +210,11 @@ def lane_point(setting, codes, sample, clock_phase, counted, victim=None, aggres
     """One lane transient: the received words, the eye and, with the pulses given, the model's eye."""
     started, cpu = monotonic(), child_seconds()
     bits, aggressors = patterns(counted)
-    waves, analog = lane.lane_run(setting, codes, sample, clock_phase, bits, aggressors)
-    _, words = lane.words_on_clock(waves, setting.vdd)
-    eye = measure.eye_with_h1_removed(waves["time"], waves["data"] - waves["mid"], bits, lane.LEAD_IN, UI,
-                                      warmup=lane.WARMUP_BITS, delays=(0.0, 6 * UI))
-    speculative = lane.speculative_figures(setting, waves, analog, codes, bits, sample)
+    waves, analog = slice_deck.lane_run(setting, codes, sample, clock_phase, bits, aggressors)
+    _, words = slice_deck.words_on_clock(waves, setting.vdd)
+    eye = measure.eye_with_h1_removed(waves["time"], waves["data"] - waves["mid"], bits, slice_deck.LEAD_IN, UI,
+                                      warmup=slice_deck.WARMUP_BITS, delays=(0.0, 6 * UI))
+    speculative = slice_deck.speculative_figures(setting, waves, analog, codes, bits, sample)
     result = {"words": words.tolist(), "eye_mv": eye["height"] * 1e3, "eye_ui": eye["width"],
               "eye_delay_ps": eye["delay"] * 1e12,
               "threshold_error_steps": max(entry["error_steps"] for entry in speculative["thresholds"].values()),
@@ -225,7 +222,7 @@ def lane_point(setting, codes, sample, clock_phase, counted, victim=None, aggres
     if victim is not None:
         design = {"pulses": {"victim": victim, "aggressors": aggressor_pulses}}
         grid = np.arange(0.0, waves["time"][-1], 0.5e-12)
-        result["model_eye_mv"] = lane.model_eye(design, bits, aggressors, grid, eye["delay"])["height"] * 1e3
+        result["model_eye_mv"] = model_eye(design, bits, aggressors, grid, eye["delay"])["height"] * 1e3
     result["cpu_s"] = child_seconds() - cpu
     result["wall_s"] = monotonic() - started
     (setting.folder / "point.json").write_text(json.dumps({key: value for key, value in result.items()
@@ -234,7 +231,7 @@ def lane_point(setting, codes, sample, clock_phase, counted, victim=None, aggres
 
 
 def compare(bits, words, latencies=None):
-    return measure.compare_bits(bits, np.array(words, dtype=int), warmup=lane.WARMUP_BITS, latencies=latencies)
+    return measure.compare_bits(bits, np.array(words, dtype=int), warmup=slice_deck.WARMUP_BITS, latencies=latencies)
 
 
 # ------------------------------------------------------------------------------
@@ -243,8 +240,6 @@ def compare(bits, words, latencies=None):
 
 def model_swings(design):
     """Model swings at the lane's width: 1e-12 with the front end's own noise and with the row's, and eye closure."""
-    from model import pda
-
     budget, ac = design["budget"], design["ac"]
     terms = (REFERENCE_SWING * 1e-6, budget["eye"], budget["crosstalk"], budget["offset"], budget["h1_error"],
              budget["jitter"])
@@ -256,8 +251,6 @@ def model_swings(design):
 
 def pulse_check(setting, design, swing, say):
     """Largest departure of the victim pulse at swing from the 60 uApp pulse scaled down, as a share of its peak."""
-    from model import blocks
-
     say(f"victim pulse at {swing:g} uApp for the linearity check")
     low = blocks.frontend_pulses(setting_at(setting, "linearity", swing), name="linearity")
     time, reference = design["pulses"]["victim"]
@@ -271,8 +264,6 @@ def victim_at(setting, design, swing, linear):
     # end compresses at 60 uApp, though (the 18 uApp pulse departs 8 to 9 % of
     # the peak from the scaled one at tt, ss and ff), so each swing then runs
     # its own pulse.
-    from model import blocks
-
     time, response = design["pulses"]["victim"]
     if linear:
         return time, response * swing / REFERENCE_SWING
@@ -301,16 +292,16 @@ def sensitivity(setting, swings, counted, say):
         point_setting = setting_at(setting, f"swing_{swing:g}", swing)
         victim = victim_at(setting, design, swing, linear)
         swung = {**design, "pulses": {**design["pulses"], "victim": victim}}
-        point_sample = lane.sampling_point(*victim, 0.0)
+        point_sample = slice_deck.sampling_point(*victim, 0.0)
         say(f"{swing:g} uApp: h0 {point_sample['h0'] * 1e3:.1f} mV, h1 {point_sample['h1'] * 1e3:.1f} mV, training")
         training = train_at(point_setting, swung, point_sample, tau)
         point = {"swing": swing, "h0_mv": point_sample["h0"] * 1e3, "h1_mv": point_sample["h1"] * 1e3,
-                 "trained": training["state"] == lane.TRAINED, "state": training["state"],
+                 "trained": training["state"] == TRAINED, "state": training["state"],
                  "fail_code": training["fail_code"], "codes": training["codes"], "errors": None, "bits": None}
         if point["trained"]:
             codes = training["codes"]
-            say(f"{swing:g} uApp: codes " + ", ".join(f"{name} {codes[name]}" for name in lane.SLICERS)
-                + f", lane run of {lane.WARMUP_BITS + counted} bits")
+            say(f"{swing:g} uApp: codes " + ", ".join(f"{name} {codes[name]}" for name in slice_deck.SLICERS)
+                + f", lane run of {slice_deck.WARMUP_BITS + counted} bits")
             result = lane_point(point_setting, codes, point_sample, clock_phase, counted, victim,
                                 design["pulses"]["aggressors"])
             comparison = compare(bits, result.pop("words"))
@@ -318,7 +309,7 @@ def sensitivity(setting, swings, counted, say):
             say(f"{swing:g} uApp: {comparison['errors']} errors in {comparison['bits']} bits, "
                 f"eye {result['eye_mv']:.1f} mV (model {result['model_eye_mv']:.1f} mV)")
         else:
-            say(f"{swing:g} uApp: the sequencer ended in state {lane.STATE_NAMES[training['state']]} "
+            say(f"{swing:g} uApp: the sequencer ended in state {STATE_NAMES[training['state']]} "
                 f"with fail code {training['fail_code']} ({FAILS.get(training['fail_code'], 'unknown')}), "
                 "so this swing counts as a miss")
         point.update(cpu_s=child_seconds() - cpu, wall_s=monotonic() - wall)
@@ -361,7 +352,7 @@ def print_sensitivity(record):
             print(f"eye_ui_{name}uapp = {point['eye_ui']:.4f}")
             print(f"model_eye_mv_{name}uapp = {point['model_eye_mv']:.3f}")
     print(f"points_run = {len(points)}")
-    print(f"cpu_s = {threshold.cpu_seconds():.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 # ------------------------------------------------------------------------------
@@ -370,8 +361,6 @@ def print_sensitivity(record):
 
 def bathtub(design, phases):
     """Model's log10 BER at each sampling phase (s after the bit start), as model/plots.py draws it."""
-    from model import pda, sweep
-
     budget = design["budget"]
     time, victim = design["pulses"]["victim"]
     return pda.bathtub(time, victim, 0.0, UI, design["pulses"]["aggressors"], budget["offset"], budget["h1_error"],
@@ -391,10 +380,10 @@ def timing(setting, steps, counted, workers, say):
     say("training at 60 uApp")
     trained = setting_at(setting, "trained", REFERENCE_SWING)
     training = train_at(trained, design, sample, tau)
-    if training["state"] != lane.TRAINED:
+    if training["state"] != TRAINED:
         raise RuntimeError(f"the sequencer ended in state {training['state']} with fail code {training['fail_code']}")
     codes = training["codes"]
-    say("codes " + ", ".join(f"{name} {codes[name]}" for name in lane.SLICERS))
+    say("codes " + ", ".join(f"{name} {codes[name]}" for name in slice_deck.SLICERS))
 
     # the model's bathtub on the lane's phase axis, 0.5 ps apart
     offsets = np.arange(-UI / 2, UI / 2 + 0.25e-12, 0.5e-12)
@@ -405,7 +394,7 @@ def timing(setting, steps, counted, workers, say):
               "points": [], "complete": False}
     write_record(setting.folder, record)
 
-    say(f"{len(steps)} lane runs of {lane.WARMUP_BITS + counted} bits, {workers} at a time")
+    say(f"{len(steps)} lane runs of {slice_deck.WARMUP_BITS + counted} bits, {workers} at a time")
     runs = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for step in steps:
@@ -457,7 +446,7 @@ def print_timing(record):
         print(f"errors_{step_name(point['phase'])} = {point['errors']}")
     print(f"bits = {min(point['bits'] for point in record['points'])}")
     print(f"eye_mv = {record['points'][0]['eye_mv']:.3f}")
-    print(f"cpu_s = {threshold.cpu_seconds():.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 # ------------------------------------------------------------------------------
@@ -547,7 +536,7 @@ def plot(folders, output=FIGURE):
         axis.set_ylim(bottom=-5)
         axis.set_xlabel("photocurrent swing (uApp); dotted: model 1e-12")
         axis.set_ylabel("lane eye, h1 removed (mV)")
-        axis.set_title(f"Sensitivity over {lane.COUNTED_BITS} bits", fontsize=9)
+        axis.set_title(f"Sensitivity over {slice_deck.COUNTED_BITS} bits", fontsize=9)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=6, ncol=2)
 
@@ -571,7 +560,7 @@ def main(arguments=None):
         command = commands.add_parser(name)
         command.add_argument("--corner", default="ss" if name == "timing" else "tt")
         command.add_argument("--seed", type=int, default=1, help="mismatch seed")
-        command.add_argument("--counted", type=int, default=lane.COUNTED_BITS, help="counted bits of each lane run")
+        command.add_argument("--counted", type=int, default=slice_deck.COUNTED_BITS, help="counted bits of each lane run")
         if name == "sensitivity":
             command.add_argument("--swings", type=float, nargs="+", default=list(SWINGS), help="uApp, in order")
         else:
@@ -591,7 +580,7 @@ def main(arguments=None):
         return 0
 
     options.swing = REFERENCE_SWING
-    setting = lane.from_environment(options, "work_margin")
+    setting = slice_deck.from_environment(options, "work_margin")
     say = lambda text: print(f"margin {setting.corner}: {text}", flush=True)
     if options.command == "sensitivity":
         if list(options.swings) != sorted(options.swings, reverse=True):

@@ -12,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import bisect, corners, spice, threshold
+from sim import bisect, corners, spice, threshold
+from sim.calibration import CalibrationError, nearer_code
+from sim.cpu import cpu_seconds
 
 SEEDS = tuple(range(1, 21))
 
@@ -32,36 +34,16 @@ AFTER_WIDTH = 16 * bisect.RESOLUTION * 0.999
 LOWEST, HIGHEST = 0, 127
 
 
-class CalibrationError(RuntimeError):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Calibration rule
 # ------------------------------------------------------------------------------
-# The sequencer bisects the codes on the ones density at zero input and keeps,
-# of the two codes around the flip, the one whose density lies nearer one
-# half, the lower on a tie. Without noise that is the code whose threshold
-# lies nearer zero. The bench takes the flip from the thresholds in operation
-# and reads each slicer's decision at zero in calibration at both codes as
-# well. The two views differ through the other slicers' decisions around each
-# edge, by up to 0.24 mV in the runs made (ss, seed 5, E- at code 64), so a
-# slicer whose threshold lies that close to zero can decide against its sign.
-# Such a code is printed, and it is the kept one under either view.
-
-def nearer_code(low, high):
-    """Kept code of a pair (code, threshold) around the flip, the lower on a tie."""
-    (low_code, low_threshold), (high_code, high_threshold) = low, high
-    if high_code != low_code + 1:
-        raise CalibrationError(f"codes {low_code} and {high_code} are not neighbours")
-    if not (np.isfinite(low_threshold) and np.isfinite(high_threshold)):
-        raise CalibrationError(f"codes {low_code} and {high_code}: a threshold is not finite")
-    if not low_threshold <= 0 < high_threshold:
-        raise CalibrationError(f"thresholds {low_threshold * 1e3:+.4f} mV at code {low_code} and "
-                               f"{high_threshold * 1e3:+.4f} mV at code {high_code} do not straddle zero")
-    low_distance, high_distance = -low_threshold, high_threshold
-    return low_code if low_distance <= high_distance else high_code
-
+# The kept code follows the sequencer's rule (nearer_code). The bench takes
+# the flip from the thresholds in operation and reads each slicer's decision
+# at zero in calibration at both codes as well. The two views differ through
+# the other slicers' decisions around each edge, by up to 0.24 mV in the runs
+# made (ss, seed 5, E- at code 64), so a slicer whose threshold lies that
+# close to zero can decide against its sign. Such a code is printed, and it
+# is the kept one under either view.
 
 @dataclass
 class Slicer:
@@ -312,11 +294,11 @@ def main():
             values["check_disagreement_mv"] = max(disagreeing) * 1e3
     except (spice.SimulationError, bisect.SearchError, CalibrationError, ValueError) as error:
         print(f"slicer_offset failed: {error}", file=sys.stderr)
-        print(f"cpu_s = {threshold.cpu_seconds():.1f}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {threshold.cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

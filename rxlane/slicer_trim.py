@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # slicer_trim.py
-# Thresholds of the lane's four slicers over the trim codes
+# Thresholds of the four slicers over the trim codes
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import bisect, corners, dac_transfer, spice, threshold
+from sim import bisect, corners, spice, threshold, trim_dac
+from sim.cpu import cpu_seconds
 
 SEED  = 1
 CODES = 128
@@ -128,7 +129,7 @@ def figures(measured, transfer, vdd, coupling_c, pair=None):
         values[f"{name}_residual_mv"] = abs(worst[name][1]) * 1e3
         values[f"{name}_residual_code"] = worst[name][0]
 
-    steps = {"together": dac_transfer.step_figures(together, nominal)}
+    steps = {"together": trim_dac.step_figures(together, nominal)}
     if pair:
         name, code, lower, upper = pair
         step = scales[name] * (lower - upper) / transfer.ratio[name] + drifts[name][code + 1] - drifts[name][code]
@@ -185,13 +186,13 @@ def sweep(corner, files, folder, seed, curves, input_c, workers=len(BRANCHES)):
 
 def alone_pair(corner, seed, files, folder, name, code):
     """Tap - mid of one slicer at code and code + 1 with the others at 64, by DC runs."""
-    held = {other: dac_transfer.HELD_CODE for other in threshold.SLICERS}
+    held = {other: trim_dac.HELD_CODE for other in threshold.SLICERS}
     planned = [(f"alone{each:03d}", {**held, name: each}) for each in (code, code + 1)]
-    found = dac_transfer.measure(corner, seed, files, folder, planned, couple=False, name="dac_alone")
+    found = trim_dac.measure(corner, seed, files, folder, planned, couple=False, name="dac_alone")
     try:
         lower, upper = (found[f"{label}_tap_{name}"] - found[f"{label}_mid"] for label, _ in planned)
     except KeyError as error:
-        raise dac_transfer.TransferError(f"the ladder-loading run printed no {error}") from error
+        raise trim_dac.TransferError(f"the ladder-loading run printed no {error}") from error
     return name, code, lower, upper
 
 
@@ -234,7 +235,7 @@ def main():
           + " ".join(str(code) for code in BISECTED), flush=True)
     print("slicer_trim: every code from the DC transfer, fitted to the bisected thresholds", flush=True)
     try:
-        transfer = dac_transfer.run(corner, seed, files, folder, together=True, alone=())
+        transfer = trim_dac.run(corner, seed, files, folder, together=True, alone=())
         curves = {name: transfer.thresholds(name, together=True) for name in threshold.SLICERS}
         input_c = threshold.input_capacitance(corner, files, folder, seed)
         print(f"slicer_trim {corner}: slicer input {input_c * 1e15:.2f} fF in the droop of held levels", flush=True)
@@ -247,11 +248,11 @@ def main():
         write_tables(folder, measured, transfer)
     except (spice.SimulationError, bisect.SearchError, ValueError) as error:
         print(f"slicer_trim failed: {error}", file=sys.stderr)
-        print(f"cpu_s = {threshold.cpu_seconds():.1f}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {threshold.cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from rxlane import corners, prbs, spice, stimulus
+from sim import corners, prbs, spice, stimulus
 
 UI = 62.5e-12
 STEP = 0.5e-12

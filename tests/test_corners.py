@@ -5,7 +5,7 @@
 
 import pytest
 
-from rxlane import corners
+from sim import corners
 
 
 def test_locked_slow_corner():

@@ -6,8 +6,9 @@
 import numpy as np
 import pytest
 
-from rxlane import crosstalk, spice
+from rxlane import crosstalk
 from rxlane.crosstalk import CrosstalkError
+from sim import spice
 
 START = 1e-9
 STOP  = 3e-9

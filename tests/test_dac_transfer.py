@@ -8,13 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rxlane import dac_transfer, spice, threshold
+from sim import spice, threshold, trim_dac
 
 VDD = 0.7
 STEP = threshold.nominal_step(VDD)
 RATIO = 0.99
 WEIGHTS = (1, 2, 4, 8, 16, 32, 64)
-SLICERS = dac_transfer.SLICERS
+SLICERS = trim_dac.SLICERS
 
 
 def dac_value(code, weights=WEIGHTS):
@@ -33,9 +33,9 @@ def ideal_taps(weights=WEIGHTS, jump=None, mid=0.35):
 def ideal(changed=None, **change):
     """Transfer of four ideal DACs, one of them (changed) built with change."""
     taps = {name: ideal_taps(**(change if name == changed else {})) for name in SLICERS}
-    return dac_transfer.Transfer(taps=taps, mids={name: np.full(128, 0.35) for name in SLICERS},
-                                 ratio={name: RATIO for name in SLICERS},
-                                 input_c={name: 2e-15 for name in SLICERS})
+    return trim_dac.Transfer(taps=taps, mids={name: np.full(128, 0.35) for name in SLICERS},
+                             ratio={name: RATIO for name in SLICERS},
+                             input_c={name: 2e-15 for name in SLICERS})
 
 
 # ------------------------------------------------------------------------------
@@ -44,7 +44,7 @@ def ideal(changed=None, **change):
 
 def test_ideal_dac_gives_the_nominal_step():
     transfer = ideal()
-    values = dac_transfer.figures(transfer, VDD)
+    values = trim_dac.figures(transfer, VDD)
     assert values["step_mv"] == pytest.approx(STEP * 1e3, rel=1e-9)
     assert values["min_step_mv"] == pytest.approx(STEP * 1e3, rel=1e-9)
     assert values["monotonic"] == 1
@@ -63,7 +63,7 @@ def test_ratio_divides_the_tap_move():
     transfer = ideal()
     transfer.ratio["op"] = RATIO / 2
     assert transfer.thresholds("op")[127] == pytest.approx(2 * 63 * STEP, rel=1e-9)
-    assert dac_transfer.figures(transfer, VDD)["step_mv"] == pytest.approx(2 * STEP * 1e3, rel=1e-9)
+    assert trim_dac.figures(transfer, VDD)["step_mv"] == pytest.approx(2 * STEP * 1e3, rel=1e-9)
 
 
 def test_mid_tap_move_counts_against_the_tap():
@@ -74,7 +74,7 @@ def test_mid_tap_move_counts_against_the_tap():
 
 def test_swapped_legs_two_and_three_are_caught():
     # bit 2 weighs 8 and bit 3 weighs 4: code 7 is 11 steps and code 8 is 4
-    values = dac_transfer.figures(ideal("om", weights=(1, 2, 8, 4, 16, 32, 64)), VDD)
+    values = trim_dac.figures(ideal("om", weights=(1, 2, 8, 4, 16, 32, 64)), VDD)
     assert values["monotonic"] == 0
     assert values["step_mv"] == pytest.approx(7 * STEP * 1e3, rel=1e-9)
     assert values["step_code"] % 16 == 7
@@ -84,7 +84,7 @@ def test_swapped_legs_two_and_three_are_caught():
 
 def test_lone_step_between_47_and_48():
     # one 5 mV step where the others are 2.7 mV
-    values = dac_transfer.figures(ideal("ep", jump=(47, 5e-3 - STEP)), VDD)
+    values = trim_dac.figures(ideal("ep", jump=(47, 5e-3 - STEP)), VDD)
     assert values["step_mv"] == pytest.approx(5.0, rel=1e-9)
     assert values["step_code"] == 47
     assert values["monotonic"] == 1
@@ -95,7 +95,7 @@ def test_largest_step_found_in_either_slicer_order():
         transfer = ideal()
         transfer.taps[first] = ideal_taps(jump=(20, 1e-3))
         transfer.taps[second] = ideal_taps(jump=(90, 0.5e-3))
-        values = dac_transfer.figures(transfer, VDD)
+        values = trim_dac.figures(transfer, VDD)
         assert values["step_mv"] == pytest.approx((STEP + 1e-3) * 1e3, rel=1e-9)
         assert (values["step_slicer"], values["step_code"]) == (SLICERS.index(first), 20)
 
@@ -105,7 +105,7 @@ def test_smallest_step_found_in_either_slicer_order():
         transfer = ideal()
         transfer.taps[first] = ideal_taps(jump=(30, -2e-3))
         transfer.taps[second] = ideal_taps(jump=(100, -1e-3))
-        values = dac_transfer.figures(transfer, VDD)
+        values = trim_dac.figures(transfer, VDD)
         assert values["min_step_mv"] == pytest.approx((STEP - 2e-3) * 1e3, rel=1e-9)
         assert (values["min_step_slicer"], values["min_step_code"]) == (SLICERS.index(first), 30)
 
@@ -115,28 +115,28 @@ def test_step_near_is_a_local_mean():
     assert transfer.step_near("ep", 10) == pytest.approx(STEP, rel=1e-9)
     assert transfer.step_near("ep", 47) == pytest.approx(STEP + 5e-3 / 8, rel=1e-9)
     assert transfer.step_near("ep", 127) == pytest.approx(STEP, rel=1e-9)
-    with pytest.raises(dac_transfer.TransferError):
+    with pytest.raises(trim_dac.TransferError):
         transfer.step_near("ep", 128)
 
 
 def test_missing_code_fails():
     transfer = ideal()
     transfer.taps["op"] = transfer.taps["op"][:127]
-    with pytest.raises(dac_transfer.TransferError, match="127 codes"):
-        dac_transfer.figures(transfer, VDD)
+    with pytest.raises(trim_dac.TransferError, match="127 codes"):
+        trim_dac.figures(transfer, VDD)
 
 
 def test_tap_that_is_not_finite_fails():
     transfer = ideal()
     transfer.taps["em"][33] = np.nan
-    with pytest.raises(dac_transfer.TransferError, match="code 33"):
-        dac_transfer.figures(transfer, VDD)
+    with pytest.raises(trim_dac.TransferError, match="code 33"):
+        trim_dac.figures(transfer, VDD)
 
 
 def test_ratio_that_is_not_positive_fails():
     transfer = ideal()
     transfer.ratio["om"] = float("nan")
-    with pytest.raises(dac_transfer.TransferError):
+    with pytest.raises(trim_dac.TransferError):
         transfer.thresholds("om")
 
 
@@ -145,36 +145,36 @@ def test_ratio_that_is_not_positive_fails():
 # ------------------------------------------------------------------------------
 
 def test_points_sweep_each_dac_with_the_others_held():
-    planned = dac_transfer.points()
+    planned = trim_dac.points()
     assert len(planned) == 4 * 128
     assert planned[5] == ("ep005", {"ep": 5, "em": 64, "op": 64, "om": 64})
     assert planned[-1] == ("om127", {"ep": 64, "em": 64, "op": 64, "om": 127})
-    together = dac_transfer.points(alone=("ep",), together=True)
+    together = trim_dac.points(alone=("ep",), together=True)
     assert len(together) == 2 * 128
     assert together[-1] == ("all127", {name: 127 for name in SLICERS})
-    with pytest.raises(dac_transfer.TransferError):
-        dac_transfer.points(alone=("xx",))
+    with pytest.raises(trim_dac.TransferError):
+        trim_dac.points(alone=("xx",))
 
 
 def test_deck_runs_every_planned_point():
-    text = dac_transfer.deck("tt", dac_transfer.points())
+    text = trim_dac.deck("tt", trim_dac.points())
     assert text.count("\nop\n") == 4 * 128
     assert "print ep000_tap_ep ep000_tap_em ep000_tap_op ep000_tap_om ep000_mid" in text
     assert "print om127_tap_ep" in text
     assert "alter vfine ac = 1" in text and "alter @vck[pulse] = [ 0.7 0.7" in text
     assert "reltol=1e-06" in text
-    assert "ac lin" not in dac_transfer.deck("tt", dac_transfer.points(), couple=False)
+    assert "ac lin" not in trim_dac.deck("tt", trim_dac.points(), couple=False)
 
 
 def test_deck_sets_only_the_bits_that_move():
     planned = [("a", {"ep": 3, "em": 64, "op": 64, "om": 64}), ("b", {"ep": 3, "em": 65, "op": 64, "om": 64})]
-    body = dac_transfer.deck("tt", planned, couple=False).split(".control")[1]
+    body = trim_dac.deck("tt", planned, couple=False).split(".control")[1]
     assert body.count("alter vep") == 7 and body.count("alter vem") == 7
     assert body.index("alter vem0 dc = 0.7") > body.index("print a_tap_ep")
 
 
 def test_code_lines_set_the_bits():
-    lines = dac_transfer.set_code("em", 5, VDD)
+    lines = trim_dac.set_code("em", 5, VDD)
     assert lines == ["alter vem0 dc = 0.7", "alter vem1 dc = 0", "alter vem2 dc = 0.7", "alter vem3 dc = 0",
                      "alter vem4 dc = 0", "alter vem5 dc = 0", "alter vem6 dc = 0"]
 
@@ -185,7 +185,7 @@ def fake_log(skip=None):
     lines = []
     for label in (*SLICERS, "all"):
         for code in range(128):
-            for node in dac_transfer.NODES:
+            for node in trim_dac.NODES:
                 name = f"{label}{code:03d}_{node}"
                 if name == skip:
                     continue
@@ -197,7 +197,7 @@ def fake_log(skip=None):
 
 
 def read(log, corner="tt", **options):
-    return dac_transfer.parse(spice.values(log), corner, **options)
+    return trim_dac.parse(spice.values(log), corner, **options)
 
 
 def test_log_is_read_into_a_transfer():
@@ -214,25 +214,25 @@ def test_input_capacitance_follows_cscale():
 
 
 def test_missing_point_in_the_log_fails():
-    with pytest.raises(dac_transfer.TransferError, match="em017_tap_em"):
+    with pytest.raises(trim_dac.TransferError, match="em017_tap_em"):
         read(fake_log(skip="em017_tap_em"))
 
 
 def test_garbled_point_in_the_log_fails():
     log = fake_log().replace("op064_mid = 3.5000000000e-01", "op064_mid = 3.5000000000e-01x")
-    with pytest.raises(dac_transfer.TransferError, match="op064_mid"):
+    with pytest.raises(trim_dac.TransferError, match="op064_mid"):
         read(log)
 
 
 def test_coupling_below_one_fails():
-    with pytest.raises(dac_transfer.TransferError, match="low_om"):
+    with pytest.raises(trim_dac.TransferError, match="low_om"):
         read(fake_log().replace("low_om = 1.004", "low_om = 0.996"))
 
 
 def test_alone_sweep_that_was_not_run_fails():
     transfer = read(fake_log(), alone=("em",))
     assert transfer.thresholds("em")[0] < 0
-    with pytest.raises(dac_transfer.TransferError, match="ep alone"):
+    with pytest.raises(trim_dac.TransferError, match="ep alone"):
         transfer.thresholds("ep")
 
 
@@ -246,7 +246,7 @@ NEIGHBOURS = [(f"om{code:03d}", {"ep": 64, "em": 64, "op": 64, "om": code}) for 
 
 def test_failed_operating_point_is_picked_for_a_second_run():
     # an ff log: om043 ended in NaN, its neighbours printed
-    missing, found = dac_transfer.failed_points(RuntimeError("aborted"), FAILURE_LOG, NEIGHBOURS)
+    missing, found = trim_dac.failed_points(RuntimeError("aborted"), FAILURE_LOG, NEIGHBOURS)
     assert [label for label, _ in missing] == ["om043"]
     assert found["om044_tap_om"] == pytest.approx(0.42359947509)
 
@@ -254,7 +254,7 @@ def test_failed_operating_point_is_picked_for_a_second_run():
 def test_other_error_in_the_log_is_not_retried():
     log = FAILURE_LOG + "Error: no such device or model name vom7\n"
     with pytest.raises(RuntimeError, match="aborted"):
-        dac_transfer.failed_points(RuntimeError("aborted"), log, NEIGHBOURS)
+        trim_dac.failed_points(RuntimeError("aborted"), log, NEIGHBOURS)
 
 
 # ------------------------------------------------------------------------------
@@ -273,16 +273,16 @@ def middle_values(steps, drive_ratio=1 / RATIO):
 
 def test_middle_step_is_the_mean_over_the_four_slicers(monkeypatch):
     steps = (2.6e-3, 2.7e-3, 2.8e-3, 2.9e-3)
-    monkeypatch.setattr(dac_transfer, "measure", lambda *arguments, **options: middle_values(steps))
-    assert dac_transfer.middle_step("tt", 1, None, None) == pytest.approx(2.75e-3)
+    monkeypatch.setattr(trim_dac, "measure", lambda *arguments, **options: middle_values(steps))
+    assert trim_dac.middle_step("tt", 1, None, None) == pytest.approx(2.75e-3)
 
 
 def test_middle_step_refuses_a_missing_tap_or_a_falling_transfer(monkeypatch):
     found = middle_values((2.7e-3,) * 4)
     del found["mid068_tap_om"]
-    monkeypatch.setattr(dac_transfer, "measure", lambda *arguments, **options: found)
-    with pytest.raises(dac_transfer.TransferError, match="om"):
-        dac_transfer.middle_step("tt", 1, None, None)
-    monkeypatch.setattr(dac_transfer, "measure", lambda *arguments, **options: middle_values((-2.7e-3,) * 4))
-    with pytest.raises(dac_transfer.TransferError, match="not positive"):
-        dac_transfer.middle_step("tt", 1, None, None)
+    monkeypatch.setattr(trim_dac, "measure", lambda *arguments, **options: found)
+    with pytest.raises(trim_dac.TransferError, match="om"):
+        trim_dac.middle_step("tt", 1, None, None)
+    monkeypatch.setattr(trim_dac, "measure", lambda *arguments, **options: middle_values((-2.7e-3,) * 4))
+    with pytest.raises(trim_dac.TransferError, match="not positive"):
+        trim_dac.middle_step("tt", 1, None, None)

@@ -5,7 +5,7 @@
 
 import pytest
 
-from rxlane import corners, spice
+from sim import corners, spice
 
 DECK = corners.ROOT / "benches" / "r3_divider_reset.sp"
 

@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from rxlane import corners, spice
+from sim import corners, spice
 
 DECK = corners.ROOT / "benches" / "frontend_noise.sp"
 BOLTZMANN = 1.380649e-23

@@ -6,9 +6,10 @@
 import numpy as np
 import pytest
 
-from rxlane import lane
+from rxlane import training
+from sim import slice_deck
 
-UI = lane.UI
+UI = slice_deck.UI
 VDD = 0.7
 
 
@@ -29,7 +30,7 @@ def test_sampling_point_finds_the_main_cursor_past_one_ui():
     time = np.arange(0, 3e-9, 0.25e-12)
     start = 0.5e-9
     response = pulse(time, start, {0: 0.15, 1: 0.045, 2: 0.01, -1: 0.005})
-    found = lane.sampling_point(time, response, start)
+    found = slice_deck.sampling_point(time, response, start)
     assert found["phase"] == pytest.approx(90e-12, abs=1.1e-12)
     assert found["h0"] == pytest.approx(0.15, rel=0.02)
     assert found["h1"] == pytest.approx(0.045, rel=0.05)
@@ -39,7 +40,7 @@ def test_sampling_point_finds_the_main_cursor_past_one_ui():
 def test_sampling_point_h1_keeps_its_sign():
     time = np.arange(0, 3e-9, 0.25e-12)
     response = pulse(time, 0.5e-9, {0: 0.15, 1: -0.03})
-    assert lane.sampling_point(time, response, 0.5e-9)["h1"] < -0.02
+    assert slice_deck.sampling_point(time, response, 0.5e-9)["h1"] < -0.02
 
 
 # ------------------------------------------------------------------------------
@@ -56,13 +57,13 @@ def square(time, period, delay, edge=15e-12):
 def test_clock_offset_of_a_delayed_clock():
     time = np.arange(0, 2e-9, 0.5e-12)
     clock = square(time, 2 * UI, 30e-12)
-    assert lane.clock_offset(time, clock, VDD) == pytest.approx(37.5e-12, abs=0.6e-12)
+    assert slice_deck.clock_offset(time, clock, VDD) == pytest.approx(37.5e-12, abs=0.6e-12)
 
 
 def test_clock_offset_needs_edges():
     time = np.arange(0, 2e-9, 0.5e-12)
     with pytest.raises(Exception):
-        lane.clock_offset(time, np.zeros_like(time), VDD)
+        slice_deck.clock_offset(time, np.zeros_like(time), VDD)
 
 
 def test_words_are_taken_on_rising_clk_2g():
@@ -74,7 +75,7 @@ def test_words_are_taken_on_rising_clk_2g():
     index = np.clip(np.floor((time - fall) / period) + 1, 0, None).astype(int)
     for bit in range(8):
         waves[f"d{bit}"] = VDD * ((index >> bit) & 1)
-    crossings, words = lane.words_on_clock(waves, VDD)
+    crossings, words = slice_deck.words_on_clock(waves, VDD)
     values = words @ (1 << np.arange(8))
     assert np.all(np.diff(values) == 1)
     assert crossings[0] == pytest.approx(107.5e-12, abs=1e-12)
@@ -88,7 +89,7 @@ def test_trace_lines_name_the_state_and_the_four_codes():
     lines = []
     trace = [{"state": 2, "codes": {"ep": 63, "em": 64, "op": 0, "om": 0}},
              {"state": 4, "codes": {"ep": 81, "em": 55, "op": 72, "om": 57}}]
-    lane.print_trace(trace, lines.append)
+    training.print_trace(trace, lines.append)
     assert lines[1].split() == ["0", "offset", "63", "64", "0", "0"]
     assert lines[2].split() == ["1", "plateau", "81", "55", "72", "57"]
 

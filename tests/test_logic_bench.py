@@ -5,6 +5,7 @@
 
 import json
 import re
+import shutil
 import subprocess
 import sys
 
@@ -159,7 +160,7 @@ def test_reset_test_that_cannot_run_prints_no_figure(fake_runs, monkeypatch, cap
 
 def test_missing_simulator_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: None)
+    monkeypatch.setattr(shutil, "which", lambda tool: None)
     assert logic_bench.main([]) == 1
     captured = capsys.readouterr()
     assert "iverilog" in captured.err and "failures = " not in captured.out and "cpu_s = " in captured.out

@@ -6,8 +6,8 @@
 import numpy as np
 import pytest
 
-from rxlane.measure import MeasurementError, compare_bits, energy_per_bit, eye_with_h1_removed
-from rxlane.prbs import prbs7
+from sim.measure import MeasurementError, compare_bits, energy_per_bit, eye_with_h1_removed
+from sim.prbs import prbs7
 
 UI = 62.5e-12
 FIRST_BIT = 200e-12

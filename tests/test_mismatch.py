@@ -8,14 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from rxlane import corners, lane, spice, threshold
+from sim import corners, slice_deck, spice, threshold
 
 DEVICES = ["xsep.ninp", "xsep.ninn", "xsom.ninp", "xsom.ninn"]
 
 
 def deck(top_lines, prefix, seed):
     head = ["mismatch draw check", corners.header("tt", seed), corners.cells_netlist()]
-    head += [f".include {corners.ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in lane.ASSEMBLIES]
+    head += [f".include {corners.ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in slice_deck.ASSEMBLIES]
     shows = [f"show n.{prefix}{device.split('.')[0]}.{device.split('.')[1]} : delvtrand" for device in DEVICES]
     return "\n".join(head + [".param mismatch=1", "Vdd vdd 0 {vdd}", *top_lines, ".control", *shows, "quit", ".endc", ".end", ""])
 
@@ -28,13 +28,13 @@ def draws(log):
 
 
 def bank_alone(seed, folder):
-    pins = " ".join(f"{name}{bit}" for name in lane.SLICERS for bit in range(7))
+    pins = " ".join(f"{name}{bit}" for name in slice_deck.SLICERS for bit in range(7))
     top = [f"Xbank data ref cal_en cal_enb ck ckb {pins} a ab b bb c cb d db vdd 0 slicer_bank"]
     return draws(spice.run(deck(top, "xbank.", seed), folder, f"bank_{seed}"))
 
 
 def whole_slice(seed, folder):
-    top = lane.slice_instance()
+    top = slice_deck.slice_instance()
     return draws(spice.run(deck(top, "xslice.xbank.", seed), folder, f"slice_{seed}"))
 
 

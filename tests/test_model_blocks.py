@@ -8,10 +8,10 @@ import math
 import numpy as np
 import pytest
 
-from model import blocks
-from rxlane import lane, prbs
+from model import blocks, eyes
+from sim import prbs, slice_deck
 
-UI = lane.UI
+UI = slice_deck.UI
 
 
 # ------------------------------------------------------------------------------
@@ -29,11 +29,11 @@ def test_a_missing_or_non_finite_figure_stops_the_model_by_name():
 def test_width_parameters_reach_the_front_end_instance():
     text = blocks._frontend_parameters({"fins": 125, "rf_tia": 1012.345, "rf_ch": 300.0})
     assert text == "fins=125 rf_tia=1012.35 rf_ch=300"
-    lines = lane.analog_slice(text, frontend_supply="vdd_fe", sense=True)
+    lines = slice_deck.analog_slice(text, frontend_supply="vdd_fe", sense=True)
     assert any(line.startswith("Xfe pad data_fe ref vb vdd_fe vss frontend fins=125") for line in lines)
     assert "Vsense data_fe data 0" in lines
     # the lane's own operating-point deck keeps the plain instance
-    assert "Xfe pad data ref vb vdd vss frontend" in lane.analog_slice()
+    assert "Xfe pad data ref vb vdd vss frontend" in slice_deck.analog_slice()
 
 
 # ------------------------------------------------------------------------------
@@ -65,19 +65,19 @@ def test_model_eye_adds_the_aggressors_on_their_own_patterns():
     grid = np.arange(-4 * UI, 36 * UI, 0.5e-12)
     victim = staircase(grid, {-1: 0.005, 0: 0.150, 1: 0.040})
     quiet = np.zeros_like(grid)
-    count = lane.WARMUP_BITS + lane.COUNTED_BITS
+    count = slice_deck.WARMUP_BITS + slice_deck.COUNTED_BITS
     bits = prbs.prbs7(count)
     aggressors = (prbs.prbs9(count, 0x0F3), prbs.prbs15(count, 0x1D2B))
-    time = np.arange(0.0, lane.LEAD_IN + count * UI + 2e-9, 0.5e-12)
+    time = np.arange(0.0, slice_deck.LEAD_IN + count * UI + 2e-9, 0.5e-12)
 
     alone = {"pulses": {"victim": (grid, victim), "aggressors": [(grid, quiet), (grid, quiet)]}}
-    assert lane.model_eye(alone, bits, aggressors, time)["height"] == pytest.approx(0.145, abs=1e-3)
+    assert eyes.model_eye(alone, bits, aggressors, time)["height"] == pytest.approx(0.145, abs=1e-3)
 
     # 10 mV edge lobes on the victim's samples spread it by 20 mV; the fitted
     # h1 takes up a little of the aggressor's pattern as well
     lobe = staircase(grid, {0: 0.01}, delay=90e-12) - staircase(grid, {0: 0.01}, delay=90e-12 + UI)
     coupled = {"pulses": {"victim": (grid, victim), "aggressors": [(grid, lobe), (grid, quiet)]}}
-    closed = lane.model_eye(coupled, bits, aggressors, time)["height"]
+    closed = eyes.model_eye(coupled, bits, aggressors, time)["height"]
     assert closed == pytest.approx(0.145 - 0.020, abs=0.003)
 
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import pda
-from rxlane import measure, prbs
+from sim import measure, prbs
 
 UI = 62.5e-12
 TIME = np.arange(-4 * UI, 36 * UI, 0.25e-12)

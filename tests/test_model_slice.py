@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from model import slice as slice_model
-from rxlane import prbs
+from sim import prbs
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
 

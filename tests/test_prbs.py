@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from rxlane import prbs, stimulus
+from sim import prbs, stimulus
 
 UI = 62.5e-12
 

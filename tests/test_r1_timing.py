@@ -6,9 +6,9 @@
 import numpy as np
 import pytest
 
-from rxlane import r1_decision_timing as r1
-from rxlane import spice
-from rxlane.r1_decision_timing import PERIOD, START, UNIT_INTERVAL
+from rxlane import decision_timing as r1
+from rxlane.decision_timing import PERIOD, START, UNIT_INTERVAL
+from sim import spice
 
 VDD         = 0.7
 STEP        = 0.25e-12

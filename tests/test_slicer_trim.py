@@ -6,7 +6,8 @@
 import numpy as np
 import pytest
 
-from rxlane import dac_transfer, slicer_trim, threshold
+from rxlane import slicer_trim
+from sim import threshold, trim_dac
 
 VDD = 0.7
 STEP = threshold.nominal_step(VDD)
@@ -29,10 +30,10 @@ def ideal_taps(weights=WEIGHTS, step=None, mid=0.35):
 def transfer(changed=None, alone=None, **change):
     """Four ideal DACs, one of them (changed) built with change, swept together and alone."""
     taps = {name: ideal_taps(**(change if name == changed else {})) for name in SLICERS}
-    result = dac_transfer.Transfer(taps={name: (alone or {}).get(name, taps[name]) for name in SLICERS},
-                                   mids={name: np.full(128, 0.35) for name in SLICERS},
-                                   ratio={name: RATIO for name in SLICERS},
-                                   input_c={name: 2e-15 for name in SLICERS})
+    result = trim_dac.Transfer(taps={name: (alone or {}).get(name, taps[name]) for name in SLICERS},
+                               mids={name: np.full(128, 0.35) for name in SLICERS},
+                               ratio={name: RATIO for name in SLICERS},
+                               input_c={name: 2e-15 for name in SLICERS})
     result.together_taps = taps
     result.together_mid = np.full(128, 0.35)
     return result

@@ -6,10 +6,11 @@
 import numpy as np
 import pytest
 
-from rxlane import lane, measure
+from model import eyes
+from sim import measure, slice_deck
 from test_lane import VDD, square
 
-UI = lane.UI
+UI = slice_deck.UI
 PERIOD = 2 * UI
 HOLD = 0.8 * PERIOD
 
@@ -168,4 +169,4 @@ def test_budget_eye_is_the_peak_distortion_eye_less_bench_crosstalk():
         victim += value * np.clip(1 - np.abs(time - 90e-12 - index * UI) / UI, 0, None)
     aggressor = 0.002 * np.clip(1 - np.abs(time - 90e-12) / UI, 0, None)
     design = {"pulses": {"victim": (time, victim), "aggressors": [(time, aggressor), (time, 0.5 * aggressor)]}}
-    assert lane.budget_eye(design, 90e-12) == pytest.approx(0.10 - 0.01 - 0.005 - 0.003, abs=1e-5)
+    assert eyes.budget_eye(design, 90e-12) == pytest.approx(0.10 - 0.01 - 0.005 - 0.003, abs=1e-5)

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from rxlane import corners, spice
+from sim import corners, spice
 
 DECK = corners.ROOT / "benches" / "supply.sp"
 SLICERS = ["ep", "em", "op", "om"]

@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from rxlane import bisect, corners, spice, threshold
+from sim import bisect, corners, spice, threshold
 
 VDD = 0.7
 HIGH, LOW = 0.7, 0.0

@@ -98,7 +98,7 @@ strongarm slicers with their sr_latch cells, the decision assembly, and four
 dff cells as the first demux stage, each loaded by 0.5 fF. Mismatch is on at
 seed 1.
 
-The driver rxlane/r1_decision_timing.py is the sign-off command bench
+The driver rxlane/decision_timing.py is the sign-off command bench
 decision_timing. It writes its decks around the header and cells that sign-off
 supplies for the corner, and takes the supply from sign-off as well, so a run
 with a moved supply measures at that supply. No row reads the bench, so a whole
@@ -110,7 +110,7 @@ takes about 4 CPU minutes.
     signoff sim signoff/rx_lane.toml decision_timing --corner ss,ff
 
 The committed deck benches/r1_decision_timing.sp is the driver's deck at the
-default settings, written by ``python3 -m rxlane.r1_decision_timing
+default settings, written by ``python3 -m rxlane.decision_timing
 --write-deck``. The measurements (edge crossings, setup and hold, the decided
 bits, the ramp thresholds and the worst over the cases) are tested on
 synthetic waveforms with known answers in tests/test_r1_timing.py, which also

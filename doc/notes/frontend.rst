@@ -314,7 +314,7 @@ figures above. At ss with R and C 15 % low the model's eye of 48.3 mV lies
 below the eye row's 60 mV, although its BER estimate stays at 1e-16.7; the
 case is listed in signoff/pending. The model takes the supply and
 temperature of an --at run from the sign-off environment through
-rxlane/corners.py, as its trim step of vdd/258 (h1 step error 1.29 mV at
+sim/corners.py, as its trim step of vdd/258 (h1 step error 1.29 mV at
 0.665 V) shows for ff hot.
 
 5. Application Notes
@@ -468,7 +468,7 @@ R_F,CH step, so the transimpedance overshoots from round to round (940, 4772,
 2574 and 3196 Ohm against the 3000 Ohm target).
 
 Fix: the sweep halves its R_F,CH step (geometrically) from the fourth round
-on and allows seven rounds (model/bench.py, tune_chain). The locked corners
+on and allows seven rounds (model/design.py, tune_chain). The locked corners
 converge within three rounds, so their figures are unchanged. At ss cold the
 sweep now completes, with ber_log10 = -16.70 and an eye of 115.6 mV at the
 lane's width.

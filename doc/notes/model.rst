@@ -33,7 +33,8 @@ pda.py              cursors, peak-distortion eye, crosstalk, jitter slope,
 link.py             VCSEL bias power, link budget, least-energy pick
 sweep.py            width rule and the budget of one width
 blocks.py           block runs through the sign-off header and cell netlist
-bench.py            model bench: design point, width sweep, record
+design.py           design point, width sweep, record
+eyes.py             the model's eyes beside the transistor lane's
 __main__.py         sweep of any inverter card by the equations alone
 plots.py            link-energy figure
 ==================  ============================================================
@@ -118,7 +119,7 @@ front end, AC            photodiode at the mean of 60 uApp, aggressor pads quiet
 front end, pulses        one transient: a lone 1 at 60 uApp through the VCSEL,
                          fibre and photodiode, then a lone 1 on each aggressor pad
                          (30 mVpp, 15 ps edges), at E+'s data-side slicer input
-slicer offsets           ``rxlane.threshold.bank_offsets`` at code 64
+slicer offsets           ``sim.threshold.bank_offsets`` at code 64
 rest of the slice        whole slice from the analog operating point, clocks
                          running, PRBS7 at 60 uApp; supply power over two clk_2g
                          periods less the front end's, and the slicer clock phase
@@ -262,7 +263,7 @@ transistor lane's timing margin scan in the datasheet's margin section.
 ==========================
 
 Both eyes are the inner eye with h1 removed, measured by the same function
-(``rxlane.measure.eye_with_h1_removed``) over the same 254 counted bits of
+(``sim.measure.eye_with_h1_removed``) over the same 254 counted bits of
 the lane's PRBS7, after the same 46 warm-up bits. The lane's eye is taken on
 E+'s input pair (data side less reference side) from the transistor run with
 both aggressors switching, at the delay that opens it most. The model's eye

@@ -176,7 +176,7 @@ Tap move of that step                                     -165.4              mV
 
 A threshold is the level of a step applied to the data source, held while the
 slicer decides, at which its decision turns from 0 to 1. The bank is placed
-first in a deck of its own (``rxlane/threshold.py``). The data source has
+first in a deck of its own (``sim/threshold.py``). The data source has
 100 Ohm of output resistance (the Cherry-Hooper's, rounded up), and the
 reference node is a source of the same resistance, as the replica
 Cherry-Hooper drives it in the lane. Both clocks have 15 ps edges
@@ -221,7 +221,7 @@ calibration switch differed by up to 0.04 mV from one made without it.
 4.3 Bisection
 -------------
 
-The search runs inside ngspice (``rxlane/bisect.py``). The control script
+The search runs inside ngspice (``sim/bisect.py``). The control script
 stops the transient at each read, sets the next level and resumes. A slicer's
 first test is at its predicted threshold, then the bracket widens from a given
 half width, doubling until it holds the threshold, and is then halved until it
@@ -233,7 +233,7 @@ garbled line, a read off its planned time, a 0 above a 1, or a bracket wider
 than 0.02 mV. A transient that ngspice aborts is repeated once with a shorter
 step, 1 ps after 2 ps (after 1.5 ps at ff).
 
-``rxlane/dac_transfer.py`` takes each DAC's tap at all 128 codes by operating
+``sim/trim_dac.py`` takes each DAC's tap at all 128 codes by operating
 points of the bank, one DAC swept with the other three at code 64, and the
 coupling ratio of each data side from a 100 MHz AC point (the real part of
 the drive over the slicer input, so the path through Rs drops out). A
@@ -285,7 +285,7 @@ moved ff thresholds by up to 0.024 mV.
 4.5 Code settling and the planted fault
 ---------------------------------------
 
-``rxlane/r12_settling.py`` runs ``benches/r12_trim_settling.sp`` at ss: the
+``rxlane/trim_settling.py`` runs ``benches/r12_trim_settling.sp`` at ss: the
 bank with its clocks held, E+ stepping from code 0 to 64 through 1 kOhm with a
 100 ps edge, and the data side's distance from its tap read 1.4 us later. The
 project's row trim_settling holds it below a quarter of the ss step (0.64 mV).

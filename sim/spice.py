@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane.corners import ROOT
+from sim.corners import ROOT
 
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                      r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"

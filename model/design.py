@@ -1,29 +1,22 @@
 # ------------------------------------------------------------------------------
-# bench.py
-# Model bench: block runs, budget, width sweep
+# design.py
+# Design point and width sweep of the model
 # ------------------------------------------------------------------------------
 
 import json
 import math
-import resource
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
 from model import blocks, frontend, link, pda, sweep
 from model.card import card_text
-from rxlane import corners
+from sim import corners
 
 LANE_FINS = 104
 
 # widths of the sweep run side by side, one ngspice thread each
 SWEEP_WORKERS = 4
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def corner_network(corner, bank_capacitance):
@@ -42,7 +35,7 @@ def design_point(setting, step, say):
     """Block runs and budget of the slice as drawn."""
     say("unit inverter")
     card = blocks.inverter_card(setting)
-    (setting.folder / "inverter.card").write_text(card_text(card, "asap7", setting.corner, "model/bench.py"))
+    (setting.folder / "inverter.card").write_text(card_text(card, "asap7", setting.corner, "model/design.py"))
 
     say("front end: AC, noise and pulse responses")
     ac = blocks.frontend_ac(setting)

@@ -1,18 +1,18 @@
 # ------------------------------------------------------------------------------
-# r1_decision_timing.py
+# decision_timing.py
 # Decision loop timing at the first demux stage
 # ------------------------------------------------------------------------------
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rxlane import corners, spice
-from rxlane.measure import crossings
+from sim import corners, spice
+from sim.cpu import child_seconds
+from sim.measure import crossings
 
 DECK = corners.ROOT / "benches" / "r1_decision_timing.sp"
 
@@ -492,7 +492,7 @@ def main():
         return 0
 
     setting = from_environment()
-    say = lambda text: print(f"r1_decision_timing {setting.corner}: {text}", flush=True)
+    say = lambda text: print(f"decision_timing {setting.corner}: {text}", flush=True)
     offsets, phase, power, results = run_corner(setting, bits, samples, say)
 
     for name, offset in offsets.items():
@@ -501,8 +501,7 @@ def main():
     print(f"decision_power_uw = {power * 1e6:.1f}")
     for key, value in summary(results).items():
         print(f"{key} = {value:.2f}" if key.endswith("_ps") else f"{key} = {value}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"cpu_s = {child_seconds():.0f}")
     return 0
 
 
@@ -510,5 +509,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"r1_decision_timing stopped: {error}", file=sys.stderr)
+        print(f"decision_timing stopped: {error}", file=sys.stderr)
         sys.exit(1)

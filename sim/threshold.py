@@ -3,13 +3,11 @@
 # Slicer bank testbench and threshold searches
 # ------------------------------------------------------------------------------
 
-import os
-import resource
 from pathlib import Path
 
 import numpy as np
 
-from rxlane import bisect, corners, spice
+from sim import bisect, corners, spice
 
 SLICERS = bisect.NAMES
 BANK = corners.ROOT / "circuits" / "assembly" / "slicer_bank.sp"
@@ -325,10 +323,3 @@ def bank_offsets(corner, seed, folder, files=None, width=2e-3):
     result = run_search(folder, "offsets", (64, 64, 64, 64), corner, seed, files,
                         {name: 0.0 for name in SLICERS}, {name: width for name in SLICERS}, input_c=input_c)
     return result["thresholds"]
-
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    itself = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + itself.ru_utime + itself.ru_stime
-

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# r12_settling.py
+# trim_settling.py
 # Trim code settling after the calibration wait
 # ------------------------------------------------------------------------------
 
@@ -8,16 +8,10 @@ import os
 import sys
 from pathlib import Path
 
-from rxlane import corners, spice, threshold
+from sim import corners, settling_deck, spice, threshold
+from sim.cpu import cpu_seconds
 
-DECK = corners.ROOT / "benches" / "r12_trim_settling.sp"
 FIGURES = ("jump_mv", "residual_mv", "step_mv")
-
-
-def body():
-    # the deck names the bank by its path in the project
-    text = DECK.read_text()
-    return text.replace(".include circuits/", f".include {corners.ROOT / 'circuits'}/")
 
 
 def main():
@@ -33,20 +27,20 @@ def main():
         folder = Path(arguments.out or corners.ROOT / "build" / "r12" / corner)
         files = threshold.default_files(corner, folder)
     try:
-        log = spice.run(threshold.compose(body(), 1, files), folder, "r12")
+        log = spice.run(threshold.compose(settling_deck.body(), 1, files), folder, "r12")
         values = spice.values(log)
         missing = [name for name in FIGURES if name not in values]
         if missing:
             raise spice.SimulationError(f"r12 printed no {', '.join(missing)}")
     except spice.SimulationError as error:
-        print(f"r12 failed: {error}", file=sys.stderr)
-        print(f"cpu_s = {threshold.cpu_seconds():.1f}")
+        print(f"trim_settling failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
     quarter = values["step_mv"] / 4
     for name in FIGURES:
         print(f"{name} = {values[name]:.4f}")
     print(f"margin_mv = {abs(quarter) - values['residual_mv']:.4f}")
-    print(f"cpu_s = {threshold.cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

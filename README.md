@@ -120,8 +120,9 @@ CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian
 | rtl/ | lane logic in SystemVerilog: gearbox, PRBS checker, registers, sequencer, top level |
 | flow/ | the logic's OpenROAD flow script, its configuration, constraints and picture |
 | tb/ | cocotb cases of the logic around the slice model, and the Icarus reset test |
-| rxlane/ | lane, logic, crosstalk and slicer benches, stimulus, measurements |
-| model/ | link-energy model: equations, block runs, width sweep, slice model for the logic, plots |
+| sim/ | pieces shared by the model and the benches: ngspice runs, corners, stimulus, PRBS, measurements, threshold searches, trim DAC transfer, the slice's decks |
+| model/ | link-energy model: equations, block runs, design point and width sweep, eyes beside the lane's, slice model for the logic, plots |
+| rxlane/ | bench scripts: lane, margin scans, logic bench, crosstalk, slicer, trim DAC, trim settling and decision timing benches, plots, and the bring-up that they share |
 | tests/ | pytest tests; tests/cases holds inputs written here |
 | doc/ | design review, datasheet and design notes |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
