@@ -3,7 +3,7 @@ trim code settling through Rs and Cs
 * r12_trim_settling.sp
 * Trim DAC code step from 0 to 64 and its settling
 * ------------------------------------------------------------------------------
-* Run by rxlane.r12_settling, which adds the corner header and the cells.
+* Run by rxlane.trim_settling, which adds the corner header and the cells.
 
 .include circuits/assembly/slicer_bank.sp
 

@@ -16,7 +16,7 @@ import numpy as np
 from model import blocks, pda, sweep
 from model.design import design_point
 from model.eyes import model_eye
-from rxlane.training import STATE_NAMES, TRAINED, bring_up, settling
+from rxlane.training import STATE_NAMES, TRAINED, bring_up, divider_pause, settling
 from sim import measure, prbs, slice_deck, spice
 from sim.cpu import child_seconds, cpu_seconds
 
@@ -186,17 +186,17 @@ def setting_at(base, name, swing):
 
 
 def prepare(setting, say):
-    """Block runs at 60 uApp, the sampling point on the victim pulse and the trim settling time."""
+    """Block runs at 60 uApp, the sampling point on the victim pulse, the trim settling time and the divider pause."""
     design = design_point(setting, slice_deck.trim_step(setting), say)
     time, response = design["pulses"]["victim"]
     sample = slice_deck.sampling_point(time, response, 0.0)
     say(f"h0 {sample['h0'] * 1e3:.1f} mV, h1 {sample['h1'] * 1e3:.1f} mV, phase {sample['phase'] * 1e12:.1f} ps")
-    return design, sample, settling(setting, say)
+    return design, sample, settling(setting, say), divider_pause(setting, say)
 
 
-def train_at(setting, design, sample, tau):
+def train_at(setting, design, sample, tau, pause_ps):
     """The sequencer's bring-up on the model, as the lane bench trains, in the setting's folder."""
-    return bring_up(setting, design, sample, tau)[0]
+    return bring_up(setting, design, sample, tau, pause_ps)[0]
 
 
 def patterns(counted):
@@ -272,7 +272,7 @@ def victim_at(setting, design, swing, linear):
 
 def sensitivity(setting, swings, counted, say):
     started = monotonic()
-    design, sample, tau = prepare(setting, say)
+    design, sample, tau, pause_ps = prepare(setting, say)
     clock_phase = design["slice"]["clock_phase"]
     model = model_swings(design)
     say(f"model at the lane's width: {model['needed_uapp']:.1f} uApp for 1e-12 with {model['noise_ua']:.2f} uA rms, "
@@ -294,7 +294,7 @@ def sensitivity(setting, swings, counted, say):
         swung = {**design, "pulses": {**design["pulses"], "victim": victim}}
         point_sample = slice_deck.sampling_point(*victim, 0.0)
         say(f"{swing:g} uApp: h0 {point_sample['h0'] * 1e3:.1f} mV, h1 {point_sample['h1'] * 1e3:.1f} mV, training")
-        training = train_at(point_setting, swung, point_sample, tau)
+        training = train_at(point_setting, swung, point_sample, tau, pause_ps)
         point = {"swing": swing, "h0_mv": point_sample["h0"] * 1e3, "h1_mv": point_sample["h1"] * 1e3,
                  "trained": training["state"] == TRAINED, "state": training["state"],
                  "fail_code": training["fail_code"], "codes": training["codes"], "errors": None, "bits": None}
@@ -375,11 +375,11 @@ def step_name(step):
 
 def timing(setting, steps, counted, workers, say):
     started = monotonic()
-    design, sample, tau = prepare(setting, say)
+    design, sample, tau, pause_ps = prepare(setting, say)
     clock_phase = design["slice"]["clock_phase"]
     say("training at 60 uApp")
     trained = setting_at(setting, "trained", REFERENCE_SWING)
-    training = train_at(trained, design, sample, tau)
+    training = train_at(trained, design, sample, tau, pause_ps)
     if training["state"] != TRAINED:
         raise RuntimeError(f"the sequencer ended in state {training['state']} with fail code {training['fail_code']}")
     codes = training["codes"]
