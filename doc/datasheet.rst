@@ -844,9 +844,14 @@ changes. The trace of the ss bring-up in the lane bench is shown below
 9. Open Items
 =============
 
-Every row of the specification is built, with its planted faults. The
-items below stand in signoff/pending, which CI prints with the sign-off
-verdicts. The first and the last are rows that the two sign-off runs judge,
+Every row of the specification's single lane is built, with its planted
+faults. The locked limits also hold the phase interpolator's rows (phase_step,
+phase_monotonic, phase_skew and phase_supply) and the four-lane rows
+(quad_prbs_tt, quad_bits and quad_energy), whose blocks and benches are not
+built yet. They stand in signoff/pending as not built, together with the cells
+that they need (quadrature, phase_interp, clock_spine, rx_quad and the drawn
+SG13G2 slicer bank) and the interpolator's planted fault. The other items below
+stand in signoff/pending too, which CI prints with the sign-off verdicts. The first and the last are rows that the two sign-off runs judge,
 so both end with SIGNOFF OPEN. The others are the project's own items, which
 the command does not check. Rows missed after recorded attempts are written up in
 the design review, Rows Left Open.

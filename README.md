@@ -66,7 +66,7 @@ The lane runs on its trained thresholds: each slicer's realised threshold over t
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. With the noise taken at the slicer pair, both chains, the model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at tt and ff, and at 0.30 at ss, where the narrowest width's noise (1.78 uA rms) raises the swing it needs. Every width of the sweep meets the eye and BER rows, and the TIA sits within one sweep point of the model's choice at every corner. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
-The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, the slicer_offset bench's CPU time at ss and ff, the wall time of the whole sign-off run, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), and the six rows of the slicer drawn on IHP SG13G2, which are met on its extracted netlist but stay open because its trim is a schematic leaf with no layout.
+The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, the slicer_offset bench's CPU time at ss and ff, the wall time of the whole sign-off run, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), and the six rows of the slicer drawn on IHP SG13G2, which are met on its extracted netlist but stay open because its trim is a schematic leaf with no layout. The locked limits also hold the phase interpolator's four rows and the three four-lane rows, whose blocks and benches are not built yet, so they stand in the list as not built, with the cells that they need and the interpolator's fault.
 
 ## Slicer drawn on IHP SG13G2
 
