@@ -13,6 +13,7 @@ module prbs_checker #(
   input  logic        clear,
   output logic        locked,
   output logic        word_error,
+  output logic        lock_lost,
   output logic [15:0] error_count
 );
 
@@ -24,6 +25,7 @@ module prbs_checker #(
   logic [3:0]  clean_q;
   logic [15:0] count_q;
   logic        error_q;
+  logic        lost_q;
 
   logic [32:0] received;
   logic [38:0] expected;
@@ -31,6 +33,7 @@ module prbs_checker #(
   logic [31:0] mismatch_sync;
   logic [31:0] mismatch_lock;
   logic [5:0]  errors;
+  logic        drop;
   logic        clean;
 
   // self-synchronised prediction from the received bits
@@ -49,6 +52,7 @@ module prbs_checker #(
   assign unused_seed   = expected[6:0];
 
   assign errors = 6'($countones(mismatch_lock));
+  assign drop   = locked_q && (errors > 6'(DropErrors));
 
   // an all-zero word predicts itself, so it never counts as clean
   assign clean = (mismatch_sync == '0) && (word != '0);
@@ -74,7 +78,7 @@ module prbs_checker #(
       end else begin
         state_q <= expected[38:32];
         error_q <= (errors != '0);
-        if (errors > 6'(DropErrors)) begin
+        if (drop) begin
           locked_q <= 1'b0;
           clean_q  <= '0;
         end
@@ -92,8 +96,17 @@ module prbs_checker #(
     end
   end
 
+  // lock lost since the last clear
+  // A drop in the cycle of a clear still sets the flag, so no loss goes unseen.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)     lost_q <= 1'b0;
+    else if (drop)  lost_q <= 1'b1;
+    else if (clear) lost_q <= 1'b0;
+  end
+
   assign locked      = locked_q;
   assign word_error  = error_q;
+  assign lock_lost   = lost_q;
   assign error_count = count_q;
 
 endmodule

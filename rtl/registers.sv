@@ -32,6 +32,7 @@ module registers #(
   input  logic [3:0]  fail_code,
   input  logic [1:0]  slicer,
   input  logic        locked,
+  input  logic        lock_lost,
   input  logic        trained,
   input  logic        failed,
   input  logic [27:0] codes,
@@ -128,7 +129,7 @@ module registers #(
     rdata = '0;
     case (reg_addr)
       AddrControl: rdata = {29'd0, override_q, 1'b0, enable_q};
-      AddrStatus:  rdata = {18'd0, bad_address_q, failed, trained, locked, slicer, fail_code, state};
+      AddrStatus:  rdata = {17'd0, lock_lost, bad_address_q, failed, trained, locked, slicer, fail_code, state};
       AddrTrimEp:  rdata = {25'd0, code_ep};
       AddrTrimEm:  rdata = {25'd0, code_em};
       AddrTrimOp:  rdata = {25'd0, code_op};

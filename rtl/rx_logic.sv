@@ -44,6 +44,7 @@ module rx_logic (
   logic [15:0] density_words;
   logic [15:0] lock_words;
   logic        locked;
+  logic        lock_lost;
   logic        word_error;
   logic [15:0] error_count;
   logic [3:0]  state;
@@ -73,6 +74,7 @@ module rx_logic (
     .clear       (clear | clear_errors),
     .locked      (locked),
     .word_error  (word_error),
+    .lock_lost   (lock_lost),
     .error_count (error_count)
   );
 
@@ -97,6 +99,7 @@ module rx_logic (
     .fail_code      (fail_code),
     .slicer         (slicer),
     .locked         (locked),
+    .lock_lost      (lock_lost),
     .trained        (trained),
     .failed         (failed),
     .codes          (codes),

@@ -228,11 +228,11 @@ module sequencer (
   assign result       = (low_distance_q <= high_distance_q) ? low_q : high_q;
   assign next_probe   = bracket_open ? middle : (!low_known_q ? low_q : high_q);
 
-  // halfway between the first edge and this result, rounded down
+  // halfway between the first edge and this result, halves rounded up
   assign result_wide  = {result[8], result};
   assign edge_wide    = {edge_q[8], edge_q};
   assign edge_sum     = edge_wide + result_wide;
-  assign halfway      = edge_sum >>> 1;
+  assign halfway      = (edge_sum + 10'sd1) >>> 1;
   assign h1_wide      = {3'd0, h1_start};
 
   // ---------------------------------------------------------------------------
@@ -254,6 +254,18 @@ module sequencer (
 
   logic active;
   assign active = (state_q != StIdle) && (state_q != StTrained) && (state_q != StFailed);
+
+  // watchdog
+  // It restarts at every probe. In LOCK it counts only from the end of the
+  // settling wait until the checker locks, because the lock check ends by its
+  // own count and LOCK_WORDS may exceed TIMEOUT_CYCLES.
+  logic lock_settling;
+  logic lock_checking;
+  logic watched;
+  assign lock_settling = (state_q == StLock)
+                         && (phase_q == PhSet || (phase_q == PhWait && count_q < 24'(wait_cycles)));
+  assign lock_checking = (state_q == StLock) && (phase_q == PhCheck);
+  assign watched       = active && !lock_settling && !lock_checking;
 
   // ---------------------------------------------------------------------------
   // Sequence
@@ -290,7 +302,7 @@ module sequencer (
     end else begin
       previous_bit_q <= word[31];
       clear_errors_q <= 1'b0;
-      if (active) step_cycles_q <= step_cycles_q + 24'd1;
+      step_cycles_q  <= watched ? step_cycles_q + 24'd1 : '0;
 
       if (!enable || override) begin
         // held by the register block
@@ -309,8 +321,8 @@ module sequencer (
         count_q       <= '0;
         step_cycles_q <= '0;
 
-      end else if (active && step_cycles_q >= timeout_cycles) begin
-        // step time-out
+      end else if (watched && step_cycles_q >= timeout_cycles) begin
+        // probe time-out
         state_q   <= StFailed;
         fail_q    <= timeout_code;
         code_q    <= {4{CodeMid}};
@@ -328,15 +340,14 @@ module sequencer (
               count_q   <= '0;
             end else if (phase_q == PhSettle && count_q == 24'(SettleCycles - 1)) begin
               // offsets: E+ first, bracket the whole code range
-              state_q       <= StOffset;
-              slicer_q      <= 2'd0;
-              cal_en_q      <= 1'b1;
-              step_cycles_q <= '0;
-              low_q         <= 9'sd0;
-              high_q        <= 9'sd127;
-              low_known_q   <= 1'b0;
-              high_known_q  <= 1'b0;
-              phase_q       <= PhNext;
+              state_q      <= StOffset;
+              slicer_q     <= 2'd0;
+              cal_en_q     <= 1'b1;
+              low_q        <= 9'sd0;
+              high_q       <= 9'sd127;
+              low_known_q  <= 1'b0;
+              high_known_q <= 1'b0;
+              phase_q      <= PhNext;
             end
           end
 
@@ -356,8 +367,9 @@ module sequencer (
                     else               code_q[k] <= offset_code(cal_q[k], $signed(level_q[k]));
                   end
                 end
-                count_q <= '0;
-                phase_q <= PhWait;
+                count_q       <= '0;
+                step_cycles_q <= '0;
+                phase_q       <= PhWait;
               end
 
               PhWait: begin
@@ -436,13 +448,12 @@ module sequencer (
                   case (state_q)
 
                     StOffset: begin
-                      cal_q[slicer_q] <= result[6:0];
+                      cal_q[slicer_q]  <= result[6:0];
                       code_q[slicer_q] <= result[6:0];
-                      low_q         <= 9'sd0;
-                      high_q        <= 9'sd127;
-                      low_known_q   <= 1'b0;
-                      high_known_q  <= 1'b0;
-                      step_cycles_q <= '0;
+                      low_q            <= 9'sd0;
+                      high_q           <= 9'sd127;
+                      low_known_q      <= 1'b0;
+                      high_known_q     <= 1'b0;
                       if (slicer_q != 2'd3) begin
                         slicer_q <= slicer_q + 2'd1;
                       end else begin
@@ -469,10 +480,9 @@ module sequencer (
                           if (k[0]) level_q[k] <= clamp_level(halfway - h1_wide);
                           else      level_q[k] <= clamp_level(halfway + h1_wide);
                         end
-                        state_q       <= StPlateau;
-                        slicer_q      <= 2'd0;
-                        search_q      <= 2'd0;
-                        step_cycles_q <= '0;
+                        state_q  <= StPlateau;
+                        slicer_q <= 2'd0;
+                        search_q <= 2'd0;
                       end
                     end
 
@@ -489,7 +499,6 @@ module sequencer (
                         high_distance_q <= start_distance_q;
                       end else begin
                         level_q[slicer_q] <= halfway[8:0];
-                        step_cycles_q     <= '0;
                         search_q          <= 2'd0;
                         if (slicer_q != 2'd3) begin
                           slicer_q <= slicer_q + 2'd1;
