@@ -26,8 +26,11 @@ TEST_MODULE = "logic_cases"
 RESET_TOP = "rx_logic_reset_tb"
 
 # two simulator processes, each about half the CPU
-GROUPS = {"first": ["bringup_tt", "bringup_ss", "calibration_failure", "prbs_errors", "registers"],
-          "second": ["bringup_ff", "divider_restart", "r12_tt", "r12_ss", "r12_ff"]}
+GROUPS = {"first": ["long_steps", "bringup_tt", "calibration_failure", "prbs_errors", "lock_loss", "registers",
+                    "divider_timeout", "offset_timeout", "centre_range", "centre_timeout", "plateau_range",
+                    "plateau_timeout"],
+          "second": ["bringup_ss", "bringup_ff", "divider_restart", "lock_timeout", "lock_errors", "r12_tt", "r12_ss",
+                     "r12_ff"]}
 CASE_NAMES = [name for group in GROUPS.values() for name in group]
 
 # wall-clock guards against a hung process only; the cases stop by cycle counts
@@ -209,7 +212,7 @@ def main(arguments=None):
     problems, unknown, outcome, records = [], None, {}, {}
     try:
         check_tools()
-        for name in CASE_NAMES + ["trace_tt", "trace_ss", "trace_ff"]:
+        for name in CASE_NAMES + ["trace_tt", "trace_ss", "trace_ff", "trace_long"]:
             (folder / f"{name}.json").unlink(missing_ok=True)
         build(folder)
         for group in GROUPS:

@@ -10,12 +10,12 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ValueChange
+from cocotb.triggers import RisingEdge, ValueChange
 
 from model.slice import SLICERS, load
 from slice_driver import (CENTRE, CLEAR, CONTROL, DENSITY_WORDS, DIVIDER, ENABLE, ERROR_COUNT, FAILED, H1_START,
-                          LOCK_WORDS, OFFSET, OVERRIDE, PLATEAU, RESTART, TIMEOUT_CYCLES, TRAINED, TRIMS, WAIT_CYCLES,
-                          RegisterPort, SliceDriver, state_name)
+                          LOCK, LOCK_WORDS, OFFSET, OVERRIDE, PLATEAU, RESTART, TIMEOUT_CYCLES, TRAINED, TRIMS,
+                          WAIT_CYCLES, RegisterPort, SliceDriver, state_name)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(os.environ.get("LOGIC_CASES", ROOT / "tests" / "cases" / "logic"))
@@ -31,6 +31,10 @@ CYCLES_PER_WORD = 4
 
 RESET_VALUES = {CONTROL: 0x1, TRIMS["ep"]: 64, TRIMS["em"]: 64, TRIMS["op"]: 64, TRIMS["om"]: 64, H1_START: 9,
                 WAIT_CYCLES: 700, TIMEOUT_CYCLES: 16384, DENSITY_WORDS: 32, LOCK_WORDS: 1024, ERROR_COUNT: 0}
+
+# Cases that are not about the wait or the count train with these to save CPU.
+# 350 cycles are 5.8 time constants at tt.
+QUICK = {WAIT_CYCLES: 350, DENSITY_WORDS: 16}
 
 
 # ------------------------------------------------------------------------------
@@ -77,7 +81,7 @@ def corner_parameters(corner):
     return load(CASES / f"slice_{corner}.json")
 
 
-async def begin(dut, parameters):
+async def begin(dut, parameters, settings=None):
     driver = SliceDriver(dut, parameters)
     port = RegisterPort(dut)
     dut.rst_n.value = 0
@@ -87,6 +91,10 @@ async def begin(dut, parameters):
     await driver.run(1)
     dut.rst_n.value = 1
     await driver.run(SYNC_CYCLES)
+
+    # written within the divider step, before the first probe
+    for address, value in (settings or {}).items():
+        await port.write(address, value)
     return driver, port
 
 
@@ -96,23 +104,32 @@ def code_table(case, driver, codes):
     case.say("slicer  found  ideal  found mV  ideal mV")
     for name in SLICERS:
         case.say(f"{name:6s}  {codes[name]:5d}  {ideal[name]:5d}  {found_mv[name]:+8.2f}  {ideal_mv[name]:+8.2f}")
-    return {"found": codes, "ideal": ideal, "found_mv": found_mv, "ideal_mv": ideal_mv}
+    misses = {name: codes[name] - ideal[name] for name in SLICERS if codes[name] != ideal[name]}
+    case.check(all(abs(miss) <= 1 for miss in misses.values()),
+               f"every code within one of the ideal code (misses {misses or 'none'})")
+    return {"found": codes, "ideal": ideal, "found_mv": found_mv, "ideal_mv": ideal_mv, "misses": misses}
 
 
 # ------------------------------------------------------------------------------
 # Bring-up
 # ------------------------------------------------------------------------------
 
-async def bringup(case, dut, parameters, trace_name):
-    driver, port = await begin(dut, parameters)
-    ended = await driver.reach({TRAINED, FAILED}, BRINGUP_CYCLES)
+async def bringup(case, dut, parameters, trace_name, settings=None, cycles=BRINGUP_CYCLES):
+    driver, port = await begin(dut, parameters, settings)
+    await trained(case, driver, port, parameters, trace_name, cycles)
+    return driver
+
+
+async def trained(case, driver, port, parameters, trace_name=None, cycles=BRINGUP_CYCLES):
+    ended = await driver.reach({TRAINED, FAILED}, cycles)
     status = await port.status()
     codes = await port.codes()
     case.found.update(state=status["state"], state_name=state_name(status["state"]), fail_code=status["fail_code"],
                       codes=codes, cycles=driver.cycle, code_changes=len(driver.trace))
-    (RUN / trace_name).write_text(json.dumps({"corner": parameters["corner"], "trace": driver.trace,
-                                              "states": driver.states, "pauses": driver.pauses}, indent=1) + "\n")
-    case.check(ended, f"training ended within {BRINGUP_CYCLES} clk_2g cycles, after {driver.cycle} "
+    if trace_name:
+        (RUN / trace_name).write_text(json.dumps({"corner": parameters["corner"], "trace": driver.trace,
+                                                  "states": driver.states, "pauses": driver.pauses}, indent=1) + "\n")
+    case.check(ended, f"training ended within {cycles} clk_2g cycles, after {driver.cycle} "
                       f"and {len(driver.trace)} code changes")
     case.check(status["state"] == TRAINED and status["trained"],
                f"state {state_name(status['state'])}, fail code {status['fail_code']}, slicer {status['slicer']}")
@@ -130,8 +147,9 @@ async def bringup(case, dut, parameters, trace_name):
     errors = await port.read(ERROR_COUNT)
     case.found.update(error_count_at_trained=errors_at_trained, error_count=errors, locked=status["locked"],
                       model_errors_lock=lock_errors, model_errors_more=more_errors)
-    case.check(status["state"] == TRAINED and status["locked"] == 1,
-               f"{MORE_WORDS} words later: state {state_name(status['state'])}, locked {status['locked']}")
+    case.check(status["state"] == TRAINED and status["locked"] == 1 and status["lock_lost"] == 0,
+               f"{MORE_WORDS} words later: state {state_name(status['state'])}, locked {status['locked']}, "
+               f"lock_lost {status['lock_lost']}")
     case.check(errors == errors_at_trained, f"ERROR_COUNT {errors_at_trained} just after TRAINED, {errors} "
                                             f"{MORE_WORDS} words later")
     case.check(lock_errors == 0 and more_errors == 0,
@@ -140,7 +158,6 @@ async def bringup(case, dut, parameters, trace_name):
     case.summary = (f"{state_name(status['state'])} after {driver.cycle} clk_2g cycles, codes "
                     + " ".join(f"{name} {codes[name]}" for name in SLICERS) + ", ideal "
                     + " ".join(f"{name} {ideal[name]}" for name in SLICERS))
-    return driver
 
 
 @cocotb.test()
@@ -158,6 +175,24 @@ async def bringup_ff(dut):
     await run_case("bringup_ff", bringup, dut, corner_parameters("ff"), "trace_ff.json")
 
 
+async def long_bringup(case, dut, settings):
+    driver = await bringup(case, dut, corner_parameters("tt"), "trace_long.json", settings, 2 * BRINGUP_CYCLES)
+    timeout = RESET_VALUES[TIMEOUT_CYCLES]
+    for step, after in ((CENTRE, PLATEAU), (LOCK, TRAINED)):
+        spent = clk_500_between(driver.cycle_of(step), driver.cycle_of(after))
+        case.found[f"{state_name(step).lower()}_clk_500"] = spent
+        case.check(spent is not None and spent > timeout,
+                   f"{state_name(step)} took {spent} clk_500 cycles, TIMEOUT_CYCLES {timeout}")
+    case.summary = f"WAIT_CYCLES 1200 and LOCK_WORDS 16000: {case.summary}"
+
+
+@cocotb.test()
+async def long_steps(dut):
+    # CENTRE outlasts TIMEOUT_CYCLES at this wait, and so does LOCK at this count
+    settings = {WAIT_CYCLES: 1200, LOCK_WORDS: 16000}
+    await run_case("long_steps", long_bringup, dut, settings)
+
+
 @cocotb.test()
 async def bringup_given(dut):
     # a parameter file named by the caller, for the lane bench's train()
@@ -166,51 +201,224 @@ async def bringup_given(dut):
 
 
 # ------------------------------------------------------------------------------
-# Calibration that cannot succeed
+# Failures
 # ------------------------------------------------------------------------------
+# Each case drives the slice model or the registers so that one step fails,
+# then reads STATUS and watches the slice controls for a while.
 
-async def offset_out_of_range(case, dut):
-    parameters = corner_parameters("tt")
-    parameters["offsets"]["em"] += 0.200
-    driver, port = await begin(dut, parameters)
-    ended = await driver.reach({FAILED, TRAINED}, OFFSET_CYCLES)
+FAILED_VIEW_CYCLES = 2000
+MID_CODES = (64,) * 4
+
+
+async def failure(case, driver, port, code, slicer=None):
     status = await port.status()
-    timeout = await port.read(TIMEOUT_CYCLES)
     case.found.update(status=status, cycles=driver.cycle)
-    case.check(ended and status["state"] == FAILED,
-               f"state {state_name(status['state'])} after {driver.cycle} clk_2g cycles")
-    case.check(status["fail_code"] == 2 and status["slicer"] == 1,
-               f"fail code {status['fail_code']}, slicer {status['slicer']} (2 and E- expected)")
+    case.check(status["state"] == FAILED and status["failed"] == 1 and str(driver.dut.failed.value) == "1",
+               f"state {state_name(status['state'])}, STATUS.failed {status['failed']}, "
+               f"failed pin {driver.dut.failed.value}")
+    named = f"fail code {code}" + ("" if slicer is None else f", slicer {SLICERS[slicer]}")
+    case.check(status["fail_code"] == code and slicer in (None, status["slicer"]),
+               f"fail code {status['fail_code']}, slicer {SLICERS[status['slicer']]} ({named} expected)")
 
-    start, failed = driver.cycle_of(OFFSET, slicer=1), driver.cycle_of(FAILED)
-    if start is None or failed is None:
-        case.check(False, "the E- step or the failure is missing from the state record")
-    else:
-        spent = (failed - start) / CYCLES_PER_WORD
-        case.found["step_clk_500"] = spent
-        case.check(spent <= timeout, f"failed {spent:.0f} clk_500 cycles after the E- step began "
-                                     f"(TIMEOUT_CYCLES {timeout})")
-
-    # codes and cal_en from the failure on
+    # codes, cal_en and div_rst from the failure on
+    driver.views = []
     driver.record_views = True
     views = [{"codes": driver.codes, "cal_en": driver.cal_en, "div_rst": driver.div_rst}]
-    await driver.run(4000)
+    await driver.run(FAILED_VIEW_CYCLES)
+    driver.record_views = False
     views += driver.views
-    ends = [view for view in views if any(code in (0, 127) for code in view["codes"])]
-    case.check(not ends, f"no trim code at 0 or 127 over {len(views)} views after the failure "
-                         f"(codes now {dict(zip(SLICERS, driver.codes))})")
+    moved = [view for view in views if tuple(view["codes"]) != MID_CODES]
+    case.check(not moved, f"trim codes at 64 over {len(views)} views after the failure "
+                          f"(codes now {dict(zip(SLICERS, driver.codes))})")
     high = [view for view in views if view["cal_en"] or view["div_rst"]]
     case.check(not high, f"cal_en and div_rst low after the failure ({len(high)} of {len(views)} views with "
                          f"either high, cal_en now {driver.cal_en}, div_rst now {driver.div_rst})")
     codes = await port.codes()
-    case.check(all(code not in (0, 127) for code in codes.values()), f"TRIM registers read {codes}")
-    case.summary = (f"{state_name(status['state'])}, fail code {status['fail_code']}, slicer {status['slicer']}, "
-                    f"cal_en {driver.cal_en} after the failure")
+    case.check(all(value == 64 for value in codes.values()), f"TRIM registers read {codes}")
+    case.summary = (f"FAILED, fail code {status['fail_code']}"
+                    + ("" if slicer is None else f", slicer {SLICERS[status['slicer']]}")
+                    + f", codes 64, cal_en {driver.cal_en}, div_rst {driver.div_rst}")
+
+
+def clk_500_between(first, last):
+    if first is None or last is None:
+        return None
+    return (last - first) / CYCLES_PER_WORD
+
+
+async def reach_step(case, driver, step, cycles=BRINGUP_CYCLES):
+    reached = await driver.reach({step, TRAINED, FAILED}, cycles)
+    return case.check(reached and driver.state == step, f"training reached {state_name(driver.state)} "
+                                                        f"({state_name(step)} expected)")
+
+
+async def fail_in_divider(case, dut):
+    driver, port = await begin(dut, corner_parameters("tt"))
+
+    # held in IDLE while the time-out goes below the divider step's 72 cycles
+    await port.write(CONTROL, 0)
+    await port.write(TIMEOUT_CYCLES, 40)
+    pauses, start = len(driver.pauses), driver.cycle
+    await port.write(CONTROL, ENABLE)
+    await driver.reach(FAILED, 2000)
+    await failure(case, driver, port, 1)
+    spent = clk_500_between(driver.cycle_of(DIVIDER, after=start), driver.cycle_of(FAILED, after=start))
+    case.found["step_clk_500"] = spent
+    case.check(len(driver.pauses) - pauses == 1, f"{len(driver.pauses) - pauses} divider request(s) went out")
+    case.check(spent is not None and 40 <= spent <= 44, f"failed {spent} clk_500 cycles into DIVIDER")
+
+    # a restart leaves FAILED
+    await port.write(TIMEOUT_CYCLES, RESET_VALUES[TIMEOUT_CYCLES])
+    restart = driver.cycle
+    await port.write(CONTROL, ENABLE | RESTART)
+    again = await driver.wait_for(lambda view: view.cycle_of(OFFSET, after=restart) is not None, 4000)
+    case.check(again, f"a restart reached OFFSET (state {state_name(driver.state)})")
+    case.summary = f"TIMEOUT_CYCLES 40: {case.summary}, left by a restart"
+
+
+async def fail_in_offset_range(case, dut):
+    parameters = corner_parameters("tt")
+    parameters["offsets"]["em"] += 0.200
+    driver, port = await begin(dut, parameters)
+    await driver.reach({FAILED, TRAINED}, OFFSET_CYCLES)
+    await failure(case, driver, port, 2, slicer=1)
+    timeout = await port.read(TIMEOUT_CYCLES)
+    spent = clk_500_between(driver.cycle_of(OFFSET, slicer=1), driver.cycle_of(FAILED))
+    case.found["step_clk_500"] = spent
+    case.check(spent is not None and spent <= timeout,
+               f"failed {spent} clk_500 cycles after the E- step began (TIMEOUT_CYCLES {timeout})")
+    case.summary = f"E- offset 200 mV: {case.summary}"
+
+
+async def fail_in_offset_time(case, dut):
+    # shorter than one probe's wait
+    driver, port = await begin(dut, corner_parameters("tt"), {TIMEOUT_CYCLES: 300})
+    await driver.reach({FAILED, TRAINED}, 20_000)
+    await failure(case, driver, port, 3, slicer=0)
+    spent = clk_500_between(driver.cycle_of(OFFSET), driver.cycle_of(FAILED))
+    case.found["step_clk_500"] = spent
+    case.check(spent is not None and 300 <= spent <= 304, f"failed {spent} clk_500 cycles into OFFSET")
+    case.summary = f"TIMEOUT_CYCLES 300: {case.summary}"
+
+
+async def fail_in_centre_range(case, dut):
+    parameters = copy.deepcopy(corner_parameters("tt"))
+    # With ten times the swing every bit lies outside the trim range, so the
+    # ones density stays near 64/127 and never reaches three quarters.
+    parameters["victim"] = [10 * value for value in parameters["victim"]]
+    driver, port = await begin(dut, parameters, QUICK)
+    if await reach_step(case, driver, CENTRE, OFFSET_CYCLES):
+        await driver.reach({FAILED, TRAINED}, 40_000)
+    await failure(case, driver, port, 4)
+    case.summary = f"swing ten times the model's: {case.summary}"
+
+
+async def fail_in_centre_time(case, dut):
+    driver, port = await begin(dut, corner_parameters("tt"), QUICK)
+    if await reach_step(case, driver, CENTRE, OFFSET_CYCLES):
+        await port.write(TIMEOUT_CYCLES, 200)
+        await driver.reach({FAILED, TRAINED}, 4000)
+    await failure(case, driver, port, 5)
+    case.summary = f"TIMEOUT_CYCLES 200 written in CENTRE: {case.summary}"
+
+
+async def fail_in_plateau_range(case, dut):
+    # 60 codes (163 mV at tt) from the centre lies above the conditional eye
+    driver, port = await begin(dut, corner_parameters("tt"), {**QUICK, H1_START: 60})
+    if await reach_step(case, driver, PLATEAU, OFFSET_CYCLES):
+        await driver.reach({FAILED, TRAINED}, 40_000)
+    await failure(case, driver, port, 6, slicer=0)
+    case.summary = f"H1_START 60: {case.summary}"
+
+
+async def fail_in_plateau_time(case, dut):
+    driver, port = await begin(dut, corner_parameters("tt"), QUICK)
+    if await reach_step(case, driver, PLATEAU, OFFSET_CYCLES):
+        await port.write(TIMEOUT_CYCLES, 200)
+        await driver.reach({FAILED, TRAINED}, 4000)
+    await failure(case, driver, port, 7)
+    case.summary = f"TIMEOUT_CYCLES 200 written in PLATEAU: {case.summary}"
+
+
+async def fail_in_lock_time(case, dut):
+    driver, port = await begin(dut, corner_parameters("tt"), QUICK)
+    timeout = 1000
+    if await reach_step(case, driver, LOCK):
+        lock = driver.cycle
+        await port.write(TIMEOUT_CYCLES, timeout)
+
+        # Every third bit flipped: eleven errors a word drop the lock and no
+        # word is clean, so the checker never locks.
+        first = driver.slice.delivered
+        driver.slice.inject(range(first, first + (QUICK[WAIT_CYCLES] + timeout + 200) * 32, 3))
+        await driver.reach({FAILED, TRAINED}, (QUICK[WAIT_CYCLES] + timeout + 200) * CYCLES_PER_WORD)
+        spent = clk_500_between(lock, driver.cycle_of(FAILED, after=lock))
+        case.found["lock_clk_500"] = spent
+        case.check(spent is not None and 0 <= spent - QUICK[WAIT_CYCLES] - timeout <= 4,
+                   f"failed {spent} clk_500 cycles into LOCK, {QUICK[WAIT_CYCLES]} of them the wait")
+    await failure(case, driver, port, 8)
+    case.summary = f"errors in every word from LOCK on, TIMEOUT_CYCLES {timeout}: {case.summary}"
+
+
+async def fail_in_lock_check(case, dut):
+    driver, port = await begin(dut, corner_parameters("tt"), QUICK)
+    if await reach_step(case, driver, LOCK):
+        # well into the lock check: the wait and 40 words
+        await driver.run((QUICK[WAIT_CYCLES] + 40) * CYCLES_PER_WORD)
+        status = await port.status()
+        case.check(status["state"] == LOCK and status["locked"] == 1,
+                   f"state {state_name(status['state'])}, locked {status['locked']} before the error")
+        driver.slice.inject([driver.slice.delivered + 64])
+        await driver.reach({FAILED, TRAINED}, 400)
+    await failure(case, driver, port, 9)
+    errors = await port.read(ERROR_COUNT)
+    case.check(errors == 1, f"ERROR_COUNT {errors} for one flipped bit")
+    case.summary = f"one bit flipped in the lock check: {case.summary}, ERROR_COUNT {errors}"
+
+
+@cocotb.test()
+async def divider_timeout(dut):
+    await run_case("divider_timeout", fail_in_divider, dut)
 
 
 @cocotb.test()
 async def calibration_failure(dut):
-    await run_case("calibration_failure", offset_out_of_range, dut)
+    await run_case("calibration_failure", fail_in_offset_range, dut)
+
+
+@cocotb.test()
+async def offset_timeout(dut):
+    await run_case("offset_timeout", fail_in_offset_time, dut)
+
+
+@cocotb.test()
+async def centre_range(dut):
+    await run_case("centre_range", fail_in_centre_range, dut)
+
+
+@cocotb.test()
+async def centre_timeout(dut):
+    await run_case("centre_timeout", fail_in_centre_time, dut)
+
+
+@cocotb.test()
+async def plateau_range(dut):
+    await run_case("plateau_range", fail_in_plateau_range, dut)
+
+
+@cocotb.test()
+async def plateau_timeout(dut):
+    await run_case("plateau_timeout", fail_in_plateau_time, dut)
+
+
+@cocotb.test()
+async def lock_timeout(dut):
+    await run_case("lock_timeout", fail_in_lock_time, dut)
+
+
+@cocotb.test()
+async def lock_errors(dut):
+    await run_case("lock_errors", fail_in_lock_check, dut)
 
 
 # ------------------------------------------------------------------------------
@@ -224,7 +432,8 @@ async def clock_edges(signal, edges):
 
 
 async def restart_in_training(case, dut):
-    driver, port = await begin(dut, corner_parameters("tt"))
+    parameters = corner_parameters("tt")
+    driver, port = await begin(dut, parameters, QUICK)
     reached = await driver.reach({CENTRE, PLATEAU, FAILED}, BRINGUP_CYCLES)
     case.check(reached and driver.state in (CENTRE, PLATEAU), f"training reached {state_name(driver.state)}")
     await driver.run(3000)
@@ -260,8 +469,11 @@ async def restart_in_training(case, dut):
                f"{longest[0]} ps over {len(edges)} edges")
     kept = await port.read(LOCK_WORDS)
     case.check(kept == 1000, f"LOCK_WORDS written before the pause reads {kept}")
-    case.summary = (f"restart in {restarted_in}, OFFSET reached again, clk_500 phases {min(shortest.values())} "
-                    f"ps or longer")
+
+    # and on to TRAINED
+    await trained(case, driver, port, parameters)
+    case.summary = (f"restart in {restarted_in}, clk_500 phases {min(shortest.values())} ps or longer, "
+                    f"then {case.summary}")
 
 
 @cocotb.test()
@@ -273,7 +485,8 @@ async def divider_restart(dut):
 # PRBS errors after lock
 # ------------------------------------------------------------------------------
 
-async def injected_errors(case, dut):
+async def held_at_ideal_codes(case, dut):
+    # override codes, no bring-up, counts cleared once the checker has locked
     driver, port = await begin(dut, corner_parameters("tt"))
     ideal = driver.slice.ideal_codes()
     for name, address in TRIMS.items():
@@ -285,6 +498,11 @@ async def injected_errors(case, dut):
     status = await port.status()
     case.check(status["locked"] == 1, f"checker locked at the ideal codes (state {state_name(status['state'])})")
     await port.write(CONTROL, ENABLE | OVERRIDE | CLEAR)
+    return driver, port
+
+
+async def injected_errors(case, dut):
+    driver, port = await held_at_ideal_codes(case, dut)
     before = await port.read(ERROR_COUNT)
 
     # isolated errors in separate words, then adjacent pairs and a run of three
@@ -302,13 +520,69 @@ async def injected_errors(case, dut):
     case.found.update(injected=len(indices), before=before, after=after, model_errors=slice_errors)
     case.check(slice_errors == 0, f"model decision errors while the flips went out: {slice_errors}")
     case.check(after - before == len(indices), f"ERROR_COUNT {before} -> {after} for {len(indices)} injected")
-    case.check(status["locked"] == 1, "checker still locked")
+    case.check(status["locked"] == 1 and status["lock_lost"] == 0,
+               f"checker still locked, lock_lost {status['lock_lost']}")
     case.summary = f"{len(indices)} bits flipped, ERROR_COUNT {before} to {after}"
 
 
 @cocotb.test()
 async def prbs_errors(dut):
     await run_case("prbs_errors", injected_errors, dut)
+
+
+# ------------------------------------------------------------------------------
+# Loss of lock
+# ------------------------------------------------------------------------------
+
+BURST_BITS = 20
+
+
+async def drops(dut, record):
+    # errors of each word that drops the lock, sampled before the edge that drops it
+    checker = dut.u_logic.u_checker
+    while True:
+        await RisingEdge(dut.clk_500)
+        if str(checker.drop.value) == "1":
+            record.append(int(checker.errors.value))
+
+
+async def burst_drops_lock(case, dut):
+    driver, port = await held_at_ideal_codes(case, dut)
+    before = await port.read(ERROR_COUNT)
+    status = await port.status()
+    case.check(status["lock_lost"] == 0, f"lock_lost {status['lock_lost']} after CONTROL.clear")
+
+    # Twenty flipped bits in a row put at least ten errors into one word
+    # however the word boundary falls.
+    dropped = []
+    watcher = cocotb.start_soon(drops(dut, dropped))
+    base = driver.slice.delivered + 400
+    driver.slice.inject(range(base, base + BURST_BITS))
+    await driver.run((base + BURST_BITS - driver.slice.delivered) // 8 + 40 * CYCLES_PER_WORD)
+    watcher.cancel()
+    after = await port.read(ERROR_COUNT)
+    status = await port.status()
+    case.found.update(burst=BURST_BITS, before=before, after=after, dropping_word_errors=dropped, status=status)
+    case.check(len(dropped) == 1, f"the checker dropped the lock {len(dropped)} time(s), on a word of "
+                                  f"{dropped} errors")
+    case.check(bool(dropped) and after - before >= dropped[0],
+               f"ERROR_COUNT {before} -> {after}, the dropping word held {dropped} errors")
+    case.check(status["lock_lost"] == 1, f"STATUS.lock_lost {status['lock_lost']} after the burst")
+    case.check(status["locked"] == 1, f"checker locked again 40 words later (locked {status['locked']})")
+
+    await port.write(CONTROL, ENABLE | OVERRIDE | CLEAR)
+    status = await port.status()
+    cleared = await port.read(ERROR_COUNT)
+    case.check(status["lock_lost"] == 0 and cleared == 0,
+               f"CONTROL.clear: lock_lost {status['lock_lost']}, ERROR_COUNT {cleared}")
+    case.summary = (f"{BURST_BITS} bits flipped in a row, lock dropped on a word of {dropped} errors, "
+                    f"ERROR_COUNT {before} to {after}, lock_lost set, locked again, cleared by CONTROL.clear")
+
+
+@cocotb.test()
+async def lock_loss(dut):
+    await run_case("lock_loss", burst_drops_lock, dut)
+
 
 
 # ------------------------------------------------------------------------------
@@ -325,8 +599,8 @@ async def read_reset_values(case, port, label):
     wrong = {f"{address:#x}": (value, RESET_VALUES[address]) for address, value in read.items()
              if value != RESET_VALUES[address]}
     case.check(not wrong, f"{label}: reset values read back (wrong: {wrong})")
-    case.check(status["bad_address"] == 0 and status["fail_code"] == 0 and not status["failed"],
-               f"{label}: STATUS {status}")
+    case.check(status["bad_address"] == 0 and status["lock_lost"] == 0 and status["fail_code"] == 0
+               and not status["failed"], f"{label}: STATUS {status}")
 
 
 async def register_accesses(case, dut):

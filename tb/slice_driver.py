@@ -31,7 +31,7 @@ def state_name(state):
 def status_fields(value):
     return {"state": value & 0xF, "fail_code": (value >> 4) & 0xF, "slicer": (value >> 8) & 0x3,
             "locked": (value >> 10) & 1, "trained": (value >> 11) & 1, "failed": (value >> 12) & 1,
-            "bad_address": (value >> 13) & 1}
+            "bad_address": (value >> 13) & 1, "lock_lost": (value >> 14) & 1}
 
 
 # ------------------------------------------------------------------------------

@@ -118,7 +118,7 @@ def test_clean_run_prints_every_figure(fake_runs, capsys):
     write()
     assert logic_bench.main([]) == 0
     printed = capsys.readouterr().out
-    for line in ("failures = 0", "cases = 10", "unknown_outputs = 0", "cpu_s = "):
+    for line in ("failures = 0", f"cases = {len(logic_bench.CASE_NAMES)}", "unknown_outputs = 0", "cpu_s = "):
         assert line in printed
 
 
@@ -163,6 +163,14 @@ def test_missing_simulator_fails(monkeypatch, tmp_path, capsys):
     assert logic_bench.main([]) == 1
     captured = capsys.readouterr()
     assert "iverilog" in captured.err and "failures = " not in captured.out and "cpu_s = " in captured.out
+
+
+def test_every_case_runs_in_one_group_only():
+    assert len(set(logic_bench.CASE_NAMES)) == len(logic_bench.CASE_NAMES)
+    # bringup_given serves the lane bench's train() alone
+    source = (logic_bench.TB / "logic_cases.py").read_text()
+    defined = set(re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)", source, re.M)) - {"bringup_given"}
+    assert defined == set(logic_bench.CASE_NAMES)
 
 
 def test_case_filter_takes_only_the_named_cases():
