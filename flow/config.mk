@@ -35,7 +35,7 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL                = $(FLOW_DIR)/fastroute.tcl
 export DETAILED_ROUTE_END_ITERATION = 10
 
-# timing repair after the tree, on port budgets at its mean arrival
+# timing repair after the tree, on port budgets that follow it
 export RX_LOGIC_SDC               = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING     = 1
 export POST_CTS_TCL               = $(FLOW_DIR)/post_cts.tcl
@@ -44,7 +44,7 @@ export SETUP_SLACK_MARGIN         = 10
 export RX_LOGIC_REPAIR_ITERATIONS = 100
 export POST_SYNTH_TCL             = $(FLOW_DIR)/clock_root.tcl
 
-# Timing is repaired once, after the tree. Placement parasitics come within
+# Timing is repaired after the tree only. Placement parasitics come within
 # 2 ps of the extracted routing on this block, while the global-route estimate
 # reads its worst path 95 ps slower, so a repair after global routing chases
 # paths that the routed block meets.

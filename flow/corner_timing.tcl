@@ -23,6 +23,15 @@ report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -dig
 report_check_types -max_slew -max_capacitance -max_fanout -violators \
   > $::env(TIMING_REPORT)_electrical.rpt
 
+# host ports, clocks in full, so that the clk_500 pin's own insertion shows
+close [open $::env(TIMING_REPORT)_host.rpt w]
+foreach delay {min max} {
+  foreach ends [list [list -from $host_inputs] [list -to $host_outputs]] {
+    report_checks -path_delay $delay {*}$ends -group_path_count 2 -format full_clock -digits 1 \
+      >> $::env(TIMING_REPORT)_host.rpt
+  }
+}
+
 # figures, in ps
 puts "corner_timing: setup_slack_ps = [format %.2f [worst_slack -max]]"
 puts "corner_timing: hold_slack_ps = [format %.2f [worst_slack -min]]"

@@ -5,7 +5,7 @@
 
 current_design rx_logic
 
-# port budgets at the mean clock arrival of the registers
+# slice port budgets at the mean clock arrival of the registers
 source /opt/signoff/sdc.tcl
 
 set clk_2g_period  500
@@ -25,9 +25,11 @@ create_clock -name clk_2g -period $clk_2g_period [get_ports clk_2g]
 
 # The divider drives clk_500 through an inverter, because every asap7 register
 # has an inverting output. The flow puts the root buffer clk_500_root after it
-# right after synthesis, and clk_500 is defined on that buffer. A clock on the
-# register's own output stops the clock tree builder, and one on the inverter
-# is lost when the tree step clones clock inverters.
+# right after synthesis, and clk_500 is defined on that buffer until the tree is
+# built. A clock on the register's own output stops the clock tree builder, and
+# one on the inverter is lost when the tree step clones clock inverters. Once
+# the tree is built, clk_500 moves up to the inverter, which also drives the
+# clk_500 port, so that the host ports can be timed against the port.
 proc divider_inverter {} {
   set register [get_cells -quiet {u_gearbox.clk_500$_DFF_PN0_}]
   if {[llength $register] != 1} {
@@ -41,13 +43,36 @@ proc divider_inverter {} {
   return [get_pins -of_objects [get_cells -of_objects $loads] -filter "direction == output"]
 }
 
+proc tree_built {} {
+  return [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+}
+
 proc clk_500_source {} {
   set root [get_pins -quiet clk_500_root/Y]
-  if {[llength $root] == 1} { return $root }
+  if {[llength $root] == 1 && ![tree_built]} { return $root }
   return [divider_inverter]
 }
 
+# loads of the inverter that lead neither to the registers nor to the port
+proc clk_500_data_loads {} {
+  set port_driver [get_cells -of_objects [get_pins -of_objects [get_nets clk_500] -filter "direction == output"]]
+  set kept [list clk_500_root]
+  foreach cell $port_driver { lappend kept [get_full_name $cell] }
+  set others {}
+  foreach load [get_pins -of_objects [get_nets -of_objects [divider_inverter]] -filter "direction == input"] {
+    if {[get_full_name [get_cells -of_objects $load]] ni $kept} { lappend others $load }
+  }
+  return $others
+}
+
 create_generated_clock -name clk_500 -source [get_ports clk_2g] -divide_by 4 [clk_500_source]
+
+# Synthesis merges the top bit of the gearbox's phase counter into the divider
+# register, so the inverter also feeds the counter. clk_500 stops there, and
+# that path stays a clk_2g data path.
+if {[tree_built] && [llength [clk_500_data_loads]]} {
+  set_sense -type clock -stop_propagation -clocks [get_clocks clk_500] [clk_500_data_loads]
+}
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
@@ -70,16 +95,25 @@ set at_500 [at_mean_arrival clk_500]
 set_input_delay {*}$at_2g -clock_fall -min 8.2  [get_ports {d[*]}]
 set_input_delay {*}$at_2g -clock_fall -max 24.7 [get_ports {d[*]}]
 
+# The host is clocked from the clk_500 port, which is tapped ahead of the root
+# buffer and leads the registers by 63 to 147 ps, so its ports are timed
+# against clk_500's arrival at that port once the tree is built.
+set at_pin [list -clock clk_500]
+if {[tree_built]} { lappend at_pin -reference_pin [get_ports clk_500] }
+
 # The host launches the register port and the reset release from clk_500,
 # so half a period is left for its flop and wires and half for the logic here.
+# The minimum of 0 takes a host with no clock insertion at all.
 set host_inputs [get_ports {reg_addr* reg_wdata* reg_write rst_n}]
-set_input_delay {*}$at_500 -min 0                                $host_inputs
-set_input_delay {*}$at_500 -max [expr {0.5 * $clk_500_period}]  $host_inputs
+set_input_delay {*}$at_pin -min 0                                $host_inputs
+set_input_delay {*}$at_pin -max [expr {0.5 * $clk_500_period}]  $host_inputs
 
-# the host captures the word, read data and status on the next clk_500 edge
+# The host captures the word, read data and status on the next clk_500 edge.
+# Outputs hold 50 ps past the edge at the pin, which covers a host clock
+# insertion and hold time of up to 50 ps beyond its wire delay.
 set host_outputs [get_ports {word* reg_rdata* trained failed}]
-set_output_delay {*}$at_500 -min 0                               $host_outputs
-set_output_delay {*}$at_500 -max [expr {0.5 * $clk_500_period}] $host_outputs
+set_output_delay {*}$at_pin -min -50                              $host_outputs
+set_output_delay {*}$at_pin -max [expr {0.5 * $clk_500_period}]  $host_outputs
 
 # The slice controls are static codes that settle for 700 clk_500 cycles
 # before use. Their delay to the pin is held to a quarter period so that every
