@@ -465,34 +465,38 @@ Addr   Name            Access  Reset    Fields
 =====  ==============  ======  =======  ===============================================================
 0x0    CONTROL         RW      0x1      [0] enable, [1] restart (write 1), [2] override, [3] clear (write 1)
 0x1    STATUS          RO               [3:0] state, [7:4] fail code, [9:8] slicer, [10] checker locked,
-                                        [11] trained, [12] failed, [13] bad_address
+                                        [11] trained, [12] failed, [13] bad_address, [14] lock_lost
 0x2    TRIM_EP         RW      64       [6:0] read: code on trim_ep; write: override code
 0x3    TRIM_EM         RW      64       as TRIM_EP, for trim_em
 0x4    TRIM_OP         RW      64       as TRIM_EP, for trim_op
 0x5    TRIM_OM         RW      64       as TRIM_EP, for trim_om
 0x6    H1_START        RW      9        [6:0] start of each speculative threshold from the eye centre, codes
 0x7    WAIT_CYCLES     RW      700      [15:0] wait after every code change, clk_500 cycles (1.4 us)
-0x8    TIMEOUT_CYCLES  RW      16384    [23:0] time-out of each step, clk_500 cycles (32.8 us)
+0x8    TIMEOUT_CYCLES  RW      16384    [23:0] time-out of each probe, clk_500 cycles (32.8 us)
 0x9    DENSITY_WORDS   RW      32       [15:0] words of each ones-density count
 0xA    LOCK_WORDS      RW      1024     [15:0] clean locked words of the lock check
-0xB    ERROR_COUNT     RO      0        [15:0] checker bit errors since the lock check, saturating
+0xB    ERROR_COUNT     RO      0        [15:0] checker bit errors since the lock check or clear, saturating
 =====  ==============  ======  =======  ===============================================================
 
 enable is set by reset, so the lane trains itself. Clearing it sends the
 sequencer to IDLE with the codes held. override also holds the sequencer in
 IDLE and drives the trim outputs from the values written to TRIM_*. restart
 starts the bring-up again from the divider reset, and clear clears
-ERROR_COUNT and bad_address. H1_START resets to 9 codes, half of the model's
-h1 cursor at tt (47.3 mV) over the tt step (2.71 mV), because each speculative
-threshold sits half the 0-to-1 cursor from the centre.
+ERROR_COUNT, lock_lost and bad_address. H1_START resets to 9 codes, half of
+the model's h1 cursor at tt (47.3 mV) over the tt step (2.71 mV), because each
+speculative threshold sits half the 0-to-1 cursor from the centre.
 
 5.2 Bring-Up Sequence
 ---------------------
 
 The sequencer runs the steps below in order. Every code change is followed by
 WAIT_CYCLES of wait before ones are counted, because a code change settles
-through Rs, Cs and the DAC's output resistance (165 ns at ss). Each step, and
-each slicer within OFFSET and PLATEAU, has TIMEOUT_CYCLES to finish.
+through Rs, Cs and the DAC's output resistance (165 ns at ss). A watchdog
+restarts at every probe, so each probe (its code change, wait and count) and
+the DIVIDER step have TIMEOUT_CYCLES to finish, however many probes a step
+takes. In LOCK the watchdog runs from the end of the wait until the checker
+locks, and the lock check that follows ends by its own count, so LOCK_WORDS
+may exceed TIMEOUT_CYCLES.
 
 =======  =====  ============================================================================
 State    Code   Action
@@ -511,37 +515,51 @@ PLATEAU  4      each slicer from the centre plus or minus H1_START; ones counted
 LOCK     5      final codes, the wait, then the checker must lock and stay locked with no bit
                 error for LOCK_WORDS words
 TRAINED  6      codes held, errors counted
-FAILED   7      all codes at 64, cal_en clear; left by restart, by clearing enable, or by reset
+FAILED   7      all codes at 64, cal_en and div_rst clear; left by restart, by clearing enable,
+                or by reset
 =======  =====  ============================================================================
 
 A bisection closes when its bracket is one code wide. An end of the range is
 measured only when the bracket closes on it, and a step whose crossing lies
 outside the range fails with its range code. Of the last two codes, the one
-whose density lies nearer the target is kept. A higher code gives a higher
-threshold in the netlist, the model and the logic alike.
+whose density lies nearer the target is kept. The centre and each plateau
+midpoint are the mean of two such codes, rounded to the nearest code with a
+half rounded up. A higher code gives a higher threshold in the netlist, the
+model and the logic alike.
 
 The fail codes below are read from STATUS[7:4], and STATUS[9:8] names the
-slicer (0 E+, 1 E-, 2 O+, 3 O-).
+slicer (0 E+, 1 E-, 2 O+, 3 O-). A probe lasts WAIT_CYCLES plus DENSITY_WORDS
+and a few cycles, so a time-out in OFFSET, CENTRE or PLATEAU means that
+TIMEOUT_CYCLES was set below that. The watchdog runs on clk_500, which stops
+with clk_2g, so code 1 cannot report a divider that never restarts.
 
-====  ===========================================================================
-Code  Failure
-====  ===========================================================================
-1     DIVIDER time-out
-2     OFFSET out of range: the slicer's half-ones point lies outside codes 0 to 127
-3     OFFSET time-out
-4     CENTRE out of range
-5     CENTRE time-out
-6     PLATEAU out of range: the start is off the plateau, or an edge lies outside the range
-7     PLATEAU time-out
-8     LOCK time-out: the checker did not lock
-9     LOCK errors: a bit error or a loss of lock during the lock check
-====  ===========================================================================
+====  ======================  =====================================================================
+Code  Failure                 Reached when
+====  ======================  =====================================================================
+1     DIVIDER time-out        TIMEOUT_CYCLES is below the 72 cycles of the step
+2     OFFSET out of range     the slicer's half-ones point lies outside codes 0 to 127
+3     OFFSET time-out         a probe of OFFSET outlasts TIMEOUT_CYCLES
+4     CENTRE out of range     the three-quarter or quarter ones point lies more than 64 codes from
+                              the calibrated codes, as with a swing far beyond the trim range
+5     CENTRE time-out         a probe of CENTRE outlasts TIMEOUT_CYCLES
+6     PLATEAU out of range    the start (centre plus or minus H1_START) is off the plateau, or an
+                              edge lies outside the range
+7     PLATEAU time-out        a probe of PLATEAU outlasts TIMEOUT_CYCLES
+8     LOCK time-out           the checker has not locked TIMEOUT_CYCLES after the wait
+9     LOCK errors             a bit error or a loss of lock during the lock check
+====  ======================  =====================================================================
 
 The PRBS7 checker (x^7 + x^6 + 1 in time order) predicts each bit from the two
 received bits six and seven places before it, and locks after eight clean
 words in a row. An all-zero word predicts itself, so it never counts as clean.
 Once locked, the checker's own register runs free, so each received bit error
-is counted once, and a word with more than eight errors drops the lock.
+is counted once, and a word with more than eight errors drops the lock. That
+word's errors are still counted, and STATUS.lock_lost is set. While the
+checker is unlocked no error is counted, and it locks again after eight clean
+words. ERROR_COUNT and lock_lost are cleared together, by CONTROL.clear and at
+the start of each lock check. A restart therefore clears lock_lost only when
+its training reaches the lock check, because the probes of a training lock and
+drop the checker many times.
 
 6. Timing toward the Logic
 ==========================
@@ -565,6 +583,29 @@ clk_2g shortest high after reset    254.2 ps    254.8 ps    253.7 ps
 clk_2g shortest low after reset     245.8 ps    245.1 ps    246.3 ps
 ==================================  ==========  ==========  ==========
 
+The host is clocked from the clk_500 pin and reaches the logic through the
+register port, rst_n and the outputs word, reg_rdata, trained and failed. The
+pin is driven from the divider's inverter ahead of the root buffer and the
+tree, so its edge leads the logic's registers by 63 to 82 ps at the fast corner
+and 115 to 147 ps at the slow corner (flow run of this version, routed logic).
+The budgets below count from the rising edge of clk_500 at the pin.
+
+==================================  ==================================================================
+Host ports                          Budget at the clk_500 pin
+==================================  ==================================================================
+reg_addr, reg_wdata, reg_write,     may change from 0 ps after the edge, stable from 1000 ps after it
+rst_n                               until the next edge
+word, reg_rdata, trained, failed    valid from 1000 ps after the edge until 50 ps after the next edge
+==================================  ==================================================================
+
+The input budget assumes a minimum clock insertion of 0 ps in the host, so it
+holds for a host that launches right at the edge on the pin, with no clock
+tree, clock-to-output delay or wire. The host's clock insertion, clock-to-output
+delay and wire delay together must stay within 1000 ps. On the outputs, the
+host's clock insertion and hold time may exceed its wire delay from the pins
+by up to 50 ps, and its wire delay and setup time less its minimum clock
+insertion must stay within 1000 ps.
+
 6.1 Routed Logic
 ----------------
 
@@ -572,9 +613,10 @@ The lane logic is placed and routed on asap7 by the kit's stock
 OpenROAD-flow-scripts flow, started by flow/run.py with the configuration
 flow/config.mk and the constraints flow/rx_logic.sdc (``make flow``, or the
 sign-off bench flow). Synthesis maps to the worst-case Liberty, and the flow
-repairs timing once, after the clock tree, at its slow and fast corners (the
-kit's worst-case Liberty at 0.63 V and 100 C, and its best-case Liberty) with
-10 ps of setup and hold margin, within 100 iterations of the repair. Placement
+repairs timing after the clock tree at its slow and fast corners (the kit's
+worst-case Liberty at 0.63 V and 100 C, and its best-case Liberty) with 10 ps
+of setup and hold margin, within 100 iterations of the repair, followed by a
+second hold pass that closes the host inputs. Placement
 leaves a free site beside every cell for pin access, and the global router
 takes a sixth of M2 and a quarter of M3 so that long wires go up to M4 and M5.
 The constraints below set the budgets.
@@ -583,42 +625,56 @@ The constraints below set the budgets.
 Constraint                             Value
 =====================================  =============================================================
 clk_2g                                 500 ps at port clk_2g
-clk_500                                clk_2g divided by four, on the root buffer of the divider
+clk_500                                clk_2g divided by four, on the root buffer of the divider until
+                                       the tree is built, then on the divider's inverter, which drives
+                                       the root buffer and the clk_500 pin
 Derate                                 0.95 early, 1.05 late, at both corners
 d[7:0]                                 8.2 ps (min) to 24.7 ps (max) after the falling edge of clk_2g
-reg_addr, reg_wdata, reg_write, rst_n  from clk_500, 0 to 1000 ps
-word, reg_rdata, trained, failed       to clk_500, 1000 ps left to the host
+reg_addr, reg_wdata, reg_write, rst_n  from clk_500 at its pin, 0 to 1000 ps
+word, reg_rdata, trained, failed       to clk_500 at its pin, -50 ps (min) to 1000 ps (max)
 trim codes, cal_en, cal_enb, div_rst   500 ps from clk_500, so every bit of a code changes together
 hold_q to word                         two clk_2g periods of setup, because hold_q loads on the
                                        clk_2g edge on which clk_500 falls
 rst_n to the clk_2g synchroniser       one clk_500 period, in place of a clk_2g recovery check
 =====================================  =============================================================
 
-The port budgets are taken from the mean clock arrival at the registers once
-the clock tree is built, so they follow the tree. After routing, each corner
-is timed in a session of its own on the routed database and its extracted
-parasitics, with only that corner's Liberty loaded, because with both loaded
-the latency of the divided clock mixes them. The figures below come from the
-flow bench of the final clean-clone CI run of this version (layout, routed
-logic). Two trial runs of the same flow settings outside CI gave the same
-slacks and violations. The cell count and density were read from the CI run's
-routed database.
+The slice's port budgets are taken from the mean clock arrival at the
+registers once the clock tree is built, so they follow the tree. The host
+ports are timed against clk_500's arrival at its pin, with the pin as the
+reference of their input and output delays. A generated clock on the pin gives
+the same slacks one corner at a time, but in the flow's repair session, which
+holds both corners, OpenSTA took the fast corner's insertion of the pin at both
+corners, and on a routed block it reported host-input hold misses about 190 ps
+larger than a session of one corner gives. After
+routing, each corner is timed in a session of its own on the routed database
+and its extracted parasitics, with only that corner's Liberty loaded, because
+with both loaded the latency of the divided clock mixes them. The host paths
+are reported with their clocks in full (timing_slow_host.rpt and
+timing_fast_host.rpt in the bench's folder). The figures below come from the
+flow bench of this version, run alone through ``signoff sim
+signoff/rx_lane.toml flow`` on four cores (layout, routed logic). A run before
+it with the same files but the host report in another format gave the same
+slacks and violations. The cell count and density were read from the routed
+database of that run.
 
 ===================================  ==============================================
 Figure                               Value
 ===================================  ==============================================
-Worst setup slack, slow corner       +0.056 ns
-Worst hold slack, slow corner        +0.031 ns
-Worst setup slack, fast corner       +0.191 ns
-Worst hold slack, fast corner        +0.012 ns
+Worst setup slack, slow corner       +0.046 ns
+Worst hold slack, slow corner        +0.048 ns
+Worst setup slack, fast corner       +0.190 ns
+Worst hold slack, fast corner        +0.017 ns
+Worst host input hold, slow, fast    +0.048 ns, +0.017 ns
+Worst host output hold, slow, fast   +0.184 ns, +0.070 ns
 Detailed-route DRC violations        0
-Cells, fillers and decaps left out   6518 (600 registers, 386 tap cells, 610 tie cells)
-Die                                  45.8 x 45.8 um, 43 % of the core in cells
-CPU and wall time of the bench       1216 s of CPU, 600 s of wall on four cores
+Cells, fillers and decaps left out   6891 (601 registers, 388 tap cells, 611 tie cells,
+                                     249 hold buffers)
+Die                                  46.1 x 46.1 um, 45 % of the core in cells
+CPU and wall time of the bench       1094 s of CPU, 433 s of wall on four cores
 ===================================  ==============================================
 
-The routed logic is shown below (doc/figures/routed_logic.png, drawn from the
-flow's GDS by flow/plot.py with the klayout module). The flow's own make lvs
+The routed logic is shown below (doc/figures/routed_logic.png, drawn from that
+run's GDS by flow/plot.py with the klayout module). The flow's own make lvs
 fails as installed on this machine, so it is not called, and no LVS of the
 routed logic is claimed. No GDS, DEF or database of the flow is kept.
 
@@ -808,23 +864,43 @@ model.slice``). The bench then runs the reset test, in which every register
 starts unknown and every output bit that is X or Z is counted at each clk_2g
 edge over 4000 cycles after the release.
 
-The table below gives the cases of one run of ``python3 -m rxlane.logic_bench``
-on an earlier version with the same RTL, cases and parameter files (152 CPU
-seconds, 80 s on two cores). The logic bench of the CI run of this version
-ran the same 10 cases with no failure and no unknown output.
+The failure cases after OFFSET and divider_restart are not about the wait or
+the count, so they train with WAIT_CYCLES 350 (5.8 time constants at tt) and
+DENSITY_WORDS 16 to save CPU. Each failure case drives the model or a register
+so that one step fails, and then reads STATUS and the TRIM registers and
+watches cal_en, div_rst and the codes for 2000 clk_2g cycles. The table below
+gives the cases of one run of ``python3 -m rxlane.logic_bench`` on this
+version.
 
 =====================  ======  ==================================================================
 Case                   Result  Found
 =====================  ======  ==================================================================
-bringup_tt             pass    TRAINED, codes 72 55 71 57 (ideal 72 55 72 57), no error
-bringup_ss             pass    TRAINED, codes 74 54 73 56 (ideal 74 54 74 56), no error
-bringup_ff             pass    TRAINED, codes 69 58 69 59 (ideal 70 58 69 59), no error
-calibration_failure    pass    E- offset 200 mV: FAILED, fail code 2, slicer E-, 5152 of 16384
-                               cycles into its step, codes 64, cal_en clear
-divider_restart        pass    restart in CENTRE: one pause, OFFSET reached again, clk_500 phases
-                               1000 ps or longer, a register written before kept its value
+bringup_tt             pass    TRAINED, codes 72 56 72 57 (ideal 72 55 72 57), no error
+bringup_ss             pass    TRAINED, codes 74 55 74 56 (ideal 74 54 74 56), no error
+bringup_ff             pass    TRAINED, codes 70 58 69 60 (ideal 70 58 69 59), no error
+long_steps             pass    tt, WAIT_CYCLES 1200 and LOCK_WORDS 16000: TRAINED, codes 73 56 72
+                               57, no error, CENTRE 17,306 and LOCK 17,202 clk_500 cycles long
+                               against TIMEOUT_CYCLES 16,384
+divider_timeout        pass    TIMEOUT_CYCLES 40: fail code 1 after 41 cycles of DIVIDER, one
+                               divider request, left by a restart
+calibration_failure    pass    E- offset 200 mV: fail code 2, slicer E-, 5152 cycles into its
+                               slicer
+offset_timeout         pass    TIMEOUT_CYCLES 300: fail code 3, slicer E+, 303 cycles into OFFSET
+centre_range           pass    swing ten times the model's: fail code 4
+centre_timeout         pass    TIMEOUT_CYCLES 200 written in CENTRE: fail code 5
+plateau_range          pass    H1_START 60: fail code 6, slicer E+
+plateau_timeout        pass    TIMEOUT_CYCLES 200 written in PLATEAU: fail code 7
+lock_timeout           pass    every third bit flipped from LOCK on, TIMEOUT_CYCLES 1000 written
+                               there: fail code 8 after 1352 cycles of LOCK, 350 of them the wait
+lock_errors            pass    one bit flipped during the lock check: fail code 9, ERROR_COUNT 1
+divider_restart        pass    restart in CENTRE: one pause, clk_500 phases 1000 ps or longer, a
+                               register written before kept its value, then TRAINED, codes 72 55
+                               72 58
 prbs_errors            pass    10 bits flipped after lock (isolated, two adjacent pairs and a run
-                               of three), ERROR_COUNT 10
+                               of three), ERROR_COUNT 10, lock_lost clear
+lock_loss              pass    20 bits flipped in a row: the lock dropped once on a word of 12
+                               errors, ERROR_COUNT 0 to 20, lock_lost set, locked again within 40
+                               words, both cleared by CONTROL.clear
 registers              pass    reset values, every RW register, unmapped 0xC to 0xF, bad_address
                                and clear, a reset in training followed by OFFSET again
 r12_tt, r12_ss,        pass    O+ with its half point 2 mV from code 64, calibrated after O+
@@ -833,9 +909,19 @@ r12_ff                         returns from code 127: +0.71, +0.58 and +0.85 mV,
 reset test             pass    0 unknown output bits
 =====================  ======  ==================================================================
 
+Every failure case ended with the four codes at 64 and cal_en and div_rst
+low. The bench took 133.8 and 122.1 CPU seconds in two runs of this version
+(about 60 s of wall on two cores), against 71.4 and 63.9 s for the ten cases of
+the version before, run in turn with them on the same machine. That is about
+1.9 times the CPU of the version before, above the plan's 200 s once scaled to
+the 144 s that the plan counted for ten cases. long_steps takes about a
+quarter of it. With fault_logic applied to a copy of this version, the bench
+failed 5 of its 20 cases (long_steps, registers, offset_timeout, r12_tt and
+r12_ss).
+
 The codes are E+, E-, O+ and O-. Every found code lies within one code of the
 model's ideal code, the centre of the slicer's conditional eye plus its
-offset. A bring-up takes about 290,000 clk_2g cycles (145 us) and 96 code
+offset, and each bring-up case checks this. A bring-up takes about 290,000 clk_2g cycles (145 us) and 96 code
 changes. The trace of the ss bring-up in the lane bench is shown below
 (doc/figures/training_ss.png).
 

@@ -363,8 +363,10 @@ none of their cells.
 6. Findings of the Logic
 ========================
 
-Writing the lane logic and its bench met the cases below. Each is written up
-with its cause and fix in the logic's design note.
+Writing the lane logic and its bench met L1 to L3 below. A later review of the
+logic, its bench and the flow found L4 to L8, each with a failing case worked
+on the RTL or on the routed database. Each is written up with its cause and
+fix in the logic's design note.
 
 .. list-table::
    :header-rows: 1
@@ -395,6 +397,80 @@ with its cause and fix in the logic's design note.
        itself, so a slice stuck at 0 would lock it with no error.
      - An all-zero word never counts as clean.
      - Shown by reading the checker's prediction, not by a bench case.
+   * - L4
+     - The clk_500 pin is tapped ahead of the root buffer and tree and leads
+       the registers by 65 to 85 ps at fast and 110 to 140 ps at slow, while
+       the host ports were budgeted against the registers' mean clock. The
+       worst hold was a host input at +10.2 ps, so a host with a short clock
+       insertion would miss hold while every flow row passed. Timed against
+       the pin on the routed block of the last version, host inputs missed
+       hold by 59 ps at fast and 97 ps at slow.
+     - Once the tree is built, clk_500 is defined on the divider's inverter,
+       which drives both the root buffer and the pin, and the host ports are
+       budgeted with -reference_pin at the clk_500 port. A generated clock on
+       the port was tried first and timed right one corner at a time, but the
+       flow's two-corner repair session took the fast corner's port insertion
+       at both corners and saw host-input hold misses about 190 ps larger,
+       so its repair stopped short.
+       The budgets assume no host clock insertion on inputs and hold outputs
+       50 ps past the edge at the pin (datasheet Section 6). A second hold
+       pass after the first repair closes the host inputs.
+     - flow run of this version (``signoff sim signoff/rx_lane.toml flow``,
+       routed logic): in timing_slow_host.rpt and timing_fast_host.rpt the
+       clock of every host path is traced through the inverter and the port
+       buffer to clk_500 (out), at 275.1 ps (slow) and 127.9 ps (fast) on the
+       hold paths. Worst host input hold +48.1 ps at slow and +16.9 ps at fast,
+       worst host output hold +183.9 and +70.2 ps. Slacks +0.046, +0.048,
+       +0.190 and +0.017 ns (setup and hold, slow and fast), 0 route
+       violations. Met.
+   * - L5
+     - The watchdog ran from the start of each step (or slicer), and CENTRE
+       used 10,304 of its 16,384 cycles at reset values. On the RTL before the
+       fix, WAIT_CYCLES 1200 ended a healthy bring-up in FAILED with code 5,
+       and LOCK_WORDS 16000 ended it with code 8 while STATUS read locked.
+     - The watchdog restarts at every probe. In LOCK it runs from the end of
+       the wait until the checker locks, and the lock check ends by its own
+       count.
+     - logic bench, long_steps (tt, WAIT_CYCLES 1200 and LOCK_WORDS 16000):
+       TRAINED, codes within one of the ideal, no error, with CENTRE taking
+       17,306 and LOCK 17,202 clk_500 cycles against TIMEOUT_CYCLES 16,384.
+       lock_timeout shows the LOCK watchdog starting after the wait (FAILED
+       1352 cycles into LOCK, 350 of them the wait, TIMEOUT_CYCLES 1000).
+       Met.
+   * - L6
+     - ERROR_COUNT stopped while the checker was unlocked and nothing
+       recorded a loss of lock, so bursts and word slips were under-reported.
+     - A sticky STATUS.lock_lost, set when the checker drops its lock and
+       cleared with ERROR_COUNT by CONTROL.clear and at the start of each lock
+       check. The dropping word was already counted, because it is compared
+       while the checker is still locked.
+     - logic bench, lock_loss (20 bits flipped in a row under override): the
+       lock dropped once on a word of 12 errors, ERROR_COUNT rose from 0 to
+       20, lock_lost set, the checker locked again within 40 words, and
+       CONTROL.clear cleared both. Met.
+   * - L7
+     - Only the offset range failure was exercised, and the divider-restart
+       case stopped at OFFSET, so no time-out, no range failure after OFFSET,
+       no lock failure and no training after a restart was ever shown. The
+       fault with a 188-cycle wait still trained at every corner.
+     - One case for each fail code, each reading STATUS and the trim codes
+       and watching cal_en and div_rst, and the restart case trains again.
+     - logic bench: divider_timeout, calibration_failure, offset_timeout,
+       centre_range, centre_timeout, plateau_range, plateau_timeout,
+       lock_timeout and lock_errors each end in FAILED with codes 1 to 9, codes
+       at 64, cal_en and div_rst low. divider_restart reaches TRAINED after
+       the restart. With fault_logic applied to a copy, 5 of the 20 cases
+       failed (long_steps, registers, offset_timeout, r12_tt and r12_ss). Met.
+   * - L8
+     - The centre and each plateau midpoint rounded down, and all three
+       one-code misses of the found codes were one low.
+     - Midpoints round to the nearest code, a half upward.
+     - logic bench, bringup_tt, bringup_ss and bringup_ff: each still ends
+       with one code one from the ideal, now one high (E- at tt and ss, O- at
+       ff). A midpoint of two whole codes that falls on a half is a tie, and
+       the density noise of 32 words and the offset code, rounded on its own,
+       decide it. The model's ideal code rounds offset and level together.
+       The rule is met, and one miss of one code remains at each corner.
 
 7. Findings of the Built-Lane Review
 ====================================

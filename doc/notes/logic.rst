@@ -48,7 +48,21 @@ PRBS7 carries 64 ones in 127 bits. On a plateau of density 64/127 the half
 point would sit at the upper edge of an open eye, not at its centre. Each
 speculative threshold is the midpoint of its conditional plateau's quarter and
 three-quarter edges, where only bits whose previous bit has the slicer's sign
-are counted. That midpoint is half the 0-to-1 h1 cursor from the centre.
+are counted. That midpoint is half the 0-to-1 h1 cursor from the centre. Both
+midpoints, the centre and each plateau's, are rounded to the nearest code, a
+half code upward.
+
+The watchdog restarts at every probe, so TIMEOUT_CYCLES bounds one code
+change with its wait and count, whatever the length of the step around it. In
+LOCK it runs only from the end of the wait until the checker locks. The lock
+check then ends by its own count of LOCK_WORDS clean words, or at the first
+error, so a count longer than the time-out is allowed.
+
+The checker keeps a sticky lock_lost flag beside ERROR_COUNT. Both are cleared
+by CONTROL.clear and at the start of each lock check, so after TRAINED they
+cover the same span. Training itself locks and drops the checker at many
+probes, which is why a restart does not clear the flag at once but leaves it
+to the lock check.
 
 3. Design Failures
 ==================
@@ -67,6 +81,34 @@ cal_en on a step time-out but not when a slicer's offset lay outside the range,
 so the slice stayed in calibration in the failure state. The logic bench's
 calibration-failure case caught it (fail code 2 and slicer E- were right, and
 cal_en was still 1). Every path into FAILED now clears cal_en.
+
+**One time-out for steps of very different length.** The watchdog first ran
+from the start of each step, or of each slicer in OFFSET and PLATEAU. CENTRE
+used 10,304 of its 16,384 cycles at the reset values, so a WAIT_CYCLES of 1200
+ended a healthy bring-up with fail code 5. LOCK counted its wait and the whole
+lock check, so a LOCK_WORDS of 16000 ended it with code 8 while STATUS read
+locked. The watchdog now restarts at every probe, and in LOCK it stops once the
+checker has locked, since the check ends by its own count.
+
+**A loss of lock left no trace.** The checker already counted the word that
+drops the lock, because that word is compared while the checker is still
+locked, but nothing recorded the loss and ERROR_COUNT stopped while the
+checker was unlocked. A sticky lock_lost bit in STATUS now records it.
+
+**Halfway points rounded down.** The centre and each plateau midpoint took
+the mean of two edge codes rounded down, and the three bring-ups each ended
+with one code one low. The midpoint now rounds half a code up. The bring-ups
+then ended with one code one high instead. A midpoint of two whole codes
+that falls on a half is a tie, and which way the found edges lean is decided
+by the density noise of 32 words and by the offset code being rounded on its
+own before the level is added. The model's ideal code rounds the offset and
+the level together, once. The found codes stay within one code of it.
+
+**The divider time-out cannot see a clock that never returns.** The watchdog
+runs on clk_500, which stops with clk_2g while the dividers are held, so a
+divider that never restarted would stop the watchdog too. Fail code 1 is
+reached only with TIMEOUT_CYCLES below the 72 cycles of the DIVIDER step, and
+a host that gets no clk_500 must use its own time-out.
 
 **A slow checker in simulation.** The first checker wrote its mismatch and
 generator vectors bit by bit in loops inside always_comb. Icarus re-evaluated
@@ -110,6 +152,32 @@ holding register into the clk_500 word register asked for hold buffers and
 still failed by 40 ps. hold_q loads on the clk_2g edge on which clk_500
 falls, so the path has two clk_2g periods of setup, and the constraints say
 so with a multicycle path.
+
+**Host ports timed against the registers' clock.** The host is clocked from
+the clk_500 pin, which the divider's inverter drives ahead of the root buffer
+and the tree, so the pin leads the registers by 63 to 82 ps at fast and 115 to
+147 ps at slow. The host ports were budgeted against the registers' mean
+arrival, and timed against the pin, the last routed block missed host-input
+hold by 59 ps at fast and 97 ps at slow. Once the tree is built, clk_500 is
+now defined on the inverter, which drives both the root and the pin, and the
+host ports take the pin as the reference of their delays. The inverter also
+feeds the phase counter, whose top bit synthesis merged into the divider
+register, so clk_500 is stopped at that load.
+
+**A generated clock on the pin misled the repair.** A generated clock on the
+clk_500 port times the host ports right one corner at a time. In the flow's
+repair session, which holds both corners, OpenSTA took the fast corner's
+insertion of the port at both corners while the registers kept their own, and
+on one routed block it reported host-input hold misses about 190 ps larger
+than a single-corner session. The repair chased 369 ps and stopped with the
+routed block 45 ps short at slow. The reference pin on the port gives the same
+slacks in both kinds of session.
+
+**The repair stopped short of hold.** With the host ports on the pin, the
+combined setup and hold repair after the tree stopped at -51 ps with RSZ-0064
+after 205 hold buffers, and the routed block missed hold by 44 ps at slow and
+33 ps at fast. A second hold-only pass on the placed result closed it with 44
+more buffers, so post_cts.tcl runs one.
 
 **A time-out left tools running.** The script starts make in a session of
 its own and stops the whole group when its guard runs out.
