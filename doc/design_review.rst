@@ -422,7 +422,8 @@ fix in the logic's design note.
        hold paths. Worst host input hold +48.1 ps at slow and +16.9 ps at fast,
        worst host output hold +183.9 and +70.2 ps. Slacks +0.046, +0.048,
        +0.190 and +0.017 ns (setup and hold, slow and fast), 0 route
-       violations. Met.
+       violations. With fault_layout applied to a copy, setup_slow still
+       failed at -0.075 ns. Met.
    * - L5
      - The watchdog ran from the start of each step (or slicer), and CENTRE
        used 10,304 of its 16,384 cycles at reset values. On the RTL before the
