@@ -126,3 +126,5 @@ CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian
 | tests/ | pytest tests; tests/cases holds inputs written here |
 | doc/ | design review, datasheet and design notes |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
+
+The Python code is laid out in three floors, so that data flows one way. sim/ imports nothing else of the project, model/ imports only sim/, and the bench scripts in rxlane/ import both but never each other, with the bring-up that the lane and the margin scans share in rxlane/training.py. tests/test_floors.py reads every import and fails on one that points up a floor, on a script that imports another script, and on an import circle. When the code was moved into these floors, the lane at tt and the model at ss were run through `signoff sim` before and after the move, and every figure that they print, apart from the CPU time, was equal (41 lane figures and 44 model figures).
