@@ -166,24 +166,25 @@ Eye height, h1 removed           112.3 mV       86.5 mV        126.1 mV       ey
 Eye width, h1 removed            0.937 UI       0.950 UI       0.926 UI       eye_width, 0.40 UI at ss
 Energy per bit                   0.314 pJ       0.217 pJ       0.475 pJ       energy, 0.6 pJ at tt
 Model budget eye at the delay    96.2 mV        74.0 mV        115.7 mV
-Model eye over lane eye          0.857          0.856          0.917          model_agreement, 0.8 to 1.2
+Model eye over lane eye          0.856          0.855          0.917          model_agreement, 0.8 to 1.2
 Superposition eye                97.0 mV        74.7 mV        116.7 mV
 Superposition over lane eye      0.863          0.864          0.925
-Thresholds E+, E- (mV)           +21.0, -24.3   +25.2, -25.5   +13.6, -17.2
-Thresholds O+, O- (mV)           +21.0, -19.0   +22.6, -20.5   +13.6, -11.6
-Worst realised less coded        0.137 step     0.096 step     0.175 step     lane_threshold, 0.25 step
-Disagreements, even and odd      0, 0           24, 17         0, 0           lane_disagreements, 1
+Thresholds E+, E- (mV)           +23.7, -24.3   +25.2, -23.0   +16.4, -17.2
+Thresholds O+, O- (mV)           +21.0, -19.0   +25.2, -20.5   +16.4, -11.6
+Worst realised less coded        0.137 step     0.096 step     0.178 step     lane_threshold, 0.25 step
+Disagreements, even and odd      0, 0           20, 23         0, 0           lane_disagreements, 1
 h1 at the sampling delay         47.5 mV        53.1 mV        34.9 mV
 Sampling delay after bit start   105 ps         111 ps         101 ps
 Settling of a code change        121.5 ns       161.8 ns       97.2 ns
-Trim codes E+, E- (sequencer)    72, 55         74, 54         69, 58
-Trim codes O+, O- (sequencer)    72, 57         73, 56         69, 60
+Trim codes E+, E- (sequencer)    73, 55         74, 55         70, 58
+Trim codes O+, O- (sequencer)    72, 57         74, 56         70, 60
 Latency, bits                    28             28             28
-CPU of the bench                 583 s          558 s          590 s
+CPU of the bench                 430 s          428 s          440 s
 ===============================  =============  =============  =============  =============================
 
 The codes are the ones the sequencer found on the model, each within one code
-of the model's ideal code. The transient's step is capped at 2 ps, as in the
+of the model's ideal code (equal at tt, E- one high at ss and O+ one high at
+ff). The transient's step is capped at 2 ps, as in the
 threshold searches. A 1 ps cap gave an eye 0.8 mV higher at tt on an earlier
 version, with the same width and energy, at about 1.5 times the CPU.
 
@@ -350,9 +351,9 @@ added 0.15 fF moves the eye by 0.6 mV. The BER estimate moves with the offset
 left after the rounded trim codes (1.21 to 0.76 mV), not with the wire load.
 The cost is in power, because the slicer and clock nodes are small, and the
 rest of the slice draws 9 % more. The transistor lane (schematic) at ss with
-0.30 fF (``make wire-lane``, on the sequencer's codes, run once on the
-version before this one, whose circuits are the same) is compared below with
-the ss lane of Section 3.1. No row of the
+0.30 fF (``make wire-lane``, on the sequencer's codes, run once on an
+earlier version with the same circuits, whose sequencer still rounded its
+midpoints down) is compared below with the ss lane of Section 3.1. No row of the
 specification is lost, and nothing needs to be recovered.
 
 ============================  ============  ============
@@ -362,10 +363,10 @@ Bit errors                    0 of 254      0 of 254
 Eye height, h1 removed        86.5 mV       85.5 mV
 Eye width, h1 removed         0.950 UI      0.950 UI
 Energy per bit                0.217 pJ      0.221 pJ
-Model eye over lane eye       0.856         0.862
+Model eye over lane eye       0.855         0.862
 Worst realised less coded     0.096 step    0.094 step
-Disagreements, even and odd   24, 17        21, 17
-Trim codes E+, E-, O+, O-     74 54 73 56   74 55 73 56
+Disagreements, even and odd   20, 23        21, 17
+Trim codes E+, E-, O+, O-     74 55 74 56   74 55 73 56
 ============================  ============  ============
 
 4. Margins
@@ -654,8 +655,9 @@ timing_fast_host.rpt in the bench's folder). The figures below come from the
 flow bench of this version, run alone through ``signoff sim
 signoff/rx_lane.toml flow`` on four cores (layout, routed logic). A run before
 it with the same files but the host report in another format gave the same
-slacks and violations. The cell count and density were read from the routed
-database of that run.
+slacks and violations, and so did the flow bench of the final clean-clone CI
+run (936 s of CPU and 416 s of wall, beside the other benches). The cell count
+and density were read from the routed database of the run alone.
 
 ===================================  ==============================================
 Figure                               Value
@@ -816,36 +818,37 @@ project on the machine.
 =================  ============  ============  ============
 Bench CPU          tt            ss            ff
 =================  ============  ============  ============
-lane               663 s         644 s         683 s
-lane_45ua          666 s
-slicer_offset      723 s         871 s         1001 s
-slicer_trim        258 s         282 s         572 s
-dac_transfer       77 s          88 s          219 s
-model              174 s         183 s         190 s
-crosstalk          90 s          90 s          87 s
-decision_timing                  346 s         320 s
-logic              79 s
-flow               1442 s
+lane               430 s         428 s         440 s
+lane_45ua          431 s
+slicer_offset      561 s         630 s         717 s
+slicer_trim        181 s         215 s         355 s
+dac_transfer       39 s          44 s          98 s
+model              109 s         104 s         102 s
+crosstalk          76 s          78 s          81 s
+decision_timing                  194 s         191 s
+logic              120 s
+flow               936 s
 =================  ============  ============  ============
 
-Most benches took more CPU than in the CI run of the version before (the
-lane 663 s at tt against 583 s), although that run shared its spec phase with
-flow trials and the lane's benches are unchanged, so the machine's own speed
-moves these figures by up to a fifth. The deck benches run on one ngspice
-thread each: divider_reset took 315 to 331 s of wall a corner,
-frontend_noise 1 to 4 s and supply 1 to 2 s, and of the SG13G2 slicer,
-decision 16 to 21 s, trim 69 to 88 s and each offset sample 24 to 38 s. The
-whole sign-off took 2798 s of wall time, 171 s for the slicer's configuration
-and 2627 s for the lane's (spec 1473 s, faults 1153 s), against the 30
-minutes aimed at. Both ended with SIGNOFF OPEN, the
-lane's open item being lane_disagreements and the slicer's its six rows
-(Section 9). Each planted fault was caught: fault_circuit by a DAC step of
-79.0 to 87.4 mV, fault_circuit_model_row by a BER estimate of 1e-0.28 to
-1e-0.81, fault_logic by 3 failed checks, fault_speculative by 16 wrong bits at
-ss and at ff, fault_layout by a setup slack of -0.047 ns at the slow corner,
-and fault_slicer_layout by LVS, with the 18 transistors' substrate on a net
-apart from vss. 560 tests ran and passed. The flow took 621 s of the spec
-phase's wall on four cores.
+Most benches took less CPU than in the CI run of the version before (the lane
+430 s at tt against 663 s), although the lane's circuits and benches are
+unchanged, so the machine's own speed moves these figures by up to a third.
+The logic bench runs twenty cases where it ran ten. The deck benches run on
+one ngspice thread each: divider_reset took 154 to 163 s of wall a corner,
+frontend_noise 2 s and supply 1 to 2 s, and of the SG13G2 slicer, decision 14
+to 23 s, trim 60 to 78 s and each offset sample 22 to 34 s. The whole
+sign-off took 2217 s of wall time, 150 s for the slicer's configuration and
+2067 s for the lane's (spec 967 s, faults 1099 s), against the 30 minutes
+aimed at. Both ended with SIGNOFF OPEN, the lane's open items being
+lane_disagreements and the phase and four-lane rows that are not built yet,
+and the slicer's its six rows (Section 9). Each planted fault was caught:
+fault_circuit by a DAC step of 79.0 to 87.4 mV, fault_circuit_model_row by a
+BER estimate of 1e-0.28 to 1e-0.81, fault_logic by 5 failed cases,
+fault_speculative by 16 wrong bits at ss and at ff, fault_layout by a setup
+slack of -0.075 ns at the slow corner, and fault_slicer_layout by LVS, with
+the 18 transistors' substrate on a net apart from vss. 570 tests ran and
+passed. The flow took 416 s of the spec phase's wall on four cores. The whole
+.ci/run took 2304 s.
 
 8.2 Logic Bench
 ---------------
@@ -910,8 +913,9 @@ reset test             pass    0 unknown output bits
 =====================  ======  ==================================================================
 
 Every failure case ended with the four codes at 64 and cal_en and div_rst
-low. The bench took 133.8 and 122.1 CPU seconds in two runs of this version
-(about 60 s of wall on two cores), against 71.4 and 63.9 s for the ten cases of
+low. The bench took 120.1 CPU seconds in the final clean-clone CI run, and
+133.8 and 122.1 s in two runs of this version outside CI (about 60 s of wall
+on two cores), against 71.4 and 63.9 s for the ten cases of
 the version before, run in turn with them on the same machine. That is about
 1.9 times the CPU of the version before, above the plan's 200 s once scaled to
 the 144 s that the plan counted for ten cases. long_steps takes about a
@@ -937,24 +941,26 @@ phase_monotonic, phase_skew and phase_supply) and the four-lane rows
 built yet. They stand in signoff/pending as not built, together with the cells
 that they need (quadrature, phase_interp, clock_spine, rx_quad and the drawn
 SG13G2 slicer bank) and the interpolator's planted fault. The other items below
-stand in signoff/pending too, which CI prints with the sign-off verdicts. The first and the last are rows that the two sign-off runs judge,
-so both end with SIGNOFF OPEN. The others are the project's own items, which
-the command does not check. Rows missed after recorded attempts are written up in
-the design review, Rows Left Open.
+stand in signoff/pending too, which CI prints with the sign-off verdicts.
+lane_disagreements and the slicer_sg13g2 rows are rows that the two sign-off
+runs judge, so both end with SIGNOFF OPEN. The others are the project's own
+items, which the command does not check. Rows missed after recorded attempts
+are written up in the design review, Rows Left Open.
 
 ================================  =====================================================
 Item                              Best figure or state
 ================================  =====================================================
-lane_disagreements                0 bits on each phase at tt and ff (met at ss, 24
-                                  and 17), because the eye without the DFE is open
+lane_disagreements                0 bits on each phase at tt and ff (met at ss, 20
+                                  and 23), because the eye without the DFE is open
                                   there at 60 uApp and at every swing down to 30 uApp
 crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
                                   ss with R and C 15 % low, outside the locked
                                   corners, against the eye row's 60 mV
-bench_cpu_slicer_offset           723, 871 and 1001 CPU seconds at tt, ss and ff in
+bench_cpu_slicer_offset           561, 630 and 717 CPU seconds at tt, ss and ff in
                                   the final CI run, against the plan's 10 minutes
-ci_wall_time                      2798 s of sign-off in the final clean-clone CI run
-                                  (slicer 171 s, lane 2627 s), against the 30
+                                  a corner, so ss and ff still miss it
+ci_wall_time                      2217 s of sign-off in the final clean-clone CI run
+                                  (slicer 150 s, lane 2067 s), against the 30
                                   minutes aimed at
 review_b5_logic_cases             the logic bench's committed slice cases still hold
                                   the 746 ps pause and the vdd/258 step

@@ -508,9 +508,9 @@ figures from the runs named in the row.
        lane_threshold and lane_disagreements at every corner. decision_timing
        joins the whole run with rows at ss and ff, and fault_speculative
        (sel and selb crossed at the even mux) is aimed at it.
-     - Lane: worst realised threshold 0.137, 0.096 and 0.175 of a step from
+     - Lane: worst realised threshold 0.137, 0.096 and 0.178 of a step from
        its code's at tt, ss and ff, 0 errors in 254 bits at every corner. Disagreements on
-       the even and odd phase: 0 and 0 at tt, 24 and 17 at ss, 0 and 0 at ff. At tt and ff the eye without the DFE
+       the even and odd phase: 0 and 0 at tt, 20 and 23 at ss, 0 and 0 at ff. At tt and ff the eye without the DFE
        is open at 60 uApp, so the pairs agree on every bit (Section 8).
        decision_timing: 0 errors in 168 bits at ss and ff, setup 36.2 and
        42.2 ps, hold 36.9 and 42.7 ps. fault_speculative: 16 wrong bits at ss
@@ -541,7 +541,7 @@ figures from the runs named in the row.
        with h1 removed, less crosstalk at the bench's phase) at the lane's
        sampling delay over the lane's eye. The superposition ratio is printed
        beside it.
-     - Lane: 0.856, 0.856 and 0.917 at tt, ss and ff (superposition 0.863,
+     - Lane: 0.856, 0.855 and 0.917 at tt, ss and ff (superposition 0.863,
        0.864 and 0.925). Met. The review gave the model's budget eye over the lane
        eye as 1.12, 1.04 and 1.17 in the last CI run before this version,
        on the lane without its DFE.
@@ -631,12 +631,12 @@ as unmet.
      - Miss
      - Attempts and results
    * - bench_cpu_slicer_offset
-     - slicer_offset costs 723, 871 and 1001 CPU seconds at tt, ss and ff
+     - slicer_offset costs 561, 630 and 717 CPU seconds at tt, ss and ff
        in the final clean-clone CI run of this version, against the plan's
-       10 minutes a corner. The CI run of the version before gave 589, 746
-       and 882 while it shared the machine with flow trials. The bench is
-       unchanged, and most benches took more CPU in the later run, so the
-       machine's own speed moves these figures by up to a fifth.
+       10 minutes a corner, so ss and ff still miss it. Earlier CI runs of
+       the same bench gave 723, 871 and 1001, and 589, 746 and 882. The
+       bench is unchanged, so the machine's own speed moves these figures by
+       up to a third.
      - Attempt 1: Seeds in four processes: wall time only, CPU unchanged (R8).
 
        Attempt 2: ngspice settings on the seed-1 code-64 deck: a 3, 4 or 5 ps
@@ -672,11 +672,11 @@ as unmet.
        2 ps KLU aborted three runs of four and the gear method moved
        thresholds by up to 0.1 mV.
    * - ci_wall_time
-     - The whole sign-off in .ci/run took 2798 s on a clean clone of this
-       version, 171 s for the slicer drawn on IHP SG13G2 and 2627 s for the
-       lane (spec 1473 s, faults 1153 s), against the 30 minutes aimed at.
-       The CI run before took 2906 s for the lane alone on a machine that
-       also ran flow trials during its spec phase.
+     - The whole sign-off in .ci/run took 2217 s on a clean clone of this
+       version, 150 s for the slicer drawn on IHP SG13G2 and 2067 s for the
+       lane (spec 967 s, faults 1099 s), against the 30 minutes aimed at.
+       The CI runs of the two versions before took 2798 s and, for the lane
+       alone on a machine that also ran flow trials, 2906 s.
      - Attempt 1: The model's width sweep in four processes and slicer_trim's two
        halves of the code range in two (R8): shorter single runs, not a
        shorter spec phase, which is bound by CPU.
@@ -771,8 +771,8 @@ every later design adds benches to it. The cuts below keep every row, corner,
 seed count and counted bit. Figures marked CI come from the clean-clone CI run
 of the version before the slicer drawn on IHP SG13G2, whose spec phase shared
 the machine with flow trials. In the final clean-clone CI run of this version
-the sign-off took 2798 s, 171 s for the slicer's configuration and 2627 s for
-the lane's (spec 1473 s, faults 1153 s).
+the sign-off took 2217 s, 150 s for the slicer's configuration and 2067 s for
+the lane's (spec 967 s, faults 1099 s).
 
 .. list-table::
    :header-rows: 1
@@ -835,7 +835,10 @@ die stop the flow with an error, which is no catch.
 In a trial run the faulted flow ended with a setup slack of -0.047 ns at the
 slow corner in 1013 s of wall, beside other work, and in the CI run
 fault_layout was caught by setup_slow at -0.047 ns after 1248 s of wall,
-with hold, the fast corner and the route violations met. The failing paths
+with hold, the fast corner and the route violations met. In the final
+clean-clone CI run of this version, whose flow times the host ports at the
+clk_500 pin and runs a second hold pass, fault_layout was caught by setup_slow
+at -0.075 ns, and the whole fault phase took 1099 s. The failing paths
 are the recovery checks of the gearbox's registers against the clk_2g reset,
 which fans out from one synchroniser flip-flop across the spread core. The detailed route of the large die is the longest
 step of the fault phase, so the fault costs the whole run about as much as the

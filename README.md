@@ -19,7 +19,7 @@ The threshold of each slicer is set on its data side. Each slicer has its own co
 
 The table below holds every row of the specification, named as in the locked limits, then the project's own rows and a few more figures. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1), from the model, or from the layout. The routed logic is the one layout on ASAP7, and the slice is not drawn there. The slicer drawn on IHP SG13G2 has a section of its own below.
 
-Every figure in the table comes from the final clean-clone CI run of this version (`signoff run signoff/rx_lane.toml` in `.ci/run`), except the rows marked as make targets, which were run once outside CI on this version, and the demux figures, which come from `signoff sim` on an earlier version with the same cells. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner, and starts from the operating point of its analog part at those codes.
+Every figure in the table comes from the final clean-clone CI run of this version (`signoff run signoff/rx_lane.toml` in `.ci/run`), except the rows marked as make targets, which were run once outside CI on an earlier version whose sequencer still rounded its midpoints down, and the demux figures, which come from `signoff sim` on an earlier version with the same cells. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner, and starts from the operating point of its analog part at those codes.
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure in the table comes from the final clean-clone CI run of this versio
 | eye_width | Eye width, h1 removed | 0.937 UI | 0.950 UI | 0.926 UI | 0.40 UI at ss | schematic, lane |
 | energy, energy_stretch | Receiver energy, clocks and replica included | 0.314 pJ/bit | 0.217 pJ/bit | 0.475 pJ/bit | 0.6 pJ/bit at tt (stretch 0.4) | schematic, lane |
 | prbs_45uA_stretch | Bit errors, PRBS7, 45 uApp | 0 of 254 | | | 0 at tt (stretch) | schematic, lane_45ua |
-| model_agreement | Model budget eye over lane eye | 0.856 | 0.856 | 0.917 | 0.8 to 1.2 | model and schematic, lane |
+| model_agreement | Model budget eye over lane eye | 0.856 | 0.855 | 0.917 | 0.8 to 1.2 | model and schematic, lane |
 | noise | Input-referred noise to 16 GHz at the slicer pair, both chains | 1.26 uA rms | 1.26 uA rms | 1.28 uA rms | 1.5 uA rms | schematic, frontend_noise |
 | crosstalk | Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
 | offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers, nearer of the two codes at the flip | 1.35 mV | 1.38 mV | 1.39 mV | 8 mV | schematic, slicer_offset |
@@ -38,13 +38,13 @@ Every figure in the table comes from the final clean-clone CI run of this versio
 | trim_step | Largest trim step, every code (DC transfer fitted to 12 bisected codes) | 2.80 mV | 2.65 mV | 2.95 mV | 3 mV | schematic, slicer_trim |
 | ber_estimate | Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.2 | 1e-16.5 | 1e-20.2 | 1e-12 | model |
 | link_energy_min, link_energy_ci_cd | Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.646 pJ/bit at 0.20 | 0.672 pJ/bit at 0.30 | 0.744 pJ/bit at 0.20 | printed | model |
-| logic_bench, logic_cases | Logic bench: cases run, cases failed | 10, 0 | | | at least 4 cases, 0 failures | RTL on the model, logic |
+| logic_bench, logic_cases | Logic bench: cases run, cases failed | 20, 0 | | | at least 4 cases, 0 failures | RTL on the model, logic |
 | reset_unknown | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus, logic |
-| setup_slow, hold_slow | Worst setup and hold slack, slow corner, 5 % derate | +0.056 ns, +0.031 ns | | | 0 ns | layout (routed logic), flow |
-| setup_fast, hold_fast | Worst setup and hold slack, fast corner, 5 % derate | +0.191 ns, +0.012 ns | | | 0 ns | layout (routed logic), flow |
+| setup_slow, hold_slow | Worst setup and hold slack, slow corner, 5 % derate | +0.046 ns, +0.048 ns | | | 0 ns | layout (routed logic), flow |
+| setup_fast, hold_fast | Worst setup and hold slack, fast corner, 5 % derate | +0.190 ns, +0.017 ns | | | 0 ns | layout (routed logic), flow |
 | route_violations | Detailed-route DRC violations | 0 | | | 0 | layout (routed logic), flow |
-| lane_threshold | Realised slicer threshold less its code's, worst of four (project row) | 0.137 step | 0.096 step | 0.175 step | 0.25 step | schematic, lane |
-| lane_disagreements | Counted bits on which a phase's two slicers decide apart, even and odd (project row) | 0, 0 | 24, 17 | 0, 0 | at least 1 (missed at tt and ff, pending) | schematic, lane |
+| lane_threshold | Realised slicer threshold less its code's, worst of four (project row) | 0.137 step | 0.096 step | 0.178 step | 0.25 step | schematic, lane |
+| lane_disagreements | Counted bits on which a phase's two slicers decide apart, even and odd (project row) | 0, 0 | 20, 23 | 0, 0 | at least 1 (missed at tt and ff, pending) | schematic, lane |
 | supply_gain | Largest transfer from vdd to a slicer's input pair, 10 MHz to 16 GHz (project row) | 0.68 V/V | 0.73 V/V | 0.73 V/V | 1 V/V | schematic, supply |
 | decision_errors, decision_setup, decision_hold | Decision path: wrong bits of 168, setup and hold at the first demux stage (project rows) | | 0, 36.2 ps, 36.9 ps | 0, 42.2 ps, 42.7 ps | 0 bits, 0 ps | schematic, decision_timing |
 | divider_reset_high, _low, _restart | clk_2g after a divider reset: shortest high, low; one restart phase (project rows) | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps | schematic, divider_reset |
@@ -54,7 +54,7 @@ Every figure in the table comes from the final clean-clone CI run of this versio
 | | Eye, input-referred (eye over the model's Z to the slicer pair) | 33.7 uA | 32.2 uA | 36.3 uA | 26 uA at ss (design review R4) | schematic, lane and model |
 | | Front-end transimpedance and bandwidth at the slicer pair | 3.33 kOhm, 7.2 GHz | 2.69 kOhm, 5.0 GHz | 3.48 kOhm, 9.0 GHz | | schematic, frontend_noise |
 | | h1 at the sampling delay | 47.5 mV | 53.1 mV | 34.9 mV | | schematic, model block runs |
-| | Trim codes E+, E-, O+, O- found by the sequencer on the model | 72, 55, 72, 57 | 74, 54, 73, 56 | 69, 58, 69, 60 | | RTL on the model, lane |
+| | Trim codes E+, E-, O+, O- found by the sequencer on the model | 73, 55, 72, 57 | 74, 55, 74, 56 | 70, 58, 70, 60 | | RTL on the model, lane |
 | | Lowest error-free swing over 254 bits, and the model's swing for 1e-12 | 30 uApp (model 44.8) | 25 uApp (model 45.8) | 30 uApp (model 44.4) | printed | schematic and model, make sensitivity |
 | | Error-free sampling window over 254 bits, and the model's width at 1e-12 | | 48 to 64 ps (model 6.4 ps) | | printed | schematic and model, make timing-margin |
 
@@ -62,7 +62,7 @@ Every figure in the table comes from the final clean-clone CI run of this versio
 
 The lane figures come from a transient of a few hundred bits: the error count says that these bits were decided right, not that the bit error rate is low, and ngspice's devices are silent in a transient. The BER is the model's estimate with the noise and jitter stated in the row.
 
-The lane runs on its trained thresholds: each slicer's realised threshold over the counted bits lies within 0.18 of a step of its code's at every corner. At ss the two slicers of each phase decide 24 and 17 bits apart, and the speculative select takes the right one. At tt and ff the eye without the DFE is still open at 60 uApp, so the two slicers of a phase agree on every bit and the DFE widens the eye rather than deciding bits. The project row asking for a disagreement on each phase is therefore missed at tt and ff and listed in `signoff/pending`, and the speculative loop deciding bits at every corner of its rows is held by decision_timing, whose middle bits lie inside +-h1. The replica chain drives the reference sides directly, with a 126 fF dummy at its pad, so the supply reaches a slicer's input pair with at most 0.73 V/V, where one chain alone gives 6 to 12 V/V.
+The lane runs on its trained thresholds: each slicer's realised threshold over the counted bits lies within 0.18 of a step of its code's at every corner. At ss the two slicers of each phase decide 20 and 23 bits apart, and the speculative select takes the right one. At tt and ff the eye without the DFE is still open at 60 uApp, so the two slicers of a phase agree on every bit and the DFE widens the eye rather than deciding bits. The project row asking for a disagreement on each phase is therefore missed at tt and ff and listed in `signoff/pending`, and the speculative loop deciding bits at every corner of its rows is held by decision_timing, whose middle bits lie inside +-h1. The replica chain drives the reference sides directly, with a 126 fF dummy at its pad, so the supply reaches a slicer's input pair with at most 0.73 V/V, where one chain alone gives 6 to 12 V/V.
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. With the noise taken at the slicer pair, both chains, the model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at tt and ff, and at 0.30 at ss, where the narrowest width's noise (1.78 uA rms) raises the swing it needs. Every width of the sweep meets the eye and BER rows, and the TIA sits within one sweep point of the model's choice at every corner. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
@@ -101,11 +101,11 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench of the lane at the corners of its rows and holds each figure to the specification's rows and to the project's own rows, and `signoff run signoff/slicer_sg13g2.toml` does the same, with DRC, LVS and extraction, for the slicer drawn on IHP SG13G2. Each run's last line is its verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The lane's whole run of this version ends with SIGNOFF OPEN, because the project's row lane_disagreements is missed at tt and ff and stands in `signoff/pending`, and the slicer's ends with SIGNOFF OPEN because its rows wait for a layout of trim_sg. The items there without a configuration's name are the project's own, which the command does not check, and CI prints them all beside the verdicts. `signoff/rx_lane.limits.toml` and `signoff/slicer_sg13g2.limits.toml` are equal copies of the locked limits, and `signoff/rx_lane.toml` and `signoff/slicer_sg13g2.toml` add the leaf cells, the benches and the project's rows.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench of the lane at the corners of its rows and holds each figure to the specification's rows and to the project's own rows, and `signoff run signoff/slicer_sg13g2.toml` does the same, with DRC, LVS and extraction, for the slicer drawn on IHP SG13G2. Each run's last line is its verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The lane's whole run of this version ends with SIGNOFF OPEN, because the project's row lane_disagreements is missed at tt and ff and the phase and four-lane rows have no bench yet, all standing in `signoff/pending`, and the slicer's ends with SIGNOFF OPEN because its rows wait for a layout of trim_sg. The items there without a configuration's name are the project's own, which the command does not check, and CI prints them all beside the verdicts. `signoff/rx_lane.limits.toml` and `signoff/slicer_sg13g2.limits.toml` are equal copies of the locked limits, and `signoff/rx_lane.toml` and `signoff/slicer_sg13g2.toml` add the leaf cells, the benches and the project's rows.
 
 The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout enters a floorplan sized for pads, 4 % utilisation and a placement density of 0.06, and must fail setup_slow, because the flow's bounded repair cannot bring the spread logic back to time. In the slicer's configuration, fault_slicer_layout draws the slicer's vss rail without its substrate ties and must fail LVS.
 
-CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 560 tests passed, all six planted faults were caught, and the sign-off took 2798 s, 171 s for the slicer's configuration and 2627 s for the lane's (spec 1473 s, faults 1153 s), against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. In the CI run before, the faulted flow of fault_layout took 1248 s of the 1250 s fault phase. The CPU of each bench is in the datasheet's verification section.
+CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 570 tests passed, all six planted faults were caught, and the sign-off took 2217 s, 150 s for the slicer's configuration and 2067 s for the lane's (spec 967 s, faults 1099 s), against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. The whole of `.ci/run` took 2304 s. In an earlier CI run, the faulted flow of fault_layout took 1248 s of the 1250 s fault phase. The CPU of each bench is in the datasheet's verification section.
 
 ## Repository
 
