@@ -1022,8 +1022,8 @@ Tail headroom                 0.38 V      0.41 V      0.35 V      0.37 V      pr
 Trim range, smaller end       167.4 mV    157.0 mV    158.2 mV    178.0 mV    150 mV
 Largest trim step             2.70 mV     2.53 mV     2.54 mV     2.87 mV     3 mV
 Trim monotonic                yes         yes         yes         yes         project row
-Offset before trim            0.8 to 19.9 mV                                  printed
-Offset after trim             at most 1.45 mV                                 8 mV
+Offset before trim, worst     19.9 mV                                         printed
+Offset after trim, worst      1.45 mV                                         8 mV
 Power, vcc and vdd            14.4 mW                                         printed
 ============================  ==========  ==========  ==========  ==========  ============
 
@@ -1034,7 +1034,7 @@ and referred to the input by thresholds found by decisions at codes 0, 64 and
 the coupling ratio at 100 MHz, which the trim_check row prints. The power is
 the plan's 5 mW three times over: the two latches draw some 1.7 mA each, the
 followers some 1 mA each and the ladder 0.4 mA. The configuration's whole
-run took 171 s of wall on eight cores in that CI run.
+run took 150 s of wall on eight cores in that CI run.
 
 10.3 Layout, DRC and LVS
 ------------------------
