@@ -848,7 +848,10 @@ fault_speculative by 16 wrong bits at ss and at ff, fault_layout by a setup
 slack of -0.075 ns at the slow corner, and fault_slicer_layout by LVS, with
 the 18 transistors' substrate on a net apart from vss. 570 tests ran and
 passed. The flow took 416 s of the spec phase's wall on four cores. The whole
-.ci/run took 2304 s.
+.ci/run took 2304 s. A second clean-clone CI run, on a commit that differs
+only in the documents and the reasons of the pending list, printed every figure
+equal and took 2307 s of sign-off and 2384 s in all, its benches taking up to
+a third more CPU.
 
 8.2 Logic Bench
 ---------------

@@ -105,7 +105,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout enters a floorplan sized for pads, 4 % utilisation and a placement density of 0.06, and must fail setup_slow, because the flow's bounded repair cannot bring the spread logic back to time. In the slicer's configuration, fault_slicer_layout draws the slicer's vss rail without its substrate ties and must fail LVS.
 
-CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 570 tests passed, all six planted faults were caught, and the sign-off took 2217 s, 150 s for the slicer's configuration and 2067 s for the lane's (spec 967 s, faults 1099 s), against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. The whole of `.ci/run` took 2304 s. In an earlier CI run, the faulted flow of fault_layout took 1248 s of the 1250 s fault phase. The CPU of each bench is in the datasheet's verification section.
+CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 570 tests passed, all six planted faults were caught, and the sign-off took 2217 s, 150 s for the slicer's configuration and 2067 s for the lane's (spec 967 s, faults 1099 s), against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. The whole of `.ci/run` took 2304 s. A second clean-clone CI run, on the commit that differs from it only in the documents and the reasons of the pending list, printed every figure equal and took 2307 s of sign-off (slicer 161 s, lane 2146 s with spec 1095 s and faults 1050 s) and 2384 s in all. In an earlier CI run, the faulted flow of fault_layout took 1248 s of the 1250 s fault phase. The CPU of each bench is in the datasheet's verification section.
 
 ## Repository
 
