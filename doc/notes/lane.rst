@@ -179,3 +179,18 @@ ss the lowest 1 and highest 0 lie at +14.2 and -12.2 mV, inside about
 Fix: none in the circuit. The speculative loop is shown deciding bits by the
 decision_timing bench at ss and ff, whose middle bits lie inside +-h1, and by
 the lane at the corners where the eye without the DFE closes.
+
+3.8 Margin scans without the divider pause
+------------------------------------------
+
+Symptom: the margin scans (``make sensitivity`` and ``make timing-margin``)
+called the bring-up with four arguments after it had gained a fifth, the
+pause of clk_2g after a divider reset, so either scan would have stopped with
+a TypeError before its first lane run. It was found by reading the code when
+the Python was laid out in floors, and neither scan was run after the fix.
+
+Cause: the lane bench passed the pause from its own divider run, while the
+margin scans' preparation still returned only the settling time.
+
+Fix: the scans' preparation runs the divider pause as the lane does and
+passes it to every bring-up.
