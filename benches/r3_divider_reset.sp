@@ -20,9 +20,11 @@ Vckb ckb_src 0 pulse({vdd} 0 100p 15p 15p 47.5p 125p)
 Rck  ck_src  ck_in  100
 Rckb ckb_src ckb_in 100
 
-* Requests every 4.065 ns, high for 2 ns, so each lands 65 ps later in the
-* clk_2g period than the one before and eight of them cover the period.
-Vrst rst_src 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4.065n)
+* Requests every 3.065 ns, high for 2 ns, so each lands 65 ps later in the
+* clk_2g period than the one before and eight of them cover the period. The
+* hold count of one request clears about 1 ns after it falls, well before the
+* next request passes the synchroniser.
+Vrst rst_src 0 pulse(0 {vdd} 1n 15p 15p 1.985n 3.065n)
 Rrst rst_src div_rst 100
 
 * ------------------------------------------------------------------------------
@@ -51,7 +53,9 @@ Cclkb  clk_2gb 0 {4.8f*cscale}
 * Analysis
 * ------------------------------------------------------------------------------
 
-.tran 1p 32.5n
+* A 2 ps step moves the edges measured here by less than 0.2 ps from a 1 ps
+* step, at 60 % of the run time.
+.tran 2p 25.5n
 
 .control
 run
@@ -64,7 +68,7 @@ let low_all = 1
 let equal = 1
 let request = 0
 while request lt 8
-  let request_time = 1n + request*4.065n
+  let request_time = 1n + request*3.065n
   let start = request_time - 0.6n
   let stop = request_time + 2.4n
   meas tran offset_edge when v(clk_2g)=$&half rise=1 td=$&start

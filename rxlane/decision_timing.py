@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from sim import corners, spice
-from sim.cpu import child_seconds
+from sim.cpu import cpu_seconds
 from sim.measure import crossings
 
 DECK = corners.ROOT / "benches" / "r1_decision_timing.sp"
@@ -31,8 +31,9 @@ H1            = 0.040
 FULL_SWING    = 0.150
 OVERDRIVE     = 0.005
 
-RAMP_SPAN     = 0.060
-RAMP_TIME     = 16e-9
+RAMP_FROM     = -0.100
+RAMP_STEP     = 1.5625e-3
+RAMP_REACH    = 0.030
 
 WARM_UP_BITS  = 8
 SAMPLE_DELAY  = 125e-12
@@ -121,9 +122,31 @@ def data_source(samples):
     return f"Vdata data_source mid pwl(\n{body}\n+ )"
 
 
+def ramp_points():
+    # One clock period of the ramp climbs one step of a fixed grid from
+    # RAMP_FROM. Only the stretches within RAMP_REACH of -h1 and +h1 are run,
+    # each on the grid, with one period of steeper climb between them, so every
+    # slicer edge near a threshold sees the level it would see on one long ramp.
+    points, period = [], 0
+    for centre in (-H1, H1):
+        first = int(np.floor(round((centre - RAMP_REACH - RAMP_FROM) / RAMP_STEP, 6)))
+        last = int(np.ceil(round((centre + RAMP_REACH - RAMP_FROM) / RAMP_STEP, 6)))
+        if points:
+            period += 1
+        points.append((period, RAMP_FROM + first * RAMP_STEP))
+        period += last - first
+        points.append((period, RAMP_FROM + last * RAMP_STEP))
+    return points
+
+
 def ramp_source():
-    return (f"Vdata data_source mid pwl(0 {-RAMP_SPAN - H1:.4f} {{start}} {-RAMP_SPAN - H1:.4f} "
-            f"{{start+{RAMP_TIME:.4g}}} {RAMP_SPAN + H1:.4f})")
+    points = [f"0 {ramp_points()[0][1]:.7f}"]
+    points += [f"{{start+{period}*period}} {level:.7f}" for period, level in ramp_points()]
+    return f"Vdata data_source mid pwl({' '.join(points)})"
+
+
+def ramp_stop_time():
+    return START + (ramp_points()[-1][0] + 2) * PERIOD
 
 
 def stop_time(bits):
@@ -158,10 +181,49 @@ def setting_values(settings):
     return values
 
 
+# The offset run leaves these out, because the ramp reads the SR latches only.
+DEMUX_CLOCKS = """* ------------------------------------------------------------------------------
+* 4 GHz demux clocks
+* ------------------------------------------------------------------------------
+* The odd clocks follow the nominal ckb edge, not the skewed one.
+
+Vclk_even0 clk_even0_source 0 pulse(0 {vdd} {start+phase_even-edge/2} {edge} {edge} {period-edge} {2*period})
+Vclk_even1 clk_even1_source 0 pulse(0 {vdd} {start+period+phase_even-edge/2} {edge} {edge} {period-edge} {2*period})
+Vclk_odd0  clk_odd0_source  0 pulse(0 {vdd} {start+period/2+phase_odd-edge/2} {edge} {edge} {period-edge} {2*period})
+Vclk_odd1  clk_odd1_source  0 pulse(0 {vdd} {start+3*period/2+phase_odd-edge/2} {edge} {edge} {period-edge} {2*period})
+Rclk_even0 clk_even0_source clk_even0 100
+Rclk_even1 clk_even1_source clk_even1 100
+Rclk_odd0  clk_odd0_source  clk_odd0  100
+Rclk_odd1  clk_odd1_source  clk_odd1  100
+
+"""
+
+DECISION = """
+Xdecision ep_q ep_qb em_q em_qb op_q op_qb om_q om_qb ck ckb e eb o ob vdd_decision 0 decision
+
+* ------------------------------------------------------------------------------
+* First demux stage
+* ------------------------------------------------------------------------------
+
+Xdff_even0 e clk_even0 q_even0 qb_even0 vdd 0 dff
+Xdff_even1 e clk_even1 q_even1 qb_even1 vdd 0 dff
+Xdff_odd0  o clk_odd0  q_odd0  qb_odd0  vdd 0 dff
+Xdff_odd1  o clk_odd1  q_odd1  qb_odd1  vdd 0 dff
+
+* second stage inputs
+Cnext_even0 q_even0 0 {0.5f*cscale}
+Cnext_even1 q_even1 0 {0.5f*cscale}
+Cnext_odd0  q_odd0  0 {0.5f*cscale}
+Cnext_odd1  q_odd1  0 {0.5f*cscale}
+"""
+
+
 def deck_text(bits, samples, ramp=False, settings=None, head=(), assembly="circuits/assembly/decision.sp"):
     # without a head (header and cells) the text is the committed deck
-    stop = START + RAMP_TIME + 2 * PERIOD if ramp else stop_time(bits)
+    stop = ramp_stop_time() if ramp else stop_time(bits)
     probes = RAMP_PROBES if ramp else PROBES
+    demux_clocks = "" if ramp else DEMUX_CLOCKS
+    decision = "" if ramp else DECISION
     values = setting_values(settings or {})
     includes = "".join(f".include {path}\n" for path in (*head, assembly))
     return f"""r1_decision_timing decision loop timing at the first demux stage
@@ -197,21 +259,7 @@ Vckb ckb_source 0 pulse({{vdd}} 0 {{start+skew-edge/2}} {{edge}} {{edge}} {{duty
 Rck  ck_source  ck  100
 Rckb ckb_source ckb 100
 
-* ------------------------------------------------------------------------------
-* 4 GHz demux clocks
-* ------------------------------------------------------------------------------
-* The odd clocks follow the nominal ckb edge, not the skewed one.
-
-Vclk_even0 clk_even0_source 0 pulse(0 {{vdd}} {{start+phase_even-edge/2}} {{edge}} {{edge}} {{period-edge}} {{2*period}})
-Vclk_even1 clk_even1_source 0 pulse(0 {{vdd}} {{start+period+phase_even-edge/2}} {{edge}} {{edge}} {{period-edge}} {{2*period}})
-Vclk_odd0  clk_odd0_source  0 pulse(0 {{vdd}} {{start+period/2+phase_odd-edge/2}} {{edge}} {{edge}} {{period-edge}} {{2*period}})
-Vclk_odd1  clk_odd1_source  0 pulse(0 {{vdd}} {{start+3*period/2+phase_odd-edge/2}} {{edge}} {{edge}} {{period-edge}} {{2*period}})
-Rclk_even0 clk_even0_source clk_even0 100
-Rclk_even1 clk_even1_source clk_even1 100
-Rclk_odd0  clk_odd0_source  clk_odd0  100
-Rclk_odd1  clk_odd1_source  clk_odd1  100
-
-* ------------------------------------------------------------------------------
+{demux_clocks}* ------------------------------------------------------------------------------
 * Slicer inputs
 * ------------------------------------------------------------------------------
 * The data source is stiff, so that each level settles at the slicers before
@@ -238,8 +286,9 @@ Cs_om   inn_om 0      {{0.5p*cscale}}
 * ------------------------------------------------------------------------------
 * Slicers, SR latches and decision path
 * ------------------------------------------------------------------------------
-* Keep this order. The offset run draws the same mismatch only while the
-* instances expand in the same order.
+* Keep this order. Mismatch is drawn as the instances expand, so the offset
+* run, which stops after the SR latches, draws the same slicers as the timing
+* runs.
 
 Xslicer_ep inp inn_ep ck  set_ep reset_ep vdd 0 strongarm
 Xslicer_em inp inn_em ck  set_em reset_em vdd 0 strongarm
@@ -249,24 +298,7 @@ Xlatch_ep  set_ep reset_ep ep_q ep_qb vdd_decision 0 sr_latch
 Xlatch_em  set_em reset_em em_q em_qb vdd_decision 0 sr_latch
 Xlatch_op  set_op reset_op op_q op_qb vdd_decision 0 sr_latch
 Xlatch_om  set_om reset_om om_q om_qb vdd_decision 0 sr_latch
-
-Xdecision ep_q ep_qb em_q em_qb op_q op_qb om_q om_qb ck ckb e eb o ob vdd_decision 0 decision
-
-* ------------------------------------------------------------------------------
-* First demux stage
-* ------------------------------------------------------------------------------
-
-Xdff_even0 e clk_even0 q_even0 qb_even0 vdd 0 dff
-Xdff_even1 e clk_even1 q_even1 qb_even1 vdd 0 dff
-Xdff_odd0  o clk_odd0  q_odd0  qb_odd0  vdd 0 dff
-Xdff_odd1  o clk_odd1  q_odd1  qb_odd1  vdd 0 dff
-
-* second stage inputs
-Cnext_even0 q_even0 0 {{0.5f*cscale}}
-Cnext_even1 q_even1 0 {{0.5f*cscale}}
-Cnext_odd0  q_odd0  0 {{0.5f*cscale}}
-Cnext_odd1  q_odd1  0 {{0.5f*cscale}}
-
+{decision}
 .control
 tran {STEP:.4g} {stop:.6g} 0 1p
 linearize {" ".join(probes)}
@@ -501,7 +533,7 @@ def main():
     print(f"decision_power_uw = {power * 1e6:.1f}")
     for key, value in summary(results).items():
         print(f"{key} = {value:.2f}" if key.endswith("_ps") else f"{key} = {value}")
-    print(f"cpu_s = {child_seconds():.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

@@ -19,8 +19,8 @@ HIGH       = 260e-12
 LOW        = PERIOD - HIGH
 PHASE      = 65e-12
 SLOT       = 1
-END        = 32.5e-9
-REQUESTS   = [1e-9 + request * 4.065e-9 for request in range(8)]
+END        = 25.5e-9
+REQUESTS   = [1e-9 + request * 3.065e-9 for request in range(8)]
 
 
 # ------------------------------------------------------------------------------
@@ -108,6 +108,19 @@ def test_the_deck_measures_clk_2g_against_ck():
     assert "meas tran ck_edge when v(ck)=$&half rise=1 td=$&before" in text
     for figure in ("restart_equal", "high_min_ps", "low_min_ps"):
         assert f'echo "{figure} = ' in text
+
+
+def test_requests_and_the_walk_share_one_spacing():
+    # the source's period, the walk's request times and the run's end agree
+    text = DECK.read_text()
+    source = next(line for line in text.splitlines() if line.startswith("Vrst"))
+    delay, rise, fall, width, period = source.split("pulse(")[1].rstrip(")").split()[2:]
+    assert (delay, rise, fall, width) == ("1n", "15p", "15p", "1.985n")
+    assert float(period.rstrip("n")) * 1e-9 == pytest.approx(REQUESTS[1] - REQUESTS[0])
+    assert "let request_time = 1n + request*3.065n" in text
+    analysis = next(line for line in text.splitlines() if line.startswith(".tran"))
+    assert analysis.split() == [".tran", "2p", "25.5n"]
+    assert END >= REQUESTS[-1] + 2.4e-9 + PERIOD
 
 
 def test_clean_clocks_give_their_phases(tmp_path):

@@ -3,12 +3,14 @@
 # Decision loop timing measurements on synthetic waveforms
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
 from rxlane import decision_timing as r1
 from rxlane.decision_timing import PERIOD, START, UNIT_INTERVAL
-from sim import spice
+from sim import corners, spice
 
 VDD         = 0.7
 STEP        = 0.25e-12
@@ -174,9 +176,12 @@ def test_missing_sampling_clock_fails(bits):
 # Slicer offsets from the ramp
 # ------------------------------------------------------------------------------
 
-def ramp_waves(offsets, span=0.1, periods=120):
+def ramp_waves(offsets, span=0.1, periods=120, windowed=False):
     time = np.arange(0, START + periods * PERIOD, STEP)
     data = -span + 2 * span * np.clip((time - START) / ((periods - 2) * PERIOD), 0, 1)
+    if windowed:
+        moments, values = zip(*r1.ramp_points())
+        data = np.interp(time, START + PERIOD * np.array(moments), values)
     waves = {"data_source": data,
              "ck": levels(time, [(START + p * PERIOD, 1) for p in range(periods)] +
                           [(START + (p + 0.5) * PERIOD, 0) for p in range(periods)], 0),
@@ -202,6 +207,33 @@ def test_ramp_thresholds_keep_their_sign():
 
 def test_ramp_that_never_flips_fails():
     time, waves = ramp_waves({"ep": 0.0, "em": 0.0, "op": 0.0, "om": 0.5})
+    with pytest.raises(ValueError):
+        r1.ramp_thresholds(time, waves, VDD)
+
+
+def test_ramp_runs_two_stretches_of_the_long_ramp_grid():
+    # -100 mV plus 1.5625 mV a period: steps 19 to 58 and 70 to 109 hold
+    # -70 to -10 mV and 10 to 70 mV, one period of climb between them
+    points = r1.ramp_points()
+    assert [period for period, _ in points] == [0, 39, 40, 79]
+    steps = [(level - r1.RAMP_FROM) / r1.RAMP_STEP for _, level in points]
+    assert steps == pytest.approx([19, 58, 70, 109])
+    for (first, low), (last, high), centre in ((points[0], points[1], -r1.H1), (points[2], points[3], r1.H1)):
+        assert (high - low) / (last - first) == pytest.approx(r1.RAMP_STEP)
+        assert low <= centre - r1.RAMP_REACH and high >= centre + r1.RAMP_REACH
+    assert r1.ramp_stop_time() == pytest.approx(START + 81 * PERIOD)
+
+
+def test_windowed_ramp_finds_offsets_up_to_its_reach():
+    offsets = {"ep": 25e-3, "em": -27e-3, "op": -12e-3, "om": 3e-3}
+    time, waves = ramp_waves(offsets, periods=82, windowed=True)
+    found = r1.ramp_thresholds(time, waves, VDD)
+    for name, offset in offsets.items():
+        assert found[name] == pytest.approx(offset, abs=r1.RAMP_STEP)
+
+
+def test_offset_beyond_the_reach_of_the_ramp_fails():
+    time, waves = ramp_waves({"ep": 0.0, "em": 0.0, "op": 35e-3, "om": 0.0}, periods=82, windowed=True)
     with pytest.raises(ValueError):
         r1.ramp_thresholds(time, waves, VDD)
 
@@ -260,6 +292,39 @@ def test_unknown_or_garbled_setting_fails(bits):
         r1.deck_text(bits, samples, settings={"dutty": 0.5})
     with pytest.raises(ValueError):
         r1.deck_text(bits, samples, settings={"skew": float("nan")})
+
+
+def test_offset_deck_stops_after_the_sr_latches(bits):
+    samples = r1.pattern()[1]
+    instances = lambda text: [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    ramp = instances(r1.deck_text(bits, samples, ramp=True))
+    timing = instances(r1.deck_text(bits, samples))
+    assert ramp == timing[:len(ramp)]
+    assert ramp[-1] == "Xlatch_om"
+    assert {"Xdecision", "Xdff_odd1"} <= set(timing) - set(ramp)
+
+
+def mismatch_draws(bits, samples, ramp, folder, seed=1):
+    devices = [("xslicer_ep", "ninp"), ("xslicer_op", "ninn"), ("xslicer_om", "npip"), ("xlatch_om", "nnq")]
+    header, cells = folder / f"header_{seed}.spice", folder / "cells.spice"
+    header.write_text(corners.header("tt", seed))
+    cells.write_text(corners.cells_netlist())
+    deck = r1.deck_text(bits, samples, ramp=ramp, head=(header, cells),
+                        assembly=corners.ROOT / "circuits" / "assembly" / "decision.sp")
+    shows = [f"show n.{instance}.{device} : delvtrand" for instance, device in devices]
+    deck = "\n".join([deck.split(".control")[0], ".control", *shows, "quit", ".endc", ".end", ""])
+    log = spice.run(deck, folder, f"draws_{int(ramp)}_{seed}", minutes=2)
+    values = [float(value) for value in re.findall(r"delvtrand\s+(\S+)", log)]
+    assert len(values) == len(devices)
+    return values
+
+
+def test_offset_and_timing_decks_draw_the_same_slicers(bits, tmp_path):
+    samples = r1.pattern()[1]
+    ramp = mismatch_draws(bits, samples, True, tmp_path)
+    assert ramp == mismatch_draws(bits, samples, False, tmp_path)
+    assert len(set(ramp)) == len(ramp) and all(value != 0 for value in ramp)
+    assert ramp != mismatch_draws(bits, samples, True, tmp_path, seed=2)
 
 
 def test_pattern_decides_as_sent():
