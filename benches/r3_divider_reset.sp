@@ -53,8 +53,8 @@ Cclkb  clk_2gb 0 {4.8f*cscale}
 * Analysis
 * ------------------------------------------------------------------------------
 
-* A 2 ps step moves the edges measured here by less than 0.2 ps from a 1 ps
-* step, at 60 % of the run time.
+* A 2 ps step moves the edges measured here by 0.3 ps at most against a 1 ps
+* step, in about 60 % of the run time.
 .tran 2p 25.5n
 
 .control

@@ -172,18 +172,33 @@ means that every request restarted clk_2g on the same ck edge of the same ck
 cycle of four. The table gives the worst case over the eight requests, from
 the sign-off bench at each corner. All three rows are met.
 
+The requests are 2 ns long and start every 3.065 ns, six clk_2g periods and
+65 ps, with the first at 1 ns. Each request's edges are walked from 0.6 ns
+before it to 2.4 ns after it, and the run ends at 25.5 ns with a maximum step
+of 2 ps. In the waveforms at tt the hold count of a request cleared about
+1 ns after the request fell, and the next hold started 0.44 ns or more after
+that, so every request met an idle reset sequence. The figures below come
+from ``signoff sim`` at each corner on this deck.
+
 ===============================  =======  =======  =======  ======
 Figure                           tt       ss       ff       Unit
 ===============================  =======  =======  =======  ======
-Restart, ck rise to clk_2g rise  46.4     64.7     35.3     ps
+Restart, ck rise to clk_2g rise  46.5     64.8     35.5     ps
 Restart equal for all requests   yes      yes      yes
-Shortest clk_2g high phase       254.2    254.8    253.7    ps
-Shortest clk_2g low phase        245.8    245.1    246.3    ps
+Shortest clk_2g high phase       254.2    254.8    253.6    ps
+Shortest clk_2g low phase        245.8    245.1    246.2    ps
 clk_2g pause                     745.8    745.2    746.3    ps
 ===============================  =======  =======  =======  ======
 
 The restart also falls in the same ck cycle of four for every request, so the
 phase is equal modulo 500 ps and not only modulo one ck cycle.
+
+The deck ran before with requests 4.065 ns apart, a 1 ps step and 32.5 ns.
+Against that run (the clean-clone CI run of 8b16644) the shortest phases
+moved by 0.1 ps at most and the restart phase by 0.14, 0.11 and 0.27 ps at tt,
+ss and ff. Each request met clk_2g at the same offset within its period in
+both runs, so the moves come from the time step, which places each crossing
+between coarser points.
 
 Both benches were also run once outside CI at four crossings of the locked
 corners, by ``make crossed`` (for example ``signoff sim signoff/rx_lane.toml
@@ -192,7 +207,8 @@ at 0 C and 0.665 V, and ff hot the ff models at 85 C and 0.665 V. Neither deck
 nor the cells below it use rscale, and sign-off refuses ``--at rscale`` on a
 deck that never uses it, so the last two columns move cscale alone (0.85 at
 ss, 1.15 at ff). Every divider-reset row holds and every word is right, as
-the table below shows.
+the table below shows. The divider-reset figures of these crossings come from
+the former deck (requests 4.065 ns apart, 1 ps step) and were not run again.
 
 ===============================  ========  ========  ==========  ==========  ======
 Figure                           ss cold   ff hot    ss, C -15   ff, C +15   Unit
@@ -242,7 +258,10 @@ c2q on a ck rising edge, roughly 50 ps from either change, and the hold of the
 eight-stage hold counter ran 5 ns of the clocking alone in 4.5 CPU minutes.
 The flip-flop now has unclocked single-fin LVT keepers and 16 devices, and the
 hold counter has five stages. In the runs above demux_tran took 5.5 to 8 CPU
-minutes for 22 ns, and r3_divider_reset 2.7 to 4 for 32.5 ns.
+minutes for 22 ns. r3_divider_reset took 154 to 163 s a corner for 32.5 ns
+at a 1 ps step in the CI run of 8b16644. In the ``signoff sim`` runs of the
+table above it took 59 to 62 s a corner for 25.5 ns at a 2 ps step, while the
+former deck took 112 s at tt on the same machine.
 
 **Bench scripts.** In a .control block ``<`` and ``>`` redirect input and
 output, so comparisons must use lt, gt, le, ge, eq and ne. A measure that finds

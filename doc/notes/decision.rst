@@ -103,7 +103,7 @@ decision_timing. It writes its decks around the header and cells that sign-off
 supplies for the corner, and takes the supply from sign-off as well, so a run
 with a moved supply measures at that supply. No row reads the bench, so a whole
 sign-off run leaves it out, and it is run as below (``make r1``). One corner
-takes about 4 CPU minutes.
+takes about 2 CPU minutes (Section 4.5).
 
 ::
 
@@ -124,6 +124,15 @@ the Cherry-Hooper's output impedance are not covered here and are left to the
 lane testbench. Before the timing runs, a slow ramp of the data measures each
 slicer's threshold at the same seed, referred to the source voltages, and the
 taps are corrected by it. The ramp resolves 1.6 mV per decision.
+
+The ramp climbs 1.5625 mV per clock period on a grid that starts at -100 mV,
+and only the two stretches from -70 to -10 mV and from 10 to 70 mV are run,
+joined by one period of steeper climb. Every slicer edge in a stretch sees a
+grid level, so a threshold within 30 mV of its tap is found as on one ramp
+from -100 to 100 mV, and a larger offset stops the bench. The ramp deck holds
+the slicers and SR latches without the decision path and the demux stage.
+Mismatch is drawn as the instances expand, and these come last, so both decks
+draw the same slicers (checked in tests/test_r1_timing.py).
 
 The 8 GHz clocks are rail to rail with 15 ps edges through 100 Ohm. ckb is the
 complement of ck delayed by the skew, so the duty cycle moves the odd slicer
@@ -221,6 +230,35 @@ Bits captured wrong                 0        0        0            0            
 The SR latches, muxes and D latches draw 41 uW at tt (34 uW at ss, 51 uW at
 ff) with the testbench pattern at 50 % duty, against the plan's 0.4 mW. The
 pattern is not PRBS, so the figure is indicative only.
+
+4.5 Run Time
+------------
+
+A corner runs six transients: the offset ramp, the run at 50 % duty that sets
+the sampling phase, and the four duty and skew cases. On a shared development
+machine the former ramp, 16 ns over the whole deck, took 77 s of the bench's
+187 s at ss. The ramp now runs 10.4 ns on the slicers and SR latches alone
+(Section 4.1), and the timing decks are unchanged. The table below gives the
+CPU seconds of the bench, counting the driver and its ngspice runs, from the
+clean-clone CI run of 8b16644 and from ``signoff sim`` runs of the present
+bench on the development machine.
+
+==================================  ======  ======  ======
+Run                                 ss      ff      Unit
+==================================  ======  ======  ======
+Former bench, CI run of 8b16644     258     247     s
+Present bench                       105     148     s
+Offset ramp in the present bench    16      18      s
+Each timing transient               16-19   24-28   s
+==================================  ======  ======  ======
+
+The timing transients are the same decks in both benches, so their spread
+between runs comes from the load on the shared machine. Every figure that the
+bench prints equalled that of the CI run, except the slicer offsets, which
+moved by 2 uV at most. Without the decision path's D latches on ck and ckb,
+the clock edges come 0.06 ps earlier on the ramp at ss, which is where the
+2 uV arise, against the 1.6 mV resolution of the ramp. In the per-case lines
+of the log, one latch hold at ff read 31.7 ps where it had read 31.8 ps.
 
 5. Application Notes
 ====================
