@@ -22,8 +22,8 @@ Rckb ckb_src ckb_in 100
 
 * Requests every 3.065 ns, high for 2 ns, so each lands 65 ps later in the
 * clk_2g period than the one before and eight of them cover the period. The
-* hold count of one request clears about 1 ns after it falls, well before the
-* next request passes the synchroniser.
+* hold count of one request clears about 1 ns after it falls, before the next
+* request passes the synchroniser.
 Vrst rst_src 0 pulse(0 {vdd} 1n 15p 15p 1.985n 3.065n)
 Rrst rst_src div_rst 100
 
