@@ -32,7 +32,7 @@ WAIT     = 1.4e-6
 
 # the divider_reset deck cut to its first request
 DIVIDER_DECK = Path(__file__).resolve().parent.parent / "benches" / "r3_divider_reset.sp"
-PAUSE_CUTS   = {".tran 1p 32.5n": ".tran 1p 4.5n", "while request lt 8": "while request lt 1"}
+PAUSE_CUTS   = {".tran 2p 25.5n": ".tran 2p 4.5n", "while request lt 8": "while request lt 1"}
 
 FIELDS = ("corner", "vdd", "ui", "victim", "aggressors", "z_mid", "step", "offsets", "tau", "noise_ua",
           "pause_ps", "seed")
