@@ -6,12 +6,11 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from sim import bisect, corners, spice, threshold, trim_dac
+from sim import bisect, corners, spice, threshold, trim_dac, trim_search
 from sim.cpu import cpu_seconds
 
 SEED  = 1
@@ -20,10 +19,11 @@ CODES = 128
 # bisected codes: the ends and both sides of the longer carries
 BISECTED = (0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126, 127)
 
-# Four runs, each outward from its first code. A run's first search has the
-# widest bracket and one far from a known code the next widest, so the runs
-# that hold fewer codes hold more of those.
-BRANCHES = ((64, 95), (111, 126, 127), (63, 31, 15), (7, 3, 1, 0))
+# Search order. The thresholds of the high codes rise through a run (about
+# 0.02 mV/ns at code 126, ff), so both codes of each adjacent pair come after
+# the three that are predicted worst, and each pair's two searches take about
+# as many tests.
+ORDER = (64, 95, 31, 111, 15, 127, 126, 0, 1, 3, 7, 63)
 END_CODES = (0, 64, 127)
 
 # half widths of the first bracket: next to a bisected code, further out,
@@ -35,18 +35,18 @@ START_WIDTH = 2e-3
 # The DC transfer is referred to the threshold by the coupling ratio taken
 # with the clocks low, while a decision sees the slicer input as it starts to
 # evaluate. The ratio that the bisections gave lay 1.0 to 1.5 % below it at
-# tt, ss and ff, so a move from a single bisected code is trusted to 3 %.
+# tt, ss and ff, so a move from one or two bisected codes is trusted to 3 %.
 RATIO_DOUBT = 0.03
+
+# The bisected thresholds bow away from the DC transfer by up to 0.9 mV, the
+# same for the four slicers. A cubic in the transfer through the bisected
+# codes of the last run followed them to 0.4 mV once 64, 95 and 31 were known.
+BOW_DEGREE = 3
 
 
 # ------------------------------------------------------------------------------
 # Fit and prediction
 # ------------------------------------------------------------------------------
-
-def search_order(codes, start=64):
-    # outward from the start, so each prediction leans on a nearby result
-    return sorted(codes, key=lambda code: (abs(code - start), code))
-
 
 def fit(measured, curve):
     """Offset and scale that carry the DC transfer curve onto the bisected thresholds, by least squares."""
@@ -67,16 +67,23 @@ def predict(measured, code, curve):
     """Expected threshold at code and the half width of its first bracket.
 
     The transfer curve gives the shape. With one code bisected it is moved
-    onto that code, and with more it is also scaled by their fit.
+    onto that code, and with more the move from the nearest one follows a
+    polynomial in the transfer through them all, up to a cubic.
     """
+    curve = np.asarray(curve, dtype=float)
     if not measured:
         return float(curve[code]), START_WIDTH
     nearest = min(measured, key=lambda known: (abs(known - code), known))
     distance = float(curve[code] - curve[nearest])
-    if len(measured) < 2:
+    if len(measured) < 3:
+        if len(measured) == 2:
+            distance *= fit(measured, curve)[1]
         return measured[nearest] + distance, max(NEAR_WIDTH, RATIO_DOUBT * abs(distance))
+    codes = sorted(measured)
+    shape = np.polyfit(curve[codes], [measured[known] for known in codes], min(len(codes) - 1, BOW_DEGREE))
+    move = float(np.polyval(shape, curve[code]) - np.polyval(shape, curve[nearest]))
     width = NEAR_WIDTH if abs(nearest - code) == 1 else FAR_WIDTH
-    return measured[nearest] + fit(measured, curve)[1] * distance, width
+    return measured[nearest] + move, width
 
 
 # ------------------------------------------------------------------------------
@@ -158,30 +165,19 @@ def figures(measured, transfer, vdd, coupling_c, pair=None):
 # Runs
 # ------------------------------------------------------------------------------
 
-def branch(corner, files, folder, seed, codes, curves, input_c):
-    """Thresholds of the four slicers, together, at codes taken in order, each search from the last results.
-
-    Each test level counts for both slicers on its clock, and the levels are
-    aimed from the slicers' outputs. The brackets come from the decisions.
-    """
+def sweep(corner, files, folder, seed, curves, input_c):
+    """Bisected thresholds by slicer and code, every code in one ngspice, each predicted from those before it."""
     measured = {name: {} for name in threshold.SLICERS}
-    for code in codes:
-        guesses = {name: predict(measured[name], code, curves[name]) for name in threshold.SLICERS}
-        predictions = {name: guess[0] for name, guess in guesses.items()}
-        widths = {name: guess[1] for name, guess in guesses.items()}
-        result = threshold.run_search(folder, f"code{code}", (code,) * 4, corner, seed, files, predictions, widths,
-                                      shared=True, guided=True, input_c=input_c)
-        for name in threshold.SLICERS:
-            measured[name][code] = result["thresholds"][name]
+    with trim_search.Searches(corner, seed, files, folder, input_c) as searches:
+        for code in ORDER:
+            guesses = {name: predict(measured[name], code, curves[name]) for name in threshold.SLICERS}
+            found = searches.search(code, {name: guess[0] for name, guess in guesses.items()},
+                                    {name: guess[1] for name, guess in guesses.items()})
+            for name in threshold.SLICERS:
+                measured[name][code] = found[name]
+        tests = sum(searches.tests.values())
+    print(f"slicer_trim {corner}: {tests} tests over {len(ORDER)} codes", flush=True)
     return measured
-
-
-def sweep(corner, files, folder, seed, curves, input_c, workers=len(BRANCHES)):
-    """Bisected thresholds by slicer and code, four runs side by side."""
-    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(BRANCHES)))) as pool:
-        runs = [pool.submit(branch, corner, files, folder, seed, codes, curves, input_c) for codes in BRANCHES]
-        found = [run.result() for run in runs]
-    return {name: {code: value for part in found for code, value in part[name].items()} for name in threshold.SLICERS}
 
 
 def alone_pair(corner, seed, files, folder, name, code):
@@ -225,8 +221,6 @@ def main():
     parser = argparse.ArgumentParser(description="thresholds of the lane's four slicers over the trim codes")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("SLICER_TRIM_WORKERS", len(BRANCHES))),
-                        help="runs side by side (default SLICER_TRIM_WORKERS or 4)")
     arguments = parser.parse_args()
     corner, folder, files, seed = setting(arguments)
     entry = corners.corner(corner)
@@ -239,7 +233,7 @@ def main():
         curves = {name: transfer.thresholds(name, together=True) for name in threshold.SLICERS}
         input_c = threshold.input_capacitance(corner, files, folder, seed)
         print(f"slicer_trim {corner}: slicer input {input_c * 1e15:.2f} fF in the droop of held levels", flush=True)
-        measured = sweep(corner, files, folder, seed, curves, input_c, arguments.workers)
+        measured = sweep(corner, files, folder, seed, curves, input_c)
         values = figures(measured, transfer, entry["vdd"], coupling_c)
 
         # ladder-loading check: the largest step again with the other DACs at 64

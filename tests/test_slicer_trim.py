@@ -213,19 +213,32 @@ def test_prediction_follows_the_transfer():
     assert width == pytest.approx(slicer_trim.RATIO_DOUBT * abs(curve[31] - curve[64]))
 
     # two codes known: scaled by their fit
-    measured = {64: 1e-3, 95: 1e-3 + 1.1 * (curve[95] - curve[64])}
+    measured = {64: 1e-3, 127: 1e-3 + 1.1 * (curve[127] - curve[64])}
     value, width = slicer_trim.predict(measured, 111, curve)
-    assert value == pytest.approx(measured[95] + 1.1 * (curve[111] - curve[95]))
-    assert width == slicer_trim.FAR_WIDTH
+    assert value == pytest.approx(measured[127] + 1.1 * (curve[111] - curve[127]))
+    assert width == pytest.approx(slicer_trim.RATIO_DOUBT * 1.1 * abs(curve[111] - curve[127]))
 
 
-def test_branches_cover_every_code_once_outward():
-    codes = [code for part in slicer_trim.BRANCHES for code in part]
-    assert sorted(codes) == list(slicer_trim.BISECTED)
-    assert len(slicer_trim.BRANCHES) == 4
-    for part in slicer_trim.BRANCHES:
-        assert list(part) == slicer_trim.search_order(part)
-    assert {0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126, 127} <= set(codes)
+def test_prediction_follows_a_cubic_bow():
+    curve = transfer().thresholds("ep", together=True)
+
+    def bowed(code):
+        x = curve[code]
+        return 0.5e-3 + 1.012 * x + 20e-3 * x ** 2 - 30e-3 * x ** 3
+
+    measured = {code: bowed(code) for code in (64, 127, 0, 95)}
+    for code, width in ((31, slicer_trim.FAR_WIDTH), (126, slicer_trim.NEAR_WIDTH)):
+        value, found_width = slicer_trim.predict(measured, code, curve)
+        assert value == pytest.approx(bowed(code), abs=1e-9)
+        assert found_width == width
+
+
+def test_order_takes_every_bisected_code_once_and_adjacent_pairs_late():
+    assert sorted(slicer_trim.ORDER) == list(slicer_trim.BISECTED)
+    assert slicer_trim.ORDER[0] == 64
+    for pair in ((0, 1), (126, 127)):
+        assert min(slicer_trim.ORDER.index(code) for code in pair) >= 3
+    assert {0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126, 127} <= set(slicer_trim.ORDER)
 
 
 def test_fit_needs_two_codes():
