@@ -39,8 +39,9 @@ START_WIDTH = 2e-3
 RATIO_DOUBT = 0.03
 
 # The bisected thresholds bow away from the DC transfer by up to 0.9 mV, the
-# same for the four slicers. A cubic in the transfer through the bisected
-# codes of the last run followed them to 0.4 mV once 64, 95 and 31 were known.
+# same for the four slicers. On the thresholds of the previous clean-clone CI
+# run, a cubic in the transfer through the codes before each one predicted it
+# within 0.4 mV once 64, 95 and 31 were known.
 BOW_DEGREE = 3
 
 

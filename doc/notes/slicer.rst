@@ -241,15 +241,8 @@ threshold follows the tap less the mid tap over that ratio. The dac_transfer
 bench prints the largest and smallest step of the four DACs at the threshold
 and whether every step rises.
 
-``slicer_trim`` bisects the four slicers together at the carries 0, 1, 3, 7,
-15, 31, 63, 64, 95, 111, 126 and 127, in four runs side by side, each outward
-from its first code, with the predictions taken from the DC transfer. The DC
-transfer of the four DACs at one code is fitted to the bisected thresholds,
-which gives the coupling the decisions see, and the fit's residual is drawn
-as straight lines between bisected codes. The threshold at every code is the
-fitted transfer plus that residual, so each of the 127 steps is the DAC's own
-step with the slicer's slow drift added. The largest step is measured again
-by DC runs with its DAC alone, the ladder-loading check.
+``slicer_trim`` takes the threshold at every code from this DC transfer and
+the bisected thresholds at twelve codes (section 4.6).
 
 4.4 Offsets and calibration
 ---------------------------
@@ -295,6 +288,66 @@ The planted fault ``tests/faults/fault_circuit.patch`` swaps the 400 kOhm and
 dac_transfer bench read a largest step of 83.2 mV at code 31 and a transfer
 that falls at codes 31 to 32 at tt, so the project's row dac_step fails in a
 few minutes, where slicer_trim's bisections took over 20 CPU minutes.
+
+4.6 Trim bench
+--------------
+
+``slicer_trim`` bisects the four slicers together at the carries 0, 1, 3, 7,
+15, 31, 63, 64, 95, 111, 126 and 127. The DC transfer of the four DACs at one
+code is fitted to the bisected thresholds, which gives the coupling that the
+decisions see, and the fit's residual is drawn as straight lines between
+bisected codes. The threshold at every code is the fitted transfer plus that
+residual, so each of the 127 steps is the DAC's own step with the slicer's
+slow drift added. The largest step is measured again by DC runs with its DAC
+alone, the ladder-loading check.
+
+All twelve searches run in one ngspice process (``sim/trim_search.py``),
+which reads the bank once, so every search sees the same mismatch draw. The
+bench drives ngspice through a pipe. Before each search it resets the
+circuit, which ends the last paused transient and keeps the mismatch, sets
+the four codes, and starts an aimed search (section 4.4) from the operating
+point at those codes, with the clocks started 10 ps into the run and one
+period before the first test. The probe gains learnt at one code carry to the
+next. Each code is predicted from the codes already bisected: the DC transfer
+moved onto the first, scaled by the fit of the first two, and then moved from
+the nearest bisected code along a polynomial in the transfer through all of
+them, up to a cubic. The codes are searched in the order 64, 95, 31, 111, 15,
+127, 126, 0, 1, 3, 7, 63. The time step stays at 2 ps at tt and ss and
+1.5 ps at ff, with a rerun at 1 ps after an abort.
+
+Each test keeps its firm edge, and the other clock's edge before it sees the
+firm level as before. The transient stops once a test, at the read, and the
+latch state before the edge and the probe readings come from the stored
+waveform. The searches took 2.2 to 5.4 ns of transient a code, against 3.0
+to 9.5 ns before, so the thresholds of the high codes differ by the rise of
+section 5.8. The twelve codes' thresholds lay within 0.045 mV of the previous
+run's at tt and 0.026 mV at ss, and up to 0.157 mV lower at ff. The largest
+step now falls at 126 to 127 at every corner, where it is the difference of
+two searches in separate runs, and lies 0.017 to 0.023 mV above the previous
+largest step at 125. Of the CPU at ff, 63 s went to the 128 operating points
+of the DC transfer.
+
+The table below compares the bench with the final clean-clone CI run of the
+previous version (four searches side by side in separate processes, guided
+searches with five clock periods before the first test). The new figures come
+from ``signoff sim`` runs of this version at each corner, one after another on
+a shared machine (schematic). The previous bench, run there at tt with one
+search at a time, took 106.1 s and gave the CI run's figures exactly, so part
+of the CI run's CPU came from its four searches side by side.
+
+========================================  =========  =========  =========  =========  =========  =========  =====
+Figure                                    tt, CI     tt, now    ss, CI     ss, now    ff, CI     ff, now    Unit
+========================================  =========  =========  =========  =========  =========  =========  =====
+Threshold range, smaller end              167.6129   167.6249   158.7877   158.7920   176.1485   176.0436   mV
+Largest step, every code                  2.7996     2.8214     2.6524     2.6690     2.9472     2.9704     mV
+Code of the largest step                  125        126        125        126        125        126
+Smallest step                             2.7023     2.7022     2.5745     2.5719     2.8300     2.8305     mV
+Largest step, its DAC alone               2.7564     2.7767     2.6113     2.6266     2.9019     2.9236     mV
+Every step rising                         1          1          1          1          1          1          flag
+Worst residual against the DC transfer    0.674      0.680      0.462      0.471      0.857      0.817      mV
+Tests over the twelve codes               180        140        226        150        328        155
+CPU                                       220.7      87.1       217.0      96.3       458.1      183.9      s
+========================================  =========  =========  =========  =========  =========  =========  =====
 
 5. Design Failures
 ==================
@@ -381,6 +434,26 @@ stepping, at reltol 1e-6, where the two orders agree within 1 uV. The bench
 checks that every error in its log is a failed operating point and runs those
 points again with dynamic gmin stepping.
 
+5.8 Thresholds that rise through a run
+--------------------------------------
+
+Cause: at the high codes a held level's threshold rises with the time since
+the run started. O- at code 126 at ff, searched alone with its first test at
+0.14, 3.3 and 6.4 ns, gave 173.060, 173.129 and 173.186 mV, and 164.799 and
+164.821 mV at 0.14 and 3.3 ns at tt. A slicer input capacitance of 8 fF in
+the droop term instead of 5.11 fF made the rise larger (173.071 and
+173.172 mV). Removing it through the droop term would take a coupling time
+constant about 1.5 % shorter than the bench's, which the measured input
+capacitance does not give. A search's threshold therefore depends on when in
+its run the deciding tests fall, by up to 0.17 mV at ff between the trim
+bench's old and new searches.
+
+Fix: none in the bank. The searches run early in each run, and the two codes
+of each adjacent pair (126 and 127, 0 and 1) come after the worst-predicted
+codes, so they take about as many tests. With 127 searched second instead,
+its threshold read up to 0.07 mV high against 126 at ff, and the largest step
+rose from 2.947 to 2.989 mV. In the order kept it is 2.970 mV.
+
 6. Open Items
 =============
 
@@ -394,6 +467,6 @@ The items below were not closed.
   on the edge before it, by 0.16 mV for O+ of seed 18 at ff, because their
   reset kick lands on its own edge. It is the likely cause of the difference
   between a step with one DAC swept alone and with four together.
-- slicer_trim's searches still stop the transient 5 ps before each
-  edge, the kind of stop that moved slicer_offset's thresholds at ff by up
-  to 0.024 mV before its searches were aimed from stored waveforms.
+- The rise of section 5.8 is not understood. A held-level bench that solves
+  its operating point with the data input already at vdd/2 would show whether
+  it comes from the start of the run.
