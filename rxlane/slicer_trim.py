@@ -19,10 +19,9 @@ CODES = 128
 # bisected codes: the ends and both sides of the longer carries
 BISECTED = (0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126, 127)
 
-# Search order. The thresholds of the high codes rise through a run (about
-# 0.02 mV/ns at code 126, ff), so both codes of each adjacent pair come after
-# the three that are predicted worst, and each pair's two searches take about
-# as many tests.
+# Search order: the three codes that shape the prediction first, and both
+# codes of each adjacent pair after them, so the pair's two searches take
+# about as many tests.
 ORDER = (64, 95, 31, 111, 15, 127, 126, 0, 1, 3, 7, 63)
 END_CODES = (0, 64, 127)
 
@@ -167,15 +166,19 @@ def figures(measured, transfer, vdd, coupling_c, pair=None):
 # ------------------------------------------------------------------------------
 
 def sweep(corner, files, folder, seed, curves, input_c):
-    """Bisected thresholds by slicer and code, every code in one ngspice, each predicted from those before it."""
+    """Bisected thresholds by slicer and code, every code in one ngspice, each predicted from those before it.
+
+    Each slicer is searched in a run of its own. The droop term raises the
+    data node by the level over the coupling time every nanosecond, and a
+    high code's threshold rises with that node (section 5.8 of the slicer
+    note), so every search keeps its tests within the first nanosecond.
+    """
     measured = {name: {} for name in threshold.SLICERS}
     with trim_search.Searches(corner, seed, files, folder, input_c) as searches:
         for code in ORDER:
-            guesses = {name: predict(measured[name], code, curves[name]) for name in threshold.SLICERS}
-            found = searches.search(code, {name: guess[0] for name, guess in guesses.items()},
-                                    {name: guess[1] for name, guess in guesses.items()})
             for name in threshold.SLICERS:
-                measured[name][code] = found[name]
+                guess, width = predict(measured[name], code, curves[name])
+                measured[name][code] = searches.search(code, {name: guess}, {name: width})[name]
         tests = sum(searches.tests.values())
     print(f"slicer_trim {corner}: {tests} tests over {len(ORDER)} codes", flush=True)
     return measured

@@ -141,7 +141,7 @@ class Searches:
 
         # probe gains learnt at one code carry to the next
         self.gains, self.learnt = bisect.probe_gains(text)
-        self.tests[code] = len(records)
+        self.tests[code] = self.tests.get(code, 0) + len(records)
         return found
 
     def close(self):

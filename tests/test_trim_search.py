@@ -69,3 +69,14 @@ def test_searches_at_two_codes_in_one_session(tmp_path):
             found, _ = bisect.thresholds(log, list(FAKE), VDD)
             for name, value in FAKE.items():
                 assert found[name] == pytest.approx(value + code * BIT_STEP, abs=bisect.RESOLUTION / 2), name
+
+
+def test_one_slicer_a_run_tests_early(tmp_path):
+    # each slicer alone after a reset, so its tests start again at the first edge
+    with trim_search.Session(fake_deck(), tmp_path, "fake") as session:
+        for name, value in FAKE.items():
+            log = session.run(trim_search.code_lines(1, "tt", {name: value}, {name: 0.1e-3}, None, None, "1p"))
+            found, records = bisect.thresholds(log, [name], VDD)
+            assert found[name] == pytest.approx(value + BIT_STEP, abs=bisect.RESOLUTION / 2)
+            assert {record.slicer for record in records} == {name}
+            assert max(record.edge_time for record in records) < 1.5e-9

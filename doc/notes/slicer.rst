@@ -180,10 +180,9 @@ first in a deck of its own (``sim/threshold.py``). The data source has
 100 Ohm of output resistance (the Cherry-Hooper's, rounded up), and the
 reference node is a source of the same resistance, as the replica
 Cherry-Hooper drives it in the lane. Both clocks have 15 ps edges
-through 100 Ohm. The operating point is solved with the clocks low. In
-slicer_trim's searches the clocks run five periods before the first decision
-that counts. slicer_offset's searches start the clocks 10 ps into the run and
-give them one period, because each slicer's input difference before its
+through 100 Ohm. The operating point is solved with the clocks low. The
+searches of slicer_offset and slicer_trim start the clocks 10 ps into the run
+and give them one period, because each slicer's input difference before its
 second edge sat within 2 uV of its value 24 edges on (tt and ff, seed 1).
 
 A held step droops through the coupling (about 126 ns at tt), by 1.4 mV a
@@ -305,10 +304,11 @@ All twelve searches run in one ngspice process (``sim/trim_search.py``),
 which reads the bank once, so every search sees the same mismatch draw. The
 bench drives ngspice through a pipe. Before each search it resets the
 circuit, which ends the last paused transient and keeps the mismatch, sets
-the four codes, and starts an aimed search (section 4.4) from the operating
-point at those codes, with the clocks started 10 ps into the run and one
-period before the first test. The probe gains learnt at one code carry to the
-next. Each code is predicted from the codes already bisected: the DC transfer
+the four codes, and starts an aimed search (section 4.4) of one slicer from
+the operating point at those codes, with the clocks started 10 ps into the
+run and one period before the first test. Each slicer has a run of its own,
+so its tests fall within about 1 ns of the level step (section 5.8). The
+probe gains learnt in one run carry to the next. Each code is predicted from the codes already bisected: the DC transfer
 moved onto the first, scaled by the fit of the first two, and then moved from
 the nearest bisected code along a polynomial in the transfer through all of
 them, up to a cubic. The codes are searched in the order 64, 95, 31, 111, 15,
@@ -318,13 +318,16 @@ them, up to a cubic. The codes are searched in the order 64, 95, 31, 111, 15,
 Each test keeps its firm edge, and the other clock's edge before it sees the
 firm level as before. The transient stops once a test, at the read, and the
 latch state before the edge and the probe readings come from the stored
-waveform. The searches took 2.2 to 5.4 ns of transient a code, against 3.0
-to 9.5 ns before, so the thresholds of the high codes differ by the rise of
-section 5.8. The twelve codes' thresholds lay within 0.045 mV of the previous
-run's at tt and 0.026 mV at ss, and up to 0.157 mV lower at ff. The largest
-step now falls at 126 to 127 at every corner, where it is the difference of
-two searches in separate runs, and lies 0.017 to 0.023 mV above the previous
-largest step at 125. Of the CPU at ff, 63 s went to the 128 operating points
+waveform. The waveforms of the searches at codes 127 and 126 at ff show each
+run starting from the operating point at level zero after its reset, the
+level step at 1 ps, a firm 1 in every tested slicer's latch before its test
+edge, and latch decisions that match the printed records. The searches
+take about 1 ns of transient a slicer. The twelve codes' thresholds lay
+within 0.072 mV of the CI run's at tt and 0.040 mV at ss, and at ff within
+0.108 mV at codes 0 to 95 and up to 0.21 mV lower at 111 to 127, by the rise
+of section 5.8. The largest step lies within 0.003 mV of the CI run's at
+every corner, at 126 to 127 at tt and ff instead of 125, and the ff range
+lies 0.175 mV lower. Of the CPU at ff, 63 s went to the 128 operating points
 of the DC transfer.
 
 The table below compares the bench with the final clean-clone CI run of the
@@ -338,15 +341,15 @@ of the CI run's CPU came from its four searches side by side.
 ========================================  =========  =========  =========  =========  =========  =========  =====
 Figure                                    tt, CI     tt, now    ss, CI     ss, now    ff, CI     ff, now    Unit
 ========================================  =========  =========  =========  =========  =========  =========  =====
-Threshold range, smaller end              167.6129   167.6249   158.7877   158.7920   176.1485   176.0436   mV
-Largest step, every code                  2.7996     2.8214     2.6524     2.6690     2.9472     2.9704     mV
-Code of the largest step                  125        126        125        126        125        126
-Smallest step                             2.7023     2.7022     2.5745     2.5719     2.8300     2.8305     mV
-Largest step, its DAC alone               2.7564     2.7767     2.6113     2.6266     2.9019     2.9236     mV
+Threshold range, smaller end              167.6129   167.5900   158.7877   158.7867   176.1485   175.9731   mV
+Largest step, every code                  2.7996     2.8021     2.6524     2.6535     2.9472     2.9499     mV
+Code of the largest step                  125        126        125        125        125        126
+Smallest step                             2.7023     2.7016     2.5745     2.5717     2.8300     2.8304     mV
+Largest step, its DAC alone               2.7564     2.7574     2.6113     2.6125     2.9019     2.9031     mV
 Every step rising                         1          1          1          1          1          1          flag
-Worst residual against the DC transfer    0.674      0.680      0.462      0.471      0.857      0.817      mV
-Tests over the twelve codes               180        140        226        150        328        155
-CPU                                       220.7      87.1       217.0      96.3       458.1      183.9      s
+Worst residual against the DC transfer    0.674      0.673      0.462      0.471      0.857      0.796      mV
+Tests over the twelve codes               180        139        226        157        328        148
+CPU                                       220.7      105.0      217.0      111.3      458.1      186.0      s
 ========================================  =========  =========  =========  =========  =========  =========  =====
 
 5. Design Failures
@@ -437,22 +440,37 @@ points again with dynamic gmin stepping.
 5.8 Thresholds that rise through a run
 --------------------------------------
 
-Cause: at the high codes a held level's threshold rises with the time since
-the run started. O- at code 126 at ff, searched alone with its first test at
-0.14, 3.3 and 6.4 ns, gave 173.060, 173.129 and 173.186 mV, and 164.799 and
-164.821 mV at 0.14 and 3.3 ns at tt. A slicer input capacitance of 8 fF in
-the droop term instead of 5.11 fF made the rise larger (173.071 and
-173.172 mV). Removing it through the droop term would take a coupling time
-constant about 1.5 % shorter than the bench's, which the measured input
-capacitance does not give. A search's threshold therefore depends on when in
-its run the deciding tests fall, by up to 0.17 mV at ff between the trim
-bench's old and new searches.
+Cause: the droop term holds a level flat at the slicer input by raising the
+data source by the level over the coupling time, 1.9 mV a nanosecond at
+code 126 at ff. The data node and ``drive`` climb with it, and a slicer's
+threshold moves with their voltage although its input does not. O- at
+code 126 at ff, held at 173.3 mV, kept its input difference 5 ps before each
+edge within 5 uV over 9 ns, while its output difference 10 ps after the edge
+fell as a threshold rising by 0.21 mV (0.023 mV/ns) would make it, scaled by
+the reading of a level 0.1 mV higher. Raising the data node by 19 mV at the
+operating point, where the coupling keeps it from the slicer input, moved the
+same reading by 0.25 mV at once, so the threshold follows the data node by
+about 0.013 mV per mV there. At code 64, with the level near zero, the
+reading moved by less than 0.001 mV/ns, and at code 0 it fell at a quarter
+of its rate at code 126 (its gain was not read there). Which device carries the dependence was not isolated. The
+mean kickback, which shifts both inputs of each slicer when the clocks start
+and then settles over the coupling time, raised the data and reference
+inputs alike (0.06 and 0.08 mV over 10 ns at code 126) and is not the cause.
+The rise has no end to settle to, since the data node keeps climbing while
+the level is held.
 
-Fix: none in the bank. The searches run early in each run, and the two codes
-of each adjacent pair (126 and 127, 0 and 1) come after the worst-predicted
-codes, so they take about as many tests. With 127 searched second instead,
-its threshold read up to 0.07 mV high against 126 at ff, and the largest step
-rose from 2.947 to 2.989 mV. In the order kept it is 2.970 mV.
+These readings come from the trim bench's deck at ff with seed 1
+(schematic), the level held by the same sources. A lane decides a level
+with the data node at vdd/2 plus the level, which is where a held level's
+run starts.
+
+Fix: each slicer is searched in a run of its own after a reset, so its
+deciding tests fall within about 1 ns of the level step, where the data
+node lies within about 2 mV of vdd/2 plus the level at ff. With the four
+slicers in one run, the last one searched at a code tested up to 2.9 ns into
+the run, and the previous clean-clone CI run's bench tested up to 8.5 ns in.
+Thresholds at codes 111 to 127 at ff therefore lie up to 0.21 mV below the
+CI run's, and up to 0.07 mV below those of four slicers to a run.
 
 6. Open Items
 =============
@@ -467,6 +485,6 @@ The items below were not closed.
   on the edge before it, by 0.16 mV for O+ of seed 18 at ff, because their
   reset kick lands on its own edge. It is the likely cause of the difference
   between a step with one DAC swept alone and with four together.
-- The rise of section 5.8 is not understood. A held-level bench that solves
-  its operating point with the data input already at vdd/2 would show whether
-  it comes from the start of the run.
+- The device that makes a threshold follow the data node's voltage
+  (section 5.8) is not isolated. The same dependence may form the V of the
+  residual against the DC transfer (section 3).
