@@ -15,16 +15,20 @@ UNIT_FINS = 10
 MIDBAND = 1e9
 NOISE_STOP = 16e9
 
-# pulse runs: the victim's bit and each aggressor's bit, one window apart
+# pulse runs: the victim's bit, then the first aggressor's bit a window later
 FIRST_BIT = slice_deck.LEAD_IN
 WINDOW = 40 * UI
 BEFORE = 4 * UI
 AGGRESSOR_SWING = stimulus.AGGRESSOR_SWING
 
 # rest-of-slice run: clk_2g runs from the divider release, and the power is
-# averaged over two of its periods
-SLICE_STOP = 2.1e-9
+# averaged over two of its periods. The slicer clock phase is the median of
+# its first four rising edges after CLOCK_FROM, so a run for the phase alone
+# stops after them.
 POWER_WINDOW = (1.0e-9, 2.0e-9)
+CLOCK_FROM = 0.3e-9
+CLOCK_EDGES = 4
+STOP_SLACK = 10e-12
 
 
 class BlockError(RuntimeError):
@@ -245,17 +249,17 @@ def frontend_ac(setting, width=None, name="design", load=None):
 def frontend_pulses(setting, width=None, name="design", load=None):
     """Victim pulse (60 uApp) and each aggressor's single-bit response at the slicer input.
 
-    One transient holds three windows: the victim's lone 1, then a lone 1 on
-    the first aggressor pad, then on the second. Each response is taken less
-    the level just before its bit, on a time axis from its bit's start.
+    One transient holds two windows: the victim's lone 1, then a lone 1 on
+    the first aggressor pad. The package couples both aggressor pads to the
+    victim through equal elements and each pad is driven by an ideal source,
+    so the first pad's response serves the second too. Each response is taken
+    less the level just before its bit, on a time axis from its bit's start.
     """
-    low, high = stimulus.optical_levels(setting.swing)
-    starts = [FIRST_BIT + index * WINDOW for index in range(3)]
+    starts = [FIRST_BIT + index * WINDOW for index in range(2)]
     power = stimulus.optical_pwl([1, 0], setting.swing, lead_in=starts[0], start="zero")
-    level = setting.vdd / 2
-    aggressors = [stimulus.nrz_pwl([1, 0], level - AGGRESSOR_SWING / 2, level + AGGRESSOR_SWING / 2, start,
-                                   level - AGGRESSOR_SWING / 2, stimulus.AGGRESSOR_EDGE, UI)
-                  for start in starts[1:]]
+    low = setting.vdd / 2 - AGGRESSOR_SWING / 2
+    aggressors = [stimulus.nrz_pwl([1, 0], low, low + AGGRESSOR_SWING, starts[1], low, stimulus.AGGRESSOR_EDGE, UI),
+                  stimulus.dc_pwl(low)]
     stop = starts[-1] + WINDOW
     decks = []
     for shunt in ((True,) if load is None else (False, True)):
@@ -271,8 +275,8 @@ def frontend_pulses(setting, width=None, name="design", load=None):
     time, signal = waves["time"], waves["data"] - waves["mid"]
     if time[-1] < stop - UI:
         raise BlockError(f"pulse run {name} stopped at {time[-1]:.3e} s, before {stop:.3e} s")
-    responses = [window(time, signal, start) for start in starts]
-    return {"victim": responses[0], "aggressors": responses[1:], "swing": setting.swing}
+    victim, aggressor = (window(time, signal, start) for start in starts)
+    return {"victim": victim, "aggressors": [aggressor, aggressor], "swing": setting.swing}
 
 
 GRID = 0.5e-12
@@ -290,35 +294,41 @@ def window(time, signal, start):
 # Rest of the slice
 # ------------------------------------------------------------------------------
 
-def slice_power(setting):
+def slice_power(setting, power=True):
     """Supply power and slicer clock phase of the whole slice with its clocks running.
 
     The slice starts from the analog operating point, as in the lane, and
     carries PRBS7 at 60 uApp with quiet aggressors. The power is averaged over
-    two clk_2g periods after the divider release.
+    two clk_2g periods after the divider release. Without power the run
+    stops after the clock edges that give the phase, and no power is returned.
     """
-    count = int(math.ceil((SLICE_STOP - slice_deck.LEAD_IN) / UI))
+    clock_stop = CLOCK_FROM + CLOCK_EDGES * slice_deck.CLOCK_PERIOD
+    stop = max(clock_stop, POWER_WINDOW[1] if power else 0.0) + STOP_SLACK
+    count = int(math.ceil((stop - slice_deck.LEAD_IN) / UI))
     bits = prbs.prbs7(count)
-    power = stimulus.optical_pwl(bits, setting.swing, lead_in=slice_deck.LEAD_IN, start="average")
+    source = stimulus.optical_pwl(bits, setting.swing, lead_in=slice_deck.LEAD_IN, start="average")
     quiet = stimulus.dc_pwl(setting.vdd / 2)
     probes = ["ck", "supply"]
     deck = slice_deck.deck_head(setting, "slice supply power with clocks running") + slice_deck.slice_instance()
     deck += _slice_controls(setting)
-    deck += slice_deck.clock_sources(0.0) + slice_deck.channel_lines(power, [quiet, quiet])
+    deck += slice_deck.clock_sources(0.0) + slice_deck.channel_lines(source, [quiet, quiet])
     codes = {slicer: 64 for slicer in slice_deck.SLICERS}
     deck += slice_deck.initial_conditions(setting, slice_deck.analog_point(setting, "average", codes), codes)
-    deck += slice_deck.transient(SLICE_STOP, "slice.txt", probes)
+    deck += slice_deck.transient(stop, "slice.txt", probes)
     spice.run("\n".join(deck), setting.folder, "slice")
     waves = slice_deck.read_probes(setting.folder / "slice.txt", probes)
     time = waves["time"]
-    if time[-1] < POWER_WINDOW[1]:
-        raise BlockError(f"slice run stopped at {time[-1]:.3e} s, before the power window ends")
+    if time[-1] < stop - STOP_SLACK:
+        raise BlockError(f"slice run stopped at {time[-1]:.3e} s, before {stop - STOP_SLACK:.3e} s")
+    phase = slice_deck.clock_offset(time, waves["ck"], setting.vdd, after=CLOCK_FROM, edges=CLOCK_EDGES)
+    if not power:
+        return {"clock_phase": phase}
     inside = (time >= POWER_WINDOW[0]) & (time <= POWER_WINDOW[1])
     energy = -np.trapezoid(waves["supply"][inside] * setting.vdd, time[inside])
     total = energy / (time[inside][-1] - time[inside][0])
     if not total > 0:
         raise BlockError(f"slice run drew {total} W, not a positive power")
-    return {"power": total, "clock_phase": slice_deck.clock_offset(time, waves["ck"], setting.vdd)}
+    return {"power": total, "clock_phase": phase}
 
 
 # ------------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 import json
 import math
+import os
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
@@ -16,7 +17,7 @@ from sim import corners
 LANE_FINS = 104
 
 # widths of the sweep run side by side, one ngspice thread each
-SWEEP_WORKERS = 4
+SWEEP_WORKERS = int(os.environ.get("MODEL_SWEEP_WORKERS", 4))
 
 
 def corner_network(corner, bank_capacitance):
@@ -31,8 +32,12 @@ def corner_network(corner, bank_capacitance):
 # Design point
 # ------------------------------------------------------------------------------
 
-def design_point(setting, step, say):
-    """Block runs and budget of the slice as drawn."""
+def design_point(setting, step, say, power=True):
+    """Block runs and budget of the slice as drawn.
+
+    Without power the slice runs only long enough for its clock phase, and
+    the design holds no rest-of-slice power. The lane benches need no more.
+    """
     say("unit inverter")
     card = blocks.inverter_card(setting)
     (setting.folder / "inverter.card").write_text(card_text(card, "asap7", setting.corner, "model/design.py"))
@@ -44,11 +49,13 @@ def design_point(setting, step, say):
     say("slicer offsets at code 64")
     offsets = blocks.slicer_offsets(setting)
 
-    say("slice supply power with clocks running")
-    slice_run = blocks.slice_power(setting)
-    rest = slice_run["power"] - ac["power"]
-    if not rest > 0:
-        raise blocks.BlockError(f"the slice draws {slice_run['power']:.4g} W, less than its front end")
+    say("slice supply power with clocks running" if power else "slice clock phase")
+    slice_run = blocks.slice_power(setting, power)
+    rest = None
+    if power:
+        rest = slice_run["power"] - ac["power"]
+        if not rest > 0:
+            raise blocks.BlockError(f"the slice draws {slice_run['power']:.4g} W, less than its front end")
 
     offset, h1_error = sweep.trim_terms(offsets, step)
     budget = sweep.point_budget(pulses["victim"], pulses["aggressors"], ac["z_mid"], offset, h1_error)

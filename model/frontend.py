@@ -289,14 +289,15 @@ def choose_rf(figure, target, low=20.0, high=50e3, points=60):
     figure(rf) gives the -3 dB frequency. A response that does not fall 3 dB
     within the frequencies (near R_F = 1/gm its gain passes through zero)
     counts as wide. The last grid point that reaches the target and the next
-    one bracket the crossing, which bisection refines.
+    one bracket the crossing, which bisection refines. The grid is walked
+    down from the top, so the points below the last one are never solved.
     """
     grid = np.logspace(math.log10(low), math.log10(high), points)
-    values = np.array([_bandwidth_or_wide(figure, rf) for rf in grid])
-    reaching = np.flatnonzero(values >= target)
-    if reaching.size == 0:
+    last = grid.size - 1
+    while last >= 0 and not _bandwidth_or_wide(figure, grid[last]) >= target:
+        last -= 1
+    if last < 0:
         raise FrontEndError(f"even {low:g} Ohm misses the {target / 1e9:.2f} GHz target")
-    last = reaching[-1]
     if last == grid.size - 1:
         raise FrontEndError(f"the bandwidth stays above {target / 1e9:.2f} GHz up to {high:g} Ohm")
     return optimize.brentq(lambda r: _bandwidth_or_wide(figure, r) - target, grid[last], grid[last + 1], xtol=0.05)

@@ -6,6 +6,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -30,9 +31,17 @@ NOISE_BLOCK = 1 << 16
 NOISE_UA = 1.5
 WAIT     = 1.4e-6
 
-# the divider_reset deck cut to its first request
+# The divider_reset deck cut to its first request at 1 ns. clk_2g restarts
+# within 1.35 ns of the request at every corner, so the edge walk ends 1.5 ns
+# after it and the run stops 0.5 ns later. The run takes the lane's 2 ps
+# longest step whatever the deck's own analysis line holds: the bring-up
+# rounds the pause to whole ps, and against 1 ps steps it moved by 7 fs (tt),
+# 22 fs (ss) and 50 fs (ff).
 DIVIDER_DECK = Path(__file__).resolve().parent.parent / "benches" / "r3_divider_reset.sp"
-PAUSE_CUTS   = {".tran 1p 32.5n": ".tran 1p 4.5n", "while request lt 8": "while request lt 1"}
+PAUSE_CUTS   = {"while request lt 8": "while request lt 1",
+                "  let stop = request_time + 2.4n": "  let stop = request_time + 1.5n"}
+PAUSE_TRAN   = ".tran 1p 3n 0 2p"
+PAUSE_WALK   = 2.5e-9
 
 FIELDS = ("corner", "vdd", "ui", "victim", "aggressors", "z_mid", "step", "offsets", "tau", "noise_ua",
           "pause_ps", "seed")
@@ -310,10 +319,18 @@ def pause_run(corner, folder, files=None):
         if deck.count(line) != 1:
             raise SliceError(f"the divider_reset deck no longer holds '{line}' once")
         deck = deck.replace(line, cut)
+    deck, count = re.subn(r"^\.tran\b.*$", PAUSE_TRAN, deck, flags=re.M)
+    if count != 1:
+        raise SliceError(f"the divider_reset deck holds {count} .tran lines, not one")
     files = files or threshold.default_files(corner, folder)
     values = spice.values(spice.run(threshold.compose(deck, 1, files), folder, "pause"))
     if "pause_ps_0" not in values:
         raise SliceError("the divider reset run printed no pause_ps_0")
+
+    # a meas that fails keeps its old value and ends the walk early, which
+    # would leave a restart past the run's end out of the pause
+    if not values.get("next_rise", 0.0) >= PAUSE_WALK:
+        raise SliceError(f"the clk_2g walk ended at {values.get('next_rise', 0.0):.4g} s, before {PAUSE_WALK:.4g} s")
     return values["pause_ps_0"]
 
 

@@ -58,7 +58,7 @@ def main():
 
     # block runs of the model give the pulse, offsets and clock phase
     step = trim_step(setting)
-    design = design_point(setting, step, say)
+    design = design_point(setting, step, say, power=False)
     time, response = design["pulses"]["victim"]
     sample = sampling_point(time, response, 0.0)
     clock_phase = design["slice"]["clock_phase"]

@@ -60,6 +60,25 @@ def test_clock_offset_of_a_delayed_clock():
     assert slice_deck.clock_offset(time, clock, VDD) == pytest.approx(37.5e-12, abs=0.6e-12)
 
 
+def clock_of_phases(time, phases, edge=15e-12):
+    # one rising edge a period, each at its own phase, high for half the period
+    clock = np.zeros_like(time)
+    for index, phase in enumerate(phases):
+        start = index * 2 * UI + phase
+        ramp = np.minimum(time - start, start + UI - time) / edge
+        clock = np.maximum(clock, VDD * np.clip(ramp, 0, 1))
+    return clock
+
+
+def test_clock_offset_keeps_the_first_edges_after_the_start():
+    # phases alternate 20 and 24 ps; from 0.3 ns on, the first four edges hold
+    # two of each and all of them hold one more late edge than early ones
+    time = np.arange(0, 2e-9, 0.25e-12)
+    clock = clock_of_phases(time, [20e-12, 24e-12] * 8)
+    assert slice_deck.clock_offset(time, clock, VDD, edges=4) == pytest.approx(29.5e-12, abs=0.05e-12)
+    assert slice_deck.clock_offset(time, clock, VDD) == pytest.approx(31.5e-12, abs=0.05e-12)
+
+
 def test_clock_offset_needs_edges():
     time = np.arange(0, 2e-9, 0.5e-12)
     with pytest.raises(Exception):

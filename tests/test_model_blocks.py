@@ -10,6 +10,7 @@ import pytest
 
 from model import blocks, eyes
 from sim import prbs, slice_deck
+from sim.corners import ROOT
 
 UI = slice_deck.UI
 
@@ -48,6 +49,16 @@ def test_window_takes_the_level_ahead_of_the_bit_away():
     assert grid[0] == pytest.approx(-blocks.BEFORE)
     assert np.interp(-1e-12, grid, response) == pytest.approx(0.0, abs=1e-9)
     assert np.interp(51e-12, grid, response) == pytest.approx(0.1 * math.exp(-1 / 30), abs=1e-3)
+
+
+def test_both_aggressor_pads_couple_alike():
+    # the pulse runs drive the first pad alone and take its response for both
+    lines = (ROOT / "channel" / "pd_package.sp").read_text().splitlines()
+    elements = {fields[0]: fields[1:] for fields in map(str.split, lines) if fields and fields[0][0] in "LRCK"}
+    for first in ("La1", "Ra1", "Ca1", "Cx1"):
+        second = first.replace("1", "2")
+        assert elements[second] == [field.replace("1", "2") if field[0] == "a" else field for field in elements[first]]
+    assert elements["K1"] == ["Lv", "La1", "0.05"] and elements["K2"] == ["Lv", "La2", "0.05"]
 
 
 # ------------------------------------------------------------------------------

@@ -99,6 +99,23 @@ def test_choose_rf_of_an_rc_pole():
     assert frontend.choose_rf(figure, 5e9) == pytest.approx(1 / (2 * math.pi * 5e9 * capacitance), abs=0.1)
 
 
+def test_choose_rf_takes_the_highest_crossing_of_a_dip():
+    # wide below 100 Ohm, a dip under the target to 150 Ohm, then an RC pole
+    capacitance = 100e-15
+    solved = []
+
+    def figure(rf):
+        solved.append(rf)
+        if rf < 100:
+            raise frontend.FrontEndError("no 3 dB point")
+        if rf < 150:
+            return 1e9
+        return 1 / (2 * math.pi * rf * capacitance)
+
+    assert frontend.choose_rf(figure, 5e9) == pytest.approx(1 / (2 * math.pi * 5e9 * capacitance), abs=0.1)
+    assert min(solved) > 250
+
+
 def test_choose_rf_out_of_reach_raises():
     with pytest.raises(frontend.FrontEndError):
         frontend.choose_rf(lambda rf: 1e9, 5e9)

@@ -139,6 +139,27 @@ def test_pause_run_takes_the_divider_deck_cut_to_one_request():
         assert deck.count(line) == 1
 
 
+def test_pause_run_sets_its_own_analysis_line(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return "next_rise = 2.79e-09\npause_ps_0 = 745.8\n"
+
+    monkeypatch.setattr(slice_model.spice, "run", run)
+    assert slice_model.pause_run("tt", tmp_path / "run") == 745.8
+    analysis = [line for line in decks[0].splitlines() if line.startswith(".tran")]
+    assert analysis == [slice_model.PAUSE_TRAN]
+    assert "while request lt 1" in decks[0]
+
+
+def test_pause_run_refuses_a_walk_cut_short(tmp_path, monkeypatch):
+    # a restart beyond the run's end fails its meas and ends the walk early
+    monkeypatch.setattr(slice_model.spice, "run", lambda deck, folder, name: "next_rise = 1.29e-09\npause_ps_0 = 254\n")
+    with pytest.raises(slice_model.SliceError, match="walk ended"):
+        slice_model.pause_run("tt", tmp_path / "run")
+
+
 def test_pause_run_refuses_a_deck_without_its_cut(tmp_path, monkeypatch):
     deck = tmp_path / "divider.sp"
     deck.write_text(slice_model.DIVIDER_DECK.read_text().replace("while request lt 8", "while request lt 4"))
