@@ -24,7 +24,8 @@ Run                     Purpose
 model block runs        unit inverter, front-end AC and noise, pulse and
                         aggressor responses at E+'s slicer input, each slicer's
                         threshold at code 64 by bisection, and the whole slice
-                        with its clocks running for its power and clock phase
+                        with its clocks running until the four clock edges
+                        that give its clock phase
 analog operating point  channel, front end and slicer bank with the clocks held
                         low at the lane's own codes, solved alone to start the
                         transient (sections 3.1 and 3.6)

@@ -117,12 +117,15 @@ front end, AC            photodiode at the mean of 60 uApp, aggressor pads quiet
                          1 GHz, f3, input noise to 16 GHz (Sparse 1.3), front-end
                          power on its own supply, the bank's input capacitance
 front end, pulses        one transient: a lone 1 at 60 uApp through the VCSEL,
-                         fibre and photodiode, then a lone 1 on each aggressor pad
-                         (30 mVpp, 15 ps edges), at E+'s data-side slicer input
+                         fibre and photodiode, then a lone 1 on the first
+                         aggressor pad (30 mVpp, 15 ps edges), at E+'s data-side
+                         slicer input; the second pad takes the first's response
 slicer offsets           ``sim.threshold.bank_offsets`` at code 64
 rest of the slice        whole slice from the analog operating point, clocks
                          running, PRBS7 at 60 uApp; supply power over two clk_2g
                          periods less the front end's, and the slicer clock phase
+                         as the median of its first four rising edges after
+                         0.3 ns
 =======================  =======================================================
 
 The width sweep runs the front end alone with a capacitor equal to the
@@ -319,11 +322,67 @@ Command                                             Output
                                                     ``make model CORNER=ss``
 ==================================================  ===========================
 
-9. Design Failures
-==================
+9. Bench Cost
+=============
 
-9.1 Silent wrong operating points
----------------------------------
+The model bench and the two lane benches run the same design point, so each
+of its runs is paid seven times in a sign-off run (model and lane at three
+corners, and lane_45ua), and three times more for the model fault. The split
+below was measured by timing each ngspice run of the model bench at tt with
+one sweep worker, on the version before the changes of this section. These
+local CPU seconds run at about 0.55 of the clean-clone CI run's.
+
+=============================  ======  ============================================
+Part                           CPU s   What its figures need
+=============================  ======  ============================================
+rest of the slice              18.6    the power over 1.0 to 2.0 ns for the model,
+                                       the clock phase alone for the lanes
+slicer offsets                 18.2    every bisection, because the lane's codes
+                                       follow the offsets
+front-end pulses               13.8    the victim's window and one aggressor's
+width sweep, pulses            15.8    the victim's window and one aggressor's at
+                                       each width
+width sweep, AC tuning         3.7     every run of the R_F brackets
+front end at the lane's width  1.3     both runs
+other block runs               2.8     all of them
+Python                         3.6     the width rules, half of which was spent
+                                       below the chosen resistor's grid point
+=============================  ======  ============================================
+
+The package couples both aggressor pads to the victim through equal elements,
+and each pad is driven by an ideal source. Every pulse run therefore drives
+the first pad alone, and its response serves both. The two aggressor windows
+of the runs before differed by at most 0.2 uV at tt, the transient's own
+noise. The victim and first aggressor responses are equal to the runs before
+in every printed digit. Over the 40 cursors of the worst-phase sum the change
+moved the crosstalk at tt from 24.6263 to 24.6298 mV, ber_log10 from -18.2461
+to -18.2448 and link_energy_pj from 0.645294 to 0.645307, well inside the
+resolution at which this note and the datasheet give them.
+
+The model bench stops its slice run at 2.01 ns, just past the power window,
+and its waveform matches the run before point for point. The lane benches
+need only the clock phase, so their slice run stops at 0.81 ns. Alternate
+clock edges differ by 0.07 ps under the dividers' load, and the median of the
+first four edges after 0.3 ns falls between the same two edges as that of all
+fourteen at every corner. The lane's clock source line is therefore unchanged.
+The lane benches also cut the divider_reset deck to its first request at
+3 ns with the lane's 2 ps longest step. The pause moved by 7 fs (tt), 22 fs
+(ss) and 50 fs (ff), and the bring-up rounds it to whole picoseconds. The
+width rules walk each resistor grid down from its top, which gives the same
+resistors with half the nodal solutions.
+
+The aim of 300 CPU s for three corners is not reached with the width sweep in
+the bench. The slice power run, the offset bisections and the pulse runs,
+which the rows and the lane need as they are, cost about 50 local s a corner
+(about 90 CI s), and the sweep adds about 20 local s. The locked rows read the
+BER estimate and both sweep figures from the same bench, so the sweep cannot
+move to a bench of its own.
+
+10. Design Failures
+===================
+
+10.1 Silent wrong operating points
+----------------------------------
 
 Symptom: a sweep width printed a front-end power of -3e18 W and a
 transimpedance of 8e-5 Ohm, and a neighbouring width a bandwidth of 53 GHz.
@@ -337,8 +396,8 @@ each run checks the TIA output level and the front-end power, and a run that
 fails the check is repeated with the node shunt toggled before the bench
 stops.
 
-9.2 Crosstalk scaled with the eye
----------------------------------
+10.2 Crosstalk scaled with the eye
+----------------------------------
 
 Symptom: at ss the narrowest widths missed the BER row, while the lane's own
 front end at about the same width met it.
@@ -349,8 +408,8 @@ than the data (0.78 against 0.94).
 
 Fix: victim, aggressors and transimpedance each take their own ratio.
 
-9.3 Transimpedance lost in the refinement
------------------------------------------
+10.3 Transimpedance lost in the refinement
+------------------------------------------
 
 Symptom: after the AC runs brought each width to 5.6 GHz, the transimpedance
 read 2.0 to 2.4 kOhm against the 3.0 kOhm cap.
