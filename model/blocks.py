@@ -320,7 +320,7 @@ def slice_power(setting, power=True):
     time = waves["time"]
     if time[-1] < stop - STOP_SLACK:
         raise BlockError(f"slice run stopped at {time[-1]:.3e} s, before {stop - STOP_SLACK:.3e} s")
-    phase = slice_deck.clock_offset(time, waves["ck"], setting.vdd, after=CLOCK_FROM, edges=CLOCK_EDGES)
+    phase = slice_deck.clock_offset(time, waves["ck"], setting.vdd, after=CLOCK_FROM, count=CLOCK_EDGES)
     if not power:
         return {"clock_phase": phase}
     inside = (time >= POWER_WINDOW[0]) & (time <= POWER_WINDOW[1])

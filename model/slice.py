@@ -34,9 +34,9 @@ WAIT     = 1.4e-6
 # The divider_reset deck cut to its first request at 1 ns. clk_2g restarts
 # within 1.35 ns of the request at every corner, so the edge walk ends 1.5 ns
 # after it and the run stops 0.5 ns later. The run takes the lane's 2 ps
-# longest step whatever the deck's own analysis line holds: the bring-up
-# rounds the pause to whole ps, and against 1 ps steps it moved by 7 fs (tt),
-# 22 fs (ss) and 50 fs (ff).
+# longest step whatever the deck's own analysis line holds. Against 1 ps
+# steps the pause moved by 7 fs (tt), 22 fs (ss) and 50 fs (ff), and the
+# bring-up rounds it to whole ps.
 DIVIDER_DECK = Path(__file__).resolve().parent.parent / "benches" / "r3_divider_reset.sp"
 PAUSE_CUTS   = {"while request lt 8": "while request lt 1",
                 "  let stop = request_time + 2.4n": "  let stop = request_time + 1.5n"}
@@ -376,7 +376,7 @@ def main(arguments=None):
     netlist.write_text(corners.cells_netlist())
     setting = slice_deck.Setting(options.corner, folder, header, netlist, seed=options.seed)
     try:
-        design = design_point(setting, slice_deck.trim_step(setting), say)
+        design = design_point(setting, slice_deck.trim_step(setting), say, power=False)
         time, response = design["pulses"]["victim"]
         sample = slice_deck.sampling_point(time, response, 0.0)
         say("trim settling after a code step")

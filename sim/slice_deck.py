@@ -223,12 +223,12 @@ def read_probes(path, probes):
 # Clock phase, sampling point and trim step
 # ------------------------------------------------------------------------------
 
-def clock_offset(time, clock, vdd, after=0.3e-9, edges=None):
-    # rising 50 % crossings of the slicer clock, taken modulo the clock period;
-    # edges keeps the first few after the given time
+def clock_offset(time, clock, vdd, after=0.3e-9, count=None):
+    # rising 50 % crossings of the slicer clock after a start, taken modulo the
+    # clock period, of which count keeps the first ones
     above = clock > vdd / 2
-    rising = np.nonzero(~above[:-1] & above[1:])[0]
-    edges = rising[time[rising] > after][:edges]
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = edges[time[edges] > after][:count]
     if len(edges) < 3:
         raise spice.SimulationError("the slicer clock shows fewer than three rising edges")
     crossings = time[edges] + (vdd / 2 - clock[edges]) / (clock[edges + 1] - clock[edges]) * (time[edges + 1] - time[edges])

@@ -75,7 +75,7 @@ def test_clock_offset_keeps_the_first_edges_after_the_start():
     # two of each and all of them hold one more late edge than early ones
     time = np.arange(0, 2e-9, 0.25e-12)
     clock = clock_of_phases(time, [20e-12, 24e-12] * 8)
-    assert slice_deck.clock_offset(time, clock, VDD, edges=4) == pytest.approx(29.5e-12, abs=0.05e-12)
+    assert slice_deck.clock_offset(time, clock, VDD, count=4) == pytest.approx(29.5e-12, abs=0.05e-12)
     assert slice_deck.clock_offset(time, clock, VDD) == pytest.approx(31.5e-12, abs=0.05e-12)
 
 

@@ -119,7 +119,7 @@ front end, AC            photodiode at the mean of 60 uApp, aggressor pads quiet
 front end, pulses        one transient: a lone 1 at 60 uApp through the VCSEL,
                          fibre and photodiode, then a lone 1 on the first
                          aggressor pad (30 mVpp, 15 ps edges), at E+'s data-side
-                         slicer input; the second pad takes the first's response
+                         slicer input, the second pad taking the first's response
 slicer offsets           ``sim.threshold.bank_offsets`` at code 64
 rest of the slice        whole slice from the analog operating point, clocks
                          running, PRBS7 at 60 uApp; supply power over two clk_2g
@@ -344,7 +344,7 @@ width sweep, pulses            15.8    the victim's window and one aggressor's a
                                        each width
 width sweep, AC tuning         3.7     every run of the R_F brackets
 front end at the lane's width  1.3     both runs
-other block runs               2.8     all of them
+other block runs               2.7     all of them
 Python                         3.6     the width rules, half of which was spent
                                        below the chosen resistor's grid point
 =============================  ======  ============================================
@@ -352,12 +352,29 @@ Python                         3.6     the width rules, half of which was spent
 The package couples both aggressor pads to the victim through equal elements,
 and each pad is driven by an ideal source. Every pulse run therefore drives
 the first pad alone, and its response serves both. The two aggressor windows
-of the runs before differed by at most 0.2 uV at tt, the transient's own
-noise. The victim and first aggressor responses are equal to the runs before
-in every printed digit. Over the 40 cursors of the worst-phase sum the change
-moved the crosstalk at tt from 24.6263 to 24.6298 mV, ber_log10 from -18.2461
-to -18.2448 and link_energy_pj from 0.645294 to 0.645307, well inside the
-resolution at which this note and the datasheet give them.
+of the runs before differed by at most 0.2 uV at tt and 0.5 uV at ff, the
+transient's own noise, while the victim and first aggressor responses are
+equal to the runs before in every printed digit. Summed over the 40 cursors of
+the worst phase, the change moved the figures below, which were printed by
+``signoff sim`` of the model bench on this version and on the version before.
+Every other figure is unchanged, and the sweep tables differ in a few last
+digits (a BER column by 0.01, an eye by 0.1 mV, a transmitter power by
+0.01 mW).
+
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure              tt before   tt          ss before   ss          ff before   ff
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+crosstalk_mv        24.6263     24.6298     13.6456     13.6467     33.6861     33.6955
+ber_log10           -18.2461    -18.2448    -16.5103    -16.5098    -20.2387    -20.2351
+link_energy_pj      0.645294    0.645307    0.671407    0.671412    0.744042    0.744074
+best_ci_cd          0.198838    0.198838    0.29941     0.29941     0.200038    0.200038
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+
+These moves lie well inside the resolution at which this note and the
+datasheet give the figures. The lane benches print the same figures as
+before, and their PRBS7 waveforms are equal to the runs before point for point
+(lane at tt, lane_45ua), except model_eye_mv of lane_45ua, which moved from
+75.104 to 75.103 mV.
 
 The model bench stops its slice run at 2.01 ns, just past the power window,
 and its waveform matches the run before point for point. The lane benches
@@ -370,6 +387,21 @@ The lane benches also cut the divider_reset deck to its first request at
 (ss) and 50 fs (ff), and the bring-up rounds it to whole picoseconds. The
 width rules walk each resistor grid down from its top, which gives the same
 resistors with half the nodal solutions.
+
+The CPU of the benches on this machine is listed below, each pair run one
+after the other under the same load. The whole lane_45ua bench printed 288 and
+294 s in two such runs although its block runs fell by 28 s, because the
+transient of one and the same deck varied by more than that under the load.
+The lane benches' saving is therefore given from their block runs alone,
+timed the same way at 45 uApp.
+
+=========================================  ==========  ==========  ==========
+Run                                        Before      Now         CI before
+=========================================  ==========  ==========  ==========
+model bench, ss                            86          75          142
+model bench, ff                            89          77          137
+lane design point and pause, 45 uApp, tt   73.1        44.7        not split
+=========================================  ==========  ==========  ==========
 
 The aim of 300 CPU s for three corners is not reached with the width sweep in
 the bench. The slice power run, the offset bisections and the pulse runs,
