@@ -26,10 +26,23 @@ PROBE_FREQUENCY = 100e6
 
 NODES = ("tap_ep", "tap_em", "tap_op", "tap_om", "mid")
 
-# operating point order and tolerance, and the order for points run again
-STEPPING = "gminsteps=3"
-FALLBACK = "gminsteps=1"
-RELTOL   = 1e-6
+# The bank itself is solved only at code 64, for its draws, its slicers'
+# nodes and the coupling. Every other point is an operating point of its DC
+# copy (the DC_CELLS and the resistors), which holds no latch or switch and
+# converges from those nodes in about 14 Newton iterations, where the bank
+# took about 90. The default reltol left taps 30 uV apart between two solver
+# orders at ff, and 1e-6 brings them within 1 uV.
+COPY       = "slicer_bank_dc"
+DC_CELLS   = ("trim_dac", "strongarm")
+STARTED    = ("strongarm",)
+BANK_ORDER = "noopiter gminsteps=3"
+COPY_ORDER = "gminsteps=0"
+FALLBACK   = "noopiter gminsteps=1"
+RELTOL     = 1e-6
+
+# the copy's point at code 64 against the bank's, a tenth of the resolution
+CHECK          = "held"
+COPY_TOLERANCE = 1e-6
 
 # the lines ngspice writes when an operating point fails
 OP_FAILURES = [re.compile(pattern) for pattern in (
@@ -185,18 +198,133 @@ def coupling(label):
     return lines + ["print " + " ".join(names), "destroy all"]
 
 
-def deck(corner, planned, stepping=STEPPING, couple=True):
-    """Operating points at the planned codes, then the coupling with the clocks low and high."""
+def netlist_lines(path):
+    """Lines of a netlist with comments dropped and continuations joined."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(path, name):
+    """Port names and element lines of one subcircuit in a netlist."""
+    lines = netlist_lines(path)
+    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if not heads:
+        raise TransferError(f"{path}: no subcircuit {name}")
+    body = []
+    for line in lines[heads[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return lines[heads[0]].split()[2:], body
+        body.append(line)
+    raise TransferError(f"{path}: subcircuit {name} has no .ends")
+
+
+def dc_copy():
+    """The bank's subcircuit less its switches, latches and capacitors, which carry no DC to a tap."""
+    ports, body = subcircuit(threshold.BANK, "slicer_bank")
+    kept = [line for line in body
+            if line[0] in "Rr" or (line[0] in "Xx" and line.split()[-1].lower() in DC_CELLS)]
+    return [f".subckt {COPY} " + " ".join(ports), *kept, f".ends {COPY}"]
+
+
+def internal_nodes(ports, lines):
+    """Nodes of element lines that are not ports or ground, in order."""
+    nodes = []
+    for line in lines:
+        tokens = line.lower().split()
+        kind = tokens[0][0]
+        if kind == "n":
+            terminals = tokens[1:5]
+        elif kind in "rc":
+            terminals = tokens[1:3]
+        elif kind == "x":
+            terminals = tokens[1:-1]
+        else:
+            raise TransferError(f"the DC copy takes no {line.split()[0]}")
+        nodes += [node for node in terminals if node not in ports and node != "0" and node not in nodes]
+    return nodes
+
+
+def copied_parts():
+    """Transistors and nodes of the DC copy, by their names in the deck."""
+    copy = dc_copy()
+    ports = copy[0].lower().split()[2:]
+    devices, nodes = [], [f"xbank.{node}" for node in internal_nodes(ports, copy[1:-1])]
+    for line in copy[1:-1]:
+        tokens = line.lower().split()
+        if tokens[0][0] != "x":
+            continue
+        inner, body = subcircuit(corners.ROOT / "circuits" / f"{tokens[-1]}.sp", tokens[-1])
+        if any(element[0] in "Xx" for element in body):
+            raise TransferError(f"{tokens[-1]}: the DC copy takes no subcircuit within a cell")
+        devices += [f"n.xbank.{tokens[0]}.{element.split()[0].lower()}" for element in body if element[0] in "Nn"]
+        if tokens[-1] in STARTED:
+            nodes += [f"xbank.{tokens[0]}.{node}" for node in internal_nodes(inner, body)]
+    return devices, nodes
+
+
+def options(order):
+    return ["", "* operating point order and tolerance", f".option {order} reltol={RELTOL:g}", "", ".control"]
+
+
+def bank_deck(corner, couple=True):
+    """The bank at code 64: its draws, its slicers' nodes and taps, then the coupling with the clocks low and high."""
     vdd = corners.corner(corner)["vdd"]
-    lines = ["slicer bank trim DACs at every code"] + threshold.bank_netlist((HELD_CODE,) * 4, corner)
+    devices, nodes = copied_parts()
+    lines = ["slicer bank trim DACs at code 64"] + threshold.bank_netlist((HELD_CODE,) * 4, corner)
 
     # Newton from the start values meets a singular matrix in the bank, so
-    # each point skips it and tries three gmin steps, then source stepping,
-    # then ngspice's transient operating point, the fewest iterations of the
-    # orders tried. The default reltol left taps 30 uV apart between two
-    # orders at ff, and 1e-6 brings them within 1 uV.
-    lines += ["", "* operating point order and tolerance", f".option noopiter {stepping} reltol={RELTOL:g}",
-              "", ".control"]
+    # its operating point skips it and tries three gmin steps, then source
+    # stepping, the fewest iterations of the orders tried.
+    lines += options(BANK_ORDER)
+    lines += [f"let mismatch{index} = @{device}[delvtrand]" for index, device in enumerate(devices)]
+    lines += ["print " + " ".join(f"mismatch{index}" for index in range(len(devices)))]
+    lines += ["op"] + [f"let start{index} = v({node})" for index, node in enumerate(nodes)]
+    lines += ["print " + " ".join(f"start{index}" for index in range(len(nodes)))] + read_point("bank")
+    if couple:
+        lines += ["alter vfine ac = 1"] + coupling("low")
+        lines += [f"alter @vck[pulse] = [ {vdd:g} {vdd:g} 0 1p 1p 1n 2n ]",
+                  f"alter @vckb[pulse] = [ {vdd:g} {vdd:g} 0 1p 1p 1n 2n ]"] + coupling("high")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def copy_deck(corner, planned, bank, order=COPY_ORDER):
+    """Operating points of the DC copy at the planned codes, with the bank's draws and its slicers' nodes."""
+    vdd = corners.corner(corner)["vdd"]
+    devices, nodes = copied_parts()
+    pins = " ".join(f"{name}{bit}" for name in SLICERS for bit in range(7))
+    outputs = " ".join(f"{name}_q {name}_qb" for name in SLICERS)
+    lines = ["slicer bank DC copy at the planned codes", *dc_copy(), "",
+             "* clocks low, as at the bank's operating point",
+             f"Xbank data ref cal_en cal_enb 0 0 {pins} {outputs} vdd 0 {COPY}", "",
+             ".param mismatch=1", ".option klu", "Vdd     vdd     0 {vdd}", "", "* trim codes"]
+    for name in SLICERS:
+        for bit, value in enumerate(threshold.code_bits(HELD_CODE)):
+            lines.append(f"V{name}{bit}    {name}{bit}s 0 {vdd if value else 0:g}")
+            lines.append(f"R{name}{bit}    {name}{bit}s {name}{bit} 1k")
+
+    def printed(key):
+        if key not in bank:
+            raise TransferError(f"the bank's run printed no {key}")
+        return bank[key]
+
+    # With the clocks low a slicer's tail and internal nodes float on
+    # leakage, and Newton from zero meets a singular matrix there, so the
+    # copy's nodes start where the bank's operating point put them.
+    lines += ["", ".nodeset " + " ".join(f"v({node})={printed(f'start{index}'):.9g}"
+                                         for index, node in enumerate(nodes))]
+    lines += options(order)
+
+    # The copy draws its own mismatch, so every transistor takes the bank's draw.
+    lines += [f"alter @{device}[delvtrand] = {printed(f'mismatch{index}'):.10g}" for index, device in enumerate(devices)]
 
     # The ladder is shared: the held DACs at 64 load hi and lo as in a lane
     # trimmed near mid-range, and their own taps show the swept DAC's pull.
@@ -207,11 +335,6 @@ def deck(corner, planned, stepping=STEPPING, couple=True):
                 lines += set_code(name, codes[name], vdd)
         state = dict(codes)
         lines += ["op"] + read_point(label)
-    if couple:
-        lines += [line for name in SLICERS for line in set_code(name, HELD_CODE, vdd)]
-        lines += ["alter vfine ac = 1"] + coupling("low")
-        lines += [f"alter @vck[pulse] = [ {vdd:g} {vdd:g} 0 1p 1p 1n 2n ]",
-                  f"alter @vckb[pulse] = [ {vdd:g} {vdd:g} 0 1p 1p 1n 2n ]"] + coupling("high")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -269,10 +392,10 @@ def parse(found, corner, alone=SLICERS, together=False):
     return transfer
 
 
-def measure(corner, seed, files, folder, planned, couple=True, name="dac_transfer"):
-    """Printed values of a deck of planned points, with the points of an aborted run taken again."""
+def copy_points(corner, seed, files, folder, planned, bank, name):
+    """Printed points of the DC copy, with the points of an aborted run taken again."""
     try:
-        log = spice.run(threshold.compose(deck(corner, planned, couple=couple), seed, files), folder, name)
+        log = spice.run(threshold.compose(copy_deck(corner, planned, bank), seed, files), folder, name)
         return spice.values(log)
     except spice.SimulationError as error:
         log = (Path(folder) / f"{name}.log").read_text()
@@ -280,13 +403,28 @@ def measure(corner, seed, files, folder, planned, couple=True, name="dac_transfe
         if not missing:
             raise
 
-    # Now and then an operating point ends in NaN on every node (one of 640
-    # at ss and one of 512 at ff). Those points alone are run again with
-    # ngspice's slower dynamic gmin stepping.
-    again = spice.run(threshold.compose(deck(corner, missing, FALLBACK, couple=False), seed, files), folder,
+    # Operating points of the whole bank ended in NaN on every node now and
+    # then (one of 640 at ss and one of 512 at ff). A point that does so is
+    # run again alone with ngspice's slower dynamic gmin stepping.
+    again = spice.run(threshold.compose(copy_deck(corner, missing, bank, FALLBACK), seed, files), folder,
                       f"{name}_again")
     found.update(spice.values(again))
     print(f"{name}: {len(missing)} of {len(planned)} operating points run again with {FALLBACK}", flush=True)
+    return found
+
+
+def measure(corner, seed, files, folder, planned, couple=True, name="dac_transfer"):
+    """Printed values of the planned points, from the DC copy, and the bank's coupling."""
+    bank = spice.values(spice.run(threshold.compose(bank_deck(corner, couple), seed, files), folder, name))
+    held = {slicer: HELD_CODE for slicer in SLICERS}
+    found = copy_points(corner, seed, files, folder, [(CHECK, held), *planned], bank, f"{name}_copy")
+
+    # the copy must give the bank's own taps and mid tap at code 64
+    for node in NODES:
+        copied, own = found.get(f"{CHECK}_{node}", np.nan), bank.get(f"bank_{node}", np.nan)
+        if not abs(copied - own) <= COPY_TOLERANCE:
+            raise TransferError(f"{node} at code {HELD_CODE}: DC copy {copied!r} V, bank {own!r} V")
+    found.update({key: value for key, value in bank.items() if key.startswith(("low_", "high_"))})
     return found
 
 

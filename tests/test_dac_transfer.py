@@ -156,19 +156,65 @@ def test_points_sweep_each_dac_with_the_others_held():
         trim_dac.points(alone=("xx",))
 
 
-def test_deck_runs_every_planned_point():
-    text = trim_dac.deck("tt", trim_dac.points())
+def fake_bank(devices, nodes):
+    return {**{f"mismatch{index}": 1e-3 * (index + 1) for index in range(len(devices))},
+            **{f"start{index}": 0.35 for index in range(len(nodes))}}
+
+
+def test_dc_copy_keeps_the_ladder_the_dacs_the_couplings_and_the_slicers():
+    copy = trim_dac.dc_copy()
+    assert copy[0].startswith(f".subckt {trim_dac.COPY} data ref cal_en cal_enb ck ckb ep0")
+    assert copy[-1] == f".ends {trim_dac.COPY}"
+    cells = [line.split()[-1] for line in copy[1:-1] if line[0] == "X"]
+    assert cells == ["trim_dac"] * 4 + ["strongarm"] * 4
+    assert sum(line[0] == "R" for line in copy) == 4 + 8
+    assert not any(line[0] == "C" or line.split()[-1] in ("cal_switch", "sr_latch") for line in copy[1:-1])
+
+
+def test_copied_parts_name_every_transistor_and_the_slicer_nodes():
+    devices, nodes = trim_dac.copied_parts()
+    assert len(devices) == 4 * 15 + 4 * 20 and len(set(devices)) == len(devices)
+    assert "n.xbank.xdom.npt" in devices and "n.xbank.xsop.nxyb" in devices
+    assert "xbank.xsem.tail" in nodes and "xbank.xsem.ptl" in nodes and "xbank.mid" in nodes
+    assert not any(node.startswith("xbank.xd") for node in nodes)
+
+
+def test_internal_nodes_leave_out_ports_and_ground():
+    lines = ["Rl0 d0 out 1k", "Nn1 d0 g 0 vss nmos_slvt nfin=1", "Xa d0 e f cell"]
+    assert trim_dac.internal_nodes(["out", "g", "vss"], lines) == ["d0", "e", "f"]
+    with pytest.raises(trim_dac.TransferError, match="Lx"):
+        trim_dac.internal_nodes([], ["Lx a b 1n"])
+
+
+def test_bank_deck_reads_draws_nodes_and_the_coupling():
+    devices, nodes = trim_dac.copied_parts()
+    text = trim_dac.bank_deck("tt")
+    assert text.count("\nop\n") == 1
+    assert f"let mismatch0 = @{devices[0]}[delvtrand]" in text
+    assert f"let start{len(nodes) - 1} = v({nodes[-1]})" in text
+    assert "print bank_tap_ep bank_tap_em bank_tap_op bank_tap_om bank_mid" in text
+    assert "alter vfine ac = 1" in text and "alter @vck[pulse] = [ 0.7 0.7" in text
+    assert "noopiter gminsteps=3 reltol=1e-06" in text
+    assert "ac lin" not in trim_dac.bank_deck("tt", couple=False)
+
+
+def test_copy_deck_runs_every_planned_point_with_the_banks_draws():
+    devices, nodes = trim_dac.copied_parts()
+    text = trim_dac.copy_deck("tt", trim_dac.points(), fake_bank(devices, nodes))
     assert text.count("\nop\n") == 4 * 128
     assert "print ep000_tap_ep ep000_tap_em ep000_tap_op ep000_tap_om ep000_mid" in text
     assert "print om127_tap_ep" in text
-    assert "alter vfine ac = 1" in text and "alter @vck[pulse] = [ 0.7 0.7" in text
-    assert "reltol=1e-06" in text
-    assert "ac lin" not in trim_dac.deck("tt", trim_dac.points(), couple=False)
+    assert text.count("alter @n.") == len(devices)
+    assert f"alter @{devices[1]}[delvtrand] = 0.002\n" in text
+    assert text.count(".nodeset ") == 1 and f"v({nodes[0]})=0.35" in text
+    assert f"Xbank data ref cal_en cal_enb 0 0 ep0" in text and "ac lin" not in text
+    assert "gminsteps=0 reltol=1e-06" in text
 
 
-def test_deck_sets_only_the_bits_that_move():
+def test_copy_deck_sets_only_the_bits_that_move():
+    devices, nodes = trim_dac.copied_parts()
     planned = [("a", {"ep": 3, "em": 64, "op": 64, "om": 64}), ("b", {"ep": 3, "em": 65, "op": 64, "om": 64})]
-    body = trim_dac.deck("tt", planned, couple=False).split(".control")[1]
+    body = trim_dac.copy_deck("tt", planned, fake_bank(devices, nodes)).split(".control")[1]
     assert body.count("alter vep") == 7 and body.count("alter vem") == 7
     assert body.index("alter vem0 dc = 0.7") > body.index("print a_tap_ep")
 
@@ -286,3 +332,45 @@ def test_middle_step_refuses_a_missing_tap_or_a_falling_transfer(monkeypatch):
     monkeypatch.setattr(trim_dac, "measure", lambda *arguments, **options: middle_values((-2.7e-3,) * 4))
     with pytest.raises(trim_dac.TransferError, match="not positive"):
         trim_dac.middle_step("tt", 1, None, None)
+
+
+# ------------------------------------------------------------------------------
+# DC copy against the bank
+# ------------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, shift):
+    """Bank and copy logs whose taps at code 64 lie shift apart."""
+    bank = [f"bank_{node} = 0.35" for node in trim_dac.NODES] + [f"low_{name} = 1.004" for name in SLICERS]
+    copy = [f"held_{node} = {0.35 + shift:.12f}" for node in trim_dac.NODES] + ["ep000_tap_ep = 0.52"]
+    logs = iter(["\n".join(bank) + "\n", "\n".join(copy) + "\n"])
+    monkeypatch.setattr(trim_dac, "bank_deck", lambda *arguments, **options: "bank\n")
+    monkeypatch.setattr(trim_dac, "copy_deck", lambda *arguments, **options: "copy\n")
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: next(logs))
+
+
+def test_copy_within_the_tolerance_is_taken_with_the_banks_coupling(monkeypatch):
+    fake_runs(monkeypatch, 0.5e-6)
+    found = trim_dac.measure("tt", 1, ("header", "cells"), "folder", [])
+    assert found["ep000_tap_ep"] == 0.52 and found["low_om"] == 1.004
+
+
+def test_copy_that_misses_the_bank_fails(monkeypatch):
+    fake_runs(monkeypatch, 2e-6)
+    with pytest.raises(trim_dac.TransferError, match="tap_ep at code 64"):
+        trim_dac.measure("tt", 1, ("header", "cells"), "folder", [])
+
+
+def test_copy_gives_the_banks_own_tap_at_code_0(tmp_path):
+    # the whole bank's operating point gave 0.5212662043 V (tt, seed 1, 8b16644)
+    files = threshold.default_files("tt", tmp_path)
+    planned = [("ep000", {"ep": 0, "em": 64, "op": 64, "om": 64})]
+    found = trim_dac.measure("tt", 1, files, tmp_path, planned, couple=False, name="copy_check")
+    assert found["ep000_tap_ep"] == pytest.approx(0.5212662043, abs=1e-8)
+
+
+def test_copy_deck_refuses_a_bank_run_without_its_draws():
+    devices, nodes = trim_dac.copied_parts()
+    bank = fake_bank(devices, nodes)
+    del bank["mismatch7"]
+    with pytest.raises(trim_dac.TransferError, match="mismatch7"):
+        trim_dac.copy_deck("tt", trim_dac.points(), bank)

@@ -233,14 +233,6 @@ garbled line, a read off its planned time, a 0 above a 1, or a bracket wider
 than 0.02 mV. A transient that ngspice aborts is repeated once with a shorter
 step, 1 ps after 2 ps (after 1.5 ps at ff).
 
-``sim/trim_dac.py`` takes each DAC's tap at all 128 codes by operating
-points of the bank, one DAC swept with the other three at code 64, and the
-coupling ratio of each data side from a 100 MHz AC point (the real part of
-the drive over the slicer input, so the path through Rs drops out). A
-threshold follows the tap less the mid tap over that ratio. The dac_transfer
-bench prints the largest and smallest step of the four DACs at the threshold
-and whether every step rises.
-
 ``slicer_trim`` bisects the four slicers together at the carries 0, 1, 3, 7,
 15, 31, 63, 64, 95, 111, 126 and 127, in four runs side by side, each outward
 from its first code, with the predictions taken from the DC transfer. The DC
@@ -293,8 +285,67 @@ project's row trim_settling holds it below a quarter of the ss step (0.64 mV).
 The planted fault ``tests/faults/fault_circuit.patch`` swaps the 400 kOhm and
 200 kOhm legs of bits 4 and 5 of the trim DAC. On a patched copy the
 dac_transfer bench read a largest step of 83.2 mV at code 31 and a transfer
-that falls at codes 31 to 32 at tt, so the project's row dac_step fails in a
-few minutes, where slicer_trim's bisections took over 20 CPU minutes.
+that falls at codes 31 to 32 at tt, so the project's row dac_step fails. The
+bench took 7.4 CPU s on the patched copy at tt (section 4.6), where
+slicer_trim's bisections took over 20 CPU minutes.
+
+4.6 DAC transfer
+----------------
+
+``sim/trim_dac.py`` gives each DAC's tap at all 128 codes, one DAC swept with
+the other three at code 64, and the mid tap at each of those points. A
+threshold follows the tap less the mid tap over the coupling ratio of its data
+side. The dac_transfer bench prints the largest and smallest step of the four
+DACs at the threshold and whether every step rises, and writes the taps, mid
+taps and thresholds to ``dac_transfer.txt``.
+
+The bank itself is solved only at code 64. That run prints the mismatch draw
+of every transistor in the trim DACs and slicers, the slicers' internal nodes
+and the bank's nodes, the taps and the mid tap, and then the coupling ratio
+from a 100 MHz AC point with the clocks held low and high (the real part of
+the drive over the slicer input, so the path through Rs drops out).
+
+Every code is then an operating point of a DC copy of the bank, which holds
+the ladder, the four DACs, the eight coupling resistors and the four slicers
+with their clocks low, and leaves out the calibration switches, the latches
+and every capacitor, which carry no DC to a tap. The copy is taken from the
+bank's own subcircuit, so it follows the bank's netlist. Each transistor of
+the copy is given the bank's draw, and its nodes start from the bank's
+solution at code 64. Newton then converges from there in about 14
+iterations, where the whole bank needed about 90 of gmin and source stepping
+at every point. Before it is used, the copy's point at code 64 must give the
+bank's taps and mid tap within 1 uV, and a copy point that ends in NaN is run
+again alone with dynamic gmin stepping.
+
+The table below compares the bench with the earlier one, which solved 512
+operating points of the whole bank (seed 1, schematic). The earlier figures
+are those of the final clean-clone CI run of the version before, the new ones
+of single ``signoff sim`` runs on the development machine, whose CPU seconds
+ran about 0.6 times the CI run's for the earlier bench.
+
+=========================================  ========  ========  ========  ======
+Parameter                                  tt        ss        ff        Unit
+=========================================  ========  ========  ========  ======
+Largest step, both benches                 2.697     2.561     2.833     mV
+Largest threshold difference, every code   0.00001   0.00004   0.00053   mV
+Held shift, earlier bench                  0.00003   0.00005   0.00099   mV
+Held shift, DC copy                        0.00003   0.00005   0.00002   mV
+CPU, earlier bench (CI run)                55.5      59.7      153.1     s
+CPU, earlier bench (development machine)   34.0      39.2      93.0      s
+CPU, DC copy (development machine)         6.8       21.1      7.5       s
+=========================================  ========  ========  ========  ======
+
+The earlier bench cost three times as much at ff because source stepping
+failed on 29 of its 512 points there and ngspice's transient operating point
+took over, and one point ended in NaN and was run again. Those points also
+carry the only differences above 0.1 uV. At 28 points (em at codes 100 and
+104, om at codes 13 to 50) the earlier mid tap and taps lie 0.3 to 0.5 uV
+from the copy's, which gave the earlier held shift of 0.99 uV at ff. At ss
+128 points of the copy (em with bit 0 set, op with bit 2 set) do not
+converge in Newton's 100 iterations and fall to source stepping, which is
+why ss costs most. The same points converge by Newton when those transistors
+carry other draws, so this is the model's behaviour at those draws and not
+the copy's.
 
 5. Design Failures
 ==================
@@ -376,8 +427,10 @@ point of the bank from its start values meets a singular matrix in the
 slicers' high-impedance nodes. At the default reltol two stepping orders left
 taps 30 uV apart at ff, and about one point in 500 ended in NaN on every node.
 
-Fix: each point skips plain Newton, takes three gmin steps and then source
-stepping, at reltol 1e-6, where the two orders agree within 1 uV. The bench
+Fix: the bank's own operating point skips plain Newton, takes three gmin
+steps and then source stepping, at reltol 1e-6, where the two orders agree
+within 1 uV. It is solved at code 64 alone, and every other code is a point
+of the bank's DC copy started from that solution (section 4.6). The bench
 checks that every error in its log is a failed operating point and runs those
 points again with dynamic gmin stepping.
 
