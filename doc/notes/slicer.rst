@@ -337,15 +337,15 @@ CPU, DC copy (development machine)         6.8       21.1      7.5       s
 
 The earlier bench cost three times as much at ff because source stepping
 failed on 29 of its 512 points there and ngspice's transient operating point
-took over, and one point ended in NaN and was run again. Those points also
-carry the only differences above 0.1 uV. At 28 points (em at codes 100 and
-104, om at codes 13 to 50) the earlier mid tap and taps lie 0.3 to 0.5 uV
-from the copy's, which gave the earlier held shift of 0.99 uV at ff. At ss
-128 points of the copy (em with bit 0 set, op with bit 2 set) do not
-converge in Newton's 100 iterations and fall to source stepping, which is
-why ss costs most. The same points converge by Newton when those transistors
-carry other draws, so this is the model's behaviour at those draws and not
-the copy's.
+took over, and one point ended in NaN and was run again. The only
+differences above 0.1 uV also lie at ff, at 28 points (em at codes 100 and
+104, om at codes 13 to 50), where the earlier mid tap and taps lie 0.3 to
+0.5 uV from the copy's. They gave the earlier held shift of 0.99 uV there. At
+ss, 128 points of the copy (em with bit 0 set, op with bit 2 set) do not
+converge in Newton's 100 iterations and fall to source stepping, which is why
+ss costs most. The point em001 converged by Newton when its bit-0 transistor
+was given a draw of +10 mV instead of the bank's -16.7 mV, so this follows
+the model at that draw and not the copy.
 
 5. Design Failures
 ==================
