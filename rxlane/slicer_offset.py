@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import bisect, corners, spice, threshold
+from sim import bisect, corners, spice, threshold, trim_dac
 from sim.calibration import CalibrationError, nearer_code
 from sim.cpu import cpu_seconds
 
@@ -25,9 +26,8 @@ ATTEMPTS = 5
 
 # First half widths of 128 and 16 resolution steps, a little narrower, so
 # the last halving lands just inside the resolution and not one halving
-# beyond it. A threshold at a pair code lay up to 0.25 mV from its
-# prediction, because the decisions of the other clock's slicers on the edge
-# before a test move it by up to 0.16 mV.
+# beyond it. A threshold away from code 64 can lie up to 0.4 mV from its
+# prediction (STEP_ERROR), and the bracket then widens from 0.32 mV.
 START_WIDTH = 128 * bisect.RESOLUTION * 0.999
 AFTER_WIDTH = 16 * bisect.RESOLUTION * 0.999
 
@@ -37,34 +37,39 @@ LOWEST, HIGHEST = 0, 127
 # ------------------------------------------------------------------------------
 # Calibration rule
 # ------------------------------------------------------------------------------
-# The kept code follows the sequencer's rule (nearer_code). The bench takes
-# the flip from the thresholds in operation and reads each slicer's decision
-# at zero in calibration at both codes as well. The two views differ through
-# the other slicers' decisions around each edge, by up to 0.24 mV in the runs
-# made (ss, seed 5, E- at code 64), so a slicer whose threshold lies that
-# close to zero can decide against its sign. Such a code is printed, and it
-# is the kept one under either view.
+# The kept code follows the sequencer's rule (nearer_code). A threshold not
+# bisected is predicted from the nearest bisected code of the same slicer and
+# the DC transfer of the four DACs together, which the bench runs once at its
+# corner. The bench bisects the code that the prediction keeps, and the other
+# code of the pair as well where the two distances from zero lie within
+# STEP_ERROR of each other, so a prediction never decides a close pair.
+#
+# One step predicted from the DC transfer missed the bisected one by up to
+# 0.17 mV at tt, 0.24 mV at ss and 0.39 mV at ff (80 pairs each, the final
+# clean-clone CI run of the bench before).
+
+STEP_ERROR = 0.4e-3
+SWEEP      = range(52, 77)
+
 
 @dataclass
 class Slicer:
-    """What one slicer's calibration knows: thresholds in operation and decisions at zero in calibration."""
+    """What one slicer's calibration knows: bisected thresholds, the DC transfer and decisions at zero."""
     name: str
-    step: float
+    curve: np.ndarray
     thresholds: dict = field(default_factory=dict)
     decisions: dict = field(default_factory=dict)
 
     def predicted(self, code):
-        """Threshold at code, from the nearest bisected code along the measured or the given step."""
+        """Threshold at code: bisected where known, else from the nearest bisected code along the DC transfer."""
         if code in self.thresholds:
             return self.thresholds[code]
         if not self.thresholds:
             raise CalibrationError(f"slicer {self.name}: no threshold to predict from")
-        known = sorted(self.thresholds, key=lambda each: (abs(each - code), each))
-        step = self.step
-        if len(known) > 1:
-            first, second = sorted(known[:2])
-            step = (self.thresholds[second] - self.thresholds[first]) / (second - first)
-        return self.thresholds[known[0]] + (code - known[0]) * step
+        if not LOWEST <= code <= HIGHEST or not np.isfinite(self.curve[code]):
+            raise CalibrationError(f"slicer {self.name}: code {code} lies outside the swept codes")
+        nearest = min(self.thresholds, key=lambda each: (abs(each - code), each))
+        return self.thresholds[nearest] + self.curve[code] - self.curve[nearest]
 
     def flip(self):
         """Lowest code whose threshold lies above zero: bisected where known, predicted elsewhere."""
@@ -82,16 +87,30 @@ class Slicer:
             raise CalibrationError(f"slicer {self.name}: zero lies outside the trim range")
         return code
 
+    def nearer(self):
+        # code of the pair nearer zero, and how far apart the two distances lie
+        high = self.flip()
+        low_distance, high_distance = -self.predicted(high - 1), self.predicted(high)
+        return (high - 1 if low_distance <= high_distance else high), abs(high_distance - low_distance)
+
     def needs(self):
-        """Codes of the pair still to bisect, then those still to check, nearer predicted zero first."""
-        code = self.flip()
-        pair = sorted((code - 1, code), key=lambda each: (abs(self.predicted(each)), each))
-        return ([each for each in pair if each not in self.thresholds]
-                + [each for each in pair if each in self.thresholds and each not in self.decisions])
+        """Codes still to bisect: the nearer code of the pair, then the other one where the pair is close."""
+        high = self.flip()
+        code, gap = self.nearer()
+        if code not in self.thresholds:
+            return [code]
+        other = high if code == high - 1 else high - 1
+        if other not in self.thresholds and gap <= STEP_ERROR:
+            return [other]
+        return []
 
     def kept(self):
-        code = self.flip()
-        return nearer_code((code - 1, self.thresholds[code - 1]), (code, self.thresholds[code]))
+        high = self.flip()
+        if high - 1 in self.thresholds and high in self.thresholds:
+            return nearer_code((high - 1, self.thresholds[high - 1]), (high, self.thresholds[high]))
+        if self.needs():
+            raise CalibrationError(f"slicer {self.name}: the pair {high - 1}, {high} is still open")
+        return self.nearer()[0]
 
 
 def next_run(slicers):
@@ -106,8 +125,7 @@ def next_run(slicers):
     for slicer in slicers:
         if needs[slicer.name]:
             codes[slicer.name] = needs[slicer.name][0]
-            if codes[slicer.name] not in slicer.thresholds:
-                searched.append(slicer.name)
+            searched.append(slicer.name)
         else:
             codes[slicer.name] = slicer.kept()
     return codes, searched
@@ -139,18 +157,66 @@ class Setting:
     corner: str
     files: tuple
     folder: Path
-    step: float
+    curves: dict
     input_c: float
 
 
-def calibrate(setting, seed, offsets, gains, learnt):
-    """Bisected thresholds and zero-input checks around each slicer's flip, run by run until every pair is known.
+def dc_curves(corner, files, folder, seed=SEEDS[0]):
+    """DC threshold of each slicer at the swept codes less the one at code 64, in volts; NaN elsewhere.
 
-    Each run sets every slicer to one code of its pair, bisects the slicers
-    whose threshold there is still unknown in operation, and ends with the
-    check in calibration.
+    The four DACs move together, since a swept DAC moves a held slicer's
+    threshold through the shared ladder by well under a microvolt.
     """
-    slicers = [Slicer(name, setting.step, {64: offsets[name]}) for name in threshold.SLICERS]
+    planned = [(f"all{code:03d}", {name: code for name in threshold.SLICERS}) for code in SWEEP]
+    found = trim_dac.measure(corner, seed, files, folder, planned, name="dac_sweep")
+    curves = {}
+    for name in threshold.SLICERS:
+        keys = [f"low_{name}"] + [f"all{code:03d}_{node}" for code in SWEEP for node in (f"tap_{name}", "mid")]
+        missing = [key for key in keys if key not in found or not np.isfinite(found[key])]
+        if missing:
+            raise CalibrationError(f"DC sweep: {', '.join(missing[:3])} missing")
+        bias = np.array([found[f"all{code:03d}_tap_{name}"] - found[f"all{code:03d}_mid"] for code in SWEEP])
+        curve = np.full(HIGHEST + 1, np.nan)
+        curve[SWEEP.start:SWEEP.stop] = (bias[64 - SWEEP.start] - bias) * found[f"low_{name}"]
+        if not np.all(np.diff(curve[SWEEP.start:SWEEP.stop]) > 0):
+            raise CalibrationError(f"DC sweep: slicer {name} does not rise with the code")
+        curves[name] = curve
+    return curves
+
+
+# The operating point of each run must hold every data input at its tap and
+# every tap where the DC transfer puts its code, within AT_CODE and 1 % of
+# its distance from code 64, because the couplings take about 126 ns to
+# follow a code change.
+START_NODE = re.compile(r"^(xbank\.(?:inp|tap)_\w+|xbank\.mid)\s+([-+0-9.eE]+)\s*$", re.M)
+AT_TAP  = 5e-6
+AT_CODE = 0.2e-3
+
+
+def check_start(log, codes, curves):
+    """Fail unless the run started with each data input at its tap and each tap at its code."""
+    found = {name: float(value) for name, value in START_NODE.findall(log.split("Initial Transient Solution", 1)[-1])}
+    if "Initial Transient Solution" not in log or "xbank.mid" not in found:
+        raise CalibrationError("the run printed no operating point of the bank")
+    for name, code in zip(threshold.SLICERS, codes):
+        tap, data = found.get(f"xbank.tap_{name}"), found.get(f"xbank.inp_{name}")
+        if tap is None or data is None:
+            raise CalibrationError(f"slicer {name}: tap or data input missing from the operating point")
+        if abs(data - tap) > AT_TAP:
+            raise CalibrationError(f"slicer {name}: data input {(data - tap) * 1e3:+.4f} mV from its tap at the start")
+        if abs(found["xbank.mid"] - tap - curves[name][code]) > AT_CODE + 0.01 * abs(curves[name][code]):
+            raise CalibrationError(f"slicer {name}: tap {(found['xbank.mid'] - tap) * 1e3:+.3f} mV from the mid tap, "
+                                   f"not where code {code} puts it")
+
+
+def calibrate(setting, seed, offsets, gains, learnt):
+    """Bisected thresholds and a zero-input check at the kept codes, run by run until every pair is settled.
+
+    Each run sets every slicer to the code it still needs, or else to its
+    kept code, and bisects the slicers that need one. The first run ends
+    with the check in calibration.
+    """
+    slicers = [Slicer(name, setting.curves[name], {64: offsets[name]}) for name in threshold.SLICERS]
     runs, tests = 0, 0
     for attempt in range(ATTEMPTS):
         planned = next_run(slicers)
@@ -159,31 +225,36 @@ def calibrate(setting, seed, offsets, gains, learnt):
         codes, searched = planned
         by_name = {slicer.name: slicer for slicer in slicers}
         predictions = {name: by_name[name].predicted(codes[name]) for name in searched}
+        check = not attempt
         result = threshold.run_aimed(setting.folder, f"seed{seed}_run{attempt}",
                                      tuple(codes[name] for name in threshold.SLICERS), setting.corner, seed,
                                      setting.files, predictions, {name: AFTER_WIDTH for name in searched},
-                                     gains=gains, learnt=learnt, check=True, input_c=setting.input_c)
+                                     gains=gains, learnt=learnt, check=check, input_c=setting.input_c)
+        check_start(result["log"], tuple(codes[name] for name in threshold.SLICERS), setting.curves)
         runs, tests = runs + 1, tests + len(result["records"])
         gains, learnt = result["gains"], result["learnt"]
         for slicer in slicers:
             code = codes[slicer.name]
             if slicer.name in result["thresholds"]:
                 slicer.thresholds[code] = result["thresholds"][slicer.name]
-            slicer.decisions.setdefault(code, decision(result["check"], slicer.name))
+            if check:
+                slicer.decisions.setdefault(code, decision(result["check"], slicer.name))
     if next_run(slicers) is None:
         return slicers, runs, tests
     raise CalibrationError(f"seed {seed}: a code pair is still open after {ATTEMPTS} runs")
 
 
 def search_code64(setting, seed, gains=None, learnt=None):
-    return threshold.run_aimed(setting.folder, f"seed{seed}_code64", (64, 64, 64, 64), setting.corner, seed,
-                               setting.files, {name: 0.0 for name in threshold.SLICERS},
-                               {name: START_WIDTH for name in threshold.SLICERS}, gains=gains, learnt=learnt,
-                               input_c=setting.input_c)
+    result = threshold.run_aimed(setting.folder, f"seed{seed}_code64", (64, 64, 64, 64), setting.corner, seed,
+                                 setting.files, {name: 0.0 for name in threshold.SLICERS},
+                                 {name: START_WIDTH for name in threshold.SLICERS}, gains=gains, learnt=learnt,
+                                 input_c=setting.input_c)
+    check_start(result["log"], (64, 64, 64, 64), setting.curves)
+    return result
 
 
 def run_seed(setting, seed, gains, learnt, first=None):
-    """Code-64 thresholds, then the pair around each slicer's flip and the kept code.
+    """Code-64 thresholds, then the kept codes and any close pair.
 
     first, when given, is the seed's code-64 search already run.
     """
@@ -221,14 +292,23 @@ def figures(before, after):
 
 
 def seed_line(seed, offsets, slicers, runs, tests):
-    # code-64 threshold, the pair with its thresholds, and the kept code
+    # code-64 threshold, the pair with its thresholds (* where predicted), and the kept code
     parts = []
     for slicer in slicers:
         high = slicer.flip()
-        parts.append(f"{slicer.name} {offsets[slicer.name] * 1e3:+7.3f} | {high - 1:3d} "
-                     f"{slicer.thresholds[high - 1] * 1e3:+6.3f} {high:3d} {slicer.thresholds[high] * 1e3:+6.3f} "
-                     f"> {slicer.kept():3d}")
+        pair = "  ".join(f"{code:3d} {slicer.predicted(code) * 1e3:+6.3f}{' ' if code in slicer.thresholds else '*'}"
+                         for code in (high - 1, high))
+        parts.append(f"{slicer.name} {offsets[slicer.name] * 1e3:+7.3f} | {pair} > {slicer.kept():3d}")
     return f"seed {seed:2d}: " + "  ".join(parts) + f"  ({runs} runs, {tests} tests)"
+
+
+def gain(slicers, nominal):
+    """Mean threshold step over the codes from 64 to each kept code, over the nominal step."""
+    steps = [(slicer.thresholds[slicer.kept()] - slicer.thresholds[64]) / (slicer.kept() - 64)
+             for slicer in slicers if slicer.kept() != 64]
+    if not steps:
+        raise ValueError("no slicer left code 64, so no step was measured")
+    return float(np.mean(steps)) / nominal
 
 
 # ------------------------------------------------------------------------------
@@ -259,8 +339,9 @@ def main():
     seeds = range(arguments.seeds[0], arguments.seeds[1] + 1)
     try:
         input_c = threshold.input_capacitance(corner, files, folder)
-        bench = Setting(corner, files, Path(folder), nominal, input_c)
+        bench = Setting(corner, files, Path(folder), dc_curves(corner, files, folder), input_c)
         print(f"slicer_offset {corner}: slicer input {input_c * 1e15:.2f} fF in the droop of held levels", flush=True)
+        print(f"slicer_offset {corner}: pair thresholds marked * are predicted from the DC transfer", flush=True)
 
         # The probe gains move with the corner, so the code-64 search of the
         # first seed runs alone from the tt gains and hands the gains it
@@ -274,25 +355,25 @@ def main():
             runs = [pool.submit(run_seed, bench, seed, gains, learnt, first if seed == SEEDS[0] else None)
                     for seed in seeds]
             results = [run.result() for run in runs]
-        before, after, steps, disagreeing = [], [], [], []
+        before, after, everyone, disagreeing = [], [], [], []
         for seed, (offsets, slicers, count, tests) in zip(seeds, results):
             print(seed_line(seed, offsets, slicers, count, tests), flush=True)
+            everyone += slicers
             for slicer in slicers:
-                high = slicer.flip()
                 before.append(offsets[slicer.name])
                 after.append(slicer.thresholds[slicer.kept()])
-                steps.append(slicer.thresholds[high] - slicer.thresholds[high - 1])
             for name, code, value in disagreements(slicers):
                 disagreeing.append(abs(value))
                 print(f"seed {seed:2d}: {name} at code {code} decides at zero in calibration against its "
                       f"threshold {value * 1e3:+.4f} mV in operation", flush=True)
         values = figures(before, after)
-        values["gain"] = float(np.mean(steps)) / nominal
+        values["gain"] = gain(everyone, nominal)
         values["input_c_ff"] = input_c * 1e15
         values["check_disagreements"] = len(disagreeing)
         if disagreeing:
             values["check_disagreement_mv"] = max(disagreeing) * 1e3
-    except (spice.SimulationError, bisect.SearchError, CalibrationError, ValueError) as error:
+    except (spice.SimulationError, bisect.SearchError, CalibrationError, trim_dac.TransferError,
+            ValueError) as error:
         print(f"slicer_offset failed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
