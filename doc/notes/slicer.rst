@@ -129,10 +129,10 @@ vdd, vss                            supply
 3. Electrical Characteristics
 =============================
 
-The figures below come from the dac_transfer, slicer_trim and slicer_offset
-benches of the final clean-clone CI run of this version (schematic), and the
-settling figures from its trim_settling bench. ``make trim``, ``make offsets``
-and ``make r12`` run them through ``signoff sim``. Thresholds are referred to
+The figures below come from the dac_transfer and slicer_trim benches of the
+final clean-clone CI run of this version (schematic), and the settling figures
+from its trim_settling bench. ``make trim``, ``make offsets`` and
+``make r12`` run them through ``signoff sim``. Thresholds are referred to
 the data source, in the lane's mismatch draw (seed 1) unless the row says
 otherwise.
 
@@ -155,15 +155,21 @@ forms the same V for all four slicers, its bottom near code 64 and its arms
 rising to the ends, where the data input sits far from vdd/2 and the slicer's
 input capacitance differs. The largest steps therefore lie near codes 0 and 127.
 
+The offset and settling figures are listed below. The slicer_offset rows come
+from ``signoff sim`` runs of the bench of section 4.4 (schematic) on the
+project's 8-core machine, each beside a run of the bench before on the same
+machine, whose CPU is the next row.
+
 ==============================================  ========  ========  ========  ======
 Parameter                                       tt        ss        ff        Unit
 ==============================================  ========  ========  ========  ======
 Worst offset before trim, 20 seeds x 4          -9.91     -10.06    -10.08    mV
 Offset sigma before trim                        3.80      3.89      3.78      mV
-Worst threshold after calibration               +1.35     -1.38     -1.39     mV
-Sigma after calibration                         0.80      0.76      0.84      mV
+Worst threshold after calibration               -1.34     -1.35     -1.42     mV
+Sigma after calibration                         0.80      0.76      0.86      mV
 Slicer input capacitance, clocks running        5.75      6.24      5.12      fF
-slicer_offset CPU                               589       746       882       s
+slicer_offset CPU                               264       359       357       s
+slicer_offset CPU, bench before                 342       437       462       s
 Data side after the 1.4 us wait, code 0 to 64             0.029               mV
 Tap move of that step                                     -165.4              mV
 ==============================================  ========  ========  ========  ======
@@ -255,32 +261,71 @@ by DC runs with its DAC alone, the ladder-loading check.
 ---------------------------
 
 ``slicer_offset`` places the bank first in a deck that writes ``.option seed=N``
-ahead of the header, for seeds 1 to 20. Each seed takes three runs. The first
-bisects the four thresholds at code 64 from zero. The other two each put every
-slicer at one code of the pair around its flip, predicted from the code-64
-threshold and the nominal step, and then from the seed's own measured step,
-and bisect the thresholds there. A slicer whose pair holds code 64 reuses its
-first threshold. At the end of each run the bench switches to calibration, so
-the input is zero, settles for 100 ps and reads each slicer's decision on one
-edge, a second only where the first does not count.
+ahead of the header, for seeds 1 to 20. Each seed takes two runs, and a third
+where a pair is close. Every run solves its operating point at its own codes,
+because a code change reaches the slicer input only through the coupling's
+126 ns.
+
+The first run bisects the four thresholds at code 64 from zero. The bench then
+predicts each slicer's threshold at the other codes from its nearest bisected
+code along the DC transfer of the four DACs together, which it takes once at
+its corner from operating points at codes 52 to 76 (seed 1), referred to the
+threshold as in section 4.3. The second run puts every slicer at the code of
+its pair that the prediction keeps and bisects those that left code 64. A
+slicer that keeps code 64 keeps its first threshold. The second run then
+switches to calibration, so the input is zero, settles for 100 ps and reads
+each slicer's decision on one edge, a second only where the first does not
+count.
+
+A prediction decides a pair only where the two distances from zero differ by
+more than 0.4 mV, because one step predicted from the DC transfer missed the
+bisected step by up to 0.17 mV at tt, 0.24 mV at ss and 0.39 mV at ff (80 pairs
+a corner in the final clean-clone CI run of the bench before). A closer pair
+has its other code bisected in the third run, and the two bisected thresholds
+decide. Seed lines mark a predicted threshold with an asterisk.
 
 The calibration ends by the sequencer's rule. Of the two codes around the
 flip, the slicer keeps the one whose threshold lies nearer zero, the lower on
 a tie, and the trimmed figure is that code's threshold. The model's budget
-takes the same rule on its own offsets and step. A code whose calibration
-check disagrees with the sign of its threshold is printed with its
-threshold. In the runs of this version such codes lay within 0.25 mV of zero
-(5 at tt, 3 at ss, 2 at ff), and the kept code was the same under either
-view.
+takes the same rule on its own offsets and step. A kept code whose calibration
+check disagrees with the sign of its threshold is printed with its threshold.
+Such codes lay within 0.083 mV of zero (4 at tt, 4 at ss, 1 at ff). The bench
+before, which checked both codes of each pair, found them within 0.25 mV of
+zero, and the kept code was the same under either view.
+
+A slicer's threshold moves with the codes of the other three, most likely
+through their decisions on the edge before each test (section 6). The bench before bisected
+each code with the other slicers at whichever code of their pairs its run
+held. The present bench bisects it with them at their kept codes, as in a
+trimmed lane. Where both benches bisected a code other than 64 with the other
+three at the same codes, the two thresholds agreed within 0.018 mV at tt (25
+thresholds), 0.017 mV at ss (29) and 0.039 mV at ff (31). Where the other three
+sat at other codes the two differed by up to 0.09, 0.13 and 0.38 mV, and at ff
+four slicers of 80 kept the other code of their pair. At tt one slicer (seed
+12, O+) did so as well, with its two codes within 0.02 mV of equal distance in
+both benches. The code-64 run is unchanged, and its 80 thresholds at each
+corner equal the bench before to the printed digit. The printed gain is now
+the mean step from code 64 to each kept code over vdd/258 (0.982, 1.007 and
+0.967 at tt, ss and ff), where the bench before took the step between the two
+codes of each pair (0.982, 1.015 and 0.962).
 
 The searches are aimed. Each test's level comes from the slicers' regenerating
 outputs read from the stored waveform 15 and 20 ps after the previous edge,
 with probe gains learnt at each corner from seed 1's code-64 search, and the
-bracket still comes from the decisions alone. On seeds 1 to 4 at tt the new
-bench and the bench before it agreed within 0.019 mV on every threshold, and at
-ff 22 of 29 agreed within 0.02 mV and the largest difference was 0.033 mV. The
-bench before it stopped the transient three times a test, and those stops alone
-moved ff thresholds by up to 0.024 mV.
+bracket still comes from the decisions alone. When the searches were first
+aimed, they agreed with the searches before them within 0.019 mV on every
+threshold of seeds 1 to 4 at tt, and at ff 22 of 29 agreed within 0.02 mV and
+the largest difference was 0.033 mV. The searches before stopped the transient
+three times a test, and those stops alone moved ff thresholds by up to
+0.024 mV.
+
+The bench now takes 0.77 of the CPU of the bench before at tt, 0.82 at ss and
+0.77 at ff, run beside it on the same machine (section 3). The transient
+time sets the CPU, about 1.9 s a simulated nanosecond at tt, and each test
+still spends a firm edge and a test edge. The code-64 run is about 60 % of
+what is left. The final clean-clone CI run gave the bench before 634, 710 and
+811 CPU seconds, so the same ratios would come to about 1,700 for the three
+corners there, against the plan's aim of 800.
 
 4.5 Code settling and the planted fault
 ---------------------------------------
@@ -381,6 +426,17 @@ stepping, at reltol 1e-6, where the two orders agree within 1 uV. The bench
 checks that every error in its log is a failed operating point and runs those
 points again with dynamic gmin stepping.
 
+5.8 Trimmed thresholds bisected in an untrimmed bank
+----------------------------------------------------
+
+Cause: slicer_offset bisected each code of a pair with the other three slicers
+at whichever code their own pairs needed in that run, so a kept-code threshold
+carried the codes of slicers that the trimmed bank never holds. This moved
+kept-code thresholds by up to 0.38 mV at ff.
+
+Fix: the second run holds every slicer at its kept code (section 4.4). It also
+leaves out the runs that bisected the code of each pair that is not kept.
+
 6. Open Items
 =============
 
@@ -393,7 +449,17 @@ The items below were not closed.
 - A slicer's threshold moves with the decisions of the other clock's slicers
   on the edge before it, by 0.16 mV for O+ of seed 18 at ff, because their
   reset kick lands on its own edge. It is the likely cause of the difference
-  between a step with one DAC swept alone and with four together.
+  between a step with one DAC swept alone and with four together. The other
+  slicers' codes moved kept-code thresholds by up to 0.38 mV at ff (section
+  4.4).
+- slicer_offset stays above the plan's CPU aim (section 4.4). Its code-64 run,
+  unchanged, is now the larger part. Three ways to shorten the searches moved
+  thresholds or saved little at tt. On seeds 1 to 4, a slicer's first test
+  without its firm edge, used only to aim the next, took more tests and moved
+  code-64 thresholds by up to 0.017 mV, and leaving out the firm edge after a
+  1, only where no other slicer's threshold lay within 0.3 mV of the span from
+  the last level to the firm level, applied to 6 tests of 94. On seeds 1 and
+  3, a 2.5 ps step moved code-64 thresholds by up to 0.027 mV.
 - slicer_trim's searches still stop the transient 5 ps before each
   edge, the kind of stop that moved slicer_offset's thresholds at ff by up
   to 0.024 mV before its searches were aimed from stored waveforms.
