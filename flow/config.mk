@@ -32,8 +32,16 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # routing
-export FASTROUTE_TCL                = $(FLOW_DIR)/fastroute.tcl
-export DETAILED_ROUTE_END_ITERATION = 10
+export FASTROUTE_TCL         = $(FLOW_DIR)/fastroute.tcl
+export PRE_DETAIL_ROUTE_TCL  = $(FLOW_DIR)/route_threads.tcl
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/route_steps.tcl
+export DETAILED_ROUTE_ARGS   = -single_step_dr -verbose 1
+
+# The passes of route_steps.tcl run after the stock step's detailed_route, which
+# only prepares them, so its antenna repair would come before any wire is
+# drawn. asap7 has no diode cell, and check_antennas still reports the routed
+# block.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # timing repair after the tree, on port budgets that follow it
 export RX_LOGIC_SDC               = $(SDC_FILE)
@@ -53,3 +61,7 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # The stage reports cost about 90 s a run, and corner_timing.tcl judges the
 # routed block on its own.
 export SKIP_REPORT_METRICS = 1
+
+# no IR-drop analysis in the final report
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -26,11 +26,13 @@ VARIANT = "base"
 # the slow corner reads the worst-case Liberty set and the fast one the best-case
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
-# CI runs the flow beside other benches; FLOW_CORES lowers the count
-CORES = int(os.environ.get("FLOW_CORES", "4"))
+# Threads of detailed routing; every other step runs on one. On two threads
+# the route takes the CPU time of one in half the wall time, while more
+# threads would contend with the benches that CI runs beside the flow.
+ROUTE_THREADS = int(os.environ.get("FLOW_CORES", "2"))
 
 # The wall-clock limit guards against a hung tool only. The whole flow takes
-# about 9 minutes on four cores.
+# about 7 minutes with two route threads.
 FLOW_MINUTES = 50
 TIMING_MINUTES = 5
 
@@ -114,7 +116,11 @@ def parse_step_time(text):
 
 def make_arguments(folder):
     return ["make", "--no-print-directory", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={folder}", f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={CORES}"]
+            f"WORK_HOME={folder}", f"FLOW_VARIANT={VARIANT}", "NUM_CORES=1", f"ROUTE_THREADS={ROUTE_THREADS}"]
+
+
+def log_folder(folder):
+    return folder / "logs" / PLATFORM / DESIGN / VARIANT
 
 
 def run_logged(command, log, minutes, environment=None):
@@ -165,7 +171,7 @@ def corner_slack(folder, results, corner):
 
 
 def route_violations(folder):
-    path = folder / "logs" / PLATFORM / DESIGN / VARIANT / "5_2_route.json"
+    path = log_folder(folder) / "5_2_route.json"
     try:
         return parse_violations(path.read_text())
     except OSError as error:
@@ -173,7 +179,7 @@ def route_violations(folder):
 
 
 def route_time(folder):
-    path = folder / "logs" / PLATFORM / DESIGN / VARIANT / "5_2_route.log"
+    path = log_folder(folder) / "5_2_route.log"
     try:
         return parse_step_time(path.read_text())
     except OSError as error:

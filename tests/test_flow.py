@@ -96,3 +96,26 @@ def test_missing_repeated_or_garbled_step_time_raises(name):
 def test_missing_route_log_raises(tmp_path):
     with pytest.raises(run.FlowError):
         run.route_time(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Threads and route passes
+# ------------------------------------------------------------------------------
+
+def test_only_the_route_takes_more_than_one_thread(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    arguments = run.make_arguments(tmp_path)
+    assert "NUM_CORES=1" in arguments
+    assert f"ROUTE_THREADS={run.ROUTE_THREADS}" in arguments
+
+
+def test_route_passes_are_few_and_whole():
+    text = (ROOT / "flow" / "route_steps.tcl").read_text()
+    block = text[text.index("set route_passes {"):]
+    block = block[block.index("{") + 1:block.index("\n}")]
+    passes = [line.strip().strip("{}").split() for line in block.strip().splitlines()]
+    assert 0 < len(passes) <= 10
+    for fields in passes:
+        assert len(fields) == 9
+        assert fields[7] in ("0", "1")
+        assert fields[8] in ("true", "false")

@@ -182,9 +182,118 @@ more buffers, so post_cts.tcl runs one.
 **A time-out left tools running.** The script starts make in a session of
 its own and stops the whole group when its guard runs out.
 
-**No layout fault was caught.** The planted floorplan slip was tried at 15 %
-utilisation and 25 % density, and at 10 % and 15 %, and the flow's repair
-brought setup back to about zero after the clock tree in both. At 4 % and
-6 % its repair after the tree stayed at -218 ps with 197 failing endpoints
-after more than 1200 passes, too long for a fault run. The layout fault is
-listed as open.
+**The first layout fault cost more than the flow.** The planted floorplan slip
+was tried at 15 % utilisation and 25 % density, and at 10 % and 15 %, and the
+flow's repair brought setup back to about zero after the clock tree in both.
+Only a core ten times too large (4 % and 0.06) kept setup failing, and its
+faulted flow used 3,152 CPU s in the final clean-clone CI run of the previous
+version, against 1,180 s for the flow. That fault is replaced by the one of
+Section 5.2.
+
+5. Flow CPU Time
+================
+
+The plan's aim for the flow is 800 CPU s. The final clean-clone CI run of the
+previous version used 1,180 s on four threads, of which detailed routing took
+785 s. The stage logs of each run are under logs/ in its run folder.
+
+5.1 What Was Cut
+----------------
+
+The stock configuration was first run again on this machine with two threads
+(run1), and it printed every figure equal to the CI run. The cut flow was then
+run twice (run2 and run3), with equal figures. The runs shared the machine
+with other benches at a load of about six on eight cores, so single-threaded
+steps such as synthesis varied by up to half their time between runs. The
+table below lists the CPU seconds of each stage from the step logs.
+
+===================================  ==========  ==========
+Stage                                run1, s     run3, s
+===================================  ==========  ==========
+synthesis                            15          18
+floorplan                            33          26
+placement                            45          36
+clock tree and repair                82          51
+global routing                       23          24
+detailed routing                     529         474
+fill, final report and GDS           33          23
+flow, cpu_s                          790         682
+===================================  ==========  ==========
+
+Every step but detailed routing now runs on one thread. Rerun alone on the
+same input, the step of the clock tree and the repair took 114 CPU s and 61 s
+of wall time on two threads, and 58 CPU s and 59 s on one, because the second
+thread mostly spins (29 s of system time against 1 s). Detailed routing takes
+the same CPU time on one and two threads, so it keeps two (route_threads.tcl),
+which halves its wall time.
+
+In the first pass of the stock schedule, 60 % of the workers' time went into
+setting them up (128 s) and 40 % into routing (86 s). The stock schedule
+routes the whole block twice in workers of 7 gcells. route_steps.tcl runs the
+two whole passes in workers of 14 gcells, the second shifted by half a
+worker, and then the stock repair passes in small workers, at most ten passes
+in all. The first pass went from 207 to 170 CPU s. The larger workers leave
+more markers for the repair passes (114 against 45 after the second pass), so
+the step as a whole saved only about 50 s.
+
+The final report runs no IR-drop analysis, which no row reads. The GDS is
+still written (3 s), because the flow's picture is drawn from it.
+
+Four further cuts were tried and not kept. Repair-only passes after the first
+pass took longer than the stock second pass (264 against 246 CPU s), because
+the 978 markers of the first pass lie in nearly every worker. Workers of 21
+gcells made the first pass cheaper still (151 s), but the second and third
+passes then took 189 s and 171 s, more than the 14-gcell schedule saved.
+Routing on M2 to M5 only saved about 5 % of the first pass. A passive OpenMP
+wait policy and larger malloc thresholds left the tree step's CPU time
+unchanged.
+
+The figures of run3 are listed in the table below beside the CI run. The
+netlist and the global route of run3 are equal to those of run1, so the slack
+moves come from the detailed routes alone (20,342 um of wire and 53,842 vias,
+against 20,425 um and 54,688 vias). The worst setup path at the slow corner
+lost 7 ps and still meets.
+
+=====================  ==============  ==============
+Figure                 CI run          run3
+=====================  ==============  ==============
+setup_slack_slow_ns    +0.0455         +0.0384
+hold_slack_slow_ns     +0.0481         +0.0469
+setup_slack_fast_ns    +0.1895         +0.1901
+hold_slack_fast_ns     +0.0169         +0.0166
+violations             0               0
+cpu_s                  1,180           682
+wall_s                 502             459
+=====================  ==============  ==============
+
+This machine ran the stock configuration at 790 CPU s where the CI run took
+1,180 s on four threads, so a CI run of the cut flow can still come out above
+800 s.
+
+5.2 Layout Fault
+----------------
+
+fault_layout narrows the repair after the clock tree to setup, as in the
+floorplan step's repair call, and leaves out the hold pass, so the block gets
+no hold buffer. The host launches the register port and the reset release from
+the clk_500 pin, ahead of the root buffer and the tree. In the routed block's
+timing report, reg_wdata[20] reaches its register 134 ps before the register's
+own clock edge at the slow corner, so the register would take the host's next
+word. The faulted flow (fault1) gave the figures below, read from the timing
+reports and not from a simulation.
+
+=====================  ==============
+Figure                 fault1
+=====================  ==============
+setup_slack_slow_ns    +0.0382
+hold_slack_slow_ns     -0.1573
+setup_slack_fast_ns    +0.1901
+hold_slack_fast_ns     -0.0882
+violations             0
+cpu_s                  679
+wall_s                 456
+=====================  ==============
+
+The worst hold paths are the reset release into the clk_500 reset
+synchroniser (-157 ps at slow, -88 ps at fast) and the register port's write
+data (-117 ps at slow). The fault names hold_slow, which it misses by most.
