@@ -279,19 +279,20 @@ no hold buffer. The host launches the register port and the reset release from
 the clk_500 pin, ahead of the root buffer and the tree. In the routed block's
 timing report, reg_wdata[20] reaches its register 134 ps before the register's
 own clock edge at the slow corner, so the register would take the host's next
-word. The faulted flow (fault1) gave the figures below, read from the timing
+word. The faulted flow was run twice (fault1 and fault2, the second on the final
+flow) with equal slacks, and gave the figures below, read from the timing
 reports and not from a simulation.
 
 =====================  ==============
-Figure                 fault1
+Figure                 fault2
 =====================  ==============
 setup_slack_slow_ns    +0.0382
 hold_slack_slow_ns     -0.1573
 setup_slack_fast_ns    +0.1901
 hold_slack_fast_ns     -0.0882
 violations             0
-cpu_s                  679
-wall_s                 456
+cpu_s                  676
+wall_s                 457
 =====================  ==============
 
 The worst hold paths are the reset release into the clk_500 reset
