@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -32,6 +31,12 @@ START_WIDTH = 128 * bisect.RESOLUTION * 0.999
 AFTER_WIDTH = 16 * bisect.RESOLUTION * 0.999
 
 LOWEST, HIGHEST = 0, 127
+
+# Corners whose searches hold the trim DACs (threshold.held_dacs). At ss the
+# held bank moved the aimed levels by a microvolt, the code-64 thresholds then
+# moved by up to 0.018 mV with the order of the tests, and seed 6 met a shared
+# decision 0.058 mV out of order and failed, so ss keeps the full bank.
+HELD_CORNERS = ("tt", "ff")
 
 
 # ------------------------------------------------------------------------------
@@ -188,14 +193,14 @@ def dc_curves(corner, files, folder, seed=SEEDS[0]):
 # every tap where the DC transfer puts its code, within AT_CODE and 1 % of
 # its distance from code 64, because the couplings take about 126 ns to
 # follow a code change.
-START_NODE = re.compile(r"^(xbank\.(?:inp|tap)_\w+|xbank\.mid)\s+([-+0-9.eE]+)\s*$", re.M)
 AT_TAP  = 5e-6
 AT_CODE = 0.2e-3
 
 
 def check_start(log, codes, curves):
     """Fail unless the run started with each data input at its tap and each tap at its code."""
-    found = {name: float(value) for name, value in START_NODE.findall(log.split("Initial Transient Solution", 1)[-1])}
+    start = log.split("Initial Transient Solution", 1)[-1]
+    found = {name: float(value) for name, value in threshold.START_NODE.findall(start)}
     if "Initial Transient Solution" not in log or "xbank.mid" not in found:
         raise CalibrationError("the run printed no operating point of the bank")
     for name, code in zip(threshold.SLICERS, codes):
@@ -217,11 +222,11 @@ def calibrate(setting, seed, offsets, gains, learnt):
     with the check in calibration.
     """
     slicers = [Slicer(name, setting.curves[name], {64: offsets[name]}) for name in threshold.SLICERS]
-    runs, tests = 0, 0
+    runs, tests, full = 0, 0, 0
     for attempt in range(ATTEMPTS):
         planned = next_run(slicers)
         if planned is None:
-            return slicers, runs, tests
+            return slicers, runs, tests, full
         codes, searched = planned
         by_name = {slicer.name: slicer for slicer in slicers}
         predictions = {name: by_name[name].predicted(codes[name]) for name in searched}
@@ -229,9 +234,10 @@ def calibrate(setting, seed, offsets, gains, learnt):
         result = threshold.run_aimed(setting.folder, f"seed{seed}_run{attempt}",
                                      tuple(codes[name] for name in threshold.SLICERS), setting.corner, seed,
                                      setting.files, predictions, {name: AFTER_WIDTH for name in searched},
-                                     gains=gains, learnt=learnt, check=check, input_c=setting.input_c)
+                                     gains=gains, learnt=learnt, check=check, input_c=setting.input_c,
+                                     hold=setting.corner in HELD_CORNERS)
         check_start(result["log"], tuple(codes[name] for name in threshold.SLICERS), setting.curves)
-        runs, tests = runs + 1, tests + len(result["records"])
+        runs, tests, full = runs + 1, tests + len(result["records"]), full + result["full"]
         gains, learnt = result["gains"], result["learnt"]
         for slicer in slicers:
             code = codes[slicer.name]
@@ -240,7 +246,7 @@ def calibrate(setting, seed, offsets, gains, learnt):
             if check:
                 slicer.decisions.setdefault(code, decision(result["check"], slicer.name))
     if next_run(slicers) is None:
-        return slicers, runs, tests
+        return slicers, runs, tests, full
     raise CalibrationError(f"seed {seed}: a code pair is still open after {ATTEMPTS} runs")
 
 
@@ -248,7 +254,7 @@ def search_code64(setting, seed, gains=None, learnt=None):
     result = threshold.run_aimed(setting.folder, f"seed{seed}_code64", (64, 64, 64, 64), setting.corner, seed,
                                  setting.files, {name: 0.0 for name in threshold.SLICERS},
                                  {name: START_WIDTH for name in threshold.SLICERS}, gains=gains, learnt=learnt,
-                                 input_c=setting.input_c)
+                                 input_c=setting.input_c, hold=setting.corner in HELD_CORNERS)
     check_start(result["log"], (64, 64, 64, 64), setting.curves)
     return result
 
@@ -260,8 +266,8 @@ def run_seed(setting, seed, gains, learnt, first=None):
     """
     first = first or search_code64(setting, seed, gains, learnt)
     offsets = first["thresholds"]
-    slicers, runs, tests = calibrate(setting, seed, offsets, first["gains"], first["learnt"])
-    return offsets, slicers, runs + 1, tests + len(first["records"])
+    slicers, runs, tests, full = calibrate(setting, seed, offsets, first["gains"], first["learnt"])
+    return offsets, slicers, runs + 1, tests + len(first["records"]), full + first["full"]
 
 
 # ------------------------------------------------------------------------------
@@ -356,8 +362,11 @@ def main():
                     for seed in seeds]
             results = [run.result() for run in runs]
         before, after, everyone, disagreeing = [], [], [], []
-        for seed, (offsets, slicers, count, tests) in zip(seeds, results):
+        for seed, (offsets, slicers, count, tests, full) in zip(seeds, results):
             print(seed_line(seed, offsets, slicers, count, tests), flush=True)
+            if full:
+                print(f"seed {seed:2d}: {full} run(s) with the full bank, where the held DACs did not start as it did",
+                      flush=True)
             everyone += slicers
             for slicer in slicers:
                 before.append(offsets[slicer.name])

@@ -3,6 +3,7 @@
 # Slicer bank testbench and threshold searches
 # ------------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,8 @@ BANK = corners.ROOT / "circuits" / "assembly" / "slicer_bank.sp"
 
 # data and reference sources, the Cherry-Hooper output resistance at ss rounded up
 SOURCE_RESISTANCE = 100.0
+
+START_NODE = re.compile(r"^(xbank\.(?:inp|tap)_\w+|xbank\.mid)\s+([-+0-9.eE]+)\s*$", re.M)
 
 # coupling time constant of each data side: Rs and the DAC output resistance
 # against Cs and the slicer input. The searches take the slicer input from
@@ -60,12 +63,14 @@ def coupling_time(corner, input_c=INPUT_C):
 # Bank deck
 # ------------------------------------------------------------------------------
 
-def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE, lead=CLOCK_LEAD, input_c=INPUT_C):
+def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE, lead=CLOCK_LEAD, input_c=INPUT_C,
+                 held=None):
     """Slicer bank placed first, then the sources of a lane-like testbench.
 
     The data level is held by a source that adds its own droop through the
     AC coupling (the integral of the level over the coupling time), so the
-    level at the slicer input stays flat for the length of a search.
+    level at the slicer input stays flat for the length of a search. With
+    held (from held_dacs), the four trim DACs are their linear equivalents.
     """
     vdd = corners.corner(corner)["vdd"]
     codes = dict(zip(SLICERS, codes)) if not isinstance(codes, dict) else dict(codes)
@@ -75,7 +80,7 @@ def bank_netlist(codes, corner, cal=False, first_edge=bisect.FIRST_EDGE, lead=CL
     start = first_edge - lead * period - 7.5e-12
     if start < 0:
         raise ValueError(f"first edge at {first_edge * 1e12:.1f} ps leaves no room for the clock lead-in")
-    lines = [f".include {BANK}",
+    lines = ([f".include {BANK}"] if held is None else held_bank(held)) + [
              "",
              "* bank first, so its mismatch draws match the lane's",
              f"Xbank data ref cal_en cal_enb ck ckb {pins} {outputs} vdd 0 slicer_bank",
@@ -160,6 +165,116 @@ def default_files(corner, folder):
 
 
 # ------------------------------------------------------------------------------
+# Held trim DACs
+# ------------------------------------------------------------------------------
+# The DACs are static for a whole search, and their 60 devices are about a
+# third of the bank's device evaluation. A search may therefore hold each DAC
+# as the two resistors from hi and from lo to its tap that give the tap
+# voltage of the full bank's operating point (same seed, corner and codes)
+# and the DAC's output resistance, legs and on-devices together. The held
+# DAC keeps one mismatch draw for each device, so every later draw, and with
+# it each slicer's offset, stays the same.
+#
+# The held taps started within 0.14 uV of the full bank's at tt and 0.8 uV at
+# ff, where the drivers' leakage is left out. The slicer input differences
+# stayed within 0.3 uV between edges, and the code-64 thresholds of the same
+# search moved by 0.2 uV at most (seed 1 at tt, seed 3 at ff).
+
+DAC = corners.ROOT / "circuits" / "trim_dac.sp"
+LEG = re.compile(r"^R\w+\s+(d\w+)\s+out\s+\{([0-9.]+)(meg|k)?\*rscale\}", re.M | re.I)
+DAC_LINE = re.compile(r"^(X\w+)\s+((?:\S+\s+){7})(\S+)\s+(\S+)\s+tap_(\w+)\s+(\S+)\s+(\S+)\s+trim_dac\s*$", re.M)
+
+# a held tap must start within this of the full bank's
+HELD_AT = 3e-6
+
+
+def dac_legs():
+    """Each leg's driver node and resistance before rscale, and the mismatch draws of one DAC."""
+    text = DAC.read_text()
+    scale = {"meg": 1e6, "k": 1e3, None: 1.0}
+    legs = {node: float(value) * scale[unit.lower() if unit else None] for node, value, unit in LEG.findall(text)}
+    if len(legs) != 8:
+        raise spice.SimulationError(f"{DAC.name}: {len(legs)} legs found, not 8")
+    return legs, text.count("agauss(")
+
+
+def held_bank(held):
+    """Bank subcircuit with each trim DAC held at the resistances in held."""
+    _, draws = dac_legs()
+    found = []
+
+    def hold(match):
+        instance, _, high, low, name, _, ground = match.groups()
+        found.append(name)
+        upper, lower = held[name]["resistances"]
+        return f"{instance} {high} {low} tap_{name} {ground} held_dac rhi={upper:.12g} rlo={lower:.12g}"
+
+    bank = DAC_LINE.sub(hold, BANK.read_text())
+    if sorted(found) != sorted(SLICERS):
+        raise spice.SimulationError(f"{BANK.name}: trim DACs found for {', '.join(found) or 'no slicer'}")
+    lines = [".subckt held_dac hi lo out vss rhi=1 rlo=1",
+             *(f"Rdraw{index} draw vss {{1e12 + mismatch*agauss(0, 15m, 1)}}" for index in range(draws)),
+             "Rhi  hi  out {rhi}",
+             "Rlo  out lo  {rlo}",
+             "Cw1  out vss {cwire}",
+             ".ends held_dac"]
+    return lines + bank.splitlines()
+
+
+def held_dacs(codes, corner, seed, files, folder, name, input_c=INPUT_C, lead=AIMED_LEAD):
+    """Operating point of the full bank at codes, and each DAC's two resistances from it.
+
+    The point comes from the first time point of a transient of the aimed
+    search's own netlist, because an op analysis of the same bank may end
+    elsewhere within its tolerance (12 uV at the taps, seed 3 at ff).
+    """
+    params = corners.corner(corner)["params"]
+    legs, _ = dac_legs()
+    codes = dict(zip(SLICERS, codes)) if not isinstance(codes, dict) else dict(codes)
+    nodes = {"hi": "xbank.hi", "lo": "xbank.lo", "mid": "xbank.mid"}
+    for slicer in SLICERS:
+        nodes[f"tap_{slicer}"] = f"xbank.tap_{slicer}"
+        nodes.update({f"{slicer}_{leg}": f"xbank.xd{slicer}.{leg}" for leg in legs})
+    lines = aimed_netlist(codes, corner, input_c, lead, "slicer bank operating point for held DACs")
+    lines += [".control", f"tran 1p {AIMED_START / 2:g}"]
+    lines += [f"let {key} = v({node})[0]" for key, node in nodes.items()]
+    lines += [f"print {' '.join(nodes)}", "quit", ".endc", ".end"]
+    found = spice.values(spice.run(compose("\n".join(lines) + "\n", seed, files), Path(folder).resolve(), name))
+    missing = [key for key in nodes if key not in found]
+    if missing:
+        raise spice.SimulationError(f"held DACs: {', '.join(missing[:3])} missing from the operating point")
+
+    # each leg from its rail, through its driver, from the driver node's voltage
+    held = {"mid": found["mid"]}
+    high, low = found["hi"], found["lo"]
+    for slicer in SLICERS:
+        tap = found[f"tap_{slicer}"]
+        if not any(code_bits(codes[slicer])):
+            raise spice.SimulationError(f"held DACs: slicer {slicer} at code 0 has no leg on lo")
+        conductance = 0.0
+        for leg, resistance in legs.items():
+            rail = low if leg[1:].isdigit() and code_bits(codes[slicer])[int(leg[1:])] else high
+            conductance += (found[f"{slicer}_{leg}"] - tap) / (resistance * params["rscale"] * (rail - tap))
+        upper = (tap - low) / (high - low) * conductance
+        if not 0 < upper < conductance:
+            raise spice.SimulationError(f"held DACs: slicer {slicer} at code {codes[slicer]} has no leg on one rail")
+        held[slicer] = {"tap": tap, "resistances": (1 / upper, 1 / (conductance - upper))}
+    return held
+
+
+def check_held(log, held):
+    """Fail unless the run started with every tap and the mid tap where the full bank put them."""
+    found = {name: float(value) for name, value in START_NODE.findall(log.split("Initial Transient Solution", 1)[-1])}
+    expected = {"xbank.mid": held["mid"], **{f"xbank.tap_{name}": held[name]["tap"] for name in SLICERS}}
+    for node, value in expected.items():
+        if node not in found:
+            raise spice.SimulationError(f"held DACs: {node} missing from the run's operating point")
+        if abs(found[node] - value) > HELD_AT:
+            raise spice.SimulationError(f"held DACs: {node} starts {(found[node] - value) * 1e6:+.2f} uV "
+                                        f"from the full bank")
+
+
+# ------------------------------------------------------------------------------
 # Searches
 # ------------------------------------------------------------------------------
 
@@ -225,15 +340,21 @@ def aimed_first_edge(lead=AIMED_LEAD):
     return AIMED_START + 7.5e-12 + lead * bisect.PERIOD
 
 
-def aimed_deck(codes, corner, predictions, widths, gains=None, learnt=None, check=False, tmax="2p",
-               input_c=INPUT_C, lead=AIMED_LEAD, title="slicer bank aimed threshold search"):
-    vdd = corners.corner(corner)["vdd"]
-    first_edge = aimed_first_edge(lead)
-    lines = [title] + bank_netlist(codes, corner, first_edge=first_edge, lead=lead, input_c=input_c)
+def aimed_netlist(codes, corner, input_c=INPUT_C, lead=AIMED_LEAD, title="slicer bank aimed threshold search",
+                  held=None):
+    lines = [title] + bank_netlist(codes, corner, first_edge=aimed_first_edge(lead), lead=lead, input_c=input_c,
+                                   held=held)
 
     # The operating point converged in a third of the iterations without gmin
     # stepping (source stepping takes over when Newton alone fails).
-    lines += ["", ".option gminsteps=0", "", ".control"]
+    return lines + ["", ".option gminsteps=0", ""]
+
+
+def aimed_deck(codes, corner, predictions, widths, gains=None, learnt=None, check=False, tmax="2p",
+               input_c=INPUT_C, lead=AIMED_LEAD, title="slicer bank aimed threshold search", held=None):
+    vdd = corners.corner(corner)["vdd"]
+    first_edge = aimed_first_edge(lead)
+    lines = aimed_netlist(codes, corner, input_c, lead, title, held) + [".control"]
     lines += bisect.aimed_control(predictions, widths, vdd, bisect.aim_length(first_edge=first_edge),
                                   output_waveforms(), tmax=tmax, first_edge=first_edge, gains=gains, learnt=learnt,
                                   check=switch_to_calibration(vdd) if check else None)
@@ -242,17 +363,34 @@ def aimed_deck(codes, corner, predictions, widths, gains=None, learnt=None, chec
 
 
 def run_aimed(folder, name, codes, corner, seed, files, predictions, widths, gains=None, learnt=None, check=False,
-              input_c=INPUT_C, lead=AIMED_LEAD):
+              input_c=INPUT_C, lead=AIMED_LEAD, hold=False):
     """One aimed search at one code setting, in operation from its operating point.
 
     With check, the bench then switches to calibration at level zero and
-    reads each slicer's decision there. A run that ngspice aborts is
+    reads each slicer's decision there. With hold, the trim DACs are held
+    at the full bank's operating point. A run that ngspice aborts is
     repeated once with a shorter step.
     """
     vdd = corners.corner(corner)["vdd"]
-    log = run_stepped(folder, name, corner, seed, files, lambda tmax: aimed_deck(
-        codes, corner, predictions, widths, gains, learnt, check, tmax, input_c, lead))
-    result = {"log": log, "thresholds": {}, "records": []}
+
+    def attempt(held, label):
+        log = run_stepped(folder, label, corner, seed, files, lambda tmax: aimed_deck(
+            codes, corner, predictions, widths, gains, learnt, check, tmax, input_c, lead, held=held))
+        if held:
+            check_held(log, held)
+        return log
+
+    # A held bank whose operating point fails or starts away from the full
+    # bank's runs again in full (once at ss in the runs made).
+    full = not hold
+    if hold:
+        try:
+            log = attempt(held_dacs(codes, corner, seed, files, folder, f"{name}_op", input_c, lead), name)
+        except spice.SimulationError:
+            full = True
+    if full:
+        log = attempt(None, name if not hold else f"{name}_full")
+    result = {"log": log, "thresholds": {}, "records": [], "full": full}
     if predictions:
         result["thresholds"], result["records"] = bisect.thresholds(log, list(predictions), vdd)
     if check:

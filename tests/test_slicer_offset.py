@@ -186,12 +186,13 @@ def fake_bank(offsets, step, calibration=None, tap_step=None):
     runs = []
 
     def run_aimed(folder, name, codes, corner, seed, files, predictions, widths, gains=None, learnt=None,
-                  check=False, input_c=None, lead=None):
+                  check=False, input_c=None, lead=None, hold=False):
         at = dict(zip(NAMES, codes))
         values = {slicer: offsets[slicer] + (at[slicer] - 64) * step for slicer in NAMES}
         runs.append((name, at, sorted(predictions), check))
         result = {"thresholds": {slicer: values[slicer] for slicer in predictions}, "log": start_log(codes, step=tap_step or step),
-                  "records": [None] * (3 * len(predictions)), "gains": gains, "learnt": learnt}
+                  "records": [None] * (3 * len(predictions)), "gains": gains, "learnt": learnt,
+                  "full": False}
         if check:
             result["check"] = {slicer: [int(values[slicer] + calibration.get(slicer, 0.0) < 0)] for slicer in NAMES}
         return result
@@ -206,9 +207,9 @@ def test_calibration_keeps_the_nearer_code(monkeypatch):
     offsets = {"ep": 1.3e-3, "em": -5.3e-3, "op": 0.2e-3, "om": 7.9e-3}
     run, runs = fake_bank(offsets, STEP)
     monkeypatch.setattr(slicer_offset.threshold, "run_aimed", run)
-    slicers, count, tests = slicer_offset.calibrate(setting(), 1, offsets, None, None)
+    slicers, count, tests, full = slicer_offset.calibrate(setting(), 1, offsets, None, None)
     kept = {slicer.name: slicer.kept() for slicer in slicers}
-    assert kept == {"ep": 64, "em": 66, "op": 64, "om": 61}
+    assert kept == {"ep": 64, "em": 66, "op": 64, "om": 61} and full == 0
     for slicer in slicers:
         after = slicer.thresholds[kept[slicer.name]]
         assert abs(after) <= STEP / 2
@@ -225,7 +226,7 @@ def test_close_pair_is_bisected_with_the_others_at_their_kept_codes(monkeypatch)
     offsets = {"ep": 0.2e-3, "em": -5.3e-3, "op": 3.0e-3, "om": -4.1e-3}
     run, runs = fake_bank(offsets, STEP)
     monkeypatch.setattr(slicer_offset.threshold, "run_aimed", run)
-    slicers, count, tests = slicer_offset.calibrate(setting(), 1, offsets, None, None)
+    slicers, count, tests, full = slicer_offset.calibrate(setting(), 1, offsets, None, None)
     assert runs[0][1:] == ({"ep": 64, "em": 66, "op": 63, "om": 65}, ["em", "om", "op"], True)
     assert runs[1][1:] == ({"ep": 64, "em": 66, "op": 63, "om": 66}, ["om"], False)
     assert count == 2
@@ -237,7 +238,7 @@ def test_calibration_with_a_step_off_by_a_fifth(monkeypatch):
     true = {"ep": 1.3e-3, "em": -6.6e-3, "op": 0.2e-3, "om": 7.0e-3}
     run, runs = fake_bank(true, STEP, tap_step=STEP * 1.2)
     monkeypatch.setattr(slicer_offset.threshold, "run_aimed", run)
-    slicers, count, tests = slicer_offset.calibrate(setting(STEP * 1.2), 1, true, None, None)
+    slicers, count, tests, full = slicer_offset.calibrate(setting(STEP * 1.2), 1, true, None, None)
     for slicer in slicers:
         code = slicer.kept()
         assert abs(true[slicer.name] + (code - 64) * STEP) <= STEP / 2
@@ -250,7 +251,7 @@ def test_calibration_check_against_the_sign_is_reported(monkeypatch):
     offsets = {"ep": 1.3e-3, "em": -2 * STEP + 0.01e-3, "op": 0.2e-3, "om": 7.9e-3}
     run, runs = fake_bank(offsets, STEP, calibration={"em": -0.03e-3})
     monkeypatch.setattr(slicer_offset.threshold, "run_aimed", run)
-    slicers, count, tests = slicer_offset.calibrate(setting(), 1, offsets, None, None)
+    slicers, count, tests, full = slicer_offset.calibrate(setting(), 1, offsets, None, None)
     found = slicer_offset.disagreements(slicers)
     assert [(name, code) for name, code, _ in found] == [("em", 66)]
     assert {slicer.name: slicer.kept() for slicer in slicers}["em"] == 66

@@ -454,3 +454,93 @@ def test_input_capacitance_without_its_readings_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name="run", minutes=30: "before0_ep = 0.02\n")
     with pytest.raises(spice.SimulationError, match="missing"):
         threshold.input_capacitance("tt", (tmp_path / "h", tmp_path / "c"), tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Held trim DACs
+# ------------------------------------------------------------------------------
+
+def operating_point(codes, drop=0.0, shift=0.0):
+    """Op log of ideal DACs on a 0.52 / 0.18 V ladder, each driver dropping drop volts, taps moved by shift."""
+    high, low = 0.52, 0.18
+    legs, _ = threshold.dac_legs()
+    lines = [f"hi = {high!r}", f"lo = {low!r}", "mid = 0.35"]
+    for name, code in zip(threshold.SLICERS, codes):
+        bits = threshold.code_bits(code)
+        upper = sum(1 / value for leg, value in legs.items() if leg == "dt" or not bits[int(leg[1:])])
+        total = sum(1 / value for value in legs.values())
+        tap = low + (high - low) * upper / total
+        lines.append(f"tap_{name} = {tap + shift!r}")
+        for leg in legs:
+            on_low = leg != "dt" and bits[int(leg[1:])]
+            lines.append(f"{name}_{leg} = {(low + drop if on_low else high - drop)!r}")
+    return "\n".join(lines) + "\n"
+
+
+def test_held_dacs_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run", minutes=30: operating_point((64, 1, 127, 96)))
+    held = threshold.held_dacs((64, 1, 127, 96), "tt", 1, (tmp_path / "h", tmp_path / "c"), tmp_path, "op")
+    assert held["ep"]["resistances"] == pytest.approx((100e3, 100e3), rel=1e-9)
+    assert held["em"]["resistances"] == pytest.approx((6.4e6 / 127, 6.4e6), rel=1e-9)
+    assert held["op"]["resistances"] == pytest.approx((6.4e6, 6.4e6 / 127), rel=1e-9)
+    assert held["om"]["resistances"] == pytest.approx((200e3, 200e3 / 3), rel=1e-9)
+    assert held["ep"]["tap"] == pytest.approx(0.35) and held["mid"] == 0.35
+
+
+def test_held_dacs_take_the_driver_drop_into_the_legs(tmp_path, monkeypatch):
+    # at code 64 every leg sees 0.17 V less the drop, so each resistance grows by 0.17 / (0.17 - drop)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run", minutes=30: operating_point((64,) * 4, 1.7e-3))
+    held = threshold.held_dacs((64,) * 4, "tt", 1, (tmp_path / "h", tmp_path / "c"), tmp_path, "op")
+    assert held["op"]["resistances"] == pytest.approx((101.0101e3, 101.0101e3), rel=1e-6)
+
+
+def test_held_dacs_fail_without_a_leg_on_each_rail_or_a_node(tmp_path, monkeypatch):
+    files = (tmp_path / "h", tmp_path / "c")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run", minutes=30: operating_point((0, 64, 64, 64)))
+    with pytest.raises(spice.SimulationError, match="no leg"):
+        threshold.held_dacs((0, 64, 64, 64), "tt", 1, files, tmp_path, "op")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run", minutes=30: "hi = 0.52\n")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        threshold.held_dacs((64,) * 4, "tt", 1, files, tmp_path, "op")
+
+
+def test_held_bank_keeps_one_draw_for_each_dac_device():
+    held = {name: {"resistances": (1e5 + index, 2e5 + index)} for index, name in enumerate(threshold.SLICERS)}
+    lines = threshold.held_bank(held)
+    dac = threshold.DAC.read_text()
+    start = lines.index(".subckt held_dac hi lo out vss rhi=1 rlo=1")
+    end = lines.index(".ends held_dac")
+    assert sum(line.count("agauss(") for line in lines[start:end]) == dac.count("agauss(") == 15
+    assert not any(line.split()[-1] == "trim_dac" for line in lines if line.startswith("X"))
+    assert "Xdom hi lo tap_om vss held_dac rhi=100003 rlo=200003" in lines
+    deck = threshold.aimed_deck((64,) * 4, "tt", {"ep": 0.0}, {"ep": 1e-3}, held=held)
+    assert f".include {threshold.BANK}" not in deck and deck.count("held_dac rhi=") == 4
+
+
+def start_log(taps, mid=0.35):
+    rows = [f"xbank.mid {mid:.6f}"] + [f"xbank.tap_{name} {value:.6f}" for name, value in zip(threshold.SLICERS, taps)]
+    return "Initial Transient Solution\n" + "\n".join(rows) + "\n"
+
+
+def test_held_run_must_start_where_the_full_bank_did():
+    held = {"mid": 0.35, **{name: {"tap": 0.34} for name in threshold.SLICERS}}
+    threshold.check_held(start_log((0.340002,) * 4), held)
+    with pytest.raises(spice.SimulationError, match="tap_op"):
+        threshold.check_held(start_log((0.34, 0.34, 0.340005, 0.34)), held)
+    with pytest.raises(spice.SimulationError, match="missing"):
+        threshold.check_held("Initial Transient Solution\nxbank.mid 0.35\n", held)
+
+
+def test_held_run_that_fails_runs_again_in_full(tmp_path, monkeypatch):
+    calls = []
+
+    def aborting(deck, folder, name="run", minutes=30):
+        calls.append((name, "held_dac rhi=" in deck))
+        raise spice.SimulationError("Transient op failed")
+    held = {"mid": 0.35, **{name: {"tap": 0.35, "resistances": (1e5, 1e5)} for name in threshold.SLICERS}}
+    monkeypatch.setattr(threshold, "held_dacs", lambda *arguments: held)
+    monkeypatch.setattr(spice, "run", aborting)
+    with pytest.raises(spice.SimulationError):
+        threshold.run_aimed(tmp_path, "run", (64,) * 4, "tt", 1, (tmp_path / "h", tmp_path / "c"),
+                            {"ep": 0.0}, {"ep": 1e-3}, hold=True)
+    assert calls == [("run", True), ("run_1p", True), ("run_full", False), ("run_full_1p", False)]

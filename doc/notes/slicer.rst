@@ -303,13 +303,57 @@ the largest difference was 0.033 mV. The searches before stopped the transient
 three times a test, and those stops alone moved ff thresholds by up to
 0.024 mV.
 
-The bench now takes 0.77 of the CPU of the bench before at tt, 0.82 at ss and
-0.77 at ff, run beside it on the same machine (section 3). The transient
-time sets the CPU, about 1.9 s a simulated nanosecond at tt, and each test
-still spends a firm edge and a test edge. The code-64 run is about 60 % of
-what is left. The final clean-clone CI run gave the bench before 634, 710 and
-811 CPU seconds, so the same ratios would come to about 1,700 for the three
-corners there, against the plan's aim of 800.
+At tt and ff the trim DACs are held during a search, because their codes do
+not move in a run and their 60 devices are about a third of the bank's device
+evaluation. Before each run the bench solves the full bank at the run's codes,
+with the run's own seed and corner, and reads the first time point of a
+transient of the search's own netlist. An op analysis of the same bank can end
+elsewhere within its tolerance, by 12 uV at the taps for seed 3 at ff. Each
+DAC is then replaced by two resistors, from hi and from lo to its tap, which
+give the tap voltage of that point and the DAC's output resistance. Each leg's
+resistance includes its driver's on-resistance, taken from the driver node's
+voltage. The held DAC keeps one mismatch draw for each of its 15 devices, so
+the slicers draw the same offsets. A held run whose operating point fails, or
+whose taps and mid tap start more than 3 uV from the full bank's, runs again
+with the full bank, and a line after its seed's line says so.
+
+The held taps started within 0.14 uV of the full bank's at tt and within 0.8
+uV at ff (seed 3), where the drivers' off leakage, which the resistors leave
+out, moves them. In a transient the held taps follow the kicks through the
+data-side couplings within 25 uV of the full bank's, and each slicer's input
+difference stayed within 0.3 uV of it between edges, with spikes of up to 2 uV
+at the data steps (seed 1, code 64, tt). The drivers' capacitance on hi and lo
+is left out, so the ladder nodes move by up to 0.09 mV more at the edges, and
+these moves average out through the couplings. The same code-64 search moved
+each threshold by 0.2 uV at most (seed 1 at tt, seed 3 at ff).
+
+The searches at tt and ff hold the DACs. Against the clean-clone CI run of
+the full-bank bench, every kept code and every figure was equal within
+0.0002 mV, and every printed threshold lay within 0.004 mV at tt and
+0.001 mV at ff, with one exception at ff. For E+ of seed 4 the two distances
+of the pair from zero lay 0.400 mV apart, on the limit of 0.4 mV, so the full-bank
+bench bisected code 65 in a third run (-1.741 mV) and the held bench kept
+the prediction (-1.536 mV). Both keep code 66 with the same threshold. The
+differences at tt come from the aimed levels, because a probe reading that
+moves by a microvolt moves the next aimed level by a few. The largest at tt
+(seed 7, O-, code 64) had the brackets 2.6237 to 2.6437 mV in full and 2.6280
+to 2.6479 mV held, both holding the threshold.
+
+At ss the same held search of seed 1 had the slicer input differences within
+0.4 uV of the full bank's, but the aimed levels parted by a microvolt after
+0.6 ns and a later test near E-'s threshold went the other way. The code-64
+thresholds then moved by up to 0.018 mV, and seed 6 met a decision shared
+with another slicer's test 0.058 mV out of order and failed. The searches at
+ss therefore keep the full bank.
+
+Held, the bench takes 0.74 of the CPU of the full-bank bench at tt, run beside
+it on the same machine (201.1 against 273.1 CPU seconds, one process each).
+At ff it took 264.5 CPU seconds on this machine, where the clean-clone CI run
+of the full-bank bench gave 357. The aimed searches had taken 0.77 of the CPU of
+the searches before them at tt, 0.82 at ss and 0.77 at ff. The transient time
+sets the CPU, and each test still spends a firm edge and a test edge. The
+clean-clone CI run of the aimed bench gave 260, 328 and 357 CPU seconds at
+tt, ss and ff.
 
 4.5 Code settling and the planted fault
 ---------------------------------------
@@ -596,8 +640,11 @@ The items below were not closed.
   between a step with one DAC swept alone and with four together. The other
   slicers' codes moved kept-code thresholds by up to 0.38 mV at ff (section
   4.4).
-- slicer_offset stays above the plan's CPU aim (section 4.4). Its code-64 run,
-  unchanged, is now the larger part. Three ways to shorten the searches moved
+- slicer_offset stays above the plan's CPU aim (section 4.4). Its code-64 run
+  is now the larger part. The StrongARMs, latches and calibration switches
+  carry the kicks and the slicer memory, so they stay in every run. The
+  searches at ss keep the full trim DACs, because held DACs there moved the
+  order of the tests and with it the code-64 thresholds by up to 0.018 mV. Three ways to shorten the searches moved
   thresholds or saved little at tt. On seeds 1 to 4, a slicer's first test
   without its firm edge, used only to aim the next, took more tests and moved
   code-64 thresholds by up to 0.017 mV, and leaving out the firm edge after a
