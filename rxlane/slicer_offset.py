@@ -237,7 +237,7 @@ def calibrate(setting, seed, offsets, gains, learnt):
                                      gains=gains, learnt=learnt, check=check, input_c=setting.input_c,
                                      hold=setting.corner in HELD_CORNERS)
         check_start(result["log"], tuple(codes[name] for name in threshold.SLICERS), setting.curves)
-        runs, tests, full = runs + 1, tests + len(result["records"]), full + result["full"]
+        runs, tests, full = runs + 1, tests + len(result["records"]), full + result["fallback"]
         gains, learnt = result["gains"], result["learnt"]
         for slicer in slicers:
             code = codes[slicer.name]
@@ -267,7 +267,7 @@ def run_seed(setting, seed, gains, learnt, first=None):
     first = first or search_code64(setting, seed, gains, learnt)
     offsets = first["thresholds"]
     slicers, runs, tests, full = calibrate(setting, seed, offsets, first["gains"], first["learnt"])
-    return offsets, slicers, runs + 1, tests + len(first["records"]), full + first["full"]
+    return offsets, slicers, runs + 1, tests + len(first["records"]), full + first["fallback"]
 
 
 # ------------------------------------------------------------------------------

@@ -382,15 +382,15 @@ def run_aimed(folder, name, codes, corner, seed, files, predictions, widths, gai
 
     # A held bank whose operating point fails or starts away from the full
     # bank's runs again in full (once at ss in the runs made).
-    full = not hold
+    fallback = False
     if hold:
         try:
             log = attempt(held_dacs(codes, corner, seed, files, folder, f"{name}_op", input_c, lead), name)
         except spice.SimulationError:
-            full = True
-    if full:
-        log = attempt(None, name if not hold else f"{name}_full")
-    result = {"log": log, "thresholds": {}, "records": [], "full": full}
+            fallback = True
+    if not hold or fallback:
+        log = attempt(None, f"{name}_full" if fallback else name)
+    result = {"log": log, "thresholds": {}, "records": [], "fallback": fallback}
     if predictions:
         result["thresholds"], result["records"] = bisect.thresholds(log, list(predictions), vdd)
     if check:

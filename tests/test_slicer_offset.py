@@ -192,7 +192,7 @@ def fake_bank(offsets, step, calibration=None, tap_step=None):
         runs.append((name, at, sorted(predictions), check))
         result = {"thresholds": {slicer: values[slicer] for slicer in predictions}, "log": start_log(codes, step=tap_step or step),
                   "records": [None] * (3 * len(predictions)), "gains": gains, "learnt": learnt,
-                  "full": False}
+                  "fallback": False}
         if check:
             result["check"] = {slicer: [int(values[slicer] + calibration.get(slicer, 0.0) < 0)] for slicer in NAMES}
         return result

@@ -544,3 +544,19 @@ def test_held_run_that_fails_runs_again_in_full(tmp_path, monkeypatch):
         threshold.run_aimed(tmp_path, "run", (64,) * 4, "tt", 1, (tmp_path / "h", tmp_path / "c"),
                             {"ep": 0.0}, {"ep": 1e-3}, hold=True)
     assert calls == [("run", True), ("run_1p", True), ("run_full", False), ("run_full_1p", False)]
+    calls.clear()
+    with pytest.raises(spice.SimulationError):
+        threshold.run_aimed(tmp_path, "run", (64,) * 4, "tt", 1, (tmp_path / "h", tmp_path / "c"),
+                            {"ep": 0.0}, {"ep": 1e-3})
+    assert calls == [("run", False), ("run_1p", False)]
+
+
+def test_held_run_that_starts_right_is_no_fallback(tmp_path, monkeypatch):
+    held = {"mid": 0.35, **{name: {"tap": 0.34, "resistances": (1e5, 1e5)} for name in threshold.SLICERS}}
+    monkeypatch.setattr(threshold, "held_dacs", lambda *arguments: held)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run", minutes=30: start_log((0.34,) * 4))
+    monkeypatch.setattr(bisect, "probe_gains", lambda log: (None, None))
+    monkeypatch.setattr(bisect, "thresholds", lambda log, names, vdd: ({"ep": 0.0}, []))
+    result = threshold.run_aimed(tmp_path, "run", (64,) * 4, "tt", 1, (tmp_path / "h", tmp_path / "c"),
+                                 {"ep": 0.0}, {"ep": 1e-3}, hold=True)
+    assert result["fallback"] is False
