@@ -21,7 +21,10 @@ TMAX = 2e-12
 WARMUP_BITS = 46
 COUNTED_BITS = 254
 LEAD_IN = 0.6e-9
-DRAIN = 2.4e-9
+# The last word of the comparison is sampled 0.53 ns after the last bit ends
+# at ss, where the demux is slowest. 1.1 ns leaves one spare word period
+# (0.5 ns) after it, and covers the timing scan's 32 ps phase steps.
+DRAIN = 1.1e-9
 RESET_RELEASE = 0.2e-9
 
 ASSEMBLIES = ["frontend", "slicer_bank", "decision", "clocking", "demux", "rx_slice"]

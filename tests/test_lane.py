@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from rxlane import training
-from sim import slice_deck
+from sim import measure, prbs, slice_deck
 
 UI = slice_deck.UI
 VDD = 0.7
@@ -98,6 +98,29 @@ def test_words_are_taken_on_rising_clk_2g():
     values = words @ (1 << np.arange(8))
     assert np.all(np.diff(values) == 1)
     assert crossings[0] == pytest.approx(107.5e-12, abs=1e-12)
+
+
+def words_until_stop(latency, first_edge=0.38e-9):
+    # clk_2g rises every 0.5 ns from first_edge, d moves on its falling edge,
+    # and the run stops after the drain, as the lane run does
+    bits = prbs.prbs7(slice_deck.WARMUP_BITS + slice_deck.COUNTED_BITS)
+    stream = np.concatenate([np.ones(latency, dtype=int), bits, np.zeros(64, dtype=int)])
+    period = 4 * slice_deck.CLOCK_PERIOD
+    stop = slice_deck.LEAD_IN + bits.size * UI + slice_deck.DRAIN
+    time = np.arange(0, stop, 1e-12)
+    waves = {"time": time, "clk_2g": square(time, period, first_edge - period)}
+    index = np.clip(np.floor((time - first_edge + period / 2) / period), 0, None).astype(int)
+    for bit in range(8):
+        waves[f"d{bit}"] = VDD * stream[8 * index + bit]
+    _, words = slice_deck.words_on_clock(waves, VDD)
+    return measure.compare_bits(bits, words, warmup=slice_deck.WARMUP_BITS)
+
+
+def test_drain_keeps_a_spare_word_after_the_last_one_compared():
+    # At latency 20 the last bit is sampled 0.53 ns after it ends, as at ss in
+    # the CI run; a word more of latency must still be captured whole.
+    for latency in (20, 28):
+        assert words_until_stop(latency) == {"errors": 0, "bits": slice_deck.COUNTED_BITS, "latency": latency}
 
 
 # ------------------------------------------------------------------------------

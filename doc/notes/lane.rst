@@ -45,6 +45,18 @@ clock path's phase measured in the slice run. The logic's view of d[7:0] is
 taken at each rising crossing of clk_2g, and the latency against the sent bits
 is searched, not assumed.
 
+The PRBS7 run starts with a 0.6 ns lead-in, in which div_rst holds the dividers
+until 0.2 ns, and stops 1.1 ns after the last bit ends. In the CI run of
+913a004 (schematic) clk_2g sampled the word holding the last counted bit 0.53
+ns after that bit ended at ss, 0.52 ns at tt and 0.51 ns at ff, so the drain
+leaves one spare word period (0.5 ns) after it at every corner, and the eye
+scan needs only 0.31 ns. With the drain cut from 2.4 ns, the lane at tt and ss
+printed every figure of that CI run unchanged, and its waveforms matched point
+for point up to the last step before the new stop. Two runs each way at tt on
+one machine took 291 and 296 CPU s with the former drain and 266 and 274 s with
+this one. The lead-in is kept, because it places the first bit against the
+divider's reset release and so sets the latency that the bench prints.
+
 2. Figures
 ==========
 
@@ -148,7 +160,7 @@ described a half-rate slicer without its DFE.
 
 Cause: the analog operating point was solved with every code at 64 and the
 sequencer's codes applied at time zero. A code change settles through Rs and
-Cs with 121 ns at tt and 162 ns at ss, and the transient lasts 22 ns. The
+Cs with 121 ns at tt and 162 ns at ss, and the transient lasts about 20 ns. The
 start with ``uic`` also left the devices' internal nodes at 0 V, which ``.ic``
 cannot reach, so the front end jumped by about 180 mV at the start
 and left the reference side of each coupling about 11 mV off its bias.
