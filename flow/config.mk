@@ -61,6 +61,7 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # The stage reports cost about 90 s a run, and corner_timing.tcl judges the
 # routed block on its own.
 export SKIP_REPORT_METRICS = 1
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl
 
 # no IR-drop analysis in the final report
 export PWR_NETS_VOLTAGES =

@@ -7,13 +7,14 @@
 # fixed-shape costs, marker decay, rip-up mode (0 DRC, 1 all) and guide
 # following. The stock schedule routes the block twice in workers of 7
 # gcells, and about 60 % of that time went into setting up the workers. The
-# two full passes here use workers of 14 gcells, the second shifted by half a
-# worker, which cut the first pass by a fifth. The repair passes after them
-# keep the stock small workers.
+# first pass here uses workers of 14 gcells. Every later pass rips up only the
+# nets at a marker, because a second whole pass in shifted workers cost more
+# than the first and left 114 markers, where a repair pass in the same
+# workers left 18 in two thirds of the time.
 set route_passes {
   {14  0 3 8  0  8 0.95 1 true}
-  {14 -7 3 8  8  8 0.95 1 true}
-  { 7 -5 3 8  8  8 0.95 1 true}
+  {14 -7 3 8  8  8 0.95 0 true}
+  { 7 -5 3 8  8  8 0.95 0 true}
   { 7  0 8 8 32 16 0.95 0 false}
   { 7 -1 8 8 32 16 0.95 0 false}
   { 7 -2 8 8 32 16 0.95 0 false}
