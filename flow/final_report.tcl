@@ -4,6 +4,6 @@
 # ------------------------------------------------------------------------------
 
 # The stock step draws about a dozen images offscreen after this hook, which
-# took 8 of its 14 CPU s. No figure reads them, and the flow's picture is drawn
-# from the GDS, so the session ends here.
+# took half of its CPU time. No figure reads them, and the flow's picture is
+# drawn from the GDS, so the session ends here.
 exit

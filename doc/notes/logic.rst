@@ -228,25 +228,37 @@ the same CPU time on one and two threads, so it keeps two (route_threads.tcl),
 which halves its wall time.
 
 In the first pass of the stock schedule, 60 % of the workers' time went into
-setting them up (128 s) and 40 % into routing (86 s). The stock schedule
-routes the whole block twice in workers of 7 gcells. route_steps.tcl runs the
-two whole passes in workers of 14 gcells, the second shifted by half a
-worker, and then the stock repair passes in small workers, at most ten passes
-in all. The first pass went from 207 to 170 CPU s. The larger workers leave
-more markers for the repair passes (114 against 45 after the second pass), so
-the step as a whole saved only about 50 s.
+setting them up (128 s) and 40 % into routing (86 s). route_steps.tcl routes
+the whole block once in workers of 14 gcells, which cut that pass by a fifth.
+Every later pass rips up only the nets at a marker, first in the same workers
+shifted by half a worker and then in the stock workers of 7 gcells, at most
+ten passes in all. The route step was rerun alone on the global route of the
+last clean-clone CI run, one thread and two runs at a time. A second whole
+pass in the shifted workers took 186 CPU s and left 114 markers, and a third
+whole pass in small workers took another 96 s. A repair pass in the shifted
+workers took 123 s and left 18 markers, which one pass in small workers
+cleared in 8 s, so the step went from 496 to 320 CPU s.
 
-The final report runs no IR-drop analysis, which no row reads. The GDS is
-still written (3 s), because the flow's picture is drawn from it.
+The final report runs no IR-drop analysis, which no row reads, and it ends
+(final_report.tcl) before the images that the stock step draws offscreen,
+which took half of its CPU time. The GDS is still written (3 s), because the
+flow's picture is drawn from it.
 
-Four further cuts were tried and not kept. Repair-only passes after the first
-pass took longer than the stock second pass (264 against 246 CPU s), because
-the 978 markers of the first pass lie in nearly every worker. Workers of 21
-gcells made the first pass cheaper still (151 s), but the second and third
-passes then took 189 s and 171 s, more than the 14-gcell schedule saved.
-Routing on M2 to M5 only saved about 5 % of the first pass. A passive OpenMP
-wait policy and larger malloc thresholds left the tree step's CPU time
-unchanged.
+Further cuts were tried and not kept. After the stock first pass in workers of
+7 gcells, repair-only passes took longer than the stock second pass (264
+against 246 CPU s), because the 978 markers of that pass lie in nearly every
+worker. Workers of 21 gcells made the first pass cheaper still (151 s), but
+whole second and third passes then took 189 s and 171 s, more than the 14-gcell
+schedule saved. With repair passes after it, five markers were left after two
+more passes in small workers, and the trial was stopped. A first pass with one
+maze pass in each worker instead of three left 1,218 markers and needed one
+more repair pass, and the step took 313 CPU s against 320 s, which is within
+the spread between runs. Global placement without its timing- and routability-
+driven modes (run gpl1) left the repair after the clock tree 70 ps short after
+all 100 iterations (183 s), and the routed block missed setup by 53 ps at the
+slow corner, so both modes stay. Routing on M2 to M5 only saved about 5 % of
+the first pass. A passive OpenMP wait policy and larger malloc thresholds left
+the tree step's CPU time unchanged.
 
 The figures of run3 are listed in the table below beside the CI run. The
 netlist and the global route of run3 are equal to those of run1, so the slack
@@ -270,6 +282,42 @@ This machine ran the stock configuration at 790 CPU s where the CI run took
 1,180 s on four threads, so a CI run of the cut flow can still come out above
 800 s.
 
+In the last clean-clone CI run the flow used 669 CPU s, of which detailed
+routing took 457 s. The flow of that run (old1) and the flow with the repair
+passes and the shortened final report (new1) were then run side by side on
+this machine, one route thread each. The table below lists the CPU seconds of
+each stage from the step logs.
+
+===================================  ==========  ==========
+Stage                                old1, s     new1, s
+===================================  ==========  ==========
+synthesis                            19          19
+floorplan                            26          27
+placement                            42          42
+clock tree and repair                62          63
+global routing                       27          26
+detailed routing                     486         325
+fill, final report and GDS           21          16
+flow, cpu_s                          716         553
+===================================  ==========  ==========
+
+Every step up to global routing wrote the same database in both runs, so the
+slack moves come from the detailed routes alone (20,405 um of wire and 54,406
+vias in new1, against 20,342 um and 53,842 vias). old1 printed every figure
+equal to the CI run. The figures are listed in the table below.
+
+=====================  ==============  ==============
+Figure                 old1            new1
+=====================  ==============  ==============
+setup_slack_slow_ns    +0.0384         +0.0404
+hold_slack_slow_ns     +0.0469         +0.0472
+setup_slack_fast_ns    +0.1901         +0.1901
+hold_slack_fast_ns     +0.0166         +0.0159
+violations             0               0
+cpu_s                  716             553
+wall_s                 714             551
+=====================  ==============  ==============
+
 5.2 Layout Fault
 ----------------
 
@@ -279,22 +327,25 @@ no hold buffer. The host launches the register port and the reset release from
 the clk_500 pin, ahead of the root buffer and the tree. In the routed block's
 timing report, reg_wdata[20] reaches its register 134 ps before the register's
 own clock edge at the slow corner, so the register would take the host's next
-word. The faulted flow was run twice (fault1 and fault2, the second on the final
-flow) with equal slacks, and gave the figures below, read from the timing
-reports and not from a simulation.
+word. The faulted flow was run twice (fault1 and fault2, the second on the flow
+of the last clean-clone CI run) with equal slacks. On this machine it was then
+run on that flow again (fault4) and on the flow with the repair passes
+(fault3), one after the other. fault4 printed every figure equal to fault2.
+The figures below are read from the timing reports and not from a simulation.
 
-=====================  ==============
-Figure                 fault2
-=====================  ==============
-setup_slack_slow_ns    +0.0382
-hold_slack_slow_ns     -0.1573
-setup_slack_fast_ns    +0.1901
-hold_slack_fast_ns     -0.0882
-violations             0
-cpu_s                  676
-wall_s                 457
-=====================  ==============
+=====================  ==============  ==============
+Figure                 fault4          fault3
+=====================  ==============  ==============
+setup_slack_slow_ns    +0.0382         +0.0392
+hold_slack_slow_ns     -0.1573         -0.1601
+setup_slack_fast_ns    +0.1901         +0.1901
+hold_slack_fast_ns     -0.0882         -0.0900
+violations             0               0
+cpu_s                  679             495
+wall_s                 676             493
+=====================  ==============  ==============
 
 The worst hold paths are the reset release into the clk_500 reset
-synchroniser (-157 ps at slow, -88 ps at fast) and the register port's write
-data (-117 ps at slow). The fault names hold_slow, which it misses by most.
+synchroniser (-157 ps at slow and -88 ps at fast in fault4, -160 ps and
+-90 ps in fault3) and the register port's write data (-117 ps at slow in
+fault4, -119 ps in fault3). The fault names hold_slow, which it misses by most.
