@@ -802,8 +802,8 @@ fault_logic               the settling-wait register is one bit too         logi
                           narrow, so 700 cycles wrap to 188
 fault_speculative         the even speculative mux takes its select from    decision_errors
                           the odd latch with sel and selb crossed
-fault_layout              the floorplan is sized for pads, 4 % core         setup_slow
-                          utilisation and 0.06 placement density
+fault_layout              the repair after the clock tree is narrowed to    hold_slow
+                          setup and its hold pass is left out
 fault_slicer_layout       the drawn slicer's vss rail loses its substrate   lvs (slicer
                           ties, so the transistors' substrate is a net of   configuration)
                           its own
@@ -955,18 +955,30 @@ Item                              Best figure or state
 ================================  =====================================================
 lane_disagreements                0 bits on each phase at tt and ff (met at ss, 20
                                   and 23), because the eye without the DFE is open
-                                  there at 60 uApp and at every swing down to 30 uApp
+                                  there at 60 uApp and at every swing down to 30 uApp;
+                                  out of reach, with the records of its three
+                                  attempts in runs/lane_disagreements
 crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
                                   ss with R and C 15 % low, outside the locked
                                   corners, against the eye row's 60 mV
 bench_cpu_slicer_offset           561, 630 and 717 CPU seconds at tt, ss and ff in
                                   the final CI run, against the plan's 10 minutes
                                   a corner, so ss and ff still miss it
-ci_wall_time                      2217 s of sign-off in the final clean-clone CI run
-                                  (slicer 150 s, lane 2067 s), against the 30
-                                  minutes aimed at
 review_b5_logic_cases             the logic bench's committed slice cases still hold
                                   the 746 ps pause and the vdd/258 step
+review_held_level_droop           the held-level bank deck's droop term raises the
+                                  data node, and a threshold follows it by about
+                                  0.013 mV per mV at code 126 at ff, so slicer_trim
+                                  searches each slicer within 1 ns of its level step
+review_offset_search_order        slicer_offset's search at ss failed for seed 6
+                                  when the bank's inputs moved by less than 0.4 uV,
+                                  on a shared decision 0.058 mV out of order
+review_divider_watchdog           the sequencer's watchdog runs on clk_500, which
+                                  stops while the dividers are held, so a divider
+                                  that never restarts is never reported
+review_l8_rounding                each corner's bring-up ends with one code one away
+                                  from the model's ideal, which rounds the sum of
+                                  centre and level once
 review_b8_long_runs               no long runs of equal bits in the lane; waits for a
                                   PRBS31 mode
 slicer_sg13g2 rows                the six rows of the drawn slicer are met at every

@@ -671,48 +671,6 @@ as unmet.
        10 minutes, ss and ff miss them. ff keeps its 1.5 ps step, because at
        2 ps KLU aborted three runs of four and the gear method moved
        thresholds by up to 0.1 mV.
-   * - ci_wall_time
-     - The whole sign-off in .ci/run took 2217 s on a clean clone of this
-       version, 150 s for the slicer drawn on IHP SG13G2 and 2067 s for the
-       lane (spec 967 s, faults 1099 s), against the 30 minutes aimed at.
-       The CI runs of the two versions before took 2798 s and, for the lane
-       alone on a machine that also ran flow trials, 2906 s.
-     - Attempt 1: The model's width sweep in four processes and slicer_trim's two
-       halves of the code range in two (R8): shorter single runs, not a
-       shorter spec phase, which is bound by CPU.
-
-       Attempt 2: The lane's transient step is capped at 2 ps instead of 1 ps. At tt
-       the eye moved from 108.8 to 108.0 mV, the width and energy stayed at
-       0.912 UI and 0.314 pJ/bit, and the bench's CPU fell from about 1144 to
-       780 seconds. slicer_trim now runs four parts of the code range side
-       by side, for the fault phase, which waits on it: 194 s of wall at tt
-       on a loaded machine, range 168.08 mV and step 2.80 mV against 168.09
-       and 2.79 mV.
-
-       Attempt 3: slicer_offset's shared and aimed search (above). In the
-       final clean-clone CI run slicer_offset took 1337 to 2383 CPU seconds a
-       corner against 2214 to 3268 before, and the lanes 754 to 795 against
-       1144 to 1228, but the flow bench (3922 CPU seconds, 1403 s of wall)
-       joined the run and started last, so the whole sign-off run took 3870 s
-       (spec 2738 s, faults 1131 s). The spec phase stays bound by CPU.
-
-       Run of this version: the reference side of the threshold searches is
-       now a source like the data side, with no filter capacitor. In the
-       final clean-clone run of this version slicer_offset took 622 to 1103
-       CPU seconds a corner, the lanes 381 to 406 and the flow 1928 CPU
-       seconds (693 s of wall), and with decision_timing and the supply bench
-       added the whole sign-off run took 1938 s (spec 1352 s, faults 585 s).
-       An earlier clean-clone run of the same version on the same machine
-       took 2372 s, its benches taking more CPU.
-
-       Attempt 4 (this version): the cuts of Section 9. The flow bench took
-       600 s of wall and 1216 CPU seconds in the CI run against 693 s and
-       1928, fault_circuit ran dac_transfer in 5.5 minutes instead of
-       slicer_trim's bisections, and slicer_trim took 191 to 477 CPU seconds
-       against 335 to 439. The layout fault, now planted, reruns the whole
-       flow on a die ten times too large, and its detailed route made the
-       fault phase 1250 s long (the faulted flow took 1248 s of wall), so the
-       whole run still missed the 30 minutes.
    * - lane_disagreements
      - At tt and ff the two slicers of each phase decide every counted bit
        alike, so the project row (at least one disagreement on each phase)
@@ -726,17 +684,23 @@ as unmet.
        the pairs disagree.
 
        Attempt 1: The lane at 60 uApp (lane bench, seed 1): 0 and 0
-       disagreements at tt and at ff on 127 bits a phase, 24 and 20 at ss.
+       disagreements at tt and at ff on 127 bits a phase, 20 and 23 at ss
+       (clean-clone CI run on 913a004).
 
        Attempt 2: The lane at 45 uApp (lane_45ua, tt): 0 and 0 on 127 bits a
-       phase, with an eye of 79.6 mV.
+       phase, with an eye of 79.6 mV (same run).
 
        Attempt 3: The sensitivity scan (Section 4.1 of the datasheet), the
-       lane at 45, 36 and 30 uApp at tt and ff: 0 at every swing, against 8
-       to 14 at ss from 45 down to 25 uApp. At the crossed corner of ss with
+       lane at 45, 36 and 30 uApp at tt and ff: 0 at every swing that trains
+       (``signoff sim`` on 913a004), against 8 to 14 at ss from 45 down to
+       25 uApp in the scan of an earlier version. At the crossed corner of ss with
        R and C 15 % low (h1 20.8 mV) the pair disagreed on 1 even bit and no
        odd bit. The speculative loop deciding bits is held by decision_timing
        at ss and ff instead, whose middle bits lie inside +-h1.
+
+       The records of the three attempts are in runs/lane_disagreements, and
+       the row names them as out of reach, so the sign-off run prints it as
+       unmet with its figure.
    * - crossed_ss_rc_low_eye
      - ss devices with R and C 15 % low, outside the locked corners: the eye
        at the slicer input is 42.4 mV on transistors, against the eye row's
@@ -822,35 +786,28 @@ the lane's (spec 967 s, faults 1099 s).
 10. The Layout Fault
 ====================
 
-The planted slip is a floorplan sized for the module's pads instead of for
-the logic: 4 % core utilisation and a placement density of 0.06, which spread
-the cells over a core ten times the area they need (tests/faults/
-fault_layout.patch). The flow's repair after the clock tree now stops after
-100 iterations, a bound that the design meets within about 50, so the run ends
-instead of repairing for a thousand passes, and the routed logic misses setup
-at the slow corner. The earlier attempts at 15 % and 10 % utilisation were
-repaired back to about zero slack, and two pins on one spot or pins inside the
-die stop the flow with an error, which is no catch.
+The planted slip leaves the hold pass out of the timing repair after the
+clock tree and narrows that repair to setup (tests/faults/fault_layout.patch),
+on the die of normal size. The block then gets no hold buffer. The host
+launches the register port and the reset release from the clk_500 pin, ahead
+of the root buffer and the tree, so these paths arrive before their
+registers' clock edges. In the clean-clone CI run on 913a004 the faulted flow
+was caught by hold_slow at -0.157 ns (hold_fast -0.088 ns, setup and route
+violations met) and took 666 CPU s, against 669 s for the flow. The worst
+paths are the reset release into the clk_500 reset synchroniser and the
+register port's write data (reg_wdata[20] at -117 ps at the slow corner), read
+from the routed block's timing reports.
 
-In a trial run the faulted flow ended with a setup slack of -0.047 ns at the
-slow corner in 1013 s of wall, beside other work, and in the CI run
-fault_layout was caught by setup_slow at -0.047 ns after 1248 s of wall,
-with hold, the fast corner and the route violations met. In the final
-clean-clone CI run of this version, whose flow times the host ports at the
-clk_500 pin and runs a second hold pass, fault_layout was caught by setup_slow
-at -0.075 ns, and the whole fault phase took 1099 s. The failing paths
-are the recovery checks of the gearbox's registers against the clk_2g reset,
-which fans out from one synchroniser flip-flop across the spread core. The detailed route of the large die is the longest
-step of the fault phase, so the fault costs the whole run about as much as the
-flow itself.
-
-Other slips were run once each and caught nothing. A core margin of 100 um
-(setup +0.031 ns at the slow corner), no core margin, an aspect ratio of 10
-(+0.053 ns), 3 um pins, every pin within 15 um of one edge, and signal routing
-on M1 to M7 all met every row. A lowest routing layer of M3 stops the
-detailed router with an error, and a highest of M4 stops the floorplan, which
-is no catch. With its long wires on M4 and M5 the block keeps enough slack on
-every path that only a much larger die breaks timing.
+The fault before this one was a floorplan sized for the pads, 4 % core
+utilisation and a placement density of 0.06, caught by setup_slow at
+-0.075 ns in the final clean-clone CI run of the version before. Its detailed
+route over a core ten times too large took 3,152 CPU s, more than twice the
+flow itself, which is why it was replaced. The slips that were tried on the
+normal die before it (a core margin of 100 um, no core margin, an aspect ratio
+of 10, 3 um pins, every pin within 15 um of one edge, signal routing on M1 to
+M7) met every row, because the block's long wires on M4 and M5 leave slack on
+every path. A lowest routing layer of M3 or a highest of M4 stops the flow
+with an error, which is no catch.
 
 The flow settings of Section 9 came from these trials, each a whole flow run
 or a rerun of its later steps, on four cores beside other work (slacks in ns
@@ -869,9 +826,8 @@ Final settings, second run                          563 / 1386       +0.056
 Final settings on two cores                         735 / 1216       +0.056
 ==================================================  ===============  ========
 
-The final settings gave the same routed database on every run and on two
-cores. Detailed routing alone takes about 4.4 minutes of it, and reading the
-two corners' Liberty files about 5 s in each of the flow's 19 steps.
+The later cuts for a two-core machine (Section 9.1) are in the design notes
+of the lane logic, Section 5.
 
 
 11. The Slicer Drawn on IHP SG13G2

@@ -97,13 +97,13 @@ Two commands do all the set-up on a fresh machine with the kit tools (ngspice wi
 | `make lane` | main job: the transistor lane at tt, from block runs to the PRBS7 run, printing its progress and figures (about 15 CPU minutes) |
 | `make test` | the project's tests (`python3 -m pytest -q tests`) |
 
-`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make supply` (the supply transfer to the slicer pairs), `make r3` (divider_reset), `make r12` (trim_settling), `make dac` (dac_transfer, each trim DAC at every code), `make demux`, and `make r1` (decision_timing at ss and ff). `make layout` draws the SG13G2 slicer, and `make slicer-sg` runs its decision, trim and offset benches at `CORNER` (tt, ss, ss_cold or ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, about 10 minutes on four cores) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
+`make lane CORNER=ss` runs another corner. Single benches run through `signoff sim` at `CORNER`: `make model` (the model alone, with its width sweep), `make trim` (slicer_trim), `make offsets` (slicer_offset), `make crosstalk`, `make r5` (frontend_noise), `make supply` (the supply transfer to the slicer pairs), `make r3` (divider_reset), `make r12` (trim_settling), `make dac` (dac_transfer, each trim DAC at every code), `make demux`, and `make r1` (decision_timing at ss and ff). `make layout` draws the SG13G2 slicer, and `make slicer-sg` runs its decision, trim and offset benches at `CORNER` (tt, ss, ss_cold or ff). `make crossed` runs the short block benches at the crossed corners, and `make model-plots` redraws the model's figures from a `make model CORNER=ss` run. `make logic` runs the logic bench (the RTL's cocotb cases around the model and the reset test), and `make logic-cases` writes the model's slice parameters for tt, ss and ff into `tests/cases/logic` from fresh block runs. `make wire-sweep` runs the model at ss with the wire loads moved from 0.15 fF to 0.30 fF, and `make wire-lane` the transistor lane at ss with 0.30 fF. `make flow` puts the logic through the stock OpenROAD flow on asap7 (`flow/run.py`, about 8 minutes, detailed routing on two threads) and draws the routed logic, and `make sensitivity` and `make timing-margin` run the margin scans and draw their figure. The flow's own `make lvs` fails as installed on this machine, so the flow script does not call it, and no LVS of the routed logic is claimed.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench of the lane at the corners of its rows and holds each figure to the specification's rows and to the project's own rows, and `signoff run signoff/slicer_sg13g2.toml` does the same, with DRC, LVS and extraction, for the slicer drawn on IHP SG13G2. Each run's last line is its verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The lane's whole run of this version ends with SIGNOFF OPEN, because the project's row lane_disagreements is missed at tt and ff and the phase and four-lane rows have no bench yet, all standing in `signoff/pending`, and the slicer's ends with SIGNOFF OPEN because its rows wait for a layout of trim_sg. The items there without a configuration's name are the project's own, which the command does not check, and CI prints them all beside the verdicts. `signoff/rx_lane.limits.toml` and `signoff/slicer_sg13g2.limits.toml` are equal copies of the locked limits, and `signoff/rx_lane.toml` and `signoff/slicer_sg13g2.toml` add the leaf cells, the benches and the project's rows.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/rx_lane.toml` runs every bench of the lane at the corners of its rows and holds each figure to the specification's rows and to the project's own rows, and `signoff run signoff/slicer_sg13g2.toml` does the same, with DRC, LVS and extraction, for the slicer drawn on IHP SG13G2. Each run's last line is its verdict, and only SIGNOFF PASS is signed off. A check that fails and is listed in `signoff/pending` gives SIGNOFF OPEN. The lane's whole run of this version ends with SIGNOFF OPEN, because the project's row lane_disagreements is missed at tt and ff, where it stands as out of reach with the records of its three attempts (runs/lane_disagreements), and the phase and four-lane rows have no bench yet, all standing in `signoff/pending`, and the slicer's ends with SIGNOFF OPEN because its rows wait for a layout of trim_sg. The items there without a configuration's name are the project's own, which the command does not check, and CI prints them all beside the verdicts. `signoff/rx_lane.limits.toml` and `signoff/slicer_sg13g2.limits.toml` are equal copies of the locked limits, and `signoff/rx_lane.toml` and `signoff/slicer_sg13g2.toml` add the leaf cells, the benches and the project's rows.
 
-The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout enters a floorplan sized for pads, 4 % utilisation and a placement density of 0.06, and must fail setup_slow, because the flow's bounded repair cannot bring the spread logic back to time. In the slicer's configuration, fault_slicer_layout draws the slicer's vss rail without its substrate ties and must fail LVS.
+The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout leaves the hold pass out of the timing repair after the clock tree, on the die of normal size, and must fail hold_slow: the host inputs, launched at the clk_500 pin ahead of the tree, and the reset release into the clk_500 synchroniser then arrive before their registers' clock edges. In the slicer's configuration, fault_slicer_layout draws the slicer's vss rail without its substrate ties and must fail LVS.
 
 CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 570 tests passed, all six planted faults were caught, and the sign-off took 2217 s, 150 s for the slicer's configuration and 2067 s for the lane's (spec 967 s, faults 1099 s), against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. The whole of `.ci/run` took 2304 s. A second clean-clone CI run, on the commit that differs from it only in the documents and the reasons of the pending list, printed every figure equal and took 2307 s of sign-off (slicer 161 s, lane 2146 s with spec 1095 s and faults 1050 s) and 2384 s in all. In an earlier CI run, the faulted flow of fault_layout took 1248 s of the 1250 s fault phase. The CPU of each bench is in the datasheet's verification section.
 
@@ -126,5 +126,6 @@ CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian
 | tests/ | pytest tests; tests/cases holds inputs written here |
 | doc/ | design review, datasheet and design notes |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
+| runs/ | records of runs that a row names, such as the attempts behind an out-of-reach row |
 
 The Python code is laid out in three floors, so that data flows one way. sim/ imports nothing else of the project, model/ imports only sim/, and the bench scripts in rxlane/ import both but never each other, with the bring-up that the lane and the margin scans share in rxlane/training.py. tests/test_floors.py reads every import and fails on one that points up a floor, on a script that imports another script, and on an import circle. When the code was moved into these floors, the lane at tt and the model at ss were run through `signoff sim` before and after the move, and every figure that they print, apart from the CPU time, was equal (41 lane figures and 44 model figures).
