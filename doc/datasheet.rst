@@ -144,8 +144,8 @@ ff      FF       0.735  0 C          -15 %
 
 The figures below come from the lane bench (rxlane/lane.py) on the schematic,
 with every block of the data path as transistors, PRBS7 at 60 uApp and both
-aggressors switching. Each column is the lane bench of the final clean-clone
-CI run of this version (``signoff run signoff/rx_lane.toml``). The bench first
+aggressors switching. Each column is the lane bench of the clean-clone CI
+run on 239ebc5 (``signoff run signoff/rx_lane.toml``). The bench first
 makes the model's block runs (pulse and aggressor responses at the slicer
 input, each slicer's threshold at the lane's mismatch draw, the clock path's
 phase, the settling of a code change) and picks the sampling phase. It then
@@ -179,7 +179,7 @@ Settling of a code change        121.5 ns       161.8 ns       97.2 ns
 Trim codes E+, E- (sequencer)    73, 55         74, 55         70, 58
 Trim codes O+, O- (sequencer)    72, 57         74, 56         70, 60
 Latency, bits                    28             28             28
-CPU of the bench                 430 s          428 s          440 s
+CPU of the bench                 273 s          263 s          282 s
 ===============================  =============  =============  =============  =============================
 
 The codes are the ones the sequencer found on the model, each within one code
@@ -193,8 +193,8 @@ signal that drives its two coupling capacitors less its own input pair, taken
 from the signal's level at the operating point. The code's threshold is the
 ladder's mid tap less the slicer's DAC tap at the operating point. The two
 slicers of a phase sit about h1 apart, so they decide a bit apart only when
-its sample lies between their thresholds. At ss the pairs disagree on 24
-and 17 bits, and the select picks the right one. At tt and ff the eye without the DFE
+its sample lies between their thresholds. At ss the pairs disagree on 20
+and 23 bits, and the select picks the right one. At tt and ff the eye without the DFE
 is still open at 60 uApp, so the pairs agree on every bit and the DFE widens
 the eye rather than deciding bits (Section 9).
 
@@ -229,8 +229,8 @@ in a transient.
 3.2 Blocks
 ----------
 
-The block benches give the figures below, from the final clean-clone CI run of
-this version, except demux_tran, which no row reads and which was run with
+The block benches give the figures below, from the clean-clone CI run on
+239ebc5, except demux_tran, which no row reads and which was run with
 ``signoff sim`` on the first lane, whose clocking and demux cells have not
 changed since (at tt again on a later version). All are schematic runs at
 mismatch seed 1, except slicer_offset, which loops seeds 1 to 20. Every figure
@@ -249,8 +249,8 @@ Frequency of the largest                4.9 GHz        4.1 GHz        13.6 GHz  
 Crosstalk, share of victim swing        5.9 %          4.4 %          7.4 %          crosstalk
 Slicer offset before trim, worst        9.91 mV        10.06 mV       10.08 mV       slicer_offset
 Slicer offset sigma before trim         3.80 mV        3.89 mV        3.78 mV        slicer_offset
-Slicer threshold after trim, worst      1.35 mV        1.38 mV        1.39 mV        slicer_offset
-Trim range, smaller end                 167.6 mV       158.8 mV       176.1 mV       slicer_trim
+Slicer threshold after trim, worst      1.34 mV        1.35 mV        1.42 mV        slicer_offset
+Trim range, smaller end                 167.6 mV       158.8 mV       176.0 mV       slicer_trim
 Largest trim step, every code           2.80 mV        2.65 mV        2.95 mV        slicer_trim
 Residual 1.4 us after code 0 to 64                     0.029 mV                      trim_settling
 Decision errors, of 168 bits                           0              0              decision_timing
@@ -258,8 +258,8 @@ Demux setup, worst                                     36.2 ps        42.2 ps   
 Demux hold, worst (reopening included)                 36.9 ps        42.7 ps        decision_timing
 Slicer and latch to the D latch                        43.7 ps        29.0 ps        decision_timing
 clk_2g to d, min and max                9.6, 17.4 ps   11.8, 24.7 ps  8.2, 13.4 ps   demux_tran
-clk_2g shortest high after reset        254.2 ps       254.8 ps       253.7 ps       divider_reset
-clk_2g shortest low after reset         245.8 ps       245.1 ps       246.3 ps       divider_reset
+clk_2g shortest high after reset        254.2 ps       254.8 ps       253.6 ps       divider_reset
+clk_2g shortest low after reset         245.8 ps       245.1 ps       246.2 ps       divider_reset
 ======================================  =============  =============  =============  =======================
 
 The noise is the output noise of E+'s input pair (data side less reference
@@ -279,14 +279,17 @@ A slicer's threshold is the data level at which its decision flips. It is
 found by bisection to 0.02 mV with held levels, each test taking two clock
 edges (2 mV above the level, then the level) so that the SR latch's memory of
 the last decision does not bias it. Each trim DAC's output is taken at all 128
-codes by DC runs of the slicer bank (the dac_transfer bench, each DAC swept
-with the other three at code 64) and referred to the threshold through the
-data side's coupling. slicer_trim bisects the four slicers together at the
-carries 0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126 and 127, fits the DC transfer
+codes by DC runs (the dac_transfer bench, each DAC swept with the other three
+at code 64): the slicer bank is solved at code 64, and every other code is an
+operating point of its DC copy with the same mismatch draws, started from that
+solution. The output is referred to the threshold through the data side's
+coupling. slicer_trim bisects each slicer in a run of its own, all in one
+ngspice process, at the carries 0, 1, 3, 7, 15, 31, 63, 64, 95, 111, 126 and
+127, fits the DC transfer
 of the four DACs at one code to those thresholds, and draws the fit's residual
 between bisected codes, so every one of the 127 steps is seen and the bisected
 codes show the slicer's own drift with code. The figures below come from the
-final clean-clone CI run of this version (schematic, seed 1).
+clean-clone CI run on 239ebc5 (schematic, seed 1).
 
 ===================================  =========  =========  =========  ============
 Figure                               tt         ss         ff         Bench
@@ -296,11 +299,11 @@ Largest DAC step at the threshold    2.70 mV    2.56 mV    2.83 mV    dac_transf
 Smallest DAC step at the threshold   2.68 mV    2.54 mV    2.82 mV    dac_transfer
 Coupling ratio, clocks held          0.9964     0.9968     0.9958     dac_transfer
 E+ threshold at code 0               -174.6 mV  -166.3 mV  -183.1 mV  slicer_trim
-E+ threshold at code 64              -0.43 mV   -0.44 mV   -0.68 mV   slicer_trim
-E+ threshold at code 127             +172.9 mV  +164.1 mV  +181.3 mV  slicer_trim
-Coupling ratio of the decisions      0.9839     0.9826     0.9854     slicer_trim
-Worst residual against the fit       0.67 mV    0.46 mV    0.86 mV    slicer_trim
-Smaller end of the range             167.6 mV   158.8 mV   176.1 mV   slicer_trim
+E+ threshold at code 64              -0.43 mV   -0.44 mV   -0.67 mV   slicer_trim
+E+ threshold at code 127             +172.9 mV  +164.2 mV  +181.3 mV  slicer_trim
+Coupling ratio of the decisions      0.9840     0.9826     0.9856     slicer_trim
+Worst residual against the fit       0.67 mV    0.47 mV    0.80 mV    slicer_trim
+Smaller end of the range             167.6 mV   158.8 mV   176.0 mV   slicer_trim
 Largest step, every code             2.80 mV    2.65 mV    2.95 mV    slicer_trim
 Smallest step, every code            2.70 mV    2.57 mV    2.83 mV    slicer_trim
 Largest step, its DAC alone          2.76 mV    2.61 mV    2.90 mV    slicer_trim
@@ -319,7 +322,7 @@ The calibration ends as the sequencer ends it. Of the two codes around the
 flip of the decision at zero input, the slicer keeps the one whose threshold
 lies nearer zero, the lower on a tie, and slicer_offset, the model's budget
 and the RTL use that one rule (design review, finding B5). The residual is
-therefore within half a step, 1.39 mV at most over 20 seeds. The threshold
+therefore within half a step, 1.42 mV at most over 20 seeds. The threshold
 searches correct held levels for the coupling's droop with the slicer input
 capacitance measured at their own corner (5.75, 6.24 and 5.12 fF at tt, ss and ff, from the
 loss of a data step with the clocks running). A code change settles through
@@ -652,27 +655,26 @@ and its extracted parasitics, with only that corner's Liberty loaded, because
 with both loaded the latency of the divided clock mixes them. The host paths
 are reported with their clocks in full (timing_slow_host.rpt and
 timing_fast_host.rpt in the bench's folder). The figures below come from the
-flow bench of this version, run alone through ``signoff sim
-signoff/rx_lane.toml flow`` on four cores (layout, routed logic). A run before
-it with the same files but the host report in another format gave the same
-slacks and violations, and so did the flow bench of the final clean-clone CI
-run (936 s of CPU and 416 s of wall, beside the other benches). The cell count
-and density were read from the routed database of the run alone.
+flow bench of the clean-clone CI run on 239ebc5 (layout, routed logic). Every
+step runs on one thread except detailed routing, which takes two. The cell
+count and density were read from the routed database of a run of the version
+before, whose synthesis, placement, clock tree and global route the flow of
+this version repeats unchanged.
 
 ===================================  ==============================================
 Figure                               Value
 ===================================  ==============================================
-Worst setup slack, slow corner       +0.046 ns
-Worst hold slack, slow corner        +0.048 ns
+Worst setup slack, slow corner       +0.040 ns
+Worst hold slack, slow corner        +0.047 ns
 Worst setup slack, fast corner       +0.190 ns
-Worst hold slack, fast corner        +0.017 ns
-Worst host input hold, slow, fast    +0.048 ns, +0.017 ns
+Worst hold slack, fast corner        +0.016 ns
+Worst host input hold, slow, fast    +0.047 ns, +0.016 ns
 Worst host output hold, slow, fast   +0.184 ns, +0.070 ns
 Detailed-route DRC violations        0
 Cells, fillers and decaps left out   6891 (601 registers, 388 tap cells, 611 tie cells,
                                      249 hold buffers)
 Die                                  46.1 x 46.1 um, 45 % of the core in cells
-CPU and wall time of the bench       1094 s of CPU, 433 s of wall on four cores
+CPU of the bench                     526 s
 ===================================  ==============================================
 
 The routed logic is shown below (doc/figures/routed_logic.png, drawn from that
@@ -688,8 +690,8 @@ routed logic is claimed. No GDS, DEF or database of the flow is kept.
 The model (model/, design note Link-Energy Model) follows Sections II to V of
 "CMOS-Driven VCSEL-Based Photonic Links: an Exploration of the
 Power-Sensitivity Trade-Off". It takes every figure from block runs at the
-corner and closes the budget below, from the model bench of the final
-clean-clone CI run of this version. Sign-off holds the BER estimate.
+corner and closes the budget below, from the model bench of the clean-clone
+CI run on 239ebc5. Sign-off holds the BER estimate.
 
 ===============================  =========  =========  =========
 Term at the slicer input         tt         ss         ff
@@ -730,10 +732,10 @@ point above the lane's width, because the narrow widths' noise at the pair
 =============================  ========  ========  ========
 Figure                         tt        ss        ff
 =============================  ========  ========  ========
-Least link energy              0.646 pJ  0.672 pJ  0.744 pJ
+Least link energy              0.645 pJ  0.671 pJ  0.744 pJ
 At C_I/C_D                     0.20      0.30      0.20
 Receiver power there           4.16 mW   4.61 mW   6.06 mW
-Transmitter power there        6.17 mW   6.14 mW   5.84 mW
+Transmitter power there        6.16 mW   6.13 mW   5.84 mW
 The lane's C_I/C_D (104 fins)  0.25      0.21      0.26
 =============================  ========  ========  ========
 
@@ -811,47 +813,50 @@ fault_slicer_layout       the drawn slicer's vss rail loses its substrate   lvs 
 
 CI (.ci/run) installs what it uses, runs the tests, draws the SG13G2 slicer,
 runs the slicer's whole sign-off and then the lane's, and prints the wall
-times and each command bench's CPU seconds. The table below gives the final
-clean-clone CI run of this version on eight cores, with no other work of the
-project on the machine.
+times, each command bench's CPU seconds, those of each fault's rerun, and the
+user and system CPU of the set-up and tests, of each configuration and of the
+whole run. The plan holds the whole run to 10,500 CPU seconds, so that it
+finishes within two hours on a machine of two cores. The table below gives
+the clean-clone CI run on 239ebc5, on a machine of eight cores with no other
+work of the project on it.
 
-=================  ============  ============  ============
-Bench CPU          tt            ss            ff
-=================  ============  ============  ============
-lane               430 s         428 s         440 s
-lane_45ua          431 s
-slicer_offset      561 s         630 s         717 s
-slicer_trim        181 s         215 s         355 s
-dac_transfer       39 s          44 s          98 s
-model              109 s         104 s         102 s
-crosstalk          76 s          78 s          81 s
-decision_timing                  194 s         191 s
-logic              120 s
-flow               936 s
-=================  ============  ============  ============
+=================  ============  ============  ============  ============
+Bench CPU          tt            ss            ff            Fault rerun
+=================  ============  ============  ============  ============
+lane               273 s         263 s         282 s
+lane_45ua          273 s
+slicer_offset      192 s         336 s         267 s
+slicer_trim        103 s         114 s         122 s
+dac_transfer       8 s           21 s          8 s           33 s
+model              68 s          68 s          73 s          227 s
+crosstalk          48 s          49 s          48 s
+decision_timing                  110 s         121 s         239 s
+logic              105 s                                     58 s
+flow               526 s                                     527 s
+=================  ============  ============  ============  ============
 
-Most benches took less CPU than in the CI run of the version before (the lane
-430 s at tt against 663 s), although the lane's circuits and benches are
-unchanged, so the machine's own speed moves these figures by up to a third.
-The logic bench runs twenty cases where it ran ten. The deck benches run on
-one ngspice thread each: divider_reset took 154 to 163 s of wall a corner,
-frontend_noise 2 s and supply 1 to 2 s, and of the SG13G2 slicer, decision 14
-to 23 s, trim 60 to 78 s and each offset sample 22 to 34 s. The whole
-sign-off took 2217 s of wall time, 150 s for the slicer's configuration and
-2067 s for the lane's (spec 967 s, faults 1099 s), against the 30 minutes
-aimed at. Both ended with SIGNOFF OPEN, the lane's open items being
-lane_disagreements and the phase and four-lane rows that are not built yet,
-and the slicer's its six rows (Section 9). Each planted fault was caught:
-fault_circuit by a DAC step of 79.0 to 87.4 mV, fault_circuit_model_row by a
-BER estimate of 1e-0.28 to 1e-0.81, fault_logic by 5 failed cases,
-fault_speculative by 16 wrong bits at ss and at ff, fault_layout by a setup
-slack of -0.075 ns at the slow corner, and fault_slicer_layout by LVS, with
-the 18 transistors' substrate on a net apart from vss. 570 tests ran and
-passed. The flow took 416 s of the spec phase's wall on four cores. The whole
-.ci/run took 2304 s. A second clean-clone CI run, on a commit that differs
-only in the documents and the reasons of the pending list, printed every figure
-equal and took 2307 s of sign-off and 2384 s in all, its benches taking up to
-a third more CPU.
+The fault reruns are the sum over the corners of the fault's row. The deck
+benches run on one ngspice thread each: divider_reset took 60 to 65 s of wall
+a corner, frontend_noise and supply about 1 s, and of the SG13G2 slicer,
+decision 9 to 10 s, trim 35 to 50 s and each offset sample about 20 s. The
+whole run used 5,376 CPU seconds of user and system time: 65 s for the set-up
+and the 613 tests, 542 s for the slicer's configuration with its layout, and
+4,768 s for the lane's. It took 1,186 s of wall, of which the sign-off took
+1,126 s, 95 s for the slicer's configuration and 1,031 s for the lane's. Both
+ended with SIGNOFF OPEN, the lane's open items being lane_disagreements and
+the phase and four-lane rows that are not built yet, and the slicer's its six
+rows (Section 9). Each planted fault was caught: fault_circuit by a DAC step
+of 79.0 to 87.4 mV, fault_circuit_model_row by a BER estimate of 1e-0.28 to 1e-0.81,
+fault_logic by 5 failed cases, fault_speculative by 16 wrong bits at ss and at
+ff, fault_layout by a hold slack of -0.160 ns at the slow corner, and
+fault_slicer_layout by LVS, with the 18 transistors' substrate on a net apart
+from vss.
+
+The final clean-clone CI run of the version before used 13,811 CPU seconds.
+crosstalk and logic, whose code did not change, took 0.60 and 0.70 of their
+CPU of that run, so the machine ran faster here. Run one after the other on
+one machine, the changed benches took 0.2 to 0.85 of their earlier CPU, and the
+whole run about 0.6 (design review, Section 9.1).
 
 8.2 Logic Bench
 ---------------
@@ -916,7 +921,7 @@ reset test             pass    0 unknown output bits
 =====================  ======  ==================================================================
 
 Every failure case ended with the four codes at 64 and cal_en and div_rst
-low. The bench took 120.1 CPU seconds in the final clean-clone CI run, and
+low. The bench took 105.1 CPU seconds in the clean-clone CI run on 239ebc5, and
 133.8 and 122.1 s in two runs of this version outside CI (about 60 s of wall
 on two cores), against 71.4 and 63.9 s for the ten cases of
 the version before, run in turn with them on the same machine. That is about
@@ -961,9 +966,10 @@ lane_disagreements                0 bits on each phase at tt and ff (met at ss, 
 crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
                                   ss with R and C 15 % low, outside the locked
                                   corners, against the eye row's 60 mV
-bench_cpu_slicer_offset           561, 630 and 717 CPU seconds at tt, ss and ff in
-                                  the final CI run, against the plan's 10 minutes
-                                  a corner, so ss and ff still miss it
+ci_cpu_slow_machine               the whole CI run used 5,376 CPU seconds here, about
+                                  0.6 of the version before on one machine, so on
+                                  a machine that ran that version at the plan's
+                                  23,900 CPU seconds it would need about 14,000
 review_b5_logic_cases             the logic bench's committed slice cases still hold
                                   the 746 ps pause and the vdd/258 step
 review_held_level_droop           the held-level bank deck's droop term raises the
@@ -1023,7 +1029,7 @@ vdd, vss                   supply     1.2 V +-5 %, code inverters; ground
 ------------
 
 The figures below come from the slicer configuration's sign-off run in the
-final clean-clone CI run of this version. Every run simulates the slicer's netlist extracted by Magic from the
+clean-clone CI run on 239ebc5. Every run simulates the slicer's netlist extracted by Magic from the
 drawn layout (wiring capacitance only) with the schematic of trim_sg. The
 decision bench loads the slicer with a copy of its own trim and slicer. Offsets
 come from the kit's 20 mismatch samples at tt.
@@ -1049,7 +1055,8 @@ and referred to the input by thresholds found by decisions at codes 0, 64 and
 the coupling ratio at 100 MHz, which the trim_check row prints. The power is
 the plan's 5 mW three times over: the two latches draw some 1.7 mA each, the
 followers some 1 mA each and the ladder 0.4 mA. The configuration's whole
-run took 150 s of wall on eight cores in that CI run.
+run took 95 s of wall on eight cores and 542 CPU seconds with its layout in
+that CI run.
 
 10.3 Layout, DRC and LVS
 ------------------------

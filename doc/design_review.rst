@@ -630,47 +630,6 @@ as unmet.
    * - Row
      - Miss
      - Attempts and results
-   * - bench_cpu_slicer_offset
-     - slicer_offset costs 561, 630 and 717 CPU seconds at tt, ss and ff
-       in the final clean-clone CI run of this version, against the plan's
-       10 minutes a corner, so ss and ff still miss it. Earlier CI runs of
-       the same bench gave 723, 871 and 1001, and 589, 746 and 882. The
-       bench is unchanged, so the machine's own speed moves these figures by
-       up to a third.
-     - Attempt 1: Seeds in four processes: wall time only, CPU unchanged (R8).
-
-       Attempt 2: ngspice settings on the seed-1 code-64 deck: a 3, 4 or 5 ps
-       maximum step aborts with "timestep too small" at the reference node,
-       the gear method took 51.0 s against 43.0 s and moved two thresholds by
-       up to 0.031 mV, and reltol 2e-3 gave no gain (46.6 s).
-
-       Attempt 3: Both slicers of a clock learn from every test, the next level is
-       aimed from the slicer outputs 15 and 20 ps after the edge (the
-       threshold still comes from the decisions alone, to 0.02 mV), searches
-       stop one halving earlier, and calibration runs whose result was
-       thrown away are skipped. Seed 1 at tt went from 146 to 70 clock edges,
-       and the bench at ss from 2214 to 1335 CPU seconds with every code
-       equal and every trimmed threshold within 0.021 mV. Leaving out the
-       firm edge when the latch already holds 1 moved a threshold by
-       0.063 mV and was dropped. Each test needs two edges of one clock
-       (250 ps) and each run a 0.78 ns lead-in, so a further large cut needs
-       a different bench.
-
-       Attempt 4 (this version): a different bench. Each seed takes three
-       runs with no separate check run: the code-64 search, then one run at
-       each code of the pair around the flip, predicted from the code-64
-       threshold and then from the seed's own step, with the calibration
-       check read at the end of each run. The aimed levels are read from the
-       stored waveform instead of stopping the transient, with probe gains
-       learnt at each corner from seed 1, and the clocks run one period
-       before the first decision instead of five. Seed 1 at tt went from
-       42.6 to about 29 CPU seconds, the bench from 712 to 651 tests and
-       242 to 184 simulated ns at tt, and from 1140 to 724 tests at ff.
-       Side by side under the same load (seeds 1 to 4, one process each) the
-       new bench took 0.78 of the old CPU at tt and 0.65 at ff. tt meets the
-       10 minutes, ss and ff miss them. ff keeps its 1.5 ps step, because at
-       2 ps KLU aborted three runs of four and the gear method moved
-       thresholds by up to 0.1 mV.
    * - lane_disagreements
      - At tt and ff the two slicers of each phase decide every counted bit
        alike, so the project row (at least one disagreement on each phase)
@@ -729,14 +688,128 @@ as unmet.
 9. Cost of the Sign-off Run
 ===========================
 
-The whole sign-off run took 3870 s on a clean clone before the cuts of
-Section 8 and 1938 to 2300 s after them, against the 30 minutes aimed at, and
-every later design adds benches to it. The cuts below keep every row, corner,
-seed count and counted bit. Figures marked CI come from the clean-clone CI run
-of the version before the slicer drawn on IHP SG13G2, whose spec phase shared
-the machine with flow trials. In the final clean-clone CI run of this version
-the sign-off took 2217 s, 150 s for the slicer's configuration and 2067 s for
-the lane's (spec 967 s, faults 1099 s).
+CI must finish within two hours on a machine that may have only two cores, so
+the plan's Section 7 holds the whole CI run, tests and faults included, to
+10,500 CPU seconds of user and system time, and gives each bench an aim. The
+cuts keep every row, corner, seed count, counted bit and planted fault. CI
+prints the CPU of the whole run and of each configuration (bash's times,
+read before and after each part).
+
+9.1 Cuts for a Two-Core Machine
+-------------------------------
+
+The table compares the clean-clone CI run on 239ebc5 with the final
+clean-clone CI run of the version before (8b16644), both on eight cores of
+the same machine type. The whole run took 5,376 CPU seconds against 13,811,
+and 1,186 s of wall against 2,462. The machine ran faster in the later run:
+crosstalk and logic, whose code did not change, took 0.60 and 0.70 of their
+CPU seconds of the run before. The last column therefore gives the CPU of the
+new bench over the old one run one after the other on one machine, where that
+was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 28 14
+
+   * - Bench
+     - Change
+     - CPU s, three corners: before, now (CI)
+     - Same machine
+   * - slicer_offset
+     - Each seed runs its code-64 search and one run with every slicer at
+       the code that the DAC's DC transfer predicts it keeps, and a third
+       run only where the two codes of a pair lie within 0.4 mV of a tie.
+       At tt and ff the four trim DACs are replaced in the transient by two
+       resistors each, sized from the full bank's operating point to give
+       the same tap and output resistance. The taps start within 0.8 uV of
+       the full bank's, and a search moved by 0.2 uV at most. At ss the full
+       bank stays (signoff/pending, review_offset_search_order).
+     - 2,155, 795 (aim 800)
+     - 0.79, then 0.74 at tt
+   * - slicer_trim
+     - The twelve searches run in one ngspice process, each slicer in a run
+       of its own after a reset, so its tests fall within 1 ns of the level
+       step (design notes of the slicer bank, Section 5.8).
+     - 896, 339 (aim 450)
+     - 1.0 at tt; the CI run before ran four searches side by side
+   * - dac_transfer
+     - The bank is solved once, at code 64, and every other code is a point
+       of its DC copy (ladder, DACs, coupling resistors and slicers with the
+       clocks low) started from that solution, with the bank's own mismatch
+       draws. The copy's code-64 point must match the bank within 1 uV.
+     - 268, 37 (aim 100)
+     - 0.21
+   * - model, lane, lane_45ua
+     - One aggressor window a pulse run, because the package couples both
+       aggressor pads alike. The lane benches stop the slice run once its
+       clock phase is read, and the divider pause runs one request. The
+       lane transient stops 1.1 ns after its last bit instead of 2.4 ns,
+       0.57 ns after the last word that it compares at ss.
+     - model 421, 209 (aim 300); lane 1,567, 818 (aim 2,400); lane_45ua
+       520, 273 (aim 450)
+     - model 0.85; lane 0.83
+   * - decision_timing
+     - The offset ramp runs only the stretches from 10 to 70 mV either side
+       of zero, on the same grid, in a deck without the decision path.
+     - 505, 231 (aim 450)
+     - 0.56
+   * - divider_reset
+     - 2 ps step, requests 3.065 ns apart instead of 4.065 ns, each at the
+       same offset in the clk_2g period.
+     - about 480, 185 of one thread (aim 400)
+     - 0.54
+   * - flow
+     - One thread except detailed routing. Detailed routing makes its first
+       pass in workers of 14 gcells and reroutes only the nets at a marker
+       after it. No IR-drop analysis and no images in the final report.
+     - 1,180, 526 (aim 800)
+     - 0.67
+   * - faults
+     - fault_layout leaves out the hold repair after the clock tree on the
+       die of normal size (Section 10). The other faults rerun the cheaper
+       benches above.
+     - 4,460, 1,084 (aim 1,850)
+     - fault_layout 3,152 to 527 in CI
+
+Every other bench, the tests (613 in 65 CPU seconds with the set-up) and the
+slicer configuration on IHP SG13G2 (542 CPU seconds with its layout) are
+unchanged. On the same machine the run therefore took about 0.6 of the CPU of
+the run before. On a machine that runs the benches of the run before at the
+23,900 CPU seconds that the plan counts, the whole run would take about
+14,000, so the margin against 10,500 holds only on a machine as fast as this
+one.
+
+Every figure that a changed bench prints equals the run before within its
+resolution, apart from the following:
+
+- slicer_offset after trim: 1.3438, 1.3450 and 1.4227 mV at tt, ss and ff
+  against 1.3535, 1.3785 and 1.3940. The kept code's threshold is now
+  bisected with the other three slicers at their own kept codes, as in a
+  trimmed bank, where the bench before used whichever codes their pairs
+  needed in that run. Where the other codes were the same, the thresholds
+  agreed within 0.04 mV. The offset before trim moved by 0.2 uV.
+- slicer_trim: ff range 175.97 mV against 176.15 mV and largest steps 0.001
+  to 0.003 mV higher. The held-level deck's droop term raises the data node
+  while a level is held, and a threshold follows that node, so thresholds
+  read late in a run read high (signoff/pending, review_held_level_droop).
+  The bench before tested up to 8.5 ns into each run and this one within
+  1 ns of the level step.
+- flow: setup slack at the slow corner +0.040 ns against +0.046 ns, hold at
+  the fast corner +0.016 ns against +0.017 ns, from a different detailed
+  route of the same placed and global-routed block.
+- divider_reset: the shortest high at ff 253.6 ps against 253.7 ps and the
+  restart phase up to 0.27 ps later, from the 2 ps step.
+- model: crosstalk up to 0.009 mV and the BER estimate up to 0.004 decades,
+  from the one aggressor window.
+
+Two items that Section 8 held open are met by this run. slicer_offset, which
+four attempts had left at 561 to 1001 CPU seconds a corner, took 795 s for
+the three corners against the plan's 800, and the whole sign-off took 1,126 s
+of wall on eight cores against the 30 minutes aimed at. The whole CI run is
+still listed open for a machine slower than this one (ci_cpu_slow_machine in
+signoff/pending), with the figures above.
+
+The cuts of the earlier rounds are kept below for their figures.
 
 .. list-table::
    :header-rows: 1
@@ -835,8 +908,8 @@ of the lane logic, Section 5.
 
 The plan review's findings R15 and R16 concern the slicer drawn on IHP
 SG13G2, which is now built. The table gives the fix in the design and the run
-that covers each, from the slicer configuration's sign-off run in the final
-clean-clone CI run of this version, on the slicer's extracted netlist with
+that covers each, from the slicer configuration's sign-off run in the
+clean-clone CI run on 239ebc5, on the slicer's extracted netlist with
 the schematic trim.
 
 .. list-table::

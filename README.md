@@ -19,7 +19,7 @@ The threshold of each slicer is set on its data side. Each slicer has its own co
 
 The table below holds every row of the specification, named as in the locked limits, then the project's own rows and a few more figures. Each figure names the bench that made it and says whether it comes from the schematic (transistor netlists with ideal R and C, estimated wire loads, mismatch seed 1), from the model, or from the layout. The routed logic is the one layout on ASAP7, and the slice is not drawn there. The slicer drawn on IHP SG13G2 has a section of its own below.
 
-Every figure in the table comes from the final clean-clone CI run of this version (`signoff run signoff/rx_lane.toml` in `.ci/run`), except the rows marked as make targets, which were run once outside CI on an earlier version whose sequencer still rounded its midpoints down, and the demux figures, which come from `signoff sim` on an earlier version with the same cells. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner, and starts from the operating point of its analog part at those codes.
+Every figure in the table comes from the clean-clone CI run on 239ebc5 (`signoff run signoff/rx_lane.toml` in `.ci/run`), except the rows marked as make targets, which were run once outside CI on an earlier version whose sequencer still rounded its midpoints down, and the demux figures, which come from `signoff sim` on an earlier version with the same cells. The lane runs PRBS7 at 60 uApp through the channel with both aggressors switching, on the trim codes that the logic's sequencer found on the model of that corner, and starts from the operating point of its analog part at those codes.
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -32,19 +32,19 @@ Every figure in the table comes from the final clean-clone CI run of this versio
 | model_agreement | Model budget eye over lane eye | 0.856 | 0.855 | 0.917 | 0.8 to 1.2 | model and schematic, lane |
 | noise | Input-referred noise to 16 GHz at the slicer pair, both chains | 1.26 uA rms | 1.26 uA rms | 1.28 uA rms | 1.5 uA rms | schematic, frontend_noise |
 | crosstalk | Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
-| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers, nearer of the two codes at the flip | 1.35 mV | 1.38 mV | 1.39 mV | 8 mV | schematic, slicer_offset |
+| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers, nearer of the two codes at the flip | 1.34 mV | 1.35 mV | 1.42 mV | 8 mV | schematic, slicer_offset |
 | offset_before_trim | Slicer offset before trim, worst | 9.91 mV | 10.06 mV | 10.08 mV | printed | schematic, slicer_offset |
-| trim_range | Trim range, smaller end of the lane's four slicers | 167.6 mV | 158.8 mV | 176.1 mV | 150 mV | schematic, slicer_trim |
+| trim_range | Trim range, smaller end of the lane's four slicers | 167.6 mV | 158.8 mV | 176.0 mV | 150 mV | schematic, slicer_trim |
 | trim_step | Largest trim step, every code (DC transfer fitted to 12 bisected codes) | 2.80 mV | 2.65 mV | 2.95 mV | 3 mV | schematic, slicer_trim |
 | ber_estimate | Estimated BER at 60 uApp, 1.5 uA rms, 1 ps rms, aggressors at worst phase | 1e-18.2 | 1e-16.5 | 1e-20.2 | 1e-12 | model |
-| link_energy_min, link_energy_ci_cd | Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.646 pJ/bit at 0.20 | 0.672 pJ/bit at 0.30 | 0.744 pJ/bit at 0.20 | printed | model |
+| link_energy_min, link_energy_ci_cd | Least link energy over C_I/C_D 0.2 to 1.3, and where | 0.645 pJ/bit at 0.20 | 0.671 pJ/bit at 0.30 | 0.744 pJ/bit at 0.20 | printed | model |
 | logic_bench, logic_cases | Logic bench: cases run, cases failed | 20, 0 | | | at least 4 cases, 0 failures | RTL on the model, logic |
 | reset_unknown | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus, logic |
-| setup_slow, hold_slow | Worst setup and hold slack, slow corner, 5 % derate | +0.046 ns, +0.048 ns | | | 0 ns | layout (routed logic), flow |
-| setup_fast, hold_fast | Worst setup and hold slack, fast corner, 5 % derate | +0.190 ns, +0.017 ns | | | 0 ns | layout (routed logic), flow |
+| setup_slow, hold_slow | Worst setup and hold slack, slow corner, 5 % derate | +0.040 ns, +0.047 ns | | | 0 ns | layout (routed logic), flow |
+| setup_fast, hold_fast | Worst setup and hold slack, fast corner, 5 % derate | +0.190 ns, +0.016 ns | | | 0 ns | layout (routed logic), flow |
 | route_violations | Detailed-route DRC violations | 0 | | | 0 | layout (routed logic), flow |
 | lane_threshold | Realised slicer threshold less its code's, worst of four (project row) | 0.137 step | 0.096 step | 0.178 step | 0.25 step | schematic, lane |
-| lane_disagreements | Counted bits on which a phase's two slicers decide apart, even and odd (project row) | 0, 0 | 20, 23 | 0, 0 | at least 1 (missed at tt and ff, pending) | schematic, lane |
+| lane_disagreements | Counted bits on which a phase's two slicers decide apart, even and odd (project row) | 0, 0 | 20, 23 | 0, 0 | at least 1 (out of reach at tt and ff, pending) | schematic, lane |
 | supply_gain | Largest transfer from vdd to a slicer's input pair, 10 MHz to 16 GHz (project row) | 0.68 V/V | 0.73 V/V | 0.73 V/V | 1 V/V | schematic, supply |
 | decision_errors, decision_setup, decision_hold | Decision path: wrong bits of 168, setup and hold at the first demux stage (project rows) | | 0, 36.2 ps, 36.9 ps | 0, 42.2 ps, 42.7 ps | 0 bits, 0 ps | schematic, decision_timing |
 | divider_reset_high, _low, _restart | clk_2g after a divider reset: shortest high, low; one restart phase (project rows) | 254 ps, 246 ps; yes | 255 ps, 245 ps; yes | 254 ps, 246 ps; yes | 225 ps | schematic, divider_reset |
@@ -66,13 +66,13 @@ The lane runs on its trained thresholds: each slicer's realised threshold over t
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. With the noise taken at the slicer pair, both chains, the model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at tt and ff, and at 0.30 at ss, where the narrowest width's noise (1.78 uA rms) raises the swing it needs. Every width of the sweep meets the eye and BER rows, and the TIA sits within one sweep point of the model's choice at every corner. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
-The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, the slicer_offset bench's CPU time at ss and ff, the wall time of the whole sign-off run, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), and the six rows of the slicer drawn on IHP SG13G2, which are met on its extracted netlist but stay open because its trim is a schematic leaf with no layout. The locked limits also hold the phase interpolator's four rows and the three four-lane rows, whose blocks and benches are not built yet, so they stand in the list as not built, with the cells that they need and the interpolator's fault.
+The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, which stand as out of reach with three recorded attempts, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), the CPU of the whole CI run on a machine slower than this one, findings of the logic and bench work (the divider watchdog, the midpoint rounding, the held-level deck's droop and the order of slicer_offset's shared decisions), and the six rows of the slicer drawn on IHP SG13G2, which are met on its extracted netlist but stay open because its trim is a schematic leaf with no layout. The locked limits also hold the phase interpolator's four rows and the three four-lane rows, whose blocks and benches are not built yet, so they stand in the list as not built, with the cells that they need and the interpolator's fault.
 
 ## Slicer drawn on IHP SG13G2
 
 ASAP7 has no rule deck for analog layout, so the slicer is drawn on IHP SG13G2 at the lane's 8 GHz half-rate clock and signed off in its own configuration, `signoff/slicer_sg13g2.toml`. The ASAP7 lane does not use it. `slicer_sg` (circuits/sg13g2/slicer_sg.sp) is an HBT master-slave CML latch from a 2.5 V supply vcc, with emitter followers at its outputs only. `trim_sg` (circuits/sg13g2/trim_sg.sp) is a schematic leaf: 600 fF MIM couplings and bias resistors on both inputs, the ladder, and a 7-bit resistor DAC on the data side whose thick-oxide switches work at the bias level. `layout/slicer_sg.py` draws the slicer from the kit's fixed npn13G2 cell and its rppd PCells, mirrored about one axis and wired by hand, into build/layout (`make layout`; the GDS is not committed).
 
-The figures below come from the slicer configuration's sign-off run in the final clean-clone CI run of this version, on the slicer's netlist extracted by Magic from the drawn layout (wiring capacitance) with the schematic trim. The decision bench loads the slicer with a copy of its own trim and slicer, and the offsets come from the kit's 20 mismatch samples at tt.
+The figures below come from the slicer configuration's sign-off run in the clean-clone CI run on 239ebc5, on the slicer's netlist extracted by Magic from the drawn layout (wiring capacitance) with the schematic trim. The decision bench loads the slicer with a copy of its own trim and slicer, and the offsets come from the kit's 20 mismatch samples at tt.
 
 | Row | Figure | tt | ss | ss_cold | ff | Limit | Source |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout leaves the hold pass out of the timing repair after the clock tree, on the die of normal size, and must fail hold_slow: the host inputs, launched at the clk_500 pin ahead of the tree, and the reset release into the clk_500 synchroniser then arrive before their registers' clock edges. In the slicer's configuration, fault_slicer_layout draws the slicer's vss rail without its substrate ties and must fail LVS.
 
-CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and the time of each deck bench's one ngspice thread. In the final clean-clone CI run of this version on 8 cores, 570 tests passed, all six planted faults were caught, and the sign-off took 2217 s, 150 s for the slicer's configuration and 2067 s for the lane's (spec 967 s, faults 1099 s), against the 30 minutes aimed at, a miss that is listed in `signoff/pending`. The whole of `.ci/run` took 2304 s. A second clean-clone CI run, on the commit that differs from it only in the documents and the reasons of the pending list, printed every figure equal and took 2307 s of sign-off (slicer 161 s, lane 2146 s with spec 1095 s and faults 1050 s) and 2384 s in all. In an earlier CI run, the faulted flow of fault_layout took 1248 s of the 1250 s fault phase. The CPU of each bench is in the datasheet's verification section.
+CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and of each fault's rerun, the time of each deck bench's one ngspice thread, and the user and system CPU of the set-up and tests, of each configuration and of the whole run. In the clean-clone CI run on 239ebc5, on a machine of 8 cores, 613 tests passed, all six planted faults were caught, and both configurations ended SIGNOFF OPEN. The whole run used 5,376 CPU seconds (set-up and tests 65 s, the SG13G2 slicer's configuration 542 s with its layout, the lane's 4,768 s) in 1,186 s of wall, against the 10,500 CPU seconds that let it finish within two hours on 2 cores. On the same machine this is about 0.6 of the CPU of the version before, so a machine that is much slower than this one could still miss that bound (design review, Section 9.1). The sign-off took 1,126 s of wall, 95 s for the slicer and 1,031 s for the lane. The CPU of each bench is in the datasheet's verification section.
 
 ## Repository
 
