@@ -852,7 +852,10 @@ ff, fault_layout by a hold slack of -0.160 ns at the slow corner, and
 fault_slicer_layout by LVS, with the 18 transistors' substrate on a net apart
 from vss.
 
-The final clean-clone CI run of the version before used 13,811 CPU seconds.
+A second clean-clone CI run, on d947343, which differs only in its documents
+and pending reasons, gave every row's figure equal and used 5,356 CPU seconds
+in 1,155 s of wall, slicer_offset taking 837 s. The final clean-clone CI run
+of the version before used 13,811 CPU seconds.
 crosstalk and logic, whose code did not change, took 0.60 and 0.70 of their
 CPU of that run, so the machine ran faster here. Run one after the other on
 one machine, the changed benches took 0.2 to 0.85 of their earlier CPU, and the
@@ -966,6 +969,8 @@ lane_disagreements                0 bits on each phase at tt and ff (met at ss, 
 crossed_ss_rc_low_eye             eye 42.4 mV on transistors (0 errors in 254 bits) at
                                   ss with R and C 15 % low, outside the locked
                                   corners, against the eye row's 60 mV
+bench_cpu_slicer_offset           795 and 837 CPU seconds for three corners in two
+                                  clean-clone CI runs, against the plan's 800
 ci_cpu_slow_machine               the whole CI run used 5,376 CPU seconds here, about
                                   0.6 of the version before on one machine, so on
                                   a machine that ran that version at the plan's

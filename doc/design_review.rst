@@ -802,12 +802,15 @@ resolution, apart from the following:
 - model: crosstalk up to 0.009 mV and the BER estimate up to 0.004 decades,
   from the one aggressor window.
 
-Two items that Section 8 held open are met by this run. slicer_offset, which
-four attempts had left at 561 to 1001 CPU seconds a corner, took 795 s for
-the three corners against the plan's 800, and the whole sign-off took 1,126 s
-of wall on eight cores against the 30 minutes aimed at. The whole CI run is
-still listed open for a machine slower than this one (ci_cpu_slow_machine in
-signoff/pending), with the figures above.
+The whole sign-off, which Section 8 held open, took 1,126 s of wall on eight
+cores against the 30 minutes aimed at, and is met. slicer_offset, which four
+attempts had left at 561 to 1001 CPU seconds a corner, took 795 s for the
+three corners in this run against the plan's 800, and 837 s in the
+clean-clone CI run on d947343, which differs only in its documents, so it
+stays open (bench_cpu_slicer_offset in signoff/pending, attempts 5 and 6 being
+the two rounds of the table above). The whole CI run took 5,356 CPU seconds in
+that second run, and it is listed open for a machine slower than this one
+(ci_cpu_slow_machine), with the figures above.
 
 The cuts of the earlier rounds are kept below for their figures.
 

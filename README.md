@@ -66,7 +66,7 @@ The lane runs on its trained thresholds: each slicer's realised threshold over t
 
 The TIA, with the five inverters that scale with it, sits at 104 fins, which is C_I/C_D = 0.21 at ss, 0.25 at tt and 0.26 at ff. With the noise taken at the slicer pair, both chains, the model's width sweep puts the least link energy at 0.20, the lower edge of the sweep, at tt and ff, and at 0.30 at ss, where the narrowest width's noise (1.78 uA rms) raises the swing it needs. Every width of the sweep meets the eye and BER rows, and the TIA sits within one sweep point of the model's choice at every corner. The 4 mA VCSEL bias of the reference point implies 2.44 dB of extinction and 109.7 uA of mean photocurrent, not the bench's 6 dB and 50 uA.
 
-The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, which stand as out of reach with three recorded attempts, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), the CPU of the whole CI run on a machine slower than this one, findings of the logic and bench work (the divider watchdog, the midpoint rounding, the held-level deck's droop and the order of slicer_offset's shared decisions), and the six rows of the slicer drawn on IHP SG13G2, which are met on its extracted netlist but stay open because its trim is a schematic leaf with no layout. The locked limits also hold the phase interpolator's four rows and the three four-lane rows, whose blocks and benches are not built yet, so they stand in the list as not built, with the cells that they need and the interpolator's fault.
+The items open in `signoff/pending` are listed in the datasheet's Section 9 and, with their recorded attempts, in the design review's Section 8. They are the pair disagreements at tt and ff, which stand as out of reach with three recorded attempts, the eye at the crossed corner of ss devices with R and C 15 % low (42.4 mV on transistors, outside the locked corners), long-run patterns (a finding of the review of the built lane that waits for a PRBS31 mode), slicer_offset's CPU, which is at its aim of 800 s in one CI run and above it in the next, the CPU of the whole CI run on a machine slower than this one, findings of the logic and bench work (the divider watchdog, the midpoint rounding, the held-level deck's droop and the order of slicer_offset's shared decisions), and the six rows of the slicer drawn on IHP SG13G2, which are met on its extracted netlist but stay open because its trim is a schematic leaf with no layout. The locked limits also hold the phase interpolator's four rows and the three four-lane rows, whose blocks and benches are not built yet, so they stand in the list as not built, with the cells that they need and the interpolator's fault.
 
 ## Slicer drawn on IHP SG13G2
 
@@ -105,7 +105,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 The whole run also plants the project's faults in a copy of the project. fault_circuit swaps two trim DAC leg weights and must fail dac_step, and fault_circuit_model_row writes the Cherry-Hooper's feedback resistor with one zero too many and must fail the model's ber_estimate. fault_logic declares the register of the settling wait one bit too narrow, so its 700 cycles wrap to 188, and must fail the logic bench. fault_speculative crosses sel and selb at the even speculative mux and must fail decision_errors. fault_layout leaves the hold pass out of the timing repair after the clock tree, on the die of normal size, and must fail hold_slow: the host inputs, launched at the clk_500 pin ahead of the tree, and the reset release into the clk_500 synchroniser then arrive before their registers' clock edges. In the slicer's configuration, fault_slicer_layout draws the slicer's vss rail without its substrate ties and must fail LVS.
 
-CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and of each fault's rerun, the time of each deck bench's one ngspice thread, and the user and system CPU of the set-up and tests, of each configuration and of the whole run. In the clean-clone CI run on 239ebc5, on a machine of 8 cores, 613 tests passed, all six planted faults were caught, and both configurations ended SIGNOFF OPEN. The whole run used 5,376 CPU seconds (set-up and tests 65 s, the SG13G2 slicer's configuration 542 s with its layout, the lane's 4,768 s) in 1,186 s of wall, against the 10,500 CPU seconds that let it finish within two hours on 2 cores. On the same machine this is about 0.6 of the CPU of the version before, so a machine that is much slower than this one could still miss that bound (design review, Section 9.1). The sign-off took 1,126 s of wall, 95 s for the slicer and 1,031 s for the lane. The CPU of each bench is in the datasheet's verification section.
+CI (`.ci/run`) installs what it uses (make, patch and Icarus Verilog from Debian's packages where they are missing, and the Python packages), runs `make test`, draws the SG13G2 slicer, then runs the slicer's whole sign-off and the lane's, and prints their wall times, the CPU of each command bench and of each fault's rerun, the time of each deck bench's one ngspice thread, and the user and system CPU of the set-up and tests, of each configuration and of the whole run. In the clean-clone CI run on 239ebc5, on a machine of 8 cores, 613 tests passed, all six planted faults were caught, and both configurations ended SIGNOFF OPEN. The whole run used 5,376 CPU seconds (set-up and tests 65 s, the SG13G2 slicer's configuration 542 s with its layout, the lane's 4,768 s) in 1,186 s of wall, against the 10,500 CPU seconds that let it finish within two hours on 2 cores. On the same machine this is about 0.6 of the CPU of the version before, so a machine that is much slower than this one could still miss that bound (design review, Section 9.1). The sign-off took 1,126 s of wall, 95 s for the slicer and 1,031 s for the lane. A second clean-clone CI run, on d947343, which differs only in its documents and pending reasons, gave every row's figure equal and used 5,356 CPU seconds in 1,155 s of wall. The CPU of each bench is in the datasheet's verification section.
 
 ## Repository
 
