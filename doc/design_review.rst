@@ -837,7 +837,7 @@ The cuts of the earlier rounds are kept below for their figures.
        600.
    * - slicer_offset
      - Three runs a seed with aimed searches read from the stored waveform,
-       one clock period of lead-in, and the sequencer's calibration rule
+       one clock period before the first test, and the sequencer's calibration rule
        (Section 8, attempt 4).
      - CI: 589, 746 and 882 CPU seconds against 779, 859 and 1254 in the
        CI run before.

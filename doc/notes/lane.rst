@@ -45,7 +45,7 @@ clock path's phase measured in the slice run. The logic's view of d[7:0] is
 taken at each rising crossing of clk_2g, and the latency against the sent bits
 is searched, not assumed.
 
-The PRBS7 run starts with a 0.6 ns lead-in, in which div_rst holds the dividers
+The PRBS7 run starts 0.6 ns before its first bit, while div_rst holds the dividers
 until 0.2 ns, and stops 1.1 ns after the last bit ends. In the CI run of
 913a004 (schematic) clk_2g sampled the word holding the last counted bit 0.53
 ns after that bit ended at ss, 0.52 ns at tt and 0.51 ns at ff, so the drain
@@ -54,8 +54,9 @@ scan needs only 0.31 ns. With the drain cut from 2.4 ns, the lane at tt and ss
 printed every figure of that CI run unchanged, and its waveforms matched point
 for point up to the last step before the new stop. Two runs each way at tt on
 one machine took 291 and 296 CPU s with the former drain and 266 and 274 s with
-this one. The lead-in is kept, because it places the first bit against the
-divider's reset release and so sets the latency that the bench prints.
+this one. The start 0.6 ns before the first bit is kept, because it places
+that bit against the divider's reset release and so sets the latency that
+the bench prints.
 
 2. Figures
 ==========
@@ -106,7 +107,7 @@ inputs sit at a metastable point, which the stepping methods do not leave.
 Fix: the channel, front end and slicer bank are solved alone with the clocks
 held low, and each transient starts from that solution. Their instance order
 matches the slice's, so the mismatch draws are the same. Logic nodes start at
-0 V and settle within the 0.6 ns lead-in while div_rst holds the dividers.
+0 V and settle within the 0.6 ns before the first bit, while div_rst holds the dividers.
 The long time constants (Cs against Rs) start settled, which a start from 0 V
 would not give. Section 3.6 gives the start as it now is.
 
