@@ -190,6 +190,14 @@ through 100 Ohm. The operating point is solved with the clocks low. The
 searches of slicer_offset and slicer_trim start the clocks 10 ps into the run
 and give them one period, because each slicer's input difference before its
 second edge sat within 2 uV of its value 24 edges on (tt and ff, seed 1).
+The mean kickback of the running clocks settles on each coupling over about
+five of its time constants, which no search waits for. A one-off aimed search
+of E+ at code 64 (tt, seed 1, schematic) that first ran the clocks for 5000
+periods (625 ns, five time constants) found the same bracket, -0.422 mV, as
+the same search after one period, and its probe estimates moved by about
+0.01 mV, inside the 0.02 mV bracket. A threshold read at the start of a run
+therefore holds once the couplings have settled.
+This was run at tt and code 64 only.
 
 A held step droops through the coupling (about 126 ns at tt), by 1.4 mV a
 nanosecond at 173 mV. The source therefore adds the integral of its own level
