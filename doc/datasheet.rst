@@ -421,30 +421,30 @@ mismatch seed 1, except slicer_offset, which loops seeds 1 to 20. Every figure
 but the offset before trim, its sigma and the demux_tran figures is held by a
 sign-off row at the corners shown.
 
-======================================  =============  =============  =============  =======================
-Figure                                  tt             ss             ff             Bench
-======================================  =============  =============  =============  =======================
-Transimpedance to the slicer pair       3.33 kOhm      2.69 kOhm      3.48 kOhm      frontend_noise
-Front-end bandwidth                     7.24 GHz       4.98 GHz       9.04 GHz       frontend_noise
-Input-referred noise at the pair        1.26 uA        1.26 uA        1.28 uA        frontend_noise
-Front-end power (replica included)      4.27 mW        2.84 mW        6.65 mW        frontend_noise
-Supply to a slicer pair, largest        0.68 V/V       0.73 V/V       0.73 V/V       supply
-Frequency of the largest                4.9 GHz        4.1 GHz        13.6 GHz       supply
-Crosstalk, share of victim swing        5.9 %          4.4 %          7.4 %          crosstalk
-Slicer offset before trim, worst        9.91 mV        10.06 mV       10.08 mV       slicer_offset
-Slicer offset sigma before trim         3.80 mV        3.89 mV        3.78 mV        slicer_offset
-Slicer threshold after trim, worst      1.34 mV        1.35 mV        1.42 mV        slicer_offset
-Trim range, smaller end                 167.6 mV       158.8 mV       176.0 mV       slicer_trim
-Largest trim step, every code           2.80 mV        2.65 mV        2.95 mV        slicer_trim
-Residual 1.4 us after code 0 to 64                     0.029 mV                      trim_settling
-Decision errors, of 168 bits                           0              0              decision_timing
-Demux setup, worst                                     36.2 ps        42.2 ps        decision_timing
-Demux hold, worst (reopening included)                 36.9 ps        42.7 ps        decision_timing
-Slicer and latch to the D latch                        43.7 ps        29.0 ps        decision_timing
-clk_2g to d, min and max                9.6, 17.4 ps   11.8, 24.7 ps  8.2, 13.4 ps   demux_tran
-clk_2g shortest high after reset        254.2 ps       254.8 ps       253.6 ps       divider_reset
-clk_2g shortest low after reset         245.8 ps       245.1 ps       246.2 ps       divider_reset
-======================================  =============  =============  =============  =======================
+===============================================================  =============  =============  =============  =======================
+Figure                                                           tt             ss             ff             Bench
+===============================================================  =============  =============  =============  =======================
+Transimpedance to the slicer pair                                3.33 kOhm      2.69 kOhm      3.48 kOhm      frontend_noise
+Front-end bandwidth                                              7.24 GHz       4.98 GHz       9.04 GHz       frontend_noise
+Input-referred noise at the pair                                 1.26 uA        1.26 uA        1.28 uA        frontend_noise
+Front-end power (replica included)                               4.27 mW        2.84 mW        6.65 mW        frontend_noise
+Supply to a slicer pair, largest                                 0.68 V/V       0.73 V/V       0.73 V/V       supply
+Frequency of the largest                                         4.9 GHz        4.1 GHz        13.6 GHz       supply
+Crosstalk, largest deviation over the victim's peak to peak      5.9 %          4.4 %          7.4 %          crosstalk
+Slicer offset before trim, worst                                 9.91 mV        10.06 mV       10.08 mV       slicer_offset
+Slicer offset sigma before trim                                  3.80 mV        3.89 mV        3.78 mV        slicer_offset
+Slicer threshold after trim, worst (other slicers near code 64)  1.34 mV        1.35 mV        1.42 mV        slicer_offset
+Trim range, smaller end                                          167.6 mV       158.8 mV       176.0 mV       slicer_trim
+Largest trim step, every code                                    2.80 mV        2.65 mV        2.95 mV        slicer_trim
+Residual 1.4 us after code 0 to 64                                              0.029 mV                      trim_settling
+Decision errors, of 168 bits                                                    0              0              decision_timing
+Demux setup, worst                                                              36.2 ps        42.2 ps        decision_timing
+Demux hold, worst (reopening included)                                          36.9 ps        42.7 ps        decision_timing
+Slicer and latch to the D latch                                                 43.7 ps        29.0 ps        decision_timing
+clk_2g to d, min and max                                         9.6, 17.4 ps   11.8, 24.7 ps  8.2, 13.4 ps   demux_tran
+clk_2g shortest high after reset                                 254.2 ps       254.8 ps       253.6 ps       divider_reset
+clk_2g shortest low after reset                                  245.8 ps       245.1 ps       246.2 ps       divider_reset
+===============================================================  =============  =============  =============  =======================
 
 The noise is the output noise of E+'s input pair (data side less reference
 side) integrated to 16 GHz over the transimpedance to the same pair, so the
@@ -453,7 +453,13 @@ replica chain's noise counts. The supply bench sweeps vdd from 10 MHz to
 transfer to any of the four input pairs. Scratch runs of the same deck with
 one chain alone gave 10.1, 6.2 and 12.3 V/V at tt, ss and ff, and the
 replica, which now drives the reference sides directly through a copy of the
-calibration switch, cancels all but the figures above. decision_timing runs at ss and ff only, the slowest and fastest
+calibration switch, cancels all but the figures above. The crosstalk is the
+largest difference at the amplifier output between a run with both aggressor
+pads switching (four bit alignments) and one with them quiet, over the quiet
+run's peak-to-peak victim swing (front-end notes, Section 4.2); the
+difference's own peak to peak, as an eye-closure budget takes it, can be up
+to twice that share.
+decision_timing runs at ss and ff only, the slowest and fastest
 decision loop (design review, finding R1).
 
 3.4 Threshold Trim
@@ -499,19 +505,29 @@ because the slicer's input capacitance grows while it evaluates. The
 residual forms the same V for all four slicers, its bottom near code 64, so
 the threshold bends a little against the DAC's straight transfer. The largest
 step is measured again with its DAC alone (the other three at 64), the
-ladder-loading check. The held slicers' thresholds move by at most 1 uV while
-one DAC sweeps.
+ladder-loading check. With the clocks held, in dac_transfer's DC runs, the
+held slicers' thresholds move by at most 1 uV while one DAC sweeps. With the
+clocks running no bench measures that move, and the other slicers' kickback
+on the shared drive node makes a slicer's threshold depend on their codes.
 
 The calibration ends as the sequencer ends it. Of the two codes around the
 flip of the decision at zero input, the slicer keeps the one whose threshold
 lies nearer zero, the lower on a tie, and slicer_offset, the model's budget
-and the RTL use that one rule (design review, finding B5). The residual is
-therefore within half a step, 1.42 mV at most over 20 seeds. The threshold
-searches correct held levels for the coupling's droop with the slicer input
-capacitance measured at their own corner (5.75, 6.24 and 5.12 fF at tt, ss and ff, from the
-loss of a data step with the clocks running). A code change settles through
-Rs, Cs and the DAC's output resistance, and 1.4 us after a step from code 0 to
-code 64 the data side lies 0.029 mV from its tap at ss.
+and the RTL use that one rule (design review, finding B5). slicer_offset
+searches each slicer with the other three at or near code 64, and there the
+residual is within half a step, 1.42 mV at most over 20 seeds. The sequencer
+searches a slicer with the other phase's two slicers parked at code 0 (a plus
+slicer) or 127 (a minus slicer), whose kickback moves the searched threshold,
+so the residual that the chip's own calibration leaves, read with all four
+slicers at their kept codes, can exceed half a step and that figure (design
+review, finding B9). slicer_offset does not run the sequencer's order, so the
+project has no figure for it; the plateau search sets the speculative
+thresholds afterwards from the data. The threshold searches correct held
+levels for the coupling's droop with the slicer input capacitance measured at
+their own corner (5.75, 6.24 and 5.12 fF at tt, ss and ff, from the loss of a
+data step with the clocks running). A code change settles through Rs, Cs and
+the DAC's output resistance, and 1.4 us after a step from code 0 to code 64
+the data side lies 0.029 mV from its tap at ss.
 
 3.5 Doubled Wire Loads
 ----------------------
@@ -976,7 +992,9 @@ two AC couplings of the data path. The clean-clone CI run on 239ebc5 gave
 -18.2, -16.5 and -20.2 on the version before, whose budget stood at the
 tallest point of the eye. At ss the centre of the open codes lies about 5 ps
 after that point, where the eye is 82.7 mV against 87.0 mV, and the estimate
-falls to 1e-13.7, still within the 1e-12 row. The bathtub at ss drawn in
+falls to 1e-13.7, still within the 1e-12 row. The offset term comes from
+slicer_offset, searched with the other slicers near code 64 and not in the
+sequencer's order (Section 3.4). The bathtub at ss drawn in
 Section 4.2 comes from the version before.
 
 The width sweep scales all six inverters together over C_I/C_D from 0.2 to

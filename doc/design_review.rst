@@ -478,9 +478,9 @@ fix in the logic's design note.
 
 The built lane was reviewed by reading its netlists, benches, measurements and
 waveforms, with short scratch decks of the project's own cells. Eight findings
-on the lane follow (B1 to B8). Lane figures come from the lane bench of the
-final clean-clone CI run of this version (schematic, seed 1), and block
-figures from the runs named in the row.
+on the lane follow (B1 to B8), and a later reading of the documents adds B9.
+Lane figures come from the lane bench of the final clean-clone CI run of this
+version (schematic, seed 1), and block figures from the runs named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -614,6 +614,13 @@ figures from the runs named in the row.
      - minor
      - Rm is gone with B2. Long-run patterns wait for a PRBS31 mode.
      - Listed in signoff/pending (review_b8_long_runs).
+   * - B9
+     - Crosstalk rows did not name their measure; offset after trim read as
+       the sequencer's residual, which parked slicers' kickback can enlarge.
+     - minor
+     - Rows name measure and search conditions (datasheet, Sections 3.3 and
+       3.4).
+     - None: slicer_offset does not run the sequencer's order.
 
 The lane figures made before this version describe the lane without its DFE:
 prbs_tt and prbs_corners, lane_45ua, the sensitivity and timing-margin scans,

@@ -32,8 +32,8 @@ The figures come from the clean-clone CI run on 385021d (`signoff run signoff/rx
 | prbs_45uA_stretch | Bit errors, PRBS7, 45 uApp | 0 of 254 | | | 0 at tt (stretch) | schematic, lane_45ua |
 | model_agreement | Model budget eye over lane eye | 0.858 | 0.851 | 0.917 | 0.8 to 1.2 | model and schematic, lane |
 | noise | Input-referred noise to 16 GHz at the slicer pair, both chains | 1.26 uA rms | 1.26 uA rms | 1.28 uA rms | 1.5 uA rms | schematic, frontend_noise |
-| crosstalk | Crosstalk at the amplifier output, share of victim swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
-| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers, nearer of the two codes at the flip | 1.34 mV | 1.35 mV | 1.42 mV | 8 mV | schematic, slicer_offset |
+| crosstalk | Crosstalk at the amplifier output, largest deviation (both aggressors against quiet) over the victim's peak-to-peak swing | 5.9 % | 4.4 % | 7.4 % | 10 % | schematic, crosstalk |
+| offset_after_trim | Slicer offset after trim, worst of 20 seeds x 4 slicers, nearer of the two codes at the flip, searched with the other slicers at or near code 64 (the sequencer's order, not run, can leave more) | 1.34 mV | 1.35 mV | 1.42 mV | 8 mV | schematic, slicer_offset |
 | offset_before_trim | Slicer offset before trim, worst | 9.91 mV | 10.06 mV | 10.08 mV | printed | schematic, slicer_offset |
 | trim_range | Trim range, smaller end of the lane's four slicers | 167.6 mV | 158.8 mV | 176.0 mV | 150 mV | schematic, slicer_trim |
 | trim_step | Largest trim step, every code (DC transfer fitted to 12 bisected codes) | 2.80 mV | 2.65 mV | 2.95 mV | 3 mV | schematic, slicer_trim |
