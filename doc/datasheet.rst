@@ -507,8 +507,9 @@ the threshold bends a little against the DAC's straight transfer. The largest
 step is measured again with its DAC alone (the other three at 64), the
 ladder-loading check. With the clocks held, in dac_transfer's DC runs, the
 held slicers' thresholds move by at most 1 uV while one DAC sweeps. With the
-clocks running no bench measures that move, and the other slicers' kickback
-on the shared drive node makes a slicer's threshold depend on their codes.
+clocks running no bench measures that move; the other slicers' kickback on
+the shared drive node then makes a slicer's threshold depend on their codes
+(design review, finding B9).
 
 The calibration ends as the sequencer ends it. Of the two codes around the
 flip of the decision at zero input, the slicer keeps the one whose threshold
